@@ -1,0 +1,111 @@
+//! The input pair: M1 and M2, common centroid over two rows.
+
+use super::{Instance, Subckt};
+use crate::error::{Error, Result};
+use crate::pdk::{Kit, Mos, Polarity};
+
+pub const PORTS: [&str; 6] = ["d1", "d2", "g1", "g2", "s", "vdd"];
+
+/// M1 (gate g1, the op-amp's inn) and M2 (gate g2, inp), sharing the tail s.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pair {
+    pub kit: Kit,
+    pub mos: Mos,
+    /// Fingers of each device.
+    pub fingers: u32,
+}
+
+/// Which of the two devices a finger of a row belongs to.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Side {
+    M1,
+    M2,
+}
+
+impl Side {
+    pub fn name(&self) -> &'static str {
+        match self {
+            Side::M1 => "M1",
+            Side::M2 => "M2",
+        }
+    }
+
+    pub fn gate(&self) -> &'static str {
+        match self {
+            Side::M1 => "g1",
+            Side::M2 => "g2",
+        }
+    }
+
+    pub fn drain(&self) -> &'static str {
+        match self {
+            Side::M1 => "d1",
+            Side::M2 => "d2",
+        }
+    }
+}
+
+impl Pair {
+    pub fn new(kit: Kit, device: &str, finger_w_um: f64, l_um: f64, fingers: u32) -> Result<Pair> {
+        let mos = kit.mos(device, finger_w_um, l_um)?;
+        if mos.polarity() != Polarity::P {
+            return Err(Error::Geometry(format!("the input pair is drawn in pfets, not {device}")));
+        }
+        if fingers == 0 || fingers % 4 != 0 {
+            return Err(Error::Geometry(format!(
+                "the pair needs a multiple of 4 fingers a device (ABBA over BAAB), not {fingers}"
+            )));
+        }
+        Ok(Pair { kit, mos, fingers })
+    }
+
+    /// The two rows: ABBA repeated over BAAB repeated.
+    pub fn rows(&self) -> [Vec<Side>; 2] {
+        use Side::*;
+        let units = (self.fingers / 4) as usize;
+        [[M1, M2, M2, M1].repeat(units), [M2, M1, M1, M2].repeat(units)]
+    }
+
+    pub fn subckt(&self) -> Subckt {
+        let mut instances = Vec::new();
+        for side in [Side::M1, Side::M2] {
+            for finger in 1..=self.fingers {
+                let name = format!("X{}_{finger}", side.name());
+                instances.push(Instance::mos(&name, &self.mos, side.drain(), side.gate(), "s", "vdd"));
+            }
+        }
+        Subckt { name: "opamp_pair".into(), ports: PORTS.iter().map(|p| p.to_string()).collect(), instances }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn rows_are_abba_over_baab() {
+        let pair = Pair::new(Kit::Sky130, "pfet_01v8_lvt", 5.0, 1.0, 8).unwrap();
+        let text = |row: &Vec<Side>| row.iter().map(|s| if *s == Side::M1 { 'A' } else { 'B' }).collect::<String>();
+        let [top, bottom] = pair.rows();
+        assert_eq!(text(&top), "ABBAABBA");
+        assert_eq!(text(&bottom), "BAABBAAB");
+    }
+
+    #[test]
+    fn pair_refuses_nfets_and_odd_finger_counts() {
+        assert!(Pair::new(Kit::Sky130, "nfet_01v8_lvt", 5.0, 1.0, 8).is_err());
+        assert!(Pair::new(Kit::Sky130, "pfet_01v8_lvt", 5.0, 1.0, 6).is_err());
+        assert!(Pair::new(Kit::Sky130, "pfet_01v8_lvt", 5.0, 1.0, 0).is_err());
+        assert!(Pair::new(Kit::Sky130, "pfet_01v8_lvt", 5.0, 0.345, 8).is_err());
+    }
+
+    #[test]
+    fn netlist_has_every_finger_once() {
+        let pair = Pair::new(Kit::Sky130, "pfet_01v8_lvt", 5.0, 1.0, 8).unwrap();
+        let subckt = pair.subckt();
+        assert_eq!(subckt.instances.len(), 16);
+        let m1: Vec<_> = subckt.instances.iter().filter(|i| i.nets[1] == "g1").collect();
+        assert_eq!(m1.len(), 8);
+        assert!(m1.iter().all(|i| i.nets == ["d1", "g1", "s", "vdd"]));
+    }
+}

@@ -1,0 +1,259 @@
+//! The input pair cell: two rows of pfet_01v8_lvt fingers, ABBA over BAAB,
+//! each row with a dummy at both ends, in one n-well inside an n-tap ring.
+//!
+//! Each row has its own met2 rails, drains and source between the rows and
+//! gates outside them, so that no met1 strap of one row meets one of the
+//! other. The rails of the two rows are joined by met1 links beside the rows.
+//! Rail order is mirrored between the rows, so each device has one near and
+//! one far rail and both see the same strap lengths.
+
+use super::mos::{draw_island, grid, Finger, IslandPorts};
+use super::ring::{draw_ring, ring_width};
+use super::{snap, Layout, Rect, Transform};
+use crate::circuit::pair::{Pair, Side};
+use crate::error::Result;
+use crate::pdk::{Layer, Nm, Polarity};
+
+const RAIL: Nm = 300;
+const RAIL_GAP: Nm = 300;
+const LINK_PITCH: Nm = 500;
+const LINK_CLEARANCE: Nm = 500;
+const RING_CLEARANCE: Nm = 400;
+
+struct Rails {
+    /// Near to far from the diffusion, below the row (drains and source).
+    channel: [&'static str; 3],
+    /// Near to far, above the row (gates).
+    gates: [&'static str; 2],
+}
+
+pub fn draw(pair: &Pair) -> Result<Layout> {
+    let kit = pair.kit;
+    let r = kit.rules();
+    let mos = pair.mos;
+    let g = grid(kit, &mos);
+    let mut layout = Layout::new("opamp_pair");
+
+    let dummy = vec![Finger {
+        device: "dummy".into(),
+        gate: "vdd".into(),
+        source: "vdd".into(),
+        drain: "vdd".into(),
+        dummy: true,
+    }];
+    let island_length = |n: usize| n as Nm * mos.length + (n as Nm + 1) * g.region;
+    let dummy_length = island_length(1);
+    let main_x = dummy_length + r.diff_spacing;
+    let rows = pair.rows();
+    let main_length = island_length(rows[0].len());
+    let right_x = main_x + main_length + r.diff_spacing;
+    let x_end = right_x + dummy_length;
+
+    // row placement: row 0 above y = 0, row 1 mirrored below
+    let row_y = RAIL_GAP + 3 * (RAIL + RAIL_GAP);
+    let rails = [
+        Rails { channel: ["d1", "s", "d2"], gates: ["g1", "g2"] },
+        Rails { channel: ["d2", "s", "d1"], gates: ["g2", "g1"] },
+    ];
+    let row_transform = |row: usize, dx: Nm| match row {
+        0 => Transform { mirror_y: false, dx, dy: row_y },
+        _ => Transform { mirror_y: true, dx, dy: -row_y },
+    };
+    // rail centres in the row's own frame (diffusion from 0 to W)
+    let channel_center = |i: usize| -(RAIL_GAP + RAIL / 2 + i as Nm * (RAIL + RAIL_GAP));
+    let gate_center = |i: usize| g.pad_top + RAIL_GAP + RAIL / 2 + i as Nm * (RAIL + RAIL_GAP);
+
+    let mut rail_y: Vec<(usize, &str, Nm)> = Vec::new();
+    for (row, rail) in rails.iter().enumerate() {
+        let t = row_transform(row, 0);
+        for (i, net) in rail.channel.iter().enumerate() {
+            let y = t.apply(&Rect::new(0, channel_center(i), 0, channel_center(i))).y0;
+            rail_y.push((row, net, y));
+        }
+        for (i, net) in rail.gates.iter().enumerate() {
+            let y = t.apply(&Rect::new(0, gate_center(i), 0, gate_center(i))).y0;
+            rail_y.push((row, net, y));
+        }
+    }
+    let rail_of = |row: usize, net: &str| rail_y.iter().find(|(r0, n, _)| *r0 == row && *n == net).map(|t| t.2).unwrap();
+
+    let mut dummy_ports: Vec<(usize, IslandPorts)> = Vec::new();
+    let mut strap_drops: Vec<(Rect, Nm)> = Vec::new();
+    for (row, sides) in rows.iter().enumerate() {
+        let fingers: Vec<Finger> = sides
+            .iter()
+            .map(|side: &Side| Finger {
+                device: side.name().into(),
+                gate: side.gate().into(),
+                source: "s".into(),
+                drain: side.drain().into(),
+                dummy: false,
+            })
+            .collect();
+        for (x, island) in [(0, &dummy), (main_x, &fingers), (right_x, &dummy)] {
+            let (mut part, ports) = draw_island(kit, &mos, island)?;
+            for gate in part.gates.iter_mut() {
+                gate.row = row;
+            }
+            let t = row_transform(row, x);
+            let ports = ports.transformed(&t);
+            layout.append(part, t);
+            if island[0].dummy {
+                dummy_ports.push((row, ports));
+                continue;
+            }
+            for (net, strap) in ports.straps.iter().chain(ports.gate_pads.iter()) {
+                strap_drops.push((*strap, rail_of(row, net)));
+            }
+        }
+    }
+    for (m1, y) in &strap_drops {
+        drop_to_rail(&mut layout, kit, *m1, *y);
+    }
+
+    // links between the rails of the two rows
+    let link_width = g.strap_width;
+    let left = |i: Nm| -LINK_CLEARANCE - link_width / 2 - i * LINK_PITCH;
+    let right = |i: Nm| x_end + LINK_CLEARANCE + link_width / 2 + i * LINK_PITCH;
+    let links = [("s", left(0)), ("d1", left(1)), ("g1", left(2)), ("s", right(0)), ("d2", right(1)), ("g2", right(2))];
+    let mut link_x_lo = Nm::MAX;
+    let mut link_x_hi = Nm::MIN;
+    for (net, xc) in links {
+        let (a, b) = (rail_of(0, net), rail_of(1, net));
+        let x0 = xc - link_width / 2;
+        let link = Rect::new(x0, a.min(b), x0 + link_width, a.max(b));
+        drop_to_rail(&mut layout, kit, link, a);
+        drop_to_rail(&mut layout, kit, link, b);
+        link_x_lo = link_x_lo.min(link.x0);
+        link_x_hi = link_x_hi.max(link.x1);
+    }
+
+    // rails
+    let rail_x0 = link_x_lo - r.m2_enclosure_via_one - 100;
+    let rail_x1 = link_x_hi + r.m2_enclosure_via_one + 100;
+    for (row, net, y) in &rail_y {
+        let rail = Rect::new(rail_x0, y - RAIL / 2, rail_x1, y + RAIL / 2);
+        layout.rect(Layer::Met2, rail);
+        if *row == 0 {
+            layout.label(Layer::Met2, net, Rect::new(rail.x0, rail.y0, rail.x0 + RAIL, rail.y1));
+        }
+    }
+
+    // n-tap ring and the one n-well
+    let content = layout.bbox().expect("the pair has shapes");
+    let inner = content.grow(RING_CLEARANCE);
+    let ring = draw_ring(kit, inner, Polarity::N, "vdd");
+    let well = ring.bbox_on(Layer::Nwell).expect("an n-tap ring has a well");
+    layout.append(ring, Transform::default());
+    layout.rect(Layer::Nwell, well);
+
+    // dummies: every terminal to the ring
+    let ring_mid = ring_width(kit) / 2;
+    for (row, ports) in dummy_ports {
+        let block = ports
+            .straps
+            .iter()
+            .chain(ports.gate_pads.iter())
+            .map(|(_, m1)| *m1)
+            .reduce(|a, b| a.union(&b))
+            .expect("a dummy has straps");
+        let block = if row == 0 {
+            Rect::new(block.x0, block.y0, block.x1, inner.y1 + ring_mid)
+        } else {
+            Rect::new(block.x0, inner.y0 - ring_mid, block.x1, block.y1)
+        };
+        layout.rect(Layer::Met1, block);
+    }
+
+    // one implant and threshold shape over both rows
+    let diff = layout.bbox_on(Layer::Diff).expect("the pair has diffusion");
+    layout.rect(Layer::Psdm, diff.grow(r.implant_enclosure));
+    layout.rect(Layer::Lvtn, diff.grow(r.lvtn_enclosure));
+    Ok(layout)
+}
+
+/// Extends a vertical met1 piece to a met2 rail centred at `y` and drops a via there.
+fn drop_to_rail(layout: &mut Layout, kit: crate::pdk::Kit, m1: Rect, y: Nm) {
+    let r = kit.rules();
+    let vx0 = snap((m1.x0 + m1.x1) / 2 - r.via_size / 2);
+    let vy0 = snap(y - r.via_size / 2);
+    let via = Rect::new(vx0, vy0, vx0 + r.via_size, vy0 + r.via_size);
+    let reach = via.grow_xy(0, r.m1_enclosure_via_one);
+    layout.rect(Layer::Met1, m1.union(&Rect::new(m1.x0, reach.y0, m1.x1, reach.y1)));
+    layout.rect(Layer::Via1, via);
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layout::ring::closed_frame;
+    use crate::pdk::{Kit, GRID_NM};
+
+    fn pair() -> Pair {
+        Pair::new(Kit::Sky130, "pfet_01v8_lvt", 5.0, 1.0, 8).unwrap()
+    }
+
+    #[test]
+    fn centroids_of_m1_and_m2_coincide() {
+        let layout = draw(&pair()).unwrap();
+        let centroid = |device: &str| {
+            let gates: Vec<_> = layout.gates.iter().filter(|g| g.device == device).collect();
+            assert_eq!(gates.len(), 8, "{device}");
+            let n = gates.len() as f64;
+            let x = gates.iter().map(|g| g.rect.center2().0 as f64 / 2.0).sum::<f64>() / n;
+            let y = gates.iter().map(|g| g.rect.center2().1 as f64 / 2.0).sum::<f64>() / n;
+            (x, y)
+        };
+        let (m1, m2) = (centroid("M1"), centroid("M2"));
+        assert!((m1.0 - m2.0).abs() <= 1.0 && (m1.1 - m2.1).abs() <= 1.0, "{m1:?} {m2:?}");
+    }
+
+    #[test]
+    fn each_row_ends_in_dummies() {
+        let layout = draw(&pair()).unwrap();
+        for row in 0..2 {
+            let mut gates: Vec<_> = layout.gates.iter().filter(|g| g.row == row).collect();
+            gates.sort_by_key(|g| g.rect.x0);
+            assert_eq!(gates.len(), 10);
+            assert!(gates[0].dummy && gates[9].dummy, "row {row}");
+            assert!(gates[1..9].iter().all(|g| !g.dummy));
+        }
+    }
+
+    #[test]
+    fn ring_is_one_closed_frame_around_every_diffusion() {
+        let layout = draw(&pair()).unwrap();
+        let taps: Vec<Rect> = layout.on(Layer::Tap).copied().collect();
+        let (_, hole) = closed_frame(&taps).expect("tap ring closes");
+        assert!(layout.on(Layer::Diff).all(|d| hole.contains(d)));
+        let wells: Vec<_> = layout.on(Layer::Nwell).collect();
+        let well = layout.bbox_on(Layer::Nwell).unwrap();
+        assert!(wells.iter().any(|w| **w == well), "one n-well covers all");
+    }
+
+    #[test]
+    fn everything_on_the_grid() {
+        let layout = draw(&pair()).unwrap();
+        for (layer, shape) in &layout.shapes {
+            assert!(shape.on_grid(), "{layer:?} {shape:?} off the {GRID_NM} nm grid");
+        }
+        assert!(layout.labels.iter().all(|l| l.rect.on_grid()));
+    }
+
+    #[test]
+    fn six_ports_are_labelled() {
+        let layout = draw(&pair()).unwrap();
+        let mut names: Vec<&str> = layout.labels.iter().map(|l| l.text.as_str()).collect();
+        names.sort();
+        assert_eq!(names, ["d1", "d2", "g1", "g2", "s", "vdd"]);
+    }
+
+    #[test]
+    fn other_lengths_draw() {
+        for l in [0.35, 0.5, 4.0] {
+            let pair = Pair::new(Kit::Sky130, "pfet_01v8_lvt", 5.0, l, 4).unwrap();
+            let layout = draw(&pair).unwrap();
+            assert!(layout.shapes.iter().all(|(_, s)| s.on_grid()), "L = {l}");
+        }
+    }
+}

@@ -1,0 +1,8 @@
+pub mod circuit;
+pub mod design;
+pub mod error;
+pub mod layout;
+pub mod pdk;
+pub mod views;
+
+pub use error::{Error, Result};

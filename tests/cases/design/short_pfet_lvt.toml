@@ -1,0 +1,7 @@
+kit = "sky130"
+
+[pair]
+device = "pfet_01v8_lvt"
+finger_w_um = 5.0
+l_um = 0.345
+fingers = 8
