@@ -1,0 +1,203 @@
+Design review findings
+======================
+
+Every finding of the *Design review of the first plan* has a row here, with the
+fix that the design now carries and the test or run that covers it. Cases S1 to
+S3 came later from a second reading of the plan and were checked with the short
+decks in ``char/review/``. A finding whose test is not built yet stays on the
+pending list (``signoff/pending``, key ``missing:review:<label>``) until the part
+that tests it lands.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At fs 125 C the drain of M2 sits at VGS6, so VSD2 falls to 0.17 V and
+       gain drops to 60.6 dB.
+     - Serious
+     - The sizer holds VSD1 and VSD2 at 0.3 V or more at every corner. No
+       2 um output-stage length.
+     - Not built yet: the sizer and the ``op`` bench (``pair_headroom_v``).
+   * - L2
+     - At fs -40 C the gate of M9 reaches 1.62 V and leaves M12 0.18 V, so Rz
+       stops tracking.
+     - Serious
+     - M6 and M10 at a low current density, and the sizer holds vdd minus the
+       gate of M9 at VSDsat12 + 0.1 V.
+     - Not built yet: the ``op`` bench (``m12_headroom_v``).
+   * - L3
+     - ngspice drops the temperature coefficient of res_xhigh_po, so a real RB
+       is about 22% lower at 125 C than any sign-off run shows.
+     - Serious
+     - The sizer takes RB(T) from the card's tc1 and tc2, and ``tc_study``
+       reruns supply, loop and noise with a stand-in that carries them.
+     - Not built yet: the passive table loader and ``tc_study``.
+   * - L4
+     - The reference current moves by 1.54 times from tt to ff 125 C with RB
+       low (about 2 times with L3), and the block draws 407 uA there.
+     - Serious
+     - The supply budget is stated at ff 125 C with RB low and its
+       coefficient, about 200 uA at tt. Weak-inversion core.
+     - Not built yet: the supply bench, the sizer's reference model and
+       ``tc_study``.
+   * - L5
+     - The start-up leg conducts once the reference runs, so a zero-current
+       start-up is a false claim.
+     - Serious
+     - The leg is counted in the supply budget and held to 1 uA at ff 125 C.
+     - Not built yet: the ``startup`` bench (``leak_ua``).
+   * - B1
+     - With the 20/4 mirror, noise at 100 kHz is 25.8 nV/rtHz at fs 125 C, and a
+       longer mirror costs UGF at ss -40 C.
+     - Serious
+     - First-stage current set from noise, the mirror doublet in the UGF and
+       phase-margin model, gm1 sized at ss -40 C.
+     - Not built yet: the noise and loop benches and the prediction
+       comparison.
+   * - B2
+     - Pole cancellation at Rz gm6 = 3.5 leaves 57 to 61 deg at ff 125 C, and a
+       mixed nfet set lets Rz gm6 drift from 4.7 to 6.4.
+     - Serious
+     - One nfet flavour for M3, M4, M6, M9, M10 and M11. Rz gm6 and Cc set from
+       the loop for 68 deg with a 20% spread.
+     - Not built yet: the loop bench and Rz gm6 from a schematic run in the
+       prediction comparison.
+   * - B3
+     - Two sign-off runs in CI would take about 49 minutes on 8 cores.
+     - Serious
+     - ``make check`` runs ``signoff run`` exactly once and prints each
+       stage's time.
+     - The CI log of ``make check``, which prints the time of the test, views
+       and signoff stages.
+   * - B4
+     - Some steps of the order of work were several three-hour pieces of work.
+     - Minor
+     - The work is taken in smaller steps, starting with the input pair cell.
+     - No test applies.
+   * - O1
+     - Lowering X alone leaves gain at 68.5 dB at fs 125 C.
+     - Serious
+     - The sizer evaluates gain with gds at each device's real VSD and reports
+       a miss.
+     - Not built yet: the loop bench and the prediction comparison.
+   * - O2
+     - The sizer needs RB and Cc at every corner, and nothing produced them.
+     - Serious
+     - ``make tables`` writes res_xhigh_po and cap_mim_m3_1 tables at each
+       corner.
+     - Not built yet: the passive tables and their spot checks.
+   * - O3
+     - A deck that requires a ring around every transistor fails a layout that
+       rings only the pair and the mirror.
+     - Serious
+     - Every device group gets a ring of the right type, and the deck keeps
+       its rule for every transistor.
+     - Not built yet: ``rules/guard_rings.drc``, its cases and the
+       removed-ring fault. The pair cell already sits in a closed n-tap ring
+       (unit test of the pair layout).
+   * - O4
+     - A second sign-off run would leave the documents naming a run that CI
+       did not judge.
+     - Serious
+     - One run, read by the comparison and the datasheet.
+     - One run is in place (``make check``). The datasheet header is not built
+       yet.
+   * - O5
+     - Two pin orders, so a bench could tie vdd to inp.
+     - Minor
+     - One order, ``inp inn out vdd vss``.
+     - Not built yet: the symbol check through xschem.
+   * - S1
+     - Only the offset bench runs mismatch samples, but a threshold step
+       between MB1 and MB2 moves every bias current, and UGF and supply with
+       it.
+     - Serious
+     - A 3-sigma reference-current budget in the sizer, including RB's own
+       mismatch. Supply and loop benches on fixed-seed mismatch samples at
+       ff 125 C and ss -40 C as rows of the project's own configuration.
+     - Not built yet: the sizer, the reference cell and the supply and loop
+       benches.
+   * - S2
+     - The sizer honours RB's coefficient and signoff does not, so a correct
+       sizer predicts UGF about 27% high at 125 C and fails the 20% check.
+     - Serious
+     - The sizer also predicts with RB's coefficient at zero for the
+       comparison with signoff, and with the card's for ``tc_study``. Sizing
+       stays on the card's coefficient.
+     - Not built yet: the sizer, ``avenull compare`` and ``tc_study``.
+   * - S3
+     - The datasheet reads only signoff, so its hot supply current and cold
+       UGF come from an RB without its coefficient.
+     - Serious
+     - The datasheet prints the worse of signoff and ``tc_study`` for supply,
+       loop and noise at the temperature extremes, naming both runs, and marks
+       other bias-dependent figures as simulated without the coefficient.
+     - Not built yet: the datasheet and ``tc_study``.
+
+Runs for S1 to S3
+-----------------
+
+The decks in ``char/review/`` use a beta multiplier with K = 4 (MB1 100/1,
+MB2 400/1, pfet mirror 20/2, RB a res_xhigh_po of w = 0.35 um and l = 0.7 um,
+about 4.95 kOhm at tt 27 C). They are run one thread each as
+``CORNER=ss TEMP=-40 RES=high char/review/run.sh bias_mismatch.sp``.
+These sizes are for the study only. The reference is not drawn yet.
+
+A threshold step of 7 mV on MB2 (``bias_mismatch.sp``) moves the reference
+current by these amounts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IREF (uA)
+     - VRB (mV)
+     - gm/ID of MB1 (1/V)
+     - Shift for +7 mV / -7 mV
+   * - ss -40 C, RB high
+     - 6.64
+     - 37.7
+     - 27.9
+     - -15.5% / +15.5%
+   * - tt 27 C
+     - 9.58
+     - 47.4
+     - 22.8
+     - -12.1% / +12.1%
+   * - ff 125 C, RB low
+     - 15.0
+     - 62.6
+     - 17.6
+     - -9.1% / +9.1%
+
+This is less than the 19% of a pure weak-inversion core (7 mV over 37.7 mV),
+because the core sits in moderate inversion. With MB1 and MB2 as large as in
+the deck, the kit's own threshold coefficient gives only 1.1 mV at 3 sigma and
+a shift of 2.5% at ss -40 C. The 7 mV of the case belongs to devices of a few
+square microns. Forty fixed-seed samples of the ``tt_mm`` section
+(``bias_mc.sp``, seed 4242) give a reference current of 9.61 uA with a sigma of
+10.9%. The resistor's own mismatch dominates (10.7% sigma in RB against 1.2%
+in VRB), so the budget must size RB for area as well as the core.
+
+The hand-sized amplifier with ideal Rz (``amp_bias.sp``) scaled by these
+shifts gives, at ss -40 C with RB and Cc high, a UGF of 29.1 MHz at the
+nominal bias and 23.0 MHz at 0.845 times (a drop of 21%). At ff 125 C with RB
+and Cc low, the supply current rises from 223 uA to 244 uA at 1.091 times
+(9.5%). So the case holds for the plan.
+
+For S2 and S3, ``bias_tc.sp`` runs the same core at tt with the kit's RB and
+with a plain resistor that carries the card's tc1 (-2.47e-3 per K) and
+tc2 (2.7e-6), set equal at 27 C. The kit's RB moves by less than 1%
+over temperature. With the card's coefficients, the reference current is
+1.27 times the kit's at 125 C (16.2 uA against 12.7 uA) and 0.84 times at
+-40 C (6.48 uA against 7.70 uA). A bias current and a weak-inversion gm1 that
+follow it put both cases in the range that they claim.
