@@ -3,7 +3,7 @@ Design review findings
 
 Every finding of the *Design review of the first plan* has a row here, with the
 fix that the design now carries and the test or run that covers it. Cases S1 to
-S3 came later from a second reading of the plan and were checked with the short
+S3 came later from a second reading of the design and were checked with the short
 decks in ``char/review/``. A finding whose test is not built yet stays on the
 pending list (``signoff/pending``, key ``missing:review:<label>``) until the part
 that tests it lands.
@@ -192,7 +192,7 @@ The hand-sized amplifier with ideal Rz (``amp_bias.sp``) scaled by these
 shifts gives, at ss -40 C with RB and Cc high, a UGF of 29.1 MHz at the
 nominal bias and 23.0 MHz at 0.845 times (a drop of 21%). At ff 125 C with RB
 and Cc low, the supply current rises from 223 uA to 244 uA at 1.091 times
-(9.5%). So the case holds for the plan.
+(9.5%). So the case holds for the first design.
 
 For S2 and S3, ``bias_tc.sp`` runs the same core at tt with the kit's RB and
 with a plain resistor that carries the card's tc1 (-2.47e-3 per K) and
