@@ -6,7 +6,9 @@ fix that the design now carries and the test or run that covers it. Cases S1 to
 S3 came later from a second reading of the design and were checked with the short
 decks in ``char/review/``. A finding whose test is not built yet stays on the
 pending list (``signoff/pending``, key ``missing:review:<label>``) until the part
-that tests it lands.
+that tests it lands. The figures in the rows of L1 to O5 are those of the
+*Design review of the first plan* and were not rerun here. The figures of S1 to
+S3 come from the runs in the last section.
 
 Findings
 --------
@@ -128,7 +130,8 @@ Findings
        benches.
    * - S2
      - The sizer honours RB's coefficient and signoff does not, so a correct
-       sizer predicts UGF about 27% high at 125 C and fails the 20% check.
+       sizer predicts UGF high at 125 C, by about the 1.27 times of the
+       reference current in ``bias_tc.sp``, and fails the 20% check.
      - Serious
      - The sizer also predicts with RB's coefficient at zero for the
        comparison with signoff, and with the card's for ``tc_study``. Sizing
@@ -152,7 +155,8 @@ about 4.95 kOhm at tt 27 C). They are run one thread each as
 ``CORNER=ss TEMP=-40 RES=high char/review/run.sh bias_mismatch.sp``.
 These sizes are for the study only. The reference is not drawn yet.
 
-A threshold step of 7 mV on MB2 (``bias_mismatch.sp``) moves the reference
+A threshold step of 7 mV on MB2 (``bias_mismatch.sp``, one run a row, with
+``RES=high`` at ss -40 C and ``RES=low`` at ff 125 C) moves the reference
 current by these amounts:
 
 .. list-table::
@@ -181,8 +185,9 @@ current by these amounts:
 
 This is less than the 19% of a pure weak-inversion core (7 mV over 37.7 mV),
 because the core sits in moderate inversion. With MB1 and MB2 as large as in
-the deck, the kit's own threshold coefficient gives only 1.1 mV at 3 sigma and
-a shift of 2.5% at ss -40 C. The 7 mV of the case belongs to devices of a few
+the deck, the kit's own threshold coefficient gives only 1.1 mV at 3 sigma
+(``dvt_kit`` in ``bias_mismatch.sp``) and a shift of 2.5% in the ss -40 C
+run. The 7 mV of the case belongs to devices of a few
 square microns. Forty fixed-seed samples of the ``tt_mm`` section
 (``bias_mc.sp``, seed 4242) give a reference current of 9.61 uA with a sigma of
 10.9%. The resistor's own mismatch dominates (10.7% sigma in RB against 1.2%

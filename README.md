@@ -21,4 +21,4 @@ The project needs the `signoff` command, which runs the kit's DRC, LVS with Magi
 
 The build needs Rust (cargo), ngspice, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT` (`sky130A`).
 
-Note that ngspice ignores the temperature coefficient of res_xhigh_po, because the body's value is an expression in the node voltages. So every simulated figure that depends on the reference current is taken with RB flat over temperature. The card's tc1 and tc2 make a real RB about 22% lower at 125 C, which `doc/design_review.rst` (finding L3 and cases S2 and S3) explains with its runs.
+Note that ngspice ignores the temperature coefficient of res_xhigh_po, because the body's value is an expression in the node voltages. So every simulated figure that depends on the reference current is taken with RB flat over temperature. By the card's tc1 (-2.47e-3 per K) and tc2 (2.7e-6), a real RB is about 22% lower at 125 C than at 27 C (a hand calculation from the card). `doc/design_review.rst` (finding L3 and cases S2 and S3) gives the runs that show what this does to the reference current.
