@@ -103,9 +103,11 @@ Findings
      - Serious
      - Every device group gets a ring of the right type, and the deck keeps
        its rule for every transistor.
-     - Not built yet: ``rules/guard_rings.drc``, its cases and the
-       removed-ring fault. The pair cell already sits in a closed n-tap ring
-       (unit test of the pair layout).
+     - ``rules/guard_rings.drc`` (``make check-rings``) on every built cell.
+       Its cases in ``tests/cases/rings/`` include clean rings that pass, a
+       ring with a 5 nm gap and rings of the wrong type that fail, and the
+       ``guard_ring_removed`` fault, which signoff runs. So far only the
+       pair and the mirror are drawn, each in its own ring.
    * - O4
      - A second sign-off run would leave the documents naming a run that CI
        did not judge.

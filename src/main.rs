@@ -1,10 +1,10 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
 use avenull::design::Design;
-use avenull::layout::pair;
+use avenull::layout::{mirror, pair};
 use avenull::views::{gds, spice, write_atomic};
 
 #[derive(Parser)]
@@ -25,20 +25,26 @@ enum Command {
     },
 }
 
-fn build(design_path: &PathBuf, out: &PathBuf) -> avenull::Result<()> {
+fn build(design_path: &Path, out: &Path) -> avenull::Result<()> {
     let design = Design::load(design_path)?;
 
     // every view is made in memory first, so a bad input writes nothing
-    let subckt = design.pair.subckt();
-    let netlist = spice::write(&subckt, "avenull build");
-    let layout = pair::draw(&design.pair)?;
-    let gds = gds::to_bytes(&gds::library(design.kit, &layout)?)?;
+    let cells = [
+        (design.pair.subckt(), pair::draw(&design.pair)?),
+        (design.mirror.subckt(), mirror::draw(&design.mirror)?),
+    ];
+    let mut views = Vec::new();
+    for (subckt, layout) in &cells {
+        let netlist = spice::write(subckt, "avenull build");
+        let gds = gds::to_bytes(&gds::library(design.kit, layout)?)?;
+        views.push((out.join("gds").join(format!("{}.gds", layout.name)), gds));
+        views.push((out.join("netlist").join(format!("{}.spice", subckt.name)), netlist.into_bytes()));
+    }
 
-    let gds_path = out.join("gds").join(format!("{}.gds", layout.name));
-    let spice_path = out.join("netlist").join(format!("{}.spice", subckt.name));
-    write_atomic(&gds_path, &gds)?;
-    write_atomic(&spice_path, netlist.as_bytes())?;
-    println!("wrote {} and {}", gds_path.display(), spice_path.display());
+    for (path, bytes) in &views {
+        write_atomic(path, bytes)?;
+        println!("wrote {}", path.display());
+    }
     Ok(())
 }
 

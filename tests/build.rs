@@ -46,6 +46,8 @@ fn bad_inputs_stop_with_a_message_and_write_nothing() {
         ("unknown_kit.toml", "nokit"),
         ("short_pfet_lvt.toml", "0.35"),
         ("no_such_file.toml", "cannot read"),
+        ("odd_mirror_fingers.toml", "not 3"),
+        ("pfet_mirror.toml", "nfets"),
     ];
     for (case, expected) in cases {
         let out = scratch(&format!("bad_{case}"));
@@ -58,14 +60,19 @@ fn bad_inputs_stop_with_a_message_and_write_nothing() {
 }
 
 #[test]
-fn gds_holds_the_pair_with_six_labelled_ports() {
+fn gds_holds_each_cell_with_its_labelled_ports() {
     let out = scratch("good");
     let result = build(&root().join("design/opamp.toml"), &out);
     assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
-    let lib = GdsLibrary::load(out.join("gds/opamp_pair.gds")).expect("GDS reads back");
+    check_ports(&out, "opamp_pair", &["d1", "d2", "g1", "g2", "s", "vdd"]);
+    check_ports(&out, "opamp_mirror", &["d3", "d4", "vss"]);
+}
+
+fn check_ports(out: &Path, name: &str, expected: &[&str]) {
+    let lib = GdsLibrary::load(out.join(format!("gds/{name}.gds"))).expect("GDS reads back");
     assert_eq!(lib.structs.len(), 1);
     let cell = &lib.structs[0];
-    assert_eq!(cell.name, "opamp_pair");
+    assert_eq!(cell.name, name);
 
     let mut ports: Vec<(String, i16)> = cell
         .elems
@@ -77,7 +84,7 @@ fn gds_holds_the_pair_with_six_labelled_ports() {
         .collect();
     ports.sort();
     let names: Vec<&str> = ports.iter().map(|(n, _)| n.as_str()).collect();
-    assert_eq!(names, ["d1", "d2", "g1", "g2", "s", "vdd"]);
+    assert_eq!(names, expected);
     // labels sit on met1 (68) or met2 (69), each over a pin shape of its layer
     for (name, layer) in &ports {
         assert!([68, 69].contains(layer), "{name} on layer {layer}");

@@ -1,5 +1,6 @@
 //! Netlists of the typed cells.
 
+pub mod mirror;
 pub mod pair;
 
 use crate::pdk::{um, Mos};

@@ -51,7 +51,7 @@ impl Pair {
         if mos.polarity() != Polarity::P {
             return Err(Error::Geometry(format!("the input pair is drawn in pfets, not {device}")));
         }
-        if fingers == 0 || fingers % 4 != 0 {
+        if fingers == 0 || !fingers.is_multiple_of(4) {
             return Err(Error::Geometry(format!(
                 "the pair needs a multiple of 4 fingers a device (ABBA over BAAB), not {fingers}"
             )));

@@ -1,11 +1,12 @@
 //! Shapes on the kit's layers, in integer nm, and the primitives and cells
 //! drawn from them.
 
+pub mod mirror;
 pub mod mos;
 pub mod pair;
 pub mod ring;
 
-use crate::pdk::{Layer, Nm, GRID_NM};
+use crate::pdk::{Kit, Layer, Nm, GRID_NM};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub struct Rect {
@@ -158,6 +159,17 @@ pub fn cut_row(lo: Nm, hi: Nm, size: Nm, pitch: Nm, margin: Nm) -> Vec<Nm> {
     let used = (count - 1) * pitch + size;
     let start = lo + margin + snap((span - used) / 2);
     (0..count).map(|i| start + i * pitch).collect()
+}
+
+/// Extends a vertical met1 piece to a met2 rail centred at `y` and drops a via there.
+pub fn drop_to_rail(layout: &mut Layout, kit: Kit, m1: Rect, y: Nm) {
+    let r = kit.rules();
+    let vx0 = snap((m1.x0 + m1.x1) / 2 - r.via_size / 2);
+    let vy0 = snap(y - r.via_size / 2);
+    let via = Rect::new(vx0, vy0, vx0 + r.via_size, vy0 + r.via_size);
+    let reach = via.grow_xy(0, r.m1_enclosure_via_one);
+    layout.rect(Layer::Met1, m1.union(&Rect::new(m1.x0, reach.y0, m1.x1, reach.y1)));
+    layout.rect(Layer::Via1, via);
 }
 
 #[cfg(test)]

@@ -9,7 +9,7 @@
 
 use super::mos::{draw_island, grid, Finger, IslandPorts};
 use super::ring::{draw_ring, ring_width};
-use super::{snap, Layout, Rect, Transform};
+use super::{drop_to_rail, Layout, Rect, Transform};
 use crate::circuit::pair::{Pair, Side};
 use crate::error::Result;
 use crate::pdk::{Layer, Nm, Polarity};
@@ -170,17 +170,6 @@ pub fn draw(pair: &Pair) -> Result<Layout> {
     layout.rect(Layer::Psdm, diff.grow(r.implant_enclosure));
     layout.rect(Layer::Lvtn, diff.grow(r.lvtn_enclosure));
     Ok(layout)
-}
-
-/// Extends a vertical met1 piece to a met2 rail centred at `y` and drops a via there.
-fn drop_to_rail(layout: &mut Layout, kit: crate::pdk::Kit, m1: Rect, y: Nm) {
-    let r = kit.rules();
-    let vx0 = snap((m1.x0 + m1.x1) / 2 - r.via_size / 2);
-    let vy0 = snap(y - r.via_size / 2);
-    let via = Rect::new(vx0, vy0, vx0 + r.via_size, vy0 + r.via_size);
-    let reach = via.grow_xy(0, r.m1_enclosure_via_one);
-    layout.rect(Layer::Met1, m1.union(&Rect::new(m1.x0, reach.y0, m1.x1, reach.y1)));
-    layout.rect(Layer::Via1, via);
 }
 
 #[cfg(test)]

@@ -5,3 +5,9 @@ device = "pfet_01v8_lvt"
 finger_w_um = 5.0
 l_um = 0.345
 fingers = 8
+
+[mirror]
+device = "nfet_01v8_lvt"
+finger_w_um = 5.0
+l_um = 4.0
+fingers = 4

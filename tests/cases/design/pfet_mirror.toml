@@ -1,0 +1,13 @@
+kit = "sky130"
+
+[pair]
+device = "pfet_01v8_lvt"
+finger_w_um = 5.0
+l_um = 1.0
+fingers = 8
+
+[mirror]
+device = "pfet_01v8_lvt"
+finger_w_um = 5.0
+l_um = 4.0
+fingers = 4
