@@ -24,13 +24,7 @@ pub fn draw(mirror: &Mirror) -> Result<Layout> {
     let g = grid(kit, &mos);
     let mut layout = Layout::new("opamp_mirror");
 
-    let dummy = vec![Finger {
-        device: "dummy".into(),
-        gate: "vss".into(),
-        source: "vss".into(),
-        drain: "vss".into(),
-        dummy: true,
-    }];
+    let dummy = vec![Finger::dummy("vss")];
     let fingers: Vec<Finger> = mirror
         .row()
         .iter()
@@ -103,13 +97,7 @@ pub fn draw(mirror: &Mirror) -> Result<Layout> {
         layout.rect(Layer::Met1, Rect::new(strap.x0, ring_bottom, strap.x1, strap.y1));
     }
     for ports in dummy_ports {
-        let block = ports
-            .straps
-            .iter()
-            .chain(ports.gate_pads.iter())
-            .map(|(_, m1)| *m1)
-            .reduce(|a, b| a.union(&b))
-            .expect("a dummy has straps");
+        let block = ports.metal1_block();
         layout.rect(Layer::Met1, Rect::new(block.x0, ring_bottom, block.x1, block.y1));
     }
 

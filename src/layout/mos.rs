@@ -16,6 +16,13 @@ pub struct Finger {
     pub dummy: bool,
 }
 
+impl Finger {
+    /// A dummy gate with every terminal on `net`.
+    pub fn dummy(net: &str) -> Finger {
+        Finger { device: "dummy".into(), gate: net.into(), source: net.into(), drain: net.into(), dummy: true }
+    }
+}
+
 /// What the cell needs to route an island.
 #[derive(Clone, Debug)]
 pub struct IslandPorts {
@@ -33,6 +40,17 @@ impl IslandPorts {
             straps: self.straps.iter().map(|(n, r)| (n.clone(), t.apply(r))).collect(),
             gate_pads: self.gate_pads.iter().map(|(n, r)| (n.clone(), t.apply(r))).collect(),
         }
+    }
+
+    /// The box over every met1 strap and gate pad, the one piece of met1 that
+    /// ties a dummy island's terminals together.
+    pub fn metal1_block(&self) -> Rect {
+        self.straps
+            .iter()
+            .chain(self.gate_pads.iter())
+            .map(|(_, m1)| *m1)
+            .reduce(|a, b| a.union(&b))
+            .expect("an island has at least one strap")
     }
 }
 

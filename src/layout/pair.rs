@@ -34,13 +34,7 @@ pub fn draw(pair: &Pair) -> Result<Layout> {
     let g = grid(kit, &mos);
     let mut layout = Layout::new("opamp_pair");
 
-    let dummy = vec![Finger {
-        device: "dummy".into(),
-        gate: "vdd".into(),
-        source: "vdd".into(),
-        drain: "vdd".into(),
-        dummy: true,
-    }];
+    let dummy = vec![Finger::dummy("vdd")];
     let island_length = |n: usize| n as Nm * mos.length + (n as Nm + 1) * g.region;
     let dummy_length = island_length(1);
     let main_x = dummy_length + r.diff_spacing;
@@ -150,13 +144,7 @@ pub fn draw(pair: &Pair) -> Result<Layout> {
     // dummies: every terminal to the ring
     let ring_mid = ring_width(kit) / 2;
     for (row, ports) in dummy_ports {
-        let block = ports
-            .straps
-            .iter()
-            .chain(ports.gate_pads.iter())
-            .map(|(_, m1)| *m1)
-            .reduce(|a, b| a.union(&b))
-            .expect("a dummy has straps");
+        let block = ports.metal1_block();
         let block = if row == 0 {
             Rect::new(block.x0, block.y0, block.x1, inner.y1 + ring_mid)
         } else {

@@ -48,13 +48,13 @@ def frame(cell, layer, inner, width, gap=0):
     box(cell, layer, x1, y0, x1 + width, y1 - gap)
 
 
-def ring(cell, tap, around, gap=0, well=True):
+def ring(cell, tap, around, gap=0):
     """A tap ring around the box `around`; an n-tap ring carries its own n-well frame."""
     inner = db.Box(around.left - CLEARANCE, around.bottom - CLEARANCE, around.right + CLEARANCE, around.top + CLEARANCE)
     frame(cell, TAP, inner, TAP_WIDTH, gap)
     implant = NSDM if tap == "n" else PSDM
     frame(cell, implant, inner.enlarged(-IMPLANT, -IMPLANT), TAP_WIDTH + 2 * IMPLANT)
-    if tap == "n" and well:
+    if tap == "n":
         frame(cell, NWELL, inner.enlarged(-WELL, -WELL), TAP_WIDTH + 2 * WELL)
 
 
@@ -66,24 +66,24 @@ def write(name, draw):
     layout.write(os.path.join(out, f"{name}.gds"))
 
 
-def clean_pfet(cell):
+def clean_pfet(cell, gap=0):
+    """The pfet group in its n-tap ring, with one n-well over both."""
     diff = group(cell, "pfet", 0, 0)
-    ring(cell, "n", diff)
+    ring(cell, "n", diff, gap)
     box(cell, NWELL, -CLEARANCE - TAP_WIDTH - WELL, -CLEARANCE - TAP_WIDTH - WELL,
         diff.right + CLEARANCE + TAP_WIDTH + WELL, diff.top + CLEARANCE + TAP_WIDTH + WELL)
 
 
-def clean_nfet(cell):
-    ring(cell, "p", group(cell, "nfet", 0, 0))
+def clean_nfet(cell, gap=0):
+    ring(cell, "p", group(cell, "nfet", 0, 0), gap)
 
 
 def gap_pfet(cell):
-    diff = group(cell, "pfet", 0, 0)
-    ring(cell, "n", diff, gap=GRID)
+    clean_pfet(cell, gap=GRID)
 
 
 def gap_nfet(cell):
-    ring(cell, "p", group(cell, "nfet", 0, 0), gap=GRID)
+    clean_nfet(cell, gap=GRID)
 
 
 def pfet_in_ptap(cell):
