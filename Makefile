@@ -8,7 +8,22 @@ CELLS := opamp_pair opamp_mirror
 # Runs a stage and prints its wall time, keeping its exit status.
 stage = @t0=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - t0 )) s"; exit $$status
 
-.PHONY: all views check test check-rings signoff
+.PHONY: all views check test check-rings signoff tables tables-ci table-files
+
+# Device tables: one ngspice run a device, corner and temperature (m40 is -40 C)
+DEVICES := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
+CORNERS := tt ss ff sf fs
+TEMPS := m40 27 125
+SWEEPS := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),$(foreach t,$(TEMPS),$(d)_$(c)_$(t))))
+PASSIVES := passives/res_xhigh_po.csv passives/cap_mim_m3_1.csv
+MISMATCH := mismatch/vth.csv mismatch/res_xhigh_po.csv
+
+# The list that CI regenerates and holds equal to the committed tables
+CI_SWEEPS := $(DEVICES:%=%_tt_27) nfet_01v8_lvt_ss_m40 nfet_01v8_lvt_ff_125 pfet_01v8_lvt_ss_m40 pfet_01v8_lvt_ff_125
+
+JOBS ?= $(shell nproc)
+TABLES ?= build/tables
+TABLE_FILES ?= $(SWEEPS:%=$(TABLES)/gmid/%.csv) $(PASSIVES:%=$(TABLES)/%) $(MISMATCH:%=$(TABLES)/%)
 
 all: views
 
@@ -28,8 +43,29 @@ check-rings: views
 signoff:
 	signoff run signoff/opamp.toml
 
+tables:
+	$(call stage,tables,$(MAKE) --no-print-directory -B -j$(JOBS) TABLES=tests/cases table-files)
+
+tables-ci:
+	$(MAKE) --no-print-directory -j$(JOBS) TABLES=build/tables \
+	  TABLE_FILES="$(CI_SWEEPS:%=build/tables/gmid/%.csv) $(PASSIVES:%=build/tables/%)" table-files
+
+table-files: $(TABLE_FILES)
+
+# The stem ends in _CORNER_TEMP; the triode table of an lvt device comes from the same run.
+$(TABLES)/gmid/%.csv: char/sweep.sp char/run_sweep $(wildcard char/dut/*.inc)
+	@set -- $$(echo $* | sed 's/_\([a-z]*\)_\([m0-9]*\)$$/ \1 \2/'); \
+	  echo "sweep $$1 $$2 $$3"; char/run_sweep $$1 $$2 $$(echo $$3 | sed 's/^m/-/') $(TABLES)
+
+$(TABLES)/passives/%.csv: char/run_passives char/passives_%.sp
+	@echo "passives $*"; char/run_passives $* $(TABLES)
+
+$(TABLES)/mismatch/%.csv: char/run_mismatch char/mismatch_%.sp $(wildcard char/mismatch/*.inc)
+	@echo "mismatch $*"; char/run_mismatch $* $(TABLES)
+
 check:
 	$(call stage,test,$(MAKE) --no-print-directory test)
+	$(call stage,tables,$(MAKE) --no-print-directory tables-ci)
 	$(call stage,views,$(MAKE) --no-print-directory views)
 	$(call stage,rings,$(MAKE) --no-print-directory check-rings)
 	$(call stage,signoff,$(MAKE) --no-print-directory signoff)

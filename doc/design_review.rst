@@ -4,7 +4,8 @@ Design review findings
 Every finding of the *Design review of the first plan* has a row here, with the
 fix that the design now carries and the test or run that covers it. Cases S1 to
 S3 came later from a second reading of the design and were checked with the short
-decks in ``char/review/``. A finding whose test is not built yet stays on the
+decks in ``char/review/``. R1 and R2 come from the section *Review of the change
+for S1 to S3* of the same document. A finding whose test is not built yet stays on the
 pending list (``signoff/pending``, key ``missing:review:<label>``) until the part
 that tests it lands. The figures in the rows of L1 to O5 are those of the
 *Design review of the first plan* and were not rerun here. The figures of S1 to
@@ -42,7 +43,10 @@ Findings
      - Serious
      - The sizer takes RB(T) from the card's tc1 and tc2, and ``tc_study``
        reruns supply, loop and noise with a stand-in that carries them.
-     - Not built yet: the passive table loader and ``tc_study``.
+     - The passive table carries the card's tc1 and tc2 and the loader
+       applies them. ``tests/mismatch_passives.rs`` holds RB from the loader
+       at -40 and 125 C to a hand calculation from the card. Not built yet:
+       ``tc_study``.
    * - L4
      - The reference current moves by 1.54 times from tt to ff 125 C with RB
        low (about 2 times with L3), and the block draws 407 uA there.
@@ -96,7 +100,9 @@ Findings
      - Serious
      - ``make tables`` writes res_xhigh_po and cap_mim_m3_1 tables at each
        corner.
-     - Not built yet: the passive tables and their spot checks.
+     - ``tests/mismatch_passives.rs``: R per square and C per area from the
+       tables against direct ngspice runs of other sizes, within 2%. CI
+       rebuilds both tables and holds them equal to the committed ones.
    * - O3
      - A deck that requires a ring around every transistor fails a layout that
        rings only the pair and the mirror.
@@ -120,6 +126,28 @@ Findings
      - Minor
      - One order, ``inp inn out vdd vss``.
      - Not built yet: the symbol check through xschem.
+   * - R1
+     - The tables had no source-to-bulk axis, so a stacked M11 needed 0.700 V
+       at tt 27 C where a grounded-source table said 0.605 V, which is the
+       whole margin of the M12 headroom.
+     - Serious
+     - The gm/ID and triode tables carry VSB (nfet_01v8_lvt 0 to 0.8 V,
+       nfet_01v8 0 to 0.2 V, pfet_01v8_lvt 0 to 0.6 V), and every lookup
+       names its VSB.
+     - ``tests/table_spots.rs``: nfet_01v8_lvt at VSB 0.4 V and
+       pfet_01v8_lvt at VBS 0.2 V against direct ngspice runs, within 2%.
+       ``tests/tables.rs``: a VSB past the table is refused. Not built yet:
+       the bias model's ngspice comparison.
+   * - R2
+     - RB's own mismatch, the largest term of the reference current's spread,
+       was in no table.
+     - Serious
+     - The mismatch table holds res_xhigh_po's body and head spreads from
+       fixed-seed samples of the ``tt_mm`` section at w = 0.35, 0.69 and
+       1.41 um.
+     - ``tests/mismatch_passives.rs``: the body spread against a direct run
+       within 2%, and body and head against the card's own mismatch
+       coefficients within 10%.
    * - S1
      - Only the offset bench runs mismatch samples, but a threshold step
        between MB1 and MB2 moves every bias current, and UGF and supply with

@@ -31,6 +31,18 @@ pub enum Error {
 
     #[error("cannot write {path}: {message}")]
     Write { path: PathBuf, message: String },
+
+    #[error("{path}, line {line}: {message}")]
+    Table { path: PathBuf, line: usize, message: String },
+
+    #[error("{path}: {what} = {value} {unit} is outside the table's {min} to {max} {unit}{note}")]
+    OutsideTable { path: PathBuf, what: &'static str, value: f64, unit: &'static str, min: f64, max: f64, note: String },
+
+    #[error("{path}: the table has no {what} {value}")]
+    NotInTable { path: PathBuf, what: &'static str, value: String },
+
+    #[error("invalid query: {0}")]
+    Query(String),
 }
 
 pub type Result<T> = std::result::Result<T, Error>;

@@ -3,6 +3,7 @@ pub mod design;
 pub mod error;
 pub mod layout;
 pub mod pdk;
+pub mod tables;
 pub mod views;
 
 pub use error::{Error, Result};

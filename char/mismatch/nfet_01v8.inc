@@ -1,0 +1,20 @@
+* nfet_01v8 samples, source and bulk grounded
+.option seed=1001
+
+.subckt cell top l=1
+i1 0 g dc {100n*5/l}
+xm g g top top sky130_fd_pr__nfet_01v8 w=5 l={l}
+.ends
+
+vtop top 0 0
+xl1 top samples l=0.15
+xl2 top samples l=0.5
+xl3 top samples l=1
+xl4 top samples l=2
+xl5 top samples l=4
+xl6 top samples l=8
+
+.control
+set device = nfet_01v8
+set points = 6
+.endc

@@ -1,0 +1,119 @@
+* Direct runs at one point of the gm/ID and triode tables, measured without the device's own figures
+.include corner.inc
+
+* nfet_01v8_lvt above its bulk: VGS 0.7, VDS 0.6, VSB 0.4
+vgn gn sn dc 0.7
+vdn dn sn dc 0.6
+vsn sn 0 dc 0.4
+xn dn gn sn 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1
+fn on 0 vdn 1
+rn on 0 1 noisy=0
+
+* pfet_01v8_lvt below its bulk: VSG 0.8, VSD 0.6, VBS 0.2
+vgp gp 0 dc -0.8
+vdp dp 0 dc -0.6
+vbp bp 0 dc 0.2
+xp dp gp 0 bp sky130_fd_pr__pfet_01v8_lvt w=5 l=1
+fp op 0 vdp 1
+rp op 0 1 noisy=0
+
+* nfet_01v8_lvt as Rz: VGS 1.0, VDS 0, VSB 0.4, L 2
+vgt gt st dc 1.0
+vdt dt st dc 0
+vst st 0 dc 0.4
+xt dt gt st 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2
+
+.control
+let step = 1e-3
+
+* the bias point, then one step each way in VGS, VDS and VSB
+op
+set op1 = $curplot
+alter vgn dc = 0.701
+alter vgp dc = -0.801
+op
+set op2 = $curplot
+alter vgn dc = 0.699
+alter vgp dc = -0.799
+op
+set op3 = $curplot
+alter vgn dc = 0.7
+alter vgp dc = -0.8
+alter vdn dc = 0.601
+alter vdp dc = -0.601
+op
+set op4 = $curplot
+alter vdn dc = 0.599
+alter vdp dc = -0.599
+op
+set op5 = $curplot
+alter vdn dc = 0.6
+alter vdp dc = -0.6
+alter vsn dc = 0.399
+alter vbp dc = 0.199
+op
+set op6 = $curplot
+alter vsn dc = 0.401
+alter vbp dc = 0.201
+op
+set op7 = $curplot
+alter vsn dc = 0.4
+alter vbp dc = 0.2
+
+* gate and drain AC currents at 1 MHz
+alter vgn acmag = 1
+alter vgp acmag = 1
+ac lin 1 1meg 1meg
+set ac1 = $curplot
+alter vgn acmag = 0
+alter vgp acmag = 0
+alter vdn acmag = 1
+alter vdp acmag = 1
+ac lin 1 1meg 1meg
+set ac2 = $curplot
+alter vdn acmag = 0
+alter vdp acmag = 0
+
+* drain noise through a copying source into a noiseless 1 Ohm load
+alter vgn acmag = 1
+noise v(on) vgn dec 1 1k 100k
+setplot previous
+set noise1 = $curplot
+alter vgp acmag = 1
+noise v(op) vgp dec 1 1k 100k
+setplot previous
+set noise2 = $curplot
+
+* Rz conductance from the drain's AC current at VDS 0 and 10 mV
+alter vdt acmag = 1
+ac lin 1 1k 1k
+set ac3 = $curplot
+alter vdt dc = 0.01
+ac lin 1 1k 1k
+set ac4 = $curplot
+
+setplot new
+let w = 2 * 3.141592653589793 * 1e6
+let idn = abs({$op1}.vdn#branch)
+let idp = abs({$op1}.vdp#branch)
+let gmn = (abs({$op2}.vdn#branch) - abs({$op3}.vdn#branch)) / (2 * step)
+let gmp = (abs({$op2}.vdp#branch) - abs({$op3}.vdp#branch)) / (2 * step)
+let gdsn = (abs({$op4}.vdn#branch) - abs({$op5}.vdn#branch)) / (2 * step)
+let gdsp = (abs({$op4}.vdp#branch) - abs({$op5}.vdp#branch)) / (2 * step)
+let gmbn = (abs({$op6}.vdn#branch) - abs({$op7}.vdn#branch)) / (2 * step)
+let gmbp = (abs({$op6}.vdp#branch) - abs({$op7}.vdp#branch)) / (2 * step)
+let cggn = abs(imag({$ac1}.vgn#branch)) / w
+let cggp = abs(imag({$ac1}.vgp#branch)) / w
+let cgdn = abs(imag({$ac2}.vgn#branch)) / w
+let cgdp = abs(imag({$ac2}.vgp#branch)) / w
+let cddn = abs(imag({$ac2}.vdn#branch)) / w
+let cddp = abs(imag({$ac2}.vdp#branch)) / w
+let s1kn = {$noise1}.onoise_spectrum[0]^2
+let s100kn = {$noise1}.onoise_spectrum[2]^2
+let s1kp = {$noise2}.onoise_spectrum[0]^2
+let s100kp = {$noise2}.onoise_spectrum[2]^2
+let gt0 = abs(real({$ac3}.vdt#branch))
+let gt10 = abs(real({$ac4}.vdt#branch))
+print idn idp gmn gmp gdsn gdsp gmbn gmbp cggn cggp cgdn cgdp cddn cddp s1kn s100kn s1kp s100kp gt0 gt10
+.endc
+.end

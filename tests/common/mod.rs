@@ -1,0 +1,59 @@
+//! Helpers shared by the spot tests: a deck from tests/cases/spots run by
+//! ngspice at one section and temperature, and its printed figures.
+
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+pub fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// Runs a deck from tests/cases/spots with `section` of the combined library
+/// at `temp_c`, one thread, and returns its printed "name = value" figures.
+/// A missing PDK_ROOT, library or ngspice, a failed run or an error in its
+/// log fails the test.
+pub fn run_spot(deck: &str, section: &str, temp_c: i32) -> HashMap<String, f64> {
+    let pdk_root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set");
+    let library = Path::new(&pdk_root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    assert!(library.is_file(), "no model library at {}", library.display());
+
+    let work = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("spots_{deck}"));
+    let _ = std::fs::remove_dir_all(&work);
+    std::fs::create_dir_all(&work).unwrap();
+    std::fs::copy(root().join("tests/cases/spots").join(deck), work.join(deck)).unwrap();
+    std::fs::write(work.join("corner.inc"), format!(".lib {} {section}\n.temp {temp_c}\n", library.display())).unwrap();
+    std::fs::write(work.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
+
+    let output = Command::new("ngspice")
+        .args(["-b", deck])
+        .current_dir(&work)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice must be on PATH");
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    assert!(output.status.success(), "ngspice failed on {deck}:\n{log}");
+    assert!(!log.to_lowercase().contains("error"), "ngspice reported an error on {deck}:\n{log}");
+
+    let mut figures = HashMap::new();
+    for line in log.lines() {
+        if let Some((name, value)) = line.split_once(" = ") {
+            if let Ok(value) = value.trim().parse::<f64>() {
+                figures.insert(name.trim().to_string(), value);
+            }
+        }
+    }
+    figures
+}
+
+pub fn figure(figures: &HashMap<String, f64>, name: &str) -> f64 {
+    *figures.get(name).unwrap_or_else(|| panic!("the deck printed no {name}"))
+}
+
+/// Fails unless `table` is within `tolerance` (a fraction) of `direct`.
+#[track_caller]
+pub fn within(what: &str, table: f64, direct: f64, tolerance: f64) {
+    let error = (table - direct).abs() / direct.abs();
+    println!("{what}: table {table:.5e}, direct {direct:.5e}, {:.2}%", 100.0 * error);
+    assert!(error <= tolerance, "{what}: table {table:e} against direct {direct:e} is {:.2}% off", 100.0 * error);
+}

@@ -1,0 +1,46 @@
+mod common;
+
+use std::collections::HashMap;
+
+use avenull::tables::{GmIdTable, Point, TriodeTable};
+use common::{figure, root, run_spot, within};
+
+const WIDTH: f64 = 5.0;
+
+/// Checks one saturation row against the deck's figures for one device.
+fn compare(name: &str, point: &Point, figures: &HashMap<String, f64>, suffix: &str) {
+    let get = |what: &str| figure(figures, &format!("{what}{suffix}"));
+    let id = get("id");
+    within(&format!("{name} id_w"), point.id_w, id / WIDTH, 0.02);
+    within(&format!("{name} gm_id"), point.gm_id, get("gm") / id, 0.02);
+    within(&format!("{name} gds_id"), point.gds_id, get("gds") / id, 0.02);
+    within(&format!("{name} gmb_id"), point.gmb_id, get("gmb") / id, 0.02);
+    within(&format!("{name} cgg_w"), point.cgg_w, get("cgg") / WIDTH, 0.02);
+    within(&format!("{name} cgd_w"), point.cgd_w, get("cgd") / WIDTH, 0.02);
+    within(&format!("{name} cdd_w"), point.cdd_w, get("cdd") / WIDTH, 0.02);
+    within(&format!("{name} sid_1k"), point.sid_1k, get("s1k") / WIDTH, 0.02);
+    within(&format!("{name} sid_100k"), point.sid_100k, get("s100k") / WIDTH, 0.02);
+}
+
+#[test]
+fn gm_id_and_triode_rows_match_a_direct_run() {
+    let figures = run_spot("gmid_triode.sp", "tt", 27);
+    let gmid = root().join("tests/cases/gmid");
+
+    let nfet = GmIdTable::open(&gmid, "nfet_01v8_lvt", "tt", 27).unwrap();
+    let point = nfet.lookup_vgs(0.7, 1.0, 0.6, 0.4).unwrap();
+    compare("nfet_01v8_lvt", &point, &figures, "n");
+
+    // the gm/ID lookup lands back on the same row
+    let again = nfet.lookup(point.gm_id, 1.0, 0.6, 0.4).unwrap();
+    within("nfet_01v8_lvt vgs from gm/ID", again.vgs, 0.7, 1e-3);
+
+    let pfet = GmIdTable::open(&gmid, "pfet_01v8_lvt", "tt", 27).unwrap();
+    let point = pfet.lookup_vgs(0.8, 1.0, 0.6, 0.2).unwrap();
+    compare("pfet_01v8_lvt", &point, &figures, "p");
+
+    let triode = TriodeTable::open(&root().join("tests/cases/triode"), "nfet_01v8_lvt", "tt", 27).unwrap();
+    let (gds0_w, gds10_w) = triode.conductance(1.0, 2.0, 0.4).unwrap();
+    within("nfet_01v8_lvt gds0_w", gds0_w, figure(&figures, "gt0") / WIDTH, 0.02);
+    within("nfet_01v8_lvt gds10_w", gds10_w, figure(&figures, "gt10") / WIDTH, 0.02);
+}

@@ -1,0 +1,552 @@
+use std::collections::BTreeSet;
+use std::path::{Path, PathBuf};
+
+use avenull::tables::{table_name, GmIdTable, Mismatch, Passives, TriodeTable};
+use avenull::Result;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases/tables").join(name)
+}
+
+fn tiny() -> GmIdTable {
+    GmIdTable::load(&case("gmid/tiny_tt_27.csv")).unwrap()
+}
+
+fn tiny_triode() -> TriodeTable {
+    TriodeTable::load(&case("triode/tiny_tt_27.csv")).unwrap()
+}
+
+fn passives() -> Passives {
+    Passives::load(&case("passives/res_xhigh_po.csv"), &case("passives/cap_mim_m3_1.csv")).unwrap()
+}
+
+fn mismatch() -> Mismatch {
+    Mismatch::load(&case("mismatch/vth.csv"), &case("mismatch/res_xhigh_po.csv")).unwrap()
+}
+
+#[track_caller]
+fn refused<T>(result: Result<T>, fragments: &[&str]) {
+    let message = match result {
+        Ok(_) => panic!("accepted where an error with {fragments:?} was expected"),
+        Err(error) => error.to_string(),
+    };
+    for fragment in fragments {
+        assert!(message.contains(fragment), "'{message}' lacks '{fragment}'");
+    }
+}
+
+#[track_caller]
+fn close(actual: f64, expected: f64) {
+    assert!((actual - expected).abs() <= 1e-9 * expected.abs(), "{actual} where {expected} was expected");
+}
+
+// Refusals at the table's edges
+
+#[test]
+fn gm_id_above_the_branch_top() {
+    // l = 1 um, vds = 0.2 V, vsb = 0 peaks at 19
+    let table = tiny();
+    refused(
+        table.lookup(19.001, 1.0, 0.2, 0.0),
+        &["tiny_tt_27.csv", "gm/ID = 19.001 1/V is outside the table's 5 to 19 1/V"],
+    );
+    assert!(table.lookup(18.999, 1.0, 0.2, 0.0).is_ok());
+    refused(table.lookup(f64::NAN, 1.0, 0.2, 0.0), &["gm/ID = NaN"]);
+}
+
+#[test]
+fn gm_id_below_the_branch_bottom() {
+    let table = tiny();
+    refused(table.lookup(4.999, 1.0, 0.6, 0.0), &["gm/ID = 4.999 1/V is outside the table's 5 to 20 1/V"]);
+    close(table.lookup(5.0, 1.0, 0.6, 0.0).unwrap().vgs, 0.8);
+}
+
+#[test]
+fn tightest_top_from_the_shorter_length() {
+    // vds = 0.2 V, vsb = 0: l = 1 um peaks at 19, l = 4 um at 20
+    let table = tiny();
+    refused(
+        table.lookup(19.001, 2.0, 0.2, 0.0),
+        &["to 19 1/V", "set by the curve at l = 1 um, vds = 0.2 V, vsb = 0 V"],
+    );
+    assert!(table.lookup(18.999, 2.0, 0.2, 0.0).is_ok());
+}
+
+#[test]
+fn tightest_top_from_the_longer_length() {
+    // vds = 0.6 V, vsb = 0.4 V: l = 1 um peaks at 20, l = 4 um at 18
+    let table = tiny();
+    refused(
+        table.lookup(18.001, 2.0, 0.6, 0.4),
+        &["to 18 1/V", "set by the curve at l = 4 um, vds = 0.6 V, vsb = 0.4 V"],
+    );
+    assert!(table.lookup(17.999, 2.0, 0.6, 0.4).is_ok());
+}
+
+#[test]
+fn tightest_bottom_from_the_longer_length() {
+    // vds = 0.2 V, vsb = 0: l = 1 um ends at 5, l = 4 um at 6
+    let table = tiny();
+    refused(table.lookup(5.999, 2.0, 0.2, 0.0), &["table's 6 to 19 1/V", "set by the curve at l = 4 um, vds = 0.2 V"]);
+    assert!(table.lookup(6.001, 2.0, 0.2, 0.0).is_ok());
+}
+
+#[test]
+fn tightest_bottom_from_the_shorter_length() {
+    // vds = 0.6 V, vsb = 0.4 V: l = 1 um ends at 5.5, l = 4 um at 5
+    let table = tiny();
+    refused(
+        table.lookup(5.499, 2.0, 0.6, 0.4),
+        &["table's 5.5 to 18 1/V", "set by the curve at l = 1 um, vds = 0.6 V"],
+    );
+    assert!(table.lookup(5.501, 2.0, 0.6, 0.4).is_ok());
+}
+
+#[test]
+fn length_past_either_end() {
+    let table = tiny();
+    refused(table.lookup(15.0, 0.999, 0.2, 0.0), &["tiny_tt_27.csv", "l = 0.999 um is outside the table's 1 to 4 um"]);
+    assert!(table.lookup(15.0, 1.0, 0.2, 0.0).is_ok());
+    refused(table.lookup(15.0, 4.001, 0.2, 0.0), &["l = 4.001 um is outside the table's 1 to 4 um"]);
+    assert!(table.lookup(15.0, 4.0, 0.2, 0.0).is_ok());
+}
+
+#[test]
+fn vsb_past_either_end() {
+    let table = tiny();
+    refused(table.lookup(15.0, 1.0, 0.2, 0.401), &["vsb = 0.401 V is outside the table's 0 to 0.4 V"]);
+    assert!(table.lookup(15.0, 1.0, 0.2, 0.4).is_ok());
+    refused(table.lookup(15.0, 1.0, 0.2, -0.001), &["vsb = -0.001 V is outside the table's 0 to 0.4 V"]);
+}
+
+#[test]
+fn vds_past_either_end() {
+    let table = tiny();
+    refused(table.lookup(15.0, 1.0, 0.601, 0.0), &["vds = 0.601 V is outside the table's 0.2 to 0.6 V"]);
+    assert!(table.lookup(15.0, 1.0, 0.6, 0.0).is_ok());
+    refused(table.lookup(15.0, 1.0, 0.199, 0.0), &["vds = 0.199 V is outside the table's 0.2 to 0.6 V"]);
+    assert!(table.lookup(15.0, 1.0, 0.2, 0.0).is_ok());
+}
+
+#[test]
+fn vgs_past_either_end() {
+    let table = tiny();
+    refused(table.lookup_vgs(0.801, 1.0, 0.2, 0.0), &["vgs = 0.801 V is outside the table's 0 to 0.8 V"]);
+    assert!(table.lookup_vgs(0.8, 1.0, 0.2, 0.0).is_ok());
+    refused(table.lookup_vgs(-0.001, 1.0, 0.2, 0.0), &["vgs = -0.001 V is outside the table's 0 to 0.8 V"]);
+    assert!(table.lookup_vgs(0.0, 1.0, 0.2, 0.0).is_ok());
+}
+
+#[test]
+fn triode_past_the_ends() {
+    let table = tiny_triode();
+    refused(table.conductance(1.001, 1.0, 0.0), &["tiny_tt_27.csv", "vgs = 1.001 V is outside the table's 0 to 1 V"]);
+    assert!(table.conductance(1.0, 1.0, 0.0).is_ok());
+    refused(table.conductance(0.5, 0.999, 0.0), &["l = 0.999 um is outside the table's 1 to 4 um"]);
+    assert!(table.conductance(0.5, 1.0, 0.0).is_ok());
+    refused(table.conductance(0.5, 1.0, 0.401), &["vsb = 0.401 V is outside the table's 0 to 0.4 V"]);
+    assert!(table.conductance(0.5, 1.0, 0.4).is_ok());
+}
+
+#[test]
+fn resistor_corner_and_width_not_in_the_table() {
+    let passives = passives();
+    refused(passives.resistor("nominal", 1.41), &["res_xhigh_po.csv", "no corner 'nominal'"]);
+    assert!(passives.resistor("typical", 1.41).is_ok());
+    refused(passives.resistor("typical", 1.4), &["no width w = 1.4 um at the typical corner"]);
+
+    // 0.35 um is drawn at the typical corner only
+    assert!(passives.resistor("typical", 0.35).is_ok());
+    refused(passives.resistor("low", 0.35), &["no width w = 0.35 um at the low corner"]);
+}
+
+#[test]
+fn capacitor_corner_not_in_the_table() {
+    let passives = passives();
+    refused(passives.capacitor("slow"), &["cap_mim_m3_1.csv", "no corner 'slow'"]);
+    assert!(passives.capacitor("high").is_ok());
+}
+
+#[test]
+fn mismatch_device_and_length_not_in_the_table() {
+    let mismatch = mismatch();
+    refused(mismatch.sigma_vt("nfet_01v8", 4.0, 1.0), &["vth.csv", "no device 'nfet_01v8'"]);
+    refused(
+        mismatch.sigma_vt("nfet_01v8_lvt", 4.0, 0.499),
+        &["l = 0.499 um is outside the table's 0.5 to 2 um for nfet_01v8_lvt"],
+    );
+    assert!(mismatch.sigma_vt("nfet_01v8_lvt", 4.0, 0.5).is_ok());
+    refused(
+        mismatch.sigma_vt("pfet_01v8_lvt", 4.0, 2.001),
+        &["l = 2.001 um is outside the table's 0.5 to 2 um for pfet_01v8_lvt"],
+    );
+    assert!(mismatch.sigma_vt("pfet_01v8_lvt", 4.0, 2.0).is_ok());
+}
+
+#[test]
+fn mismatch_resistor_width_not_in_the_table() {
+    let mismatch = mismatch();
+    refused(mismatch.sigma_body(1.0, 10.0), &["res_xhigh_po.csv", "no width w = 1 um"]);
+    refused(mismatch.sigma_head(1.0), &["no width w = 1 um"]);
+    assert!(mismatch.sigma_body(1.41, 10.0).is_ok());
+}
+
+// Files that must not load
+
+type Loader = fn(&Path) -> Result<()>;
+
+fn load_gmid(path: &Path) -> Result<()> {
+    GmIdTable::load(path).map(drop)
+}
+
+fn load_triode(path: &Path) -> Result<()> {
+    TriodeTable::load(path).map(drop)
+}
+
+fn load_vt(path: &Path) -> Result<()> {
+    Mismatch::load(path, &case("mismatch/res_xhigh_po.csv")).map(drop)
+}
+
+fn load_resistor_spread(path: &Path) -> Result<()> {
+    Mismatch::load(&case("mismatch/vth.csv"), path).map(drop)
+}
+
+fn load_resistor(path: &Path) -> Result<()> {
+    Passives::load(path, &case("passives/cap_mim_m3_1.csv")).map(drop)
+}
+
+fn load_capacitor(path: &Path) -> Result<()> {
+    Passives::load(&case("passives/res_xhigh_po.csv"), path).map(drop)
+}
+
+const GARBLED: &[(&str, Loader, usize, &str)] = &[
+    ("gmid/bad_header.csv", load_gmid, 2, "expected the header"),
+    ("gmid/garbled.csv", load_gmid, 5, "vgs = '0.4x' is not a number"),
+    ("gmid/header_only.csv", load_gmid, 2, "no rows"),
+    ("gmid/missing_curve.csv", load_gmid, 6, "expected the curve at l = 4 um, vds = 0.2 V"),
+    ("gmid/missing_last.csv", load_gmid, 11, "ends before the curve at l = 4 um, vds = 0.6 V"),
+    ("gmid/no_comment.csv", load_gmid, 1, "comment"),
+    ("gmid/not_finite.csv", load_gmid, 4, "gm_id = 'nan' is not finite"),
+    ("gmid/repeated_apart.csv", load_gmid, 9, "repeats the one from line 3"),
+    ("gmid/repeated_curve.csv", load_gmid, 15, "repeats the one from line 12"),
+    ("gmid/short_curve.csv", load_gmid, 6, "has 2 vgs points where the first curve has 3"),
+    ("gmid/short_row.csv", load_gmid, 6, "14 fields where the header has 15"),
+    ("gmid/zero_current.csv", load_gmid, 7, "id_w must be positive"),
+    ("triode/bad_header.csv", load_triode, 2, "expected the header"),
+    ("triode/short_curve.csv", load_triode, 6, "has 2 vgs points where the first curve has 3"),
+    ("mismatch/vth_blank_device.csv", load_vt, 4, "blank"),
+    ("mismatch/vth_not_number.csv", load_vt, 4, "sigma_vgs = 'x' is not a number"),
+    ("mismatch/vth_repeated.csv", load_vt, 5, "nfet_01v8_lvt at l = 2 um repeats"),
+    ("mismatch/res_not_finite.csv", load_resistor_spread, 4, "sigma_head = 'inf' is not finite"),
+    ("mismatch/res_repeated.csv", load_resistor_spread, 5, "w = 1.41 um at l = 10 um repeats"),
+    ("passives/res_garbled.csv", load_resistor, 3, "tnom = '25C' is not a number"),
+    ("passives/res_unknown_corner.csv", load_resistor, 4, "corner 'nominal' is not one of"),
+    ("passives/cap_repeated.csv", load_capacitor, 5, "typical repeats"),
+];
+
+#[test]
+fn garbled_files_name_file_and_line() {
+    for &(name, load, line, reason) in GARBLED {
+        let path = case(name);
+        match load(&path) {
+            Ok(()) => panic!("{name} loaded"),
+            Err(error) => {
+                let message = error.to_string();
+                let place = format!("{}, line {line}: ", path.display());
+                assert!(message.starts_with(&place), "{name}: '{message}' is not at '{place}'");
+                assert!(message.contains(reason), "{name}: '{message}' lacks '{reason}'");
+            }
+        }
+    }
+}
+
+#[test]
+fn every_bad_case_file_is_listed() {
+    let good = [
+        "gmid/tiny_tt_27.csv",
+        "gmid/hump_tt_27.csv",
+        "gmid/late_peak_tt_27.csv",
+        "gmid/flat_tt_27.csv",
+        "gmid/tied_peak_tt_27.csv",
+        "triode/tiny_tt_27.csv",
+        "mismatch/vth.csv",
+        "mismatch/res_xhigh_po.csv",
+        "passives/res_xhigh_po.csv",
+        "passives/cap_mim_m3_1.csv",
+    ];
+    let mut bad = BTreeSet::new();
+    for dir in ["gmid", "triode", "mismatch", "passives"] {
+        for entry in std::fs::read_dir(case(dir)).unwrap() {
+            let name = format!("{dir}/{}", entry.unwrap().file_name().to_string_lossy());
+            if !good.contains(&name.as_str()) {
+                bad.insert(name);
+            }
+        }
+    }
+    let listed: BTreeSet<String> = GARBLED.iter().map(|(name, ..)| name.to_string()).collect();
+    assert_eq!(bad, listed);
+}
+
+#[test]
+fn missing_files_name_the_file() {
+    refused(GmIdTable::open(&case("gmid"), "nfet_01v8", "tt", 27), &["cannot read", "gmid/nfet_01v8_tt_27.csv"]);
+    refused(
+        TriodeTable::open(&case("triode"), "pfet_01v8_lvt", "ss", -40),
+        &["cannot read", "triode/pfet_01v8_lvt_ss_m40.csv"],
+    );
+    refused(Mismatch::open(&case("gmid")), &["cannot read", "gmid/vth.csv"]);
+    refused(Passives::open(&case("gmid")), &["cannot read", "gmid/res_xhigh_po.csv"]);
+}
+
+// Interpolation against hand values
+
+#[test]
+fn linear_in_gm_id() {
+    // l = 1 um, vds = 0.6 V, vsb = 0: gm/ID 16 is 0.8 of the way from 20 at
+    // vgs 0.2 V to 15 at vgs 0.4 V
+    let point = tiny().lookup(16.0, 1.0, 0.6, 0.0).unwrap();
+    close(point.gm_id, 16.0);
+    close(point.vgs, 0.2 + 0.8 * 0.2);
+    close(point.gds_id, 0.24 + 0.8 * (0.28 - 0.24));
+    close(point.ft, 2e8 + 0.8 * 2e8);
+}
+
+#[test]
+fn logarithmic_in_current_and_noise() {
+    // same point: id_w 1e-7 to 1e-6 and sid_1k 4e-23 to 4e-22 rise by ten,
+    // so 0.8 of the way is a factor of 10^0.8, not 1e-7 + 0.8 * 9e-7
+    let point = tiny().lookup(16.0, 1.0, 0.6, 0.0).unwrap();
+    close(point.id_w, 1e-7 * 10f64.powf(0.8));
+    close(point.sid_1k, 4e-23 * 10f64.powf(0.8));
+    close(point.sid_100k, 1e-25 * 10f64.powf(0.8));
+}
+
+#[test]
+fn logarithmic_in_length() {
+    // ln(sqrt 2) is a quarter of the way from ln 1 to ln 4; at gm/ID 15 both
+    // lengths sit on a table row (vds = 0.6 V, vsb = 0)
+    let point = tiny().lookup(15.0, 2f64.sqrt(), 0.6, 0.0).unwrap();
+    close(point.ft, 0.75 * 4e8 + 0.25 * 1e8);
+    close(point.cgg_w, 0.75 * 1e-15 + 0.25 * 4e-15);
+    close(point.gds_id, 0.75 * 0.28 + 0.25 * 0.07);
+
+    // ln(id_w) = 0.75 ln(1e-6) + 0.25 ln(2.5e-7), i.e. 1e-6 * 0.25^0.25
+    close(point.id_w, 1e-6 / 2f64.sqrt());
+}
+
+#[test]
+fn linear_in_vsb() {
+    // l = 1 um, vds = 0.2 V, gm/ID 15: gmb_id 3 at vsb 0 and 4.2 at 0.4 V
+    let point = tiny().lookup(15.0, 1.0, 0.2, 0.1).unwrap();
+    close(point.gmb_id, 0.75 * 3.0 + 0.25 * 4.2);
+    close(point.vgs, 0.4);
+}
+
+#[test]
+fn linear_in_vds() {
+    // l = 1 um, vsb = 0, gm/ID 15: cgd_w 1.2e-16 at vds 0.2 V and 1.6e-16
+    // at 0.6 V; sid_1k 1e-22 and 4e-22 weigh in as 4^0.25
+    let point = tiny().lookup(15.0, 1.0, 0.3, 0.0).unwrap();
+    close(point.cgd_w, 0.75 * 1.2e-16 + 0.25 * 1.6e-16);
+    close(point.sid_1k, 1e-22 * 2f64.sqrt());
+}
+
+#[test]
+fn by_gate_voltage() {
+    // vgs 0.3 V is half way between rows at 0.2 and 0.4 V
+    let point = tiny().lookup_vgs(0.3, 1.0, 0.6, 0.0).unwrap();
+    close(point.gm_id, 17.5);
+    close(point.id_w, (1e-7 * 1e-6f64).sqrt());
+}
+
+#[test]
+fn triode_conductance() {
+    // vgs 0.75 V: gds0_w 7.5e-6 at l = 1 um and 1.875e-6 at l = 4 um,
+    // weighed 0.75 and 0.25 at l = sqrt 2 um
+    let (gds0, gds10) = tiny_triode().conductance(0.75, 2f64.sqrt(), 0.0).unwrap();
+    close(gds0, 0.75 * 7.5e-6 + 0.25 * 1.875e-6);
+    close(gds10, 0.75 * 6.75e-6 + 0.25 * 1.6875e-6);
+}
+
+#[test]
+fn tied_peak_starts_at_the_higher_gate_voltage() {
+    let table = GmIdTable::load(&case("gmid/tied_peak_tt_27.csv")).unwrap();
+    close(table.lookup(20.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.3);
+
+    // 19 is a quarter of the way from 20 at 0.3 V to 16 at 0.4 V
+    close(table.lookup(19.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.325);
+}
+
+#[test]
+fn branch_is_the_last_falling_run() {
+    // the first hump reaches 20, the second 14 at 0.6 V, and the branch is the second
+    let table = GmIdTable::load(&case("gmid/hump_tt_27.csv")).unwrap();
+    refused(table.lookup(14.001, 1.0, 0.5, 0.0), &["table's 2 to 14 1/V"]);
+    close(table.lookup(14.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.6);
+
+    // 12 is half way from 14 at 0.6 V to 10 at 0.7 V
+    close(table.lookup(12.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.65);
+}
+
+#[test]
+fn branch_starts_at_the_highest_peak() {
+    // the first hump reaches 16 at 0.2 V; the branch is 20 at 0.5 V onwards
+    let table = GmIdTable::load(&case("gmid/late_peak_tt_27.csv")).unwrap();
+    close(table.lookup(16.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.58);
+    refused(table.lookup(20.001, 1.0, 0.5, 0.0), &["table's 2 to 20 1/V"]);
+    close(table.lookup(2.0, 1.0, 0.5, 0.0).unwrap().vgs, 1.0);
+}
+
+#[test]
+fn branch_runs_through_a_repeated_value() {
+    // gm/ID 20, 16, 16, 12, 8 from vgs 0.1 V: 10 is half way from 12 to 8
+    let table = GmIdTable::load(&case("gmid/flat_tt_27.csv")).unwrap();
+    let point = table.lookup(10.0, 1.0, 0.5, 0.0).unwrap();
+    close(point.vgs, 0.45);
+    close(point.id_w, 1.6e-8 * 2f64.sqrt());
+    close(table.lookup(16.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.2);
+}
+
+// Passives and mismatch against hand values
+
+#[test]
+fn resistance_over_temperature() {
+    // typical, w = 1.41 um, l = 14.3 um: body 2000 * (14.3 - 0.2) / 1.41 = 20000 ohm
+    // and heads 2 * 150 ohm at tnom = 25 C
+    let resistor = passives().resistor("typical", 1.41).unwrap().clone();
+    close(resistor.resistance(14.3, 25.0).unwrap(), 20300.0);
+
+    // -40 C, dT = -65: body 1 + 2.47e-3 * 65 + 2.7e-6 * 4225 = 1.1719575,
+    // head 1 + 4.3e-4 * 65 - 1.3e-5 * 4225 = 0.973025
+    close(resistor.resistance(14.3, -40.0).unwrap(), 20000.0 * 1.1719575 + 300.0 * 0.973025);
+
+    // 125 C, dT = 100: body 1 - 0.247 + 0.027 = 0.78, head 1 - 0.043 - 0.13 = 0.827
+    close(resistor.resistance(14.3, 125.0).unwrap(), 20000.0 * 0.78 + 300.0 * 0.827);
+}
+
+#[test]
+fn resistance_at_the_low_corner() {
+    // 1800 * 14.1 / 1.41 + 2 * 140
+    let resistor = passives().resistor("low", 1.41).unwrap().clone();
+    close(resistor.resistance(14.3, 25.0).unwrap(), 18280.0);
+}
+
+#[test]
+fn capacitance_from_area_and_edge() {
+    // 10 by 20 um: 200 um^2 * 2e-15 + 60 um * 4e-17
+    let capacitor = passives().capacitor("typical").unwrap().clone();
+    close(capacitor.capacitance(10.0, 20.0).unwrap(), 4e-13 + 2.4e-15);
+}
+
+#[test]
+fn sigma_vt_from_avt() {
+    // l = 0.5 um: 5 mV um / sqrt(4 * 0.5 um^2)
+    let mismatch = mismatch();
+    close(mismatch.sigma_vt("nfet_01v8_lvt", 4.0, 0.5).unwrap(), 0.005 / 2f64.sqrt());
+
+    // l = 0.5 * sqrt 2 um is a quarter of the way in ln(l) from 0.5 to 2 um
+    let l = 0.5 * 2f64.sqrt();
+    close(mismatch.sigma_vt("nfet_01v8_lvt", 4.0, l).unwrap(), (0.75 * 0.005 + 0.25 * 0.004) / (4.0 * l).sqrt());
+}
+
+#[test]
+fn sigma_vt_from_lengths_listed_longest_first() {
+    // pfet_01v8_lvt lists l = 2 um (avt 5 mV um) before 0.5 um (6 mV um)
+    let l = 0.5 * 2f64.sqrt();
+    let sigma = mismatch().sigma_vt("pfet_01v8_lvt", 4.0, l).unwrap();
+    close(sigma, (0.75 * 0.006 + 0.25 * 0.005) / (4.0 * l).sqrt());
+}
+
+#[test]
+fn resistor_spread_from_pelgrom_coefficients() {
+    // w = 1.41 um has rows at l = 10 and 4 um: a_body 0.0141 and 0.0161 pool
+    // to 0.0151, a_head 0.0094 and 0.0104 to 0.0099; w = 0.35 um has one row
+    let mismatch = mismatch();
+    close(mismatch.sigma_body(1.41, 10.0).unwrap(), 0.0151 / 14.1f64.sqrt());
+    close(mismatch.sigma_head(1.41).unwrap(), 0.0099 / 1.41f64.sqrt());
+    close(mismatch.sigma_body(0.35, 10.0).unwrap(), 0.02 / 3.5f64.sqrt());
+    close(mismatch.sigma_head(0.35).unwrap(), 0.01 / 0.35f64.sqrt());
+}
+
+#[test]
+fn whole_resistor_spread() {
+    // l = 14.3 um at tnom: body 20000 ohm, heads 300 ohm, adding in quadrature
+    let resistor = passives().resistor("typical", 1.41).unwrap().clone();
+    let body = 20000.0 * 0.0151 / (1.41 * 14.3f64).sqrt();
+    let heads = 300.0 * 0.0099 / 1.41f64.sqrt();
+    close(mismatch().sigma_resistor(&resistor, 14.3).unwrap(), body.hypot(heads) / 20300.0);
+}
+
+// Committed tables
+
+const DEVICES: [&str; 4] = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"];
+const CORNERS: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
+const TEMPS: [i32; 3] = [-40, 27, 125];
+
+fn csv_names(dir: &Path) -> BTreeSet<String> {
+    let entries = std::fs::read_dir(dir).unwrap_or_else(|error| panic!("{}: {error}", dir.display()));
+    entries
+        .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
+        .filter(|name| name.ends_with(".csv"))
+        .collect()
+}
+
+fn sweep_names(devices: &[&str]) -> BTreeSet<String> {
+    let mut names = BTreeSet::new();
+    for device in devices {
+        for corner in CORNERS {
+            for temp in TEMPS {
+                names.insert(table_name(device, corner, temp));
+            }
+        }
+    }
+    names
+}
+
+#[test]
+fn committed_tables_load() {
+    let tables = root().join("tests/cases");
+
+    // gm/ID, every device
+    let gmid = csv_names(&tables.join("gmid"));
+    assert_eq!(gmid.len(), 60);
+    assert_eq!(gmid, sweep_names(&DEVICES));
+    for name in &gmid {
+        GmIdTable::load(&tables.join("gmid").join(name)).unwrap_or_else(|error| panic!("{error}"));
+    }
+
+    // triode, lvt devices only
+    let triode = csv_names(&tables.join("triode"));
+    assert_eq!(triode.len(), 30);
+    assert_eq!(triode, sweep_names(&["nfet_01v8_lvt", "pfet_01v8_lvt"]));
+    for name in &triode {
+        let table = TriodeTable::load(&tables.join("triode").join(name)).unwrap_or_else(|error| panic!("{error}"));
+        let (gds0, _) = table.conductance(1.0, 1.0, 0.0).unwrap_or_else(|error| panic!("{name}: {error}"));
+        assert!(gds0 > 0.0, "{name}: gds0_w = {gds0}");
+    }
+
+    Mismatch::open(&tables.join("mismatch")).unwrap_or_else(|error| panic!("{error}"));
+    Passives::open(&tables.join("passives")).unwrap_or_else(|error| panic!("{error}"));
+}
+
+#[track_caller]
+fn reaches_gm_id_10(device: &str) {
+    let dir = root().join("tests/cases/gmid");
+    for corner in CORNERS {
+        for temp in TEMPS {
+            let table = GmIdTable::open(&dir, device, corner, temp).unwrap_or_else(|error| panic!("{error}"));
+            table.lookup(10.0, 1.0, 0.6, 0.0).unwrap_or_else(|error| panic!("{error}"));
+        }
+    }
+}
+
+#[test]
+fn committed_tables_reach_gm_id_10() {
+    for device in ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"] {
+        reaches_gm_id_10(device);
+    }
+}

@@ -19,13 +19,45 @@ Geometry comes from `design/opamp.toml`. Each cell sits in one tap ring, and eac
 |---|---|
 | `make` | builds the generator and writes every view into `build/` (`build/gds/CELL.gds`, `build/netlist/CELL.spice`) |
 | `make check-rings` | runs the guard-ring deck on every built cell and prints the count of unringed transistors of each |
-| `make check` | runs the unit tests, builds every view, runs the guard-ring deck, runs `signoff run signoff/opamp.toml` once, and prints each stage's time |
+| `make tables` | reruns every device sweep, the mismatch samples and the passive fits into `tests/cases/`, in parallel on `JOBS` cores (all of them by default), and prints its time |
+| `make tables-ci` | reruns the CI list of tables into `build/tables/` |
+| `make check` | runs the unit tests, rebuilds the CI list of tables, builds every view, runs the guard-ring deck, runs `signoff run signoff/opamp.toml` once, and prints each stage's time |
 
 `.ci/run` installs what the build needs, runs `make check` and prints `signoff/pending`.
 
 ## Sign-off
 
 The project needs the `signoff` command, which runs the kit's DRC, LVS with Magic and Netgen, extraction and the benches against the specification in `signoff/opamp.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that rows are still on the pending list.
+
+## Device tables
+
+The sizer works from tables of the kit's own models, not from square-law fits. Every table is a CSV file whose first line names the command that wrote it. `make tables` writes all of them into `tests/cases/`, where they are committed, and the loader in `src/tables` reads them. The sweeps load `libs.tech/combined/sky130.lib.spice`, run one ngspice a table on one thread, and fail on any error or warning in the log or on a wrong count of rows.
+
+**gm/ID tables** (`gmid/DEVICE_CORNER_TEMP.csv`, with -40 C written as `m40`) cover nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss, ff, sf and fs and at -40, 27 and 125 C. Every device is 5 um wide, the finger width that the generator draws, at lengths of 0.15 (0.35 for pfet_01v8_lvt), 0.5, 1, 2, 4 and 8 um. VGS runs from 0 to 1.8 V in 25 mV steps at VDS of 0.1, 0.3, 0.6 and 0.9 V. The source sits above the bulk where the block needs it: nfet_01v8_lvt at VSB of 0 to 0.8 V and pfet_01v8_lvt at 0 to 0.6 V in 0.2 V steps, nfet_01v8 at 0, 0.1 and 0.2 V, and pfet_01v8 at 0 only. Voltages are magnitudes, so for a pfet `vgs` is VSG and `vsb` is VBS.
+
+| Column | Unit | Meaning |
+|---|---|---|
+| `l`, `vds`, `vsb`, `vgs` | um, V | length and bias |
+| `id_w` | A/um | channel current per width |
+| `gm_id`, `gds_id`, `gmb_id` | 1/V | gm, gds and gmb over ID |
+| `cgg_w` | F/um | gate capacitance with the three overlaps |
+| `cgd_w` | F/um | gate-to-drain capacitance with its overlap |
+| `cdd_w` | F/um | drain capacitance with the gate overlap and the drain junction |
+| `ft` | Hz | gm / (2 pi cgg) |
+| `vdsat` | V | the model's saturation voltage |
+| `sid_1k`, `sid_100k` | A^2/Hz per um | drain noise current density at 1 kHz and 100 kHz |
+
+ID is the model's channel current, not the drain terminal's, so that drain leakage in deep weak inversion cannot fake a gm/ID peak. The loader looks up a gm/ID on the falling run of each curve that ends at 1.8 V. For most curves that run starts at the weak-inversion peak. pfet_01v8 has a second hump in moderate inversion on 218 of its 360 curves (at l = 0.15 um it rises from 14.2 to 15.4 1/V between VSG of 0.45 and 0.68 V at tt 27 C), and there the branch starts at that hump, so a higher gm/ID is refused with the range that the curve offers.
+
+**Triode tables** (`triode/DEVICE_CORNER_TEMP.csv`) hold the conductance of nfet_01v8_lvt and pfet_01v8_lvt at every corner, temperature, length and VSB above, for the Rz device. `gds0_w` is the conductance per um at VDS = 0 and `gds10_w` at VDS = 10 mV, both from the terminal currents 1 mV either side, so they include the diffusion resistance that the model's own gds leaves out (about 0.8% at l = 2 um). `id10_w` is the current per um at 10 mV.
+
+`make tables JOBS=8` took 214 s on this project's 8-core build machine on 2026-12-25 (the stage time that it printed), and wrote every table byte for byte equal to the committed ones.
+
+**Mismatch tables** come from fixed-seed samples of the library's `tt_mm` section. `mismatch/vth.csv` holds, for each of the four transistors 5 um wide at each table length, the sigma of VGS over 200 diode-connected samples at 100 nA per square (W/L), near threshold, and the Pelgrom coefficient `avt` = sigma sqrt(W L) in V um. `mismatch/res_xhigh_po.csv` holds res_xhigh_po at w = 0.35, 0.69 and 1.41 um and l = 0.7 and 4 um, 1000 samples a size driven by a DC current: the relative sigma of the body and of one head, with `a_body` = sigma sqrt(W L) and `a_head` = sigma sqrt(W). The loader averages `a_body` and `a_head` over the lengths of a width. ngspice draws each head of a resistor on its own, where the card gives both heads one parameter, so the table counts each head as a sample of one head, and the loader adds the two heads as one term (the larger of the two readings).
+
+**Passive tables** hold res_xhigh_po at w = 0.35, 0.69 and 1.41 um (`passives/res_xhigh_po.csv`: ohm per square of the body, the card's length loss `dl`, ohm per head) and cap_mim_m3_1 (`passives/cap_mim_m3_1.csv`: F/um^2 of area and F/um of edge), each at its typical, low and high corner, which are the library sections tt, ll and hh. Both are fitted to ngspice runs of several sizes at 25 C. ngspice leaves out the body's temperature coefficients (finding L3 of the *Design review of the first plan*), so the resistor table also carries the card's tc1, tc2 and tnom for the body and the head, and the loader applies them: R(T) = R_square (L - dl) / W (1 + tc1 dT + tc2 dT^2) + 2 R_head (1 + tc1 dT + tc2 dT^2) with the head's own coefficients, dT = T - tnom.
+
+The loader interpolates linearly in gm/ID, VDS and VSB and in ln(L) between lengths, and it takes ID and noise as their logarithms. A query outside a table (a gm/ID past the branch, a length, VDS or VSB past the ends, a corner or temperature with no file) is an error that names the quantity and the table's range. It is never clamped. A missing file or a garbled line is an error that names the file and the line.
 
 ## Guard rings
 
