@@ -53,14 +53,14 @@ tables-ci:
 table-files: $(TABLE_FILES)
 
 # The stem ends in _CORNER_TEMP; the triode table of an lvt device comes from the same run.
-$(TABLES)/gmid/%.csv: char/sweep.sp char/run_sweep $(wildcard char/dut/*.inc)
+$(TABLES)/gmid/%.csv: char/sweep.sp char/run_sweep char/ngspice.sh $(wildcard char/dut/*.inc)
 	@set -- $$(echo $* | sed 's/_\([a-z]*\)_\([m0-9]*\)$$/ \1 \2/'); \
 	  echo "sweep $$1 $$2 $$3"; char/run_sweep $$1 $$2 $$(echo $$3 | sed 's/^m/-/') $(TABLES)
 
-$(TABLES)/passives/%.csv: char/run_passives char/passives_%.sp
+$(TABLES)/passives/%.csv: char/run_passives char/ngspice.sh char/passives_%.sp
 	@echo "passives $*"; char/run_passives $* $(TABLES)
 
-$(TABLES)/mismatch/%.csv: char/run_mismatch char/mismatch_%.sp $(wildcard char/mismatch/*.inc)
+$(TABLES)/mismatch/%.csv: char/run_mismatch char/ngspice.sh char/mismatch_%.sp $(wildcard char/mismatch/*.inc)
 	@echo "mismatch $*"; char/run_mismatch $* $(TABLES)
 
 check:

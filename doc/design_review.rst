@@ -8,8 +8,9 @@ decks in ``char/review/``. R1 and R2 come from the section *Review of the change
 for S1 to S3* of the same document. A finding whose test is not built yet stays on the
 pending list (``signoff/pending``, key ``missing:review:<label>``) until the part
 that tests it lands. The figures in the rows of L1 to O5 are those of the
-*Design review of the first plan* and were not rerun here. The figures of S1 to
-S3 come from the runs in the last section.
+*Design review of the first plan*, and those of R1 and R2 are those of its
+section *Review of the change for S1 to S3*; none of them were rerun here. The
+figures of S1 to S3 come from the runs in the last section.
 
 Findings
 --------

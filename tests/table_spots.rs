@@ -43,4 +43,12 @@ fn gm_id_and_triode_rows_match_a_direct_run() {
     let (gds0_w, gds10_w) = triode.conductance(1.0, 2.0, 0.4).unwrap();
     within("nfet_01v8_lvt gds0_w", gds0_w, figure(&figures, "gt0") / WIDTH, 0.02);
     within("nfet_01v8_lvt gds10_w", gds10_w, figure(&figures, "gt10") / WIDTH, 0.02);
+
+    // printed for the README, not held to a limit: the diffusion resistance
+    // that the model's own gds leaves out
+    let (model, terminal) = (figure(&figures, "gtmodel"), figure(&figures, "gt0"));
+    println!(
+        "nfet_01v8_lvt gds at VDS = 0: model {model:.5e}, terminal {terminal:.5e}, {:.2}% apart",
+        100.0 * (model / terminal - 1.0)
+    );
 }

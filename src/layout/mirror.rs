@@ -36,9 +36,8 @@ pub fn draw(mirror: &Mirror) -> Result<Layout> {
             dummy: false,
         })
         .collect();
-    let island_length = |n: usize| n as Nm * mos.length + (n as Nm + 1) * g.region;
-    let main_x = island_length(1) + r.diff_spacing;
-    let right_x = main_x + island_length(fingers.len()) + r.diff_spacing;
+    let main_x = g.island_length(1) + r.diff_spacing;
+    let right_x = main_x + g.island_length(fingers.len()) + r.diff_spacing;
 
     // rails: d3 then d4 below the diffusion, the gate rail above
     let channel_y = |i: Nm| -(RAIL_GAP + RAIL / 2 + i * (RAIL + RAIL_GAP));
@@ -75,7 +74,7 @@ pub fn draw(mirror: &Mirror) -> Result<Layout> {
     drop_to_rail(&mut layout, kit, link, rails[0].1);
     drop_to_rail(&mut layout, kit, link, gate_y);
 
-    let x_end = right_x + island_length(1);
+    let x_end = right_x + g.island_length(1);
     let rail_x0 = link.x0 - r.m2_enclosure_via_one - 100;
     let rail_x1 = x_end + LINK_CLEARANCE;
     for (i, (net, y)) in rails.iter().enumerate() {

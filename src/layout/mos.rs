@@ -87,6 +87,14 @@ pub struct IslandGrid {
     pub pad_top: Nm,
 }
 
+impl IslandGrid {
+    /// Length of the diffusion of an island of `fingers` gates: a region at
+    /// each end and one between each pair of gates.
+    pub fn island_length(&self, fingers: usize) -> Nm {
+        fingers as Nm * self.pitch + self.region
+    }
+}
+
 pub fn grid(kit: Kit, mos: &Mos) -> IslandGrid {
     let r = kit.rules();
     let head_width = (r.licon_size + 2 * r.licon_poly_enclosure).max(mos.length);
@@ -112,8 +120,7 @@ pub fn draw_island(kit: Kit, mos: &Mos, fingers: &[Finger]) -> Result<(Layout, I
     let nets = regions(fingers)?;
     let g = grid(kit, mos);
     let w = mos.width;
-    let n = fingers.len() as Nm;
-    let length = n * mos.length + (n + 1) * g.region;
+    let length = g.island_length(fingers.len());
     let diff = Rect::new(0, 0, length, w);
     let mut layout = Layout::new("island");
     layout.rect(Layer::Diff, diff);

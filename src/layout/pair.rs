@@ -35,11 +35,10 @@ pub fn draw(pair: &Pair) -> Result<Layout> {
     let mut layout = Layout::new("opamp_pair");
 
     let dummy = vec![Finger::dummy("vdd")];
-    let island_length = |n: usize| n as Nm * mos.length + (n as Nm + 1) * g.region;
-    let dummy_length = island_length(1);
+    let dummy_length = g.island_length(1);
     let main_x = dummy_length + r.diff_spacing;
     let rows = pair.rows();
-    let main_length = island_length(rows[0].len());
+    let main_length = g.island_length(rows[0].len());
     let right_x = main_x + main_length + r.diff_spacing;
     let x_end = right_x + dummy_length;
 

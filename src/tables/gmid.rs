@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use super::{bracket, lerp, outside, table_name, Axis, Grid, Sheet};
+use super::{lerp, table_name, Axis, Grid, Sheet};
 use crate::error::{Error, Result};
 
 const COLUMNS: &[&str] = &[
@@ -137,23 +137,20 @@ impl GmIdTable {
             });
         }
 
-        let rows = neighbours.iter().map(|(index, weight)| {
-            let n = self.grid.position(index);
-            (on_branch(&self.grid.curves[n].rows, self.branches[n], gm_id), *weight)
-        });
-        Ok(Point::from_row(&weighted_sum(rows)))
+        let rows: Vec<(Vec<f64>, f64)> = neighbours
+            .iter()
+            .map(|(index, weight)| {
+                let n = self.grid.position(index);
+                (on_branch(&self.grid.curves[n].rows, self.branches[n], gm_id), *weight)
+            })
+            .collect();
+        Ok(Point::from_row(&weighted_sum(&rows)))
     }
 
     /// The point at a given gate voltage, anywhere on the curves.
     pub fn lookup_vgs(&self, vgs: f64, l: f64, vds: f64, vsb: f64) -> Result<Point> {
-        let neighbours = self.grid.neighbours(&self.path, &[vsb, vds, l], &[false, false, true])?;
-        let sweep = &self.grid.sweep;
-        let along = bracket(sweep, vgs, false).ok_or_else(|| outside(&self.path, "vgs", vgs, "V", sweep))?;
-        let rows = neighbours.iter().flat_map(|(index, weight)| {
-            let rows = &self.grid.curves[self.grid.position(index)].rows;
-            along.iter().map(move |&(i, w)| (rows[i].clone(), weight * w))
-        });
-        Ok(Point::from_row(&weighted_sum(rows)))
+        let rows = self.grid.rows_at(&self.path, &[vsb, vds, l], &[false, false, true], vgs)?;
+        Ok(Point::from_row(&weighted_sum(&rows)))
     }
 }
 
@@ -187,10 +184,10 @@ fn on_branch(rows: &[Vec<f64>], (first, last): (usize, usize), gm_id: f64) -> Ve
     rows[last].clone()
 }
 
-fn weighted_sum(rows: impl Iterator<Item = (Vec<f64>, f64)>) -> Vec<f64> {
+fn weighted_sum<R: AsRef<[f64]>>(rows: &[(R, f64)]) -> Vec<f64> {
     let mut sum = vec![0.0; COLUMNS.len()];
     for (row, weight) in rows {
-        for (total, value) in sum.iter_mut().zip(row) {
+        for (total, value) in sum.iter_mut().zip(row.as_ref()) {
             *total += weight * value;
         }
     }

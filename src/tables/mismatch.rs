@@ -1,16 +1,13 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use super::{bracket, positive, Resistor, Sheet};
+use super::{bracket, positive, Resistor, Sheet, SAME_SIZE};
 use crate::error::{Error, Result};
 
 const VT_COLUMNS: &[&str] = &["device", "l", "w", "id", "samples", "seed", "vgs_mean", "sigma_vgs", "avt"];
 
 const RESISTOR_COLUMNS: &[&str] =
     &["w", "l", "samples", "seed", "r_body", "sigma_body", "a_body", "r_head", "sigma_head", "a_head"];
-
-/// Widths closer than this (um) are the same drawn width.
-const SAME_WIDTH: f64 = 1e-6;
 
 /// Pelgrom coefficients of the resistor at one body width: the mean of the
 /// rows at that width, one row a body length.
@@ -41,10 +38,9 @@ impl Mismatch {
         let mut rows: BTreeMap<String, Vec<(f64, f64)>> = BTreeMap::new();
         for record in &sheet.records {
             let device = record.fields[0].clone();
-            for column in 1..VT_COLUMNS.len() {
-                sheet.number(record, column)?;
-            }
-            let (l, avt) = (sheet.number(record, 1)?, sheet.number(record, 8)?);
+            let numbers =
+                (1..VT_COLUMNS.len()).map(|column| sheet.number(record, column)).collect::<Result<Vec<f64>>>()?;
+            let (l, avt) = (numbers[0], numbers[7]);
             if device.is_empty() {
                 return Err(sheet.error(record.line, "the device is blank".into()));
             }
@@ -75,8 +71,8 @@ impl Mismatch {
             if w <= 0.0 || l <= 0.0 {
                 return Err(sheet.error(record.line, "w and l must be positive".into()));
             }
-            match resistor.iter_mut().find(|s| (s.w - w).abs() < SAME_WIDTH) {
-                Some(spread) if spread.lengths.iter().any(|&other| (other - l).abs() < SAME_WIDTH) => {
+            match resistor.iter_mut().find(|s| (s.w - w).abs() < SAME_SIZE) {
+                Some(spread) if spread.lengths.iter().any(|&other| (other - l).abs() < SAME_SIZE) => {
                     return Err(sheet.error(record.line, format!("w = {w} um at l = {l} um repeats")));
                 }
                 Some(spread) => {
@@ -142,7 +138,7 @@ impl Mismatch {
     }
 
     fn spread(&self, w: f64) -> Result<&Spread> {
-        self.resistor.iter().find(|s| (s.w - w).abs() < SAME_WIDTH).ok_or_else(|| Error::NotInTable {
+        self.resistor.iter().find(|s| (s.w - w).abs() < SAME_SIZE).ok_or_else(|| Error::NotInTable {
             path: self.resistor_path.clone(),
             what: "width",
             value: format!("w = {w} um"),

@@ -18,6 +18,9 @@ use crate::error::{Error, Result};
 /// decimal rounding, so that 4 * 0.2 still finds vsb = 0.8.
 const SNAP: f64 = 1e-9;
 
+/// Drawn widths or lengths closer than this (um) are the same size.
+const SAME_SIZE: f64 = 1e-6;
+
 /// File name of a swept table, with -40 C written as m40.
 pub fn table_name(device: &str, corner: &str, temp_c: i32) -> String {
     let temp = if temp_c < 0 { format!("m{}", -temp_c) } else { temp_c.to_string() };
@@ -204,6 +207,21 @@ impl Grid {
     fn bracket(&self, path: &Path, a: usize, value: f64, log: bool) -> Result<Vec<(usize, f64)>> {
         let axis = &self.axes[a];
         bracket(&self.values[a], value, log).ok_or_else(|| outside(path, axis.name, value, axis.unit, &self.values[a]))
+    }
+
+    /// Weighted rows around a point given on every outer axis and a gate
+    /// voltage, the inner sweep of both swept tables, refusing a point off
+    /// the table.
+    fn rows_at(&self, path: &Path, point: &[f64], log: &[bool], vgs: f64) -> Result<Vec<(&[f64], f64)>> {
+        let neighbours = self.neighbours(path, point, log)?;
+        let along = bracket(&self.sweep, vgs, false).ok_or_else(|| outside(path, "vgs", vgs, "V", &self.sweep))?;
+        Ok(neighbours
+            .iter()
+            .flat_map(|(index, weight)| {
+                let rows = &self.curves[self.position(index)].rows;
+                along.iter().map(move |&(i, w)| (rows[i].as_slice(), weight * w))
+            })
+            .collect())
     }
 
     /// Weighted curve indices around a point given on every outer axis.

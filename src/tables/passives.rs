@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use super::{positive, Sheet};
+use super::{positive, Sheet, SAME_SIZE};
 use crate::error::{Error, Result};
 
 const RESISTOR_COLUMNS: &[&str] =
@@ -9,9 +9,6 @@ const RESISTOR_COLUMNS: &[&str] =
 const CAPACITOR_COLUMNS: &[&str] = &["corner", "c_area", "c_perimeter"];
 
 const CORNERS: [&str; 3] = ["typical", "low", "high"];
-
-/// Widths closer than this (um) are the same drawn width.
-const SAME_WIDTH: f64 = 1e-6;
 
 /// The res_xhigh_po card at one corner and body width.
 #[derive(Clone, Debug, PartialEq)]
@@ -106,7 +103,7 @@ impl Passives {
             if resistor.w <= 0.0 {
                 return Err(sheet.error(record.line, "w must be positive".into()));
             }
-            if resistors.iter().any(|r| r.corner == resistor.corner && (r.w - resistor.w).abs() < SAME_WIDTH) {
+            if resistors.iter().any(|r| r.corner == resistor.corner && (r.w - resistor.w).abs() < SAME_SIZE) {
                 return Err(sheet.error(record.line, format!("{} at w = {} um repeats", resistor.corner, resistor.w)));
             }
             resistors.push(resistor);
@@ -138,7 +135,7 @@ impl Passives {
         }
         self.resistors
             .iter()
-            .find(|r| r.corner == corner && (r.w - w).abs() < SAME_WIDTH)
+            .find(|r| r.corner == corner && (r.w - w).abs() < SAME_SIZE)
             .ok_or_else(|| missing("width", format!("w = {w} um at the {corner} corner")))
     }
 

@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use super::{bracket, outside, table_name, Axis, Grid, Sheet};
+use super::{table_name, Axis, Grid, Sheet};
 use crate::error::Result;
 
 const COLUMNS: &[&str] = &["l", "vsb", "vgs", "gds0_w", "gds10_w", "id10_w"];
@@ -34,18 +34,8 @@ impl TriodeTable {
 
     /// Conductance per um of width at VDS = 0 and at VDS = 10 mV (S/um).
     pub fn conductance(&self, vgs: f64, l: f64, vsb: f64) -> Result<(f64, f64)> {
-        let neighbours = self.grid.neighbours(&self.path, &[vsb, l], &[false, true])?;
-        let sweep = &self.grid.sweep;
-        let along = bracket(sweep, vgs, false).ok_or_else(|| outside(&self.path, "vgs", vgs, "V", sweep))?;
-
-        let (mut gds0, mut gds10) = (0.0, 0.0);
-        for (index, weight) in &neighbours {
-            let rows = &self.grid.curves[self.grid.position(index)].rows;
-            for &(i, w) in &along {
-                gds0 += weight * w * rows[i][GDS0_W];
-                gds10 += weight * w * rows[i][GDS10_W];
-            }
-        }
-        Ok((gds0, gds10))
+        let rows = self.grid.rows_at(&self.path, &[vsb, l], &[false, true], vgs)?;
+        let sum = |column: usize| rows.iter().map(|(row, weight)| weight * row[column]).sum();
+        Ok((sum(GDS0_W), sum(GDS10_W)))
     }
 }

@@ -25,6 +25,7 @@ xt dt gt st 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2
 
 .control
 let step = 1e-3
+save all @m.xt.msky130_fd_pr__nfet_01v8_lvt[gds]
 
 * the bias point, then one step each way in VGS, VDS and VSB
 op
@@ -114,6 +115,8 @@ let s1kp = {$noise2}.onoise_spectrum[0]^2
 let s100kp = {$noise2}.onoise_spectrum[2]^2
 let gt0 = abs(real({$ac3}.vdt#branch))
 let gt10 = abs(real({$ac4}.vdt#branch))
-print idn idp gmn gmp gdsn gdsp gmbn gmbp cggn cggp cgdn cgdp cddn cddp s1kn s100kn s1kp s100kp gt0 gt10
+* the model's own gds of the Rz device at VDS = 0, printed beside gt0
+let gtmodel = {$op1}.@m.xt.msky130_fd_pr__nfet_01v8_lvt[gds]
+print idn idp gmn gmp gdsn gdsp gmbn gmbp cggn cggp cgdn cgdp cddn cddp s1kn s100kn s1kp s100kp gt0 gt10 gtmodel
 .endc
 .end

@@ -47,9 +47,9 @@ The sizer works from tables of the kit's own models, not from square-law fits. E
 | `vdsat` | V | the model's saturation voltage |
 | `sid_1k`, `sid_100k` | A^2/Hz per um | drain noise current density at 1 kHz and 100 kHz |
 
-ID is the model's channel current, not the drain terminal's, so that drain leakage in deep weak inversion cannot fake a gm/ID peak. The loader looks up a gm/ID on the falling run of each curve that ends at 1.8 V. For most curves that run starts at the weak-inversion peak. pfet_01v8 has a second hump in moderate inversion on 218 of its 360 curves (at l = 0.15 um it rises from 14.2 to 15.4 1/V between VSG of 0.45 and 0.68 V at tt 27 C), and there the branch starts at that hump, so a higher gm/ID is refused with the range that the curve offers.
+ID is the model's channel current, not the drain terminal's, so that drain leakage in deep weak inversion cannot fake a gm/ID peak. The loader looks up a gm/ID on the falling run of each curve that ends at 1.8 V. For most curves that run starts at the weak-inversion peak. pfet_01v8 has a second hump in moderate inversion on 218 of its 360 curves in the tables that `make tables` wrote on 2026-12-25 (at l = 0.15 um and VSD = 0.6 V it rises from 14.2 to 15.4 1/V between VSG of 0.45 and 0.68 V at tt 27 C), and there the branch starts at that hump, so a higher gm/ID is refused with the range that the curve offers.
 
-**Triode tables** (`triode/DEVICE_CORNER_TEMP.csv`) hold the conductance of nfet_01v8_lvt and pfet_01v8_lvt at every corner, temperature, length and VSB above, for the Rz device. `gds0_w` is the conductance per um at VDS = 0 and `gds10_w` at VDS = 10 mV, both from the terminal currents 1 mV either side, so they include the diffusion resistance that the model's own gds leaves out (about 0.8% at l = 2 um). `id10_w` is the current per um at 10 mV.
+**Triode tables** (`triode/DEVICE_CORNER_TEMP.csv`) hold the conductance of nfet_01v8_lvt and pfet_01v8_lvt at every corner, temperature, length and VSB above, for the Rz device. `gds0_w` is the conductance per um at VDS = 0 and `gds10_w` at VDS = 10 mV, both from the terminal currents 1 mV either side, so they include the diffusion resistance that the model's own gds leaves out (0.84% at l = 2 um, VGS = 1 V, VSB = 0.4 V, tt 27 C, as `cargo test --test table_spots -- --nocapture` printed it on 2026-12-25). `id10_w` is the current per um at 10 mV.
 
 `make tables JOBS=8` took 214 s on this project's 8-core build machine on 2026-12-25 (the stage time that it printed), and wrote every table byte for byte equal to the committed ones.
 
