@@ -20,6 +20,12 @@ pub enum Error {
     #[error("{device} is not a MOS device")]
     NotMos { device: String },
 
+    #[error("{device} is not a {wanted}")]
+    WrongKind { device: String, wanted: &'static str },
+
+    #[error("{device}: {what} = {value_um} um is not a width that the kit draws ({allowed})")]
+    NotKitWidth { device: String, what: &'static str, value_um: f64, allowed: String },
+
     #[error("invalid cell geometry: {0}")]
     Geometry(String),
 
@@ -43,6 +49,12 @@ pub enum Error {
 
     #[error("invalid query: {0}")]
     Query(String),
+
+    #[error("{what} = {value} {unit} {rule}")]
+    Argument { what: &'static str, value: f64, unit: &'static str, rule: &'static str },
+
+    #[error("loop model: {0}")]
+    Loop(String),
 }
 
 pub type Result<T> = std::result::Result<T, Error>;

@@ -1,5 +1,6 @@
 pub mod circuit;
 pub mod design;
+pub mod equations;
 pub mod error;
 pub mod layout;
 pub mod pdk;

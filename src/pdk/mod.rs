@@ -61,6 +61,41 @@ impl Kit {
         Ok(Mos { kind, width, length })
     }
 
+    /// A precision poly resistor body of a kit width, checked against the
+    /// kit's shortest body. The kit states no longest body.
+    pub fn resistor(&self, name: &str, width_um: f64, length_um: f64) -> Result<PolyResistor> {
+        let kind = self.device(name)?;
+        let min_length = kind
+            .resistor_min_length()
+            .ok_or_else(|| Error::WrongKind { device: name.to_string(), wanted: "precision resistor" })?;
+        let width = to_grid_nm(kind.short_name(), "W", width_um)?;
+        let length = to_grid_nm(kind.short_name(), "L", length_um)?;
+        let widths = kind.resistor_widths();
+        if !widths.contains(&width) {
+            let allowed: Vec<String> = widths.iter().map(|&w| format!("{}", um(w))).collect();
+            return Err(Error::NotKitWidth {
+                device: kind.short_name().to_string(),
+                what: "W",
+                value_um: width_um,
+                allowed: format!("{} um", allowed.join(", ")),
+            });
+        }
+        check_range(kind.short_name(), "L", length, min_length, None)?;
+        Ok(PolyResistor { kind, width, length })
+    }
+
+    /// A MiM capacitor plate, each side checked against the kit's range.
+    pub fn mim_capacitor(&self, name: &str, width_um: f64, length_um: f64) -> Result<MimCapacitor> {
+        let kind = self.device(name)?;
+        let (min_side, max_side) =
+            kind.mim_sides().ok_or_else(|| Error::WrongKind { device: name.to_string(), wanted: "MiM capacitor" })?;
+        let width = to_grid_nm(kind.short_name(), "W", width_um)?;
+        let length = to_grid_nm(kind.short_name(), "L", length_um)?;
+        check_range(kind.short_name(), "W", width, min_side, Some(max_side))?;
+        check_range(kind.short_name(), "L", length, min_side, Some(max_side))?;
+        Ok(MimCapacitor { kind, width, length })
+    }
+
     pub fn layer(&self, layer: Layer) -> GdsLayer {
         match self {
             Kit::Sky130 => layer.sky130(),
@@ -187,6 +222,24 @@ impl DeviceKind {
             _ => &[],
         }
     }
+
+    /// Shortest body of the precision poly resistor (lmin of the kit's Magic
+    /// device defaults, the same at every width).
+    pub fn resistor_min_length(&self) -> Option<Nm> {
+        match self {
+            DeviceKind::ResXhighPo => Some(500),
+            _ => None,
+        }
+    }
+
+    /// Shortest and longest side of a MiM plate (wmin, lmin, wmax and lmax
+    /// of the kit's Magic device defaults).
+    pub fn mim_sides(&self) -> Option<(Nm, Nm)> {
+        match self {
+            DeviceKind::CapMimM3_1 => Some((2_000, 30_000)),
+            _ => None,
+        }
+    }
 }
 
 /// A MOS finger with its kit device and drawn size.
@@ -201,6 +254,22 @@ impl Mos {
     pub fn polarity(&self) -> Polarity {
         self.kind.polarity().expect("Mos holds MOS kinds only")
     }
+}
+
+/// A precision poly resistor body: a kit width and a drawn length.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct PolyResistor {
+    pub kind: DeviceKind,
+    pub width: Nm,
+    pub length: Nm,
+}
+
+/// A MiM capacitor plate.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct MimCapacitor {
+    pub kind: DeviceKind,
+    pub width: Nm,
+    pub length: Nm,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -324,6 +393,82 @@ mod tests {
         let kit = Kit::from_name("sky130").unwrap();
         assert_eq!(kit.device("sky130_fd_pr__pfet_01v8_lvt").unwrap(), DeviceKind::Pfet01v8Lvt);
         assert_eq!(DeviceKind::Nfet01v8Lvt.model(), "sky130_fd_pr__nfet_01v8_lvt");
+    }
+
+    #[test]
+    fn resistor_widths_and_length() {
+        let kit = Kit::from_name("sky130").unwrap();
+        for width in [0.35, 0.69, 1.41, 2.85, 5.73] {
+            let resistor = kit.resistor("res_xhigh_po", width, 0.5).unwrap();
+            assert_eq!((resistor.width, resistor.length), ((width * 1000.0_f64).round() as Nm, 500));
+        }
+
+        let err = kit.resistor("res_xhigh_po", 0.5, 4.0).unwrap_err();
+        assert!(matches!(err, Error::NotKitWidth { .. }), "{err}");
+        assert!(err.to_string().contains("res_xhigh_po") && err.to_string().contains("0.35, 0.69"), "{err}");
+
+        let err = kit.resistor("res_xhigh_po", 0.35, 0.495).unwrap_err();
+        assert!(matches!(err, Error::BelowMinimum { what: "L", .. }), "{err}");
+        assert!(err.to_string().contains("0.5 um"), "{err}");
+
+        assert!(matches!(kit.resistor("res_xhigh_po", 0.352, 4.0), Err(Error::OffGrid { what: "W", .. })));
+        assert!(matches!(kit.resistor("res_xhigh_po", 0.35, 4.002), Err(Error::OffGrid { what: "L", .. })));
+        assert!(matches!(kit.resistor("res_xhigh_po", 0.35, f64::NAN), Err(Error::OffGrid { .. })));
+        assert!(matches!(kit.resistor("nfet_01v8", 0.35, 4.0), Err(Error::WrongKind { .. })));
+    }
+
+    #[test]
+    fn mim_sides() {
+        let kit = Kit::from_name("sky130").unwrap();
+        assert!(kit.mim_capacitor("cap_mim_m3_1", 2.0, 30.0).is_ok());
+        assert!(kit.mim_capacitor("sky130_fd_pr__cap_mim_m3_1", 30.0, 2.0).is_ok());
+        for (w, l, what) in [(1.995, 10.0, "W"), (10.0, 1.995, "L")] {
+            let err = kit.mim_capacitor("cap_mim_m3_1", w, l).unwrap_err();
+            assert!(matches!(err, Error::BelowMinimum { what: found, .. } if found == what), "{err}");
+            assert!(err.to_string().contains("cap_mim_m3_1"), "{err}");
+        }
+        for (w, l, what) in [(30.005, 10.0, "W"), (10.0, 30.005, "L")] {
+            let err = kit.mim_capacitor("cap_mim_m3_1", w, l).unwrap_err();
+            assert!(matches!(err, Error::AboveMaximum { what: found, .. } if found == what), "{err}");
+            assert!(err.to_string().contains("30 um"), "{err}");
+        }
+        assert!(matches!(kit.mim_capacitor("cap_mim_m3_1", 10.002, 10.0), Err(Error::OffGrid { .. })));
+        assert!(matches!(kit.mim_capacitor("res_xhigh_po", 10.0, 10.0), Err(Error::WrongKind { .. })));
+        assert!(matches!(kit.mim_capacitor("cap_mim_m3_9", 10.0, 10.0), Err(Error::UnknownDevice { .. })));
+    }
+
+    /// The value of `key` in a Magic device-defaults list.
+    fn magic_default(defaults: &str, key: &str) -> f64 {
+        let words: Vec<&str> = defaults.split_whitespace().collect();
+        let index = words.iter().position(|w| *w == key).unwrap_or_else(|| panic!("no {key} in '{defaults}'"));
+        words[index + 1].trim_end_matches('}').parse().unwrap_or_else(|_| panic!("{key} in '{defaults}'"))
+    }
+
+    #[test]
+    fn passive_limits_match_the_kit_magic_defaults() {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for this test");
+        let path = format!("{root}/sky130A/libs.tech/magic/sky130A.tcl");
+        let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{path}: {e}"));
+        let defaults = |device: &str| {
+            let start = format!("proc sky130::{device}_defaults {{}} {{");
+            let first = text.find(&start).unwrap_or_else(|| panic!("no {start} in {path}"));
+            let body = &text[first + start.len()..];
+            body[..body.find("\n}").unwrap()].replace('\\', " ")
+        };
+
+        for &width in DeviceKind::ResXhighPo.resistor_widths() {
+            let name = format!("sky130_fd_pr__res_xhigh_po_{}", format!("{:.2}", um(width)).replace('.', "p"));
+            let list = defaults(&name);
+            assert_eq!((magic_default(&list, "wmin") * 1000.0).round() as Nm, width, "{name}");
+            assert_eq!((magic_default(&list, "wmax") * 1000.0).round() as Nm, width, "{name}");
+            assert_eq!((magic_default(&list, "lmin") * 1000.0).round() as Nm, 500, "{name}");
+        }
+
+        let list = defaults("sky130_fd_pr__cap_mim_m3_1");
+        let (min_side, max_side) = DeviceKind::CapMimM3_1.mim_sides().unwrap();
+        for (key, side) in [("wmin", min_side), ("lmin", min_side), ("wmax", max_side), ("lmax", max_side)] {
+            assert_eq!((magic_default(&list, key) * 1000.0).round() as Nm, side, "{key}");
+        }
     }
 
     fn values_after(text: &str, key: &str) -> Vec<f64> {

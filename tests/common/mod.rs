@@ -1,5 +1,8 @@
-//! Helpers shared by the spot tests: a deck from tests/cases/spots run by
-//! ngspice at one section and temperature, and its printed figures.
+//! Helpers shared by the tests that run ngspice: a deck in a folder of its
+//! own, one thread, and its printed figures.
+
+// each test binary uses its own share of these
+#![allow(dead_code)]
 
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
@@ -18,16 +21,26 @@ pub fn run_spot(deck: &str, section: &str, temp_c: i32) -> HashMap<String, f64> 
     let library = Path::new(&pdk_root).join("sky130A/libs.tech/combined/sky130.lib.spice");
     assert!(library.is_file(), "no model library at {}", library.display());
 
-    let work = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("spots_{deck}"));
-    let _ = std::fs::remove_dir_all(&work);
-    std::fs::create_dir_all(&work).unwrap();
+    let work = work_folder(&format!("spots_{deck}"));
     std::fs::copy(root().join("tests/cases/spots").join(deck), work.join(deck)).unwrap();
     std::fs::write(work.join("corner.inc"), format!(".lib {} {section}\n.temp {temp_c}\n", library.display())).unwrap();
-    std::fs::write(work.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
+    run_ngspice(&work, deck)
+}
 
+/// A fresh folder of its own for one ngspice run.
+pub fn work_folder(name: &str) -> PathBuf {
+    let work = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&work);
+    std::fs::create_dir_all(&work).unwrap();
+    work
+}
+
+/// Runs `deck` in `work` on one thread and returns its printed figures.
+pub fn run_ngspice(work: &Path, deck: &str) -> HashMap<String, f64> {
+    std::fs::write(work.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
     let output = Command::new("ngspice")
         .args(["-b", deck])
-        .current_dir(&work)
+        .current_dir(work)
         .env("OMP_NUM_THREADS", "1")
         .output()
         .expect("ngspice must be on PATH");

@@ -1,0 +1,210 @@
+//! Pole splitting and the zeros of a Miller-compensated two-stage amplifier,
+//! as Lecture 11 (IL2218) gives them in "Miller compensation of two stage Op
+//! amp", "Right half plane zero" and "RHP Zero removal". The lecture's gm9 is
+//! our gm6.
+
+use super::{non_negative, positive, TWO_PI};
+use crate::error::{Error, Result};
+
+/// The lecture's simplified two-stage circuit: a first stage of output
+/// resistance `r_s` with `c_e` at its output, a second stage of
+/// transconductance `gm` into `r_l` and `c_l`, and `c_c` across the second
+/// stage.
+#[derive(Clone, Copy, Debug)]
+pub struct MillerNetwork {
+    pub r_s: f64,
+    pub c_e: f64,
+    pub gm: f64,
+    pub r_l: f64,
+    pub c_l: f64,
+    pub c_c: f64,
+}
+
+impl MillerNetwork {
+    fn check(&self) -> Result<()> {
+        positive("RS", self.r_s, "ohm")?;
+        non_negative("CE", self.c_e, "F")?;
+        positive("gm", self.gm, "S")?;
+        positive("RL", self.r_l, "ohm")?;
+        non_negative("CL", self.c_l, "F")?;
+        positive("Cc", self.c_c, "F")?;
+        Ok(())
+    }
+
+    /// f_p,in = 1 / (2 pi (RS [CE + (1 + gm RL) CC] + RL (CC + CL)))
+    pub fn input_pole_hz(&self) -> Result<f64> {
+        self.check()?;
+        let miller = self.c_e + (1.0 + self.gm * self.r_l) * self.c_c;
+        Ok(1.0 / (TWO_PI * (self.r_s * miller + self.r_l * (self.c_c + self.c_l))))
+    }
+
+    /// f_p,in ~ 1 / (2 pi RS [CE + (1 + gm RL) CC])
+    pub fn input_pole_approx_hz(&self) -> Result<f64> {
+        self.check()?;
+        Ok(1.0 / (TWO_PI * self.r_s * (self.c_e + (1.0 + self.gm * self.r_l) * self.c_c)))
+    }
+
+    /// f_p,out = (RS (1 + gm RL) CC + RS CE + RL (CC + CL)) / (2 pi RS RL (CE CC + CE CL + CC CL))
+    pub fn output_pole_hz(&self) -> Result<f64> {
+        self.check()?;
+        let (r_s, r_l, c_e, c_c, c_l) = (self.r_s, self.r_l, self.c_e, self.c_c, self.c_l);
+        let numerator = r_s * (1.0 + self.gm * r_l) * c_c + r_s * c_e + r_l * (c_c + c_l);
+        Ok(numerator / (TWO_PI * r_s * r_l * (c_e * c_c + c_e * c_l + c_c * c_l)))
+    }
+
+    /// f_p,out ~ gm / (2 pi (CE + CL))
+    pub fn output_pole_approx_hz(&self) -> Result<f64> {
+        self.check()?;
+        output_pole_approx_hz(self.gm, self.c_e + self.c_l)
+    }
+
+    /// Both roots of 1 + b1 s + b2 s^2, the network's own poles, lower first.
+    /// The lecture's two pole expressions are 1 / (2 pi b1) and b1 / (2 pi b2),
+    /// which hold while the poles are far apart.
+    pub fn poles_hz(&self) -> Result<(f64, f64)> {
+        self.check()?;
+        let (r_s, r_l, c_e, c_c, c_l) = (self.r_s, self.r_l, self.c_e, self.c_c, self.c_l);
+        let b1 = r_s * (c_e + (1.0 + self.gm * r_l) * c_c) + r_l * (c_c + c_l);
+        let b2 = r_s * r_l * (c_e * c_c + c_e * c_l + c_c * c_l);
+        let discriminant = b1 * b1 - 4.0 * b2;
+        if discriminant < 0.0 {
+            return Err(Error::Query("the Miller network's poles are complex".into()));
+        }
+
+        // the small root from the product, to keep its precision
+        let large = (b1 + discriminant.sqrt()) / (2.0 * b2);
+        let small = 1.0 / (b2 * large);
+        Ok((small / TWO_PI, large / TWO_PI))
+    }
+}
+
+/// gm / (2 pi C), the output pole with the compensation capacitor shorted.
+pub fn output_pole_approx_hz(gm: f64, c_total: f64) -> Result<f64> {
+    Ok(positive("gm", gm, "S")? / (TWO_PI * positive("CE + CL", c_total, "F")?))
+}
+
+/// gm6 / (2 pi Cc), the right-half-plane zero without a nulling resistor.
+pub fn rhp_zero_hz(gm6: f64, cc: f64) -> Result<f64> {
+    Ok(positive("gm6", gm6, "S")? / (TWO_PI * positive("Cc", cc, "F")?))
+}
+
+/// 1 / (2 pi Cc (1/gm6 - Rz)). Positive is a right-half-plane zero, negative a
+/// left-half-plane one, and Rz = 1/gm6 puts it at infinity.
+pub fn nulled_zero_hz(gm6: f64, cc: f64, rz: f64) -> Result<f64> {
+    let gap = 1.0 / positive("gm6", gm6, "S")? - non_negative("Rz", rz, "ohm")?;
+    let cc = positive("Cc", cc, "F")?;
+    if gap == 0.0 {
+        return Ok(f64::INFINITY);
+    }
+    Ok(1.0 / (TWO_PI * cc * gap))
+}
+
+/// Rz = 1/gm6, which moves the zero to infinity.
+pub fn rz_zero_at_infinity_ohm(gm6: f64) -> Result<f64> {
+    Ok(1.0 / positive("gm6", gm6, "S")?)
+}
+
+/// Rz = (CL + CE + Cc) / (gm6 Cc), which puts the zero on the output pole.
+pub fn rz_pole_cancelling_ohm(gm6: f64, cl: f64, ce: f64, cc: f64) -> Result<f64> {
+    let total = positive("CL", cl, "F")? + non_negative("CE", ce, "F")?;
+    let cc = positive("Cc", cc, "F")?;
+    Ok((total + cc) / (positive("gm6", gm6, "S")? * cc))
+}
+
+/// Rz ~ (CL + Cc) / (gm6 Cc), the cancelling value with CE left out.
+pub fn rz_pole_cancelling_approx_ohm(gm6: f64, cl: f64, cc: f64) -> Result<f64> {
+    rz_pole_cancelling_ohm(gm6, cl, 0.0, cc)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::equations::off;
+
+    fn network(gm: f64) -> MillerNetwork {
+        MillerNetwork { r_s: 500e3, c_e: 0.0, gm, r_l: 25e3, c_l: 5e-12, c_c: 2e-12 }
+    }
+
+    #[test]
+    fn tutorial_rz_values() {
+        // Improving OP-AMP Phase Margin Tutorial, section 4
+        let simple = rz_zero_at_infinity_ohm(500e-6).unwrap();
+        assert!(off(simple, 2e3) < 0.01, "{simple}");
+        let cancelling = rz_pole_cancelling_approx_ohm(500e-6, 15e-12, 0.25e-12).unwrap();
+        assert!(off(cancelling, 122e3) < 0.01, "{cancelling}");
+        println!("Rz = 1/gm6: {simple:.1} ohm; pole-cancelling Rz: {cancelling:.1} ohm");
+    }
+
+    // With CE at zero, so that the output pole has the approximate one as its limit
+    #[test]
+    fn exact_poles_approach_the_approximate_ones() {
+        let mut last = (f64::MAX, f64::MAX);
+        for gm in [1e-4, 1e-3, 1e-2, 1e-1, 1.0] {
+            let n = network(gm);
+            let input = off(n.input_pole_hz().unwrap(), n.input_pole_approx_hz().unwrap());
+            let output = off(n.output_pole_hz().unwrap(), n.output_pole_approx_hz().unwrap());
+            println!(
+                "gm RL = {:8.1}: input pole {:.4}% off, output pole {:.4}% off",
+                gm * n.r_l,
+                100.0 * input,
+                100.0 * output
+            );
+            assert!(input < last.0 && output < last.1, "the gap grows at gm = {gm}");
+            last = (input, output);
+        }
+        assert!(last.0 < 1e-3 && last.1 < 0.01, "{last:?}");
+    }
+
+    #[test]
+    fn output_pole_limit_keeps_the_dropped_term() {
+        // as gm grows the exact output pole tends to gm Cc / (Cc (CE + CL) + CE CL),
+        // which the lecture's approximation meets only while CE CL / Cc is small
+        let n = MillerNetwork { c_e: 0.5e-12, ..network(10.0) };
+        let limit = n.gm * n.c_c / (n.c_c * (n.c_e + n.c_l) + n.c_e * n.c_l) / TWO_PI;
+        assert!(off(n.output_pole_hz().unwrap(), limit) < 1e-3);
+        assert!(off(n.output_pole_approx_hz().unwrap(), limit) > 0.04);
+    }
+
+    #[test]
+    fn lecture_poles_match_the_roots_when_split() {
+        let n = network(1e-3);
+        let (low, high) = n.poles_hz().unwrap();
+        assert!(off(n.input_pole_hz().unwrap(), low) < 1e-3, "{low}");
+        assert!(off(n.output_pole_hz().unwrap(), high) < 1e-3, "{high}");
+    }
+
+    #[test]
+    fn cancelling_rz_puts_the_zero_on_the_output_pole() {
+        let (gm6, cl, ce, cc) = (1.8e-3, 5e-12, 0.2e-12, 2e-12);
+        let rz = rz_pole_cancelling_ohm(gm6, cl, ce, cc).unwrap();
+        let zero = nulled_zero_hz(gm6, cc, rz).unwrap();
+        let pole = output_pole_approx_hz(gm6, cl + ce).unwrap();
+
+        // the zero sits in the left half plane, at the pole and not at twice or half of it
+        assert!(zero < 0.0, "{zero}");
+        assert!(off(-zero, pole) < 1e-12, "{zero} against {pole}");
+    }
+
+    #[test]
+    fn zero_sign_follows_rz() {
+        let (gm6, cc) = (500e-6, 1e-12);
+        let rhp = rhp_zero_hz(gm6, cc).unwrap();
+        assert!(off(nulled_zero_hz(gm6, cc, 0.0).unwrap(), rhp) < 1e-12);
+        assert!(nulled_zero_hz(gm6, cc, 1.9e3).unwrap() > 0.0);
+        assert_eq!(nulled_zero_hz(gm6, cc, 2e3).unwrap(), f64::INFINITY);
+        assert!(nulled_zero_hz(gm6, cc, 2.1e3).unwrap() < 0.0);
+        assert!(off(rhp, 500e-6 / (TWO_PI * 1e-12)) < 1e-12);
+    }
+
+    #[test]
+    fn bad_arguments_refused() {
+        assert!(matches!(rhp_zero_hz(0.0, 1e-12), Err(Error::Argument { what: "gm6", .. })));
+        assert!(matches!(rhp_zero_hz(1e-3, 0.0), Err(Error::Argument { what: "Cc", .. })));
+        assert!(matches!(nulled_zero_hz(1e-3, 1e-12, -1.0), Err(Error::Argument { what: "Rz", .. })));
+        assert!(matches!(rz_pole_cancelling_ohm(1e-3, 5e-12, -1e-15, 1e-12), Err(Error::Argument { what: "CE", .. })));
+        assert!(matches!(rz_pole_cancelling_ohm(f64::NAN, 5e-12, 0.0, 1e-12), Err(Error::Argument { .. })));
+        let bad = MillerNetwork { c_c: 0.0, ..network(1e-3) };
+        let err = bad.output_pole_hz().unwrap_err();
+        assert!(err.to_string().contains("Cc"), "{err}");
+    }
+}

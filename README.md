@@ -59,6 +59,26 @@ ID is the model's channel current, not the drain terminal's, so that drain leaka
 
 The loader interpolates linearly in gm/ID, VDS and VSB and in ln(L) between lengths, and it takes ID and noise as their logarithms. A query outside a table (a gm/ID past the branch, a length, VDS or VSB past the ends, a corner or temperature with no file) is an error that names the quantity and the table's range. It is never clamped. A missing file or a garbled line is an error that names the file and the line.
 
+## Design equations
+
+The sizer's hand arithmetic lives in `src/equations` as plain functions in SI units, each named for what it returns. They take gm, gds and capacitance from any source, so the sizer can feed them from the tables. Only the functions whose names start with `square_law` assume square law.
+
+| Module | Contents | Source |
+|---|---|---|
+| `miller` | input and output poles, exact and approximate, and both roots of the two-pole network; the right-half-plane zero gm6 / (2 pi Cc); the zero 1 / (2 pi Cc (1/gm6 - Rz)) with its sign (negative is the left half plane); Rz = 1/gm6; the pole-cancelling Rz = (CL + CE + Cc) / (gm6 Cc) and its form without CE | Lecture 11, IL2218: "Miller compensation of two stage Op amp", "Right half plane zero", "RHP Zero removal" |
+| `triode` | square-law triode resistance and the gate drive that it needs for a given Rz, the tutorial's diode W/L beside the square-law one, and Rz gm6 of the nfet replica from (W/L)9, (W/L)11, (W/L)6 and I11/I6 | Improving OP-AMP Phase Margin Tutorial, sections 4 and 5 |
+| `bias` | kT/q, the beta multiplier's current n UT ln(K) / RB and gm ln(K) / RB in weak inversion, and its square-law gm (2/RB)(1 - 1/sqrt(K)) | |
+| `stage` | DC gain gm1 gm6 / ((gds2 + gds4)(gds6 + gds7)), UGF gm1 / (2 pi Cc), slew rate I5 / Cc, input noise sqrt(2 (S1 + S3)) / gm1 from drain noise densities, and the offset sigma from the threshold sigmas of M1 to M4 with the mirror's scaled by gm3/gm1 | |
+| `loop_model` | the loop gain of the amplifier in unity feedback, solved as a linear network at each frequency, with its DC gain, UGF and phase margin | |
+
+A zero, negative, infinite or NaN value where a positive one is needed is an error that names the quantity.
+
+The loop model is a nodal solution of four nodes: the mirror node (conductance gm3 and its capacitance, which form the mirror's pole and the doublet's zero at twice its frequency), X (gds2 + gds4 and its capacitance), the node between Rz and Cc, and the output (gm6, gds6 + gds7 and the load). The pair drives half its signal current into each side. The loop gain is scanned at 40 points a decade from 1 mHz to 1 THz and the unity crossing is bisected 60 times, with the phase unwrapped from DC. A loop that is not above unity at DC, that is still above unity at 1 THz, or that crosses unity more than once is an error that says so.
+
+`tests/cases/equations/loop.sp` is the same network written as an ngspice deck, with values near the plan's hand-sized block (gm1 = 300 uS, gm6 = 1.8 mS, CL = 5 pF, Cc = 2 pF, Rz = 3 kOhm, a mirror pole at 24 MHz). In the run of `cargo test --release --test equations -- --nocapture` on 2026-12-25 the model gave 21.466 MHz and 82.298 deg against ngspice's 21.467 MHz and 82.298 deg. The doublet alone moves the margin by 18.5 deg at this point.
+
+Of the tutorial's worked values, the code reproduces Rz = 1/gm6 = 2 kOhm at 500 uA/V, the pole-cancelling 122 kOhm at CL = 15 pF and Cc = 0.25 pF, and 1.434 V of gate drive for 122 kOhm at KP = 15.035 uA/V^2, W/L = 1 and |VTP| = 0.8889 V (the tutorial prints 1.43 V). It does not reproduce the W/L of 9 and 0.11 of the diode chain in section 5. The tutorial's printed rearrangement W/L = KP (VGS + VT)^2 / (2 ID) gives 4.04 and 33.5, and the square-law inverse 2 ID / (KP (VGS - VT)^2) gives 4.55 and 0.055. A unit test prints all three and does not gate on them.
+
 ## Guard rings
 
 Every transistor sits in a closed tap ring of its own type: an n-tap ring in n-well around a pfet group, a p-tap ring around an nfet group. The kit's DRC decks do not check this and extraction is R and C only, so the project has its own KLayout deck, `rules/guard_rings.drc`:
