@@ -281,7 +281,7 @@ mod tests {
     use super::*;
     use crate::equations::{miller, off, stage};
 
-    /// Near the plan's hand-sized block: CL 5 pF, Cc 2 pF, Rz 3 kOhm.
+    /// CL 5 pF, Cc 2 pF, Rz 3 kOhm and a mirror pole at 24 MHz
     pub(crate) fn block() -> LoopNetwork {
         LoopNetwork {
             gm1: 300e-6,

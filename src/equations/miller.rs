@@ -21,40 +21,43 @@ pub struct MillerNetwork {
 }
 
 impl MillerNetwork {
-    fn check(&self) -> Result<()> {
-        positive("RS", self.r_s, "ohm")?;
-        non_negative("CE", self.c_e, "F")?;
-        positive("gm", self.gm, "S")?;
-        positive("RL", self.r_l, "ohm")?;
-        non_negative("CL", self.c_l, "F")?;
-        positive("Cc", self.c_c, "F")?;
-        Ok(())
+    /// RS [CE + (1 + gm RL) CC], then b1 and b2 of the denominator 1 + b1 s + b2 s^2.
+    fn coefficients(&self) -> Result<(f64, f64, f64)> {
+        let r_s = positive("RS", self.r_s, "ohm")?;
+        let c_e = non_negative("CE", self.c_e, "F")?;
+        let gm = positive("gm", self.gm, "S")?;
+        let r_l = positive("RL", self.r_l, "ohm")?;
+        let c_l = non_negative("CL", self.c_l, "F")?;
+        let c_c = positive("Cc", self.c_c, "F")?;
+
+        let input = r_s * (c_e + (1.0 + gm * r_l) * c_c);
+        let b1 = input + r_l * (c_c + c_l);
+        let b2 = r_s * r_l * (c_e * c_c + c_e * c_l + c_c * c_l);
+        Ok((input, b1, b2))
     }
 
     /// f_p,in = 1 / (2 pi (RS [CE + (1 + gm RL) CC] + RL (CC + CL)))
     pub fn input_pole_hz(&self) -> Result<f64> {
-        self.check()?;
-        let miller = self.c_e + (1.0 + self.gm * self.r_l) * self.c_c;
-        Ok(1.0 / (TWO_PI * (self.r_s * miller + self.r_l * (self.c_c + self.c_l))))
+        let (_, b1, _) = self.coefficients()?;
+        Ok(1.0 / (TWO_PI * b1))
     }
 
     /// f_p,in ~ 1 / (2 pi RS [CE + (1 + gm RL) CC])
     pub fn input_pole_approx_hz(&self) -> Result<f64> {
-        self.check()?;
-        Ok(1.0 / (TWO_PI * self.r_s * (self.c_e + (1.0 + self.gm * self.r_l) * self.c_c)))
+        let (input, _, _) = self.coefficients()?;
+        Ok(1.0 / (TWO_PI * input))
     }
 
-    /// f_p,out = (RS (1 + gm RL) CC + RS CE + RL (CC + CL)) / (2 pi RS RL (CE CC + CE CL + CC CL))
+    /// f_p,out = (RS (1 + gm RL) CC + RS CE + RL (CC + CL)) / (2 pi RS RL (CE CC + CE CL + CC CL)),
+    /// which is b1 / (2 pi b2)
     pub fn output_pole_hz(&self) -> Result<f64> {
-        self.check()?;
-        let (r_s, r_l, c_e, c_c, c_l) = (self.r_s, self.r_l, self.c_e, self.c_c, self.c_l);
-        let numerator = r_s * (1.0 + self.gm * r_l) * c_c + r_s * c_e + r_l * (c_c + c_l);
-        Ok(numerator / (TWO_PI * r_s * r_l * (c_e * c_c + c_e * c_l + c_c * c_l)))
+        let (_, b1, b2) = self.coefficients()?;
+        Ok(b1 / (TWO_PI * b2))
     }
 
     /// f_p,out ~ gm / (2 pi (CE + CL))
     pub fn output_pole_approx_hz(&self) -> Result<f64> {
-        self.check()?;
+        self.coefficients()?;
         output_pole_approx_hz(self.gm, self.c_e + self.c_l)
     }
 
@@ -62,10 +65,7 @@ impl MillerNetwork {
     /// The lecture's two pole expressions are 1 / (2 pi b1) and b1 / (2 pi b2),
     /// which hold while the poles are far apart.
     pub fn poles_hz(&self) -> Result<(f64, f64)> {
-        self.check()?;
-        let (r_s, r_l, c_e, c_c, c_l) = (self.r_s, self.r_l, self.c_e, self.c_c, self.c_l);
-        let b1 = r_s * (c_e + (1.0 + self.gm * r_l) * c_c) + r_l * (c_c + c_l);
-        let b2 = r_s * r_l * (c_e * c_c + c_e * c_l + c_c * c_l);
+        let (_, b1, b2) = self.coefficients()?;
         let discriminant = b1 * b1 - 4.0 * b2;
         if discriminant < 0.0 {
             return Err(Error::Query("the Miller network's poles are complex".into()));

@@ -461,7 +461,8 @@ mod tests {
             let list = defaults(&name);
             assert_eq!((magic_default(&list, "wmin") * 1000.0).round() as Nm, width, "{name}");
             assert_eq!((magic_default(&list, "wmax") * 1000.0).round() as Nm, width, "{name}");
-            assert_eq!((magic_default(&list, "lmin") * 1000.0).round() as Nm, 500, "{name}");
+            let min_length = DeviceKind::ResXhighPo.resistor_min_length().unwrap();
+            assert_eq!((magic_default(&list, "lmin") * 1000.0).round() as Nm, min_length, "{name}");
         }
 
         let list = defaults("sky130_fd_pr__cap_mim_m3_1");

@@ -1,5 +1,5 @@
 * Loop gain of the two-stage amplifier as a linear network, for the loop model's second simulation
-* The values sit near the plan's hand-sized block. Every value is a plain number, because the test reads these lines.
+* Every value is a plain number, because the test reads these lines.
 .param gm1 = 300e-6
 .param g_x = 1.5e-6
 .param c_x = 0.2e-12

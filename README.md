@@ -75,9 +75,9 @@ A zero, negative, infinite or NaN value where a positive one is needed is an err
 
 The loop model is a nodal solution of four nodes: the mirror node (conductance gm3 and its capacitance, which form the mirror's pole and the doublet's zero at twice its frequency), X (gds2 + gds4 and its capacitance), the node between Rz and Cc, and the output (gm6, gds6 + gds7 and the load). The pair drives half its signal current into each side. The loop gain is scanned at 40 points a decade from 1 mHz to 1 THz and the unity crossing is bisected 60 times, with the phase unwrapped from DC. A loop that is not above unity at DC, that is still above unity at 1 THz, or that crosses unity more than once is an error that says so.
 
-`tests/cases/equations/loop.sp` is the same network written as an ngspice deck, with values near the plan's hand-sized block (gm1 = 300 uS, gm6 = 1.8 mS, CL = 5 pF, Cc = 2 pF, Rz = 3 kOhm, a mirror pole at 24 MHz). In the run of `cargo test --release --test equations -- --nocapture` on 2026-12-25 the model gave 21.466 MHz and 82.298 deg against ngspice's 21.467 MHz and 82.298 deg. The doublet alone moves the margin by 18.5 deg at this point.
+`tests/cases/equations/loop.sp` is the same network written as an ngspice deck, with values near the hand-sized block in the "Operating point and budgets" section of *Avenull architecture*: gm1 = 300 uS, gm6 = 1.8 mS, CL = 5 pF, Cc = 2 pF, Rz = 3 kOhm and a mirror pole at 24 MHz. In the run of `cargo test --release --test equations -- --nocapture` on 2026-12-25 the model gave 21.466 MHz and 82.298 deg against ngspice's 21.467 MHz and 82.298 deg. In the same run the model without the doublet gave 100.78 deg, so the doublet alone moves the margin by 18.5 deg at this point.
 
-Of the tutorial's worked values, the code reproduces Rz = 1/gm6 = 2 kOhm at 500 uA/V, the pole-cancelling 122 kOhm at CL = 15 pF and Cc = 0.25 pF, and 1.434 V of gate drive for 122 kOhm at KP = 15.035 uA/V^2, W/L = 1 and |VTP| = 0.8889 V (the tutorial prints 1.43 V). It does not reproduce the W/L of 9 and 0.11 of the diode chain in section 5. The tutorial's printed rearrangement W/L = KP (VGS + VT)^2 / (2 ID) gives 4.04 and 33.5, and the square-law inverse 2 ID / (KP (VGS - VT)^2) gives 4.55 and 0.055. A unit test prints all three and does not gate on them.
+Of the tutorial's worked values, the code reproduces Rz = 1/gm6 = 2 kOhm at 500 uA/V, the pole-cancelling 122 kOhm at CL = 15 pF and Cc = 0.25 pF, and 1.434 V of gate drive for 122 kOhm at KP = 15.035 uA/V^2, W/L = 1 and |VTP| = 0.8889 V (the tutorial prints 1.43 V). It does not reproduce the W/L of 9 and 0.11 of the diode chain in section 5. The tutorial's printed rearrangement W/L = KP (VGS + VT)^2 / (2 ID) gives 4.04 and 33.5, and the square-law inverse 2 ID / (KP (VGS - VT)^2) gives 4.55 and 0.055. A unit test prints all three and does not gate on them. Every value in this paragraph is as `cargo test --release --lib equations -- --nocapture` printed it on 2026-12-25.
 
 ## Guard rings
 
