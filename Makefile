@@ -45,6 +45,7 @@ signoff:
 
 tables:
 	$(call stage,tables,$(MAKE) --no-print-directory -B -j$(JOBS) TABLES=tests/cases table-files)
+	@char/table_size tests/cases
 
 tables-ci:
 	$(MAKE) --no-print-directory -j$(JOBS) TABLES=build/tables \

@@ -12,11 +12,10 @@ eb b 0 bctl 0 {-sign}
 
 .control
 set kit = .msky130_fd_pr__
-set vdss = ( 0.1 0.3 0.6 0.9 )
+set vdss = ( 0.05 0.1 0.15 0.2 0.3 0.4 0.5 0.6 0.8 1.0 1.2 1.5 1.8 )
 set wr_singlescale
 set appendwrite
 let width = 5
-let twopi = 2 * 3.141592653589793
 
 * operating-point values of every instance
 let k = 1
@@ -34,7 +33,7 @@ foreach vsb $vsbs
   foreach vds $vdss
     alter vdc dc = $vds
     alter vgc dc = 0
-    dc vgc 0 1.8 0.025
+    dc vgc 0 1.8 0.05
     set dcplot = $curplot
     let k = 1
     foreach l $lengths
@@ -55,7 +54,6 @@ foreach vsb $vsbs
       let cgg_w = cgg / width
       let cgd_w = (@{$dut}[cgdo] - @{$dut}[cgd]) / width
       let cdd_w = (@{$dut}[cdd] + @{$dut}[cgdo] + @{$dut}[capbd]) / width
-      let ft = @{$dut}[gm] / (twopi * cgg)
       let vdsat = abs(@{$dut}[vdsat])
       let sid_1k = 0 * vgs
       let sid_100k = 0 * vgs
@@ -75,7 +73,7 @@ foreach vsb $vsbs
         destroy $noiseplot $sumplot
         let i = i + 1
       end
-      wrdata sat.txt lcol vdscol vsbcol vgs id_w gm_id gds_id gmb_id cgg_w cgd_w cdd_w ft vdsat sid_1k sid_100k
+      wrdata sat.txt lcol vdscol vsbcol vgs id_w gm_id gds_id gmb_id cgg_w cgd_w cdd_w vdsat sid_1k sid_100k
       let k = k + 1
     end
     destroy $dcplot

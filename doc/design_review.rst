@@ -5,12 +5,14 @@ Every finding of the *Design review of the first plan* has a row here, with the
 fix that the design now carries and the test or run that covers it. Cases S1 to
 S3 came later from a second reading of the design and were checked with the short
 decks in ``char/review/``. R1 and R2 come from the section *Review of the change
-for S1 to S3* of the same document. A finding whose test is not built yet stays on the
+for S1 to S3* of the same document, and T1 to T5 from its section *Review of
+the tables change*. A finding whose test is not built yet stays on the
 pending list (``signoff/pending``, key ``missing:review:<label>``) until the part
 that tests it lands. The figures in the rows of L1 to O5 are those of the
 *Design review of the first plan*, and those of R1 and R2 are those of its
 section *Review of the change for S1 to S3*; none of them were rerun here. The
-figures of S1 to S3 come from the runs in the last section.
+figures of S1 to S3 come from the runs in the last section. Those in the
+"Covered by" column of T1 to T5 come from the runs that the README names.
 
 Findings
 --------
@@ -133,8 +135,8 @@ Findings
        whole margin of the M12 headroom.
      - Serious
      - The gm/ID and triode tables carry VSB (nfet_01v8_lvt 0 to 0.8 V,
-       nfet_01v8 0 to 0.2 V, pfet_01v8_lvt 0 to 0.6 V), and every lookup
-       names its VSB.
+       nfet_01v8 0 to 0.2 V, pfet_01v8_lvt 0 to 1.0 V since T1), and every
+       lookup names its VSB.
      - ``tests/table_spots.rs``: nfet_01v8_lvt at VSB 0.4 V and
        pfet_01v8_lvt at VBS 0.2 V against direct ngspice runs, within 2%.
        ``tests/tables.rs``: a VSB past the table is refused. Not built yet:
@@ -176,6 +178,54 @@ Findings
        loop and noise at the temperature extremes, naming both runs, and marks
        other bias-dependent figures as simulated without the coefficient.
      - Not built yet: the datasheet and ``tc_study``.
+
+   * - T1
+     - With its n-well on vdd the pair sits at VBS = 0.75 V at fs 125 C (0.87 V
+       with 40 fingers), past the pfet_01v8_lvt VSB axis that ended at 0.6 V.
+     - Serious
+     - The pfet_01v8_lvt axis runs to 1.0 V in the gm/ID and triode tables.
+     - ``tests/offgrid.rs``: the point ``pair`` (VBS 0.85 V, fs 125 C) against
+       a direct run, 0.34% in gds/ID and 0.05 mV in VGS. ``tests/tables.rs``
+       (``committed_tables_answer_the_block_at_every_corner``): lookups at
+       VBS 0.87 V and 0.9 V at every corner and temperature.
+   * - T2
+     - cgd_w is below zero in pfet_01v8 at ff, so a cubic on its logarithm
+       would refuse all three ff tables, and CI rebuilds only tt for that
+       device.
+     - Serious
+     - The logarithm only for columns positive in every table; cgd_w, gm/ID
+       and vdsat on their value.
+     - ``tests/tables.rs`` (``committed_tables_load``): all 60 gm/ID and all
+       30 triode tables load, the pfet_01v8 ff tables with 157 to 173 rows of
+       cgd_w at or below zero among them. ``cubic_in_vds_on_the_value``:
+       a synthetic cgd_w below zero.
+   * - T3
+     - At pfet_01v8, ss -40 C, l = 0.5 um, VSD = 0.6 V the 50 mV grid put VSG
+       24 mV low at gm/ID 21.595 against a top of 21.60, because gm/ID is
+       flat there.
+     - Serious
+     - A lookup by ID/W for weak and moderate inversion, and a lookup by gm/ID
+       refused above 90% of its branch's top.
+     - ``tests/offgrid.rs``: VGS at a given ID/W within 3 mV at all 44
+       points, the point ``flat`` of this case among them, and VGS at a given
+       gm/ID within 3 mV at the 33 points outside the margin, with one listed
+       miss (g31, 3.69 mV, on a moderate-inversion shoulder). ``tests/tables.rs``
+       (``gm_id_inside_the_refused_margin``): the refusal just past the margin.
+   * - T4
+     - 31% of the pfet_01v8 rows at -40 C lie above the falling branch, so a
+       random probe would almost surely hit a refused lookup.
+     - Serious
+     - The probe counts and lists points below the branch, inside the refused
+       margin or outside the branch, and scores VGS at a given ID/W at all.
+     - ``tests/probe.rs``: the probe at 8 points prints the three counts, and
+       a garbled table, a missing table and a missing model library are errors.
+   * - T5
+     - At six digits the new grid would measure about 75 MB, and 87 MB with
+       the VSB extension, past the 80 MB limit.
+     - Serious
+     - Five significant digits and no ft column (the loader computes it).
+     - ``make tables`` prints the total and fails above 80 MB: 74,750,496
+       bytes in its run of 2026-12-25.
 
 Runs for S1 to S3
 -----------------

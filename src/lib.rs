@@ -3,6 +3,7 @@ pub mod design;
 pub mod equations;
 pub mod error;
 pub mod layout;
+pub mod ngspice;
 pub mod pdk;
 pub mod tables;
 pub mod views;

@@ -5,6 +5,7 @@ use clap::{Parser, Subcommand};
 
 use avenull::design::Design;
 use avenull::layout::{mirror, pair};
+use avenull::tables::probe::{self, TableSet};
 use avenull::views::{gds, spice, write_atomic};
 
 #[derive(Parser)]
@@ -23,6 +24,52 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
+    /// Work with the device tables
+    Tables {
+        #[command(subcommand)]
+        command: TablesCommand,
+    },
+}
+
+#[derive(Subcommand)]
+enum TablesCommand {
+    /// Score the gm/ID tables at random points between grid points against
+    /// direct ngspice operating points
+    Probe {
+        #[arg(long)]
+        seed: u64,
+        #[arg(long)]
+        points: usize,
+        /// Folder of the gm/ID tables
+        #[arg(long, default_value = "tests/cases/gmid")]
+        tables: PathBuf,
+        /// Folder for the runs, one subfolder a worker
+        #[arg(long, default_value = "build/probe")]
+        work: PathBuf,
+        /// Parallel ngspice runs (default: every core)
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+}
+
+fn probe(seed: u64, points: usize, tables: &Path, work: &Path, jobs: Option<usize>) -> avenull::Result<()> {
+    if points == 0 {
+        return Err(avenull::Error::Query("--points must be at least 1".into()));
+    }
+    let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, usize::from)).max(1);
+    let set = TableSet::open(tables)?;
+    let samples = set.draw(seed, points)?;
+    eprintln!("probe: {points} points from {} with seed {seed}, {jobs} parallel runs", tables.display());
+
+    let directs = probe::simulate(&samples, work, jobs, &|done, all| eprintln!("probe: {done} of {all} runs done"))?;
+    let mut errors = Vec::with_capacity(samples.len());
+    for (sample, direct) in samples.iter().zip(&directs) {
+        let table = set.get(&sample.device, &sample.corner, sample.temp_c)?;
+        errors.push(probe::compare(table, sample, direct)?);
+    }
+    println!("probe: seed {seed}, {points} points, tables in {}", tables.display());
+    print!("{}", probe::report(&samples, &errors));
+    Ok(())
 }
 
 fn build(design_path: &Path, out: &Path) -> avenull::Result<()> {
@@ -52,6 +99,9 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
         Command::Build { design, out } => build(design, out),
+        Command::Tables { command: TablesCommand::Probe { seed, points, tables, work, jobs } } => {
+            probe(*seed, *points, tables, work, *jobs)
+        }
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

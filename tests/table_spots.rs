@@ -32,7 +32,7 @@ fn gm_id_and_triode_rows_match_a_direct_run() {
     compare("nfet_01v8_lvt", &point, &figures, "n");
 
     // the gm/ID lookup lands back on the same row
-    let again = nfet.lookup(point.gm_id, 1.0, 0.6, 0.4).unwrap();
+    let again = nfet.lookup_gm_id(point.gm_id, 1.0, 0.6, 0.4).unwrap();
     within("nfet_01v8_lvt vgs from gm/ID", again.vgs, 0.7, 1e-3);
 
     let pfet = GmIdTable::open(&gmid, "pfet_01v8_lvt", "tt", 27).unwrap();

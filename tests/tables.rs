@@ -51,85 +51,78 @@ fn gm_id_above_the_branch_top() {
     // l = 1 um, vds = 0.2 V, vsb = 0 peaks at 19
     let table = tiny();
     refused(
-        table.lookup(19.001, 1.0, 0.2, 0.0),
+        table.lookup_gm_id(19.001, 1.0, 0.2, 0.0),
         &["tiny_tt_27.csv", "gm/ID = 19.001 1/V is outside the table's 5 to 19 1/V"],
     );
-    assert!(table.lookup(18.999, 1.0, 0.2, 0.0).is_ok());
-    refused(table.lookup(f64::NAN, 1.0, 0.2, 0.0), &["gm/ID = NaN"]);
+    refused(table.lookup_gm_id(f64::NAN, 1.0, 0.2, 0.0), &["gm/ID = NaN"]);
+}
+
+#[test]
+fn gm_id_inside_the_refused_margin() {
+    // 10% below the top of 19 is 17.1
+    let table = tiny();
+    refused(
+        table.lookup_gm_id(17.101, 1.0, 0.2, 0.0),
+        &["gm/ID = 17.101 1/V is within 10% of the top of its branch (19 1/V", "takes 5 to 17.1 1/V", "by ID/W"],
+    );
+    assert!(table.lookup_gm_id(17.099, 1.0, 0.2, 0.0).is_ok());
 }
 
 #[test]
 fn gm_id_below_the_branch_bottom() {
     let table = tiny();
-    refused(table.lookup(4.999, 1.0, 0.6, 0.0), &["gm/ID = 4.999 1/V is outside the table's 5 to 20 1/V"]);
-    close(table.lookup(5.0, 1.0, 0.6, 0.0).unwrap().vgs, 0.8);
+    refused(table.lookup_gm_id(4.999, 1.0, 0.6, 0.0), &["gm/ID = 4.999 1/V is outside the table's 5 to 20 1/V"]);
+    close(table.lookup_gm_id(5.0, 1.0, 0.6, 0.0).unwrap().vgs, 0.8);
 }
 
 #[test]
-fn tightest_top_from_the_shorter_length() {
-    // vds = 0.2 V, vsb = 0: l = 1 um peaks at 19, l = 4 um at 20
+fn id_w_past_either_end() {
+    // l = 1 um, vds = 0.2 V, vsb = 0 runs from 10 nA/um to 10 uA/um
     let table = tiny();
-    refused(
-        table.lookup(19.001, 2.0, 0.2, 0.0),
-        &["to 19 1/V", "set by the curve at l = 1 um, vds = 0.2 V, vsb = 0 V"],
-    );
-    assert!(table.lookup(18.999, 2.0, 0.2, 0.0).is_ok());
+    refused(table.lookup_id_w(1.001e-5, 1.0, 0.2, 0.0), &["ID/W = 1.001e-5 A/um is outside the table's 1e-8 to 1e-5 A/um"]);
+    close(table.lookup_id_w(1e-5, 1.0, 0.2, 0.0).unwrap().vgs, 0.8);
+    refused(table.lookup_id_w(0.999e-8, 1.0, 0.2, 0.0), &["ID/W = 9.99e-9 A/um is outside"]);
+    refused(table.lookup_id_w(0.0, 1.0, 0.2, 0.0), &["ID/W = 0 A/um is outside"]);
+    assert!(table.lookup_id_w(1e-8, 1.0, 0.2, 0.0).unwrap().vgs.abs() < 1e-12);
 }
 
 #[test]
-fn tightest_top_from_the_longer_length() {
-    // vds = 0.6 V, vsb = 0.4 V: l = 1 um peaks at 20, l = 4 um at 18
+fn length_between_table_lengths() {
     let table = tiny();
-    refused(
-        table.lookup(18.001, 2.0, 0.6, 0.4),
-        &["to 18 1/V", "set by the curve at l = 4 um, vds = 0.6 V, vsb = 0.4 V"],
-    );
-    assert!(table.lookup(17.999, 2.0, 0.6, 0.4).is_ok());
-}
-
-#[test]
-fn tightest_bottom_from_the_longer_length() {
-    // vds = 0.2 V, vsb = 0: l = 1 um ends at 5, l = 4 um at 6
-    let table = tiny();
-    refused(table.lookup(5.999, 2.0, 0.2, 0.0), &["table's 6 to 19 1/V", "set by the curve at l = 4 um, vds = 0.2 V"]);
-    assert!(table.lookup(6.001, 2.0, 0.2, 0.0).is_ok());
-}
-
-#[test]
-fn tightest_bottom_from_the_shorter_length() {
-    // vds = 0.6 V, vsb = 0.4 V: l = 1 um ends at 5.5, l = 4 um at 5
-    let table = tiny();
-    refused(
-        table.lookup(5.499, 2.0, 0.6, 0.4),
-        &["table's 5.5 to 18 1/V", "set by the curve at l = 1 um, vds = 0.6 V"],
-    );
-    assert!(table.lookup(5.501, 2.0, 0.6, 0.4).is_ok());
-}
-
-#[test]
-fn length_past_either_end() {
-    let table = tiny();
-    refused(table.lookup(15.0, 0.999, 0.2, 0.0), &["tiny_tt_27.csv", "l = 0.999 um is outside the table's 1 to 4 um"]);
-    assert!(table.lookup(15.0, 1.0, 0.2, 0.0).is_ok());
-    refused(table.lookup(15.0, 4.001, 0.2, 0.0), &["l = 4.001 um is outside the table's 1 to 4 um"]);
-    assert!(table.lookup(15.0, 4.0, 0.2, 0.0).is_ok());
+    for l in [2.0, 0.999, 4.001] {
+        refused(
+            table.lookup_vgs(0.4, l, 0.2, 0.0),
+            &["tiny_tt_27.csv", &format!("l = {l} um is not one of the table's values (1, 4 um)"), "binned in length"],
+        );
+    }
+    assert!(table.lookup_vgs(0.4, 1.0, 0.2, 0.0).is_ok());
+    assert!(table.lookup_vgs(0.4, 4.0, 0.2, 0.0).is_ok());
+    refused(tiny_triode().conductance(0.5, 2.0, 0.0), &["l = 2 um is not one of the table's values (1, 4 um)"]);
 }
 
 #[test]
 fn vsb_past_either_end() {
     let table = tiny();
-    refused(table.lookup(15.0, 1.0, 0.2, 0.401), &["vsb = 0.401 V is outside the table's 0 to 0.4 V"]);
-    assert!(table.lookup(15.0, 1.0, 0.2, 0.4).is_ok());
-    refused(table.lookup(15.0, 1.0, 0.2, -0.001), &["vsb = -0.001 V is outside the table's 0 to 0.4 V"]);
+    refused(table.lookup_vgs(0.4, 1.0, 0.2, 0.401), &["vsb = 0.401 V is outside the table's 0 to 0.4 V"]);
+    assert!(table.lookup_vgs(0.4, 1.0, 0.2, 0.4).is_ok());
+    refused(table.lookup_vgs(0.4, 1.0, 0.2, -0.001), &["vsb = -0.001 V is outside the table's 0 to 0.4 V"]);
 }
 
 #[test]
 fn vds_past_either_end() {
     let table = tiny();
-    refused(table.lookup(15.0, 1.0, 0.601, 0.0), &["vds = 0.601 V is outside the table's 0.2 to 0.6 V"]);
-    assert!(table.lookup(15.0, 1.0, 0.6, 0.0).is_ok());
-    refused(table.lookup(15.0, 1.0, 0.199, 0.0), &["vds = 0.199 V is outside the table's 0.2 to 0.6 V"]);
-    assert!(table.lookup(15.0, 1.0, 0.2, 0.0).is_ok());
+    refused(table.lookup_vgs(0.4, 1.0, 0.601, 0.0), &["vds = 0.601 V is outside the table's 0.2 to 0.6 V"]);
+    assert!(table.lookup_vgs(0.4, 1.0, 0.6, 0.0).is_ok());
+    refused(table.lookup_vgs(0.4, 1.0, 0.199, 0.0), &["vds = 0.199 V is outside the table's 0.2 to 0.6 V"]);
+    assert!(table.lookup_vgs(0.4, 1.0, 0.2, 0.0).is_ok());
+}
+
+#[test]
+fn vds_above_the_committed_range() {
+    let table = GmIdTable::open(&root().join("tests/cases/gmid"), "pfet_01v8", "tt", 27).unwrap();
+    refused(table.lookup_vgs(1.0, 1.0, 1.801, 0.0), &["vds = 1.801 V is outside the table's 0.05 to 1.8 V"]);
+    assert!(table.lookup_vgs(1.0, 1.0, 1.8, 0.0).is_ok());
+    refused(table.lookup_vgs(1.0, 0.7, 1.2, 0.0), &["l = 0.7 um is not one of the table's values (0.15, 0.5, 1, 2, 4, 8 um)"]);
 }
 
 #[test]
@@ -146,7 +139,7 @@ fn triode_past_the_ends() {
     let table = tiny_triode();
     refused(table.conductance(1.001, 1.0, 0.0), &["tiny_tt_27.csv", "vgs = 1.001 V is outside the table's 0 to 1 V"]);
     assert!(table.conductance(1.0, 1.0, 0.0).is_ok());
-    refused(table.conductance(0.5, 0.999, 0.0), &["l = 0.999 um is outside the table's 1 to 4 um"]);
+    refused(table.conductance(0.5, 0.999, 0.0), &["l = 0.999 um is not one of the table's values (1, 4 um)"]);
     assert!(table.conductance(0.5, 1.0, 0.0).is_ok());
     refused(table.conductance(0.5, 1.0, 0.401), &["vsb = 0.401 V is outside the table's 0 to 0.4 V"]);
     assert!(table.conductance(0.5, 1.0, 0.4).is_ok());
@@ -234,7 +227,7 @@ const GARBLED: &[(&str, Loader, usize, &str)] = &[
     ("gmid/repeated_apart.csv", load_gmid, 9, "repeats the one from line 3"),
     ("gmid/repeated_curve.csv", load_gmid, 15, "repeats the one from line 12"),
     ("gmid/short_curve.csv", load_gmid, 6, "has 2 vgs points where the first curve has 3"),
-    ("gmid/short_row.csv", load_gmid, 6, "14 fields where the header has 15"),
+    ("gmid/short_row.csv", load_gmid, 6, "13 fields where the header has 14"),
     ("gmid/zero_current.csv", load_gmid, 7, "id_w must be positive"),
     ("triode/bad_header.csv", load_triode, 2, "expected the header"),
     ("triode/short_curve.csv", load_triode, 6, "has 2 vgs points where the first curve has 3"),
@@ -268,6 +261,7 @@ fn garbled_files_name_file_and_line() {
 fn every_bad_case_file_is_listed() {
     let good = [
         "gmid/tiny_tt_27.csv",
+        "gmid/smooth_tt_27.csv",
         "gmid/hump_tt_27.csv",
         "gmid/late_peak_tt_27.csv",
         "gmid/flat_tt_27.csv",
@@ -304,111 +298,122 @@ fn missing_files_name_the_file() {
 
 // Interpolation against hand values
 
-#[test]
-fn linear_in_gm_id() {
-    // l = 1 um, vds = 0.6 V, vsb = 0: gm/ID 16 is 0.8 of the way from 20 at
-    // vgs 0.2 V to 15 at vgs 0.4 V
-    let point = tiny().lookup(16.0, 1.0, 0.6, 0.0).unwrap();
-    close(point.gm_id, 16.0);
-    close(point.vgs, 0.2 + 0.8 * 0.2);
-    close(point.gds_id, 0.24 + 0.8 * (0.28 - 0.24));
-    close(point.ft, 2e8 + 0.8 * 2e8);
+fn smooth() -> GmIdTable {
+    GmIdTable::load(&case("gmid/smooth_tt_27.csv")).unwrap()
+}
+
+/// The generator's functions at one point of the smooth table.
+fn smooth_id_w(l: f64, vds: f64, vsb: f64, vgs: f64) -> f64 {
+    1e-7 * (10.0 * vgs + 0.5 * vds - 2.0 * vsb).exp() / l
 }
 
 #[test]
-fn logarithmic_in_current_and_noise() {
-    // same point: id_w 1e-7 to 1e-6 and sid_1k 4e-23 to 4e-22 rise by ten,
-    // so 0.8 of the way is a factor of 10^0.8, not 1e-7 + 0.8 * 9e-7
-    let point = tiny().lookup(16.0, 1.0, 0.6, 0.0).unwrap();
-    close(point.id_w, 1e-7 * 10f64.powf(0.8));
-    close(point.sid_1k, 4e-23 * 10f64.powf(0.8));
-    close(point.sid_100k, 1e-25 * 10f64.powf(0.8));
+fn exact_on_lines_and_exponentials() {
+    // the cubic passes a line through unchanged, and the log columns are
+    // exponentials, so every axis off its grid gives the generator's value
+    let (l, vds, vsb, vgs) = (2.0, 0.45, 0.35, 0.53);
+    let point = smooth().lookup_vgs(vgs, l, vds, vsb).unwrap();
+    close(point.id_w, smooth_id_w(l, vds, vsb, vgs));
+    close(point.gm_id, 30.0 - 20.0 * vgs + vds - 5.0 * vsb);
+    close(point.gds_id, 0.5 * (vgs - 2.0 * vds).exp());
+    close(point.gmb_id, 2.0 * (-vsb).exp());
+    close(point.cgg_w, 1e-15 * (0.1 * vgs).exp() * l);
+    close(point.cdd_w, 2e-16 * (-0.2 * vds).exp());
+    close(point.vdsat, 0.05 + 0.5 * vgs);
+    close(point.sid_1k, 1e-23 * vgs.exp());
+    close(point.sid_100k, 1e-25 * vgs.exp());
+    close(point.ft, point.gm_id * point.id_w / (2.0 * std::f64::consts::PI * point.cgg_w));
 }
 
 #[test]
-fn logarithmic_in_length() {
-    // ln(sqrt 2) is a quarter of the way from ln 1 to ln 4; at gm/ID 15 both
-    // lengths sit on a table row (vds = 0.6 V, vsb = 0)
-    let point = tiny().lookup(15.0, 2f64.sqrt(), 0.6, 0.0).unwrap();
-    close(point.ft, 0.75 * 4e8 + 0.25 * 1e8);
-    close(point.cgg_w, 0.75 * 1e-15 + 0.25 * 4e-15);
-    close(point.gds_id, 0.75 * 0.28 + 0.25 * 0.07);
+fn cubic_in_vds_on_the_value() {
+    // cgd_w = 1e-16 (vds^2 - 0.02) at vds 0.1, 0.3, 0.6 and 1 V. Half way
+    // from 0.3 to 0.6 V the slopes are 1.5 / (0.8 / 0.4 + 0.7 / 0.9) and
+    // 2.1 / (1.1 / 0.9 + 1 / 1.6), so the cubic gives 0.045 + 0.0375 m1 + 0.18
+    // - 0.0375 m2 = 0.2026184 less 0.02. A line would give 0.205.
+    let m1 = 1.5 / (0.8 / 0.4 + 0.7 / 0.9);
+    let m2 = 2.1 / (1.1 / 0.9 + 1.0 / 1.6);
+    let point = smooth().lookup_vgs(0.4, 1.0, 0.45, 0.0).unwrap();
+    close(point.cgd_w, 1e-16 * (0.045 + 0.0375 * m1 + 0.18 - 0.0375 * m2 - 0.02));
 
-    // ln(id_w) = 0.75 ln(1e-6) + 0.25 ln(2.5e-7), i.e. 1e-6 * 0.25^0.25
-    close(point.id_w, 1e-6 / 2f64.sqrt());
+    // below zero at vds 0.1 V, on its value
+    close(smooth().lookup_vgs(0.4, 1.0, 0.1, 0.0).unwrap().cgd_w, -1e-18);
 }
 
 #[test]
-fn linear_in_vsb() {
-    // l = 1 um, vds = 0.2 V, gm/ID 15: gmb_id 3 at vsb 0 and 4.2 at 0.4 V
-    let point = tiny().lookup(15.0, 1.0, 0.2, 0.1).unwrap();
-    close(point.gmb_id, 0.75 * 3.0 + 0.25 * 4.2);
-    close(point.vgs, 0.4);
+fn by_id_w_returns_the_gate_voltage() {
+    let (l, vds, vsb) = (1.0, 0.45, 0.35);
+    for vgs in [0.013, 0.537, 0.999] {
+        let point = smooth().lookup_id_w(smooth_id_w(l, vds, vsb, vgs), l, vds, vsb).unwrap();
+        assert!((point.vgs - vgs).abs() < 1e-9, "{} where {vgs} was expected", point.vgs);
+    }
 }
 
 #[test]
-fn linear_in_vds() {
-    // l = 1 um, vsb = 0, gm/ID 15: cgd_w 1.2e-16 at vds 0.2 V and 1.6e-16
-    // at 0.6 V; sid_1k 1e-22 and 4e-22 weigh in as 4^0.25
-    let point = tiny().lookup(15.0, 1.0, 0.3, 0.0).unwrap();
-    close(point.cgd_w, 0.75 * 1.2e-16 + 0.25 * 1.6e-16);
-    close(point.sid_1k, 1e-22 * 2f64.sqrt());
+fn by_gm_id_on_the_falling_branch() {
+    // gm/ID = 28.7 - 20 vgs at vds 0.45 V and vsb 0.35 V, top 28.7, limit 25.83
+    let table = smooth();
+    let point = table.lookup_gm_id(20.0, 1.0, 0.45, 0.35).unwrap();
+    assert!((point.vgs - 0.435).abs() < 1e-9, "{}", point.vgs);
+    assert!((table.lookup_gm_id(25.8, 1.0, 0.45, 0.35).unwrap().vgs - 0.145).abs() < 1e-9);
+    refused(table.lookup_gm_id(25.84, 1.0, 0.45, 0.35), &["within 10% of the top of its branch (28.7 1/V"]);
 }
 
 #[test]
-fn by_gate_voltage() {
-    // vgs 0.3 V is half way between rows at 0.2 and 0.4 V
-    let point = tiny().lookup_vgs(0.3, 1.0, 0.6, 0.0).unwrap();
-    close(point.gm_id, 17.5);
-    close(point.id_w, (1e-7 * 1e-6f64).sqrt());
+fn by_gate_voltage_on_a_node() {
+    // a node of every axis returns the row as written
+    let point = tiny().lookup_vgs(0.4, 4.0, 0.6, 0.4).unwrap();
+    close(point.gm_id, 15.0);
+    close(point.id_w, 2.5e-7);
+    close(point.gmb_id, 4.2);
 }
 
 #[test]
 fn triode_conductance() {
-    // vgs 0.75 V: gds0_w 7.5e-6 at l = 1 um and 1.875e-6 at l = 4 um,
-    // weighed 0.75 and 0.25 at l = sqrt 2 um
-    let (gds0, gds10) = tiny_triode().conductance(0.75, 2f64.sqrt(), 0.0).unwrap();
-    close(gds0, 0.75 * 7.5e-6 + 0.25 * 1.875e-6);
-    close(gds10, 0.75 * 6.75e-6 + 0.25 * 1.6875e-6);
+    // tenfold a volt, so 10^0.75 at 0.75 V; vsb 0.2 V lies half way in the
+    // logarithm between a factor 1 and 0.6
+    let table = tiny_triode();
+    let (gds0, gds10) = table.conductance(0.75, 1.0, 0.0).unwrap();
+    close(gds0, 1e-6 * 10f64.powf(0.75));
+    close(gds10, 0.9e-6 * 10f64.powf(0.75));
+    let (gds0, _) = table.conductance(0.75, 4.0, 0.2).unwrap();
+    close(gds0, 0.25e-6 * 10f64.powf(0.75) * 0.6f64.sqrt());
 }
 
 #[test]
 fn tied_peak_starts_at_the_higher_gate_voltage() {
+    // top 20 at 0.3 V, so the lookup takes 18 and below
     let table = GmIdTable::load(&case("gmid/tied_peak_tt_27.csv")).unwrap();
-    close(table.lookup(20.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.3);
-
-    // 19 is a quarter of the way from 20 at 0.3 V to 16 at 0.4 V
-    close(table.lookup(19.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.325);
+    refused(table.lookup_gm_id(18.001, 1.0, 0.5, 0.0), &["top of its branch (20 1/V"]);
+    close(table.lookup_gm_id(16.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.4);
 }
 
 #[test]
 fn branch_is_the_last_falling_run() {
     // the first hump reaches 20, the second 14 at 0.6 V, and the branch is the second
     let table = GmIdTable::load(&case("gmid/hump_tt_27.csv")).unwrap();
-    refused(table.lookup(14.001, 1.0, 0.5, 0.0), &["table's 2 to 14 1/V"]);
-    close(table.lookup(14.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.6);
-
-    // 12 is half way from 14 at 0.6 V to 10 at 0.7 V
-    close(table.lookup(12.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.65);
+    refused(table.lookup_gm_id(14.001, 1.0, 0.5, 0.0), &["table's 2 to 14 1/V"]);
+    refused(table.lookup_gm_id(12.7, 1.0, 0.5, 0.0), &["top of its branch (14 1/V"]);
+    close(table.lookup_gm_id(10.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.7);
 }
 
 #[test]
 fn branch_starts_at_the_highest_peak() {
     // the first hump reaches 16 at 0.2 V; the branch is 20 at 0.5 V onwards
     let table = GmIdTable::load(&case("gmid/late_peak_tt_27.csv")).unwrap();
-    close(table.lookup(16.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.58);
-    refused(table.lookup(20.001, 1.0, 0.5, 0.0), &["table's 2 to 20 1/V"]);
-    close(table.lookup(2.0, 1.0, 0.5, 0.0).unwrap().vgs, 1.0);
+    close(table.lookup_gm_id(15.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.6);
+    refused(table.lookup_gm_id(20.001, 1.0, 0.5, 0.0), &["table's 2 to 20 1/V"]);
+    close(table.lookup_gm_id(2.0, 1.0, 0.5, 0.0).unwrap().vgs, 1.0);
 }
 
 #[test]
 fn branch_runs_through_a_repeated_value() {
-    // gm/ID 20, 16, 16, 12, 8 from vgs 0.1 V: 10 is half way from 12 to 8
+    // gm/ID 20, 16, 16, 12, 8 from vgs 0.1 V: the branch starts at 0.1 V
     let table = GmIdTable::load(&case("gmid/flat_tt_27.csv")).unwrap();
-    let point = table.lookup(10.0, 1.0, 0.5, 0.0).unwrap();
-    close(point.vgs, 0.45);
-    close(point.id_w, 1.6e-8 * 2f64.sqrt());
-    close(table.lookup(16.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.2);
+    let point = table.lookup_gm_id(12.0, 1.0, 0.5, 0.0).unwrap();
+    close(point.vgs, 0.4);
+    close(point.id_w, 1.6e-8);
+    close(table.lookup_gm_id(8.0, 1.0, 0.5, 0.0).unwrap().vgs, 0.5);
 }
 
 // Passives and mismatch against hand values
@@ -539,7 +544,32 @@ fn reaches_gm_id_10(device: &str) {
     for corner in CORNERS {
         for temp in TEMPS {
             let table = GmIdTable::open(&dir, device, corner, temp).unwrap_or_else(|error| panic!("{error}"));
-            table.lookup(10.0, 1.0, 0.6, 0.0).unwrap_or_else(|error| panic!("{error}"));
+            table.lookup_gm_id(10.0, 1.0, 0.6, 0.0).unwrap_or_else(|error| panic!("{error}"));
+        }
+    }
+}
+
+#[track_caller]
+fn answer<T>(result: Result<T>) -> T {
+    result.unwrap_or_else(|error| panic!("{error}"))
+}
+
+#[test]
+fn committed_tables_answer_the_block_at_every_corner() {
+    let gmid = root().join("tests/cases/gmid");
+    let triode = root().join("tests/cases/triode");
+    for corner in CORNERS {
+        for temp in TEMPS {
+            // M7 at the output's common mode and a pfet_01v8 diode
+            let pfet = answer(GmIdTable::open(&gmid, "pfet_01v8", corner, temp));
+            answer(pfet.lookup_vgs(0.9, 1.0, 1.2, 0.0));
+            answer(pfet.lookup_vgs(1.3, 1.0, 1.3, 0.0));
+
+            // the pair with its n-well on vdd, 40 fingers
+            let pair = answer(GmIdTable::open(&gmid, "pfet_01v8_lvt", corner, temp));
+            answer(pair.lookup_vgs(0.5, 1.0, 0.3, 0.87));
+            let rz = answer(TriodeTable::open(&triode, "pfet_01v8_lvt", corner, temp));
+            answer(rz.conductance(1.0, 1.0, 0.9));
         }
     }
 }

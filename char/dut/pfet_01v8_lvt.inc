@@ -34,6 +34,6 @@ h6 n6 0 vd6 1
 .control
 set device = pfet_01v8_lvt
 set lengths = ( 0.35 0.5 1 2 4 8 )
-set vsbs = ( 0 0.2 0.4 0.6 )
+set vsbs = ( 0 0.2 0.4 0.6 0.8 1.0 )
 set triode = 1
 .endc

@@ -1,27 +1,41 @@
 use std::path::{Path, PathBuf};
 
-use super::{lerp, table_name, Axis, Grid, Sheet};
+use super::{cubic, outside, table_name, Axis, Fit, Grid, Sheet, SNAP};
 use crate::error::{Error, Result};
 
 const COLUMNS: &[&str] = &[
-    "l", "vds", "vsb", "vgs", "id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cgd_w", "cdd_w", "ft", "vdsat", "sid_1k",
-    "sid_100k",
+    "l", "vds", "vsb", "vgs", "id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cgd_w", "cdd_w", "vdsat", "sid_1k", "sid_100k",
 ];
 
 const AXES: &[Axis] = &[
-    Axis { column: 2, name: "vsb", unit: "V" },
-    Axis { column: 1, name: "vds", unit: "V" },
-    Axis { column: 0, name: "l", unit: "um" },
+    Axis { column: 2, name: "vsb", unit: "V", fit: Fit::Cubic },
+    Axis { column: 1, name: "vds", unit: "V", fit: Fit::Cubic },
+    Axis { column: 0, name: "l", unit: "um", fit: Fit::Node(LENGTHS_ONLY) },
 ];
+
+pub(super) const LENGTHS_ONLY: &str =
+    "the kit's models are binned in length, so a sizing takes one of these and nothing between them";
 
 const VGS: usize = 3;
 const ID_W: usize = 4;
 const GM_ID: usize = 5;
-const SID_1K: usize = 13;
-const SID_100K: usize = 14;
+const GDS_ID: usize = 6;
+const GMB_ID: usize = 7;
+const CGG_W: usize = 8;
+const CGD_W: usize = 9;
+const CDD_W: usize = 10;
+const VDSAT: usize = 11;
+const SID_1K: usize = 12;
+const SID_100K: usize = 13;
 
-/// Columns that are held and interpolated as their logarithm.
-const LOG_COLUMNS: [usize; 3] = [ID_W, SID_1K, SID_100K];
+/// Columns that are positive in every table, held and interpolated as their
+/// logarithm. gm/ID, vdsat and cgd_w (below zero at pfet_01v8, ff, l = 0.15 um)
+/// are interpolated on their value.
+const LOG_COLUMNS: [usize; 7] = [ID_W, GDS_ID, GMB_ID, CGG_W, CDD_W, SID_1K, SID_100K];
+
+/// A lookup by gm/ID is refused above (1 - GM_ID_MARGIN) times the top of its
+/// branch. gm/ID is flat near the top, so a small error in it moves VGS far.
+pub const GM_ID_MARGIN: f64 = 0.1;
 
 /// An operating point per um of width. Voltages are magnitudes, so a pfet's
 /// vgs is its VSG.
@@ -35,6 +49,7 @@ pub struct Point {
     pub cgg_w: f64,
     pub cgd_w: f64,
     pub cdd_w: f64,
+    /// gm / (2 pi cgg), from the other columns.
     pub ft: f64,
     pub vdsat: f64,
     /// Drain noise current density at 1 kHz (A^2/Hz per um).
@@ -45,17 +60,19 @@ pub struct Point {
 
 impl Point {
     fn from_row(row: &[f64]) -> Point {
+        let id_w = row[ID_W].exp();
+        let cgg_w = row[CGG_W].exp();
         Point {
             vgs: row[VGS],
             gm_id: row[GM_ID],
-            id_w: row[ID_W].exp(),
-            gds_id: row[6],
-            gmb_id: row[7],
-            cgg_w: row[8],
-            cgd_w: row[9],
-            cdd_w: row[10],
-            ft: row[11],
-            vdsat: row[12],
+            id_w,
+            gds_id: row[GDS_ID].exp(),
+            gmb_id: row[GMB_ID].exp(),
+            cgg_w,
+            cgd_w: row[CGD_W],
+            cdd_w: row[CDD_W].exp(),
+            ft: row[GM_ID] * id_w / (2.0 * std::f64::consts::PI * cgg_w),
+            vdsat: row[VDSAT],
             sid_1k: row[SID_1K].exp(),
             sid_100k: row[SID_100K].exp(),
         }
@@ -66,8 +83,6 @@ impl Point {
 pub struct GmIdTable {
     path: PathBuf,
     grid: Grid,
-    /// First and last row of the falling branch of each curve.
-    branches: Vec<(usize, usize)>,
 }
 
 impl GmIdTable {
@@ -82,116 +97,174 @@ impl GmIdTable {
         if grid.values[2][0] <= 0.0 {
             return Err(sheet.error(grid.curves[0].line, "l must be positive".into()));
         }
-
-        for curve in &mut grid.curves {
-            for (i, row) in curve.rows.iter_mut().enumerate() {
-                for column in LOG_COLUMNS {
-                    if row[column] <= 0.0 {
-                        return Err(sheet.error(curve.line + i, format!("{} must be positive", COLUMNS[column])));
-                    }
-                    row[column] = row[column].ln();
-                }
-            }
-        }
-
-        let branches = grid.curves.iter().map(|curve| falling_branch(&curve.rows)).collect();
-        Ok(GmIdTable { path: path.to_path_buf(), grid, branches })
+        grid.take_logs(&sheet, &LOG_COLUMNS)?;
+        Ok(GmIdTable { path: path.to_path_buf(), grid })
     }
 
-    /// The point at a given gm/ID, found on the falling branch of each curve.
-    pub fn lookup(&self, gm_id: f64, l: f64, vds: f64, vsb: f64) -> Result<Point> {
-        let neighbours = self.grid.neighbours(&self.path, &[vsb, vds, l], &[false, false, true])?;
+    pub fn path(&self) -> &Path {
+        &self.path
+    }
 
-        // tightest branch limits over the curves needed
-        let mut top: Option<(f64, usize)> = None;
-        let mut bottom: Option<(f64, usize)> = None;
-        for (index, _) in &neighbours {
-            let n = self.grid.position(index);
-            let (first, last) = self.branches[n];
-            let rows = &self.grid.curves[n].rows;
-            if top.is_none_or(|(value, _)| rows[first][GM_ID] < value) {
-                top = Some((rows[first][GM_ID], n));
-            }
-            if bottom.is_none_or(|(value, _)| rows[last][GM_ID] > value) {
-                bottom = Some((rows[last][GM_ID], n));
-            }
+    /// The table's lengths (um), the only ones that a lookup takes.
+    pub fn lengths(&self) -> &[f64] {
+        &self.grid.values[2]
+    }
+
+    /// The table's VDS values (V).
+    pub fn vds_values(&self) -> &[f64] {
+        &self.grid.values[1]
+    }
+
+    /// The table's VSB values (V).
+    pub fn vsb_values(&self) -> &[f64] {
+        &self.grid.values[0]
+    }
+
+    /// The table's gate voltages (V).
+    pub fn vgs_values(&self) -> &[f64] {
+        &self.grid.sweep
+    }
+
+    /// The sweep over VGS at one length, VDS and VSB: a cubic in VDS and a
+    /// straight line in VSB between table curves.
+    pub fn curve(&self, l: f64, vds: f64, vsb: f64) -> Result<SweepCurve<'_>> {
+        let rows = self.grid.curve_at(&self.path, &[vsb, vds, l])?;
+        let columns = (0..COLUMNS.len()).map(|c| rows.iter().map(|row| row[c]).collect()).collect();
+        let name = self.grid.describe(&[vsb, vds, l]);
+        Ok(SweepCurve { path: &self.path, name, vgs: &self.grid.sweep, columns })
+    }
+
+    /// The point at a given gate voltage.
+    pub fn lookup_vgs(&self, vgs: f64, l: f64, vds: f64, vsb: f64) -> Result<Point> {
+        self.curve(l, vds, vsb)?.at_vgs(vgs)
+    }
+
+    /// The point at a given current per um of width.
+    pub fn lookup_id_w(&self, id_w: f64, l: f64, vds: f64, vsb: f64) -> Result<Point> {
+        self.curve(l, vds, vsb)?.at_id_w(id_w)
+    }
+
+    /// The point at a given gm/ID on the falling branch, refused near its top.
+    pub fn lookup_gm_id(&self, gm_id: f64, l: f64, vds: f64, vsb: f64) -> Result<Point> {
+        self.curve(l, vds, vsb)?.at_gm_id(gm_id)
+    }
+}
+
+/// The falling run of gm/ID that ends at the top of the sweep.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Branch {
+    /// Gate voltage of the branch's first node (V).
+    pub vgs_start: f64,
+    pub top: f64,
+    pub bottom: f64,
+    /// The highest gm/ID that a lookup takes, (1 - GM_ID_MARGIN) top.
+    pub limit: f64,
+}
+
+/// One sweep over VGS between table curves, every column on the table's gate
+/// voltages, log columns as their logarithm.
+pub struct SweepCurve<'a> {
+    path: &'a Path,
+    name: String,
+    vgs: &'a [f64],
+    columns: Vec<Vec<f64>>,
+}
+
+impl SweepCurve<'_> {
+    /// The point at a given gate voltage, a monotone cubic between nodes.
+    pub fn at_vgs(&self, vgs: f64) -> Result<Point> {
+        let k = cubic::interval(self.vgs, vgs, SNAP).ok_or_else(|| outside(self.path, "vgs", vgs, "V", self.vgs))?;
+        let mut row: Vec<f64> = self.columns.iter().map(|ys| cubic::hermite(self.vgs, ys, k, vgs)).collect();
+        row[VGS] = vgs;
+        Ok(Point::from_row(&row))
+    }
+
+    /// The point at a given ID/W, by inverting the cubic on ln ID.
+    pub fn at_id_w(&self, id_w: f64) -> Result<Point> {
+        let ln_id = &self.columns[ID_W];
+        if let Some(i) = ln_id.windows(2).position(|pair| pair[1] <= pair[0]) {
+            return Err(Error::Query(format!(
+                "{}: id_w does not rise with vgs at {} between vgs = {} and {} V",
+                self.path.display(),
+                self.name,
+                self.vgs[i],
+                self.vgs[i + 1]
+            )));
         }
-        let (top, top_curve) = top.expect("a query has at least one curve");
-        let (bottom, bottom_curve) = bottom.expect("a query has at least one curve");
-        let limit = if gm_id > top {
-            Some(top_curve)
-        } else if gm_id < bottom || gm_id.is_nan() {
-            Some(bottom_curve)
-        } else {
-            None
+        let target = id_w.ln();
+        let k = match cubic::interval(ln_id, target, 0.0) {
+            Some(k) if id_w > 0.0 => k,
+            _ => {
+                return Err(Error::OutsideTable {
+                    path: self.path.to_path_buf(),
+                    what: "ID/W",
+                    value: id_w,
+                    unit: "A/um",
+                    min: ln_id[0].exp(),
+                    max: ln_id[ln_id.len() - 1].exp(),
+                    note: format!(" (at {})", self.name),
+                })
+            }
         };
-        if let Some(n) = limit {
+        self.at_vgs(cubic::invert(self.vgs, ln_id, k, target))
+    }
+
+    /// The falling run of gm/ID that ends at the top of the sweep, from its
+    /// peak. pfet_01v8 has a second hump in moderate inversion, and a branch
+    /// from the curve's highest gm/ID would stop at its dip and never reach
+    /// strong inversion. Equal neighbours stay on the branch, because weak
+    /// inversion flattens into repeated values at five digits. On a tied peak
+    /// the branch starts at the higher gate voltage.
+    fn branch_nodes(&self) -> (usize, usize) {
+        let gm_id = &self.columns[GM_ID];
+        let last = gm_id.len() - 1;
+        let mut first = last;
+        while first > 0 && gm_id[first - 1] >= gm_id[first] {
+            first -= 1;
+        }
+        while first < last && gm_id[first + 1] == gm_id[first] {
+            first += 1;
+        }
+        (first, last)
+    }
+
+    pub fn branch(&self) -> Branch {
+        let (first, last) = self.branch_nodes();
+        let gm_id = &self.columns[GM_ID];
+        let top = gm_id[first];
+        Branch { vgs_start: self.vgs[first], top, bottom: gm_id[last], limit: (1.0 - GM_ID_MARGIN) * top }
+    }
+
+    /// The point at a given gm/ID on the falling branch.
+    pub fn at_gm_id(&self, gm_id: f64) -> Result<Point> {
+        let (first, last) = self.branch_nodes();
+        let branch = self.branch();
+        if !(gm_id >= branch.bottom && gm_id <= branch.top) {
             return Err(Error::OutsideTable {
-                path: self.path.clone(),
+                path: self.path.to_path_buf(),
                 what: "gm/ID",
                 value: gm_id,
                 unit: "1/V",
-                min: bottom,
-                max: top,
-                note: format!(" (set by the curve at {})", self.grid.describe(&self.grid.curves[n].key)),
+                min: branch.bottom,
+                max: branch.top,
+                note: format!(" (the falling branch at {})", self.name),
             });
         }
-
-        let rows: Vec<(Vec<f64>, f64)> = neighbours
-            .iter()
-            .map(|(index, weight)| {
-                let n = self.grid.position(index);
-                (on_branch(&self.grid.curves[n].rows, self.branches[n], gm_id), *weight)
-            })
-            .collect();
-        Ok(Point::from_row(&weighted_sum(&rows)))
-    }
-
-    /// The point at a given gate voltage, anywhere on the curves.
-    pub fn lookup_vgs(&self, vgs: f64, l: f64, vds: f64, vsb: f64) -> Result<Point> {
-        let rows = self.grid.rows_at(&self.path, &[vsb, vds, l], &[false, false, true], vgs)?;
-        Ok(Point::from_row(&weighted_sum(&rows)))
-    }
-}
-
-/// The falling run of gm/ID that ends at the top of the sweep, from its peak
-/// to the last row. pfet_01v8 has a second hump in moderate inversion, and a
-/// branch from the curve's highest gm/ID would stop at its dip and never reach
-/// strong inversion. Equal neighbours stay on the branch, because the tables
-/// keep six digits and weak inversion flattens into repeated values. On a tied
-/// peak the branch starts at the higher gate voltage.
-fn falling_branch(rows: &[Vec<f64>]) -> (usize, usize) {
-    let last = rows.len() - 1;
-    let mut first = last;
-    while first > 0 && rows[first - 1][GM_ID] >= rows[first][GM_ID] {
-        first -= 1;
-    }
-    while first < last && rows[first + 1][GM_ID] == rows[first][GM_ID] {
-        first += 1;
-    }
-    (first, last)
-}
-
-/// The row at `gm_id` on one branch, which the caller has checked covers it.
-fn on_branch(rows: &[Vec<f64>], (first, last): (usize, usize), gm_id: f64) -> Vec<f64> {
-    for i in first..last {
-        let (high, low) = (rows[i][GM_ID], rows[i + 1][GM_ID]);
-        if gm_id >= low {
-            let t = if high > low { (high - gm_id) / (high - low) } else { 0.0 };
-            return lerp(&rows[i], &rows[i + 1], t);
+        if gm_id > branch.limit {
+            return Err(Error::FlatGmId {
+                path: self.path.to_path_buf(),
+                value: gm_id,
+                top: branch.top,
+                bottom: branch.bottom,
+                limit: branch.limit,
+                margin_percent: 100.0 * GM_ID_MARGIN,
+                curve: self.name.clone(),
+            });
         }
+        let values = &self.columns[GM_ID];
+        let k = (first..last).find(|&k| gm_id >= values[k + 1]).unwrap_or(last - 1);
+        self.at_vgs(cubic::invert(self.vgs, values, k, gm_id))
     }
-    rows[last].clone()
-}
-
-fn weighted_sum<R: AsRef<[f64]>>(rows: &[(R, f64)]) -> Vec<f64> {
-    let mut sum = vec![0.0; COLUMNS.len()];
-    for (row, weight) in rows {
-        for (total, value) in sum.iter_mut().zip(row.as_ref()) {
-            *total += weight * value;
-        }
-    }
-    sum
 }
 
 #[cfg(test)]
@@ -229,7 +302,10 @@ mod tests {
 
     #[test]
     fn branch_ends() {
-        let branch = |name| falling_branch(&curves(name).curves[0].rows);
+        let branch = |name| {
+            let table = GmIdTable::load(&case(name)).unwrap();
+            table.curve(1.0, 0.5, 0.0).unwrap().branch_nodes()
+        };
 
         // the second hump peaks at row 6
         assert_eq!(branch("gmid/hump_tt_27.csv"), (6, 10));

@@ -1,11 +1,14 @@
 //! Loaders for the tables that the ngspice sweeps write under tests/cases.
 
+
+mod cubic;
 mod gmid;
 mod mismatch;
 mod passives;
+pub mod probe;
 mod triode;
 
-pub use gmid::{GmIdTable, Point};
+pub use gmid::{Branch, GmIdTable, Point, SweepCurve, GM_ID_MARGIN};
 pub use mismatch::Mismatch;
 pub use passives::{Capacitor, Passives, Resistor};
 pub use triode::TriodeTable;
@@ -87,11 +90,28 @@ impl Sheet {
     }
 }
 
+/// How a query meets one outer axis of a swept table.
+#[derive(Clone, Copy)]
+enum Fit {
+    /// Only the table's own values, named with the reason in the refusal.
+    Node(&'static str),
+    /// The monotone cubic over the axis's values.
+    Cubic,
+}
+
 /// A swept quantity that selects curves, with its column and unit.
 struct Axis {
     column: usize,
     name: &'static str,
     unit: &'static str,
+    fit: Fit,
+}
+
+/// How one query meets one axis: on a value, or inside interval k.
+#[derive(Clone, Copy)]
+enum Place {
+    Node(usize),
+    Cubic(usize, f64),
 }
 
 /// A curve of one sweep: rows of every column, the first at `line`.
@@ -191,6 +211,22 @@ impl Grid {
         Ok(Grid { sweep, curves, ..grid })
     }
 
+    /// Replaces each value of `columns` by its logarithm, refusing a value
+    /// that is not positive.
+    fn take_logs(&mut self, sheet: &Sheet, columns: &[usize]) -> Result<()> {
+        for curve in &mut self.curves {
+            for (i, row) in curve.rows.iter_mut().enumerate() {
+                for &column in columns {
+                    if row[column] <= 0.0 {
+                        return Err(sheet.error(curve.line + i, format!("{} must be positive", sheet.columns[column])));
+                    }
+                    row[column] = row[column].ln();
+                }
+            }
+        }
+        Ok(())
+    }
+
     /// Names a curve innermost axis first, e.g. "l = 1 um, vds = 0.2 V".
     fn describe(&self, key: &[f64]) -> String {
         let parts: Vec<String> =
@@ -203,44 +239,67 @@ impl Grid {
         index.iter().zip(&self.values).fold(0, |n, (&i, values)| n * values.len() + i)
     }
 
-    /// Neighbours of a query on one outer axis, refusing a value off the table.
-    fn bracket(&self, path: &Path, a: usize, value: f64, log: bool) -> Result<Vec<(usize, f64)>> {
+    /// Where a query meets axis `a`, refusing a value off the table.
+    fn place(&self, path: &Path, a: usize, value: f64) -> Result<Place> {
         let axis = &self.axes[a];
-        bracket(&self.values[a], value, log).ok_or_else(|| outside(path, axis.name, value, axis.unit, &self.values[a]))
-    }
-
-    /// Weighted rows around a point given on every outer axis and a gate
-    /// voltage, the inner sweep of both swept tables, refusing a point off
-    /// the table.
-    fn rows_at(&self, path: &Path, point: &[f64], log: &[bool], vgs: f64) -> Result<Vec<(&[f64], f64)>> {
-        let neighbours = self.neighbours(path, point, log)?;
-        let along = bracket(&self.sweep, vgs, false).ok_or_else(|| outside(path, "vgs", vgs, "V", &self.sweep))?;
-        Ok(neighbours
-            .iter()
-            .flat_map(|(index, weight)| {
-                let rows = &self.curves[self.position(index)].rows;
-                along.iter().map(move |&(i, w)| (rows[i].as_slice(), weight * w))
-            })
-            .collect())
-    }
-
-    /// Weighted curve indices around a point given on every outer axis.
-    fn neighbours(&self, path: &Path, point: &[f64], log: &[bool]) -> Result<Vec<(Vec<usize>, f64)>> {
-        let mut corners = vec![(Vec::new(), 1.0)];
-        for (a, (&value, &log)) in point.iter().zip(log).enumerate() {
-            let pairs = self.bracket(path, a, value, log)?;
-            corners = corners
-                .into_iter()
-                .flat_map(|(index, weight)| {
-                    pairs.iter().map(move |&(i, w)| {
-                        let mut index: Vec<usize> = index.clone();
-                        index.push(i);
-                        (index, weight * w)
-                    })
-                })
-                .collect();
+        let values = &self.values[a];
+        if let Some(i) = values.iter().position(|&v| (v - value).abs() <= SNAP) {
+            return Ok(Place::Node(i));
         }
-        Ok(corners)
+        match axis.fit {
+            Fit::Node(reason) => Err(Error::NotOnAxis {
+                path: path.to_path_buf(),
+                what: axis.name,
+                value,
+                unit: axis.unit,
+                values: values.iter().map(f64::to_string).collect::<Vec<_>>().join(", "),
+                reason,
+            }),
+            Fit::Cubic => cubic::interval(values, value, 0.0)
+                .map(|k| Place::Cubic(k, value))
+                .ok_or_else(|| outside(path, axis.name, value, axis.unit, values)),
+        }
+    }
+
+    /// The inner sweep at a point given on every outer axis, each row holding
+    /// every column, refusing a point off the table.
+    fn curve_at(&self, path: &Path, point: &[f64]) -> Result<Vec<Vec<f64>>> {
+        let places: Vec<Place> = point.iter().enumerate().map(|(a, &value)| self.place(path, a, value)).collect::<Result<_>>()?;
+        Ok(self.blend(&places, &mut Vec::new()))
+    }
+
+    fn blend(&self, places: &[Place], index: &mut Vec<usize>) -> Vec<Vec<f64>> {
+        let a = index.len();
+        if a == places.len() {
+            return self.curves[self.position(index)].rows.clone();
+        }
+        let mut at = |i: usize| {
+            index.push(i);
+            let rows = self.blend(places, index);
+            index.pop();
+            rows
+        };
+        match places[a] {
+            Place::Node(i) => at(i),
+            Place::Cubic(k, x) => {
+                // the two slopes of interval k need one node more on each side
+                let first = k.saturating_sub(1);
+                let last = (k + 2).min(self.values[a].len() - 1);
+                let nodes: Vec<Vec<Vec<f64>>> = (first..=last).map(&mut at).collect();
+                let xs = &self.values[a][first..=last];
+                let mut ys = vec![0.0; xs.len()];
+                let mut rows = nodes[0].clone();
+                for (r, row) in rows.iter_mut().enumerate() {
+                    for (c, value) in row.iter_mut().enumerate() {
+                        for (y, node) in ys.iter_mut().zip(&nodes) {
+                            *y = node[r][c];
+                        }
+                        *value = cubic::hermite(xs, &ys, k - first, x);
+                    }
+                }
+                rows
+            }
+        }
     }
 }
 
@@ -269,10 +328,6 @@ fn outside(path: &Path, what: &'static str, value: f64, unit: &'static str, axis
         max: axis[axis.len() - 1],
         note: String::new(),
     }
-}
-
-fn lerp(low: &[f64], high: &[f64], t: f64) -> Vec<f64> {
-    low.iter().zip(high).map(|(a, b)| a + t * (b - a)).collect()
 }
 
 fn positive(what: &str, value: f64) -> Result<()> {

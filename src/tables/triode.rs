@@ -1,15 +1,23 @@
 use std::path::{Path, PathBuf};
 
-use super::{table_name, Axis, Grid, Sheet};
+use super::gmid::LENGTHS_ONLY;
+use super::{cubic, outside, table_name, Axis, Fit, Grid, Sheet, SNAP};
 use crate::error::Result;
 
 const COLUMNS: &[&str] = &["l", "vsb", "vgs", "gds0_w", "gds10_w", "id10_w"];
 
-const AXES: &[Axis] = &[Axis { column: 1, name: "vsb", unit: "V" }, Axis { column: 0, name: "l", unit: "um" }];
+const AXES: &[Axis] = &[
+    Axis { column: 1, name: "vsb", unit: "V", fit: Fit::Cubic },
+    Axis { column: 0, name: "l", unit: "um", fit: Fit::Node(LENGTHS_ONLY) },
+];
 
 const VGS: usize = 2;
 const GDS0_W: usize = 3;
 const GDS10_W: usize = 4;
+
+/// Every measured column is positive in every table, so all are held and
+/// interpolated as their logarithm.
+const LOG_COLUMNS: [usize; 3] = [GDS0_W, GDS10_W, 5];
 
 /// Channel conductance near VDS = 0 of one device at one corner and temperature.
 pub struct TriodeTable {
@@ -25,17 +33,29 @@ impl TriodeTable {
 
     pub fn load(path: &Path) -> Result<TriodeTable> {
         let sheet = Sheet::read(path, COLUMNS)?;
-        let grid = Grid::build(&sheet, AXES, VGS)?;
+        let mut grid = Grid::build(&sheet, AXES, VGS)?;
         if grid.values[1][0] <= 0.0 {
             return Err(sheet.error(grid.curves[0].line, "l must be positive".into()));
         }
+        grid.take_logs(&sheet, &LOG_COLUMNS)?;
         Ok(TriodeTable { path: path.to_path_buf(), grid })
     }
 
-    /// Conductance per um of width at VDS = 0 and at VDS = 10 mV (S/um).
+    /// The table's lengths (um), the only ones that a lookup takes.
+    pub fn lengths(&self) -> &[f64] {
+        &self.grid.values[1]
+    }
+
+    /// Conductance per um of width at VDS = 0 and at VDS = 10 mV (S/um), a
+    /// monotone cubic in VGS and a straight line in VSB.
     pub fn conductance(&self, vgs: f64, l: f64, vsb: f64) -> Result<(f64, f64)> {
-        let rows = self.grid.rows_at(&self.path, &[vsb, l], &[false, true], vgs)?;
-        let sum = |column: usize| rows.iter().map(|(row, weight)| weight * row[column]).sum();
-        Ok((sum(GDS0_W), sum(GDS10_W)))
+        let rows = self.grid.curve_at(&self.path, &[vsb, l])?;
+        let sweep = &self.grid.sweep;
+        let k = cubic::interval(sweep, vgs, SNAP).ok_or_else(|| outside(&self.path, "vgs", vgs, "V", sweep))?;
+        let at = |column: usize| {
+            let ys: Vec<f64> = rows.iter().map(|row| row[column]).collect();
+            cubic::hermite(sweep, &ys, k, vgs).exp()
+        };
+        Ok((at(GDS0_W), at(GDS10_W)))
     }
 }

@@ -6,7 +6,6 @@
 
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -14,12 +13,10 @@ pub fn root() -> PathBuf {
 
 /// Runs a deck from tests/cases/spots with `section` of the combined library
 /// at `temp_c`, one thread, and returns its printed "name = value" figures.
-/// A missing PDK_ROOT, library or ngspice, a failed run or an error in its
-/// log fails the test.
+/// A missing PDK_ROOT, library or ngspice, a failed run or an error or
+/// warning in its log fails the test.
 pub fn run_spot(deck: &str, section: &str, temp_c: i32) -> HashMap<String, f64> {
-    let pdk_root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set");
-    let library = Path::new(&pdk_root).join("sky130A/libs.tech/combined/sky130.lib.spice");
-    assert!(library.is_file(), "no model library at {}", library.display());
+    let library = avenull::ngspice::library().unwrap_or_else(|error| panic!("{error}"));
 
     let work = work_folder(&format!("spots_{deck}"));
     std::fs::copy(root().join("tests/cases/spots").join(deck), work.join(deck)).unwrap();
@@ -37,26 +34,7 @@ pub fn work_folder(name: &str) -> PathBuf {
 
 /// Runs `deck` in `work` on one thread and returns its printed figures.
 pub fn run_ngspice(work: &Path, deck: &str) -> HashMap<String, f64> {
-    std::fs::write(work.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n").unwrap();
-    let output = Command::new("ngspice")
-        .args(["-b", deck])
-        .current_dir(work)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice must be on PATH");
-    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    assert!(output.status.success(), "ngspice failed on {deck}:\n{log}");
-    assert!(!log.to_lowercase().contains("error"), "ngspice reported an error on {deck}:\n{log}");
-
-    let mut figures = HashMap::new();
-    for line in log.lines() {
-        if let Some((name, value)) = line.split_once(" = ") {
-            if let Ok(value) = value.trim().parse::<f64>() {
-                figures.insert(name.trim().to_string(), value);
-            }
-        }
-    }
-    figures
+    avenull::ngspice::run(work, deck).unwrap_or_else(|error| panic!("{error}")).into_iter().collect()
 }
 
 pub fn figure(figures: &HashMap<String, f64>, name: &str) -> f64 {

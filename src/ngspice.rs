@@ -1,0 +1,89 @@
+//! ngspice in batch mode, one thread, in a folder of the caller's.
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use crate::error::{Error, Result};
+
+/// The kit's combined library under $PDK_ROOT, refused when missing.
+pub fn library() -> Result<PathBuf> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| Error::Simulation("PDK_ROOT is not set".into()))?;
+    let library = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    if !library.is_file() {
+        return Err(Error::Simulation(format!("no model library at {}", library.display())));
+    }
+    Ok(library)
+}
+
+/// Runs `deck` in `work` and returns every "name = number" line that it
+/// printed. A failed start or exit, an error or warning in the log, or a
+/// "name = text" line whose text is not a number is an error. The log is
+/// kept in `work/ngspice.log`.
+pub fn run(work: &Path, deck: &str) -> Result<BTreeMap<String, f64>> {
+    std::fs::write(work.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        .map_err(|source| Error::Read { path: work.join(".spiceinit"), source })?;
+    let output = Command::new("ngspice")
+        .args(["-b", deck])
+        .current_dir(work)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .map_err(|error| Error::Simulation(format!("cannot start ngspice on {deck}: {error}")))?;
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    let log_path = work.join("ngspice.log");
+    let _ = std::fs::write(&log_path, &log);
+
+    let place = format!("{} (log in {})", work.join(deck).display(), log_path.display());
+    if !output.status.success() {
+        let tail: Vec<&str> = log.lines().rev().take(5).collect();
+        let tail: Vec<&str> = tail.into_iter().rev().collect();
+        return Err(Error::Simulation(format!("ngspice failed on {place}: {}", tail.join(" | "))));
+    }
+    if let Some(line) = log.lines().find(|line| {
+        let lower = line.to_lowercase();
+        lower.contains("error") || lower.contains("warning")
+    }) {
+        return Err(Error::Simulation(format!("ngspice reported '{}' on {place}", line.trim())));
+    }
+    figures(&log).map_err(|line| Error::Simulation(format!("unparsed line '{line}' from {place}")))
+}
+
+/// The "name = number" lines of a log, or the first "name = text" line
+/// whose text is not a number. A name holds no spaces.
+fn figures(log: &str) -> std::result::Result<BTreeMap<String, f64>, String> {
+    let mut figures = BTreeMap::new();
+    for line in log.lines() {
+        let Some((name, value)) = line.split_once(" = ") else { continue };
+        let name = name.trim();
+        if name.is_empty() || name.contains(char::is_whitespace) {
+            continue;
+        }
+        match value.trim().parse::<f64>() {
+            Ok(value) if value.is_finite() => {
+                figures.insert(name.to_string(), value);
+            }
+            _ => return Err(line.to_string()),
+        }
+    }
+    Ok(figures)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn reads_printed_figures() {
+        let log = "Circuit: probe\nNo. of Data Rows : 1\nid = 4.241172e-06\ngm = 5.595189e-05\nReference value :  0\n";
+        let figures = figures(log).unwrap();
+        assert_eq!(figures.len(), 2);
+        assert_eq!(figures["id"], 4.241172e-06);
+        assert_eq!(figures["gm"], 5.595189e-05);
+    }
+
+    #[test]
+    fn refuses_a_figure_that_is_not_a_number() {
+        assert_eq!(figures("id = 4.2e-06\ngds = nan\n"), Err("gds = nan".to_string()));
+        assert_eq!(figures("cgg = 1.2e-14x\n"), Err("cgg = 1.2e-14x".to_string()));
+    }
+}

@@ -1,5 +1,10 @@
 # Avenull
 
+    bash .ci/run    # installs what the build needs and passes the tests
+    make            # writes every view from design/opamp.toml into build/
+
+`make` does not size yet. Once `avenull size` lands, it sizes the default specification before it writes the views.
+
 Avenull sizes and draws a two-stage Miller op-amp on SKY130 for a 1.8 V supply and a 5 pF load. A pfet_01v8_lvt input pair drives an nfet mirror, and an nfet common-source second stage drives the output. Cc is compensated by a nulling resistor, which is a triode nfet whose gate comes from a replica chain, so that Rz keeps a fixed ratio to 1/gm6 over process, temperature and the bias resistor's spread. A constant-gm reference inside the block sets every bias current.
 
 The design is one typed Rust value, and every view is written from it: the SPICE netlist, the GDS and, later, the LEF, the xschem symbol, the Verilog-A model and the datasheet. So far two cells are drawn and carried through DRC, LVS and RC extraction: the input pair `opamp_pair` and the first-stage mirror `opamp_mirror`. `signoff/pending` lists every row, cell, bench, view and fault of the specification that is not built or not met yet.
@@ -19,7 +24,8 @@ Geometry comes from `design/opamp.toml`. Each cell sits in one tap ring, and eac
 |---|---|
 | `make` | builds the generator and writes every view into `build/` (`build/gds/CELL.gds`, `build/netlist/CELL.spice`) |
 | `make check-rings` | runs the guard-ring deck on every built cell and prints the count of unringed transistors of each |
-| `make tables` | reruns every device sweep, the mismatch samples and the passive fits into `tests/cases/`, in parallel on `JOBS` cores (all of them by default), and prints its time |
+| `make tables` | reruns every device sweep, the mismatch samples and the passive fits into `tests/cases/`, in parallel on `JOBS` cores (all of them by default), and prints its time and the tables' total size |
+| `avenull tables probe --seed N --points K` | scores the loader at K random points between grid points against direct ngspice runs (options `--tables`, `--work`, `--jobs`) |
 | `make tables-ci` | reruns the CI list of tables into `build/tables/` |
 | `make check` | runs the unit tests, rebuilds the CI list of tables, builds every view, runs the guard-ring deck, runs `signoff run signoff/opamp.toml` once, and prints each stage's time |
 
@@ -33,7 +39,7 @@ The project needs the `signoff` command, which runs the kit's DRC, LVS with Magi
 
 The sizer works from tables of the kit's own models, not from square-law fits. Every table is a CSV file whose first line names the command that wrote it. `make tables` writes all of them into `tests/cases/`, where they are committed, and the loader in `src/tables` reads them. The sweeps load `libs.tech/combined/sky130.lib.spice`, run one ngspice a table on one thread, and fail on any error or warning in the log or on a wrong count of rows.
 
-**gm/ID tables** (`gmid/DEVICE_CORNER_TEMP.csv`, with -40 C written as `m40`) cover nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss, ff, sf and fs and at -40, 27 and 125 C. Every device is 5 um wide, the finger width that the generator draws, at lengths of 0.15 (0.35 for pfet_01v8_lvt), 0.5, 1, 2, 4 and 8 um. VGS runs from 0 to 1.8 V in 25 mV steps at VDS of 0.1, 0.3, 0.6 and 0.9 V. The source sits above the bulk where the block needs it: nfet_01v8_lvt at VSB of 0 to 0.8 V and pfet_01v8_lvt at 0 to 0.6 V in 0.2 V steps, nfet_01v8 at 0, 0.1 and 0.2 V, and pfet_01v8 at 0 only. Voltages are magnitudes, so for a pfet `vgs` is VSG and `vsb` is VBS.
+**gm/ID tables** (`gmid/DEVICE_CORNER_TEMP.csv`, with -40 C written as `m40`) cover nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss, ff, sf and fs and at -40, 27 and 125 C. Every device is 5 um wide, the finger width that the generator draws, at lengths of 0.15 (0.35 for pfet_01v8_lvt), 0.5, 1, 2, 4 and 8 um. VGS runs from 0 to 1.8 V in 50 mV steps at VDS of 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5 and 1.8 V. The grid is dense below 0.3 V because gds/ID falls by orders of magnitude there, and it reaches 1.8 V because M7 sits at VSD = 1.2 V and the pfet_01v8 diodes at up to 1.3 V. The source sits above the bulk where the block needs it: nfet_01v8_lvt at VSB of 0 to 0.8 V and pfet_01v8_lvt at 0 to 1.0 V in 0.2 V steps, nfet_01v8 at 0, 0.1 and 0.2 V, and pfet_01v8 at 0 only. The pfet_01v8_lvt axis reaches 1.0 V because the pair with its n-well on vdd sits at VBS = 0.75 V at fs 125 C with 8 fingers and at 0.87 V with 40. Voltages are magnitudes, so for a pfet `vgs` is VSG and `vsb` is VBS. Values keep five significant digits.
 
 | Column | Unit | Meaning |
 |---|---|---|
@@ -43,21 +49,62 @@ The sizer works from tables of the kit's own models, not from square-law fits. E
 | `cgg_w` | F/um | gate capacitance with the three overlaps |
 | `cgd_w` | F/um | gate-to-drain capacitance with its overlap |
 | `cdd_w` | F/um | drain capacitance with the gate overlap and the drain junction |
-| `ft` | Hz | gm / (2 pi cgg) |
 | `vdsat` | V | the model's saturation voltage |
 | `sid_1k`, `sid_100k` | A^2/Hz per um | drain noise current density at 1 kHz and 100 kHz |
 
-ID is the model's channel current, not the drain terminal's, so that drain leakage in deep weak inversion cannot fake a gm/ID peak. The loader looks up a gm/ID on the falling run of each curve that ends at 1.8 V. For most curves that run starts at the weak-inversion peak. pfet_01v8 has a second hump in moderate inversion on 218 of its 360 curves in the tables that `make tables` wrote on 2026-12-25 (at l = 0.15 um and VSD = 0.6 V it rises from 14.2 to 15.4 1/V between VSG of 0.45 and 0.68 V at tt 27 C), and there the branch starts at that hump, so a higher gm/ID is refused with the range that the curve offers.
+ID is the model's channel current, not the drain terminal's, so that drain leakage in deep weak inversion cannot fake a gm/ID peak. The loader gives ft as gm/ID ID/W / (2 pi cgg/W), so the tables do not carry it.
 
-**Triode tables** (`triode/DEVICE_CORNER_TEMP.csv`) hold the conductance of nfet_01v8_lvt and pfet_01v8_lvt at every corner, temperature, length and VSB above, for the Rz device. `gds0_w` is the conductance per um at VDS = 0 and `gds10_w` at VDS = 10 mV, both from the terminal currents 1 mV either side, so they include the diffusion resistance that the model's own gds leaves out (0.84% at l = 2 um, VGS = 1 V, VSB = 0.4 V, tt 27 C, as `cargo test --test table_spots -- --nocapture` printed it on 2026-12-25). `id10_w` is the current per um at 10 mV.
+**Triode tables** (`triode/DEVICE_CORNER_TEMP.csv`) hold the conductance of nfet_01v8_lvt and pfet_01v8_lvt at every corner, temperature, length and VSB above, for the Rz device, with VGS in 25 mV steps. `gds0_w` is the conductance per um at VDS = 0 and `gds10_w` at VDS = 10 mV, both from the terminal currents 1 mV either side, so they include the diffusion resistance that the model's own gds leaves out (0.84% at l = 2 um, VGS = 1 V, VSB = 0.4 V, tt 27 C, as `cargo test --release --test table_spots -- --nocapture` printed it on 2026-12-25). `id10_w` is the current per um at 10 mV.
 
-`make tables JOBS=8` took 214 s on this project's 8-core build machine on 2026-12-25 (the stage time that it printed), and wrote every table byte for byte equal to the committed ones.
+`make tables JOBS=8` took 206 s on this project's 8-core build machine on 2026-12-25 (the stage time that it printed). It wrote 74,750,496 bytes of tables in all (71,559,926 of them gm/ID tables). It prints that total and fails above the project's limit of 80 MB, 10^6 bytes to the MB.
 
 **Mismatch tables** come from fixed-seed samples of the library's `tt_mm` section. `mismatch/vth.csv` holds, for each of the four transistors 5 um wide at each table length, the sigma of VGS over 200 diode-connected samples at 100 nA per square (W/L), near threshold, and the Pelgrom coefficient `avt` = sigma sqrt(W L) in V um. `mismatch/res_xhigh_po.csv` holds res_xhigh_po at w = 0.35, 0.69 and 1.41 um and l = 0.7 and 4 um, 1000 samples a size driven by a DC current: the relative sigma of the body and of one head, with `a_body` = sigma sqrt(W L) and `a_head` = sigma sqrt(W). The loader averages `a_body` and `a_head` over the lengths of a width. ngspice draws each head of a resistor on its own, where the card gives both heads one parameter, so the table counts each head as a sample of one head, and the loader adds the two heads as one term (the larger of the two readings).
 
 **Passive tables** hold res_xhigh_po at w = 0.35, 0.69 and 1.41 um (`passives/res_xhigh_po.csv`: ohm per square of the body, the card's length loss `dl`, ohm per head) and cap_mim_m3_1 (`passives/cap_mim_m3_1.csv`: F/um^2 of area and F/um of edge), each at its typical, low and high corner, which are the library sections tt, ll and hh. Both are fitted to ngspice runs of several sizes at 25 C. ngspice leaves out the body's temperature coefficients (finding L3 of the *Design review of the first plan*), so the resistor table also carries the card's tc1, tc2 and tnom for the body and the head, and the loader applies them: R(T) = R_square (L - dl) / W (1 + tc1 dT + tc2 dT^2) + 2 R_head (1 + tc1 dT + tc2 dT^2) with the head's own coefficients, dT = T - tnom.
 
-The loader interpolates linearly in gm/ID, VDS and VSB and in ln(L) between lengths, and it takes ID and noise as their logarithms. A query outside a table (a gm/ID past the branch, a length, VDS or VSB past the ends, a corner or temperature with no file) is an error that names the quantity and the table's range. It is never clamped. A missing file or a garbled line is an error that names the file and the line.
+### The loader
+
+The loader in `src/tables` interpolates every table with a monotone piecewise cubic Hermite curve in VGS, VDS and VSB. Its node slopes are Fritsch and Butland's weighted harmonic means, which meet Fritsch and Carlson's conditions, so the curve is monotone wherever its data are and never overshoots a peak. A column that is positive in every table is interpolated as its logarithm: ID, gds/ID, gmb/ID, cgg, cdd and both noise densities, and every triode column. gm/ID, vdsat and cgd_w are interpolated on their value. cgd_w changes sign at pfet_01v8 ff, l = 0.15 um (173 rows at 125 C), so a logarithm would refuse those tables. A lookup at a VDS and VSB between table values first builds the sweep over VGS there (the cubic in VDS, then in VSB, at each gate voltage of the table), and then works on that one curve.
+
+Length is not interpolated. The kit's models are binned in length, and even a cubic in ln L leaves gds/ID and ID/W 5% to 19% off between table lengths (up to 95% below 0.5 um). So a length that is not one of the table's is refused with the list of its lengths, in the gm/ID and triode tables alike, and the sizer picks lengths from that list.
+
+| Lookup | Use | Refused |
+|---|---|---|
+| `lookup_vgs` | at a gate voltage | outside the table's VGS |
+| `lookup_id_w` | at a current per width, by inverting the cubic on ln ID; for weak and moderate inversion | outside the curve's ID/W |
+| `lookup_gm_id` | at a gm/ID on the falling branch; for strong inversion | outside the branch, or within 10% of its top |
+
+The falling branch is the run of gm/ID that ends at VGS = 1.8 V. For most curves it starts at the weak-inversion peak. pfet_01v8 has a second hump in moderate inversion on 658 of its 1170 curves (at l = 0.15 um and VSD = 0.6 V it rises from 14.2 to 15.3 1/V between VSG of 0.45 and 0.65 V at tt 27 C), and there the branch starts at that hump. A lookup by gm/ID is refused above 90% of the branch's top, because gm/ID is flat there and a small error in it moves VGS far. At pfet_01v8, ss -40 C, l = 0.5 um and VSD = 0.6 V the earlier tables put VSG 24 mV low at gm/ID 21.595 against a top of 21.60 (finding T3 of the *Review of the tables change*). With the margin, the points of the fixed list between 80% and 90% of the top miss VGS by 0.26 mV at most.
+
+Any other query off a table (a VDS or VSB past the ends, a corner or temperature with no file) is an error that names the quantity and the table's range. It is never clamped. A missing file or a garbled line is an error that names the file and the line.
+
+### Accuracy between grid points
+
+`tests/cases/tables/offgrid.csv` lists 44 points between grid points, written by `tests/cases/tables/offgrid.rs` (`cargo run --release --example offgrid`). They cover the four devices at all five corners at -40 and 125 C, in weak inversion (within the refused margin), just below the margin, and in moderate and strong inversion. VDS lies between 0.2 and 1.6 V and VSB between table values, at table lengths. Named points add M7 (pfet_01v8 at VSD = 1.2 V, ff 125 C), a pfet_01v8 diode at VSG = VSD = 1.25 V at ss -40 C, the pair at VBS = 0.85 V at fs 125 C, and the flat top of finding T3. `tests/offgrid.rs` runs one direct ngspice operating point at each and holds the loader to ID/W, gm/ID and cgg/W within 2%, gds/ID within 10%, and VGS at a given ID/W or gm/ID within 3 mV. A point that misses stays in the list as a listed miss. One does: at g31 (pfet_01v8_lvt, tt -40 C, l = 8 um, VBS = 0.93 V) VGS at a given gm/ID is 3.69 mV off, because gm/ID sits on a shoulder there and falls only from 22.8 to 21.6 1/V over 0.1 V of VSG. The lookup by ID/W at the same point is 0.04 mV off.
+
+The run of `cargo test --release --test offgrid -- --nocapture` on 2026-12-25 gave these magnitudes over the 44 points. VGS at a given gm/ID was scored at 33 of them. The other 11 lie inside the refused margin (the 10 weak-inversion points) or, at the flat top, just above the top that the table gives.
+
+| Quantity | Median | 90th percentile | Largest | Worst point |
+|---|---|---|---|---|
+| ID/W | 0.03% | 0.12% | 0.28% | g13, nfet_01v8_lvt ss -40 C |
+| gm/ID | 0.03% | 0.25% | 0.41% | g29, pfet_01v8 fs -40 C |
+| gds/ID | 0.05% | 0.35% | 3.32% | g04, nfet_01v8 ss 125 C |
+| cgg/W | 0.00% | 0.03% | 0.17% | g04 |
+| VGS at a given ID/W | 0.02 mV | 0.06 mV | 0.21 mV | g20, nfet_01v8_lvt fs 125 C |
+| VGS at a given gm/ID | 0.12 mV | 0.56 mV | 3.69 mV | g31, the listed miss |
+
+`avenull tables probe --seed N --points K` draws K random points between grid points instead, one device, corner, temperature and table length each, with VDS and VSB uniform over the table and VGS uniform from where ID/W reaches 10 nA/um to 1.8 V. It runs them in parallel, one ngspice thread and one folder a worker, prints its progress, and reports the spread of each quantity with its worst point. Points below the falling branch, inside the refused margin or outside the branch are counted and listed, and VGS at a given gm/ID is scored on the rest. The probe is a score, not a gate. A missing or garbled table or a failed run is an error.
+
+`avenull tables probe --seed 20261226 --points 40` on 2026-12-25 (26 s on 8 cores) gave these magnitudes. One point, pfet_01v8 at sf -40 C and VSG = 1.076 V, lay below the falling branch, so VGS at a given gm/ID was scored at 39.
+
+| Quantity | Median | 90th percentile | Largest |
+|---|---|---|---|
+| ID/W | 0.01% | 0.13% | 0.59% |
+| gm/ID | 0.01% | 0.10% | 0.24% |
+| gds/ID | 0.11% | 0.60% | 1.43% |
+| cgg/W | 0.00% | 0.03% | 0.07% |
+| VGS at a given ID/W | 0.04 mV | 0.44 mV | 2.34 mV |
+| VGS at a given gm/ID | 0.03 mV | 0.48 mV | 1.44 mV |
 
 ## Design equations
 
