@@ -125,8 +125,8 @@ impl GmIdTable {
         &self.grid.sweep
     }
 
-    /// The sweep over VGS at one length, VDS and VSB: a cubic in VDS and a
-    /// straight line in VSB between table curves.
+    /// The sweep over VGS at one length, VDS and VSB, a cubic in VDS and in
+    /// VSB between table curves.
     pub fn curve(&self, l: f64, vds: f64, vsb: f64) -> Result<SweepCurve<'_>> {
         let rows = self.grid.curve_at(&self.path, &[vsb, vds, l])?;
         let columns = (0..COLUMNS.len()).map(|c| rows.iter().map(|row| row[c]).collect()).collect();

@@ -47,7 +47,7 @@ impl TriodeTable {
     }
 
     /// Conductance per um of width at VDS = 0 and at VDS = 10 mV (S/um), a
-    /// monotone cubic in VGS and a straight line in VSB.
+    /// monotone cubic in VGS and in VSB.
     pub fn conductance(&self, vgs: f64, l: f64, vsb: f64) -> Result<(f64, f64)> {
         let rows = self.grid.curve_at(&self.path, &[vsb, l])?;
         let sweep = &self.grid.sweep;

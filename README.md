@@ -64,7 +64,7 @@ ID is the model's channel current, not the drain terminal's, so that drain leaka
 
 ### The loader
 
-The loader in `src/tables` interpolates every table with a monotone piecewise cubic Hermite curve in VGS, VDS and VSB. Its node slopes are Fritsch and Butland's weighted harmonic means, which meet Fritsch and Carlson's conditions, so the curve is monotone wherever its data are and never overshoots a peak. A column that is positive in every table is interpolated as its logarithm: ID, gds/ID, gmb/ID, cgg, cdd and both noise densities, and every triode column. gm/ID, vdsat and cgd_w are interpolated on their value. cgd_w changes sign at pfet_01v8 ff, l = 0.15 um (173 rows at 125 C), so a logarithm would refuse those tables. A lookup at a VDS and VSB between table values first builds the sweep over VGS there (the cubic in VDS, then in VSB, at each gate voltage of the table), and then works on that one curve.
+The loader in `src/tables` interpolates every table with a monotone piecewise cubic Hermite curve in VGS, VDS and VSB. Its node slopes are Fritsch and Butland's weighted harmonic means, which meet Fritsch and Carlson's conditions, so the curve is monotone wherever its data are and never overshoots a peak. A column that is positive in every table is interpolated as its logarithm: ID, gds/ID, gmb/ID, cgg, cdd and both noise densities, and every triode column. gm/ID, vdsat and cgd_w are interpolated on their value. cgd_w changes sign at pfet_01v8 ff, l = 0.15 um (173 rows at 125 C), so a logarithm would refuse those tables. A lookup at a VDS and VSB between table values first builds the sweep over VGS there (the cubic in VDS, then in VSB, at each gate voltage of the table), and then works on that one curve. A straight line in VSB would also do, but the cubic is closer: on the first 43 points of the fixed list below, the largest ID/W error was 0.80% with a straight line and 0.27% with the cubic (two runs of `cargo test --release --test offgrid` on 2026-12-25).
 
 Length is not interpolated. The kit's models are binned in length, and even a cubic in ln L leaves gds/ID and ID/W 5% to 19% off between table lengths (up to 95% below 0.5 um). So a length that is not one of the table's is refused with the list of its lengths, in the gm/ID and triode tables alike, and the sizer picks lengths from that list.
 
