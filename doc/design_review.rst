@@ -197,7 +197,8 @@ Findings
        and vdsat on their value.
      - ``tests/tables.rs`` (``committed_tables_load``): all 60 gm/ID and all
        30 triode tables load, the pfet_01v8 ff tables with 157 to 173 rows of
-       cgd_w at or below zero among them. ``cubic_in_vds_on_the_value``:
+       cgd_w at or below zero among them (the tables that ``make tables``
+       wrote on 2026-12-25). ``cubic_in_vds_on_the_value``:
        a synthetic cgd_w below zero.
    * - T3
      - At pfet_01v8, ss -40 C, l = 0.5 um, VSD = 0.6 V the 50 mV grid put VSG

@@ -230,6 +230,10 @@ impl SweepCurve<'_> {
 
     pub fn branch(&self) -> Branch {
         let (first, last) = self.branch_nodes();
+        self.branch_between(first, last)
+    }
+
+    fn branch_between(&self, first: usize, last: usize) -> Branch {
         let gm_id = &self.columns[GM_ID];
         let top = gm_id[first];
         Branch { vgs_start: self.vgs[first], top, bottom: gm_id[last], limit: (1.0 - GM_ID_MARGIN) * top }
@@ -238,7 +242,7 @@ impl SweepCurve<'_> {
     /// The point at a given gm/ID on the falling branch.
     pub fn at_gm_id(&self, gm_id: f64) -> Result<Point> {
         let (first, last) = self.branch_nodes();
-        let branch = self.branch();
+        let branch = self.branch_between(first, last);
         if !(gm_id >= branch.bottom && gm_id <= branch.top) {
             return Err(Error::OutsideTable {
                 path: self.path.to_path_buf(),

@@ -210,9 +210,6 @@ fn by_gm_id(curve: &SweepCurve, sample: &Sample, direct: &Direct) -> ByGmId {
     if sample.vgs < branch.vgs_start {
         return ByGmId::OffBranch;
     }
-    if direct.gm_id > branch.limit && direct.gm_id <= branch.top {
-        return ByGmId::InMargin;
-    }
     match curve.at_gm_id(direct.gm_id) {
         Ok(point) => ByGmId::Scored(point.vgs - sample.vgs),
         Err(Error::FlatGmId { .. }) => ByGmId::InMargin,
@@ -422,9 +419,10 @@ impl TableSet {
             let vsb = if vsb_axis.len() > 1 { off_grid(&mut draw, 0.0, vsb_axis[vsb_axis.len() - 1], vsb_axis) } else { 0.0 };
             let top = vgs_axis[vgs_axis.len() - 1];
             let curve = table.curve(l, vds, vsb)?;
-            let start = match curve.at_id_w(LEAST_ID_W) {
-                Ok(point) => point.vgs,
-                Err(_) => vgs_axis[0],
+            let start = if curve.at_vgs(vgs_axis[0])?.id_w >= LEAST_ID_W {
+                vgs_axis[0]
+            } else {
+                curve.at_id_w(LEAST_ID_W)?.vgs
             };
             let vgs = off_grid(&mut draw, start, top, vgs_axis);
             samples.push(Sample {

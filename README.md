@@ -64,7 +64,7 @@ ID is the model's channel current, not the drain terminal's, so that drain leaka
 
 ### The loader
 
-The loader in `src/tables` interpolates every table with a monotone piecewise cubic Hermite curve in VGS, VDS and VSB. Its node slopes are Fritsch and Butland's weighted harmonic means, which meet Fritsch and Carlson's conditions, so the curve is monotone wherever its data are and never overshoots a peak. A column that is positive in every table is interpolated as its logarithm: ID, gds/ID, gmb/ID, cgg, cdd and both noise densities, and every triode column. gm/ID, vdsat and cgd_w are interpolated on their value. cgd_w changes sign at pfet_01v8 ff, l = 0.15 um (173 rows at 125 C), so a logarithm would refuse those tables. A lookup at a VDS and VSB between table values first builds the sweep over VGS there (the cubic in VDS, then in VSB, at each gate voltage of the table), and then works on that one curve. A straight line in VSB would also do, but the cubic is closer: on the first 43 points of the fixed list below, the largest ID/W error was 0.80% with a straight line and 0.27% with the cubic (two runs of `cargo test --release --test offgrid` on 2026-12-25).
+The loader in `src/tables` interpolates every table with a monotone piecewise cubic Hermite curve in VGS, VDS and VSB. Its node slopes are Fritsch and Butland's weighted harmonic means, which meet Fritsch and Carlson's conditions, so the curve is monotone wherever its data are and never overshoots a peak. A column that is positive in every table is interpolated as its logarithm: ID, gds/ID, gmb/ID, cgg, cdd and both noise densities, and every triode column. gm/ID, vdsat and cgd_w are interpolated on their value. cgd_w changes sign at pfet_01v8 ff, l = 0.15 um (173 rows at 125 C in the tables that `make tables` wrote on 2026-12-25), so a logarithm would refuse those tables. A lookup at a VDS and VSB between table values first builds the sweep over VGS there (the cubic in VDS, then in VSB, at each gate voltage of the table), and then works on that one curve. A straight line in VSB would also do, but the cubic is closer: on the first 43 points of the fixed list below, the largest ID/W error was 0.80% with a straight line and 0.27% with the cubic (two runs of `cargo test --release --test offgrid` on 2026-12-25).
 
 Length is not interpolated. The kit's models are binned in length, and even a cubic in ln L leaves gds/ID and ID/W 5% to 19% off between table lengths (up to 95% below 0.5 um). So a length that is not one of the table's is refused with the list of its lengths, in the gm/ID and triode tables alike, and the sizer picks lengths from that list.
 
@@ -74,7 +74,7 @@ Length is not interpolated. The kit's models are binned in length, and even a cu
 | `lookup_id_w` | at a current per width, by inverting the cubic on ln ID; for weak and moderate inversion | outside the curve's ID/W |
 | `lookup_gm_id` | at a gm/ID on the falling branch; for strong inversion | outside the branch, or within 10% of its top |
 
-The falling branch is the run of gm/ID that ends at VGS = 1.8 V. For most curves it starts at the weak-inversion peak. pfet_01v8 has a second hump in moderate inversion on 658 of its 1170 curves (at l = 0.15 um and VSD = 0.6 V it rises from 14.2 to 15.3 1/V between VSG of 0.45 and 0.65 V at tt 27 C), and there the branch starts at that hump. A lookup by gm/ID is refused above 90% of the branch's top, because gm/ID is flat there and a small error in it moves VGS far. At pfet_01v8, ss -40 C, l = 0.5 um and VSD = 0.6 V the earlier tables put VSG 24 mV low at gm/ID 21.595 against a top of 21.60 (finding T3 of the *Review of the tables change*). With the margin, the points of the fixed list between 80% and 90% of the top miss VGS by 0.26 mV at most.
+The falling branch is the run of gm/ID that ends at VGS = 1.8 V. For most curves it starts at the weak-inversion peak. pfet_01v8 has a second hump in moderate inversion on 658 of its 1170 curves in the same tables (at l = 0.15 um and VSD = 0.6 V it rises from 14.2 to 15.3 1/V between VSG of 0.45 and 0.65 V at tt 27 C), and there the branch starts at that hump. A lookup by gm/ID is refused above 90% of the branch's top, because gm/ID is flat there and a small error in it moves VGS far. At pfet_01v8, ss -40 C, l = 0.5 um and VSD = 0.6 V the earlier tables put VSG 24 mV low at gm/ID 21.595 against a top of 21.60 (finding T3 of the *Review of the tables change*). With the margin, the points of the fixed list between 80% and 90% of the top miss VGS by 0.26 mV at most, in the run of `tests/offgrid.rs` named below.
 
 Any other query off a table (a VDS or VSB past the ends, a corner or temperature with no file) is an error that names the quantity and the table's range. It is never clamped. A missing file or a garbled line is an error that names the file and the line.
 
