@@ -4,12 +4,12 @@ Design review findings
 Every finding of the *Design review of the first plan* has a row here, with the
 fix that the design now carries and the test or run that covers it. Cases S1 to
 S3 came later from a second reading of the design and were checked with the short
-decks in ``char/review/``. R1 and R2 come from the section *Review of the change
+decks in ``char/review/``. R1 to R3 come from the section *Review of the change
 for S1 to S3* of the same document, and T1 to T5 from its section *Review of
 the tables change*. A finding whose test is not built yet stays on the
 pending list (``signoff/pending``, key ``missing:review:<label>``) until the part
 that tests it lands. The figures in the rows of L1 to O5 are those of the
-*Design review of the first plan*, and those of R1 and R2 are those of its
+*Design review of the first plan*, and those of R1 to R3 are those of its
 section *Review of the change for S1 to S3*; none of them were rerun here. The
 figures of S1 to S3 come from the runs in the last section. Those in the
 "Covered by" column of T1 to T5 come from the runs that the README names.
@@ -39,7 +39,11 @@ Findings
      - Serious
      - M6 and M10 at a low current density, and the sizer holds vdd minus the
        gate of M9 at VSDsat12 + 0.1 V.
-     - Not built yet: the ``op`` bench (``m12_headroom_v``).
+     - ``avenull bias`` gives the M12 headroom against VSDsat12 + 0.1 V at
+       every corner, least at fs 125 C (0.596 V against 0.406 V), and
+       ``tests/bias.rs`` holds the model's gate of M9 to ngspice within 0.02%
+       at tt 27 C, ss -40 C and ff 125 C. Not built yet: the ``op`` bench
+       (``m12_headroom_v``).
    * - L3
      - ngspice drops the temperature coefficient of res_xhigh_po, so a real RB
        is about 22% lower at 125 C than any sign-off run shows.
@@ -48,16 +52,20 @@ Findings
        reruns supply, loop and noise with a stand-in that carries them.
      - The passive table carries the card's tc1 and tc2 and the loader
        applies them. ``tests/mismatch_passives.rs`` holds RB from the loader
-       at -40 and 125 C to a hand calculation from the card. Not built yet:
-       ``tc_study``.
+       at -40 and 125 C to a hand calculation from the card. The bias model
+       solves the reference as built and as simulated, and ``tests/bias.rs``
+       holds the as-built model at ff 125 C to a deck whose RB is a plain
+       resistor with the card's tc1 and tc2 (reference current within
+       0.06%). Not built yet: ``tc_study``.
    * - L4
      - The reference current moves by 1.54 times from tt to ff 125 C with RB
        low (about 2 times with L3), and the block draws 407 uA there.
      - Serious
      - The supply budget is stated at ff 125 C with RB low and its
        coefficient, about 200 uA at tt. Weak-inversion core.
-     - Not built yet: the supply bench, the sizer's reference model and
-       ``tc_study``.
+     - ``avenull bias`` gives the supply at every corner from the reference
+       as built, 311 uA at ff 125 C with the currents 3 sigma high for the
+       committed sizes. Not built yet: the supply bench and ``tc_study``.
    * - L5
      - The start-up leg conducts once the reference runs, so a zero-current
        start-up is a false claim.
@@ -139,8 +147,11 @@ Findings
        lookup names its VSB.
      - ``tests/table_spots.rs``: nfet_01v8_lvt at VSB 0.4 V and
        pfet_01v8_lvt at VBS 0.2 V against direct ngspice runs, within 2%.
-       ``tests/tables.rs``: a VSB past the table is refused. Not built yet:
-       the bias model's ngspice comparison.
+       ``tests/tables.rs``: a VSB past the table is refused.
+       ``tests/bias.rs``: the bias model, with MB2 at VSB = I RB and M11 at
+       VSB = VGS10, against ngspice operating points of ``opamp_bias`` at
+       three corners, reference current within 0.26% and VGS11 within
+       0.02%.
    * - R2
      - RB's own mismatch, the largest term of the reference current's spread,
        was in no table.
@@ -151,6 +162,18 @@ Findings
      - ``tests/mismatch_passives.rs``: the body spread against a direct run
        within 2%, and body and head against the card's own mismatch
        coefficients within 10%.
+   * - R3
+     - The 3-sigma budget counted only MB1, MB2 and RB, yet MB3 and MB4 (pfet
+       20/2) move the reference 9.7% at ss -40 C and M8 against M5 moves I5
+       by 8.0%, so I5 spreads about 16% where the budget allowed 10%.
+     - Serious
+     - The budget counts MB1 to MB4, RB, MB5 (which carries the reference to
+       M8), M8, M5, M7 and M12, prints each part's share of I5 and the area
+       at which it fits an equal share, and marks a corner above 10%.
+     - ``tests/bias.rs``: the model's sigma of the reference current and of
+       I5 against 200 fixed-seed samples of ``opamp_bias`` with M5 at tt
+       27 C and at ss -40 C with RB high, within 25%. With the committed
+       sizes 3 sigma of I5 is 8.1% at ss -40 C, the worst corner.
    * - S1
      - Only the offset bench runs mismatch samples, but a threshold step
        between MB1 and MB2 moves every bias current, and UGF and supply with
@@ -159,8 +182,12 @@ Findings
      - A 3-sigma reference-current budget in the sizer, including RB's own
        mismatch. Supply and loop benches on fixed-seed mismatch samples at
        ff 125 C and ss -40 C as rows of the project's own configuration.
-     - Not built yet: the sizer, the reference cell and the supply and loop
-       benches.
+     - The bias model's 3-sigma budget counts RB's body and head and every
+       device on the current's path, and ``tests/bias.rs`` holds its sigma of
+       the reference current and of I5 to 200 fixed-seed samples at tt 27 C
+       and ss -40 C within 25% (7.2% at worst). Not built yet: the sizer
+       holding UGF and supply at that shift, and the supply and loop benches
+       on mismatch samples.
    * - S2
      - The sizer honours RB's coefficient and signoff does not, so a correct
        sizer predicts UGF high at 125 C, by about the 1.27 times of the
@@ -169,7 +196,9 @@ Findings
      - The sizer also predicts with RB's coefficient at zero for the
        comparison with signoff, and with the card's for ``tc_study``. Sizing
        stays on the card's coefficient.
-     - Not built yet: the sizer, ``avenull compare`` and ``tc_study``.
+     - The bias model gives every corner as built and as simulated
+       (``avenull bias``). Not built yet: the sizer's predictions,
+       ``avenull compare`` and ``tc_study``.
    * - S3
      - The datasheet reads only signoff, so its hot supply current and cold
        UGF come from an RB without its coefficient.

@@ -1,13 +1,14 @@
-//! The design file: the kit and the geometry of each drawn cell.
+//! The design file: the kit and the geometry of every device.
 
 use std::path::Path;
 
 use serde::Deserialize;
 
+use crate::circuit::bias::{Bias, BiasParts, MosGroup, ResistorChain};
 use crate::circuit::mirror::Mirror;
 use crate::circuit::pair::Pair;
 use crate::error::{Error, Result};
-use crate::pdk::Kit;
+use crate::pdk::{Kit, Polarity};
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -15,6 +16,48 @@ struct DesignFile {
     kit: String,
     pair: CellFile,
     mirror: CellFile,
+    m5: GroupFile,
+    m6: GroupFile,
+    m7: GroupFile,
+    m9: GroupFile,
+    bias: BiasFile,
+}
+
+/// Fingers of one size in parallel.
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct GroupFile {
+    device: String,
+    w_um: f64,
+    l_um: f64,
+    count: u32,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ResistorFile {
+    device: String,
+    w_um: f64,
+    l_um: f64,
+    segments: u32,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct BiasFile {
+    k: u32,
+    mb1: GroupFile,
+    mb3: GroupFile,
+    mb4: GroupFile,
+    mb5: GroupFile,
+    rb: ResistorFile,
+    m8: GroupFile,
+    m10: GroupFile,
+    m11: GroupFile,
+    m12: GroupFile,
+    ms1: GroupFile,
+    ms2: GroupFile,
+    ms3: GroupFile,
 }
 
 /// Geometry of a cell of matched fingers.
@@ -33,6 +76,15 @@ pub struct Design {
     pub kit: Kit,
     pub pair: Pair,
     pub mirror: Mirror,
+    /// Tail current source
+    pub m5: MosGroup,
+    /// Second-stage common source
+    pub m6: MosGroup,
+    /// Second-stage current source
+    pub m7: MosGroup,
+    /// Rz device
+    pub m9: MosGroup,
+    pub bias: Bias,
 }
 
 impl Design {
@@ -52,7 +104,69 @@ impl Design {
         let pair = Pair::new(kit, &p.device, p.finger_w_um, p.l_um, p.fingers)?;
         let m = &file.mirror;
         let mirror = Mirror::new(kit, &m.device, m.finger_w_um, m.l_um, m.fingers)?;
-        Ok(Design { kit, pair, mirror })
+        let group = |g: &GroupFile| MosGroup::new(kit, &g.device, g.w_um, g.l_um, g.count);
+        let b = &file.bias;
+        let bias = Bias::new(BiasParts {
+            k: b.k,
+            mb1: group(&b.mb1)?,
+            mb3: group(&b.mb3)?,
+            mb4: group(&b.mb4)?,
+            mb5: group(&b.mb5)?,
+            rb: ResistorChain::new(kit, &b.rb.device, b.rb.w_um, b.rb.l_um, b.rb.segments)?,
+            m8: group(&b.m8)?,
+            m10: group(&b.m10)?,
+            m11: group(&b.m11)?,
+            m12: group(&b.m12)?,
+            ms1: group(&b.ms1)?,
+            ms2: group(&b.ms2)?,
+            ms3: group(&b.ms3)?,
+        })?;
+        let design = Design { kit, pair, mirror, m5: group(&file.m5)?, m6: group(&file.m6)?, m7: group(&file.m7)?, m9: group(&file.m9)?, bias };
+        design.check()?;
+        Ok(design)
+    }
+
+    /// Matching between cells: the copies of M8 share its device and length,
+    /// M10 copies M6 and M11 copies M9.
+    fn check(&self) -> Result<()> {
+        let fail = |message: String| Err(Error::Geometry(message));
+        for (name, group) in [("M5", &self.m5), ("M7", &self.m7)] {
+            if group.mos.polarity() != Polarity::P {
+                return fail(format!("{name} must be a pfet, not {}", group.device()));
+            }
+        }
+        for (name, group) in [("M6", &self.m6), ("M9", &self.m9)] {
+            if group.mos.polarity() != Polarity::N {
+                return fail(format!("{name} must be an nfet, not {}", group.device()));
+            }
+        }
+        let m8 = &self.bias.m8;
+        for (name, group) in [("M5", &self.m5), ("M7", &self.m7), ("M12", &self.bias.m12)] {
+            if group.mos.kind != m8.mos.kind || group.mos.length != m8.mos.length {
+                return fail(format!(
+                    "{name} mirrors M8, so it needs M8's device and length: {} against {}",
+                    group.describe(),
+                    m8.describe()
+                ));
+            }
+        }
+        let m10 = &self.bias.m10;
+        if m10.mos.kind != self.m6.mos.kind || m10.mos.length != self.m6.mos.length {
+            return fail(format!(
+                "M10 copies VGS6, so it needs M6's device and length: {} against {}",
+                m10.describe(),
+                self.m6.describe()
+            ));
+        }
+        let m11 = &self.bias.m11;
+        if m11.mos.kind != self.m9.mos.kind || m11.mos.length != self.m9.mos.length {
+            return fail(format!(
+                "M11 sets the gate of M9, so it needs M9's device and length: {} against {}",
+                m11.describe(),
+                self.m9.describe()
+            ));
+        }
+        Ok(())
     }
 }
 
@@ -60,43 +174,63 @@ impl Design {
 mod tests {
     use super::*;
 
-    const GOOD: &str = "kit = \"sky130\"
-[pair]
-device = \"pfet_01v8_lvt\"
-finger_w_um = 5.0
-l_um = 1.0
-fingers = 8
-[mirror]
-device = \"nfet_01v8_lvt\"
-finger_w_um = 5.0
-l_um = 4.0
-fingers = 4
-";
+    fn good() -> String {
+        std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("design/opamp.toml")).unwrap()
+    }
 
     #[test]
     fn good_design_parses() {
-        let design = Design::parse(GOOD).unwrap();
+        let design = Design::parse(&good()).unwrap();
         assert_eq!(design.pair.mos.length, 1000);
         assert_eq!(design.mirror.mos.length, 4000);
         assert_eq!(design.mirror.fingers, 4);
+        assert_eq!(design.bias.mb2.count, design.bias.k * design.bias.mb1.count);
+        assert_eq!(design.bias.subckt().ports, ["bias_p", "rz_gate", "vdd", "vss"]);
     }
 
     #[test]
     fn unknown_kit_and_device_are_named() {
-        let err = Design::parse(&GOOD.replace("sky130", "nokit")).unwrap_err();
+        let err = Design::parse(&good().replace("sky130", "nokit")).unwrap_err();
         assert!(err.to_string().contains("nokit"));
-        let err = Design::parse(&GOOD.replace("pfet_01v8_lvt", "pfet_9v9")).unwrap_err();
+        let err = Design::parse(&good().replace("pfet_01v8_lvt", "pfet_9v9")).unwrap_err();
         assert!(err.to_string().contains("pfet_9v9"));
-        let err = Design::parse(&GOOD.replace("nfet_01v8_lvt", "nfet_9v9")).unwrap_err();
+        let err = Design::parse(&good().replace("nfet_01v8_lvt", "nfet_9v9")).unwrap_err();
         assert!(err.to_string().contains("nfet_9v9"));
     }
 
     #[test]
     fn garbled_and_incomplete_files_fail() {
         assert!(matches!(Design::parse("kit = \"sky130\"\n[pair\n"), Err(Error::Parse { .. })));
-        assert!(matches!(Design::parse(&GOOD.replace("fingers = 8\n", "")), Err(Error::Parse { .. })));
-        assert!(matches!(Design::parse(GOOD.split("[mirror]").next().unwrap()), Err(Error::Parse { .. })));
-        assert!(matches!(Design::parse(&GOOD.replace("l_um", "length")), Err(Error::Parse { .. })));
-        assert!(matches!(Design::parse(&GOOD.replace("1.0", "\"one\"")), Err(Error::Parse { .. })));
+        assert!(matches!(Design::parse(&good().replace("fingers = 8\n", "")), Err(Error::Parse { .. })));
+        assert!(matches!(Design::parse(good().split("[mirror]").next().unwrap()), Err(Error::Parse { .. })));
+        assert!(matches!(Design::parse(&good().replace("l_um", "length")), Err(Error::Parse { .. })));
+        assert!(matches!(Design::parse(&good().replace("1.0", "\"one\"")), Err(Error::Parse { .. })));
+        assert!(matches!(Design::parse(&good().replace("segments = 1", "")), Err(Error::Parse { .. })));
+        assert!(matches!(Design::parse(good().split("[bias.ms3]").next().unwrap()), Err(Error::Parse { .. })));
+    }
+
+    /// Replaces one key's value inside one section of the design file.
+    fn with(section: &str, key: &str, value: &str) -> String {
+        let text = good();
+        let start = text.find(&format!("[{section}]\n")).unwrap();
+        let end = text[start + 1..].find("\n[").map_or(text.len(), |e| start + 1 + e);
+        let block: String = text[start..end]
+            .lines()
+            .map(|line| if line.starts_with(&format!("{key} =")) { format!("{key} = {value}\n") } else { format!("{line}\n") })
+            .collect();
+        format!("{}{}{}", &text[..start], block, &text[end..])
+    }
+
+    #[test]
+    fn copies_must_match_their_masters() {
+        let message = |text: String| Design::parse(&text).unwrap_err().to_string();
+        assert!(message(with("m7", "l_um", "2.0")).contains("M7 mirrors M8"));
+        assert!(message(with("m5", "device", "\"pfet_01v8_lvt\"")).contains("M5 mirrors M8"));
+        assert!(message(with("bias.m10", "l_um", "2.0")).contains("M10 copies VGS6"));
+        assert!(message(with("bias.m11", "device", "\"nfet_01v8\"")).contains("M11 sets the gate of M9"));
+        assert!(message(with("m6", "device", "\"pfet_01v8\"")).contains("M6 must be an nfet"));
+        assert!(message(with("m5", "device", "\"nfet_01v8\"")).contains("M5 must be a pfet"));
+        assert!(message(with("bias.rb", "w_um", "0.5")).contains("not a width that the kit draws"));
+        assert!(message(with("bias", "k", "1")).contains("K of 2 or more"));
     }
 }

@@ -72,6 +72,12 @@ pub enum Error {
 
     #[error("loop model: {0}")]
     Loop(String),
+
+    #[error("corner {corner}: {what} did not converge in {steps} steps")]
+    NoConvergence { what: String, corner: String, steps: usize },
+
+    #[error("refused: {0}")]
+    Refused(String),
 }
 
 pub type Result<T> = std::result::Result<T, Error>;

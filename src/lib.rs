@@ -5,6 +5,8 @@ pub mod error;
 pub mod layout;
 pub mod ngspice;
 pub mod pdk;
+pub mod sizer;
+pub mod spec;
 pub mod tables;
 pub mod views;
 

@@ -4,6 +4,9 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use avenull::design::Design;
+use avenull::sizer::bias::{self, RbModel};
+use avenull::sizer::table;
+use avenull::spec::Specification;
 use avenull::layout::{mirror, pair};
 use avenull::tables::probe::{self, TableSet};
 use avenull::views::{gds, spice, write_atomic};
@@ -23,6 +26,17 @@ enum Command {
         design: PathBuf,
         #[arg(long, default_value = "build")]
         out: PathBuf,
+    },
+    /// Print the bias model at every corner of a specification: the
+    /// reference, the bias lines and the Rz replica, as built and as simulated
+    Bias {
+        #[arg(long, default_value = "signoff/opamp.limits.toml")]
+        spec: PathBuf,
+        #[arg(long, default_value = "design/opamp.toml")]
+        design: PathBuf,
+        /// Folder that holds gmid/, triode/, passives/ and mismatch/
+        #[arg(long, default_value = "tests/cases")]
+        tables: PathBuf,
     },
     /// Work with the device tables
     Tables {
@@ -72,6 +86,27 @@ fn probe(seed: u64, points: usize, tables: &Path, work: &Path, jobs: Option<usiz
     Ok(())
 }
 
+fn bias_table(spec_path: &Path, design_path: &Path, tables_path: &Path) -> avenull::Result<()> {
+    let spec = Specification::load(spec_path)?;
+    let design = Design::load(design_path)?;
+    let tables = bias::Tables::open(tables_path)?;
+
+    let mut budgets = Vec::new();
+    let mut pfet = Vec::new();
+    for (n, corner) in spec.corners.iter().enumerate() {
+        eprintln!("bias: corner {} ({} of {})", corner.name, n + 1, spec.corners.len());
+        let corner_tables = tables.corner(&design, corner)?;
+        for model in [RbModel::AsBuilt, RbModel::AsSimulated] {
+            budgets.push(bias::budget(&design, &tables, &corner_tables, model)?);
+        }
+        let as_built = &budgets[budgets.len() - 2].point;
+        pfet.push(bias::pfet_rz(&design, &corner_tables, as_built)?);
+    }
+    println!("Bias model of {} at the corners of {}", design_path.display(), spec_path.display());
+    print!("{}", table::bias(&budgets, &pfet));
+    Ok(())
+}
+
 fn build(design_path: &Path, out: &Path) -> avenull::Result<()> {
     let design = Design::load(design_path)?;
 
@@ -88,6 +123,10 @@ fn build(design_path: &Path, out: &Path) -> avenull::Result<()> {
         views.push((out.join("netlist").join(format!("{}.spice", subckt.name)), netlist.into_bytes()));
     }
 
+    // the bias cell has no layout yet
+    let bias = design.bias.subckt();
+    views.push((out.join("netlist").join(format!("{}.spice", bias.name)), spice::write(&bias, "avenull build").into_bytes()));
+
     for (path, bytes) in &views {
         write_atomic(path, bytes)?;
         println!("wrote {}", path.display());
@@ -99,6 +138,7 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
         Command::Build { design, out } => build(design, out),
+        Command::Bias { spec, design, tables } => bias_table(spec, design, tables),
         Command::Tables { command: TablesCommand::Probe { seed, points, tables, work, jobs } } => {
             probe(*seed, *points, tables, work, *jobs)
         }

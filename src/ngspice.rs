@@ -16,6 +16,64 @@ pub fn library() -> Result<PathBuf> {
     Ok(library)
 }
 
+/// The library section of `process` (with `_mm` for mismatch), with the
+/// resistor and capacitor parameters taken at `res` and `cap` (typical, low
+/// or high), as lines that a deck includes. Every path is absolute.
+pub fn corner_section(process: &str, res: &str, cap: &str, mismatch: bool) -> Result<String> {
+    let library = library()?;
+    let folder = library.parent().expect("the library sits in a folder");
+    let text = std::fs::read_to_string(&library).map_err(|source| Error::Read { path: library.clone(), source })?;
+    let section = if mismatch { format!("{process}_mm") } else { process.to_string() };
+    let start = format!(".lib {section}");
+    let end = format!(".endl {section}");
+    let lines: Vec<&str> = text
+        .lines()
+        .skip_while(|line| line.trim() != start)
+        .skip(1)
+        .take_while(|line| line.trim() != end)
+        .collect();
+    if lines.is_empty() {
+        return Err(Error::Simulation(format!("no section {section} in {}", library.display())));
+    }
+    let level = |name: &str| match name {
+        "typical" => Ok(("nom", "typical")),
+        "low" => Ok(("low", "low")),
+        "high" => Ok(("high", "high")),
+        other => Err(Error::Simulation(format!("no passive level '{other}' (typical, low or high)"))),
+    };
+    let (res_param, res_legacy) = level(res)?;
+    let (cap_param, cap_legacy) = level(cap)?;
+    let mut out = String::new();
+    let mut replaced = 0;
+    for line in lines {
+        let Some(path) = line.strip_prefix(".include ") else {
+            out.push_str(line);
+            out.push('\n');
+            continue;
+        };
+        let mut path = path.trim().to_string();
+        for (from, to) in [
+            ("parameters_res_nom", format!("parameters_res_{res_param}")),
+            ("parameters_cap_nom", format!("parameters_cap_{cap_param}")),
+            ("res_typical__cap_typical", format!("res_{res_legacy}__cap_{cap_legacy}")),
+        ] {
+            if path.contains(from) {
+                path = path.replace(from, &to);
+                replaced += 1;
+            }
+        }
+        let full = folder.join(&path);
+        if !full.is_file() {
+            return Err(Error::Simulation(format!("section {section} of {} names {}, which is missing", library.display(), full.display())));
+        }
+        out.push_str(&format!(".include {}\n", full.display()));
+    }
+    if replaced < 3 {
+        return Err(Error::Simulation(format!("section {section} of {} does not take the passive levels", library.display())));
+    }
+    Ok(out)
+}
+
 /// Runs `deck` in `work` and returns every "name = number" line that it
 /// printed. A failed start or exit, an error or warning in the log, or a
 /// "name = text" line whose text is not a number is an error. The log is

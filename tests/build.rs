@@ -48,6 +48,7 @@ fn bad_inputs_stop_with_a_message_and_write_nothing() {
         ("no_such_file.toml", "cannot read"),
         ("odd_mirror_fingers.toml", "not 3"),
         ("pfet_mirror.toml", "nfets"),
+        ("m12_off_m8_length.toml", "M12 mirrors M8"),
     ];
     for (case, expected) in cases {
         let out = scratch(&format!("bad_{case}"));
@@ -66,6 +67,9 @@ fn gds_holds_each_cell_with_its_labelled_ports() {
     assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
     check_ports(&out, "opamp_pair", &["d1", "d2", "g1", "g2", "s", "vdd"]);
     check_ports(&out, "opamp_mirror", &["d3", "d4", "vss"]);
+    let bias = std::fs::read_to_string(out.join("netlist/opamp_bias.spice")).unwrap();
+    assert!(bias.lines().nth(1) == Some(".subckt opamp_bias bias_p rz_gate vdd vss"), "{bias}");
+    assert!(!out.join("gds/opamp_bias.gds").exists(), "the bias cell has no layout yet");
 }
 
 fn check_ports(out: &Path, name: &str, expected: &[&str]) {

@@ -1,5 +1,6 @@
 //! Netlists of the typed cells.
 
+pub mod bias;
 pub mod mirror;
 pub mod pair;
 

@@ -143,7 +143,7 @@ pub fn to_grid_nm(device: &str, what: &'static str, value_um: f64) -> Result<Nm>
     Ok(steps as Nm * GRID_NM)
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum DeviceKind {
     Nfet01v8,
     Nfet01v8Lvt,

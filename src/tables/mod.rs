@@ -21,6 +21,10 @@ use crate::error::{Error, Result};
 /// decimal rounding, so that 4 * 0.2 still finds vsb = 0.8.
 const SNAP: f64 = 1e-9;
 
+/// Finger width of the gm/ID and triode sweeps (um). The kit's models are
+/// binned in width too, so a finger of another width is off the tables.
+pub const FINGER_W_UM: f64 = 5.0;
+
 /// Drawn widths or lengths closer than this (um) are the same size.
 const SAME_SIZE: f64 = 1e-6;
 

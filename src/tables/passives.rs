@@ -35,6 +35,14 @@ impl Resistor {
         Ok(body + heads)
     }
 
+    /// Resistance as ngspice gives it: the body at its nominal temperature,
+    /// because ngspice drops the body's coefficients, and the heads with theirs.
+    pub fn resistance_as_simulated(&self, l: f64, temp_c: f64) -> Result<f64> {
+        let (body, _) = self.parts(l, self.tnom)?;
+        let (_, heads) = self.parts(l, temp_c)?;
+        Ok(body + heads)
+    }
+
     /// Body and both heads in ohm. ngspice leaves the body's coefficients
     /// out, so they are applied here.
     pub(super) fn parts(&self, l: f64, temp_c: f64) -> Result<(f64, f64)> {

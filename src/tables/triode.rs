@@ -2,7 +2,7 @@ use std::path::{Path, PathBuf};
 
 use super::gmid::LENGTHS_ONLY;
 use super::{cubic, outside, table_name, Axis, Fit, Grid, Sheet, SNAP};
-use crate::error::Result;
+use crate::error::{Error, Result};
 
 const COLUMNS: &[&str] = &["l", "vsb", "vgs", "gds0_w", "gds10_w", "id10_w"];
 
@@ -57,5 +57,33 @@ impl TriodeTable {
             cubic::hermite(sweep, &ys, k, vgs).exp()
         };
         Ok((at(GDS0_W), at(GDS10_W)))
+    }
+
+    /// The gate voltage at which the conductance per um at VDS = 0 is
+    /// `gds0_w` (S/um), by inverting the cubic on its logarithm.
+    pub fn vgs_at_conductance(&self, gds0_w: f64, l: f64, vsb: f64) -> Result<f64> {
+        let rows = self.grid.curve_at(&self.path, &[vsb, l])?;
+        let ln_g: Vec<f64> = rows.iter().map(|row| row[GDS0_W]).collect();
+        if let Some(i) = ln_g.windows(2).position(|pair| pair[1] <= pair[0]) {
+            return Err(Error::Query(format!(
+                "{}: gds0_w does not rise with vgs between vgs = {} and {} V",
+                self.path.display(),
+                self.grid.sweep[i],
+                self.grid.sweep[i + 1]
+            )));
+        }
+        let target = gds0_w.ln();
+        match cubic::interval(&ln_g, target, 0.0) {
+            Some(k) if gds0_w > 0.0 => Ok(cubic::invert(&self.grid.sweep, &ln_g, k, target)),
+            _ => Err(Error::OutsideTable {
+                path: self.path.clone(),
+                what: "gds0/W",
+                value: gds0_w,
+                unit: "S/um",
+                min: ln_g[0].exp(),
+                max: ln_g[ln_g.len() - 1].exp(),
+                note: format!(" (at l = {l} um, vsb = {vsb} V)"),
+            }),
+        }
     }
 }

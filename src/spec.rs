@@ -1,0 +1,171 @@
+//! The corners of a specification in the form of signoff/opamp.limits.toml.
+
+use std::path::Path;
+
+use serde::Deserialize;
+
+use crate::error::{Error, Result};
+
+#[derive(Debug, Deserialize)]
+struct SpecFile {
+    kit: String,
+    #[serde(default)]
+    corner: Vec<CornerFile>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CornerFile {
+    name: String,
+    process: String,
+    vdd: f64,
+    temp: i32,
+    res: Option<String>,
+    cap: Option<String>,
+    params: Params,
+}
+
+#[derive(Debug, Deserialize)]
+struct Params {
+    vcm: f64,
+    cload: f64,
+}
+
+const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
+
+/// One corner: process, supply, temperature, the passives' level and the
+/// bench parameters.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp_c: i32,
+    /// typical, low or high, as the passive tables name them
+    pub res: String,
+    pub cap: String,
+    pub vcm: f64,
+    pub cload: f64,
+}
+
+#[derive(Clone, Debug)]
+pub struct Specification {
+    pub kit: String,
+    pub corners: Vec<Corner>,
+}
+
+impl Specification {
+    pub fn load(path: &Path) -> Result<Specification> {
+        let text = std::fs::read_to_string(path).map_err(|source| Error::Read { path: path.to_path_buf(), source })?;
+        Specification::parse(&text).map_err(|e| match e {
+            Error::Parse { message, .. } => Error::Parse { path: path.to_path_buf(), message },
+            other => other,
+        })
+    }
+
+    pub fn parse(text: &str) -> Result<Specification> {
+        let fail = |message: String| Error::Parse { path: "specification".into(), message };
+        let file: SpecFile = toml::from_str(text).map_err(|e| fail(e.to_string()))?;
+        if file.corner.is_empty() {
+            return Err(fail("no [[corner]] entries".into()));
+        }
+        let mut corners: Vec<Corner> = Vec::new();
+        for c in file.corner {
+            if !PROCESSES.contains(&c.process.as_str()) {
+                return Err(fail(format!("corner {}: process '{}' is not one of {}", c.name, c.process, PROCESSES.join(", "))));
+            }
+            if corners.iter().any(|other| other.name == c.name) {
+                return Err(fail(format!("corner {} repeats", c.name)));
+            }
+            let level = |value: &Option<String>, what: &str| -> Result<String> {
+                match value.as_deref() {
+                    None => Ok("typical".into()),
+                    Some(v @ ("low" | "high")) => Ok(v.into()),
+                    Some(other) => Err(fail(format!("corner {}: {what} = '{other}' is not low or high", c.name))),
+                }
+            };
+            let res = level(&c.res, "res")?;
+            let cap = level(&c.cap, "cap")?;
+            for (what, value) in [("vdd", c.vdd), ("vcm", c.params.vcm), ("cload", c.params.cload)] {
+                if !(value.is_finite() && value > 0.0) {
+                    return Err(fail(format!("corner {}: {what} = {value} must be positive", c.name)));
+                }
+            }
+            corners.push(Corner {
+                name: c.name,
+                process: c.process,
+                vdd: c.vdd,
+                temp_c: c.temp,
+                res,
+                cap,
+                vcm: c.params.vcm,
+                cload: c.params.cload,
+            });
+        }
+        Ok(Specification { kit: file.kit, corners })
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&Corner> {
+        self.corners.iter().find(|c| c.name == name).ok_or_else(|| {
+            let names: Vec<&str> = self.corners.iter().map(|c| c.name.as_str()).collect();
+            Error::Query(format!("no corner '{name}' in the specification ({})", names.join(", ")))
+        })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const TWO: &str = r#"kind = "analog"
+kit = "sky130"
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+params = {vcm = 0.6, cload = 5e-12}
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.8
+temp = -40
+res = "high"
+cap = "high"
+params = {vcm = 0.6, cload = 5e-12}
+[[spec]]
+name = "gain"
+figure = "loop.gain_db"
+min = 70
+"#;
+
+    #[test]
+    fn corners_with_their_passive_levels() {
+        let spec = Specification::parse(TWO).unwrap();
+        assert_eq!(spec.corners.len(), 2);
+        assert_eq!(spec.corners[0].res, "typical");
+        let cold = spec.corner("ss_cold").unwrap();
+        assert_eq!((cold.temp_c, cold.res.as_str(), cold.cap.as_str()), (-40, "high", "high"));
+        assert_eq!(cold.vcm, 0.6);
+        assert!(spec.corner("ff_hot").unwrap_err().to_string().contains("tt, ss_cold"));
+    }
+
+    #[test]
+    fn the_locked_limits_parse() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/opamp.limits.toml");
+        let spec = Specification::load(&path).unwrap();
+        assert_eq!(spec.corners.len(), 9);
+        assert_eq!(spec.corner("ff_hot").unwrap().res, "low");
+    }
+
+    #[test]
+    fn bad_corners_fail() {
+        assert!(Specification::parse(&TWO.replace("process = \"ss\"", "process = \"xx\"")).is_err());
+        assert!(Specification::parse(&TWO.replace("res = \"high\"", "res = \"hot\"")).is_err());
+        assert!(Specification::parse(&TWO.replace("vcm = 0.6, ", "")).is_err());
+        assert!(Specification::parse(&TWO.replace("name = \"ss_cold\"", "name = \"tt\"")).is_err());
+        assert!(Specification::parse(&TWO.replace("temp = -40", "temp = -40.5")).is_err());
+        assert!(Specification::parse("kit = \"sky130\"\n").is_err());
+        assert!(Specification::parse("[[corner]\n").is_err());
+    }
+}

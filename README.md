@@ -7,7 +7,7 @@
 
 Avenull sizes and draws a two-stage Miller op-amp on SKY130 for a 1.8 V supply and a 5 pF load. A pfet_01v8_lvt input pair drives an nfet mirror, and an nfet common-source second stage drives the output. Cc is compensated by a nulling resistor, which is a triode nfet whose gate comes from a replica chain, so that Rz keeps a fixed ratio to 1/gm6 over process, temperature and the bias resistor's spread. A constant-gm reference inside the block sets every bias current.
 
-The design is one typed Rust value, and every view is written from it: the SPICE netlist, the GDS and, later, the LEF, the xschem symbol, the Verilog-A model and the datasheet. So far two cells are drawn and carried through DRC, LVS and RC extraction: the input pair `opamp_pair` and the first-stage mirror `opamp_mirror`. `signoff/pending` lists every row, cell, bench, view and fault of the specification that is not built or not met yet.
+The design is one typed Rust value, and every view is written from it: the SPICE netlist, the GDS and, later, the LEF, the xschem symbol, the Verilog-A model and the datasheet. So far two cells are drawn and carried through DRC, LVS and RC extraction: the input pair `opamp_pair` and the first-stage mirror `opamp_mirror`. The bias cell `opamp_bias` exists as a schematic, and its model is held against ngspice. `signoff/pending` lists every row, cell, bench, view and fault of the specification that is not built or not met yet.
 
 ## Cells
 
@@ -22,8 +22,9 @@ Geometry comes from `design/opamp.toml`. Each cell sits in one tap ring, and eac
 
 | Command | What it does |
 |---|---|
-| `make` | builds the generator and writes every view into `build/` (`build/gds/CELL.gds`, `build/netlist/CELL.spice`) |
+| `make` | builds the generator and writes every view into `build/` (`build/gds/CELL.gds`, `build/netlist/CELL.spice`; the bias cell has a netlist only) |
 | `make check-rings` | runs the guard-ring deck on every built cell and prints the count of unringed transistors of each |
+| `avenull bias` | prints the bias model at every corner of the specification, as built and as simulated (options `--spec`, `--design`, `--tables`) |
 | `make tables` | reruns every device sweep, the mismatch samples and the passive fits into `tests/cases/`, in parallel on `JOBS` cores (all of them by default), and prints its time and the tables' total size |
 | `avenull tables probe --seed N --points K` | scores the loader at K random points between grid points against direct ngspice runs (options `--tables`, `--work`, `--jobs`) |
 | `make tables-ci` | reruns the CI list of tables into `build/tables/` |
@@ -125,6 +126,66 @@ The loop model is a nodal solution of four nodes: the mirror node (conductance g
 `tests/cases/equations/loop.sp` is the same network written as an ngspice deck, with values near the hand-sized block in the "Operating point and budgets" section of *Avenull architecture*: gm1 = 300 uS, gm6 = 1.8 mS, CL = 5 pF, Cc = 2 pF, Rz = 3 kOhm and a mirror pole at 24 MHz. In the run of `cargo test --release --test equations -- --nocapture` on 2026-12-25 the model gave 21.466 MHz and 82.298 deg against ngspice's 21.467 MHz and 82.298 deg. In the same run the model without the doublet gave 100.78 deg, so the doublet alone moves the margin by 18.5 deg at this point.
 
 Of the tutorial's worked values, the code reproduces Rz = 1/gm6 = 2 kOhm at 500 uA/V, the pole-cancelling 122 kOhm at CL = 15 pF and Cc = 0.25 pF, and 1.434 V of gate drive for 122 kOhm at KP = 15.035 uA/V^2, W/L = 1 and |VTP| = 0.8889 V (the tutorial prints 1.43 V). It does not reproduce the W/L of 9 and 0.11 of the diode chain in section 5. The tutorial's printed rearrangement W/L = KP (VGS + VT)^2 / (2 ID) gives 4.04 and 33.5, and the square-law inverse 2 ID / (KP (VGS - VT)^2) gives 4.55 and 0.055. A unit test prints all three and does not gate on them. Every value in this paragraph is as `cargo test --release --lib equations -- --nocapture` printed it on 2026-12-25.
+
+## Bias model
+
+Every current of the block comes from a constant-gm reference inside it. `opamp_bias` holds the reference, its start-up, the bias diode M8 and the Rz replica, with the geometry of `design/opamp.toml`. It is written to `netlist/opamp_bias.spice`, which signoff rebuilds and compares. Its layout comes later.
+
+| Device | Kind | Nets (d g s b) | Role |
+|---|---|---|---|
+| MB1 | nfet_01v8, 12 x 5/4 | nb nb vss vss | diode of the reference |
+| MB2 | nfet_01v8, 48 x 5/4 (K = 4) | pb nb rs vss | its source on RB |
+| MB3, MB4 | pfet_01v8, 2 x 5/8 each | nb pb vdd vdd, pb pb vdd vdd | 1:1 mirror, MB4 the diode |
+| RB | res_xhigh_po, w 1.41, l 7.1 um | rs to vss | about 10.5 kOhm at tt 27 C |
+| MS1, MS2 | pfet_01v8 0.42/8, nfet_01v8 5/4 | su nb vdd vdd, su nb vss vss | invert nb into su |
+| MS3 | nfet_01v8 1/1 | pb su vss vss | pulls pb down while nb is low |
+| MB5 | nfet_01v8, 12 x 5/4 | bias_p nb vss vss | carries the reference to M8 |
+| M8 | pfet_01v8, 2 x 5/4 | bias_p bias_p vdd vdd | bias diode, master of M5, M7 and M12 |
+| M12 | pfet_01v8, 2 x 5/4 | rz_gate bias_p vdd vdd | feeds the replica |
+| M11 | nfet_01v8_lvt, 1 x 5/1 | rz_gate rz_gate rep vss | sets the gate of M9 |
+| M10 | nfet_01v8_lvt, 1 x 5/1 | rep rep vss vss | copies VGS6 at M6's current density |
+
+The cell's ports are `bias_p rz_gate vdd vss`. M5 (16 x 5/4), M7 (40 x 5/4), M6 (20 x 5/1) and M9 (4 x 5/1) sit outside it. The design file refuses a copy that does not share its master's device and length (M5, M7 and M12 against M8, M10 against M6, M11 against M9, MB5 against MB1), an unequal MB3 and MB4, and K below 2.
+
+`avenull bias` solves this circuit at each corner of `signoff/opamp.limits.toml` from the tables of that corner, and never from square law. The reference is solved for the current of MB2 by a scan and a bisection. Every device is looked up at its own VDS and VSB, so MB2 sits at VSB = I RB and M11 at VSB = VGS10. M8 takes MB5's current, and M5, M7 and M12 mirror it at their own VSD. M5's drain is the pair's source (the pair at I5/2 with its n-well on vdd), and M7's is the output at vcm, as in unity feedback. M6 carries I7 with its drain at vcm, which sets X = VGS6 and gm6. M9 is read from the triode table at VGS = VGS10 + VGS11 - VGS6 and VSB = VGS6. Every solve stops after a fixed count of steps, and one that does not converge is an error that names the corner. The tables are swept on 5 um fingers, and the kit's models are binned in width, so the model refuses any other finger width. MS1 is the one exception. It is a narrow pull-up, and its current in the table is only an estimate (the start-up bench will measure it).
+
+RB is taken twice. "As built" applies the card's tc1 and tc2 to the body, which is what silicon does. "As simulated" keeps the body at its nominal value and applies only the heads' coefficients, which is what ngspice does. At ff 125 C RB is 7.13 kOhm as built against 8.94 kOhm as simulated, and the supply is 295 uA against 232 uA.
+
+The mismatch budget moves each of MB1 to MB5, M8, M5, M7, M12 and RB by one sigma from the mismatch table, in both directions, solves again, and adds the changes in quadrature. Each current is printed at nominal and at 3 sigma low and high, and a corner where 3 sigma of I5 is above 10% is marked `over`. For ss_cold and ff_hot the model also prints each part's share and the area at which it would take an equal share of the 10%. By a hand calculation from the mismatch table's body coefficient, an RB of 0.35 um width, as the plan first named it, would be about 1.45 um long for the same 10.5 kOhm and would alone spread I5 by about 20% at 3 sigma, so RB is 1.41 um wide.
+
+The pfet Rz option is modelled and refused. A pfet_01v8_lvt of M9's size, with its n-well on its own source (its kindest case), is set to the nfet's Rz at each corner from the pfet triode table. Its gate then has to sit 0.28 to 0.59 V below the 0.2 V that a replica's current sink can hold above vss, worst at sf -40 C.
+
+With the committed design, `avenull bias` gives these figures (run of 2026-12-25):
+
+| Corner | Iref as built (uA) | Supply as built, 3 sigma high (uA) | I5 at 3 sigma | Rz gm6 | M12 headroom and need (V) |
+|---|---|---|---|---|---|
+| tt 27 C | 4.65 | 158.1 | 6.6% | 5.38 | 0.640, 0.307 |
+| ss -40 C | 2.70 | 92.0 | 8.1% | 5.14 | 0.564, 0.241 |
+| ff 125 C | 9.21 | 311.4 | 5.6% | 5.75 | 0.686, 0.427 |
+
+The least M12 headroom is at fs 125 C, 0.191 V above its need. These sizes are a starting point for the sizer, which will choose them from the specification.
+
+### Against ngspice
+
+`tests/bias.rs` runs the committed `opamp_bias` with the first stage, M5, M6, M7 and M9 around it (the decks in `tests/cases/bias/`, one thread a run). X is servoed so that the output sits at vcm. Rz is read from an AC current of 1 A into M9's drain at 1 kHz. The run of `cargo test --release --test bias -- --nocapture` on 2026-12-25 gave:
+
+| Run | Reference current | VGS11 | Gate of M9 | Rz |
+|---|---|---|---|---|
+| tt 27 C, as simulated | +0.11% | +0.02% | +0.01% | -0.33% |
+| ss -40 C, as simulated | +0.26% | +0.02% | +0.02% | -0.40% |
+| ff 125 C, as simulated | +0.05% | +0.01% | +0.01% | -0.21% |
+| ff 125 C, as built, against a plain RB with the card's tc1 and tc2 | +0.06% | +0.01% | +0.01% | -0.17% |
+
+The bars are 5% and, for Rz, 10%. The same decks hold a pfet_01v8_lvt of M9's size at the source-gate voltage that the pfet option asks for, and its Rz lands within 0.07% of the nfet's. At ff 125 C the stand-in draws 1.28 times the reference current of the kit's resistor.
+
+Eight runs of 25 copies each (seeds 7100 to 7107 at tt and 7200 to 7207 at ss -40 C, with the `tt_mm` and `ss_mm` sections) give 200 mismatch samples a corner, with M5's drain held at the model's pair source:
+
+| Corner | sigma of Iref, model / samples | sigma of I5, model / samples |
+|---|---|---|
+| tt 27 C | 1.65% / 1.58% | 2.20% / 2.09% |
+| ss -40 C, RB high | 1.74% / 1.78% | 2.61% / 2.43% |
+
+The bar is 25%. A run of the same test on 2026-12-25 with narrower fingers (M11, MB3 and MB4 2 um wide) put VGS11 up to 1.6% low and Rz up to 15% high, which is why the model refuses them.
 
 ## Guard rings
 
