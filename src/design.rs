@@ -4,7 +4,7 @@ use std::path::Path;
 
 use serde::Deserialize;
 
-use crate::circuit::bias::{Bias, BiasParts, MosGroup, ResistorChain};
+use crate::circuit::bias::{Bias, MosGroup, ResistorChain};
 use crate::circuit::mirror::Mirror;
 use crate::circuit::pair::Pair;
 use crate::error::{Error, Result};
@@ -106,7 +106,7 @@ impl Design {
         let mirror = Mirror::new(kit, &m.device, m.finger_w_um, m.l_um, m.fingers)?;
         let group = |g: &GroupFile| MosGroup::new(kit, &g.device, g.w_um, g.l_um, g.count);
         let b = &file.bias;
-        let bias = Bias::new(BiasParts {
+        let bias = Bias {
             k: b.k,
             mb1: group(&b.mb1)?,
             mb3: group(&b.mb3)?,
@@ -120,7 +120,8 @@ impl Design {
             ms1: group(&b.ms1)?,
             ms2: group(&b.ms2)?,
             ms3: group(&b.ms3)?,
-        })?;
+        };
+        bias.check()?;
         let design = Design { kit, pair, mirror, m5: group(&file.m5)?, m6: group(&file.m6)?, m7: group(&file.m7)?, m9: group(&file.m9)?, bias };
         design.check()?;
         Ok(design)
@@ -184,7 +185,7 @@ mod tests {
         assert_eq!(design.pair.mos.length, 1000);
         assert_eq!(design.mirror.mos.length, 4000);
         assert_eq!(design.mirror.fingers, 4);
-        assert_eq!(design.bias.mb2.count, design.bias.k * design.bias.mb1.count);
+        assert_eq!(design.bias.mb2().count, design.bias.k * design.bias.mb1.count);
         assert_eq!(design.bias.subckt().ports, ["bias_p", "rz_gate", "vdd", "vss"]);
     }
 

@@ -95,24 +95,6 @@ impl ResistorChain {
 pub struct Bias {
     pub k: u32,
     pub mb1: MosGroup,
-    pub mb2: MosGroup,
-    pub mb3: MosGroup,
-    pub mb4: MosGroup,
-    pub mb5: MosGroup,
-    pub rb: ResistorChain,
-    pub m8: MosGroup,
-    pub m10: MosGroup,
-    pub m11: MosGroup,
-    pub m12: MosGroup,
-    pub ms1: MosGroup,
-    pub ms2: MosGroup,
-    pub ms3: MosGroup,
-}
-
-/// The devices of the bias cell other than MB2, which follows from MB1 and K.
-pub struct BiasParts {
-    pub k: u32,
-    pub mb1: MosGroup,
     pub mb3: MosGroup,
     pub mb4: MosGroup,
     pub mb5: MosGroup,
@@ -127,48 +109,36 @@ pub struct BiasParts {
 }
 
 impl Bias {
-    pub fn new(parts: BiasParts) -> Result<Bias> {
-        let p = parts;
-        if p.k < 2 {
-            return Err(Error::Geometry(format!("the reference needs K of 2 or more, not {}", p.k)));
+    pub fn mb2(&self) -> MosGroup {
+        MosGroup { mos: self.mb1.mos, count: self.mb1.count * self.k }
+    }
+
+    /// Polarities, K, the 1:1 mirror and MB5 against MB1.
+    pub fn check(&self) -> Result<()> {
+        if self.k < 2 {
+            return Err(Error::Geometry(format!("the reference needs K of 2 or more, not {}", self.k)));
         }
-        for (name, group) in [("MB1", &p.mb1), ("MB5", &p.mb5), ("M10", &p.m10), ("M11", &p.m11), ("MS2", &p.ms2), ("MS3", &p.ms3)] {
+        for (name, group) in [("MB1", &self.mb1), ("MB5", &self.mb5), ("M10", &self.m10), ("M11", &self.m11), ("MS2", &self.ms2), ("MS3", &self.ms3)] {
             group.require(name, Polarity::N)?;
         }
-        for (name, group) in [("MB3", &p.mb3), ("MB4", &p.mb4), ("M8", &p.m8), ("M12", &p.m12), ("MS1", &p.ms1)] {
+        for (name, group) in [("MB3", &self.mb3), ("MB4", &self.mb4), ("M8", &self.m8), ("M12", &self.m12), ("MS1", &self.ms1)] {
             group.require(name, Polarity::P)?;
         }
-        if p.mb3 != p.mb4 {
+        if self.mb3 != self.mb4 {
             return Err(Error::Geometry(format!(
                 "the reference's mirror must be 1:1, but MB3 is {} and MB4 is {}",
-                p.mb3.describe(),
-                p.mb4.describe()
+                self.mb3.describe(),
+                self.mb4.describe()
             )));
         }
-        if p.mb5.mos.kind != p.mb1.mos.kind || p.mb5.mos.length != p.mb1.mos.length {
+        if self.mb5.mos.kind != self.mb1.mos.kind || self.mb5.mos.length != self.mb1.mos.length {
             return Err(Error::Geometry(format!(
                 "MB5 mirrors MB1, so it needs MB1's device and length: {} against {}",
-                p.mb5.describe(),
-                p.mb1.describe()
+                self.mb5.describe(),
+                self.mb1.describe()
             )));
         }
-        let mb2 = MosGroup { mos: p.mb1.mos, count: p.mb1.count * p.k };
-        Ok(Bias {
-            k: p.k,
-            mb1: p.mb1,
-            mb2,
-            mb3: p.mb3,
-            mb4: p.mb4,
-            mb5: p.mb5,
-            rb: p.rb,
-            m8: p.m8,
-            m10: p.m10,
-            m11: p.m11,
-            m12: p.m12,
-            ms1: p.ms1,
-            ms2: p.ms2,
-            ms3: p.ms3,
-        })
+        Ok(())
     }
 
     pub fn subckt(&self) -> Subckt {
@@ -176,7 +146,7 @@ impl Bias {
 
         // reference core
         instances.extend(self.mb1.instances("MB1", "nb", "nb", "vss", "vss"));
-        instances.extend(self.mb2.instances("MB2", "pb", "nb", "rs", "vss"));
+        instances.extend(self.mb2().instances("MB2", "pb", "nb", "rs", "vss"));
         instances.extend(self.mb3.instances("MB3", "nb", "pb", "vdd", "vdd"));
         instances.extend(self.mb4.instances("MB4", "pb", "pb", "vdd", "vdd"));
         let segments = self.rb.segments;
@@ -217,8 +187,8 @@ mod tests {
         MosGroup::new(Kit::Sky130, device, w, l, count).unwrap()
     }
 
-    fn parts() -> BiasParts {
-        BiasParts {
+    fn parts() -> Bias {
+        Bias {
             k: 4,
             mb1: group("nfet_01v8", 5.0, 4.0, 2),
             mb3: group("pfet_01v8", 5.0, 4.0, 2),
@@ -237,9 +207,10 @@ mod tests {
 
     #[test]
     fn mb2_is_k_copies_of_mb1() {
-        let bias = Bias::new(parts()).unwrap();
-        assert_eq!(bias.mb2.count, 8);
-        assert_eq!(bias.mb2.mos, bias.mb1.mos);
+        let bias = parts();
+        bias.check().unwrap();
+        assert_eq!(bias.mb2().count, 8);
+        assert_eq!(bias.mb2().mos, bias.mb1.mos);
         let subckt = bias.subckt();
         let mb2: Vec<_> = subckt.instances.iter().filter(|i| i.name.starts_with("XMB2_")).collect();
         assert_eq!(mb2.len(), 8);
@@ -248,7 +219,7 @@ mod tests {
 
     #[test]
     fn resistor_segments_run_from_rs_to_vss() {
-        let subckt = Bias::new(parts()).unwrap().subckt();
+        let subckt = parts().subckt();
         let rb: Vec<_> = subckt.instances.iter().filter(|i| i.name.starts_with("XRB_")).collect();
         assert_eq!(rb.len(), 2);
         assert_eq!(rb[0].nets, ["rs", "rb_1", "vss"]);
@@ -260,16 +231,16 @@ mod tests {
     fn wrong_polarity_and_unmatched_mirrors_refused() {
         let mut p = parts();
         p.m12 = group("nfet_01v8", 5.0, 2.0, 2);
-        assert!(Bias::new(p).unwrap_err().to_string().contains("M12 must be a pfet"));
+        assert!(p.check().unwrap_err().to_string().contains("M12 must be a pfet"));
         let mut p = parts();
         p.mb4 = group("pfet_01v8", 5.0, 4.0, 3);
-        assert!(Bias::new(p).unwrap_err().to_string().contains("1:1"));
+        assert!(p.check().unwrap_err().to_string().contains("1:1"));
         let mut p = parts();
         p.mb5 = group("nfet_01v8", 5.0, 2.0, 2);
-        assert!(Bias::new(p).unwrap_err().to_string().contains("MB5"));
+        assert!(p.check().unwrap_err().to_string().contains("MB5"));
         let mut p = parts();
         p.k = 1;
-        assert!(Bias::new(p).is_err());
+        assert!(p.check().is_err());
         assert!(MosGroup::new(Kit::Sky130, "nfet_01v8", 5.0, 1.0, 0).is_err());
         assert!(ResistorChain::new(Kit::Sky130, "res_xhigh_po", 0.4, 10.0, 1).is_err());
     }

@@ -190,7 +190,7 @@ fn groups(design: &Design) -> Vec<(&'static str, MosGroup)> {
     let b = &design.bias;
     vec![
         ("MB1", b.mb1),
-        ("MB2", b.mb2),
+        ("MB2", b.mb2()),
         ("MB3", b.mb3),
         ("MB4", b.mb4),
         ("MB5", b.mb5),
@@ -373,7 +373,7 @@ pub fn solve(design: &Design, tables: &CornerTables, model: RbModel, shifts: &Sh
     let rb = rb_ohm(design, tables, model)? * (1.0 + shifts.of(Part::Rb));
 
     let mb1 = Device::new("MB1", b.mb1, tables, shifts.of(Part::Mb1))?;
-    let mb2 = Device::new("MB2", b.mb2, tables, shifts.of(Part::Mb2))?;
+    let mb2 = Device::new("MB2", b.mb2(), tables, shifts.of(Part::Mb2))?;
     let mb3 = Device::new("MB3", b.mb3, tables, shifts.of(Part::Mb3))?;
     let mb4 = Device::new("MB4", b.mb4, tables, shifts.of(Part::Mb4))?;
 
@@ -647,7 +647,7 @@ pub fn sigmas(design: &Design, tables: &Tables, corner: &CornerTables) -> Result
     for part in Part::ALL {
         let group = match part {
             Part::Mb1 => b.mb1,
-            Part::Mb2 => b.mb2,
+            Part::Mb2 => b.mb2(),
             Part::Mb3 => b.mb3,
             Part::Mb4 => b.mb4,
             Part::Mb5 => b.mb5,
