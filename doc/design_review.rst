@@ -12,7 +12,8 @@ that tests it lands. The figures in the rows of L1 to O5 are those of the
 *Design review of the first plan*, and those of R1 to R3 are those of its
 section *Review of the change for S1 to S3*; none of them were rerun here. The
 figures of S1 to S3 come from the runs in the last section. Those in the
-"Covered by" column of T1 to T5 come from the runs that the README names.
+"Covered by" column of L2 to L4, R1, R3, S1 and T1 to T5 come from the runs
+that the README names.
 
 Findings
 --------

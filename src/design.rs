@@ -130,44 +130,15 @@ impl Design {
     /// Matching between cells: the copies of M8 share its device and length,
     /// M10 copies M6 and M11 copies M9.
     fn check(&self) -> Result<()> {
-        let fail = |message: String| Err(Error::Geometry(message));
-        for (name, group) in [("M5", &self.m5), ("M7", &self.m7)] {
-            if group.mos.polarity() != Polarity::P {
-                return fail(format!("{name} must be a pfet, not {}", group.device()));
-            }
-        }
-        for (name, group) in [("M6", &self.m6), ("M9", &self.m9)] {
-            if group.mos.polarity() != Polarity::N {
-                return fail(format!("{name} must be an nfet, not {}", group.device()));
-            }
-        }
-        let m8 = &self.bias.m8;
+        self.m5.require("M5", Polarity::P)?;
+        self.m7.require("M7", Polarity::P)?;
+        self.m6.require("M6", Polarity::N)?;
+        self.m9.require("M9", Polarity::N)?;
         for (name, group) in [("M5", &self.m5), ("M7", &self.m7), ("M12", &self.bias.m12)] {
-            if group.mos.kind != m8.mos.kind || group.mos.length != m8.mos.length {
-                return fail(format!(
-                    "{name} mirrors M8, so it needs M8's device and length: {} against {}",
-                    group.describe(),
-                    m8.describe()
-                ));
-            }
+            group.require_copy(name, "mirrors M8", "M8", &self.bias.m8)?;
         }
-        let m10 = &self.bias.m10;
-        if m10.mos.kind != self.m6.mos.kind || m10.mos.length != self.m6.mos.length {
-            return fail(format!(
-                "M10 copies VGS6, so it needs M6's device and length: {} against {}",
-                m10.describe(),
-                self.m6.describe()
-            ));
-        }
-        let m11 = &self.bias.m11;
-        if m11.mos.kind != self.m9.mos.kind || m11.mos.length != self.m9.mos.length {
-            return fail(format!(
-                "M11 sets the gate of M9, so it needs M9's device and length: {} against {}",
-                m11.describe(),
-                self.m9.describe()
-            ));
-        }
-        Ok(())
+        self.bias.m10.require_copy("M10", "copies VGS6", "M6", &self.m6)?;
+        self.bias.m11.require_copy("M11", "sets the gate of M9", "M9", &self.m9)
     }
 }
 

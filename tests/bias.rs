@@ -12,6 +12,7 @@ use avenull::pdk::Kit;
 use avenull::sizer::bias::{self, BiasPoint, Current, PfetRz, RbModel, Shifts};
 use avenull::spec::{Corner, Specification};
 use avenull::tables::Resistor;
+use avenull::views::spice;
 use common::{figure, root, run_ngspice, work_folder};
 
 fn design() -> Design {
@@ -28,13 +29,8 @@ fn tables() -> bias::Tables {
 }
 
 /// Instance lines of a group of fingers.
-fn fingers(name: &str, group: &MosGroup, nets: [&str; 4]) -> String {
-    let model = group.kind().model();
-    (1..=group.count)
-        .map(|i| {
-            format!("X{name}_{i} {} {model} L={} W={}\n", nets.join(" "), group.length_um(), group.width_um() / group.count as f64)
-        })
-        .collect()
+fn fingers(name: &str, group: &MosGroup, [d, g, s, b]: [&str; 4]) -> String {
+    group.instances(name, d, g, s, b).iter().map(spice::instance_line).collect()
 }
 
 /// The sum of a group's drain currents inside instance `path`, as an ngspice expression.
@@ -78,14 +74,14 @@ fn corner_lines(corner: &Corner, mismatch: bool) -> String {
 /// which ngspice drops from the kit's body. ngspice takes an instance's
 /// coefficients about 27 C and the card about its tnom, so both are moved to 27 C.
 fn stand_in(resistor: &Resistor, l: f64) -> String {
-    let body_tnom = resistor.r_square * (l - resistor.dl) / resistor.w;
+    let (body_tnom, heads_tnom) = resistor.parts(l, resistor.tnom).unwrap();
     let about_27 = |r: f64, tc1: f64, tc2: f64| {
         let d = 27.0 - resistor.tnom;
         let scale = 1.0 + tc1 * d + tc2 * d * d;
         (r * scale, (tc1 + 2.0 * tc2 * d) / scale, tc2 / scale)
     };
     let (body, b1, b2) = about_27(body_tnom, resistor.tc1_body, resistor.tc2_body);
-    let (head, h1, h2) = about_27(resistor.r_head, resistor.tc1_head, resistor.tc2_head);
+    let (head, h1, h2) = about_27(heads_tnom / 2.0, resistor.tc1_head, resistor.tc2_head);
     format!(
         "RSEGMENT_h1 TOP SEGMENT_a {head:.6} tc1={h1:.6e} tc2={h2:.6e}\n\
          RSEGMENT_b SEGMENT_a SEGMENT_c {body:.6} tc1={b1:.6e} tc2={b2:.6e}\n\
@@ -111,8 +107,7 @@ fn operating_point(name: &str, corner: &Corner, stand_in_lines: Option<&str>, pf
     let vsg = pfet.vsg.expect("the pfet reaches Rz");
     devices += &format!("vps ps 0 {}\nvpg pg 0 {}\nizp 0 cp dc 0 ac 1\n", pfet.source, pfet.source - vsg);
     let m9 = &design.m9;
-    let finger = m9.width_um() / m9.count as f64;
-    let pfet_m9 = MosGroup::new(Kit::Sky130, "pfet_01v8_lvt", finger, m9.length_um(), m9.count).unwrap();
+    let pfet_m9 = MosGroup::new(Kit::Sky130, "pfet_01v8_lvt", m9.finger_um(), m9.length_um(), m9.count).unwrap();
     devices += &fingers("MP9", &pfet_m9, ["cp", "pg", "ps", "ps"]);
     std::fs::write(work.join("devices.inc"), devices).unwrap();
 

@@ -41,6 +41,11 @@ impl MosGroup {
         um(self.mos.length)
     }
 
+    /// Width of one finger (um).
+    pub fn finger_um(&self) -> f64 {
+        um(self.mos.width)
+    }
+
     /// Gate area of all fingers (um^2).
     pub fn area_um2(&self) -> f64 {
         self.width_um() * self.length_um()
@@ -51,16 +56,29 @@ impl MosGroup {
         format!("{} {} x {}/{}", self.device(), self.count, um(self.mos.width), um(self.mos.length))
     }
 
-    fn instances(&self, name: &str, d: &str, g: &str, s: &str, b: &str) -> Vec<Instance> {
+    /// One instance a finger, named X<name>_1 and on.
+    pub fn instances(&self, name: &str, d: &str, g: &str, s: &str, b: &str) -> Vec<Instance> {
         (1..=self.count).map(|i| Instance::mos(&format!("X{name}_{i}"), &self.mos, d, g, s, b)).collect()
     }
 
-    fn require(&self, name: &str, polarity: Polarity) -> Result<()> {
+    pub(crate) fn require(&self, name: &str, polarity: Polarity) -> Result<()> {
         if self.mos.polarity() == polarity {
             return Ok(());
         }
         let wanted = if polarity == Polarity::N { "an nfet" } else { "a pfet" };
         Err(Error::Geometry(format!("{name} must be {wanted}, not {}", self.device())))
+    }
+
+    /// Refuses a copy that does not share its master's device and length.
+    pub(crate) fn require_copy(&self, name: &str, role: &str, master_name: &str, master: &MosGroup) -> Result<()> {
+        if self.mos.kind == master.mos.kind && self.mos.length == master.mos.length {
+            return Ok(());
+        }
+        Err(Error::Geometry(format!(
+            "{name} {role}, so it needs {master_name}'s device and length: {} against {}",
+            self.describe(),
+            master.describe()
+        )))
     }
 }
 
@@ -131,14 +149,7 @@ impl Bias {
                 self.mb4.describe()
             )));
         }
-        if self.mb5.mos.kind != self.mb1.mos.kind || self.mb5.mos.length != self.mb1.mos.length {
-            return Err(Error::Geometry(format!(
-                "MB5 mirrors MB1, so it needs MB1's device and length: {} against {}",
-                self.mb5.describe(),
-                self.mb1.describe()
-            )));
-        }
-        Ok(())
+        self.mb5.require_copy("MB5", "mirrors MB1", "MB1", &self.mb1)
     }
 
     pub fn subckt(&self) -> Subckt {

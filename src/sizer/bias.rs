@@ -145,9 +145,13 @@ impl Tables {
     /// Opens what the bias model of `design` needs at `corner`. A process or
     /// temperature with no table fails with the corner's name.
     pub fn corner(&self, design: &Design, corner: &Corner) -> Result<CornerTables> {
-        let mut kinds: Vec<DeviceKind> = groups(design).iter().map(|(_, g)| g.kind()).collect();
+        let b = &design.bias;
+        let mut kinds: Vec<DeviceKind> = [b.mb1, b.mb3, b.mb5, b.m8, design.m5, design.m6, design.m7, b.m10, b.m11, b.m12, b.ms1, b.ms2]
+            .iter()
+            .map(|g| g.kind())
+            .collect();
         kinds.push(design.pair.mos.kind);
-        kinds.sort_by_key(|k| k.short_name());
+        kinds.sort();
         kinds.dedup();
         let mut gmid = BTreeMap::new();
         for kind in kinds {
@@ -155,7 +159,7 @@ impl Tables {
             gmid.insert(kind, GmIdTable::load(&path)?);
         }
         let mut triode = BTreeMap::new();
-        for kind in [design.m9.kind(), pfet_rz_kind()] {
+        for kind in [design.m9.kind(), PFET_RZ] {
             let path = self.table(corner, "triode", kind)?;
             triode.insert(kind, TriodeTable::load(&path)?);
         }
@@ -181,30 +185,7 @@ impl Tables {
 }
 
 /// The pfet that the option of a pfet Rz would use.
-fn pfet_rz_kind() -> DeviceKind {
-    DeviceKind::Pfet01v8Lvt
-}
-
-/// Every MOS group that the model evaluates, by name.
-fn groups(design: &Design) -> Vec<(&'static str, MosGroup)> {
-    let b = &design.bias;
-    vec![
-        ("MB1", b.mb1),
-        ("MB2", b.mb2()),
-        ("MB3", b.mb3),
-        ("MB4", b.mb4),
-        ("MB5", b.mb5),
-        ("M8", b.m8),
-        ("M5", design.m5),
-        ("M6", design.m6),
-        ("M7", design.m7),
-        ("M10", b.m10),
-        ("M11", b.m11),
-        ("M12", b.m12),
-        ("MS1", b.ms1),
-        ("MS2", b.ms2),
-    ]
-}
+const PFET_RZ: DeviceKind = DeviceKind::Pfet01v8Lvt;
 
 /// The bias circuit's DC state at one corner.
 #[derive(Clone, Debug, PartialEq)]
@@ -320,7 +301,7 @@ impl<'a> Device<'a> {
 
 /// Refuses fingers of a width that the tables were not swept at.
 fn check_finger(name: &str, group: &MosGroup) -> Result<()> {
-    let finger = group.width_um() / group.count as f64;
+    let finger = group.finger_um();
     if (finger - FINGER_W_UM).abs() > 1e-9 {
         return Err(Error::Geometry(format!(
             "{name} ({}) has {finger} um fingers, but the tables hold {FINGER_W_UM} um fingers only, and the kit's models are binned in width",
@@ -717,7 +698,7 @@ impl PfetRz {
 }
 
 pub fn pfet_rz(design: &Design, tables: &CornerTables, point: &BiasPoint) -> Result<PfetRz> {
-    let triode = tables.triode(pfet_rz_kind())?;
+    let triode = tables.triode(PFET_RZ)?;
     let m9 = &design.m9;
     let gds0_w = 1.0 / (point.rz * m9.width_um());
     let vsg = match triode.vgs_at_conductance(gds0_w, m9.length_um(), 0.0) {

@@ -45,7 +45,7 @@ impl Resistor {
 
     /// Body and both heads in ohm. ngspice leaves the body's coefficients
     /// out, so they are applied here.
-    pub(super) fn parts(&self, l: f64, temp_c: f64) -> Result<(f64, f64)> {
+    pub fn parts(&self, l: f64, temp_c: f64) -> Result<(f64, f64)> {
         if !temp_c.is_finite() {
             return Err(Error::Query(format!("temperature {temp_c} C is not finite")));
         }

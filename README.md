@@ -136,7 +136,7 @@ Every current of the block comes from a constant-gm reference inside it. `opamp_
 | MB1 | nfet_01v8, 12 x 5/4 | nb nb vss vss | diode of the reference |
 | MB2 | nfet_01v8, 48 x 5/4 (K = 4) | pb nb rs vss | its source on RB |
 | MB3, MB4 | pfet_01v8, 2 x 5/8 each | nb pb vdd vdd, pb pb vdd vdd | 1:1 mirror, MB4 the diode |
-| RB | res_xhigh_po, w 1.41, l 7.1 um | rs to vss | about 10.5 kOhm at tt 27 C |
+| RB | res_xhigh_po, w 1.41, l 7.1 um | rs to vss | 10.48 kOhm at tt 27 C as built (`avenull bias`, run of 2026-12-25) |
 | MS1, MS2 | pfet_01v8 0.42/8, nfet_01v8 5/4 | su nb vdd vdd, su nb vss vss | invert nb into su |
 | MS3 | nfet_01v8 1/1 | pb su vss vss | pulls pb down while nb is low |
 | MB5 | nfet_01v8, 12 x 5/4 | bias_p nb vss vss | carries the reference to M8 |
@@ -149,11 +149,11 @@ The cell's ports are `bias_p rz_gate vdd vss`. M5 (16 x 5/4), M7 (40 x 5/4), M6 
 
 `avenull bias` solves this circuit at each corner of `signoff/opamp.limits.toml` from the tables of that corner, and never from square law. The reference is solved for the current of MB2 by a scan and a bisection. Every device is looked up at its own VDS and VSB, so MB2 sits at VSB = I RB and M11 at VSB = VGS10. M8 takes MB5's current, and M5, M7 and M12 mirror it at their own VSD. M5's drain is the pair's source (the pair at I5/2 with its n-well on vdd), and M7's is the output at vcm, as in unity feedback. M6 carries I7 with its drain at vcm, which sets X = VGS6 and gm6. M9 is read from the triode table at VGS = VGS10 + VGS11 - VGS6 and VSB = VGS6. Every solve stops after a fixed count of steps, and one that does not converge is an error that names the corner. The tables are swept on 5 um fingers, and the kit's models are binned in width, so the model refuses any other finger width. MS1 is the one exception. It is a narrow pull-up, and its current in the table is only an estimate (the start-up bench will measure it).
 
-RB is taken twice. "As built" applies the card's tc1 and tc2 to the body, which is what silicon does. "As simulated" keeps the body at its nominal value and applies only the heads' coefficients, which is what ngspice does. At ff 125 C RB is 7.13 kOhm as built against 8.94 kOhm as simulated, and the supply is 295 uA against 232 uA.
+RB is taken twice. "As built" applies the card's tc1 and tc2 to the body, which is what silicon does. "As simulated" keeps the body at its nominal value and applies only the heads' coefficients, which is what ngspice does. In the run of `avenull bias` on 2026-12-25, RB at ff 125 C is 7.13 kOhm as built against 8.94 kOhm as simulated, and the supply is 295 uA against 232 uA.
 
 The mismatch budget moves each of MB1 to MB5, M8, M5, M7, M12 and RB by one sigma from the mismatch table, in both directions, solves again, and adds the changes in quadrature. Each current is printed at nominal and at 3 sigma low and high, and a corner where 3 sigma of I5 is above 10% is marked `over`. For ss_cold and ff_hot the model also prints each part's share and the area at which it would take an equal share of the 10%. By a hand calculation from the mismatch table's body coefficient, an RB of 0.35 um width, the width that *Avenull architecture* gives in "Reference and start-up", would be about 1.45 um long for the same 10.5 kOhm and would alone spread I5 by about 20% at 3 sigma, so RB is 1.41 um wide.
 
-The pfet Rz option is modelled and refused. A pfet_01v8_lvt of M9's size, with its n-well on its own source (its kindest case), is set to the nfet's Rz at each corner from the pfet triode table. Its gate then has to sit 0.28 to 0.59 V below the 0.2 V that a replica's current sink can hold above vss, worst at sf -40 C.
+The pfet Rz option is modelled and refused. A pfet_01v8_lvt of M9's size, with its n-well on its own source (its kindest case), is set to the nfet's Rz at each corner from the pfet triode table. In the run of `avenull bias` on 2026-12-25 its gate has to sit 0.28 to 0.59 V below the 0.2 V that a replica's current sink can hold above vss, worst at sf -40 C.
 
 With the committed design, `avenull bias` gives these figures (run of 2026-12-25):
 
