@@ -28,7 +28,8 @@ CI_SWEEPS := $(DEVICES:%=%_tt_27) nfet_01v8_lvt_ss_m40 nfet_01v8_lvt_ff_125 pfet
 
 JOBS ?= $(shell nproc)
 TABLES ?= build/tables
-TABLE_FILES ?= $(SWEEPS:%=$(TABLES)/gmid/%.csv) $(PASSIVES:%=$(TABLES)/%) $(MISMATCH:%=$(TABLES)/%)
+TABLE_FILES ?= $(SWEEPS:%=$(TABLES)/gmid/%.csv.gz) $(SWEEPS:%=$(TABLES)/junction/%.csv) \
+  $(PASSIVES:%=$(TABLES)/%) $(MISMATCH:%=$(TABLES)/%)
 
 all: size views
 
@@ -57,12 +58,15 @@ tables:
 
 tables-ci:
 	$(MAKE) --no-print-directory -j$(JOBS) TABLES=build/tables \
-	  TABLE_FILES="$(CI_SWEEPS:%=build/tables/gmid/%.csv) $(PASSIVES:%=build/tables/%)" table-files
+	  TABLE_FILES="$(CI_SWEEPS:%=build/tables/gmid/%.csv.gz) $(CI_SWEEPS:%=build/tables/junction/%.csv) \
+	  $(PASSIVES:%=build/tables/%)" table-files
 
 table-files: $(TABLE_FILES)
 
-# The stem ends in _CORNER_TEMP; the triode table of an lvt device comes from the same run.
-$(TABLES)/gmid/%.csv: char/sweep.sp char/run_sweep char/ngspice.sh $(wildcard char/dut/*.inc)
+# The stem ends in _CORNER_TEMP. One run writes both targets, and the triode
+# table of an lvt device too.
+$(TABLES)/gmid/%.csv.gz $(TABLES)/junction/%.csv: char/sweep.sp char/junction.sp char/run_sweep char/ngspice.sh \
+  $(wildcard char/dut/*.inc)
 	@set -- $$(echo $* | sed 's/_\([a-z]*\)_\([m0-9]*\)$$/ \1 \2/'); \
 	  echo "sweep $$1 $$2 $$3"; char/run_sweep $$1 $$2 $$(echo $$3 | sed 's/^m/-/') $(TABLES)
 

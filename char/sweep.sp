@@ -22,7 +22,8 @@ let k = 1
 foreach l $lengths
   set n = "$&k"
   set dut = m.xm$n$kit$device
-  save @{$dut}[id] @{$dut}[gm] @{$dut}[gds] @{$dut}[gmbs] @{$dut}[vdsat] @{$dut}[cgg] @{$dut}[cgd] @{$dut}[cdd] @{$dut}[cgso] @{$dut}[cgdo] @{$dut}[cgbo] @{$dut}[capbd]
+  save @{$dut}[id] @{$dut}[gm] @{$dut}[gds] @{$dut}[gmbs] @{$dut}[vdsat] @{$dut}[cgso] @{$dut}[cgdo] @{$dut}[cgbo] @{$dut}[capbd] @{$dut}[capbs]
+  save @{$dut}[cgg] @{$dut}[cgd] @{$dut}[cgs] @{$dut}[cdg] @{$dut}[cdd] @{$dut}[cds] @{$dut}[csg] @{$dut}[csd] @{$dut}[css]
   let k = k + 1
 end
 save all
@@ -52,8 +53,20 @@ foreach vsb $vsbs
       let gmb_id = @{$dut}[gmbs] / id
       let cgg = @{$dut}[cgg] + @{$dut}[cgso] + @{$dut}[cgdo] + @{$dut}[cgbo]
       let cgg_w = cgg / width
+
+      * The model's cXY is dQX/dVY. Off the diagonal the tables hold -dQX/dVY
+      * with the overlap, positive but for cds and csd. On the diagonal they
+      * hold dQX/dVX with the terminal's overlaps and the junction of this
+      * finger, which has no diffusion. The bulk row and column follow from
+      * the sums.
       let cgd_w = (@{$dut}[cgdo] - @{$dut}[cgd]) / width
+      let cgs_w = (@{$dut}[cgso] - @{$dut}[cgs]) / width
+      let cdg_w = (@{$dut}[cgdo] - @{$dut}[cdg]) / width
       let cdd_w = (@{$dut}[cdd] + @{$dut}[cgdo] + @{$dut}[capbd]) / width
+      let cds_w = -@{$dut}[cds] / width
+      let csg_w = (@{$dut}[cgso] - @{$dut}[csg]) / width
+      let csd_w = -@{$dut}[csd] / width
+      let css_w = (@{$dut}[css] + @{$dut}[cgso] + @{$dut}[capbs]) / width
       let vdsat = abs(@{$dut}[vdsat])
       let sid_1k = 0 * vgs
       let sid_100k = 0 * vgs
@@ -73,7 +86,7 @@ foreach vsb $vsbs
         destroy $noiseplot $sumplot
         let i = i + 1
       end
-      wrdata sat.txt lcol vdscol vsbcol vgs id_w gm_id gds_id gmb_id cgg_w cgd_w cdd_w vdsat sid_1k sid_100k
+      wrdata sat.txt lcol vdscol vsbcol vgs id_w gm_id gds_id gmb_id cgg_w cgd_w cgs_w cdg_w cdd_w cds_w csg_w csd_w css_w vdsat sid_1k sid_100k
       let k = k + 1
     end
     destroy $dcplot

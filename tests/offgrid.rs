@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use avenull::tables::probe::{self, ByGmId, Sample, TableSet, LIMITS};
+use avenull::tables::probe::{self, ByGmId, Sample, TableSet, CHARGES, DIAGONAL, LIMITS};
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -13,6 +13,13 @@ const LISTED_MISSES: &[(&str, &str)] = &[
     // from 22.8 to 21.6 1/V over 0.1 V of VSG (pfet_01v8_lvt, VBS 0.8 to 1 V, -40 C)
     ("g31", "vgs_by_gm_id"),
 ];
+
+/// True when signoff/pending has a row with this key.
+fn pending_lists(key: &str) -> bool {
+    let path = root().join("signoff/pending");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+    text.lines().any(|line| line.split_whitespace().next() == Some(key))
+}
 
 fn read_points(path: &Path) -> Vec<Sample> {
     let text = std::fs::read_to_string(path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
@@ -58,6 +65,8 @@ fn off_grid_points_match_direct_runs() {
             ByGmId::Scored(error) => format!("{:+.2} mV", 1e3 * error),
             other => format!("{other:?}"),
         };
+        let charges: Vec<String> =
+            CHARGES.iter().zip(figures.off_diagonal).map(|(column, error)| format!("{column} {:+.3}%", 100.0 * error)).collect();
         println!(
             "{:<6} {}: id_w {:+.3}%, gm_id {:+.3}%, gds_id {:+.3}%, cgg_w {:+.3}%, vgs at id_w {:+.2} mV, at gm_id {by_gm_id}",
             sample.name,
@@ -68,6 +77,13 @@ fn off_grid_points_match_direct_runs() {
             100.0 * figures.cgg_w,
             1e3 * figures.vgs_by_id_w,
         );
+        println!(
+            "{:<6} of cgg: {}; cdd_w {:+.3}%, css_w {:+.3}%",
+            "",
+            charges.join(", "),
+            100.0 * figures.cdd_w,
+            100.0 * figures.css_w
+        );
         for (what, value) in probe::misses(&figures, &LIMITS) {
             found.push((sample.name.clone(), what, value));
         }
@@ -75,12 +91,19 @@ fn off_grid_points_match_direct_runs() {
     }
     print!("{}", probe::report(&samples, &errors));
 
-    let unlisted: Vec<_> = found.iter().filter(|(name, what, _)| !LISTED_MISSES.contains(&(name.as_str(), *what))).collect();
+    // A charge column that misses anywhere stands in signoff/pending as
+    // miss:tables:<column>. The other quantities are listed by point here.
+    let columns: Vec<&str> = CHARGES.iter().chain(&DIAGONAL).copied().collect();
+    let pending: Vec<&str> = columns.iter().copied().filter(|column| pending_lists(&format!("miss:tables:{column}"))).collect();
+    let listed = |name: &str, what: &str| LISTED_MISSES.contains(&(name, what)) || pending.contains(&what);
+    let unlisted: Vec<_> = found.iter().filter(|(name, what, _)| !listed(name, what)).collect();
     let cleared: Vec<_> =
         LISTED_MISSES.iter().filter(|(name, what)| !found.iter().any(|(n, w, _)| n == name && w == what)).collect();
+    let cleared_columns: Vec<_> = pending.iter().filter(|column| !found.iter().any(|(_, w, _)| w == *column)).collect();
     for (name, what, value) in &found {
         println!("miss: {name} {what} {value:+.4e}");
     }
-    assert!(unlisted.is_empty(), "misses not in the list: {unlisted:?}");
+    assert!(unlisted.is_empty(), "misses not in the list or in signoff/pending as miss:tables:<column>: {unlisted:?}");
     assert!(cleared.is_empty(), "listed misses that now pass, to take off the list: {cleared:?}");
+    assert!(cleared_columns.is_empty(), "columns that now pass, to take off signoff/pending: {cleared_columns:?}");
 }

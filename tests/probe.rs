@@ -1,9 +1,13 @@
 mod common;
 
+use std::io::{Read, Write};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 use common::{root, work_folder as scratch};
+use flate2::read::GzDecoder;
+use flate2::write::GzEncoder;
+use flate2::Compression;
 
 fn probe(tables: &Path, work: &Path, points: &str) -> Output {
     Command::new(env!("CARGO_BIN_EXE_avenull"))
@@ -42,7 +46,22 @@ fn eight_points_give_every_quantity() {
     let stdout = String::from_utf8_lossy(&output.stdout);
     assert!(output.status.success(), "{}\n{stdout}", String::from_utf8_lossy(&output.stderr));
     print!("{stdout}");
-    for quantity in ["ID/W", "gm/ID", "gds/ID", "cgg/W", "VGS at ID/W"] {
+    let quantities = [
+        "ID/W",
+        "gm/ID",
+        "gds/ID",
+        "cgg/W",
+        "cgd/W of cgg",
+        "cgs/W of cgg",
+        "cdg/W of cgg",
+        "cds/W of cgg",
+        "csg/W of cgg",
+        "csd/W of cgg",
+        "cdd/W",
+        "css/W",
+        "VGS at ID/W",
+    ];
+    for quantity in quantities {
         let line = stdout.lines().find(|line| line.starts_with(quantity)).unwrap_or_else(|| panic!("no {quantity} row"));
         assert_eq!(line.split_whitespace().nth(quantity.split(' ').count()), Some("8"), "{line}");
     }
@@ -55,23 +74,27 @@ fn eight_points_give_every_quantity() {
 
 #[test]
 fn garbled_table_is_an_error() {
-    let dir = linked_tables("probe_garbled", "nfet_01v8_tt_27.csv");
-    let text = std::fs::read_to_string(root().join("tests/cases/gmid/nfet_01v8_tt_27.csv")).unwrap();
+    let dir = linked_tables("probe_garbled", "nfet_01v8_tt_27.csv.gz");
+    let file = std::fs::File::open(root().join("tests/cases/gmid/nfet_01v8_tt_27.csv.gz")).unwrap();
+    let mut text = String::new();
+    GzDecoder::new(file).read_to_string(&mut text).unwrap();
     let mut lines: Vec<String> = text.lines().map(str::to_string).collect();
     let mut fields: Vec<String> = lines[999].split(',').map(str::to_string).collect();
     fields[5].push('x');
     lines[999] = fields.join(",");
-    std::fs::write(dir.join("nfet_01v8_tt_27.csv"), lines.join("\n") + "\n").unwrap();
+    let mut encoder = GzEncoder::new(Vec::new(), Compression::fast());
+    encoder.write_all((lines.join("\n") + "\n").as_bytes()).unwrap();
+    std::fs::write(dir.join("nfet_01v8_tt_27.csv.gz"), encoder.finish().unwrap()).unwrap();
 
     let output = probe(&dir, &scratch("probe_garbled_work"), "8");
-    fails_with(&output, &["nfet_01v8_tt_27.csv, line 1000", "gm_id", "is not a number"]);
+    fails_with(&output, &["nfet_01v8_tt_27.csv.gz, line 1000", "gm_id", "is not a number"]);
 }
 
 #[test]
 fn missing_table_is_an_error() {
-    let dir = linked_tables("probe_missing", "pfet_01v8_lvt_fs_125.csv");
+    let dir = linked_tables("probe_missing", "pfet_01v8_lvt_fs_125.csv.gz");
     let output = probe(&dir, &scratch("probe_missing_work"), "8");
-    fails_with(&output, &["cannot read", "pfet_01v8_lvt_fs_125.csv"]);
+    fails_with(&output, &["cannot read", "pfet_01v8_lvt_fs_125.csv.gz"]);
 }
 
 #[test]

@@ -2,8 +2,8 @@ mod common;
 
 use std::collections::HashMap;
 
-use avenull::tables::{GmIdTable, Point, TriodeTable};
-use common::{figure, root, run_spot, within};
+use avenull::tables::{GmIdTable, JunctionTable, Point, TriodeTable};
+use common::{figure, root, run_spot, within, within_of};
 
 const WIDTH: f64 = 5.0;
 
@@ -18,6 +18,19 @@ fn compare(name: &str, point: &Point, figures: &HashMap<String, f64>, suffix: &s
     within(&format!("{name} cgg_w"), point.cgg_w, get("cgg") / WIDTH, 0.02);
     within(&format!("{name} cgd_w"), point.cgd_w, get("cgd") / WIDTH, 0.02);
     within(&format!("{name} cdd_w"), point.cdd_w, get("cdd") / WIDTH, 0.02);
+    within(&format!("{name} css_w"), point.css_w, get("css") / WIDTH, 0.02);
+
+    // off the diagonal, 3% of cgg, as the off-grid list holds them
+    let cgg = get("cgg") / WIDTH;
+    for (what, table) in [
+        ("cgs", point.cgs_w),
+        ("cdg", point.cdg_w),
+        ("cds", point.cds_w),
+        ("csg", point.csg_w),
+        ("csd", point.csd_w),
+    ] {
+        within_of(&format!("{name} {what}_w"), table, get(what) / WIDTH, cgg, 0.03);
+    }
     within(&format!("{name} sid_1k"), point.sid_1k, get("s1k") / WIDTH, 0.02);
     within(&format!("{name} sid_100k"), point.sid_100k, get("s100k") / WIDTH, 0.02);
 }
@@ -51,4 +64,20 @@ fn gm_id_and_triode_rows_match_a_direct_run() {
         "nfet_01v8_lvt gds at VDS = 0: model {model:.5e}, terminal {terminal:.5e}, {:.2}% apart",
         100.0 * (model / terminal - 1.0)
     );
+}
+
+#[test]
+fn junction_of_a_drawn_finger_matches_a_direct_run() {
+    let figures = run_spot("junction.sp", "ff", 125);
+    let dir = root().join("tests/cases/junction");
+
+    // 1.45 um^2 of drain and 5.58 um of edge away from the gate at 0.65 V;
+    // the finger with no diffusion keeps the junction along the gate
+    for (device, suffix) in [("nfet_01v8_lvt", "n"), ("pfet_01v8_lvt", "p")] {
+        let table = JunctionTable::open(&dir, device, "ff", 125).unwrap_or_else(|error| panic!("{error}"));
+        let diffusion = table.capacitance(1.45, 5.58, 0.65).unwrap();
+        let (drawn, bare) = (figure(&figures, &format!("drawn{suffix}")), figure(&figures, &format!("bare{suffix}")));
+        within(&format!("{device} junction of the diffusion"), diffusion, drawn - bare, 0.02);
+        within(&format!("{device} capbd of the finger"), bare + diffusion, drawn, 0.02);
+    }
 }

@@ -1,8 +1,12 @@
 use std::collections::BTreeSet;
+use std::io::{Read, Write};
 use std::path::{Path, PathBuf};
 
-use avenull::tables::{table_name, GmIdTable, Mismatch, Passives, TriodeTable};
+use avenull::tables::{gmid_table_name, table_name, GmIdTable, JunctionTable, Mismatch, Passives, TriodeTable};
 use avenull::Result;
+use flate2::read::GzDecoder;
+use flate2::write::GzEncoder;
+use flate2::Compression;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -18,6 +22,10 @@ fn tiny() -> GmIdTable {
 
 fn tiny_triode() -> TriodeTable {
     TriodeTable::load(&case("triode/tiny_tt_27.csv")).unwrap()
+}
+
+fn tiny_junction() -> JunctionTable {
+    JunctionTable::load(&case("junction/tiny_tt_27.csv")).unwrap()
 }
 
 fn passives() -> Passives {
@@ -146,6 +154,28 @@ fn triode_past_the_ends() {
 }
 
 #[test]
+fn junction_past_the_ends() {
+    let table = tiny_junction();
+    refused(
+        table.capacitance(1.0, 1.0, 1.801),
+        &["tiny_tt_27.csv", "reverse voltage = 1.801 V is outside the table's 0 to 1.8 V"],
+    );
+    assert!(table.capacitance(1.0, 1.0, 1.8).is_ok());
+    refused(table.capacitance(1.0, 1.0, -0.001), &["reverse voltage = -0.001 V is outside the table's 0 to 1.8 V"]);
+    assert!(table.capacitance(1.0, 1.0, 0.0).is_ok());
+    refused(table.capacitance(1.0, 1.0, f64::NAN), &["reverse voltage = NaN V is outside"]);
+}
+
+#[test]
+fn junction_negative_area_or_perimeter() {
+    let table = tiny_junction();
+    refused(table.capacitance(-0.001, 1.0, 0.5), &["area = -0.001 um^2 must be zero or more"]);
+    refused(table.capacitance(1.0, -0.001, 0.5), &["perimeter = -0.001 um must be zero or more"]);
+    refused(table.capacitance(f64::INFINITY, 1.0, 0.5), &["area = inf um^2"]);
+    assert_eq!(table.capacitance(0.0, 0.0, 0.5).unwrap(), 0.0);
+}
+
+#[test]
 fn resistor_corner_and_width_not_in_the_table() {
     let passives = passives();
     refused(passives.resistor("nominal", 1.41), &["res_xhigh_po.csv", "no corner 'nominal'"]);
@@ -200,6 +230,10 @@ fn load_triode(path: &Path) -> Result<()> {
     TriodeTable::load(path).map(drop)
 }
 
+fn load_junction(path: &Path) -> Result<()> {
+    JunctionTable::load(path).map(drop)
+}
+
 fn load_vt(path: &Path) -> Result<()> {
     Mismatch::load(path, &case("mismatch/res_xhigh_po.csv")).map(drop)
 }
@@ -221,16 +255,22 @@ const GARBLED: &[(&str, Loader, usize, &str)] = &[
     ("gmid/garbled.csv", load_gmid, 5, "vgs = '0.4x' is not a number"),
     ("gmid/header_only.csv", load_gmid, 2, "no rows"),
     ("gmid/missing_curve.csv", load_gmid, 6, "expected the curve at l = 4 um, vds = 0.2 V"),
+    ("gmid/negative_css.csv", load_gmid, 8, "css_w must be positive"),
     ("gmid/missing_last.csv", load_gmid, 11, "ends before the curve at l = 4 um, vds = 0.6 V"),
     ("gmid/no_comment.csv", load_gmid, 1, "comment"),
     ("gmid/not_finite.csv", load_gmid, 4, "gm_id = 'nan' is not finite"),
     ("gmid/repeated_apart.csv", load_gmid, 9, "repeats the one from line 3"),
     ("gmid/repeated_curve.csv", load_gmid, 15, "repeats the one from line 12"),
     ("gmid/short_curve.csv", load_gmid, 6, "has 2 vgs points where the first curve has 3"),
-    ("gmid/short_row.csv", load_gmid, 6, "13 fields where the header has 14"),
+    ("gmid/short_row.csv", load_gmid, 6, "19 fields where the header has 20"),
     ("gmid/zero_current.csv", load_gmid, 7, "id_w must be positive"),
     ("triode/bad_header.csv", load_triode, 2, "expected the header"),
     ("triode/short_curve.csv", load_triode, 6, "has 2 vgs points where the first curve has 3"),
+    ("junction/bad_header.csv", load_junction, 2, "expected the header"),
+    ("junction/falling.csv", load_junction, 5, "vr = 0.5 does not rise from 0.6"),
+    ("junction/garbled.csv", load_junction, 4, "c_area = '9.4e-16x' is not a number"),
+    ("junction/negative.csv", load_junction, 4, "c_perimeter must be positive"),
+    ("junction/one_row.csv", load_junction, 3, "vr must rise over at least two rows"),
     ("mismatch/vth_blank_device.csv", load_vt, 4, "blank"),
     ("mismatch/vth_not_number.csv", load_vt, 4, "sigma_vgs = 'x' is not a number"),
     ("mismatch/vth_repeated.csv", load_vt, 5, "nfet_01v8_lvt at l = 2 um repeats"),
@@ -267,13 +307,14 @@ fn every_bad_case_file_is_listed() {
         "gmid/flat_tt_27.csv",
         "gmid/tied_peak_tt_27.csv",
         "triode/tiny_tt_27.csv",
+        "junction/tiny_tt_27.csv",
         "mismatch/vth.csv",
         "mismatch/res_xhigh_po.csv",
         "passives/res_xhigh_po.csv",
         "passives/cap_mim_m3_1.csv",
     ];
     let mut bad = BTreeSet::new();
-    for dir in ["gmid", "triode", "mismatch", "passives"] {
+    for dir in ["gmid", "triode", "junction", "mismatch", "passives"] {
         for entry in std::fs::read_dir(case(dir)).unwrap() {
             let name = format!("{dir}/{}", entry.unwrap().file_name().to_string_lossy());
             if !good.contains(&name.as_str()) {
@@ -287,13 +328,92 @@ fn every_bad_case_file_is_listed() {
 
 #[test]
 fn missing_files_name_the_file() {
-    refused(GmIdTable::open(&case("gmid"), "nfet_01v8", "tt", 27), &["cannot read", "gmid/nfet_01v8_tt_27.csv"]);
+    refused(GmIdTable::open(&case("gmid"), "nfet_01v8", "tt", 27), &["cannot read", "gmid/nfet_01v8_tt_27.csv.gz"]);
     refused(
         TriodeTable::open(&case("triode"), "pfet_01v8_lvt", "ss", -40),
         &["cannot read", "triode/pfet_01v8_lvt_ss_m40.csv"],
     );
+    refused(
+        JunctionTable::open(&case("junction"), "nfet_01v8_lvt", "ff", 125),
+        &["cannot read", "junction/nfet_01v8_lvt_ff_125.csv"],
+    );
     refused(Mismatch::open(&case("gmid")), &["cannot read", "gmid/vth.csv"]);
     refused(Passives::open(&case("gmid")), &["cannot read", "gmid/res_xhigh_po.csv"]);
+}
+
+// Gzipped tables
+
+/// A fresh folder for the gzip cases, which are written from the plain
+/// tables in tests/cases at run time.
+fn scratch(name: &str) -> PathBuf {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn gzip(bytes: &[u8]) -> Vec<u8> {
+    let mut encoder = GzEncoder::new(Vec::new(), Compression::best());
+    encoder.write_all(bytes).unwrap();
+    encoder.finish().unwrap()
+}
+
+fn tiny_gzipped() -> Vec<u8> {
+    gzip(&std::fs::read(case("gmid/tiny_tt_27.csv")).unwrap())
+}
+
+#[test]
+fn gzipped_table_reads_as_the_plain_one() {
+    let path = scratch("gzip_good").join("tiny_tt_27.csv.gz");
+    std::fs::write(&path, tiny_gzipped()).unwrap();
+    let table = GmIdTable::load(&path).unwrap();
+    assert_eq!(table.lookup_vgs(0.3, 4.0, 0.4, 0.2).unwrap(), tiny().lookup_vgs(0.3, 4.0, 0.4, 0.2).unwrap());
+}
+
+#[test]
+fn truncated_gzip_names_the_file() {
+    let bytes = tiny_gzipped();
+    let dir = scratch("gzip_truncated");
+    // cut in the deflate stream, and cut in the trailer after it
+    for (name, keep) in [("half.csv.gz", bytes.len() / 2), ("no_trailer.csv.gz", bytes.len() - 4)] {
+        let path = dir.join(name);
+        std::fs::write(&path, &bytes[..keep]).unwrap();
+        refused(GmIdTable::load(&path), &["cannot read", &path.display().to_string()]);
+    }
+}
+
+#[test]
+fn garbled_gzip_names_the_file() {
+    let bytes = tiny_gzipped();
+    let dir = scratch("gzip_garbled");
+
+    // a flipped byte in the deflate stream, one in the checksum, and a
+    // plain table under a .gz name
+    let mut middle = bytes.clone();
+    middle[bytes.len() / 2] ^= 0x5a;
+    let mut checksum = bytes.clone();
+    checksum[bytes.len() - 6] ^= 0x01;
+    let plain = std::fs::read(case("gmid/tiny_tt_27.csv")).unwrap();
+    for (name, contents) in [("middle.csv.gz", middle), ("checksum.csv.gz", checksum), ("plain.csv.gz", plain)] {
+        let path = dir.join(name);
+        std::fs::write(&path, contents).unwrap();
+        refused(GmIdTable::load(&path), &["cannot read", &path.display().to_string()]);
+    }
+
+    // trailing bytes after a whole stream
+    let mut trailing = bytes.clone();
+    trailing.extend_from_slice(b"l,vds\n");
+    let path = dir.join("trailing.csv.gz");
+    std::fs::write(&path, trailing).unwrap();
+    refused(GmIdTable::load(&path), &["cannot read", &path.display().to_string()]);
+}
+
+#[test]
+fn garbled_line_inside_gzip_names_file_and_line() {
+    let text = std::fs::read_to_string(case("gmid/garbled.csv")).unwrap();
+    let path = scratch("gzip_garbled_line").join("garbled.csv.gz");
+    std::fs::write(&path, gzip(text.as_bytes())).unwrap();
+    refused(GmIdTable::load(&path), &[&format!("{}, line 5: ", path.display()), "vgs = '0.4x' is not a number"]);
 }
 
 // Interpolation against hand values
@@ -319,6 +439,12 @@ fn exact_on_lines_and_exponentials() {
     close(point.gmb_id, 2.0 * (-vsb).exp());
     close(point.cgg_w, 1e-15 * (0.1 * vgs).exp() * l);
     close(point.cdd_w, 2e-16 * (-0.2 * vds).exp());
+    close(point.cgs_w, 6e-16 * (0.2 * vgs - 0.1 * vsb).exp() * l);
+    close(point.cdg_w, 3e-16 * (0.3 * vgs - 0.1 * vds).exp());
+    close(point.cds_w, -1e-17 * (1.0 + vgs - 0.5 * vds + vsb));
+    close(point.csg_w, 5e-16 * (0.25 * vgs).exp() * l);
+    close(point.csd_w, 2e-18 * (vds - 0.4 + vgs));
+    close(point.css_w, 9e-16 * (0.1 * vgs - 0.3 * vsb).exp());
     close(point.vdsat, 0.05 + 0.5 * vgs);
     close(point.sid_1k, 1e-23 * vgs.exp());
     close(point.sid_100k, 1e-25 * vgs.exp());
@@ -492,20 +618,18 @@ const DEVICES: [&str; 4] = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v
 const CORNERS: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 const TEMPS: [i32; 3] = [-40, 27, 125];
 
-fn csv_names(dir: &Path) -> BTreeSet<String> {
+/// Every file in a folder, so that a stray plain table is seen too.
+fn file_names(dir: &Path) -> BTreeSet<String> {
     let entries = std::fs::read_dir(dir).unwrap_or_else(|error| panic!("{}: {error}", dir.display()));
-    entries
-        .map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned())
-        .filter(|name| name.ends_with(".csv"))
-        .collect()
+    entries.map(|entry| entry.unwrap().file_name().to_string_lossy().into_owned()).collect()
 }
 
-fn sweep_names(devices: &[&str]) -> BTreeSet<String> {
+fn sweep_names(devices: &[&str], name: fn(&str, &str, i32) -> String) -> BTreeSet<String> {
     let mut names = BTreeSet::new();
     for device in devices {
         for corner in CORNERS {
             for temp in TEMPS {
-                names.insert(table_name(device, corner, temp));
+                names.insert(name(device, corner, temp));
             }
         }
     }
@@ -517,17 +641,27 @@ fn committed_tables_load() {
     let tables = root().join("tests/cases");
 
     // gm/ID, every device
-    let gmid = csv_names(&tables.join("gmid"));
+    let gmid = file_names(&tables.join("gmid"));
     assert_eq!(gmid.len(), 60);
-    assert_eq!(gmid, sweep_names(&DEVICES));
+    assert_eq!(gmid, sweep_names(&DEVICES, gmid_table_name));
     for name in &gmid {
         GmIdTable::load(&tables.join("gmid").join(name)).unwrap_or_else(|error| panic!("{error}"));
     }
 
+    // junction, every device
+    let junction = file_names(&tables.join("junction"));
+    assert_eq!(junction, sweep_names(&DEVICES, table_name));
+    for name in &junction {
+        let table = JunctionTable::load(&tables.join("junction").join(name)).unwrap_or_else(|error| panic!("{error}"));
+        assert_eq!(table.reverse_voltages().len(), 19, "{name}");
+        let c = table.capacitance(1.0, 1.0, 0.9).unwrap_or_else(|error| panic!("{name}: {error}"));
+        assert!(c > 0.0, "{name}: {c}");
+    }
+
     // triode, lvt devices only
-    let triode = csv_names(&tables.join("triode"));
+    let triode = file_names(&tables.join("triode"));
     assert_eq!(triode.len(), 30);
-    assert_eq!(triode, sweep_names(&["nfet_01v8_lvt", "pfet_01v8_lvt"]));
+    assert_eq!(triode, sweep_names(&["nfet_01v8_lvt", "pfet_01v8_lvt"], table_name));
     for name in &triode {
         let table = TriodeTable::load(&tables.join("triode").join(name)).unwrap_or_else(|error| panic!("{error}"));
         let (gds0, _) = table.conductance(1.0, 1.0, 0.0).unwrap_or_else(|error| panic!("{name}: {error}"));
@@ -536,6 +670,24 @@ fn committed_tables_load() {
 
     Mismatch::open(&tables.join("mismatch")).unwrap_or_else(|error| panic!("{error}"));
     Passives::open(&tables.join("passives")).unwrap_or_else(|error| panic!("{error}"));
+}
+
+#[test]
+fn committed_gzip_has_no_name_or_time_stamp() {
+    // gzip -n leaves out the file name and the time stamp, so a rebuild
+    // compares byte for byte
+    let dir = root().join("tests/cases/gmid");
+    for name in sweep_names(&DEVICES, gmid_table_name) {
+        let bytes = std::fs::read(dir.join(&name)).unwrap_or_else(|error| panic!("{name}: {error}"));
+        assert_eq!(&bytes[..3], &[0x1f, 0x8b, 8], "{name}: not a deflate gzip stream");
+        assert_eq!(bytes[3], 0, "{name}: header flags {:#04x}", bytes[3]);
+        assert_eq!(&bytes[4..8], &[0, 0, 0, 0], "{name}: a time stamp in the header");
+
+        // the first line names the command that wrote the table
+        let mut first = String::new();
+        GzDecoder::new(&bytes[..]).take(200).read_to_string(&mut first).unwrap_or_else(|error| panic!("{name}: {error}"));
+        assert!(first.starts_with("# make tables: char/run_sweep "), "{name}: {first}");
+    }
 }
 
 #[track_caller]

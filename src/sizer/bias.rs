@@ -12,7 +12,7 @@ use crate::design::Design;
 use crate::error::{Error, Result};
 use crate::pdk::DeviceKind;
 use crate::spec::Corner;
-use crate::tables::{table_name, Capacitor, FINGER_W_UM, GmIdTable, Mismatch, Passives, Point, Resistor, TriodeTable};
+use crate::tables::{gmid_table_name, table_name, Capacitor, FINGER_W_UM, GmIdTable, Mismatch, Passives, Point, Resistor, TriodeTable};
 
 /// Step limits of the solves.
 const DIODE_STEPS: usize = 60;
@@ -169,12 +169,12 @@ impl Tables {
         kinds.dedup();
         let mut gmid = BTreeMap::new();
         for kind in kinds {
-            let path = self.table(corner, "gmid", kind)?;
+            let path = self.table(corner, "gmid", kind, gmid_table_name)?;
             gmid.insert(kind, GmIdTable::load(&path)?);
         }
         let mut triode = BTreeMap::new();
         for kind in [design.m9.kind(), PFET_RZ] {
-            let path = self.table(corner, "triode", kind)?;
+            let path = self.table(corner, "triode", kind, table_name)?;
             triode.insert(kind, TriodeTable::load(&path)?);
         }
         let resistor = self.passives.resistor(&corner.res, design.bias.rb.w_um())?.clone();
@@ -182,8 +182,8 @@ impl Tables {
         Ok(CornerTables { corner: corner.clone(), gmid, triode, resistor, capacitor })
     }
 
-    fn table(&self, corner: &Corner, kind_of_table: &str, device: DeviceKind) -> Result<PathBuf> {
-        let path = self.root.join(kind_of_table).join(table_name(device.short_name(), &corner.process, corner.temp_c));
+    fn table(&self, corner: &Corner, kind_of_table: &str, device: DeviceKind, name: fn(&str, &str, i32) -> String) -> Result<PathBuf> {
+        let path = self.root.join(kind_of_table).join(name(device.short_name(), &corner.process, corner.temp_c));
         if path.is_file() {
             Ok(path)
         } else {

@@ -1,10 +1,11 @@
 use std::path::{Path, PathBuf};
 
-use super::{cubic, outside, table_name, Axis, Fit, Grid, Sheet, SNAP};
+use super::{cubic, gmid_table_name, outside, Axis, Fit, Grid, Sheet, SNAP};
 use crate::error::{Error, Result};
 
 const COLUMNS: &[&str] = &[
-    "l", "vds", "vsb", "vgs", "id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cgd_w", "cdd_w", "vdsat", "sid_1k", "sid_100k",
+    "l", "vds", "vsb", "vgs", "id_w", "gm_id", "gds_id", "gmb_id", "cgg_w", "cgd_w", "cgs_w", "cdg_w", "cdd_w", "cds_w", "csg_w",
+    "csd_w", "css_w", "vdsat", "sid_1k", "sid_100k",
 ];
 
 const AXES: &[Axis] = &[
@@ -23,15 +24,22 @@ const GDS_ID: usize = 6;
 const GMB_ID: usize = 7;
 const CGG_W: usize = 8;
 const CGD_W: usize = 9;
-const CDD_W: usize = 10;
-const VDSAT: usize = 11;
-const SID_1K: usize = 12;
-const SID_100K: usize = 13;
+const CGS_W: usize = 10;
+const CDG_W: usize = 11;
+const CDD_W: usize = 12;
+const CDS_W: usize = 13;
+const CSG_W: usize = 14;
+const CSD_W: usize = 15;
+const CSS_W: usize = 16;
+const VDSAT: usize = 17;
+const SID_1K: usize = 18;
+const SID_100K: usize = 19;
 
 /// Columns that are positive in every table, held and interpolated as their
-/// logarithm. gm/ID, vdsat and cgd_w (below zero at pfet_01v8, ff, l = 0.15 um)
-/// are interpolated on their value.
-const LOG_COLUMNS: [usize; 7] = [ID_W, GDS_ID, GMB_ID, CGG_W, CDD_W, SID_1K, SID_100K];
+/// logarithm. gm/ID, vdsat, and the capacitances that change sign in the
+/// committed tables are interpolated on their value: cgd_w (below zero at
+/// pfet_01v8, ff, l = 0.15 um), cds_w (below zero in saturation) and csd_w.
+const LOG_COLUMNS: [usize; 11] = [ID_W, GDS_ID, GMB_ID, CGG_W, CGS_W, CDG_W, CDD_W, CSG_W, CSS_W, SID_1K, SID_100K];
 
 /// A lookup by gm/ID is refused above (1 - GM_ID_MARGIN) times the top of its
 /// branch. gm/ID is flat near the top, so a small error in it moves VGS far.
@@ -39,6 +47,14 @@ pub const GM_ID_MARGIN: f64 = 0.1;
 
 /// An operating point per um of width. Voltages are magnitudes, so a pfet's
 /// vgs is its VSG.
+///
+/// The capacitances (F/um) hold the intrinsic charge matrix over gate, drain
+/// and source with the overlaps. Off the diagonal, cXY_w is -dQX/dVY, which
+/// is positive but for cds_w (negative in saturation) and csd_w. On the
+/// diagonal, cXX_w is dQX/dVX with the terminal's overlaps and, for the drain
+/// and source, the junction along the gate edge. The diffusion's own junction
+/// is in the junction tables. The bulk row and column follow, since every row
+/// and column of the whole matrix sums to zero.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Point {
     pub vgs: f64,
@@ -46,9 +62,16 @@ pub struct Point {
     pub id_w: f64,
     pub gds_id: f64,
     pub gmb_id: f64,
+    /// Gate capacitance with the three overlaps.
     pub cgg_w: f64,
     pub cgd_w: f64,
+    pub cgs_w: f64,
+    pub cdg_w: f64,
     pub cdd_w: f64,
+    pub cds_w: f64,
+    pub csg_w: f64,
+    pub csd_w: f64,
+    pub css_w: f64,
     /// gm / (2 pi cgg), from the other columns.
     pub ft: f64,
     pub vdsat: f64,
@@ -60,21 +83,27 @@ pub struct Point {
 
 impl Point {
     fn from_row(row: &[f64]) -> Point {
-        let id_w = row[ID_W].exp();
-        let cgg_w = row[CGG_W].exp();
+        let value = |column: usize| if LOG_COLUMNS.contains(&column) { row[column].exp() } else { row[column] };
+        let (gm_id, id_w, cgg_w) = (value(GM_ID), value(ID_W), value(CGG_W));
         Point {
-            vgs: row[VGS],
-            gm_id: row[GM_ID],
+            vgs: value(VGS),
+            gm_id,
             id_w,
-            gds_id: row[GDS_ID].exp(),
-            gmb_id: row[GMB_ID].exp(),
+            gds_id: value(GDS_ID),
+            gmb_id: value(GMB_ID),
             cgg_w,
-            cgd_w: row[CGD_W],
-            cdd_w: row[CDD_W].exp(),
-            ft: row[GM_ID] * id_w / (2.0 * std::f64::consts::PI * cgg_w),
-            vdsat: row[VDSAT],
-            sid_1k: row[SID_1K].exp(),
-            sid_100k: row[SID_100K].exp(),
+            cgd_w: value(CGD_W),
+            cgs_w: value(CGS_W),
+            cdg_w: value(CDG_W),
+            cdd_w: value(CDD_W),
+            cds_w: value(CDS_W),
+            csg_w: value(CSG_W),
+            csd_w: value(CSD_W),
+            css_w: value(CSS_W),
+            ft: gm_id * id_w / (2.0 * std::f64::consts::PI * cgg_w),
+            vdsat: value(VDSAT),
+            sid_1k: value(SID_1K),
+            sid_100k: value(SID_100K),
         }
     }
 }
@@ -86,11 +115,12 @@ pub struct GmIdTable {
 }
 
 impl GmIdTable {
-    /// Opens `<device>_<corner>_<temp>.csv` in `dir`.
+    /// Opens `<device>_<corner>_<temp>.csv.gz` in `dir`.
     pub fn open(dir: &Path, device: &str, corner: &str, temp_c: i32) -> Result<GmIdTable> {
-        GmIdTable::load(&dir.join(table_name(device, corner, temp_c)))
+        GmIdTable::load(&dir.join(gmid_table_name(device, corner, temp_c)))
     }
 
+    /// Reads a table, plain or gzipped by its name.
     pub fn load(path: &Path) -> Result<GmIdTable> {
         let sheet = Sheet::read(path, COLUMNS)?;
         let mut grid = Grid::build(&sheet, AXES, VGS)?;

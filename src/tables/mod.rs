@@ -3,16 +3,19 @@
 
 mod cubic;
 mod gmid;
+mod junction;
 mod mismatch;
 mod passives;
 pub mod probe;
 mod triode;
 
 pub use gmid::{Branch, GmIdTable, Point, SweepCurve, GM_ID_MARGIN};
+pub use junction::JunctionTable;
 pub use mismatch::Mismatch;
 pub use passives::{Capacitor, Passives, Resistor};
 pub use triode::TriodeTable;
 
+use std::io::Read;
 use std::path::{Path, PathBuf};
 
 use crate::error::{Error, Result};
@@ -34,6 +37,25 @@ pub fn table_name(device: &str, corner: &str, temp_c: i32) -> String {
     format!("{device}_{corner}_{temp}.csv")
 }
 
+/// File name of a gm/ID table, which is committed gzipped.
+pub fn gmid_table_name(device: &str, corner: &str, temp_c: i32) -> String {
+    format!("{}.gz", table_name(device, corner, temp_c))
+}
+
+/// The text of a table file, through gzip when its name ends in .gz.
+fn read_text(path: &Path) -> Result<String> {
+    let failed = |source| Error::Read { path: path.to_path_buf(), source };
+    if path.extension().is_none_or(|extension| extension != "gz") {
+        return std::fs::read_to_string(path).map_err(failed);
+    }
+
+    // Every member is read, so that bytes appended to the stream fail too.
+    let file = std::fs::File::open(path).map_err(failed)?;
+    let mut text = String::new();
+    flate2::read::MultiGzDecoder::new(file).read_to_string(&mut text).map_err(failed)?;
+    Ok(text)
+}
+
 /// One CSV file: a comment line, the header, then rows of fields.
 struct Sheet {
     path: PathBuf,
@@ -48,7 +70,7 @@ struct Record {
 
 impl Sheet {
     fn read(path: &Path, columns: &'static [&'static str]) -> Result<Sheet> {
-        let text = std::fs::read_to_string(path).map_err(|source| Error::Read { path: path.to_path_buf(), source })?;
+        let text = read_text(path)?;
         let mut sheet = Sheet { path: path.to_path_buf(), columns, records: Vec::new() };
         let mut lines = text.lines().enumerate().map(|(i, line)| (i + 1, line));
 
@@ -362,6 +384,7 @@ mod tests {
         assert_eq!(table_name("pfet_01v8_lvt", "ss", -40), "pfet_01v8_lvt_ss_m40.csv");
         assert_eq!(table_name("nfet_01v8", "tt", 27), "nfet_01v8_tt_27.csv");
         assert_eq!(table_name("nfet_01v8_lvt", "ff", 125), "nfet_01v8_lvt_ff_125.csv");
+        assert_eq!(gmid_table_name("pfet_01v8", "sf", -40), "pfet_01v8_sf_m40.csv.gz");
     }
 
     #[test]

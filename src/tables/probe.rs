@@ -41,13 +41,17 @@ impl Sample {
         )
     }
 
-    /// An ngspice deck that prints the channel current, gm, gds and the gate
-    /// capacitance with its three overlaps, as the sweeps take them.
+    /// An ngspice deck that prints the channel current, gm, gds and the
+    /// charge matrix over gate, drain and source, as the sweeps take them.
     pub fn deck(&self, library: &Path) -> String {
         let sign = if self.device.starts_with('p') { -1.0 } else { 1.0 };
         let dut = format!("@m.xm.msky130_fd_pr__{}", self.device);
-        let saved: Vec<String> =
-            ["id", "gm", "gds", "cgg", "cgso", "cgdo", "cgbo"].iter().map(|p| format!("{dut}[{p}]")).collect();
+        let saved: Vec<String> = [
+            "id", "gm", "gds", "cgso", "cgdo", "cgbo", "capbd", "capbs", "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css",
+        ]
+        .iter()
+        .map(|p| format!("{dut}[{p}]"))
+        .collect();
         format!(
             "* direct operating point of {name}: {describe}\n\
              .lib {library} {corner}\n\
@@ -63,7 +67,15 @@ impl Sample {
              let gm = {dut}[gm]\n\
              let gds = {dut}[gds]\n\
              let cgg = {dut}[cgg] + {dut}[cgso] + {dut}[cgdo] + {dut}[cgbo]\n\
-             print id gm gds cgg\n\
+             let cgd = {dut}[cgdo] - {dut}[cgd]\n\
+             let cgs = {dut}[cgso] - {dut}[cgs]\n\
+             let cdg = {dut}[cgdo] - {dut}[cdg]\n\
+             let cdd = {dut}[cdd] + {dut}[cgdo] + {dut}[capbd]\n\
+             let cds = 0 - {dut}[cds]\n\
+             let csg = {dut}[cgso] - {dut}[csg]\n\
+             let csd = 0 - {dut}[csd]\n\
+             let css = {dut}[css] + {dut}[cgso] + {dut}[capbs]\n\
+             print id gm gds cgg cgd cgs cdg cdd cds csg csd css\n\
              .endc\n\
              .end\n",
             name = self.name,
@@ -88,7 +100,17 @@ pub struct Direct {
     pub gm_id: f64,
     pub gds_id: f64,
     pub cgg_w: f64,
+    /// cgd, cgs, cdg, cds, csg and csd per um, in the order of CHARGES.
+    pub off_diagonal: [f64; 6],
+    pub cdd_w: f64,
+    pub css_w: f64,
 }
+
+/// The off-diagonal columns of the charge matrix, as the tables name them.
+pub const CHARGES: [&str; 6] = ["cgd_w", "cgs_w", "cdg_w", "cds_w", "csg_w", "csd_w"];
+
+/// The diagonal columns of the drain and source.
+pub const DIAGONAL: [&str; 2] = ["cdd_w", "css_w"];
 
 impl Direct {
     fn from_figures(figures: &BTreeMap<String, f64>) -> std::result::Result<Direct, String> {
@@ -97,7 +119,19 @@ impl Direct {
         if id <= 0.0 {
             return Err(format!("id = {id} is not positive"));
         }
-        Ok(Direct { id_w: id / WIDTH, gm_id: get("gm")? / id, gds_id: get("gds")? / id, cgg_w: get("cgg")? / WIDTH })
+        let mut off_diagonal = [0.0; 6];
+        for (value, column) in off_diagonal.iter_mut().zip(CHARGES) {
+            *value = get(column.trim_end_matches("_w"))? / WIDTH;
+        }
+        Ok(Direct {
+            id_w: id / WIDTH,
+            gm_id: get("gm")? / id,
+            gds_id: get("gds")? / id,
+            cgg_w: get("cgg")? / WIDTH,
+            off_diagonal,
+            cdd_w: get("cdd")? / WIDTH,
+            css_w: get("css")? / WIDTH,
+        })
     }
 }
 
@@ -179,13 +213,18 @@ pub enum ByGmId {
 }
 
 /// The table against one direct run: relative errors (table over direct,
-/// less one) and gate-voltage errors in volts.
+/// less one), the off-diagonal charges as fractions of the direct cgg, and
+/// gate-voltage errors in volts.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Errors {
     pub id_w: f64,
     pub gm_id: f64,
     pub gds_id: f64,
     pub cgg_w: f64,
+    /// In the order of CHARGES, table less direct over the direct cgg.
+    pub off_diagonal: [f64; 6],
+    pub cdd_w: f64,
+    pub css_w: f64,
     pub vgs_by_id_w: f64,
     pub by_gm_id: ByGmId,
 }
@@ -195,11 +234,19 @@ pub fn compare(table: &GmIdTable, sample: &Sample, direct: &Direct) -> Result<Er
     let curve = table.curve(sample.l, sample.vds, sample.vsb)?;
     let point = curve.at_vgs(sample.vgs)?;
     let by_id_w = curve.at_id_w(direct.id_w)?;
+    let table_charges = [point.cgd_w, point.cgs_w, point.cdg_w, point.cds_w, point.csg_w, point.csd_w];
+    let mut off_diagonal = [0.0; 6];
+    for ((error, value), reference) in off_diagonal.iter_mut().zip(table_charges).zip(direct.off_diagonal) {
+        *error = (value - reference) / direct.cgg_w;
+    }
     Ok(Errors {
         id_w: point.id_w / direct.id_w - 1.0,
         gm_id: point.gm_id / direct.gm_id - 1.0,
         gds_id: point.gds_id / direct.gds_id - 1.0,
         cgg_w: point.cgg_w / direct.cgg_w - 1.0,
+        off_diagonal,
+        cdd_w: point.cdd_w / direct.cdd_w - 1.0,
+        css_w: point.css_w / direct.css_w - 1.0,
         vgs_by_id_w: by_id_w.vgs - sample.vgs,
         by_gm_id: by_gm_id(&curve, sample, direct),
     })
@@ -220,15 +267,19 @@ fn by_gm_id(curve: &SweepCurve, sample: &Sample, direct: &Direct) -> ByGmId {
 /// The limits that the fixed list of off-grid points holds the loader to.
 #[derive(Clone, Copy, Debug)]
 pub struct Limits {
-    /// ID/W, gm/ID and cgg/W, relative.
+    /// ID/W, gm/ID, cgg/W, cdd/W and css/W, relative.
     pub close: f64,
+    /// The off-diagonal charges, as a fraction of cgg at the same point.
+    /// Some of them pass through zero, so a bar on their own value would
+    /// fail on rounding.
+    pub of_cgg: f64,
     /// gds/ID, relative.
     pub gds_id: f64,
     /// VGS at a given ID/W or gm/ID (V).
     pub vgs: f64,
 }
 
-pub const LIMITS: Limits = Limits { close: 0.02, gds_id: 0.10, vgs: 0.003 };
+pub const LIMITS: Limits = Limits { close: 0.02, of_cgg: 0.03, gds_id: 0.10, vgs: 0.003 };
 
 /// Each quantity of one point that is past its limit, with its figure.
 pub fn misses(errors: &Errors, limits: &Limits) -> Vec<(&'static str, f64)> {
@@ -241,6 +292,11 @@ pub fn misses(errors: &Errors, limits: &Limits) -> Vec<(&'static str, f64)> {
     check("id_w", errors.id_w, limits.close);
     check("gm_id", errors.gm_id, limits.close);
     check("cgg_w", errors.cgg_w, limits.close);
+    for (column, error) in CHARGES.iter().zip(errors.off_diagonal) {
+        check(column, error, limits.of_cgg);
+    }
+    check("cdd_w", errors.cdd_w, limits.close);
+    check("css_w", errors.css_w, limits.close);
     check("gds_id", errors.gds_id, limits.gds_id);
     check("vgs_by_id_w", errors.vgs_by_id_w, limits.vgs);
     if let ByGmId::Scored(error) = errors.by_gm_id {
@@ -275,27 +331,34 @@ pub fn spread(values: &[f64]) -> Option<(f64, f64, f64, usize)> {
 pub fn report(samples: &[Sample], errors: &[Errors]) -> String {
     let mut text = String::new();
     // name, scale, unit, and the figure of each point scored
-    type Row<'a> = (&'a str, f64, &'a str, Vec<(usize, f64)>);
-    let rows: [Row; 6] = [
-        ("ID/W", 100.0, "%", errors.iter().map(|e| e.id_w).enumerate().collect()),
-        ("gm/ID", 100.0, "%", errors.iter().map(|e| e.gm_id).enumerate().collect()),
-        ("gds/ID", 100.0, "%", errors.iter().map(|e| e.gds_id).enumerate().collect()),
-        ("cgg/W", 100.0, "%", errors.iter().map(|e| e.cgg_w).enumerate().collect()),
-        ("VGS at ID/W", 1000.0, "mV", errors.iter().map(|e| e.vgs_by_id_w).enumerate().collect()),
-        (
-            "VGS at gm/ID",
-            1000.0,
-            "mV",
-            errors
-                .iter()
-                .enumerate()
-                .filter_map(|(i, e)| match e.by_gm_id {
-                    ByGmId::Scored(v) => Some((i, v)),
-                    _ => None,
-                })
-                .collect(),
-        ),
+    type Row = (String, f64, &'static str, Vec<(usize, f64)>);
+    let every = |figure: &dyn Fn(&Errors) -> f64| errors.iter().map(figure).enumerate().collect::<Vec<_>>();
+    let mut rows: Vec<Row> = vec![
+        ("ID/W".into(), 100.0, "%", every(&|e| e.id_w)),
+        ("gm/ID".into(), 100.0, "%", every(&|e| e.gm_id)),
+        ("gds/ID".into(), 100.0, "%", every(&|e| e.gds_id)),
+        ("cgg/W".into(), 100.0, "%", every(&|e| e.cgg_w)),
     ];
+    for (k, column) in CHARGES.iter().enumerate() {
+        let name = format!("{}/W of cgg", column.trim_end_matches("_w"));
+        rows.push((name, 100.0, "%", every(&|e| e.off_diagonal[k])));
+    }
+    rows.push(("cdd/W".into(), 100.0, "%", every(&|e| e.cdd_w)));
+    rows.push(("css/W".into(), 100.0, "%", every(&|e| e.css_w)));
+    rows.push(("VGS at ID/W".into(), 1000.0, "mV", every(&|e| e.vgs_by_id_w)));
+    rows.push((
+        "VGS at gm/ID".into(),
+        1000.0,
+        "mV",
+        errors
+            .iter()
+            .enumerate()
+            .filter_map(|(i, e)| match e.by_gm_id {
+                ByGmId::Scored(v) => Some((i, v)),
+                _ => None,
+            })
+            .collect(),
+    ));
     let _ = writeln!(text, "{:<14} {:>6} {:>10} {:>10} {:>10}  worst point", "quantity", "points", "median", "90th pct", "largest");
     for (what, scale, unit, values) in &rows {
         let magnitudes: Vec<f64> = values.iter().map(|(_, v)| *v).collect();
@@ -445,7 +508,7 @@ mod tests {
     use super::*;
 
     fn errors(id_w: f64, gm_id: f64, gds_id: f64, cgg_w: f64, vgs: f64, by_gm_id: ByGmId) -> Errors {
-        Errors { id_w, gm_id, gds_id, cgg_w, vgs_by_id_w: vgs, by_gm_id }
+        Errors { id_w, gm_id, gds_id, cgg_w, off_diagonal: [0.0; 6], cdd_w: 0.0, css_w: 0.0, vgs_by_id_w: vgs, by_gm_id }
     }
 
     #[test]
@@ -470,6 +533,30 @@ mod tests {
     }
 
     #[test]
+    fn charge_limits_just_past_each() {
+        let clean = Errors {
+            off_diagonal: [0.0299, -0.0299, 0.0299, -0.0299, 0.0299, -0.0299],
+            cdd_w: 0.0199,
+            css_w: -0.0199,
+            ..errors(0.0, 0.0, 0.0, 0.0, 0.0, ByGmId::OffBranch)
+        };
+        assert!(misses(&clean, &LIMITS).is_empty());
+
+        for (k, column) in CHARGES.iter().enumerate() {
+            for error in [0.0301, -0.0301] {
+                let mut past = clean;
+                past.off_diagonal[k] = error;
+                assert_eq!(misses(&past, &LIMITS), vec![(*column, error)]);
+            }
+        }
+        assert_eq!(misses(&Errors { cdd_w: -0.0201, ..clean }, &LIMITS), vec![("cdd_w", -0.0201)]);
+        assert_eq!(misses(&Errors { css_w: 0.0201, ..clean }, &LIMITS), vec![("css_w", 0.0201)]);
+        let mut unknown = clean;
+        unknown.off_diagonal[3] = f64::NAN;
+        assert_eq!(misses(&unknown, &LIMITS).len(), 1);
+    }
+
+    #[test]
     fn spread_picks_the_largest_magnitude_in_either_order() {
         let (median, ninetieth, largest, worst) = spread(&[0.01, -0.05, 0.02]).unwrap();
         assert_eq!((median, ninetieth, largest, worst), (0.02, 0.05, 0.05, 1));
@@ -487,14 +574,37 @@ mod tests {
 
     #[test]
     fn direct_figures_missing_or_zero() {
-        let mut figures: BTreeMap<String, f64> =
-            [("id", 1e-6), ("gm", 2e-5), ("gds", 1e-8), ("cgg", 5e-15)].map(|(k, v)| (k.to_string(), v)).into();
+        let mut figures: BTreeMap<String, f64> = [
+            ("id", 1e-6),
+            ("gm", 2e-5),
+            ("gds", 1e-8),
+            ("cgg", 5e-15),
+            ("cgd", 1e-16),
+            ("cgs", 3e-15),
+            ("cdg", 2e-15),
+            ("cdd", 8e-16),
+            ("cds", -1e-15),
+            ("csg", 4e-15),
+            ("csd", -5e-17),
+            ("css", 6e-15),
+        ]
+        .map(|(k, v)| (k.to_string(), v))
+        .into();
         let direct = Direct::from_figures(&figures).unwrap();
         let close = |a: f64, b: f64| assert!((a / b - 1.0).abs() < 1e-12, "{a} against {b}");
         close(direct.id_w, 2e-7);
         close(direct.gm_id, 20.0);
         close(direct.gds_id, 0.01);
         close(direct.cgg_w, 1e-15);
+        for (value, expected) in direct.off_diagonal.iter().zip([2e-17, 6e-16, 4e-16, -2e-16, 8e-16, -1e-17]) {
+            close(*value, expected);
+        }
+        close(direct.cdd_w, 1.6e-16);
+        close(direct.css_w, 1.2e-15);
+
+        figures.remove("csd");
+        assert_eq!(Direct::from_figures(&figures), Err("the run printed no csd".to_string()));
+        figures.insert("csd".into(), -5e-17);
 
         figures.remove("gds");
         assert_eq!(Direct::from_figures(&figures), Err("the run printed no gds".to_string()));
@@ -532,7 +642,8 @@ mod tests {
             vgs: 0.6,
         };
         let deck = sample.deck(Path::new("/lib.spice"));
-        for line in ["vg g 0 dc -0.6\n", "vd d 0 dc -0.35\n", "vb b 0 dc 0.85\n", ".lib /lib.spice fs\n", "w=5 l=1\n"] {
+        let printed = "print id gm gds cgg cgd cgs cdg cdd cds csg csd css\n";
+        for line in ["vg g 0 dc -0.6\n", "vd d 0 dc -0.35\n", "vb b 0 dc 0.85\n", ".lib /lib.spice fs\n", "w=5 l=1\n", printed] {
             assert!(deck.contains(line), "{line} not in\n{deck}");
         }
         let nfet = Sample { device: "nfet_01v8".into(), vsb: 0.15, ..sample };

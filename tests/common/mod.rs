@@ -48,3 +48,16 @@ pub fn within(what: &str, table: f64, direct: f64, tolerance: f64) {
     println!("{what}: table {table:.5e}, direct {direct:.5e}, {:.2}%", 100.0 * error);
     assert!(error <= tolerance, "{what}: table {table:e} against direct {direct:e} is {:.2}% off", 100.0 * error);
 }
+
+/// Fails unless `table` is within `tolerance` of `reference` (a fraction of
+/// it) from `direct`, for a quantity that may pass through zero.
+#[track_caller]
+pub fn within_of(what: &str, table: f64, direct: f64, reference: f64, tolerance: f64) {
+    let error = (table - direct).abs() / reference.abs();
+    println!("{what}: table {table:.5e}, direct {direct:.5e}, {:.2}% of {reference:.5e}", 100.0 * error);
+    assert!(
+        error <= tolerance,
+        "{what}: table {table:e} against direct {direct:e} is {:.2}% of {reference:e} off",
+        100.0 * error
+    );
+}

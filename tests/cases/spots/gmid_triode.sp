@@ -75,6 +75,16 @@ set ac2 = $curplot
 alter vdn acmag = 0
 alter vdp acmag = 0
 
+* The source alone cannot be driven on either device, so the third run moves
+* the nfet's gate, drain and source together and the pfet's bulk, and the
+* source column follows from the sums.
+alter vsn acmag = 1
+alter vbp acmag = 1
+ac lin 1 1meg 1meg
+set ac5 = $curplot
+alter vsn acmag = 0
+alter vbp acmag = 0
+
 * drain noise through a copying source into a noiseless 1 Ohm load
 alter vgn acmag = 1
 noise v(on) vgn dec 1 1k 100k
@@ -109,6 +119,39 @@ let cgdn = abs(imag({$ac2}.vgn#branch)) / w
 let cgdp = abs(imag({$ac2}.vgp#branch)) / w
 let cddn = abs(imag({$ac2}.vdn#branch)) / w
 let cddp = abs(imag({$ac2}.vdp#branch)) / w
+
+* the rest of the charge matrix from the currents into each terminal, signed,
+* as the tables hold it: minus dQx/dVy off the diagonal
+let ign1 = -imag({$ac1}.vgn#branch) / w
+let ign2 = -imag({$ac2}.vgn#branch) / w
+let ign5 = -imag({$ac5}.vgn#branch) / w
+let idn1 = -imag({$ac1}.vdn#branch) / w
+let idn2 = -imag({$ac2}.vdn#branch) / w
+let idn5 = -imag({$ac5}.vdn#branch) / w
+let isn1 = imag({$ac1}.vgn#branch + {$ac1}.vdn#branch - {$ac1}.vsn#branch) / w
+let isn2 = imag({$ac2}.vgn#branch + {$ac2}.vdn#branch - {$ac2}.vsn#branch) / w
+let isn5 = imag({$ac5}.vgn#branch + {$ac5}.vdn#branch - {$ac5}.vsn#branch) / w
+let cgsn = -(ign5 - ign1 - ign2)
+let cdgn = -idn1
+let cdsn = -(idn5 - idn1 - idn2)
+let csgn = -isn1
+let csdn = -isn2
+let cssn = isn5 - isn1 - isn2
+let igp1 = -imag({$ac1}.vgp#branch) / w
+let igp2 = -imag({$ac2}.vgp#branch) / w
+let igp5 = -imag({$ac5}.vgp#branch) / w
+let idp1 = -imag({$ac1}.vdp#branch) / w
+let idp2 = -imag({$ac2}.vdp#branch) / w
+let idp5 = -imag({$ac5}.vdp#branch) / w
+let isp1 = imag({$ac1}.vgp#branch + {$ac1}.vdp#branch + {$ac1}.vbp#branch) / w
+let isp2 = imag({$ac2}.vgp#branch + {$ac2}.vdp#branch + {$ac2}.vbp#branch) / w
+let isp5 = imag({$ac5}.vgp#branch + {$ac5}.vdp#branch + {$ac5}.vbp#branch) / w
+let cgsp = igp1 + igp2 + igp5
+let cdgp = -idp1
+let cdsp = idp1 + idp2 + idp5
+let csgp = -isp1
+let csdp = -isp2
+let cssp = -(isp1 + isp2 + isp5)
 let s1kn = {$noise1}.onoise_spectrum[0]^2
 let s100kn = {$noise1}.onoise_spectrum[2]^2
 let s1kp = {$noise2}.onoise_spectrum[0]^2
@@ -118,5 +161,6 @@ let gt10 = abs(real({$ac4}.vdt#branch))
 * the model's own gds of the Rz device at VDS = 0, printed beside gt0
 let gtmodel = {$op1}.@m.xt.msky130_fd_pr__nfet_01v8_lvt[gds]
 print idn idp gmn gmp gdsn gdsp gmbn gmbp cggn cggp cgdn cgdp cddn cddp s1kn s100kn s1kp s100kp gt0 gt10 gtmodel
+print cgsn cdgn cdsn csgn csdn cssn cgsp cdgp cdsp csgp csdp cssp
 .endc
 .end
