@@ -37,9 +37,9 @@ The project needs the `signoff` command, which runs the kit's DRC, LVS with Magi
 
 ## Device tables
 
-The sizer works from tables of the kit's own models, not from square-law fits. Every table is a CSV file whose first line names the command that wrote it. `make tables` writes all of them into `tests/cases/`, where they are committed, and the loader in `src/tables` reads them. The sweeps load `libs.tech/combined/sky130.lib.spice`, run one ngspice a table on one thread, and fail on any error or warning in the log or on a wrong count of rows.
+The sizer works from tables of the kit's own models, not from square-law fits. Every table is a CSV file whose first line names the command that wrote it, and the gm/ID tables are committed gzipped. `make tables` writes all of them into `tests/cases/`, where they are committed, and the loader in `src/tables` reads them. The sweeps load `libs.tech/combined/sky130.lib.spice`, run one ngspice a table on one thread, and fail on any error or warning in the log or on a wrong count of rows.
 
-**gm/ID tables** (`gmid/DEVICE_CORNER_TEMP.csv`, with -40 C written as `m40`) cover nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss, ff, sf and fs and at -40, 27 and 125 C. Every device is 5 um wide, the finger width that the generator draws, at lengths of 0.15 (0.35 for pfet_01v8_lvt), 0.5, 1, 2, 4 and 8 um. VGS runs from 0 to 1.8 V in 50 mV steps at VDS of 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5 and 1.8 V. The grid is dense below 0.3 V because gds/ID falls by orders of magnitude there, and it reaches 1.8 V because M7 sits at VSD = 1.2 V and the pfet_01v8 diodes at up to 1.3 V. The source sits above the bulk where the block needs it: nfet_01v8_lvt at VSB of 0 to 0.8 V and pfet_01v8_lvt at 0 to 1.0 V in 0.2 V steps, nfet_01v8 at 0, 0.1 and 0.2 V, and pfet_01v8 at 0 only. The pfet_01v8_lvt axis reaches 1.0 V because the pair with its n-well on vdd sits at VBS = 0.75 V at fs 125 C with 8 fingers and at 0.87 V with 40. Voltages are magnitudes, so for a pfet `vgs` is VSG and `vsb` is VBS. Values keep five significant digits.
+**gm/ID tables** (`gmid/DEVICE_CORNER_TEMP.csv.gz`, with -40 C written as `m40`) cover nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss, ff, sf and fs and at -40, 27 and 125 C. Every device is 5 um wide, the finger width that the generator draws, at lengths of 0.15 (0.35 for pfet_01v8_lvt), 0.5, 1, 2, 4 and 8 um. VGS runs from 0 to 1.8 V in 50 mV steps at VDS of 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5 and 1.8 V. The grid is dense below 0.3 V because gds/ID falls by orders of magnitude there, and it reaches 1.8 V because M7 sits at VSD = 1.2 V and the pfet_01v8 diodes at up to 1.3 V. The source sits above the bulk where the block needs it: nfet_01v8_lvt at VSB of 0 to 0.8 V and pfet_01v8_lvt at 0 to 1.0 V in 0.2 V steps, nfet_01v8 at 0, 0.1 and 0.2 V, and pfet_01v8 at 0 only. The pfet_01v8_lvt axis reaches 1.0 V because the pair with its n-well on vdd sits at VBS = 0.75 V at fs 125 C with 8 fingers and at 0.87 V with 40. Voltages are magnitudes, so for a pfet `vgs` is VSG and `vsb` is VBS. Values keep five significant digits. `gzip -n -9` writes each table with no name or time stamp in its header, so CI's rebuild of its list compares byte for byte, and the loader reads the files through flate2.
 
 | Column | Unit | Meaning |
 |---|---|---|
@@ -47,16 +47,23 @@ The sizer works from tables of the kit's own models, not from square-law fits. E
 | `id_w` | A/um | channel current per width |
 | `gm_id`, `gds_id`, `gmb_id` | 1/V | gm, gds and gmb over ID |
 | `cgg_w` | F/um | gate capacitance with the three overlaps |
-| `cgd_w` | F/um | gate-to-drain capacitance with its overlap |
-| `cdd_w` | F/um | drain capacitance with the gate overlap and the drain junction |
+| `cgd_w`, `cgs_w` | F/um | gate charge against the drain and the source, with the gate's overlap to each |
+| `cdg_w`, `csg_w` | F/um | drain and source charge against the gate, with the same overlaps |
+| `cds_w`, `csd_w` | F/um | drain charge against the source and source charge against the drain |
+| `cdd_w` | F/um | drain capacitance with the gate overlap and the drain junction along the gate edge |
+| `css_w` | F/um | source capacitance with the gate overlap and the source junction along the gate edge |
 | `vdsat` | V | the model's saturation voltage |
 | `sid_1k`, `sid_100k` | A^2/Hz per um | drain noise current density at 1 kHz and 100 kHz |
 
 ID is the model's channel current, not the drain terminal's, so that drain leakage in deep weak inversion cannot fake a gm/ID peak. The loader gives ft as gm/ID ID/W / (2 pi cgg/W), so the tables do not carry it.
 
+The nine capacitance columns hold the whole independent block of the intrinsic charge matrix over gate, drain and source. ngspice gives cXY as dQX/dVY. Each column off the diagonal is minus dQX/dVY with the overlap between its two terminals, which makes it positive in normal operation, except that cds_w is negative in saturation and csd_w changes sign. The diagonal columns are dQX/dVX with the terminal's overlaps and the junction along the gate edge, which is the only junction of a finger with no diffusion. Each row and each column of the full matrix sums to zero, so the bulk row and column follow and are not stored. Against a direct AC run of one point of each lvt device at tt 27 C, the diagonal columns agree within 0.89% and the others within 0.44% of cgg (`cargo test --release --test table_spots -- --nocapture` on 2026-12-25).
+
 **Triode tables** (`triode/DEVICE_CORNER_TEMP.csv`) hold the conductance of nfet_01v8_lvt and pfet_01v8_lvt at every corner, temperature, length and VSB above, for the Rz device, with VGS in 25 mV steps. `gds0_w` is the conductance per um at VDS = 0 and `gds10_w` at VDS = 10 mV, both from the terminal currents 1 mV either side, so they include the diffusion resistance that the model's own gds leaves out (0.84% at l = 2 um, VGS = 1 V, VSB = 0.4 V, tt 27 C, as `cargo test --release --test table_spots -- --nocapture` printed it on 2026-12-25). `id10_w` is the current per um at 10 mV.
 
-`make tables JOBS=8` took 206 s on this project's 8-core build machine on 2026-12-25 (the stage time that it printed). It wrote 74,750,496 bytes of tables in all (71,559,926 of them gm/ID tables). It prints that total and fails above the project's limit of 80 MB, 10^6 bytes to the MB.
+**Junction tables** (`junction/DEVICE_CORNER_TEMP.csv`) hold the drain junction capacitance of the four devices at every corner and temperature, per um^2 of diffusion (`c_area`, F/um^2) and per um of diffusion edge away from the gate (`c_perimeter`, F/um), at reverse voltages `vr` from 0 to 1.8 V in 0.1 V steps. The run that writes a gm/ID table measures them in ngspice as differences of capbd between 5 um fingers with the gate off, one with 10 um^2 more drain area and one with 10 um more drain edge. The kit's subcircuit passes AD and PD in um^2 and um under the library's scale, so AD = 10 reads back as 1e-11 m^2. The models use permod = 1, under which BSIM4 takes PD to include the gate edge, subtracts the finger width from it and drops a negative rest under reverse bias. A netlist therefore gives PD as the edge away from the gate plus the finger width, and the run fails if a PD below the width moves capbd. `JunctionTable::capacitance(area_um2, perimeter_um, reverse_v)` takes the edge away from the gate and the reverse voltage as a magnitude, interpolates with the monotone cubic in `vr`, and refuses a voltage off the table and a negative area or perimeter. On a drawn finger (AD = 1.45 um^2, PD = 10.58 um) at ff 125 C and 0.65 V, the table gives the diffusion's capbd within 0.11% of a direct run for nfet_01v8_lvt and within 0.01% for pfet_01v8_lvt.
+
+`make tables JOBS=6` took 383 s on this project's 8-core build machine on 2026-12-25 (the stage time that it printed), with the junction runs added and six of the cores given to it. It wrote 43,252,188 bytes of tables in all as committed. The gm/ID tables take 40,020,431 bytes gzipped and would take 115,221,529 as plain text, and the junction tables take 41,187. It prints the bytes of each kind and of `tests/cases` as a whole (43,364,935 bytes in that run), and fails when the folder is above the project's limit of 80 MB, 10^6 bytes to the MB.
 
 **Mismatch tables** come from fixed-seed samples of the library's `tt_mm` section. `mismatch/vth.csv` holds, for each of the four transistors 5 um wide at each table length, the sigma of VGS over 200 diode-connected samples at 100 nA per square (W/L), near threshold, and the Pelgrom coefficient `avt` = sigma sqrt(W L) in V um. `mismatch/res_xhigh_po.csv` holds res_xhigh_po at w = 0.35, 0.69 and 1.41 um and l = 0.7 and 4 um, 1000 samples a size driven by a DC current: the relative sigma of the body and of one head, with `a_body` = sigma sqrt(W L) and `a_head` = sigma sqrt(W). The loader averages `a_body` and `a_head` over the lengths of a width. ngspice draws each head of a resistor on its own, where the card gives both heads one parameter, so the table counts each head as a sample of one head, and the loader adds the two heads as one term (the larger of the two readings).
 
@@ -64,7 +71,7 @@ ID is the model's channel current, not the drain terminal's, so that drain leaka
 
 ### The loader
 
-The loader in `src/tables` interpolates every table with a monotone piecewise cubic Hermite curve in VGS, VDS and VSB. Its node slopes are Fritsch and Butland's weighted harmonic means, which meet Fritsch and Carlson's conditions, so the curve is monotone wherever its data are and never overshoots a peak. A column that is positive in every table is interpolated as its logarithm: ID, gds/ID, gmb/ID, cgg, cdd and both noise densities, and every triode column. gm/ID, vdsat and cgd_w are interpolated on their value. cgd_w changes sign at pfet_01v8 ff, l = 0.15 um (173 rows at 125 C in the tables that `make tables` wrote on 2026-12-25), so a logarithm would refuse those tables. A lookup at a VDS and VSB between table values first builds the sweep over VGS there (the cubic in VDS, then in VSB, at each gate voltage of the table), and then works on that one curve. A straight line in VSB would also do, but the cubic is closer: on the first 43 points of the fixed list below, the largest ID/W error was 0.80% with a straight line and 0.27% with the cubic (two runs of `cargo test --release --test offgrid` on 2026-12-25).
+The loader in `src/tables` interpolates every table with a monotone piecewise cubic Hermite curve in VGS, VDS and VSB. Its node slopes are Fritsch and Butland's weighted harmonic means, which meet Fritsch and Carlson's conditions, so the curve is monotone wherever its data are and never overshoots a peak. A column that is positive in every table is interpolated as its logarithm: ID, gds/ID, gmb/ID, cgg, cgs, cdg, cdd, csg, css and both noise densities, and every triode column. gm/ID, vdsat, cgd_w, cds_w and csd_w are interpolated on their value, because a logarithm would refuse the tables where they change sign. In the tables that `make tables` wrote on 2026-12-25, cgd_w is below zero at pfet_01v8 ff, l = 0.15 um (173 rows at 125 C), cds_w is above zero in 2,316 of the 649,350 rows (short devices in strong inversion at low VDS), and csd_w is above zero in 61,364. A lookup at a VDS and VSB between table values first builds the sweep over VGS there (the cubic in VDS, then in VSB, at each gate voltage of the table), and then works on that one curve. A straight line in VSB would also do, but the cubic is closer: on the first 43 points of the fixed list below, the largest ID/W error was 0.80% with a straight line and 0.27% with the cubic (two runs of `cargo test --release --test offgrid` on 2026-12-25).
 
 Length is not interpolated. The kit's models are binned in length, and even a cubic in ln L leaves gds/ID and ID/W 5% to 19% off between table lengths (up to 95% below 0.5 um). So a length that is not one of the table's is refused with the list of its lengths, in the gm/ID and triode tables alike, and the sizer picks lengths from that list.
 
@@ -76,11 +83,11 @@ Length is not interpolated. The kit's models are binned in length, and even a cu
 
 The falling branch is the run of gm/ID that ends at VGS = 1.8 V. For most curves it starts at the weak-inversion peak. pfet_01v8 has a second hump in moderate inversion on 658 of its 1170 curves in the same tables (at l = 0.15 um and VSD = 0.6 V it rises from 14.2 to 15.3 1/V between VSG of 0.45 and 0.65 V at tt 27 C), and there the branch starts at that hump. A lookup by gm/ID is refused above 90% of the branch's top, because gm/ID is flat there and a small error in it moves VGS far. At pfet_01v8, ss -40 C, l = 0.5 um and VSD = 0.6 V the earlier tables put VSG 24 mV low at gm/ID 21.595 against a top of 21.60 (finding T3 of the *Review of the tables change*). With the margin, the points of the fixed list between 80% and 90% of the top miss VGS by 0.26 mV at most, in the run of `tests/offgrid.rs` named below.
 
-Any other query off a table (a VDS or VSB past the ends, a corner or temperature with no file) is an error that names the quantity and the table's range. It is never clamped. A missing file or a garbled line is an error that names the file and the line.
+Any other query off a table (a VDS or VSB past the ends, a corner or temperature with no file) is an error that names the quantity and the table's range. It is never clamped. A missing file or a garbled line is an error that names the file and the line, and a truncated or garbled gzip file is an error that names the file.
 
 ### Accuracy between grid points
 
-`tests/cases/tables/offgrid.csv` lists 44 points between grid points, written by `tests/cases/tables/offgrid.rs` (`cargo run --release --example offgrid`). They cover the four devices at all five corners at -40 and 125 C, in weak inversion (within the refused margin), just below the margin, and in moderate and strong inversion. VDS lies between 0.2 and 1.6 V and VSB between table values, at table lengths. Named points add M7 (pfet_01v8 at VSD = 1.2 V, ff 125 C), a pfet_01v8 diode at VSG = VSD = 1.25 V at ss -40 C, the pair at VBS = 0.85 V at fs 125 C, and the flat top of finding T3. `tests/offgrid.rs` runs one direct ngspice operating point at each and holds the loader to ID/W, gm/ID and cgg/W within 2%, gds/ID within 10%, and VGS at a given ID/W or gm/ID within 3 mV. A point that misses stays in the list as a listed miss. One does: at g31 (pfet_01v8_lvt, tt -40 C, l = 8 um, VBS = 0.93 V) VGS at a given gm/ID is 3.69 mV off, because gm/ID sits on a shoulder there and falls only from 22.8 to 21.6 1/V over 0.1 V of VSG. The lookup by ID/W at the same point is 0.04 mV off.
+`tests/cases/tables/offgrid.csv` lists 44 points between grid points, written by `tests/cases/tables/offgrid.rs` (`cargo run --release --example offgrid`). They cover the four devices at all five corners at -40 and 125 C, in weak inversion (within the refused margin), just below the margin, and in moderate and strong inversion. VDS lies between 0.2 and 1.6 V and VSB between table values, at table lengths. Named points add M7 (pfet_01v8 at VSD = 1.2 V, ff 125 C), a pfet_01v8 diode at VSG = VSD = 1.25 V at ss -40 C, the pair at VBS = 0.85 V at fs 125 C, and the flat top of finding T3. `tests/offgrid.rs` runs one direct ngspice operating point at each and holds the loader to ID/W, gm/ID, cgg/W, cdd/W and css/W within 2%, gds/ID within 10%, and VGS at a given ID/W or gm/ID within 3 mV. It holds cgd, cgs, cdg, cds, csg and csd within 3% of cgg at the same point, because cds and csd pass through zero. A point that misses stays in the list as a listed miss, and a charge column that misses would stand in `signoff/pending` as `miss:tables:COLUMN`. None does. One does: at g31 (pfet_01v8_lvt, tt -40 C, l = 8 um, VBS = 0.93 V) VGS at a given gm/ID is 3.69 mV off, because gm/ID sits on a shoulder there and falls only from 22.8 to 21.6 1/V over 0.1 V of VSG. The lookup by ID/W at the same point is 0.04 mV off.
 
 The run of `cargo test --release --test offgrid -- --nocapture` on 2026-12-25 gave these magnitudes over the 44 points. VGS at a given gm/ID was scored at 33 of them. The other 11 lie inside the refused margin (the 10 weak-inversion points) or, at the flat top, just above the top that the table gives.
 
@@ -90,6 +97,14 @@ The run of `cargo test --release --test offgrid -- --nocapture` on 2026-12-25 ga
 | gm/ID | 0.03% | 0.25% | 0.41% | g29, pfet_01v8 fs -40 C |
 | gds/ID | 0.05% | 0.35% | 3.32% | g04, nfet_01v8 ss 125 C |
 | cgg/W | 0.00% | 0.03% | 0.17% | g04 |
+| cgd/W, of cgg | 0.00% | 0.02% | 0.31% | g04 |
+| cgs/W, of cgg | 0.00% | 0.03% | 0.08% | g04 |
+| cdg/W, of cgg | 0.00% | 0.01% | 0.18% | g04 |
+| cds/W, of cgg | 0.00% | 0.02% | 0.10% | g04 |
+| csg/W, of cgg | 0.00% | 0.02% | 0.07% | g04 |
+| csd/W, of cgg | 0.00% | 0.01% | 0.13% | g04 |
+| cdd/W | 0.00% | 0.09% | 1.61% | g04 |
+| css/W | 0.01% | 0.05% | 0.10% | g39, pfet_01v8_lvt fs -40 C |
 | VGS at a given ID/W | 0.02 mV | 0.06 mV | 0.21 mV | g20, nfet_01v8_lvt fs 125 C |
 | VGS at a given gm/ID | 0.12 mV | 0.56 mV | 3.69 mV | g31, the listed miss |
 
@@ -103,6 +118,14 @@ The run of `cargo test --release --test offgrid -- --nocapture` on 2026-12-25 ga
 | gm/ID | 0.01% | 0.10% | 0.24% |
 | gds/ID | 0.11% | 0.60% | 1.43% |
 | cgg/W | 0.00% | 0.03% | 0.07% |
+| cgd/W, of cgg | 0.00% | 0.04% | 0.10% |
+| cgs/W, of cgg | 0.00% | 0.02% | 0.19% |
+| cdg/W, of cgg | 0.00% | 0.03% | 0.07% |
+| cds/W, of cgg | 0.00% | 0.02% | 0.21% |
+| csg/W, of cgg | 0.00% | 0.01% | 0.03% |
+| csd/W, of cgg | 0.00% | 0.01% | 0.04% |
+| cdd/W | 0.04% | 0.43% | 1.11% |
+| css/W | 0.00% | 0.02% | 0.12% |
 | VGS at a given ID/W | 0.04 mV | 0.44 mV | 2.34 mV |
 | VGS at a given gm/ID | 0.03 mV | 0.48 mV | 1.44 mV |
 
