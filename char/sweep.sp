@@ -96,6 +96,9 @@ end
 * triode rows, for the devices that can serve as Rz
 * Conductances come from the terminal currents a millivolt each side of the
 * point, so they include the diffusion resistance that the model's gds leaves out.
+* The charge matrix is read at VDS = +1 mV, because it moves a lot between
+* there and the saturation rows' 50 mV, and a channel that carries no DC
+* current sits within nanovolts of zero.
 if $triode
   foreach vsb $vsbs
     alter vbc dc = $vsb
@@ -112,17 +115,29 @@ if $triode
     set plusplot = $curplot
     setplot previous
     set minusplot = $curplot
-    setplot $tenplot
+    setplot $plusplot
     let k = 1
     foreach l $lengths
       set n = "$&k"
+      set dut = m.xm$n$kit$device
       let vgs = v(gctl)
       let lcol = 0 * vgs + $l
       let vsbcol = 0 * vgs + $vsb
-      let gds0_w = abs({$plusplot}.i(vd$n) - {$minusplot}.i(vd$n)) / 0.002 / width
+      let gds0_w = abs(i(vd$n) - {$minusplot}.i(vd$n)) / 0.002 / width
       let gds10_w = abs({$upperplot}.i(vd$n) - {$lowerplot}.i(vd$n)) / 0.002 / width
-      let id10_w = abs(i(vd$n)) / width
-      wrdata triode.txt lcol vsbcol vgs gds0_w gds10_w id10_w
+      let id10_w = abs({$tenplot}.i(vd$n)) / width
+
+      * the charge matrix as in the saturation rows
+      let cgg0_w = (@{$dut}[cgg] + @{$dut}[cgso] + @{$dut}[cgdo] + @{$dut}[cgbo]) / width
+      let cgd0_w = (@{$dut}[cgdo] - @{$dut}[cgd]) / width
+      let cgs0_w = (@{$dut}[cgso] - @{$dut}[cgs]) / width
+      let cdg0_w = (@{$dut}[cgdo] - @{$dut}[cdg]) / width
+      let cdd0_w = (@{$dut}[cdd] + @{$dut}[cgdo] + @{$dut}[capbd]) / width
+      let cds0_w = -@{$dut}[cds] / width
+      let csg0_w = (@{$dut}[cgso] - @{$dut}[csg]) / width
+      let csd0_w = -@{$dut}[csd] / width
+      let css0_w = (@{$dut}[css] + @{$dut}[cgso] + @{$dut}[capbs]) / width
+      wrdata triode.txt lcol vsbcol vgs gds0_w gds10_w id10_w cgg0_w cgd0_w cgs0_w cdg0_w cdd0_w cds0_w csg0_w csd0_w css0_w
       let k = k + 1
     end
     destroy $minusplot $plusplot $lowerplot $upperplot $tenplot

@@ -57,6 +57,21 @@ fn gm_id_and_triode_rows_match_a_direct_run() {
     within("nfet_01v8_lvt gds0_w", gds0_w, figure(&figures, "gt0") / WIDTH, 0.02);
     within("nfet_01v8_lvt gds10_w", gds10_w, figure(&figures, "gt10") / WIDTH, 0.02);
 
+    // the Rz device's charge matrix at VDS = +1 mV, held as the saturation rows
+    let charge = triode.charge(1.0, 2.0, 0.4).unwrap();
+    let names = [["cggt", "cgdt", "cgst"], ["cdgt", "cddt", "cdst"], ["csgt", "csdt", "csst"]];
+    let cgg = figure(&figures, "cggt") / WIDTH;
+    for i in 0..3 {
+        for j in 0..3 {
+            let direct = figure(&figures, names[i][j]) / WIDTH;
+            if i == j {
+                within(&format!("nfet_01v8_lvt triode {}", names[i][j]), charge[i][j], direct, 0.02);
+            } else {
+                within_of(&format!("nfet_01v8_lvt triode {}", names[i][j]), charge[i][j], direct, cgg, 0.03);
+            }
+        }
+    }
+
     // printed for the README, not held to a limit: the diffusion resistance
     // that the model's own gds leaves out
     let (model, terminal) = (figure(&figures, "gtmodel"), figure(&figures, "gt0"));

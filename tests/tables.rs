@@ -109,6 +109,20 @@ fn length_between_table_lengths() {
 }
 
 #[test]
+fn triode_charge_reads_its_columns() {
+    let table = tiny_triode();
+    let charge = table.charge(0.25, 4.0, 0.2).unwrap();
+    let expected = [[1e-15, 5e-16, 5e-16], [5e-16, 6e-16, -1e-16], [5e-16, -1e-16, 6e-16]];
+    for (row, want) in charge.iter().zip(expected) {
+        for (got, want) in row.iter().zip(want) {
+            assert!((got - want).abs() < 1e-24, "{got:e} against {want:e}");
+        }
+    }
+    refused(table.charge(1.001, 1.0, 0.0), &["tiny_tt_27.csv", "vgs = 1.001 V is outside the table's 0 to 1 V"]);
+    refused(table.charge(0.5, 2.0, 0.0), &["l = 2 um is not one of the table's values (1, 4 um)"]);
+}
+
+#[test]
 fn vsb_past_either_end() {
     let table = tiny();
     refused(table.lookup_vgs(0.4, 1.0, 0.2, 0.401), &["vsb = 0.401 V is outside the table's 0 to 0.4 V"]);

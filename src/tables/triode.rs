@@ -4,7 +4,10 @@ use super::gmid::LENGTHS_ONLY;
 use super::{cubic, outside, table_name, Axis, Fit, Grid, Sheet, SNAP};
 use crate::error::{Error, Result};
 
-const COLUMNS: &[&str] = &["l", "vsb", "vgs", "gds0_w", "gds10_w", "id10_w"];
+const COLUMNS: &[&str] = &[
+    "l", "vsb", "vgs", "gds0_w", "gds10_w", "id10_w", "cgg0_w", "cgd0_w", "cgs0_w", "cdg0_w", "cdd0_w", "cds0_w", "csg0_w",
+    "csd0_w", "css0_w",
+];
 
 const AXES: &[Axis] = &[
     Axis { column: 1, name: "vsb", unit: "V", fit: Fit::Cubic },
@@ -15,8 +18,11 @@ const VGS: usize = 2;
 const GDS0_W: usize = 3;
 const GDS10_W: usize = 4;
 
-/// Every measured column is positive in every table, so all are held and
-/// interpolated as their logarithm.
+const CGG0_W: usize = 6;
+
+/// The conductances are positive in every table and are held and
+/// interpolated as their logarithm. The charge matrix (cds0_w and csd0_w
+/// change sign) is interpolated on its value.
 const LOG_COLUMNS: [usize; 3] = [GDS0_W, GDS10_W, 5];
 
 /// Channel conductance near VDS = 0 of one device at one corner and temperature.
@@ -57,6 +63,20 @@ impl TriodeTable {
             cubic::hermite(sweep, &ys, k, vgs).exp()
         };
         Ok((at(GDS0_W), at(GDS10_W)))
+    }
+
+    /// The charge matrix per um at VDS = +1 mV (F/um), rows and columns in
+    /// the order gate, drain, source, in the gm/ID tables' sense: dQi/dVi on
+    /// the diagonal and -dQi/dVj off it, overlaps included.
+    pub fn charge(&self, vgs: f64, l: f64, vsb: f64) -> Result<[[f64; 3]; 3]> {
+        let rows = self.grid.curve_at(&self.path, &[vsb, l])?;
+        let sweep = &self.grid.sweep;
+        let k = cubic::interval(sweep, vgs, SNAP).ok_or_else(|| outside(&self.path, "vgs", vgs, "V", sweep))?;
+        let at = |column: usize| {
+            let ys: Vec<f64> = rows.iter().map(|row| row[column]).collect();
+            cubic::hermite(sweep, &ys, k, vgs)
+        };
+        Ok([0, 1, 2].map(|i| [0, 1, 2].map(|j| at(CGG0_W + 3 * i + j))))
     }
 
     /// The gate voltage at which the conductance per um at VDS = 0 is

@@ -103,6 +103,21 @@ alter vdt dc = 0.01
 ac lin 1 1k 1k
 set ac4 = $curplot
 
+* Rz charge matrix at VDS = +1 mV, driven as the nfet above
+alter vdt acmag = 0
+alter vdt dc = 0.001
+alter vgt acmag = 1
+ac lin 1 1meg 1meg
+set ac6 = $curplot
+alter vgt acmag = 0
+alter vdt acmag = 1
+ac lin 1 1meg 1meg
+set ac7 = $curplot
+alter vdt acmag = 0
+alter vst acmag = 1
+ac lin 1 1meg 1meg
+set ac8 = $curplot
+
 setplot new
 let w = 2 * 3.141592653589793 * 1e6
 let idn = abs({$op1}.vdn#branch)
@@ -152,6 +167,24 @@ let cdsp = idp1 + idp2 + idp5
 let csgp = -isp1
 let csdp = -isp2
 let cssp = -(isp1 + isp2 + isp5)
+let igt1 = -imag({$ac6}.vgt#branch) / w
+let igt2 = -imag({$ac7}.vgt#branch) / w
+let igt5 = -imag({$ac8}.vgt#branch) / w
+let idt1 = -imag({$ac6}.vdt#branch) / w
+let idt2 = -imag({$ac7}.vdt#branch) / w
+let idt5 = -imag({$ac8}.vdt#branch) / w
+let ist1 = imag({$ac6}.vgt#branch + {$ac6}.vdt#branch - {$ac6}.vst#branch) / w
+let ist2 = imag({$ac7}.vgt#branch + {$ac7}.vdt#branch - {$ac7}.vst#branch) / w
+let ist5 = imag({$ac8}.vgt#branch + {$ac8}.vdt#branch - {$ac8}.vst#branch) / w
+let cggt = igt1
+let cgdt = -igt2
+let cgst = -(igt5 - igt1 - igt2)
+let cdgt = -idt1
+let cddt = idt2
+let cdst = -(idt5 - idt1 - idt2)
+let csgt = -ist1
+let csdt = -ist2
+let csst = ist5 - ist1 - ist2
 let s1kn = {$noise1}.onoise_spectrum[0]^2
 let s100kn = {$noise1}.onoise_spectrum[2]^2
 let s1kp = {$noise2}.onoise_spectrum[0]^2
@@ -162,5 +195,6 @@ let gt10 = abs(real({$ac4}.vdt#branch))
 let gtmodel = {$op1}.@m.xt.msky130_fd_pr__nfet_01v8_lvt[gds]
 print idn idp gmn gmp gdsn gdsp gmbn gmbp cggn cggp cgdn cgdp cddn cddp s1kn s100kn s1kp s100kp gt0 gt10 gtmodel
 print cgsn cdgn cdsn csgn csdn cssn cgsp cdgp cdsp csgp csdp cssp
+print cggt cgdt cgst cdgt cddt cdst csgt csdt csst
 .endc
 .end
