@@ -57,9 +57,8 @@ fn judge(case: &str, (status, stdout): (i32, String), expect: &Expect) -> Result
     Ok(())
 }
 
-#[test]
-fn deck_cases() {
-    let dir = scratch("ring_cases");
+/// The deck's test layouts, written into `dir`.
+fn write_cases(dir: &Path) {
     let written = Command::new("klayout")
         .args(["-b", "-r"])
         .arg(root().join("tests/cases/rings/write_cases.py"))
@@ -68,6 +67,12 @@ fn deck_cases() {
         .output()
         .expect("klayout runs");
     assert!(written.status.success(), "{}", String::from_utf8_lossy(&written.stderr));
+}
+
+#[test]
+fn deck_cases() {
+    let dir = scratch("ring_cases");
+    write_cases(&dir);
 
     use Expect::*;
     let cases = [
@@ -128,4 +133,43 @@ fn built_cells_are_ringed() {
 fn check_rings_needs_a_file() {
     let output = Command::new(root().join("rules/check_rings")).arg(scratch("ring_usage")).output().unwrap();
     assert_eq!(output.status.code(), Some(2));
+}
+
+/// A relative report folder is the caller's, not one beside the GDS file.
+#[test]
+fn relative_report_folder_is_written() {
+    let dir = scratch("ring_relative");
+    write_cases(&dir.join("cases"));
+    let output = Command::new(root().join("rules/check_rings"))
+        .current_dir(&dir)
+        .args(["rings", "cases/clean_pfet.gds"])
+        .output()
+        .expect("check_rings runs");
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    judge("clean_pfet", (output.status.code().unwrap_or(-1), stdout.into_owned()), &Expect::Clean { total: 3 }).unwrap();
+    assert!(dir.join("rings/clean_pfet.lyrdb").is_file());
+}
+
+/// A report that cannot be written fails the check, also for root: a folder
+/// under a regular file cannot be made, and a folder in the report's place
+/// cannot be written over.
+#[test]
+fn unwritable_report_fails() {
+    let dir = scratch("ring_unwritable");
+    write_cases(&dir);
+    let gds = dir.join("clean_pfet.gds");
+
+    let plain = dir.join("plain");
+    std::fs::write(&plain, "").unwrap();
+    let output = Command::new(root().join("rules/check_rings")).arg(plain.join("reports")).arg(&gds).output().unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(output.status.code(), Some(2), "{stderr}");
+    assert!(stderr.contains("cannot make the report folder"), "{stderr}");
+
+    let reports = dir.join("reports");
+    std::fs::create_dir_all(reports.join("clean_pfet.lyrdb")).unwrap();
+    let (status, stdout) = check_rings(&reports, &gds);
+    let line = stdout.lines().find(|l| l.starts_with("clean_pfet: KLayout reported an error: ERROR"));
+    assert!(status == 1 && line.is_some() && !stdout.contains("transistors unringed"), "status {status}:\n{stdout}");
+    assert!(line.unwrap().contains("clean_pfet.lyrdb"), "{stdout}");
 }

@@ -229,7 +229,7 @@ Every transistor sits in a closed tap ring of its own type: an n-tap ring in n-w
 
     klayout -b -r rules/guard_rings.drc -rd input=GDS -rd top=CELL -rd report=FILE
 
-It prints a line for each transistor (dummies included) that is not inside the hole of such a ring, writes them to a KLayout report database and exits non-zero if it finds any. A ring with a gap has no hole, so it does not count. Missing or unreadable input, a missing top cell or a cell without transistors is an error. `make check-rings` runs it through `rules/check_rings` and keeps the reports in `build/rings/`.
+It prints a line for each transistor (dummies included) that is not inside the hole of such a ring, writes them to a KLayout report database and exits non-zero if it finds any. A ring with a gap has no hole, so it does not count. Missing or unreadable input, a missing top cell or a cell without transistors is an error. `make check-rings` runs it through `rules/check_rings`, which keeps the reports in `build/rings/`. The script hands KLayout an absolute report folder, because KLayout reads a relative one against the GDS file's folder. KLayout prints an ERROR line for a report that it cannot write and still prints its summary, so the script fails a cell on any ERROR line in its output and repeats that line.
 
 ## Tools
 
