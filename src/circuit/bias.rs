@@ -4,6 +4,7 @@
 
 use super::{Instance, Subckt};
 use crate::error::{Error, Result};
+use crate::layout::mos::single_finger_diffusion;
 use crate::pdk::{um, DeviceKind, Kit, Mos, Polarity, PolyResistor};
 
 pub const PORTS: [&str; 4] = ["bias_p", "rz_gate", "vdd", "vss"];
@@ -11,6 +12,7 @@ pub const PORTS: [&str; 4] = ["bias_p", "rz_gate", "vdd", "vss"];
 /// Identical fingers in parallel, each its own instance in the netlist.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct MosGroup {
+    pub kit: Kit,
     pub mos: Mos,
     pub count: u32,
 }
@@ -21,7 +23,7 @@ impl MosGroup {
         if count == 0 {
             return Err(Error::Geometry(format!("{device}: a device needs at least one finger")));
         }
-        Ok(MosGroup { mos, count })
+        Ok(MosGroup { kit, mos, count })
     }
 
     pub fn kind(&self) -> DeviceKind {
@@ -56,9 +58,11 @@ impl MosGroup {
         format!("{} {} x {}/{}", self.device(), self.count, um(self.mos.width), um(self.mos.length))
     }
 
-    /// One instance a finger, named X<name>_1 and on.
+    /// One instance a finger, named X<name>_1 and on. No cell draws these
+    /// devices yet, so each finger has the diffusion of an island of its own.
     pub fn instances(&self, name: &str, d: &str, g: &str, s: &str, b: &str) -> Vec<Instance> {
-        (1..=self.count).map(|i| Instance::mos(&format!("X{name}_{i}"), &self.mos, d, g, s, b)).collect()
+        let diffusion = single_finger_diffusion(self.kit, &self.mos);
+        (1..=self.count).map(|i| Instance::mos(&format!("X{name}_{i}"), &self.mos, [d, g, s, b], &diffusion)).collect()
     }
 
     pub(crate) fn require(&self, name: &str, polarity: Polarity) -> Result<()> {
@@ -128,7 +132,7 @@ pub struct Bias {
 
 impl Bias {
     pub fn mb2(&self) -> MosGroup {
-        MosGroup { mos: self.mb1.mos, count: self.mb1.count * self.k }
+        MosGroup { count: self.mb1.count * self.k, ..self.mb1 }
     }
 
     /// Polarities, K, the 1:1 mirror and MB5 against MB1.

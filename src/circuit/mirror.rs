@@ -2,6 +2,7 @@
 
 use super::{Instance, Subckt};
 use crate::error::{Error, Result};
+use crate::layout::mos::{grid, Finger};
 use crate::pdk::{Kit, Mos, Polarity};
 
 pub const PORTS: [&str; 3] = ["d3", "d4", "vss"];
@@ -57,12 +58,33 @@ impl Mirror {
         [M3, M4, M4, M3].repeat((self.fingers / 2) as usize)
     }
 
+    /// The fingers of the row's island, left to right, as the cell draws them.
+    /// The dummies at its ends are islands of their own.
+    pub fn island(&self) -> Vec<Finger> {
+        self.row()
+            .iter()
+            .map(|side| Finger {
+                device: side.name().into(),
+                gate: "d3".into(),
+                source: "vss".into(),
+                drain: side.drain().into(),
+                dummy: false,
+            })
+            .collect()
+    }
+
+    /// One instance a drawn finger, XM3_1 and on from the left, each with the
+    /// diffusion that the island gives it.
     pub fn subckt(&self) -> Subckt {
+        let island = self.island();
+        let diffusion = grid(self.kit, &self.mos).finger_diffusion(self.mos.width, island.len());
         let mut instances = Vec::new();
         for side in [Side::M3, Side::M4] {
-            for finger in 1..=self.fingers {
-                let name = format!("X{}_{finger}", side.name());
-                instances.push(Instance::mos(&name, &self.mos, side.drain(), "d3", "vss", "vss"));
+            let fingers = island.iter().zip(&diffusion).filter(|(finger, _)| finger.device == side.name());
+            for (n, (finger, diffusion)) in fingers.enumerate() {
+                let name = format!("X{}_{}", side.name(), n + 1);
+                let nets = [finger.drain.as_str(), &finger.gate, &finger.source, "vss"];
+                instances.push(Instance::mos(&name, &self.mos, nets, diffusion));
             }
         }
         Subckt { name: "opamp_mirror".into(), ports: PORTS.iter().map(|p| p.to_string()).collect(), instances }
@@ -72,6 +94,7 @@ impl Mirror {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::circuit::total_diffusion;
 
     fn mirror() -> Mirror {
         Mirror::new(Kit::Sky130, "nfet_01v8_lvt", 5.0, 4.0, 4).unwrap()
@@ -102,5 +125,18 @@ mod tests {
         assert!(nets("XM3_").iter().all(|n| n == "d3 d3 vss vss"));
         assert!(nets("XM4_").iter().all(|n| n == "d4 d3 vss vss"));
         assert_eq!(nets("XM4_").len(), 4);
+    }
+
+    #[test]
+    fn m3_holds_both_ends_of_the_row() {
+        let subckt = mirror().subckt();
+        let device = |prefix: &str| total_diffusion(subckt.instances.iter().filter(|i| i.name.starts_with(prefix))).unwrap();
+        let (m3, m4) = (device("XM3_"), device("XM4_"));
+        // W = 5 um and L = 4 um give 0.29 um regions
+        let (end, inner) = (0.29 * 5.0, 0.29 * 5.0 / 2.0);
+        assert!((m3.drain_area_um2 - (2.0 * end + 2.0 * inner)).abs() < 1e-9, "{m3:?}");
+        assert!((m4.drain_area_um2 - 4.0 * inner).abs() < 1e-9, "{m4:?}");
+        assert_eq!(m3.source_area_um2, m4.source_area_um2);
+        assert!((m3.drain_perimeter_um - m4.drain_perimeter_um - 2.0 * (0.29 + 5.0)).abs() < 1e-9);
     }
 }

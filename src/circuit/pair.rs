@@ -1,7 +1,8 @@
 //! The input pair: M1 and M2, common centroid over two rows.
 
-use super::{Instance, Subckt};
+use super::{Diffusion, Instance, Subckt};
 use crate::error::{Error, Result};
+use crate::layout::mos::{grid, Finger};
 use crate::pdk::{Kit, Mos, Polarity};
 
 /// M1 (gate g1, the op-amp's inn) and M2 (gate g2, inp), sharing the tail s.
@@ -111,12 +112,41 @@ impl Pair {
         [[M1, M2, M2, M1].repeat(units), [M2, M1, M1, M2].repeat(units)]
     }
 
+    /// The fingers of each row's island, left to right, as the cell draws
+    /// them. The dummies at the ends of a row are islands of their own.
+    pub fn islands(&self) -> [Vec<Finger>; 2] {
+        self.rows().map(|row| {
+            row.iter()
+                .map(|side| Finger {
+                    device: side.name().into(),
+                    gate: side.gate().into(),
+                    source: "s".into(),
+                    drain: side.drain().into(),
+                    dummy: false,
+                })
+                .collect()
+        })
+    }
+
+    /// One instance a drawn finger, XM1_1 and on in the order of the
+    /// islands, each with the diffusion that its island gives it.
     pub fn subckt(&self) -> Subckt {
+        let grid = grid(self.kit, &self.mos);
+        let drawn: Vec<(Finger, Diffusion)> = self
+            .islands()
+            .into_iter()
+            .flat_map(|island| {
+                let diffusion = grid.finger_diffusion(self.mos.width, island.len());
+                island.into_iter().zip(diffusion)
+            })
+            .collect();
         let mut instances = Vec::new();
         for side in [Side::M1, Side::M2] {
-            for finger in 1..=self.fingers {
-                let name = format!("X{}_{finger}", side.name());
-                instances.push(Instance::mos(&name, &self.mos, side.drain(), side.gate(), "s", self.well.net()));
+            let fingers = drawn.iter().filter(|(finger, _)| finger.device == side.name());
+            for (n, (finger, diffusion)) in fingers.enumerate() {
+                let name = format!("X{}_{}", side.name(), n + 1);
+                let nets = [finger.drain.as_str(), &finger.gate, &finger.source, self.well.net()];
+                instances.push(Instance::mos(&name, &self.mos, nets, diffusion));
             }
         }
         Subckt { name: "opamp_pair".into(), ports: self.ports().iter().map(|p| p.to_string()).collect(), instances }
@@ -126,6 +156,7 @@ impl Pair {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::circuit::total_diffusion;
 
     #[test]
     fn rows_are_abba_over_baab() {
@@ -153,6 +184,30 @@ mod tests {
         assert_eq!(m1.len(), 8);
         assert!(m1.iter().all(|i| i.nets == ["d1", "g1", "s", "vdd"]));
         assert_eq!(subckt.ports, ["d1", "d2", "g1", "g2", "s", "vdd"]);
+    }
+
+    #[test]
+    fn fingers_carry_the_diffusion_of_their_place() {
+        let pair = Pair::new(Kit::Sky130, "pfet_01v8_lvt", 5.0, 2.0, 8).unwrap();
+        let subckt = pair.subckt();
+        let of = |name: &str| subckt.instances.iter().find(|i| i.name == name).unwrap().diffusion().unwrap();
+
+        // XM1_1 opens row 0 on its drain, XM1_2 and XM1_3 sit inside it
+        let end = Diffusion { drain_area_um2: 1.45, source_area_um2: 0.725, drain_perimeter_um: 10.58, source_perimeter_um: 5.29 };
+        let inner = Diffusion { drain_area_um2: 0.725, source_area_um2: 0.725, drain_perimeter_um: 5.29, source_perimeter_um: 5.29 };
+        assert_eq!(of("XM1_1"), end);
+        assert_eq!(of("XM1_2"), inner);
+        assert_eq!(of("XM1_3"), inner);
+        assert_eq!(of("XM1_4"), end);
+        // row 1 opens and closes on M2
+        assert_eq!(of("XM2_5"), end);
+        assert_eq!(of("XM2_8"), end);
+
+        let devices = |prefix: &str| total_diffusion(subckt.instances.iter().filter(|i| i.name.starts_with(prefix))).unwrap();
+        let (m1, m2) = (devices("XM1_"), devices("XM2_"));
+        assert!((m1.drain_area_um2 - m2.drain_area_um2).abs() < 1e-9 && (m1.drain_perimeter_um - m2.drain_perimeter_um).abs() < 1e-9);
+        assert!((m1.drain_area_um2 - (2.0 * 1.45 + 6.0 * 0.725)).abs() < 1e-9, "{m1:?}");
+        assert!((m1.source_area_um2 - 8.0 * 0.725).abs() < 1e-9, "{m1:?}");
     }
 
     #[test]

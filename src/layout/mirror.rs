@@ -8,7 +8,7 @@
 use super::mos::{draw_island, grid, Finger, IslandPorts};
 use super::ring::{draw_ring, ring_width};
 use super::{drop_to_rail, Layout, Rect, Transform};
-use crate::circuit::mirror::{Mirror, Side};
+use crate::circuit::mirror::Mirror;
 use crate::error::Result;
 use crate::pdk::{Layer, Nm, Polarity};
 
@@ -25,17 +25,7 @@ pub fn draw(mirror: &Mirror) -> Result<Layout> {
     let mut layout = Layout::new("opamp_mirror");
 
     let dummy = vec![Finger::dummy("vss")];
-    let fingers: Vec<Finger> = mirror
-        .row()
-        .iter()
-        .map(|side: &Side| Finger {
-            device: side.name().into(),
-            gate: "d3".into(),
-            source: "vss".into(),
-            drain: side.drain().into(),
-            dummy: false,
-        })
-        .collect();
+    let fingers = mirror.island();
     let main_x = g.island_length(1) + r.diff_spacing;
     let right_x = main_x + g.island_length(fingers.len()) + r.diff_spacing;
 
@@ -134,6 +124,17 @@ mod tests {
             .collect();
         assert_eq!(order, "dABBAABBAd");
         assert!(gates[0].dummy && gates[9].dummy);
+    }
+
+    #[test]
+    fn island_is_the_drawn_row() {
+        let mirror = mirror();
+        let layout = draw(&mirror).unwrap();
+        let mut gates: Vec<_> = layout.gates.iter().filter(|g| !g.dummy).collect();
+        gates.sort_by_key(|g| g.rect.x0);
+        let drawn: Vec<&str> = gates.iter().map(|g| g.device.as_str()).collect();
+        let listed: Vec<String> = mirror.island().into_iter().map(|f| f.device).collect();
+        assert_eq!(drawn, listed);
     }
 
     #[test]

@@ -3,6 +3,7 @@
 //! contacts above the diffusion.
 
 use super::{cut_row, snap, snap_up, GatePlace, Layout, Rect};
+use crate::circuit::Diffusion;
 use crate::error::{Error, Result};
 use crate::pdk::{Kit, Layer, Mos, Nm, Polarity};
 
@@ -93,6 +94,40 @@ impl IslandGrid {
     pub fn island_length(&self, fingers: usize) -> Nm {
         fingers as Nm * self.pitch + self.region
     }
+
+    /// Drain and source diffusion of each finger of an island of `fingers`
+    /// gates, `width` high, left to right. An end region belongs to its one
+    /// finger, and an inner region goes half to each of its two fingers.
+    pub fn finger_diffusion(&self, width: Nm, fingers: usize) -> Vec<Diffusion> {
+        // halves of nm2 and nm, so that a shared region splits exactly
+        let whole_area = self.region * width;
+        let whole_perimeter = 2 * self.region + 2 * width;
+        let share = |region: usize| {
+            if region == 0 || region == fingers {
+                (2 * whole_area, 2 * whole_perimeter)
+            } else {
+                (whole_area, whole_perimeter)
+            }
+        };
+        (0..fingers)
+            .map(|i| {
+                // as in regions(), an even finger has its drain on the left
+                let (drain, source) = if i % 2 == 0 { (share(i), share(i + 1)) } else { (share(i + 1), share(i)) };
+                Diffusion {
+                    drain_area_um2: drain.0 as f64 / 2e6,
+                    source_area_um2: source.0 as f64 / 2e6,
+                    drain_perimeter_um: drain.1 as f64 / 2e3,
+                    source_perimeter_um: source.1 as f64 / 2e3,
+                }
+            })
+            .collect()
+    }
+}
+
+/// The diffusion of a finger drawn as an island of its own, for devices that
+/// no cell draws yet.
+pub fn single_finger_diffusion(kit: Kit, mos: &Mos) -> Diffusion {
+    grid(kit, mos).finger_diffusion(mos.width, 1)[0]
 }
 
 pub fn grid(kit: Kit, mos: &Mos) -> IslandGrid {
@@ -222,6 +257,78 @@ mod tests {
         let fingers: Vec<Finger> = "ABAB".chars().map(|c| finger(&c.to_string(), &format!("d{c}"))).collect();
         assert!(matches!(regions(&fingers), Err(Error::Geometry(_))));
         assert!(regions(&[]).is_err());
+    }
+
+    /// AD, AS, PD and PS by hand for a pfet_01v8_lvt finger of W = 5 um and
+    /// L = 2 um. The region is a contact (licon.1, 0.17 um) with licon.11
+    /// (0.055 um) and one 5 nm grid step to the gate on each side, 0.29 um,
+    /// which is wider than poly.2 and poly.7 ask for at this length.
+    #[test]
+    fn finger_diffusion_by_hand() {
+        let kit = Kit::Sky130;
+        let mos = kit.mos("pfet_01v8_lvt", 5.0, 2.0).unwrap();
+        let (w, region) = (5.0, 0.17 + 2.0 * (0.055 + 0.005));
+        assert_eq!(grid(kit, &mos).region, 290);
+
+        // an end drain (1.45 um2, 10.58 um) and an inner source (0.725 um2, 5.29 um)
+        let end_area = region * w;
+        let end_perimeter = 2.0 * region + 2.0 * w;
+        let inner_area = region * w / 2.0;
+        let inner_perimeter = (2.0 * region + 2.0 * w) / 2.0;
+        let fingers = grid(kit, &mos).finger_diffusion(mos.width, 4);
+        let close = |a: f64, b: f64| (a - b).abs() < 1e-9;
+        let first = fingers[0];
+        assert!(close(first.drain_area_um2, end_area) && close(first.drain_perimeter_um, end_perimeter), "{first:?}");
+        assert!(close(first.source_area_um2, inner_area) && close(first.source_perimeter_um, inner_perimeter), "{first:?}");
+        for inner in &fingers[1..3] {
+            assert!(close(inner.drain_area_um2, inner_area) && close(inner.drain_perimeter_um, inner_perimeter), "{inner:?}");
+            assert!(close(inner.source_area_um2, inner_area) && close(inner.source_perimeter_um, inner_perimeter), "{inner:?}");
+        }
+        assert_eq!(fingers[3], first);
+
+        // one finger alone has an end region on both sides
+        let alone = single_finger_diffusion(kit, &mos);
+        assert!(close(alone.source_area_um2, end_area) && close(alone.source_perimeter_um, end_perimeter), "{alone:?}");
+        assert_eq!(alone.drain_area_um2, alone.source_area_um2);
+    }
+
+    /// Below L = 0.19 um the poly heads (0.27 um, licon.1 with licon.8 each
+    /// side) and poly.2 (0.21 um) set the region instead of the contact, and
+    /// the region is rounded up to 10 nm.
+    #[test]
+    fn region_widens_for_short_gates() {
+        let kit = Kit::Sky130;
+        for (l, region) in [(0.19, 0.29), (0.185, 0.30), (0.15, 0.33)] {
+            let mos = kit.mos("nfet_01v8", 5.0, l).unwrap();
+            let alone = single_finger_diffusion(kit, &mos);
+            assert!((alone.drain_area_um2 - region * 5.0).abs() < 1e-9, "L = {l}: {alone:?}");
+            assert!((alone.drain_perimeter_um - (2.0 * region + 2.0 * 5.0)).abs() < 1e-9, "L = {l}: {alone:?}");
+        }
+    }
+
+    #[test]
+    fn finger_diffusion_adds_up_to_the_drawn_strip() {
+        let kit = Kit::Sky130;
+        for (device, w, l, count) in [("pfet_01v8_lvt", 5.0, 2.0, 8), ("nfet_01v8", 1.0, 0.15, 3), ("nfet_01v8_lvt", 5.0, 0.5, 1)] {
+            let mos = kit.mos(device, w, l).unwrap();
+            let fingers: Vec<Finger> = (0..count).map(|_| finger("A", "d")).collect();
+            let (layout, ports) = draw_island(kit, &mos, &fingers).unwrap();
+            let diffusion = grid(kit, &mos).finger_diffusion(mos.width, count);
+            assert_eq!(diffusion.len(), count);
+
+            // area: the strip less its gates
+            let gates: Nm = layout.gates.iter().map(|g| g.rect.area()).sum();
+            let drawn = (ports.diff.area() - gates) as f64 * 1e-6;
+            let area: f64 = diffusion.iter().map(|d| d.drain_area_um2 + d.source_area_um2).sum();
+            assert!((area - drawn).abs() < 1e-9, "{device}: {area} against {drawn} um2");
+
+            // perimeter: the strip's outline less the gates' top and bottom, plus both edges of each gate
+            let (length, height) = (ports.diff.width(), ports.diff.height());
+            let gate_edges: Nm = layout.gates.iter().map(|g| 2 * g.rect.height() - 2 * g.rect.width()).sum();
+            let drawn = (2 * length + 2 * height + gate_edges) as f64 * 1e-3;
+            let perimeter: f64 = diffusion.iter().map(|d| d.drain_perimeter_um + d.source_perimeter_um).sum();
+            assert!((perimeter - drawn).abs() < 1e-9, "{device}: {perimeter} against {drawn} um");
+        }
     }
 
     #[test]

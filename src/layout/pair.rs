@@ -11,7 +11,7 @@
 use super::mos::{draw_island, grid, Finger, IslandPorts};
 use super::ring::{draw_ring, ring_width};
 use super::{drop_to_rail, Layout, Rect, Transform};
-use crate::circuit::pair::{Pair, Side, Well};
+use crate::circuit::pair::{Pair, Well};
 use crate::error::Result;
 use crate::pdk::{Layer, Nm, Polarity};
 
@@ -39,8 +39,8 @@ pub fn draw(pair: &Pair) -> Result<Layout> {
     let dummy = vec![Finger::dummy(well_net)];
     let dummy_length = g.island_length(1);
     let main_x = dummy_length + r.diff_spacing;
-    let rows = pair.rows();
-    let main_length = g.island_length(rows[0].len());
+    let islands = pair.islands();
+    let main_length = g.island_length(islands[0].len());
     let right_x = main_x + main_length + r.diff_spacing;
     let x_end = right_x + dummy_length;
 
@@ -74,18 +74,8 @@ pub fn draw(pair: &Pair) -> Result<Layout> {
 
     let mut dummy_ports: Vec<(usize, IslandPorts)> = Vec::new();
     let mut strap_drops: Vec<(Rect, Nm)> = Vec::new();
-    for (row, sides) in rows.iter().enumerate() {
-        let fingers: Vec<Finger> = sides
-            .iter()
-            .map(|side: &Side| Finger {
-                device: side.name().into(),
-                gate: side.gate().into(),
-                source: "s".into(),
-                drain: side.drain().into(),
-                dummy: false,
-            })
-            .collect();
-        for (x, island) in [(0, &dummy), (main_x, &fingers), (right_x, &dummy)] {
+    for (row, fingers) in islands.iter().enumerate() {
+        for (x, island) in [(0, &dummy), (main_x, fingers), (right_x, &dummy)] {
             let (mut part, ports) = draw_island(kit, &mos, island)?;
             for gate in part.gates.iter_mut() {
                 gate.row = row;
@@ -261,6 +251,19 @@ mod tests {
             let (outer, hole) = closed_frame(&taps).expect("tap ring closes");
             let on_ring = layout.on(Layer::Via1).filter(|v| outer.contains(v) && !hole.contains(v)).count();
             assert_eq!(on_ring, count, "{well:?}");
+        }
+    }
+
+    #[test]
+    fn islands_are_the_drawn_rows() {
+        let pair = pair();
+        let layout = draw(&pair).unwrap();
+        for (row, island) in pair.islands().iter().enumerate() {
+            let mut gates: Vec<_> = layout.gates.iter().filter(|g| g.row == row && !g.dummy).collect();
+            gates.sort_by_key(|g| g.rect.x0);
+            let drawn: Vec<&str> = gates.iter().map(|g| g.device.as_str()).collect();
+            let listed: Vec<&str> = island.iter().map(|f| f.device.as_str()).collect();
+            assert_eq!(drawn, listed, "row {row}");
         }
     }
 

@@ -499,7 +499,7 @@ pub fn solve(design: &Design, tables: &CornerTables, model: RbModel, shifts: &Sh
 
     // tail and pair, the pair's n-well on vdd or on the tail
     let m5 = Device::new("M5", design.m5, tables, shifts.of(Part::M5))?;
-    let pair_group = MosGroup { mos: design.pair.mos, count: design.pair.fingers };
+    let pair_group = MosGroup { kit: design.kit, mos: design.pair.mos, count: design.pair.fingers };
     let pair = Device::new("M1", pair_group, tables, 0.0)?;
     let mut i5 = 0.0;
     let vsg_pair = settle(0.5, "M5 and the pair", name, |vsg| {

@@ -139,14 +139,14 @@ pub fn amplifier(
     let vgs6 = point.vgs6;
 
     // mirror: M3 as a diode, M4 with its drain at X
-    let mirror_group = MosGroup { mos: design.mirror.mos, count: design.mirror.fingers };
+    let mirror_group = MosGroup { kit: design.kit, mos: design.mirror.mos, count: design.mirror.fingers };
     let m3 = Device::new("M3", mirror_group, tables, 0.0)?;
     let (vgs3, p3) = m3.diode(half, 0.0)?;
     let p4 = m3.at(vgs3, vgs6, 0.0)?;
     let w3 = mirror_group.width_um();
 
     // pair: M1 into the diode, M2 into X
-    let pair_group = MosGroup { mos: design.pair.mos, count: design.pair.fingers };
+    let pair_group = MosGroup { kit: design.kit, mos: design.pair.mos, count: design.pair.fingers };
     let pair = Device::new("M1", pair_group, tables, 0.0)?;
     let vsb = match design.pair.well {
         Well::Vdd => vdd - tail,
@@ -273,8 +273,8 @@ fn offset(design: &Design, mismatch: &Mismatch, points: [Point; 4], i5: f64, gm1
     let systematic = -(i2 - i4) / gm1;
 
     let sigma_vt = |group: MosGroup| mismatch.sigma_vt(group.device(), group.width_um(), group.length_um());
-    let sigma_pair = sigma_vt(MosGroup { mos: design.pair.mos, count: design.pair.fingers })?;
-    let sigma_mirror = sigma_vt(MosGroup { mos: design.mirror.mos, count: design.mirror.fingers })?;
+    let sigma_pair = sigma_vt(MosGroup { kit: design.kit, mos: design.pair.mos, count: design.pair.fingers })?;
+    let sigma_mirror = sigma_vt(MosGroup { kit: design.kit, mos: design.mirror.mos, count: design.mirror.fingers })?;
     let sigma = stage::offset_sigma_v([sigma_pair, sigma_pair, sigma_mirror, sigma_mirror], gm3, gm1)?;
     Ok((systematic, sigma))
 }

@@ -16,6 +16,8 @@ Geometry comes from `design/opamp.toml`, which the sizer writes. Each cell sits 
 | `opamp_pair` | M1, M2: pfet_01v8_lvt, 48 fingers of W/L = 5/2 um each | ABBA over BAAB, one n-well, n-tap ring | `d1 d2 g1 g2 s vdd` (n-well on vdd) |
 | `opamp_mirror` | M3 (diode), M4: nfet_01v8_lvt, 4 fingers of W/L = 5/2 um each | ABBA in one row, p-tap ring | `d3 d4 vss` |
 
+The netlists give every finger the drain and source diffusion that the layout draws for it, as AD and AS in um^2 and PD and PS in um, which the kit's libraries scale by 1e-12 and 1e-6. An island is one strip W high with a source or drain region at each end and between the gates, 0.29 um wide (0.33 um at L = 0.15 um). A finger at the end of an island has the end region to itself, and two neighbours share an inner region half and half. The perimeters include the gate edge, because the kit's models set permod = 1 and take the gate edge off themselves. So an inner finger of the pair has AD = 0.725 um^2 and PD = 5.29 um, as Magic extracts it from the drawn cell. The pair and mirror netlists take their fingers from the same lists as their layouts, and the dummies, which are islands of their own, are left out. Devices that no cell draws yet (those of `opamp_bias`, and M5, M6, M7 and M9) get the diffusion of a finger drawn alone. `circuit::total_diffusion` adds up a device's diffusion from the instances that the netlist writes.
+
 ## Commands
 
 | Command | What it does |
