@@ -12,14 +12,61 @@ use super::mos::{draw_island, grid, Finger, IslandPorts};
 use super::ring::{draw_ring, ring_width};
 use super::{drop_to_rail, Layout, Rect, Transform};
 use crate::circuit::pair::{Pair, Well};
-use crate::error::Result;
-use crate::pdk::{Layer, Nm, Polarity};
+use crate::error::{Error, Result};
+use crate::pdk::{um, Layer, Nm, Polarity};
 
 const RAIL: Nm = 300;
 const RAIL_GAP: Nm = 300;
 const LINK_PITCH: Nm = 500;
 const LINK_CLEARANCE: Nm = 500;
 const RING_CLEARANCE: Nm = 400;
+
+/// N-well to p-substrate capacitance at zero bias, per area and per perimeter.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct WellCapacitance {
+    pub area_f_per_um2: f64,
+    pub perimeter_f_per_um: f64,
+}
+
+/// Magic's extraction figure, `defaultareacap nwell well dnwell dwell 120`
+/// in aF/um2, from the extract section of libs.tech/magic/sky130A.tech (line
+/// 5148 in the kit on this machine). Sign-off simulates what Magic extracts,
+/// so the model takes the same figure, and Magic states no perimeter term for
+/// the n-well. The kit's ps2nw diode card (91.6 aF/um2 and 582 aF/um before
+/// its corner factors) would put about a third more on the well.
+pub const NWELL_TO_SUBSTRATE: WellCapacitance = WellCapacitance { area_f_per_um2: 120e-18, perimeter_f_per_um: 0.0 };
+
+/// Area and perimeter of a drawn n-well.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct WellOutline {
+    pub area_um2: f64,
+    pub perimeter_um: f64,
+}
+
+/// The pair cell's n-well as its layout draws it.
+pub fn well_outline(pair: &Pair) -> Result<WellOutline> {
+    outline(&draw(pair)?)
+}
+
+/// Capacitance of the pair's n-well to the substrate at zero bias (F). It
+/// sits on vdd or on the tail, whichever net `pair.well` names.
+pub fn well_capacitance(pair: &Pair) -> Result<f64> {
+    let well = well_outline(pair)?;
+    Ok(well.area_um2 * NWELL_TO_SUBSTRATE.area_f_per_um2 + well.perimeter_um * NWELL_TO_SUBSTRATE.perimeter_f_per_um)
+}
+
+/// The n-well of a layout that draws it as one rectangle over every other
+/// n-well shape.
+fn outline(layout: &Layout) -> Result<WellOutline> {
+    let well = layout.bbox_on(Layer::Nwell).ok_or_else(|| Error::Geometry(format!("{} draws no n-well", layout.name)))?;
+    if !layout.on(Layer::Nwell).any(|shape| *shape == well) {
+        return Err(Error::Geometry(format!("the n-well of {} is not one rectangle", layout.name)));
+    }
+    Ok(WellOutline {
+        area_um2: well.area() as f64 * 1e-6,
+        perimeter_um: um(2 * (well.width() + well.height())),
+    })
+}
 
 struct Rails {
     /// Near to far from the diffusion, below the row (drains and source).
@@ -265,6 +312,75 @@ mod tests {
             let listed: Vec<&str> = island.iter().map(|f| f.device.as_str()).collect();
             assert_eq!(drawn, listed, "row {row}");
         }
+    }
+
+    /// Area of the union of rectangles, over the grid cut by their edges.
+    fn union_area(shapes: &[Rect]) -> Nm {
+        let mut xs: Vec<Nm> = shapes.iter().flat_map(|r| [r.x0, r.x1]).collect();
+        let mut ys: Vec<Nm> = shapes.iter().flat_map(|r| [r.y0, r.y1]).collect();
+        xs.sort();
+        xs.dedup();
+        ys.sort();
+        ys.dedup();
+        let mut area = 0;
+        for x in xs.windows(2) {
+            for y in ys.windows(2) {
+                let cell = Rect::new(x[0], y[0], x[1], y[1]);
+                if shapes.iter().any(|s| s.contains(&cell)) {
+                    area += cell.area();
+                }
+            }
+        }
+        area
+    }
+
+    #[test]
+    fn well_area_is_the_drawn_n_well() {
+        for (l, fingers, well) in [(2.0, 8, Well::Vdd), (2.0, 8, Well::Tail), (0.35, 4, Well::Tail), (4.0, 12, Well::Vdd)] {
+            let pair = Pair::new(Kit::Sky130, "pfet_01v8_lvt", 5.0, l, fingers).unwrap().with_well(well);
+            let layout = draw(&pair).unwrap();
+            let shapes: Vec<Rect> = layout.on(Layer::Nwell).copied().collect();
+            let outline = well_outline(&pair).unwrap();
+            assert_eq!(outline.area_um2, union_area(&shapes) as f64 * 1e-6, "L = {l}, {fingers} fingers, {well:?}");
+            let well = layout.bbox_on(Layer::Nwell).unwrap();
+            assert_eq!(outline.perimeter_um, um(2 * (well.width() + well.height())));
+            let farads = well_capacitance(&pair).unwrap();
+            assert!((farads - outline.area_um2 * 120e-18).abs() < 1e-20, "{farads}");
+        }
+    }
+
+    #[test]
+    fn well_outline_refuses_a_missing_or_split_well() {
+        let mut layout = Layout::new("no_well");
+        layout.rect(Layer::Diff, Rect::new(0, 0, 1000, 1000));
+        assert!(outline(&layout).unwrap_err().to_string().contains("draws no n-well"));
+        layout.rect(Layer::Nwell, Rect::new(0, 0, 1000, 1000));
+        layout.rect(Layer::Nwell, Rect::new(3000, 0, 4000, 1000));
+        assert!(outline(&layout).unwrap_err().to_string().contains("not one rectangle"));
+    }
+
+    /// The figure against its line in Magic's tech file, and no perimeter
+    /// term for the n-well anywhere in the extract section.
+    #[test]
+    fn well_figure_is_magics() {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for this test");
+        let path = format!("{root}/sky130A/libs.tech/magic/sky130A.tech");
+        let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{path}: {e}"));
+        let lines: Vec<&str> = text.lines().collect();
+        let extract = lines.iter().position(|l| l.trim() == "extract").expect("an extract section");
+        let words = |l: &str| l.split_whitespace().map(str::to_string).collect::<Vec<_>>();
+        let area = lines[extract..]
+            .iter()
+            .map(|l| words(l))
+            .find(|w| w.len() == 6 && w[0] == "defaultareacap" && w[1] == "nwell")
+            .expect("an n-well area term");
+        assert_eq!(area[2..5], ["well", "dnwell", "dwell"]);
+        assert_eq!(area[5].parse::<f64>().unwrap() * 1e-18, NWELL_TO_SUBSTRATE.area_f_per_um2);
+        let perimeter = lines[extract..].iter().map(|l| words(l)).any(|w| {
+            w.len() > 1 && ["defaultperimeter", "defaultsidewall", "perimc"].contains(&w[0].as_str()) && w[1].split(',').any(|t| t == "nwell")
+        });
+        assert!(!perimeter, "Magic has a perimeter term for the n-well; NWELL_TO_SUBSTRATE leaves it out");
+        assert_eq!(NWELL_TO_SUBSTRATE.perimeter_f_per_um, 0.0);
     }
 
     #[test]

@@ -18,6 +18,8 @@ Geometry comes from `design/opamp.toml`, which the sizer writes. Each cell sits 
 
 The netlists give every finger the drain and source diffusion that the layout draws for it, as AD and AS in um^2 and PD and PS in um, which the kit's libraries scale by 1e-12 and 1e-6. An island is one strip W high with a source or drain region at each end and between the gates, 0.29 um wide (0.33 um at L = 0.15 um). A finger at the end of an island has the end region to itself, and two neighbours share an inner region half and half. The perimeters include the gate edge, because the kit's models set permod = 1 and take the gate edge off themselves. So an inner finger of the pair has AD = 0.725 um^2 and PD = 5.29 um, as Magic extracts it from the drawn cell. The pair and mirror netlists take their fingers from the same lists as their layouts, and the dummies, which are islands of their own, are left out. Devices that no cell draws yet (those of `opamp_bias`, and M5, M6, M7 and M9) get the diffusion of a finger drawn alone. `circuit::total_diffusion` adds up a device's diffusion from the instances that the netlist writes.
 
+With the n-well on the tail, the well's capacitance to the substrate loads the tail node. `layout::pair::well_capacitance` gives it at zero bias from the drawn n-well and the figure that Magic's extraction uses for n-well over substrate, 120 aF/um^2 with no perimeter term. The committed pair's well is 2360 um^2, which gives 283 fF. The kit's ps2nw diode card would put about a third more on it.
+
 ## Commands
 
 | Command | What it does |
