@@ -68,7 +68,7 @@ fn loop_model_matches_ngspice() {
         let magnitude = 20.0 * gain.norm().log10();
         let spice_magnitude = figure(&spice, &format!("mag_{name}"));
         let spice_phase = figure(&spice, &format!("phase_{name}"));
-        let phase = gain.arg_deg() + 360.0 * ((spice_phase - gain.arg_deg()) / 360.0).round();
+        let phase = gain.arg().to_degrees() + 360.0 * ((spice_phase - gain.arg().to_degrees()) / 360.0).round();
         println!(
             "{f_hz:e} Hz: model {magnitude:.3} dB {phase:.3} deg, ngspice {spice_magnitude:.3} dB {spice_phase:.3} deg"
         );

@@ -1,6 +1,9 @@
+mod common;
+
 use std::path::{Path, PathBuf};
 
 use avenull::tables::probe::{self, ByGmId, Sample, TableSet, CHARGES, DIAGONAL, LIMITS};
+use common::pending_lists;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -13,13 +16,6 @@ const LISTED_MISSES: &[(&str, &str)] = &[
     // from 22.8 to 21.6 1/V over 0.1 V of VSG (pfet_01v8_lvt, VBS 0.8 to 1 V, -40 C)
     ("g31", "vgs_by_gm_id"),
 ];
-
-/// True when signoff/pending has a row with this key.
-fn pending_lists(key: &str) -> bool {
-    let path = root().join("signoff/pending");
-    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
-    text.lines().any(|line| line.split_whitespace().next() == Some(key))
-}
 
 fn read_points(path: &Path) -> Vec<Sample> {
     let text = std::fs::read_to_string(path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));

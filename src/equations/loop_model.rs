@@ -1,78 +1,316 @@
-//! The two-stage amplifier as a linear network, solved by nodal analysis at
-//! each frequency. In unity feedback the loop gain is the open-loop gain
-//! v(out) / v(id), because the feedback reaches a MOS gate and loads nothing.
-//! The nodes are the mirror node (M3's diode and M4's gate), X, the node
-//! between Rz and Cc, and the output.
+//! The amplifier as a linear network of conductances, capacitances and
+//! transconductances, solved by nodal analysis at each frequency. The loop
+//! gain is read either with one input node held at 1 V, or across a break in
+//! the feedback wire by Middlebrook's two injections, as the loop bench does.
 
-use std::ops::{Add, Div, Mul, Neg, Sub};
+use nalgebra::{DMatrix, DVector};
+use num_complex::Complex64;
 
 use super::{non_negative, positive, TWO_PI};
 use crate::error::{Error, Result};
 
+/// A node of the network, or None for AC ground.
+pub type Node = Option<usize>;
+
+/// How the loop gain is read.
 #[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Complex {
-    pub re: f64,
-    pub im: f64,
+pub enum Probe {
+    /// `input` held at 1 V; the loop gain is v(output), negated when inverting.
+    Forced { input: usize, output: usize, inverting: bool },
+    /// The feedback wire from `output` to `input` is cut: a voltage in series
+    /// and a current into `output`, combined as T = (Tv Ti - 1) / (Tv + Ti + 2).
+    Break { output: usize, input: usize },
 }
 
-impl Complex {
-    pub const ZERO: Complex = Complex { re: 0.0, im: 0.0 };
+/// Small-signal values of one transistor (all its fingers) in SI units.
+/// `charge[i][j]` is dQi/dVj over gate, drain and source, with the overlaps
+/// and the junctions of zero diffusion; the bulk row and column follow from
+/// the sums. `c_db` and `c_sb` are the junctions of the drawn diffusion.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct MosSignal {
+    pub gm: f64,
+    pub gds: f64,
+    pub gmb: f64,
+    pub charge: [[f64; 3]; 3],
+    pub c_db: f64,
+    pub c_sb: f64,
+}
 
-    pub fn new(re: f64, im: f64) -> Complex {
-        Complex { re, im }
+/// Rows and columns of `MosSignal::charge`
+pub const GATE: usize = 0;
+pub const DRAIN: usize = 1;
+pub const SOURCE: usize = 2;
+
+impl MosSignal {
+    /// The charge matrix from capacitances in the tables' sense: the diagonal
+    /// as dQi/dVi and the rest as -dQi/dVj, each a row of (g, d, s).
+    pub fn from_capacitances(gm: f64, gds: f64, gmb: f64, c: [[f64; 3]; 3]) -> MosSignal {
+        let mut charge = [[0.0; 3]; 3];
+        for (i, row) in c.iter().enumerate() {
+            for (j, value) in row.iter().enumerate() {
+                charge[i][j] = if i == j { *value } else { -value };
+            }
+        }
+        MosSignal { gm, gds, gmb, charge, c_db: 0.0, c_sb: 0.0 }
     }
 
-    pub fn norm(self) -> f64 {
-        self.re.hypot(self.im)
+    /// Adds another device's values, as for fingers in parallel.
+    pub fn plus(&self, other: &MosSignal) -> MosSignal {
+        let mut charge = self.charge;
+        for (row, other_row) in charge.iter_mut().zip(other.charge) {
+            for (value, other_value) in row.iter_mut().zip(other_row) {
+                *value += other_value;
+            }
+        }
+        MosSignal {
+            gm: self.gm + other.gm,
+            gds: self.gds + other.gds,
+            gmb: self.gmb + other.gmb,
+            charge,
+            c_db: self.c_db + other.c_db,
+            c_sb: self.c_sb + other.c_sb,
+        }
     }
 
-    /// Phase in degrees, in (-180, 180].
-    pub fn arg_deg(self) -> f64 {
-        self.im.atan2(self.re).to_degrees()
+    /// The same device with drain and source exchanged.
+    pub fn reversed(&self) -> MosSignal {
+        let order = [GATE, SOURCE, DRAIN];
+        let charge = order.map(|i| order.map(|j| self.charge[i][j]));
+        MosSignal { charge, c_db: self.c_sb, c_sb: self.c_db, ..*self }
+    }
+
+    /// The whole 4 by 4 matrix over gate, drain, source and bulk.
+    pub fn full_charge(&self) -> [[f64; 4]; 4] {
+        let mut full = [[0.0; 4]; 4];
+        for i in 0..3 {
+            full[i][..3].copy_from_slice(&self.charge[i]);
+            full[i][3] = -self.charge[i].iter().sum::<f64>();
+        }
+        for j in 0..4 {
+            full[3][j] = -(0..3).map(|i| full[i][j]).sum::<f64>();
+        }
+        full
+    }
+
+    pub fn check(&self, name: &str) -> Result<()> {
+        let values = [self.gm, self.gds, self.gmb, self.c_db, self.c_sb];
+        let finite = values.iter().chain(self.charge.iter().flatten()).all(|v| v.is_finite());
+        if !finite || self.gds < 0.0 || self.c_db < 0.0 || self.c_sb < 0.0 || self.charge[GATE][GATE] < 0.0 {
+            return Err(Error::Loop(format!("{name} has small-signal values that no transistor has: {self:?}")));
+        }
+        Ok(())
     }
 }
 
-impl Add for Complex {
-    type Output = Complex;
-    fn add(self, other: Complex) -> Complex {
-        Complex::new(self.re + other.re, self.im + other.im)
+/// A network of `size` nodes, with G + sC as its admittance matrix.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Circuit {
+    size: usize,
+    g: Vec<f64>,
+    c: Vec<f64>,
+    probe: Probe,
+}
+
+impl Circuit {
+    pub fn new(size: usize, probe: Probe) -> Circuit {
+        Circuit { size, g: vec![0.0; size * size], c: vec![0.0; size * size], probe }
+    }
+
+    pub fn probe(&self) -> Probe {
+        self.probe
+    }
+
+    /// Current into `row` of g V(col) + s c V(col).
+    pub fn entry(&mut self, row: Node, col: Node, g: f64, c: f64) {
+        if let (Some(row), Some(col)) = (row, col) {
+            self.g[row * self.size + col] += g;
+            self.c[row * self.size + col] += c;
+        }
+    }
+
+    /// A conductance and a capacitance in parallel between `a` and `b`.
+    pub fn branch(&mut self, a: Node, b: Node, g: f64, c: f64) {
+        self.entry(a, a, g, c);
+        self.entry(b, b, g, c);
+        self.entry(a, b, -g, -c);
+        self.entry(b, a, -g, -c);
+    }
+
+    /// A current gm (V(plus) - V(minus)) from `from` through the element into `to`.
+    pub fn transconductance(&mut self, from: Node, to: Node, plus: Node, minus: Node, gm: f64) {
+        self.entry(from, plus, gm, 0.0);
+        self.entry(from, minus, -gm, 0.0);
+        self.entry(to, plus, -gm, 0.0);
+        self.entry(to, minus, gm, 0.0);
+    }
+
+    /// A transistor at drain, gate, source and bulk.
+    pub fn mos(&mut self, [d, g, s, b]: [Node; 4], signal: &MosSignal) {
+        self.transconductance(d, s, g, s, signal.gm);
+        self.transconductance(d, s, d, s, signal.gds);
+        self.transconductance(d, s, b, s, signal.gmb);
+        let terminals = [g, d, s, b];
+        let full = signal.full_charge();
+        for (i, row) in terminals.iter().enumerate() {
+            for (j, col) in terminals.iter().enumerate() {
+                self.entry(*row, *col, 0.0, full[i][j]);
+            }
+        }
+        self.branch(d, b, 0.0, signal.c_db);
+        self.branch(s, b, 0.0, signal.c_sb);
+    }
+
+    fn matrix(&self, f_hz: f64, extra: usize) -> DMatrix<Complex64> {
+        let n = self.size + extra;
+        let w = TWO_PI * f_hz;
+        let mut a = DMatrix::from_element(n, n, Complex64::new(0.0, 0.0));
+        for row in 0..self.size {
+            for col in 0..self.size {
+                let k = row * self.size + col;
+                a[(row, col)] = Complex64::new(self.g[k], w * self.c[k]);
+            }
+        }
+        a
+    }
+
+    fn singular(f_hz: f64) -> Error {
+        Error::Loop(format!("the network is singular at {f_hz:e} Hz"))
+    }
+
+    /// Loop gain at `f_hz` (0 for DC).
+    pub fn gain(&self, f_hz: f64) -> Result<Complex64> {
+        non_negative("frequency", f_hz, "Hz")?;
+        let one = Complex64::new(1.0, 0.0);
+        match self.probe {
+            Probe::Forced { input, output, inverting } => {
+                let mut a = self.matrix(f_hz, 0);
+                let mut rhs = DVector::from_element(self.size, Complex64::new(0.0, 0.0));
+                for col in 0..self.size {
+                    a[(input, col)] = Complex64::new(0.0, 0.0);
+                }
+                a[(input, input)] = one;
+                rhs[input] = one;
+                let v = a.lu().solve(&rhs).ok_or_else(|| Circuit::singular(f_hz))?;
+                Ok(if inverting { -v[output] } else { v[output] })
+            }
+
+            Probe::Break { output, input } => {
+                // a voltage source from input (+) to output, its current j as one more unknown
+                let n = self.size;
+                let mut a = self.matrix(f_hz, 1);
+                a[(input, n)] = one;
+                a[(output, n)] = -one;
+                a[(n, input)] = one;
+                a[(n, output)] = -one;
+                let mut rhs = DMatrix::from_element(n + 1, 2, Complex64::new(0.0, 0.0));
+                rhs[(n, 0)] = one;
+                rhs[(output, 1)] = one;
+                let v = a.lu().solve(&rhs).ok_or_else(|| Circuit::singular(f_hz))?;
+                let tv = -v[(output, 0)] / v[(input, 0)];
+                // iy flows from the output into the input through the source,
+                // and 1 / Ti = iy / (1 - iy) stays finite at DC
+                let iy = -v[(n, 1)];
+                let inverse_ti = iy / (one - iy);
+                Ok((tv - inverse_ti) / (one + (tv + 2.0) * inverse_ti))
+            }
+        }
+        .and_then(|gain: Complex64| {
+            if gain.re.is_finite() && gain.im.is_finite() {
+                Ok(gain)
+            } else {
+                Err(Circuit::singular(f_hz))
+            }
+        })
+    }
+
+    /// DC gain, unity-gain frequency and phase margin. The loop must start
+    /// above unity and cross it exactly once inside the scan.
+    pub fn analyse(&self) -> Result<LoopFigures> {
+        let dc = self.gain(0.0)?;
+        if !(dc.re > 0.0 && dc.im.abs() <= 1e-9 * dc.re) {
+            return Err(Error::Loop(format!("the DC loop gain {} + {}j is not positive and real", dc.re, dc.im)));
+        }
+        if dc.re <= 1.0 {
+            return Err(Error::Loop(format!("the DC loop gain {} is not above unity", dc.re)));
+        }
+
+        let mut scan = Vec::with_capacity(SCAN_DECADES * POINTS_PER_DECADE + 1);
+        let mut phase = 0.0;
+        for index in 0..=SCAN_DECADES * POINTS_PER_DECADE {
+            let f_hz = SCAN_FROM_HZ * 10f64.powf(index as f64 / POINTS_PER_DECADE as f64);
+            let gain = self.gain(f_hz)?;
+            phase = unwrap(gain.arg().to_degrees(), phase);
+            scan.push((f_hz, gain.norm(), phase));
+        }
+
+        let (first, last) = (scan[0], scan[scan.len() - 1]);
+        if first.1 <= 1.0 {
+            return Err(Error::Loop(format!("the loop gain is already below unity at {SCAN_FROM_HZ:e} Hz")));
+        }
+        if last.1 >= 1.0 {
+            return Err(Error::Loop(format!(
+                "the loop gain is still {:.3} at {:e} Hz, with no unity crossing",
+                last.1, last.0
+            )));
+        }
+        let crossings: Vec<usize> = (1..scan.len()).filter(|&i| (scan[i - 1].1 >= 1.0) != (scan[i].1 >= 1.0)).collect();
+        if crossings.len() != 1 {
+            let list: Vec<String> = crossings.iter().map(|&i| format!("{:.4e} Hz", scan[i].0)).collect();
+            return Err(Error::Loop(format!(
+                "the loop gain crosses unity {} times, near {}",
+                crossings.len(),
+                list.join(", ")
+            )));
+        }
+
+        // bisection in log frequency between the two scan points around the crossing
+        let index = crossings[0];
+        let (mut low, mut high) = (scan[index - 1].0.ln(), scan[index].0.ln());
+        for _ in 0..BISECTIONS {
+            let middle = 0.5 * (low + high);
+            if self.gain(middle.exp())?.norm() >= 1.0 {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        let ugf_hz = (0.5 * (low + high)).exp();
+        let phase = unwrap(self.gain(ugf_hz)?.arg().to_degrees(), scan[index - 1].2);
+        Ok(LoopFigures { dc_gain: dc.re, ugf_hz, pm_deg: 180.0 + phase })
     }
 }
 
-impl Sub for Complex {
-    type Output = Complex;
-    fn sub(self, other: Complex) -> Complex {
-        Complex::new(self.re - other.re, self.im - other.im)
+/// What the loop model reports: DC loop gain as a ratio, the unity-gain
+/// frequency and the phase margin.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct LoopFigures {
+    pub dc_gain: f64,
+    pub ugf_hz: f64,
+    pub pm_deg: f64,
+}
+
+impl LoopFigures {
+    pub fn dc_gain_db(&self) -> f64 {
+        20.0 * self.dc_gain.log10()
     }
 }
 
-impl Mul for Complex {
-    type Output = Complex;
-    fn mul(self, other: Complex) -> Complex {
-        Complex::new(self.re * other.re - self.im * other.im, self.re * other.im + self.im * other.re)
-    }
+// The scan runs over fixed points, 40 a decade from 1 mHz to 1 THz, and
+// each crossing is then bisected a fixed number of times.
+const SCAN_FROM_HZ: f64 = 1e-3;
+const SCAN_DECADES: usize = 15;
+const POINTS_PER_DECADE: usize = 40;
+const BISECTIONS: usize = 60;
+
+/// The branch of `raw` (deg) nearest to `previous`.
+fn unwrap(raw: f64, previous: f64) -> f64 {
+    raw + 360.0 * ((previous - raw) / 360.0).round()
 }
 
-impl Div for Complex {
-    type Output = Complex;
-    fn div(self, other: Complex) -> Complex {
-        let scale = other.re * other.re + other.im * other.im;
-        Complex::new(
-            (self.re * other.re + self.im * other.im) / scale,
-            (self.im * other.re - self.re * other.im) / scale,
-        )
-    }
-}
-
-impl Neg for Complex {
-    type Output = Complex;
-    fn neg(self) -> Complex {
-        Complex::new(-self.re, -self.im)
-    }
-}
-
-/// Small-signal values of the amplifier in SI units. `c_load` is everything
-/// on the output (CL and the drains), `c_x` everything on X apart from Cc.
+/// The textbook network of the two-stage amplifier: lumped values on the
+/// mirror node, X, the node between Rz and Cc and the output, with the
+/// pair's tail as a node of its own when given. `c_load` is everything on
+/// the output (CL and the drains), `c_x` everything on X apart from Cc.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct LoopNetwork {
     pub gm1: f64,
@@ -111,33 +349,13 @@ pub struct TailNode {
     pub g_tail: f64,
 }
 
-/// What the loop model reports: DC loop gain as a ratio, the unity-gain
-/// frequency and the phase margin.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct LoopFigures {
-    pub dc_gain: f64,
-    pub ugf_hz: f64,
-    pub pm_deg: f64,
-}
-
-impl LoopFigures {
-    pub fn dc_gain_db(&self) -> f64 {
-        20.0 * self.dc_gain.log10()
-    }
-}
-
-// The scan runs over fixed points, 40 a decade from 1 mHz to 1 THz, and
-// each crossing is then bisected a fixed number of times.
-const SCAN_FROM_HZ: f64 = 1e-3;
-const SCAN_DECADES: usize = 15;
-const POINTS_PER_DECADE: usize = 40;
-const BISECTIONS: usize = 60;
-
+// nodes of the textbook network
 const MIRROR: usize = 0;
 const X: usize = 1;
 const Y: usize = 2;
 const OUT: usize = 3;
 const TAIL: usize = 4;
+const INPUT: usize = 5;
 
 impl LoopNetwork {
     pub fn check(&self) -> Result<()> {
@@ -162,169 +380,60 @@ impl LoopNetwork {
         Ok(())
     }
 
-    /// Loop gain at `f_hz` (0 for DC).
-    pub fn gain(&self, f_hz: f64) -> Result<Complex> {
+    /// The network with its probe: 1 V across the inputs without a tail
+    /// node, or 1 V on inn with inp and the well at AC ground.
+    pub fn circuit(&self) -> Result<Circuit> {
         self.check()?;
-        non_negative("frequency", f_hz, "Hz")?;
-        self.solve(f_hz)
-    }
-
-    fn solve(&self, f_hz: f64) -> Result<Complex> {
-        let s = Complex::new(0.0, TWO_PI * f_hz);
-        let real = |value: f64| Complex::new(value, 0.0);
-        let mut y = [[Complex::ZERO; 5]; 5];
-        let mut current = [Complex::ZERO; 5];
-
+        let inverting = self.tail.is_some();
+        let mut circuit = Circuit::new(6, Probe::Forced { input: INPUT, output: OUT, inverting });
         match &self.tail {
-            // half the pair's signal current into the mirror, half out of X, for 1 V across the inputs
+            // half the pair's signal current into the mirror, half out of X
             None => {
-                current[MIRROR] = real(self.gm1 / 2.0);
-                current[X] = real(-self.gm1 / 2.0);
-                y[TAIL][TAIL] = real(1.0);
+                circuit.transconductance(Some(X), Some(MIRROR), Some(INPUT), None, self.gm1 / 2.0);
+                circuit.branch(Some(TAIL), None, 1.0, 0.0);
             }
 
-            // 1 V on inn, inp and the well at AC ground; each device gives
-            // gm1 (v_tail - v_gate) + gmb1 v_tail to its drain
+            // each device gives gm1 (v_tail - v_gate) + gmb1 v_tail to its drain
             Some(t) => {
-                let source = real(self.gm1 + t.gmb1);
-                y[MIRROR][TAIL] = -source;
-                current[MIRROR] = real(-self.gm1) + s * real(t.c_gd);
-                y[MIRROR][MIRROR] = s * real(t.c_gd);
-                y[X][TAIL] = -source;
-                y[TAIL][TAIL] = real(2.0) * source + real(t.g_tail) + s * real(t.c_tail + 2.0 * t.c_gs);
-                current[TAIL] = real(self.gm1) + s * real(t.c_gs);
+                circuit.transconductance(None, Some(MIRROR), Some(TAIL), Some(INPUT), self.gm1);
+                circuit.transconductance(None, Some(X), Some(TAIL), None, self.gm1);
+                circuit.transconductance(None, Some(MIRROR), Some(TAIL), None, t.gmb1);
+                circuit.transconductance(None, Some(X), Some(TAIL), None, t.gmb1);
+                circuit.transconductance(Some(TAIL), None, Some(TAIL), Some(INPUT), self.gm1);
+                circuit.transconductance(Some(TAIL), None, Some(TAIL), None, self.gm1 + 2.0 * t.gmb1);
+                circuit.branch(Some(TAIL), Some(INPUT), 0.0, t.c_gs);
+                circuit.branch(Some(TAIL), None, t.g_tail, t.c_tail + t.c_gs);
+                circuit.branch(Some(MIRROR), Some(INPUT), 0.0, t.c_gd);
             }
         }
 
-        // M3 as a diode, M4 pulling out of X
-        y[MIRROR][MIRROR] = y[MIRROR][MIRROR] + real(self.gm3) + s * real(self.c_mirror);
-        y[X][MIRROR] = real(self.gm3);
-        y[X][X] = real(self.g_x) + s * real(self.c_x);
-
-        // M6 pulling out of the output
-        y[OUT][X] = real(self.gm6);
-        y[OUT][OUT] = real(self.g_out) + s * real(self.c_load);
-
-        stamp(&mut y, X, OUT, s * real(self.c_xo));
+        // M3 as a diode, M4 pulling out of X, M6 pulling out of the output
+        circuit.branch(Some(MIRROR), None, self.gm3, self.c_mirror);
+        circuit.transconductance(Some(X), None, Some(MIRROR), None, self.gm3);
+        circuit.branch(Some(X), None, self.g_x, self.c_x);
+        circuit.transconductance(Some(OUT), None, Some(X), None, self.gm6);
+        circuit.branch(Some(OUT), None, self.g_out, self.c_load);
+        circuit.branch(Some(X), Some(OUT), 0.0, self.c_xo);
 
         // Rz from X to the middle node and Cc on to the output, or Cc alone
-        let cc = s * real(self.cc);
-        let far = if self.rz > 0.0 {
-            let gz = real(1.0 / self.rz);
-            stamp(&mut y, X, Y, gz);
-            Y
+        if self.rz > 0.0 {
+            circuit.branch(Some(X), Some(Y), 1.0 / self.rz, 0.0);
+            circuit.branch(Some(Y), Some(OUT), 0.0, self.cc);
         } else {
-            y[Y][Y] = real(1.0);
-            X
-        };
-        stamp(&mut y, far, OUT, cc);
-
-        let voltages =
-            solve_linear(y, current).ok_or_else(|| Error::Loop(format!("the network is singular at {f_hz:e} Hz")))?;
-
-        // driven at inn, the loop gain is -v(out) / v(inn)
-        Ok(if self.tail.is_some() { -voltages[OUT] } else { voltages[OUT] })
+            circuit.branch(Some(Y), None, 1.0, 0.0);
+            circuit.branch(Some(X), Some(OUT), 0.0, self.cc);
+        }
+        Ok(circuit)
     }
 
-    /// DC gain, unity-gain frequency and phase margin. The loop must start
-    /// above unity and cross it exactly once inside the scan.
+    /// Loop gain at `f_hz` (0 for DC).
+    pub fn gain(&self, f_hz: f64) -> Result<Complex64> {
+        self.circuit()?.gain(f_hz)
+    }
+
     pub fn analyse(&self) -> Result<LoopFigures> {
-        self.check()?;
-        let dc = self.solve(0.0)?;
-        if !(dc.re > 0.0 && dc.im.abs() <= 1e-9 * dc.re) {
-            return Err(Error::Loop(format!("the DC loop gain {} + {}j is not positive and real", dc.re, dc.im)));
-        }
-        if dc.re <= 1.0 {
-            return Err(Error::Loop(format!("the DC loop gain {} is not above unity", dc.re)));
-        }
-
-        let mut scan = Vec::with_capacity(SCAN_DECADES * POINTS_PER_DECADE + 1);
-        let mut phase = 0.0;
-        for index in 0..=SCAN_DECADES * POINTS_PER_DECADE {
-            let f_hz = SCAN_FROM_HZ * 10f64.powf(index as f64 / POINTS_PER_DECADE as f64);
-            let gain = self.solve(f_hz)?;
-            phase = unwrap(gain.arg_deg(), phase);
-            scan.push((f_hz, gain.norm(), phase));
-        }
-
-        let (first, last) = (scan[0], scan[scan.len() - 1]);
-        if first.1 <= 1.0 {
-            return Err(Error::Loop(format!("the loop gain is already below unity at {SCAN_FROM_HZ:e} Hz")));
-        }
-        if last.1 >= 1.0 {
-            return Err(Error::Loop(format!(
-                "the loop gain is still {:.3} at {:e} Hz, with no unity crossing",
-                last.1, last.0
-            )));
-        }
-        let crossings: Vec<usize> = (1..scan.len()).filter(|&i| (scan[i - 1].1 >= 1.0) != (scan[i].1 >= 1.0)).collect();
-        if crossings.len() != 1 {
-            let list: Vec<String> = crossings.iter().map(|&i| format!("{:.4e} Hz", scan[i].0)).collect();
-            return Err(Error::Loop(format!(
-                "the loop gain crosses unity {} times, near {}",
-                crossings.len(),
-                list.join(", ")
-            )));
-        }
-
-        // bisection in log frequency between the two scan points around the crossing
-        let index = crossings[0];
-        let (mut low, mut high) = (scan[index - 1].0.ln(), scan[index].0.ln());
-        for _ in 0..BISECTIONS {
-            let middle = 0.5 * (low + high);
-            if self.solve(middle.exp())?.norm() >= 1.0 {
-                low = middle;
-            } else {
-                high = middle;
-            }
-        }
-        let ugf_hz = (0.5 * (low + high)).exp();
-        let phase = unwrap(self.solve(ugf_hz)?.arg_deg(), scan[index - 1].2);
-        Ok(LoopFigures { dc_gain: dc.re, ugf_hz, pm_deg: 180.0 + phase })
+        self.circuit()?.analyse()
     }
-}
-
-/// The branch of `raw` (deg) nearest to `previous`.
-fn unwrap(raw: f64, previous: f64) -> f64 {
-    raw + 360.0 * ((previous - raw) / 360.0).round()
-}
-
-/// Stamps an admittance between nodes `a` and `b`.
-fn stamp<const N: usize>(y: &mut [[Complex; N]; N], a: usize, b: usize, admittance: Complex) {
-    y[a][a] = y[a][a] + admittance;
-    y[b][b] = y[b][b] + admittance;
-    y[a][b] = y[a][b] - admittance;
-    y[b][a] = y[b][a] - admittance;
-}
-
-/// Gaussian elimination with partial pivoting. None for a singular matrix.
-fn solve_linear<const N: usize>(mut a: [[Complex; N]; N], mut b: [Complex; N]) -> Option<[Complex; N]> {
-    for column in 0..N {
-        let pivot = (column..N).max_by(|&i, &j| a[i][column].norm().total_cmp(&a[j][column].norm()))?;
-        let size = a[pivot][column].norm();
-        if size == 0.0 || !size.is_finite() {
-            return None;
-        }
-        a.swap(column, pivot);
-        b.swap(column, pivot);
-        for row in column + 1..N {
-            let factor = a[row][column] / a[column][column];
-            for k in column..N {
-                a[row][k] = a[row][k] - factor * a[column][k];
-            }
-            b[row] = b[row] - factor * b[column];
-        }
-    }
-
-    let mut x = [Complex::ZERO; N];
-    for row in (0..N).rev() {
-        let mut sum = b[row];
-        for k in row + 1..N {
-            sum = sum - a[row][k] * x[k];
-        }
-        x[row] = sum / a[row][row];
-    }
-    x.iter().all(|v| v.re.is_finite() && v.im.is_finite()).then_some(x)
 }
 
 #[cfg(test)]
@@ -514,15 +623,92 @@ mod tests {
         }
     }
 
+    /// One stage gm into g and CL, with the break from its output back to
+    /// its input, which loads the output with `c_in`
+    fn one_stage(c_in: f64, probe: Probe) -> Circuit {
+        let (output, input) = (0, 1);
+        let mut circuit = Circuit::new(2, probe);
+        circuit.transconductance(Some(output), None, Some(input), None, 1e-3);
+        circuit.branch(Some(output), None, 1e-5, 1e-12);
+        circuit.branch(Some(input), None, 0.0, c_in);
+        circuit
+    }
+
     #[test]
-    fn solver_matches_a_hand_system() {
-        let a = [[Complex::new(2.0, 1.0), Complex::new(1.0, 0.0)], [Complex::new(0.0, 1.0), Complex::new(3.0, 0.0)]];
-        let x = [Complex::new(1.0, -1.0), Complex::new(0.5, 2.0)];
-        let b = [a[0][0] * x[0] + a[0][1] * x[1], a[1][0] * x[0] + a[1][1] * x[1]];
-        let solved = solve_linear(a, b).unwrap();
-        for (got, want) in solved.iter().zip(x) {
-            assert!((*got - want).norm() < 1e-12, "{got:?} against {want:?}");
+    fn break_counts_the_load_of_the_input() {
+        let forced = one_stage(0.0, Probe::Forced { input: 1, output: 0, inverting: true });
+        let cut = one_stage(0.0, Probe::Break { output: 0, input: 1 });
+        let loaded = one_stage(0.5e-12, Probe::Break { output: 0, input: 1 });
+        for f_hz in [0.0, 1e5, 1e7, 1e9] {
+            let s = Complex64::new(0.0, TWO_PI * f_hz);
+            let hand = Complex64::new(1e-3, 0.0) / (s * 1.5e-12 + 1e-5);
+            let (a, b) = (forced.gain(f_hz).unwrap(), cut.gain(f_hz).unwrap());
+            assert!((a - b).norm() < 1e-9 * a.norm(), "{f_hz} Hz: {a} against {b}");
+            let c = loaded.gain(f_hz).unwrap();
+            assert!((c - hand).norm() < 1e-9 * hand.norm(), "{f_hz} Hz: {c} against {hand}");
         }
-        assert!(solve_linear([[Complex::ZERO; 2]; 2], b).is_none());
+        let figures = loaded.analyse().unwrap();
+        let hand_ugf = (1e-3f64.powi(2) - 1e-5f64.powi(2)).sqrt() / (TWO_PI * 1.5e-12);
+        assert!(off(figures.ugf_hz, hand_ugf) < 1e-6, "{} against {hand_ugf}", figures.ugf_hz);
+        assert!(off(figures.dc_gain, 100.0) < 1e-9);
+    }
+
+    #[test]
+    fn charge_matrix_rows_and_columns_sum_to_zero() {
+        // a pair finger at tt as ngspice reports it (fF)
+        let c = [[40.4, 0.0025, 31.1], [11.12, 0.0035, -14.75], [16.67, -0.0009, 22.1]];
+        let signal = MosSignal::from_capacitances(1.5e-5, 1e-7, 3.6e-6, c.map(|row| row.map(|v| v * 1e-15)));
+        assert!(off(signal.charge[GATE][SOURCE], -31.1e-15) < 1e-12);
+        assert!(off(signal.charge[SOURCE][SOURCE], 22.1e-15) < 1e-12);
+        let full = signal.full_charge();
+        for i in 0..4 {
+            let row: f64 = full[i].iter().sum();
+            let col: f64 = (0..4).map(|k| full[k][i]).sum();
+            assert!(row.abs() < 1e-27 && col.abs() < 1e-27, "{i}: {row} {col}");
+        }
+        // the bulk takes what the gate does not give the source or drain
+        assert!(off(full[GATE][3], -(40.4 - 0.0025 - 31.1) * 1e-15) < 1e-9);
+    }
+
+    #[test]
+    fn reversed_device_swaps_drain_and_source() {
+        let c = [[3.0, 1.0, 2.0], [0.5, 4.0, -1.5], [1.5, -0.25, 5.0]];
+        let signal = MosSignal { c_db: 7.0, c_sb: 8.0, ..MosSignal::from_capacitances(1.0, 2.0, 3.0, c) };
+        let reversed = signal.reversed();
+        assert_eq!(reversed.charge[DRAIN][DRAIN], 5.0);
+        assert_eq!(reversed.charge[GATE][DRAIN], -2.0);
+        assert_eq!(reversed.charge[DRAIN][SOURCE], 0.25);
+        assert_eq!((reversed.c_db, reversed.c_sb), (8.0, 7.0));
+        assert_eq!(reversed.reversed(), signal);
+    }
+
+    #[test]
+    fn common_source_device_gives_gm_over_gds() {
+        let signal = MosSignal { gm: 2e-3, gds: 1e-5, gmb: 3e-4, ..MosSignal::default() };
+        let mut circuit = Circuit::new(2, Probe::Forced { input: 1, output: 0, inverting: true });
+        circuit.mos([Some(0), Some(1), None, None], &signal);
+        let gain = circuit.gain(0.0).unwrap();
+        assert!(off(gain.re, 200.0) < 1e-12, "{gain}");
+
+        // a source follower from the gate: gm / (gm + gmb + gds)
+        let mut follower = Circuit::new(2, Probe::Forced { input: 1, output: 0, inverting: false });
+        follower.mos([None, Some(1), Some(0), None], &signal);
+        let hand = 2e-3 / (2e-3 + 3e-4 + 1e-5);
+        assert!(off(follower.gain(0.0).unwrap().re, hand) < 1e-12);
+    }
+
+    #[test]
+    fn garbled_device_values_refused() {
+        let nan = MosSignal { gm: f64::NAN, ..MosSignal::default() };
+        assert!(nan.check("M6").unwrap_err().to_string().contains("M6"));
+        let negative = MosSignal { c_db: -1e-15, ..MosSignal::default() };
+        assert!(negative.check("M1").is_err());
+        assert!(MosSignal::default().check("M1").is_ok());
+    }
+
+    #[test]
+    fn singular_network_refused() {
+        let circuit = Circuit::new(2, Probe::Break { output: 0, input: 1 });
+        assert!(matches!(circuit.gain(1e3), Err(Error::Loop(_))));
     }
 }

@@ -2,13 +2,15 @@
 //! small-signal model of its loop. Nothing here assumes square law unless the
 //! function's name says so.
 
+pub mod amplifier;
 pub mod bias;
 pub mod loop_model;
 pub mod miller;
 pub mod stage;
 pub mod triode;
 
-pub use loop_model::{Complex, LoopFigures, LoopNetwork, TailNode};
+pub use loop_model::{Circuit, LoopFigures, LoopNetwork, MosSignal, Probe, TailNode};
+pub use amplifier::Amplifier;
 pub use miller::MillerNetwork;
 
 use crate::error::{Error, Result};

@@ -12,7 +12,7 @@ use crate::design::Design;
 use crate::error::{Error, Result};
 use crate::pdk::DeviceKind;
 use crate::spec::Corner;
-use crate::tables::{gmid_table_name, table_name, Capacitor, FINGER_W_UM, GmIdTable, Mismatch, Passives, Point, Resistor, TriodeTable};
+use crate::tables::{gmid_table_name, table_name, Capacitor, FINGER_W_UM, GmIdTable, JunctionTable, Mismatch, Passives, Point, Resistor, TriodeTable};
 
 /// Step limits of the solves.
 const DIODE_STEPS: usize = 60;
@@ -123,6 +123,7 @@ pub struct CornerTables {
     pub corner: Corner,
     gmid: BTreeMap<DeviceKind, GmIdTable>,
     triode: BTreeMap<DeviceKind, TriodeTable>,
+    junction: BTreeMap<DeviceKind, JunctionTable>,
     pub resistor: Resistor,
     pub capacitor: Capacitor,
 }
@@ -132,6 +133,12 @@ impl CornerTables {
         self.gmid.get(&kind).ok_or_else(|| Error::Query(format!("corner {}: no gm/ID table of {}", self.corner.name, kind.short_name())))
     }
 
+    pub(crate) fn junction(&self, kind: DeviceKind) -> Result<&JunctionTable> {
+        self.junction
+            .get(&kind)
+            .ok_or_else(|| Error::Query(format!("corner {}: no junction table of {}", self.corner.name, kind.short_name())))
+    }
+
     pub(crate) fn triode(&self, kind: DeviceKind) -> Result<&TriodeTable> {
         self.triode
             .get(&kind)
@@ -139,7 +146,7 @@ impl CornerTables {
     }
 }
 
-/// Where the tables live: gmid/, triode/, passives/ and mismatch/ under one folder.
+/// Where the tables live: gmid/, triode/, junction/, passives/ and mismatch/ under one folder.
 pub struct Tables {
     root: PathBuf,
     pub passives: Passives,
@@ -168,9 +175,12 @@ impl Tables {
         kinds.sort();
         kinds.dedup();
         let mut gmid = BTreeMap::new();
+        let mut junction = BTreeMap::new();
         for kind in kinds {
             let path = self.table(corner, "gmid", kind, gmid_table_name)?;
             gmid.insert(kind, GmIdTable::load(&path)?);
+            let path = self.table(corner, "junction", kind, table_name)?;
+            junction.insert(kind, JunctionTable::load(&path)?);
         }
         let mut triode = BTreeMap::new();
         for kind in [design.m9.kind(), PFET_RZ] {
@@ -179,7 +189,7 @@ impl Tables {
         }
         let resistor = self.passives.resistor(&corner.res, design.bias.rb.w_um())?.clone();
         let capacitor = self.passives.capacitor(&corner.cap)?.clone();
-        Ok(CornerTables { corner: corner.clone(), gmid, triode, resistor, capacitor })
+        Ok(CornerTables { corner: corner.clone(), gmid, triode, junction, resistor, capacitor })
     }
 
     fn table(&self, corner: &Corner, kind_of_table: &str, device: DeviceKind, name: fn(&str, &str, i32) -> String) -> Result<PathBuf> {

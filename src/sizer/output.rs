@@ -108,7 +108,7 @@ pub fn notes(sizing: &Sizing) -> Notes {
         m6: format!("Gate on X, drain on out, source on vss; {:.2} uA and gm6 {:.3} mS at {at}.", b.i7 * 1e6, b.gm6 * 1e3),
         m7: format!("Drain on out; {:.2} uA at {at}.", b.i7 * 1e6),
         m9: format!("Gate on rz_gate; Rz {:.0} ohm and Rz gm6 {:.2} at {at}.", b.rz, b.rz_gm6()),
-        cc: format!("From the Rz node to out, bottom plate on out; {:.3} pF at {at}.", p.network.cc * 1e12),
+        cc: format!("From the Rz node to out, bottom plate on out; {:.3} pF at {at}.", p.amplifier.cc * 1e12),
         core: format!("Iref {:.2} uA at {at} as built.", b.iref * 1e6),
         rb: format!("{:.2} kohm at {at} as built.", b.rb / 1e3),
         m8: format!("{:.2} uA at {at}.", b.i8 * 1e6),

@@ -5,10 +5,12 @@
 use super::bias::{budget, solve, BiasPoint, Budget, CornerTables, Current, Device, RbModel, Shifts, Tables, M12_MARGIN};
 use crate::circuit::bias::MosGroup;
 use crate::circuit::pair::Well;
+use crate::circuit::{total_diffusion, Diffusion, Instance};
 use crate::design::Design;
-use crate::equations::{stage, LoopFigures, LoopNetwork, TailNode};
-use crate::error::Result;
-use crate::tables::{Mismatch, Point};
+use crate::equations::{stage, Amplifier, LoopFigures, MosSignal};
+use crate::error::{Error, Result};
+use crate::layout::pair::well_capacitance;
+use crate::tables::{JunctionTable, Mismatch, Point};
 
 /// VSD1 and VSD2 must each keep this much (V).
 pub const PAIR_HEADROOM: f64 = 0.3;
@@ -62,7 +64,7 @@ pub struct Prediction {
     pub vsd2: f64,
     /// VSD5 above VSDsat5 (V)
     pub vsd5_over_sat: f64,
-    pub network: LoopNetwork,
+    pub amplifier: Amplifier,
     pub figures: LoopFigures,
     /// Least phase margin with Rz moved by RZ_SPREAD either way (deg)
     pub pm_spread_deg: f64,
@@ -166,63 +168,66 @@ pub fn amplifier(
     let p5 = m5.at(point.vsg8, point.vsd5, 0.0)?;
     let vsdsat5 = p5.vdsat;
 
-    // M9's channel, half of it on X
-    let m9 = Device::new("M9", design.m9, tables, 0.0)?;
-    let cgg9 = m9.at(point.vg9 - vgs6, 0.05, vgs6)?.cgg_w * design.m9.width_um();
-
-    // In unity feedback inn is the output, so M1's gate loads it: Cgd1 in
-    // full onto the low mirror node, and Cgs1 about half, because the tail
-    // follows half of a swing on one input.
-    let cgd1 = p1.cgd_w.abs() * w1;
-    let c_inn = cgd1 + (p1.cgg_w * w1 - cgd1) / 2.0;
+    // M10 and M11 as the diodes that hold M9's gate
+    let m10 = Device::new("M10", design.bias.m10, tables, 0.0)?;
+    let p10 = m10.diode(point.i12, 0.0)?.1;
+    let m11 = Device::new("M11", design.bias.m11, tables, 0.0)?;
+    let p11 = m11.diode(point.i12, point.vgs10)?.1;
+    let m12 = Device::new("M12", design.bias.m12, tables, 0.0)?;
+    let p12 = m12.at(point.vsg8, point.vsd12, 0.0)?;
+    let charge9 = tables.triode(design.m9.kind())?.charge(point.vg9 - vgs6, design.m9.length_um(), vgs6)?;
 
     let gm1 = p2.gm_id * half;
     let gm3 = p3.gm_id * half;
-    let w6 = design.m6.width_um();
-    let cgd6 = p6.cgd_w.abs() * w6;
     let cc = design.cc.count as f64 * tables.capacitor.capacitance(design.cc.w_um(), design.cc.l_um())?;
 
-    // The tail carries each device's source junction, taken equal to its
-    // drain junction (cdd less cgd), and M5's drain. With the n-well on the
-    // tail the junctions are shorted and the pair has no body effect, but
-    // the well's own capacitance to the substrate then sits on the tail, and
-    // the tables do not hold it.
-    let junction1 = p1.cdd_w * w1 - cgd1;
-    let tail_node = match design.pair.well {
-        Well::Vdd => TailNode {
-            gmb1: p1.gmb_id * half,
-            c_gs: p1.cgg_w * w1 - cgd1,
-            c_gd: cgd1,
-            c_tail: 2.0 * junction1 + p5.cdd_w * design.m5.width_um(),
-            g_tail: p5.gds_id * point.i5,
-        },
-        Well::Tail => TailNode {
-            gmb1: 0.0,
-            c_gs: p1.cgg_w * w1 - cgd1,
-            c_gd: cgd1,
-            c_tail: p5.cdd_w * design.m5.width_um(),
-            g_tail: p5.gds_id * point.i5,
-        },
+    // reverse voltages of every drain and source junction
+    let well = match design.pair.well {
+        Well::Vdd => vdd,
+        Well::Tail => tail,
     };
-    let network = LoopNetwork {
-        gm1,
-        g_x: p2.gds_id * half + p4.gds_id * half,
-        c_x: p2.cdd_w * w1 + p4.cdd_w * w3 + p6.cgg_w * w6 - cgd6 + cgg9 / 2.0,
-        gm3,
-        c_mirror: 2.0 * p3.cgg_w * w3 + p3.cdd_w * w3 + junction1,
-        gm6: point.gm6,
-        g_out: p6.gds_id * point.i7 + p7.gds_id * point.i7,
-        c_load: corner.cload + p6.cdd_w * w6 + p7.cdd_w * design.m7.width_um() + c_inn,
-        c_xo: cgd6,
+    let drawn = Drawn::of(design)?;
+    let junction = |group: MosGroup, name: &str, drain_reverse: f64, source_reverse: f64| -> Result<(f64, f64)> {
+        drawn.junctions(name, group, tables.junction(group.kind())?, drain_reverse, source_reverse)
+    };
+    let signal = |p: &Point, group: MosGroup, current: f64, (c_db, c_sb): (f64, f64)| -> MosSignal {
+        let w = group.width_um();
+        let c = [[p.cgg_w, p.cgd_w, p.cgs_w], [p.cdg_w, p.cdd_w, p.cds_w], [p.csg_w, p.csd_w, p.css_w]];
+        let signal = MosSignal::from_capacitances(p.gm_id * current, p.gds_id * current, p.gmb_id * current, c.map(|row| row.map(|v| v * w)));
+        MosSignal { c_db, c_sb, ..signal }
+    };
+
+    let (c_db9, c_sb9) = junction(design.m9, "M9", vgs6, vgs6)?;
+    let amplifier = Amplifier {
+        m1: signal(&p1, pair_group, half, junction(pair_group, "M1", well - vgs3, well - tail)?),
+        m2: signal(&p2, pair_group, half, junction(pair_group, "M2", well - vgs6, well - tail)?),
+        m3: signal(&p3, mirror_group, half, junction(mirror_group, "M3", vgs3, 0.0)?),
+        m4: signal(&p4, mirror_group, half, junction(mirror_group, "M4", vgs6, 0.0)?),
+        m5: signal(&p5, design.m5, point.i5, junction(design.m5, "M5", vdd - tail, 0.0)?),
+        m6: signal(&p6, design.m6, point.i7, junction(design.m6, "M6", vcm, 0.0)?),
+        m7: signal(&p7, design.m7, point.i7, junction(design.m7, "M7", vdd - vcm, 0.0)?),
+        // No DC current flows in Rz, so M9 has no gm. The junction on the Rz
+        // node leaks enough to settle it a few nV below X, so BSIM4 takes X as
+        // the drain, and the table's point is wired that way round.
+        m9: MosSignal {
+            c_db: c_db9,
+            c_sb: c_sb9,
+            ..MosSignal::from_capacitances(0.0, 1.0 / point.rz, 0.0, charge9.map(|row| row.map(|c| c * design.m9.width_um()))).reversed()
+        },
+        m10: signal(&p10, design.bias.m10, point.i12, junction(design.bias.m10, "M10", point.vgs10, 0.0)?),
+        m11: signal(&p11, design.bias.m11, point.i12, junction(design.bias.m11, "M11", point.vg9, point.vgs10)?),
+        m12: signal(&p12, design.bias.m12, point.i12, junction(design.bias.m12, "M12", vdd - point.vg9, 0.0)?),
         cc,
-        rz: point.rz,
-        tail: Some(tail_node),
+        c_load: corner.cload,
+        well_on_tail: match design.pair.well {
+            Well::Vdd => None,
+            Well::Tail => Some(well_capacitance(&design.pair)?),
+        },
     };
-    let figures = network.analyse()?;
+    let figures = amplifier.analyse()?;
     let mut pm_spread_deg = figures.pm_deg;
     for scale in [1.0 - RZ_SPREAD, 1.0 + RZ_SPREAD] {
-        let moved = LoopNetwork { rz: point.rz * scale, ..network }.analyse()?;
-        pm_spread_deg = pm_spread_deg.min(moved.pm_deg);
+        pm_spread_deg = pm_spread_deg.min(amplifier.with_rz_scale(scale)?.analyse()?.pm_deg);
     }
 
     let noise = |density: fn(&Point) -> f64| stage::input_noise_v_per_rthz(density(&p2) * w1, density(&p3) * w3, gm1);
@@ -247,7 +252,7 @@ pub fn amplifier(
         vsd1,
         vsd2,
         vsd5_over_sat: point.vsd5 - vsdsat5,
-        network,
+        amplifier,
         figures,
         pm_spread_deg,
         en_1k,
@@ -257,6 +262,44 @@ pub fn amplifier(
         slew,
         bias: point,
     })
+}
+
+/// Drawn diffusion of the devices on the loop, summed over the fingers
+/// that the netlists give each of them, with the count of those fingers.
+struct Drawn(Vec<(&'static str, Diffusion, usize)>);
+
+impl Drawn {
+    fn of(design: &Design) -> Result<Drawn> {
+        let cells = [design.pair.subckt(), design.mirror.subckt(), design.bias.subckt()];
+        let mut devices = Vec::new();
+        for name in ["M1", "M2", "M3", "M4", "M10", "M11", "M12"] {
+            let prefix = format!("X{name}_");
+            let fingers: Vec<&Instance> = cells.iter().flat_map(|c| &c.instances).filter(|i| i.name.starts_with(&prefix)).collect();
+            devices.push((name, total_diffusion(fingers.iter().copied())?, fingers.len()));
+        }
+        for (name, group) in [("M5", design.m5), ("M6", design.m6), ("M7", design.m7), ("M9", design.m9)] {
+            let fingers = group.instances(name, "d", "g", "s", "b");
+            devices.push((name, total_diffusion(&fingers)?, fingers.len()));
+        }
+        Ok(Drawn(devices))
+    }
+
+    /// Drain and source junctions of `name` (F). The netlists count the
+    /// gate edge in PD and PS, as the kit's models do, and the junction
+    /// tables hold the edge away from the gate.
+    fn junctions(&self, name: &str, group: MosGroup, table: &JunctionTable, drain_reverse: f64, source_reverse: f64) -> Result<(f64, f64)> {
+        let (_, d, fingers) = self
+            .0
+            .iter()
+            .find(|(device, _, _)| *device == name)
+            .ok_or_else(|| Error::Geometry(format!("the netlists give {name} no fingers")))?;
+        let gate_edges = *fingers as f64 * group.finger_um();
+        let away = |perimeter: f64| (perimeter - gate_edges).max(0.0);
+        Ok((
+            table.capacitance(d.drain_area_um2, away(d.drain_perimeter_um), drain_reverse)?,
+            table.capacitance(d.source_area_um2, away(d.source_perimeter_um), source_reverse)?,
+        ))
+    }
 }
 
 /// Systematic offset and the sigma of the random part (V). At zero input M1

@@ -61,3 +61,10 @@ pub fn within_of(what: &str, table: f64, direct: f64, reference: f64, tolerance:
         100.0 * error
     );
 }
+
+/// True when signoff/pending has a row with this key.
+pub fn pending_lists(key: &str) -> bool {
+    let path = root().join("signoff/pending");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+    text.lines().any(|line| line.split_whitespace().next() == Some(key))
+}
