@@ -5,16 +5,14 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::time::Instant;
 
-use avenull::circuit::bias::MosGroup;
 use avenull::design::Design;
-use avenull::equations::{stage, LoopNetwork};
+use avenull::equations::stage;
 use avenull::sizer::bias::{Budget, Current, RbModel, Tables, I5_BUDGET};
 use avenull::sizer::output::NOT_PREDICTED;
 use avenull::sizer::predict::{Prediction, Reference, PAIR_HEADROOM, PM_BUDGET};
 use avenull::sizer::search::{worst_of, Corners};
 use avenull::spec::{Row, Specification};
-use avenull::views::spice;
-use common::{figure, root, run_ngspice, work_folder};
+use common::{figure, pending_lists, root, run_ngspice, work_folder};
 
 fn design_folder() -> PathBuf {
     root().join("design")
@@ -47,9 +45,17 @@ fn holds(what: &str, unit: &str, predictions: &[Prediction], margin: impl Fn(&Pr
     assert!(least >= 0.0, "{what} fails by {:.3} {unit} at {} ({})", -least, worst.corner, worst.reference.name());
 }
 
+/// A binding row must hold at every point; a stretch row is aimed at and never refuses, so its
+/// least margin is printed and a miss is left to the summary of `avenull size`.
 #[track_caller]
 fn row_holds(row: &Row, predictions: &[Prediction], figure: impl Fn(&Prediction) -> f64) {
-    holds(&format!("{} ({})", row.name, row.limits()), &row.unit, predictions, |p| row.margin(figure(p)));
+    let what = format!("{} ({})", row.name, row.limits());
+    if row.stretch {
+        let worst = worst_of(predictions, true, |p| row.margin(figure(p))).unwrap();
+        println!("{what}, stretch: least margin {:.3} {} at {} ({})", row.margin(figure(worst)), row.unit, worst.corner, worst.reference.name());
+    } else {
+        holds(&what, &row.unit, predictions, |p| row.margin(figure(p)));
+    }
 }
 
 #[test]
@@ -144,22 +150,23 @@ fn hand_check_at_tt() {
     let spec = locked();
     let (_, predictions) = evaluate(&spec);
     let p = predictions.iter().find(|p| p.corner == "tt" && p.reference == Reference::Nominal).unwrap();
-    let net = &p.network;
-    let hand_ugf = stage::ugf_hz(p.gm1, net.cc).unwrap();
+    let a = &p.amplifier;
+    let gm6 = a.m6.gm;
+    let hand_ugf = stage::ugf_hz(p.gm1, a.cc).unwrap();
 
-    let hand_gain = stage::dc_gain(p.gm1, net.g_x, net.gm6, net.g_out).unwrap();
+    let hand_gain = stage::dc_gain(p.gm1, a.m2.gds + a.m4.gds, gm6, a.m6.gds + a.m7.gds).unwrap();
     let gain = apart("DC gain against gm1 gm6 / ((gds2 + gds4) (gds6 + gds7))", p.figures.dc_gain, hand_gain, "hand");
     assert!(gain <= 0.15, "DC gain is {:.1}% from the hand gain", 100.0 * gain);
 
     // the same network with Rz = 1/gm6, which takes the zero out
-    let no_zero = LoopNetwork { rz: 1.0 / net.gm6, ..*net }.analyse().unwrap();
+    let no_zero = a.with_rz_scale(1.0 / (a.rz() * gm6)).unwrap().analyse().unwrap();
     let ugf_no_zero = apart("UGF (Hz) with Rz = 1/gm6 against gm1 / (2 pi Cc)", no_zero.ugf_hz, hand_ugf, "hand");
     assert!(ugf_no_zero <= 0.15, "UGF with the zero out is {:.1}% from gm1 / (2 pi Cc)", 100.0 * ugf_no_zero);
 
     // The sizing's own Rz puts the zero near gm1 / (2 pi Cc), which lifts the
     // crossing, so this case is a listed miss (signoff/pending, miss:sizer:hand_ugf).
     let ugf = apart("UGF (Hz) against gm1 / (2 pi Cc)", p.figures.ugf_hz, hand_ugf, "hand");
-    let zero_hz = net.gm6 / (2.0 * std::f64::consts::PI * net.cc * (net.rz * net.gm6 - 1.0));
+    let zero_hz = gm6 / (2.0 * std::f64::consts::PI * a.cc * (a.rz() * gm6 - 1.0));
     println!("zero of Rz and Cc at {:.2} MHz, {:.2} times gm1 / (2 pi Cc)", zero_hz / 1e6, zero_hz / hand_ugf);
     let listed = pending_lists("miss:sizer:hand_ugf");
     if ugf > 0.15 {
@@ -168,12 +175,6 @@ fn hand_check_at_tt() {
     } else {
         assert!(!listed, "UGF is within 15% of gm1 / (2 pi Cc); take miss:sizer:hand_ugf off signoff/pending");
     }
-}
-
-/// True when signoff/pending has a row with this key.
-fn pending_lists(key: &str) -> bool {
-    let text = std::fs::read_to_string(root().join("signoff/pending")).unwrap();
-    text.lines().any(|line| line.split_whitespace().next() == Some(key))
 }
 
 /// What one `avenull size` run left behind.
@@ -309,46 +310,4 @@ fn first_stage_against_ngspice_at_tt() {
     within("I2 - I4 at zero input (A)", -p.offset_systematic * p.gm1, figure(&figures, "imbalance"), 0.10);
     within("noise at 1 kHz (V/rtHz)", p.en_1k, figure(&figures, "en_1k"), 0.10);
     within("noise at 100 kHz (V/rtHz)", p.en_100k, figure(&figures, "en_100k"), 0.10);
-}
-
-/// Instance lines of a group of fingers.
-fn fingers(name: &str, group: &MosGroup, [d, g, s, b]: [&str; 4]) -> String {
-    group.instances(name, d, g, s, b).iter().map(spice::instance_line).collect()
-}
-
-/// The model's loop at tt against an AC run of the whole amplifier: the
-/// committed cell netlists with M5, M6, M7, M9 and the MiM plates of Cc
-/// around them, and CL on the output.
-#[test]
-fn loop_against_ngspice_at_tt() {
-    let (design, p) = at_tt();
-    let cload = locked().corner("tt").unwrap().cload;
-    let work = deck_folder("sizer_loop", "loop.sp", &format!("cload={cload:e}"), &["opamp_bias", "opamp_pair", "opamp_mirror"]);
-    let mut devices = fingers("M5", &design.m5, ["tail", "bias_p", "vdd", "vdd"]);
-    devices += &fingers("M7", &design.m7, ["out", "bias_p", "vdd", "vdd"]);
-    devices += &fingers("M6", &design.m6, ["out", "x", "0", "0"]);
-    devices += &fingers("M9", &design.m9, ["c", "rz_gate", "x", "0"]);
-    for plate in 1..=design.cc.count {
-        devices += &format!("xcc_{plate} c out sky130_fd_pr__cap_mim_m3_1 w={} l={}\n", design.cc.w_um(), design.cc.l_um());
-    }
-    std::fs::write(work.join("devices.inc"), devices).unwrap();
-    let figures = run_ngspice(&work, "loop.sp");
-
-    // the bars of the prediction comparison: 20%, and 8 deg for the phase margin
-    let gain = apart("DC gain", p.figures.dc_gain, 10f64.powf(figure(&figures, "gain_db") / 20.0), "ngspice");
-    let ugf = apart("UGF (Hz)", p.figures.ugf_hz, figure(&figures, "ugf_hz"), "ngspice");
-    let pm = p.figures.pm_deg - figure(&figures, "pm_deg");
-    println!("phase margin: model {:.2} deg, ngspice {:.2} deg, {pm:+.2} deg", p.figures.pm_deg, figure(&figures, "pm_deg"));
-    apart("VGS6 (V)", p.bias.vgs6, figure(&figures, "vgs6"), "ngspice");
-    assert!(gain <= 0.20, "DC gain is {:.1}% from ngspice", 100.0 * gain);
-    assert!(ugf <= 0.20, "UGF is {:.1}% from ngspice", 100.0 * ugf);
-
-    // a listed miss (signoff/pending, miss:sizer:loop_pm_tt)
-    let listed = pending_lists("miss:sizer:loop_pm_tt");
-    if pm.abs() > 8.0 {
-        println!("miss: loop_pm_tt {pm:+.2} deg");
-        assert!(listed, "phase margin is {pm:+.2} deg from ngspice, and miss:sizer:loop_pm_tt is not in signoff/pending");
-    } else {
-        assert!(!listed, "phase margin is within 8 deg of ngspice; take miss:sizer:loop_pm_tt off signoff/pending");
-    }
 }

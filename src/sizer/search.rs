@@ -33,6 +33,11 @@ const GAIN_AIM_DB: f64 = 1.0;
 const IREF_AIM: f64 = 4.5e-6;
 const CC_PER_CL: f64 = 0.4;
 
+/// The first cut's Cc puts the slowest UGF this far above the search's aim,
+/// in at most CC_FIT_STEPS passes.
+const UGF_FIRST: f64 = 1.15;
+const CC_FIT_STEPS: usize = 3;
+
 /// The largest MiM plate side that the search draws (um), under the kit's 30.
 const PLATE_SIDE_MAX: f64 = 28.0;
 
@@ -203,6 +208,12 @@ fn up_to(value: f64, step: u32) -> u32 {
     ((value / step_f).ceil().max(1.0) as u32) * step
 }
 
+/// `value` rounded down to a multiple of `step`, or None below one step.
+fn down_to(value: f64, step: u32) -> Option<u32> {
+    let count = (value / step as f64).floor() as u32 * step;
+    (count >= step).then_some(count)
+}
+
 fn next_length(l: f64) -> Option<f64> {
     LENGTHS.iter().copied().find(|&x| x > l + 1e-9)
 }
@@ -364,9 +375,12 @@ fn first_cut(spec: &Specification) -> Result<Choice> {
     // about 2 fF/um2 for the plate count, refined by fit_cc from the table
     let cc_plates = (cc / (2.0e-15 * PLATE_SIDE_MAX * PLATE_SIDE_MAX)).ceil().max(1.0) as u32;
     let side = (cc / cc_plates as f64 / 2.0e-15).sqrt().clamp(2.0, PLATE_SIDE_MAX);
+    // The pair starts at 2 um. At 1 um the first stage falls short of the
+    // gain aim at fs 125 C, and lengthening it later costs phase margin that
+    // the first steps have spent by then.
     Ok(Choice {
-        pair_fingers: 24,
-        pair_l: 1.0,
+        pair_fingers: 32,
+        pair_l: 2.0,
         well: Well::Vdd,
         mirror_fingers: 4,
         mirror_l: 1.0,
@@ -386,6 +400,41 @@ fn first_cut(spec: &Specification) -> Result<Choice> {
         cc_plates,
         cc_side: side,
     })
+}
+
+/// Cc from the UGF row, as the hand procedure takes it (gm1 = 2 pi UGF Cc).
+/// The first cut's pair is the same for every load, so under a light load
+/// CC_PER_CL CL leaves the UGF far above its aim, where the pair's own poles
+/// take the phase margin. Cc then goes up until the slowest corner's UGF sits
+/// UGF_FIRST above the search's aim. It never goes down here.
+fn cc_from_ugf(choice: &mut Choice, corners: &Corners, aims: &Aims, rz_gm6: f64, jobs: usize, log: &mut Vec<String>) -> Result<()> {
+    let target = UGF_FIRST * UGF_AIM * aims.ugf.min.unwrap_or_default() * 1e6;
+    for _ in 0..CC_FIT_STEPS {
+        let (design, _) = choice.design()?;
+        let (_, predictions) = corners.evaluate(&design, RbModel::AsBuilt, jobs)?;
+        let Some(slowest) = worst_of(&predictions, true, |p| p.figures.ugf_hz) else {
+            return Err(Error::Query("no corner to read the UGF at".into()));
+        };
+        let ratio = slowest.figures.ugf_hz / target;
+        if ratio < 1.05 {
+            break;
+        }
+        let capacitor = &corners.nominal().capacitor;
+        let side = choice.cc_side;
+        let cc = choice.cc_plates as f64 * (capacitor.c_area * side * side + 4.0 * capacitor.c_perimeter * side) * ratio;
+        choice.cc_plates = (cc / (2.0e-15 * PLATE_SIDE_MAX * PLATE_SIDE_MAX)).ceil().max(1.0) as u32;
+        fit_cc(choice, corners, cc)?;
+        log.push(format!(
+            "first cut: UGF {:.2} MHz at {} ({}), so Cc up {ratio:.2} times to {:.3} pF for {:.2} MHz",
+            slowest.figures.ugf_hz / 1e6,
+            slowest.corner,
+            slowest.reference.name(),
+            cc * 1e12,
+            target / 1e6
+        ));
+        derive(choice, corners, rz_gm6)?;
+    }
+    Ok(())
 }
 
 /// Sets the plate side for Cc at the nominal corner's capacitor.
@@ -463,8 +512,7 @@ fn best_rz_scale(predictions: &[Prediction]) -> Result<f64> {
         let mut least = f64::INFINITY;
         for p in predictions {
             for spread in [1.0 - predict::RZ_SPREAD, 1.0, 1.0 + predict::RZ_SPREAD] {
-                let net = crate::equations::LoopNetwork { rz: p.network.rz * scale * spread, ..p.network };
-                least = least.min(net.analyse()?.pm_deg);
+                least = least.min(p.amplifier.with_rz_scale(scale * spread)?.analyse()?.pm_deg);
             }
         }
         if least > best.0 {
@@ -490,6 +538,8 @@ pub fn size(spec: &Specification, tables: &Tables, jobs: usize, progress: &dyn F
     fit_rb(&mut choice, &corners, &mut log)?;
     let mut rz_gm6 = 5.4;
     derive(&mut choice, &corners, rz_gm6)?;
+    cc_from_ugf(&mut choice, &corners, &aims, rz_gm6, jobs, &mut log)?;
+    let mut rescaled: Option<(Choice, u32)> = None;
 
     for step in 1..=STEPS {
         let (design, _) = choice.design()?;
@@ -509,10 +559,13 @@ pub fn size(spec: &Specification, tables: &Tables, jobs: usize, progress: &dyn F
                 .collect::<String>()
         ));
 
-        // Rz gm6 from the loop, then the counts that follow it
+        // Rz gm6 from the loop, then the counts that follow it. Rounding can
+        // send M9 back to the count that it just left, so that step is skipped.
         let scale = best_rz_scale(&predictions)?;
         let m9 = ((choice.m9 as f64 / scale).round().max(1.0)) as u32;
-        if m9 != choice.m9 {
+        let back = rescaled.as_ref().is_some_and(|(before, left)| *left == m9 && Choice { m9, ..choice.clone() } == *before);
+        if m9 != choice.m9 && !back {
+            rescaled = Some((choice.clone(), choice.m9));
             rz_gm6 = predictions[0].bias.rz_gm6() * choice.m9 as f64 / m9 as f64;
             log.push(format!("step {step}: M9 to {m9} fingers for Rz gm6 {rz_gm6:.2} at {}, the best phase margin with Rz 20% either way", predictions[0].corner));
             choice.m9 = m9;
@@ -520,8 +573,15 @@ pub fn size(spec: &Specification, tables: &Tables, jobs: usize, progress: &dyn F
             continue;
         }
 
-        let Some(first) = failing.first() else {
-            log.push(format!("step {step}: every aim holds"));
+        // stretch rows are aimed at but never hold the search back
+        let binding: Vec<&Worst> = failing.iter().copied().filter(|w| !is_stretch(spec, &w.what)).collect();
+        let Some(first) = binding.first().copied() else {
+            let missed: Vec<String> = failing.iter().map(|w| format!("{} {:.3} {} at {}", w.what, w.value, w.unit, w.corner)).collect();
+            if missed.is_empty() {
+                log.push(format!("step {step}: every aim holds"));
+            } else {
+                log.push(format!("step {step}: every binding aim holds; the stretch rows miss: {}", missed.join(", ")));
+            }
             let (design, text) = choice.design()?;
 
             // the other n-well net at the same sizing, for the record
@@ -543,7 +603,8 @@ pub fn size(spec: &Specification, tables: &Tables, jobs: usize, progress: &dyn F
         };
         log.push(format!("step {step}: {} {:.3} {} at {} ({})", first.what, first.value, first.unit, first.corner, first.reference.name()));
 
-        // no change takes current away, so a supply over its row ends the search
+        // A supply over its row ends the search at once. The moves that take
+        // current away serve sizings whose supply holds.
         let supply = failing.iter().find(|w| w.what == "supply").copied();
         if let Some(supply) = supply {
             let worst = failing.iter().find(|w| w.what != "supply").copied().unwrap_or(supply);
@@ -583,6 +644,11 @@ pub fn size(spec: &Specification, tables: &Tables, jobs: usize, progress: &dyn F
         }
     }
     Err(Error::Refused(format!("no sizing holds every aim after {STEPS} steps")))
+}
+
+/// True for a row of the specification marked as a stretch row.
+fn is_stretch(spec: &Specification, name: &str) -> bool {
+    spec.rows.iter().any(|row| row.name == name && row.stretch)
 }
 
 /// Every change of `moves` applied to every candidate, with the derived
@@ -698,16 +764,21 @@ enum Move {
     /// I5 and the pair scaled together by the factor
     FirstStage(f64),
     TailUp,
+    TailDown,
     PairWider,
+    PairNarrower,
     PairLonger,
+    PairShorter,
     MirrorLonger,
     MirrorShorter,
     SecondStageUp,
+    SecondStageDown,
     M6Wider,
     M6Narrower,
     M6Longer,
     M6Shorter,
     M11Wider,
+    M11Narrower,
     CcUp,
     CcDown,
     Well,
@@ -715,18 +786,23 @@ enum Move {
 }
 
 impl Move {
-    const ALL: [Move; 15] = [
+    const ALL: [Move; 20] = [
         Move::TailUp,
+        Move::TailDown,
         Move::PairWider,
+        Move::PairNarrower,
         Move::PairLonger,
+        Move::PairShorter,
         Move::MirrorLonger,
         Move::MirrorShorter,
         Move::SecondStageUp,
+        Move::SecondStageDown,
         Move::M6Wider,
         Move::M6Narrower,
         Move::M6Longer,
         Move::M6Shorter,
         Move::M11Wider,
+        Move::M11Narrower,
         Move::CcUp,
         Move::CcDown,
         Move::Well,
@@ -745,6 +821,40 @@ impl Move {
                 c.m5 = up_to(c.m5 as f64 * 1.08, 1);
                 c.pair_fingers = up_to(c.pair_fingers as f64 * 1.08, 4);
                 Some(format!("I5 up: M5 {} and the pair {} fingers", c.m5, c.pair_fingers))
+            }
+            Move::TailDown => {
+                let m5 = down_to(c.m5 as f64 / 1.08, 1)?;
+                let pair = down_to(c.pair_fingers as f64 / 1.08, 4)?;
+                (m5 < c.m5).then(|| {
+                    (c.m5, c.pair_fingers) = (m5, pair);
+                    format!("I5 down: M5 {} and the pair {} fingers", c.m5, c.pair_fingers)
+                })
+            }
+            Move::PairNarrower => {
+                let pair = down_to(c.pair_fingers as f64 / 1.25, 4)?;
+                (pair < c.pair_fingers).then(|| {
+                    c.pair_fingers = pair;
+                    format!("pair to {} fingers", c.pair_fingers)
+                })
+            }
+            Move::PairShorter => {
+                let l = previous_length(c.pair_l)?;
+                c.pair_fingers = up_to(c.pair_fingers as f64 * l / c.pair_l, 4);
+                c.pair_l = l;
+                Some(format!("pair L to {l} um, {} fingers", c.pair_fingers))
+            }
+            Move::SecondStageDown => {
+                let m7 = down_to(c.m7 as f64 / 1.1, 1)?;
+                let m6 = down_to(c.m6 as f64 / 1.1, 1)?;
+                (m7 < c.m7).then(|| {
+                    (c.m7, c.m6) = (m7, m6);
+                    format!("I7 down: M7 {} and M6 {} fingers", c.m7, c.m6)
+                })
+            }
+            Move::M11Narrower => {
+                let m11 = c.m11.checked_sub(1.max(c.m11 / 5)).filter(|&m| m >= 1)?;
+                c.m11 = m11;
+                Some(format!("M11 to {} fingers for a higher gate of M9", c.m11))
             }
             Move::PairWider => {
                 c.pair_fingers = up_to(c.pair_fingers as f64 * 1.25, 4);
@@ -844,13 +954,13 @@ fn previous_length(l: f64) -> Option<f64> {
 fn stuck(worst: &Worst, supply: Option<&Worst>, step: usize) -> Error {
     match supply {
         Some(s) if worst.what != "supply" => Error::Refused(format!(
-            "{}, where the supply is already {:.1} uA at {} ({}) and no change takes current away",
+            "{}, and the supply is already {:.1} uA at {} ({}), over its row, which ends the search",
             refusal(worst, step),
             s.value,
             s.corner,
             s.reference.name()
         )),
-        Some(_) => Error::Refused(format!("{}, and no change takes current away", refusal(worst, step))),
+        Some(_) => Error::Refused(format!("{}, and a supply over its row ends the search at once", refusal(worst, step))),
         None => Error::Refused(format!("{}, and no change brings it closer", refusal(worst, step))),
     }
 }
