@@ -5,15 +5,18 @@ Every finding of the *Design review of the first plan* has a row here, with the
 fix that the design now carries and the test or run that covers it. Cases S1 to
 S3 came later from a second reading of the design and were checked with the short
 decks in ``char/review/``. R1 to R3 come from the section *Review of the change
-for S1 to S3* of the same document, R5 from the same section, and T1 to T5
-from its section *Review of the tables change*. A finding whose test is not built yet stays on the
+for S1 to S3* of the same document, R5 from the same section, T1 to T5
+from its section *Review of the tables change*, and P1 and P2 from its section
+*Review of the sizer and loop-model change*. M1 is the measurement that led
+to that change: the model's phase margin against an AC run of the whole
+amplifier at every corner. A finding whose test is not built yet stays on the
 pending list (``signoff/pending``, key ``missing:review:<label>``) until the part
 that tests it lands. The figures in the rows of L1 to O5 are those of the
 *Design review of the first plan*, and those of R1 to R3 are those of its
 section *Review of the change for S1 to S3*; none of them were rerun here. The
 figures of S1 to S3 come from the runs in the last section. Those in the
-"Covered by" column of L1 to L4, B1, B2, O1, R1, R3, R5, S1, S2 and T1 to T5
-come from the runs that the README names.
+"Covered by" column of L1 to L4, B1, B2, O1, R1, R3, R5, S1, S2, T1 to T5,
+P1, P2 and M1 come from the runs that the README names.
 
 Findings
 --------
@@ -35,8 +38,8 @@ Findings
        2 um output-stage length.
      - ``tests/sizer.rs`` holds the committed sizing's VSD1 and VSD2 at
        0.3 V or more in the sizer's model at every corner with the reference
-       nominal and 3 sigma either way (least 0.401 V at fs 125 C), and gain
-       at 70 dB or more (least 72.0 dB at fs 125 C). Not built yet: the ``op``
+       nominal and 3 sigma either way (least 0.432 V at fs 125 C), and gain
+       at 70 dB or more (least 71.7 dB at fs 125 C). Not built yet: the ``op``
        bench (``pair_headroom_v``) on the netlist.
    * - L2
      - At fs -40 C the gate of M9 reaches 1.62 V and leaves M12 0.18 V, so Rz
@@ -86,7 +89,7 @@ Findings
        phase-margin model, gm1 sized at ss -40 C.
      - The sizer's model carries the doublet, and ``tests/sizer.rs`` holds
        noise at 100 kHz, UGF and phase margin of the committed sizing at
-       every corner in that model (18.9 nV/rtHz at worst, UGF 19.8 MHz at
+       every corner in that model (20.8 nV/rtHz at worst, UGF 17.5 MHz at
        ss -40 C with the reference 3 sigma low), and holds the model's
        noise at tt to ngspice on the committed pair and mirror within
        0.2%. Not built yet: the noise
@@ -99,11 +102,11 @@ Findings
        the loop for 68 deg with a 20% spread.
      - The sizer sets Rz gm6 from the loop for the best least phase margin
        with Rz 20% either way (6.75 at tt), and ``tests/sizer.rs`` holds
-       68 deg or more with that spread at every corner in its model. An AC
-       run of the whole amplifier at tt in the same test gives 81.1 deg
-       against the model's 91.9 deg, which is listed as a miss
-       (``miss:sizer:loop_pm_tt``). Not built yet: the loop bench and Rz gm6
-       from a schematic run in the prediction comparison.
+       68 deg or more with that spread at every corner in its model.
+       ``tests/loop_model.rs`` holds the model's phase margin within 3 deg of
+       an AC run of the whole amplifier at every corner (row M1). Not built
+       yet: the loop bench and Rz gm6 from a schematic run in the prediction
+       comparison.
    * - B3
      - Two sign-off runs in CI would take about 49 minutes on 8 cores.
      - Serious
@@ -285,8 +288,53 @@ Findings
        the VSB extension, past the 80 MB limit.
      - Serious
      - Five significant digits and no ft column (the loader computes it).
-     - ``make tables`` prints the total and fails above 80 MB: 74,750,496
-       bytes in its run of 2026-12-25.
+     - ``make tables`` prints the total and fails above 80 MB. Its run of
+       2026-12-25 wrote 43,252,188 bytes, with the gm/ID tables gzipped
+       (row P2).
+   * - P1
+     - The sweeps and the netlist carry no junction diffusion, so the
+       schematic check cannot see what extraction adds: 3.0 deg of phase
+       margin at tt and 3.1 deg at ff 125 C on the sizing of that time, and
+       1.5 deg more from the n-well on the tail.
+     - Serious
+     - Junction tables per area and per edge at every corner, the drawn AD,
+       AS, PD and PS on every finger of the netlists, the same diffusion in
+       the loop model, and the pair's n-well capacitance on the tail node
+       when the well is there.
+     - ``src/layout/mos.rs`` (``finger_diffusion_by_hand``): an end and an
+       inner finger's AD, AS, PD and PS against a hand calculation from the
+       drawn stripes. ``tests/diffusion.rs``: ngspice reads them back as
+       written. ``tests/table_spots.rs``
+       (``junction_of_a_drawn_finger_matches_a_direct_run``): the junction
+       table within 0.11% of a direct run. ``tests/loop_model.rs``: the
+       model against ngspice on netlists that carry the diffusion at every
+       corner on three sizings (row M1). Not built yet: the phase-margin row
+       on the extracted netlist.
+   * - P2
+     - Five intrinsic capacitances cannot give the source row: cgs is
+       19.2 fF and csg 10.8 fF on a pair finger at ff 125 C, and a
+       reciprocal fill puts the phase margin 7.9 deg high on a 2 pF sizing.
+     - Serious
+     - All nine entries of the charge matrix over gate, drain and source in
+       every gm/ID table, and the loop model with each device's whole matrix
+       at its own nodes.
+     - ``tests/loop_model.rs`` (``structure_at_tt``, ``structure_at_ff_hot``):
+       the model fed with ngspice's own operating-point values against the
+       transistor AC run, 0.00 deg and 0.14% at tt, 0.01 deg and 0.18% at
+       ff 125 C, against bars of 1 deg and 2%. ``tests/offgrid.rs`` and
+       ``avenull tables probe``: the new columns between grid points (the
+       README's tables).
+   * - M1
+     - The model's phase margin was 7 to 17 deg above an AC run of the whole
+       amplifier at every corner on the committed sizing (81.1 against
+       91.9 deg at tt), and up to 34 deg above on a lighter load.
+     - Serious
+     - Rows P1 and P2, M9's gate on its own node held by M11, and a loop
+       model with one node for each terminal of the signal path.
+     - ``tests/loop_model.rs`` (``model_against_ngspice_on_the_committed_sizing``
+       and the 2 pF and 10 pF sizings in ``tests/cases/sizer/``): phase
+       margin within 0.1 deg, UGF within 0.4% and gain within 0.4% at all
+       27 points, against bars of 3 deg and 5%.
 
 Runs for S1 to S3
 -----------------

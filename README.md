@@ -13,12 +13,12 @@ Geometry comes from `design/opamp.toml`, which the sizer writes. Each cell sits 
 
 | Cell | Devices (committed sizing) | Drawing | Ports |
 |---|---|---|---|
-| `opamp_pair` | M1, M2: pfet_01v8_lvt, 48 fingers of W/L = 5/2 um each | ABBA over BAAB, one n-well, n-tap ring | `d1 d2 g1 g2 s vdd` (n-well on vdd) |
+| `opamp_pair` | M1, M2: pfet_01v8_lvt, 32 fingers of W/L = 5/2 um each | ABBA over BAAB, one n-well, n-tap ring | `d1 d2 g1 g2 s vdd` (n-well on vdd) |
 | `opamp_mirror` | M3 (diode), M4: nfet_01v8_lvt, 4 fingers of W/L = 5/2 um each | ABBA in one row, p-tap ring | `d3 d4 vss` |
 
 The netlists give every finger the drain and source diffusion that the layout draws for it, as AD and AS in um^2 and PD and PS in um, which the kit's libraries scale by 1e-12 and 1e-6. An island is one strip W high with a source or drain region at each end and between the gates, 0.29 um wide (0.33 um at L = 0.15 um). A finger at the end of an island has the end region to itself, and two neighbours share an inner region half and half. The perimeters include the gate edge, because the kit's models set permod = 1 and take the gate edge off themselves. So an inner finger of the pair has AD = 0.725 um^2 and PD = 5.29 um, as Magic extracts it from the drawn cell. The pair and mirror netlists take their fingers from the same lists as their layouts, and the dummies, which are islands of their own, are left out. Devices that no cell draws yet (those of `opamp_bias`, and M5, M6, M7 and M9) get the diffusion of a finger drawn alone. `circuit::total_diffusion` adds up a device's diffusion from the instances that the netlist writes.
 
-With the n-well on the tail, the well's capacitance to the substrate loads the tail node. `layout::pair::well_capacitance` gives it at zero bias from the drawn n-well and the figure that Magic's extraction uses for n-well over substrate, 120 aF/um^2 with no perimeter term. The committed pair's well is 2360 um^2, which gives 283 fF. The kit's ps2nw diode card would put about a third more on it.
+With the n-well on the tail, the well's capacitance to the substrate loads the tail node. `layout::pair::well_capacitance` gives it at zero bias from the drawn n-well and the figure that Magic's extraction uses for n-well over substrate, 120 aF/um^2 with no perimeter term. The committed pair's well is 1649 um^2 (read with KLayout from the cell that `avenull build` drew on 2026-12-25), which would give 198 fF on the tail. The committed sizing keeps the well on vdd. The kit's ps2nw diode card would put about a third more on it.
 
 ## Commands
 
@@ -91,7 +91,7 @@ Any other query off a table (a VDS or VSB past the ends, a corner or temperature
 
 ### Accuracy between grid points
 
-`tests/cases/tables/offgrid.csv` lists 44 points between grid points, written by `tests/cases/tables/offgrid.rs` (`cargo run --release --example offgrid`). They cover the four devices at all five corners at -40 and 125 C, in weak inversion (within the refused margin), just below the margin, and in moderate and strong inversion. VDS lies between 0.2 and 1.6 V and VSB between table values, at table lengths. Named points add M7 (pfet_01v8 at VSD = 1.2 V, ff 125 C), a pfet_01v8 diode at VSG = VSD = 1.25 V at ss -40 C, the pair at VBS = 0.85 V at fs 125 C, and the flat top of finding T3. `tests/offgrid.rs` runs one direct ngspice operating point at each and holds the loader to ID/W, gm/ID, cgg/W, cdd/W and css/W within 2%, gds/ID within 10%, and VGS at a given ID/W or gm/ID within 3 mV. It holds cgd, cgs, cdg, cds, csg and csd within 3% of cgg at the same point, because cds and csd pass through zero. A point that misses stays in the list as a listed miss, and a charge column that misses would stand in `signoff/pending` as `miss:tables:COLUMN`. None does. One does: at g31 (pfet_01v8_lvt, tt -40 C, l = 8 um, VBS = 0.93 V) VGS at a given gm/ID is 3.69 mV off, because gm/ID sits on a shoulder there and falls only from 22.8 to 21.6 1/V over 0.1 V of VSG. The lookup by ID/W at the same point is 0.04 mV off.
+`tests/cases/tables/offgrid.csv` lists 44 points between grid points, written by `tests/cases/tables/offgrid.rs` (`cargo run --release --example offgrid`). They cover the four devices at all five corners at -40 and 125 C, in weak inversion (within the refused margin), just below the margin, and in moderate and strong inversion. VDS lies between 0.2 and 1.6 V and VSB between table values, at table lengths. Named points add M7 (pfet_01v8 at VSD = 1.2 V, ff 125 C), a pfet_01v8 diode at VSG = VSD = 1.25 V at ss -40 C, the pair at VBS = 0.85 V at fs 125 C, and the flat top of finding T3. `tests/offgrid.rs` runs one direct ngspice operating point at each and holds the loader to ID/W, gm/ID, cgg/W, cdd/W and css/W within 2%, gds/ID within 10%, and VGS at a given ID/W or gm/ID within 3 mV. It holds cgd, cgs, cdg, cds, csg and csd within 3% of cgg at the same point, because cds and csd pass through zero. A point that misses stays in the list as a listed miss, and a charge column that misses would stand in `signoff/pending` as `miss:tables:COLUMN`. No charge column misses. One point misses in VGS: at g31 (pfet_01v8_lvt, tt -40 C, l = 8 um, VBS = 0.93 V) VGS at a given gm/ID is 3.69 mV off, because gm/ID sits on a shoulder there and falls only from 22.8 to 21.6 1/V over 0.1 V of VSG. The lookup by ID/W at the same point is 0.04 mV off.
 
 The run of `cargo test --release --test offgrid -- --nocapture` on 2026-12-25 gave these magnitudes over the 44 points. VGS at a given gm/ID was scored at 33 of them. The other 11 lie inside the refused margin (the 10 weak-inversion points) or, at the flat top, just above the top that the table gives.
 
@@ -143,11 +143,14 @@ The sizer's hand arithmetic lives in `src/equations` as plain functions in SI un
 | `triode` | square-law triode resistance and the gate drive that it needs for a given Rz, the tutorial's diode W/L beside the square-law one, and Rz gm6 of the nfet replica from (W/L)9, (W/L)11, (W/L)6 and I11/I6 | Improving OP-AMP Phase Margin Tutorial, sections 4 and 5 |
 | `bias` | kT/q, the beta multiplier's current n UT ln(K) / RB and gm ln(K) / RB in weak inversion, and its square-law gm (2/RB)(1 - 1/sqrt(K)) | |
 | `stage` | DC gain gm1 gm6 / ((gds2 + gds4)(gds6 + gds7)), UGF gm1 / (2 pi Cc), slew rate I5 / Cc, input noise sqrt(2 (S1 + S3)) / gm1 from drain noise densities, and the offset sigma from the threshold sigmas of M1 to M4 with the mirror's scaled by gm3/gm1 | |
-| `loop_model` | the loop gain of the amplifier in unity feedback, solved as a linear network at each frequency, with its DC gain, UGF and phase margin | |
+| `loop_model` | `Circuit`, a linear network of conductances, capacitances and transconductances solved by nodal analysis at each frequency; `MosSignal`, a transistor's gm, gds, gmb, charge matrix and drawn junctions; the loop gain with one node held at 1 V or across a break in the feedback wire; DC gain, UGF and phase margin; `LoopNetwork`, the textbook network of four nodes | Middlebrook's two-injection formula for the break |
+| `amplifier` | the whole amplifier in unity feedback as a `Circuit` of eight nodes, every device of the signal path and of the Rz replica at its own nodes | |
 
 A zero, negative, infinite or NaN value where a positive one is needed is an error that names the quantity.
 
-The loop model is a nodal solution of four nodes: the mirror node (conductance gm3 and its capacitance, which form the mirror's pole and the doublet's zero at twice its frequency), X (gds2 + gds4 and its capacitance), the node between Rz and Cc, and the output (gm6, gds6 + gds7 and the load). The pair drives half its signal current into each side. The loop gain is scanned at 40 points a decade from 1 mHz to 1 THz and the unity crossing is bisected 60 times, with the phase unwrapped from DC. A loop that is not above unity at DC, that is still above unity at 1 THz, or that crosses unity more than once is an error that says so.
+The loop model is a nodal solution. `Circuit` holds the admittance matrix G + sC of a network. `Circuit::mos` stamps a transistor at its drain, gate, source and bulk: gm, gds and gmb, the nine entries of its charge matrix over gate, drain and source (dQi/dVj, transcapacitances included, the bulk row and column from the sums), and the junctions of its drawn diffusion from drain and source to bulk. `Amplifier` is the whole block on eight nodes: the output, inn, the pair's tail, the mirror node, X, the node between Rz and Cc, M9's gate (`rz_gate`) and the replica node between M11 and M10. M1 to M7 and M9 each sit at their own terminals. M9's gate is held by the small-signal values of M11, M10 and M12, not by AC ground. vdd, vss, vcm and bias_p are AC ground. With the pair's n-well on the tail, the well's capacitance to the substrate sits on the tail node. The loop is read as a loop bench reads it. The feedback wire from the output to inn is cut, and a voltage in series and a current into the output are combined by Middlebrook's formula T = (Tv Ti - 1) / (Tv + Ti + 2), so that the load of inn on the output is counted. The loop gain is scanned at 40 points a decade from 1 mHz to 1 THz and the unity crossing is bisected 60 times, with the phase unwrapped from DC. A loop that is not above unity at DC, that is still above unity at 1 THz, or that crosses unity more than once is an error that says so. A singular matrix or a gain that is not finite is an error that names the frequency.
+
+`LoopNetwork` is the textbook network of four nodes: the mirror node (conductance gm3 and its capacitance, which form the mirror's pole and the doublet's zero at twice its frequency), X (gds2 + gds4 and its capacitance), the node between Rz and Cc, and the output (gm6, gds6 + gds7 and the load), with the pair's tail as a fifth node when given. It is written into a `Circuit` and solved the same way. A unit test in `src/equations/amplifier.rs` holds `Amplifier` to `LoopNetwork` on devices that carry only the textbook's values.
 
 `tests/cases/equations/loop.sp` is the same network written as an ngspice deck, with values near the hand-sized block in the "Operating point and budgets" section of *Avenull architecture*: gm1 = 300 uS, gm6 = 1.8 mS, CL = 5 pF, Cc = 2 pF, Rz = 3 kOhm and a mirror pole at 24 MHz. In the run of `cargo test --release --test equations -- --nocapture` on 2026-12-25 the model gave 21.466 MHz and 82.298 deg against ngspice's 21.467 MHz and 82.298 deg. In the same run the model without the doublet gave 100.78 deg, so the doublet alone moves the margin by 18.5 deg at this point.
 
@@ -187,20 +190,20 @@ For the committed sizing `avenull bias` gives these figures. This run and the ng
 |---|---|---|---|---|---|
 | tt 27 C | 4.49 | 152.6 | 6.6% | 6.75 | 0.646, 0.304 |
 | ss -40 C | 2.61 | 88.8 | 8.2% | 6.78 | 0.560, 0.239 |
-| ff 125 C | 8.88 | 300.5 | 5.5% | 6.84 | 0.710, 0.422 |
+| ff 125 C | 8.88 | 300.4 | 5.5% | 6.84 | 0.710, 0.422 |
 
 The least M12 headroom is at fs 125 C, 0.209 V above its need.
 
 ### Against ngspice
 
-`tests/bias.rs` runs the committed `opamp_bias` with the first stage, M5, M6, M7 and M9 around it (the decks in `tests/cases/bias/`, one thread a run). X is servoed so that the output sits at vcm. Rz is read from an AC current of 1 A into M9's drain at 1 kHz. The run of `cargo test --release --test bias -- --nocapture` on the committed sizing gave:
+`tests/bias.rs` runs the committed `opamp_bias` with the first stage, M5, M6, M7 and M9 around it (the decks in `tests/cases/bias/`, one thread a run). X is servoed so that the output sits at vcm. Rz is read from an AC current of 1 A into M9's drain at 1 kHz. The run of `cargo test --release --test bias -- --nocapture --test-threads 2` on 2026-12-25, on the committed sizing with its 32-finger pair, gave:
 
 | Run | Reference current | VGS11 | Gate of M9 | Rz |
 |---|---|---|---|---|
 | tt 27 C, as simulated | +0.09% | +0.02% | +0.01% | -0.13% |
 | ss -40 C, as simulated | +0.24% | +0.02% | +0.01% | -0.05% |
-| ff 125 C, as simulated | +0.02% | +0.01% | +0.00% | -0.21% |
-| ff 125 C, as built, against a plain RB with the card's tc1 and tc2 | +0.08% | +0.01% | +0.01% | -0.22% |
+| ff 125 C, as simulated | -0.07% | +0.00% | -0.01% | -0.15% |
+| ff 125 C, as built, against a plain RB with the card's tc1 and tc2 | +0.00% | +0.00% | +0.00% | -0.17% |
 
 The bars are 5% and, for Rz, 10%. The same decks hold a pfet_01v8_lvt of M9's size at the source-gate voltage that the pfet option asks for, and its Rz lands within 0.12% of the nfet's. At ff 125 C the stand-in draws 1.28 times the reference current of the kit's resistor.
 
@@ -215,40 +218,64 @@ The bar is 25%. A run of the same test on 2026-12-25 with narrower fingers (M11,
 
 ## Sizer
 
-`avenull size` works from the specification down to every device. It reads the corners, the load, the input common mode and the rows of `signoff/opamp.limits.toml`, and evaluates the whole amplifier at each corner from that corner's tables. The bias point comes from the bias model below, as built. The first stage is then looked up at its real operating point: M1 and M2 at I5/2 with their drains at VGS3 and at X = VGS6, their VSB set by the n-well's net, and M4 at VDS = VGS6. The loop model takes gm and gds of every device at its own VSD, the drain and gate capacitances from the tables, half of M9's gate capacitance on X, and Cgd6 as a path from X straight to the output. The loop is driven at inn alone, as in unity feedback, so the pair's common source is a node of its own, with the pair's body effect, their gate-source capacitances, their source junctions and M5's drain on it. M1's gate loads the output with its Cgd and half its Cgs. Noise is sqrt(2 (S1 + S3)) / gm1 from the tables' drain noise at 1 kHz and 100 kHz. Offset is the systematic part from the VDS difference between M3 and M4 and between M1 and M2, plus 3 sigma of the threshold spreads of M1 to M4 from the mismatch table. Each figure is taken with the reference nominal and moved 3 sigma low and high by mismatch, along the direction in which every part of the bias model's budget moves I5.
+`avenull size` works from the specification down to every device. It reads the corners, the load, the input common mode and the rows of `signoff/opamp.limits.toml`, and evaluates the whole amplifier at each corner from that corner's tables. The bias point comes from the bias model below, as built. The first stage is then looked up at its real operating point: M1 and M2 at I5/2 with their drains at VGS3 and at X = VGS6, their VSB set by the n-well's net, and M4 at VDS = VGS6. The loop model (`Amplifier`, in the design equations above) takes every device's gm, gds, gmb and whole charge matrix from the tables at its own VDS and VSB, and the junctions of the diffusion that the netlists draw from the junction tables at each junction's reverse voltage. M9 carries no DC current, so it has no gm. Its channel is Rz from the triode table, and its charge matrix is the triode table's at VDS = +1 mV, wired with X as its drain: the junction on the Rz node leaks enough to settle that node a few nV below X, so the kit's model takes X as the drain. M9's gate sits on its own node, held by M11, M10 and M12. With the pair's n-well on the tail, the well's capacitance from the drawn cell sits on the tail. Noise is sqrt(2 (S1 + S3)) / gm1 from the tables' drain noise at 1 kHz and 100 kHz. Offset is the systematic part from the VDS difference between M3 and M4 and between M1 and M2, plus 3 sigma of the threshold spreads of M1 to M4 from the mismatch table. Each figure is taken with the reference nominal and moved 3 sigma low and high by mismatch, along the direction in which every part of the bias model's budget moves I5.
 
-The search starts from a first cut. Cc is 0.4 CL in two MiM plates, and RB's length is set for a reference current of 4.5 uA at tt. Three counts follow the others at every step: the mirror and M10 get the width at which their VGS equals VGS6 at tt, so that M4 sits at M3's VDS and M10 copies VGS6, and M9 gets the width for the Rz gm6 aim. That aim is taken from the loop: the sizer scales Rz in the evaluated networks and keeps the value with the best least phase margin over every corner with Rz 20% either way. The search then holds each figure at its worst corner and reference. Every step tries a fixed list of changes (tail current, pair width and length, mirror length, second-stage current, M6 width and length, M11 width, Cc, the pair's n-well net and the reference core's size), and, where UGF or noise falls short, a larger step of the first-stage current sized to the shortfall. It judges each change at every corner with the reference shifts of the step's budgets, and keeps the one that most reduces the shortfall. Where no single change helps, it tries every pair of changes once, because two aims can pull against each other (a longer pair helps gain and offset and costs UGF, more tail current the reverse). It stops after 60 steps. A specification that no change brings closer is refused with the row, the corner, the reference and the best figure, and nothing is written. No change takes current away, so a supply row that fails ends the search at once.
+The search starts from a first cut: the pair at 32 fingers of 2 um, Cc at 0.4 CL in MiM plates, and RB's length set for a reference current of 4.5 uA at tt. Three counts follow the others at every step: the mirror and M10 get the width at which their VGS equals VGS6 at tt, so that M4 sits at M3's VDS and M10 copies VGS6, and M9 gets the width for the Rz gm6 aim. Cc is then raised, never lowered, until the slowest UGF over every corner and reference is 1.15 times the search's UGF aim, in at most three fits, each printed. Without that fit a 2 pF load kept Cc at 0.8 pF, and the search was refused on gain at ss -40 C (68.7 dB) before it reached the UGF. The Rz gm6 aim is taken from the loop: the sizer scales Rz in the evaluated networks and keeps the value with the best least phase margin over every corner with Rz 20% either way. Rounding can send M9 back to the count that it just left, and a rescale that would undo the one before is skipped.
 
-The sizer aims inside the rows: UGF 5% above its minimum, noise and offset 5% below their maximum, gain 1 dB above its minimum, and 68 deg of phase margin with Rz gm6 20% either way. The other budgets are held at their limits: supply, VSD1 and VSD2 of 0.3 V or more, M12 and M5 each VSDsat + 0.1 V, and 3 sigma of I5 within 10%. The stretch rows noise_1k and area are held too, area as the sum of gate, MiM and resistor body area.
+The search then holds each figure at its worst corner and reference. Every step tries a fixed list of changes, each both ways: tail current, pair width and length, mirror length, second-stage current, M6 width and length, M11 width and Cc, then the pair's n-well net and a larger reference core. Where UGF or noise falls short, it also tries a larger step of the first-stage current sized to the shortfall. It judges each change at every corner with the reference shifts of the step's budgets, and keeps the one that most reduces the shortfall. Where no single change helps, it tries every pair of changes once, because two aims can pull against each other (a longer pair helps gain and offset and costs UGF, more tail current the reverse). It stops after 60 steps. A specification that no change brings closer is refused with the row, the corner, the reference and the best figure, and nothing is written. A supply over its row ends the search at once: the moves that take current away serve sizings whose supply holds, and the reference current and the copy ratios of M8 stay where the first cut put them. Stretch rows are aimed at but never hold the search back. Once every binding aim holds, the search ends, and its log names the stretch rows that miss and by how much.
+
+The sizer aims inside the rows: UGF 5% above its minimum, noise and offset 5% below their maximum, gain 1 dB above its minimum, and 68 deg of phase margin with Rz gm6 20% either way. The other budgets are held at their limits: supply, VSD1 and VSD2 of 0.3 V or more, M12 and M5 each VSDsat + 0.1 V, and 3 sigma of I5 within 10%. The stretch rows are noise_1k and area, area as the sum of gate, MiM and resistor body area.
 
 `design/predictions.csv` holds each predicted row and budget at each corner as built and as simulated (RB without its coefficient, as ngspice runs it), each with the reference nominal and 3 sigma low and high. Start-up time, PSRR and settling are listed there as not predicted, with the reason. Both files say in their first line that they are generated and by which command, and signoff compares them with the sizing that `make check` writes into `build/design/`.
 
-The committed sizing is the one that `avenull size signoff/opamp.limits.toml` writes from the committed tables (11 s on 8 cores, most of it in the bias solves, whose reference core is solved once for each set of inputs; CI sizes again and signoff holds the two equal). It holds every budget as built:
+The committed sizing is the one that `avenull size signoff/opamp.limits.toml` writes from the committed tables. Its run of 2026-12-25 on this project's 8-core build machine took 26.2 s (the time that it printed) and five steps. CI sizes again and signoff holds the two equal. The sizing holds every binding budget as built, and misses the stretch row noise_1k:
 
 | Budget | Worst corner | Figure | Limit | Margin |
 |---|---|---|---|---|
 | Supply | ff_hot, 3 sigma high | 300.9 uA | 400 uA | 99.1 uA |
-| UGF | ss_cold, 3 sigma low | 19.76 MHz | 15 MHz | 4.76 MHz |
-| Gain | fs_hot, 3 sigma high | 72.0 dB | 70 dB | 2.0 dB |
-| Phase margin, Rz gm6 20% either way | ff_hot, 3 sigma high | 81.5 deg | 68 deg | 13.5 deg |
-| Noise at 100 kHz | ss_hot, 3 sigma low | 18.9 nV/rtHz | 25 nV/rtHz | 6.1 nV/rtHz |
-| Noise at 1 kHz (stretch) | ff_hot, 3 sigma high | 92.9 nV/rtHz | 100 nV/rtHz | 7.1 nV/rtHz |
-| Offset, mean and 3 sigma | ss_cold, 3 sigma low | 4.33 mV | 6 mV | 1.67 mV |
-| VSD1 and VSD2 | fs_hot, 3 sigma high | 0.401 V | 0.3 V | 0.101 V |
+| UGF | ss_cold, 3 sigma low | 17.46 MHz | 15 MHz | 2.46 MHz |
+| Gain | fs_hot, 3 sigma high | 71.7 dB | 70 dB | 1.7 dB |
+| Phase margin, Rz gm6 20% either way | ff_hot, 3 sigma high | 71.8 deg | 68 deg | 3.8 deg |
+| Noise at 100 kHz | fs_hot, 3 sigma low | 20.8 nV/rtHz | 25 nV/rtHz | 4.2 nV/rtHz |
+| Noise at 1 kHz (stretch) | ff_hot, 3 sigma high | 104.6 nV/rtHz | 100 nV/rtHz | misses by 4.6 nV/rtHz |
+| Offset, mean and 3 sigma | fs_cold, 3 sigma low | 4.71 mV | 6 mV | 1.29 mV |
+| VSD1 and VSD2 | fs_hot, 3 sigma high | 0.432 V | 0.3 V | 0.132 V |
 | M12 above VSDsat12 + 0.1 V | fs_hot, 3 sigma high | 0.193 V | 0 V | 0.193 V |
-| M5 above VSDsat5 + 0.1 V | sf_cold, 3 sigma high | 0.127 V | 0 V | 0.127 V |
+| M5 above VSDsat5 + 0.1 V | sf_cold, 3 sigma high | 0.110 V | 0 V | 0.110 V |
 | I5 at 3 sigma | ss_cold | 8.2% | 10% | 1.8% |
-| Gate, MiM and body area (stretch) | | 4924 um2 | 30000 um2 | 25076 um2 |
+| Gate, MiM and body area (stretch) | | 4752 um2 | 30000 um2 | 25248 um2 |
 
-The pair's n-well stays on vdd. With the same devices and the n-well on the tail, M5 would gain headroom (0.215 V against 0.127 V above VSDsat5 + 0.1 V at sf -40 C), but VSD1 and VSD2 would fall to 0.233 V at fs 125 C, below the 0.3 V budget. A pfet_01v8_lvt Rz is refused at this sizing with its gate 0.478 V below the 0.2 V that a replica can hold, at sf -40 C.
+The aims are held as built. As simulated, the same file gives noise at 100 kHz of 22.6 nV/rtHz at ss_hot with the reference 3 sigma low, still within the row, because RB without its coefficient puts less current into the pair at 125 C.
 
-These are the model's figures. The comparison with ngspice at every corner belongs to the loop, noise, supply and op benches, which are not built yet. `tests/sizer.rs` makes two comparisons at tt, both in the run of `cargo test --release --test sizer -- --nocapture` on the committed sizing.
+The pair's n-well stays on vdd. With the same devices and the n-well on the tail, M5 would gain headroom (0.194 V against 0.110 V above VSDsat5 + 0.1 V at sf -40 C), but VSD1 and VSD2 would fall to 0.272 V at fs 125 C, below the 0.3 V budget. A pfet_01v8_lvt Rz is refused at this sizing with its gate 0.478 V below the 0.2 V that a replica can hold, at sf -40 C.
 
-The first holds the model's first stage to ngspice. It runs the committed `opamp_pair` and `opamp_mirror` netlists with the model's I5 in an ideal tail and X held at the model's VGS6 by a large inductor. VGS3 and VSD2 agree within 0.01%, the current that X cannot take at zero input (I2 - I4, which sets the systematic offset) within 0.03%, and the input noise at 1 kHz and 100 kHz within 0.2%. The bar is 1% for the voltages and 10% for the rest.
+These are the model's figures. The loop, noise, supply and op benches on the netlist are not built yet. `tests/sizer.rs` holds the model's first stage to ngspice at tt, and `tests/loop_model.rs` holds its loop at every corner.
 
-The second runs the whole amplifier: the committed `opamp_bias`, `opamp_pair` and `opamp_mirror` netlists with M5, M6, M7, M9, the two MiM plates of Cc and CL, in unity feedback. The loop gain at the output is taken from two AC runs, one with a voltage in series between the output and inn and one with a current into the output, combined by Middlebrook's formula T = (Tv Ti - 1) / (Tv + Ti + 2), so that the load of inn on the output is counted. DC gain agrees within 0.3% and UGF within 1.2% (29.9 MHz against 29.6 MHz), against a bar of 20%. The phase margin does not: the model gives 91.9 deg and ngspice 81.1 deg, against a bar of 8 deg. This is listed as `miss:sizer:loop_pm_tt`. The extra phase lag in ngspice grows with frequency (3.7 deg at 10 MHz, 11 deg at 30 MHz, 33 deg at 100 MHz) while the magnitudes agree. Three hand-edited copies of that test's deck were run once on 2026-12-25 and are not kept in the repository. With M9 replaced by a resistor of the model's Rz (4259 ohm), ngspice gives 83.7 deg, so M9's own channel and gate account for about 2.6 deg. With the pair and mirror replaced by a voltage-controlled current source of the model's gm1, with gds2 + gds4 and the two drain capacitances on X and M1's gate load on the output, ngspice gives 100.0 deg against the model's 99.8 deg for the same network, so the second stage is modelled well and the rest of the gap lies in the first stage. An operating point of one finger of M1 in the third copy shows why: its gate charge splits into about equal gate-source and gate-bulk parts (11.7 fF and 12.0 fF of 23.7 fF), and its drain answers the gate through a transcapacitance of 4.5 fF (0.39 of the gate-source part, the 40/60 partition of the channel charge). The tables hold only cgg, cgd and cdd, so the model cannot split the gate charge or see the drain's transcapacitance, which feeds inn forward onto the mirror node.
+The first-stage check runs the committed `opamp_pair` and `opamp_mirror` netlists with the model's I5 in an ideal tail and X held at the model's VGS6 by a large inductor. In the run of `cargo test --release --test sizer -- --nocapture` on 2026-12-25, VGS3 and VSD2 agree within 0.01%, the current that X cannot take at zero input (I2 - I4, which sets the systematic offset) within 0.14%, and the input noise at 1 kHz and 100 kHz within 0.2%. The bar is 1% for the voltages and 10% for the rest.
 
-Rz gm6 comes out at 6.75 at tt, which puts the zero of Rz and Cc at 22.0 MHz, 0.98 times gm1 / (2 pi Cc). The zero lifts the crossing, so the model's UGF at tt (30.0 MHz) is 33% above gm1 / (2 pi Cc), and the model's phase margin at tt is above 90 deg. With Rz = 1/gm6 the same network crosses at 19.3 MHz, 14.6% below gm1 / (2 pi Cc), as the output pole would have it. `tests/sizer.rs` checks the second figure within 15% and lists the first as the miss `miss:sizer:hand_ugf`. A zero this low can leave a slow pole-zero pair in the step response, which the step bench will show.
+### The loop model against ngspice
+
+`tests/loop_model.rs` wires the committed `opamp_bias`, `opamp_pair` and `opamp_mirror` netlists with M5, M6, M7 and M9, the MiM plates of Cc and CL into one amplifier in unity feedback (`tests/cases/loop/loop.sp`), with every finger's drawn diffusion. The deck reads the loop gain across a break between the output and inn by two AC runs, a voltage in series and a current into the output, combined by Middlebrook's formula, as the model does. Each run is one ngspice thread in a folder of its own.
+
+The structure check feeds the model with ngspice's own operating-point values of every finger (gm, gds, gmbs, the nine intrinsic capacitances, the overlaps and the junctions, from a `.op` of the same netlist) and holds it to the transistor AC run. A missing term in the model shows here, apart from any error of the tables. In the run of `cargo test --release --test loop_model -- --nocapture --test-threads 2` on 2026-12-25 it gave 90.02 deg against 90.02 deg and 25.522 MHz against 25.485 MHz (0.14%) at tt, and 80.61 deg against 80.60 deg and 32.508 MHz against 32.450 MHz (0.18%) at ff 125 C, against bars of 1 deg and 2%.
+
+The model from the tables, as simulated with the reference nominal, is then held to the same deck at all nine corners on three design files: the committed sizing, and the sizings that `avenull size` wrote for the locked specification with every load at 2 pF and at 10 pF (`tests/cases/sizer/load_2pf.toml` and `load_10pf.toml`, with their `opamp.toml` beside them, kept as fixtures and not sized again in the test). The 2 pF sizing differs from the committed one in Cc (1.842 pF) and M9 (7 fingers). The 10 pF sizing has 52 pair fingers, 26 of M5, Cc of three plates and M9 of 7. The bars are 3 deg of phase margin and 5% of UGF and gain. A point past a bar stays in as a listed miss (`miss:loop_model:SIZING:CORNER` in `signoff/pending`), and none is past. The same run gave:
+
+| Corner | Committed, PM model / ngspice (deg) | UGF model / ngspice (MHz) | 2 pF, PM (deg) | UGF (MHz) | 10 pF, PM (deg) | UGF (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 90.1 / 90.0 | 25.53 / 25.49 | 93.8 / 93.7 | 30.86 / 30.81 | 83.2 / 83.2 | 22.81 / 22.75 |
+| ss_hot | 90.7 / 90.6 | 24.92 / 24.95 | 95.2 / 95.1 | 29.52 / 29.58 | 83.1 / 83.1 | 22.28 / 22.29 |
+| ss_cold | 96.4 / 96.3 | 22.22 / 22.23 | 101.6 / 101.5 | 26.12 / 26.15 | 88.2 / 88.2 | 20.11 / 20.08 |
+| ff_hot | 80.6 / 80.6 | 32.50 / 32.45 | 82.8 / 82.8 | 40.79 / 40.71 | 75.4 / 75.4 | 28.08 / 28.01 |
+| ff_cold | 86.1 / 86.1 | 30.00 / 29.92 | 89.8 / 89.8 | 37.46 / 37.34 | 80.2 / 80.2 | 26.04 / 25.98 |
+| sf_hot | 86.1 / 86.1 | 28.44 / 28.42 | 89.6 / 89.5 | 34.79 / 34.77 | 79.7 / 79.7 | 24.93 / 24.90 |
+| sf_cold | 91.8 / 91.7 | 25.24 / 25.15 | 96.2 / 96.1 | 30.69 / 30.60 | 84.8 / 84.8 | 22.34 / 22.25 |
+| fs_hot | 86.4 / 86.4 | 27.20 / 27.23 | 89.6 / 89.5 | 33.05 / 33.09 | 80.0 / 79.9 | 24.09 / 24.10 |
+| fs_cold | 91.6 / 91.6 | 25.27 / 25.28 | 95.9 / 95.9 | 30.54 / 30.54 | 84.5 / 84.5 | 22.52 / 22.52 |
+
+Over the 27 points the phase margin is within 0.1 deg, the UGF within 0.4% and the DC gain within 0.4% (0.04 dB). Before the whole charge matrix, the junctions and M9's own gate node were in the model, the same kind of run put the model's phase margin 7 to 17 deg above ngspice on the sizing of that time (91.9 against 81.1 deg at tt). Finding P2 of the *Design review of the first plan* (section *Review of the sizer and loop-model change*) traces most of it to the source row of the charge matrix, which five capacitances cannot give.
+
+Rz gm6 comes out at 6.75 at tt, which puts the zero of Rz and Cc at 19.2 MHz, 1.05 times gm1 / (2 pi Cc). The zero lifts the crossing, so the model's UGF at tt (25.6 MHz) is 41% above gm1 / (2 pi Cc), and the model's phase margin at tt is 90 deg. With Rz = 1/gm6 the same network crosses at 15.9 MHz, 12% below gm1 / (2 pi Cc), as the output pole would have it. `tests/sizer.rs` checks the second figure within 15% and lists the first as the miss `miss:sizer:hand_ugf`. A zero this low can leave a slow pole-zero pair in the step response, which the step bench will show.
 
 ## Guard rings
 
@@ -261,5 +288,13 @@ It prints a line for each transistor (dummies included) that is not inside the h
 ## Tools
 
 The build needs Rust (cargo), ngspice, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT` (`sky130A`).
+
+The generator's crates beside the views' own (gds21, serde, toml, clap):
+
+| Crate | Use | Why |
+|---|---|---|
+| num-complex | the complex numbers of the loop model | the type that nalgebra's complex matrices are built on |
+| nalgebra | the dense complex LU of the loop model's nodal matrix, one solve a frequency | a well-kept linear algebra crate whose LU takes complex matrices, so the model keeps no elimination of its own as the network grows past eight nodes |
+| flate2 | reading the gzipped gm/ID tables | the common gzip reader; its error on a truncated or garbled stream is passed on with the file's name |
 
 Note that ngspice ignores the temperature coefficient of res_xhigh_po, because the body's value is an expression in the node voltages. So every simulated figure that depends on the reference current is taken with RB flat over temperature. By the card's tc1 (-2.47e-3 per K) and tc2 (2.7e-6), a real RB is about 22% lower at 125 C than at 27 C (a hand calculation from the card). `doc/design_review.rst` (finding L3 and cases S2 and S3) gives the runs that show what this does to the reference current.
