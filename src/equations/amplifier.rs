@@ -116,6 +116,7 @@ impl Amplifier {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::equations::loop_model::tests::block;
     use crate::equations::loop_model::{LoopNetwork, TailNode};
     use crate::equations::off;
 
@@ -151,19 +152,10 @@ mod tests {
     #[test]
     fn plain_devices_give_the_textbook_loop() {
         let amplifier = plain();
+        // the textbook block of loop_model's tests, with the same tail node
         let textbook = LoopNetwork {
-            gm1: 300e-6,
-            g_x: 1.5e-6,
-            c_x: 0.2e-12,
-            gm3: 150e-6,
-            c_mirror: 1.0e-12,
-            gm6: 1.8e-3,
-            g_out: 40e-6,
-            c_load: 5e-12,
-            c_xo: 0.0,
-            cc: 2e-12,
-            rz: 3e3,
             tail: Some(TailNode { gmb1: 0.0, c_gs: 0.0, c_gd: 0.0, c_tail: 0.2e-12, g_tail: 0.1e-6 }),
+            ..block()
         };
         let (a, b) = (amplifier.analyse().unwrap(), textbook.analyse().unwrap());
         println!("PM {:.3} against {:.3}, UGF {:.4e} against {:.4e}", a.pm_deg, b.pm_deg, a.ugf_hz, b.ugf_hz);

@@ -437,7 +437,7 @@ impl LoopNetwork {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::equations::{miller, off, stage};
 
