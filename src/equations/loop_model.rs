@@ -116,10 +116,6 @@ impl Circuit {
         Circuit { size, g: vec![0.0; size * size], c: vec![0.0; size * size], probe }
     }
 
-    pub fn probe(&self) -> Probe {
-        self.probe
-    }
-
     /// Current into `row` of g V(col) + s c V(col).
     pub fn entry(&mut self, row: Node, col: Node, g: f64, c: f64) {
         if let (Some(row), Some(col)) = (row, col) {

@@ -372,8 +372,7 @@ impl<'t> Corners<'t> {
 fn first_cut(spec: &Specification) -> Result<Choice> {
     let cload = spec.corners.iter().map(|c| c.cload).fold(0.0, f64::max);
     let cc = CC_PER_CL * cload;
-    // about 2 fF/um2 for the plate count, refined by fit_cc from the table
-    let cc_plates = (cc / (2.0e-15 * PLATE_SIDE_MAX * PLATE_SIDE_MAX)).ceil().max(1.0) as u32;
+    let cc_plates = plates_for(cc);
     let side = (cc / cc_plates as f64 / 2.0e-15).sqrt().clamp(2.0, PLATE_SIDE_MAX);
     // The pair starts at 2 um. At 1 um the first stage falls short of the
     // gain aim at fs 125 C, and lengthening it later costs phase margin that
@@ -419,10 +418,9 @@ fn cc_from_ugf(choice: &mut Choice, corners: &Corners, aims: &Aims, rz_gm6: f64,
         if ratio < 1.05 {
             break;
         }
-        let capacitor = &corners.nominal().capacitor;
-        let side = choice.cc_side;
-        let cc = choice.cc_plates as f64 * (capacitor.c_area * side * side + 4.0 * capacitor.c_perimeter * side) * ratio;
-        choice.cc_plates = (cc / (2.0e-15 * PLATE_SIDE_MAX * PLATE_SIDE_MAX)).ceil().max(1.0) as u32;
+        let plate = corners.nominal().capacitor.capacitance(choice.cc_side, choice.cc_side)?;
+        let cc = choice.cc_plates as f64 * plate * ratio;
+        choice.cc_plates = plates_for(cc);
         fit_cc(choice, corners, cc)?;
         log.push(format!(
             "first cut: UGF {:.2} MHz at {} ({}), so Cc up {ratio:.2} times to {:.3} pF for {:.2} MHz",
@@ -435,6 +433,12 @@ fn cc_from_ugf(choice: &mut Choice, corners: &Corners, aims: &Aims, rz_gm6: f64,
         derive(choice, corners, rz_gm6)?;
     }
     Ok(())
+}
+
+/// MiM plates for `cc` at about 2 fF/um2 and the largest plate side; fit_cc
+/// then sets the side from the table.
+fn plates_for(cc: f64) -> u32 {
+    (cc / (2.0e-15 * PLATE_SIDE_MAX * PLATE_SIDE_MAX)).ceil().max(1.0) as u32
 }
 
 /// Sets the plate side for Cc at the nominal corner's capacitor.

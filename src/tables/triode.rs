@@ -52,31 +52,31 @@ impl TriodeTable {
         &self.grid.values[1]
     }
 
-    /// Conductance per um of width at VDS = 0 and at VDS = 10 mV (S/um), a
-    /// monotone cubic in VGS and in VSB.
-    pub fn conductance(&self, vgs: f64, l: f64, vsb: f64) -> Result<(f64, f64)> {
+    /// The table's columns as held (logarithms for LOG_COLUMNS) at one
+    /// point, a monotone cubic in VGS and in VSB.
+    fn columns_at<const N: usize>(&self, columns: [usize; N], vgs: f64, l: f64, vsb: f64) -> Result<[f64; N]> {
         let rows = self.grid.curve_at(&self.path, &[vsb, l])?;
         let sweep = &self.grid.sweep;
         let k = cubic::interval(sweep, vgs, SNAP).ok_or_else(|| outside(&self.path, "vgs", vgs, "V", sweep))?;
-        let at = |column: usize| {
+        Ok(columns.map(|column| {
             let ys: Vec<f64> = rows.iter().map(|row| row[column]).collect();
-            cubic::hermite(sweep, &ys, k, vgs).exp()
-        };
-        Ok((at(GDS0_W), at(GDS10_W)))
+            cubic::hermite(sweep, &ys, k, vgs)
+        }))
+    }
+
+    /// Conductance per um of width at VDS = 0 and at VDS = 10 mV (S/um), a
+    /// monotone cubic in VGS and in VSB.
+    pub fn conductance(&self, vgs: f64, l: f64, vsb: f64) -> Result<(f64, f64)> {
+        let [gds0, gds10] = self.columns_at([GDS0_W, GDS10_W], vgs, l, vsb)?;
+        Ok((gds0.exp(), gds10.exp()))
     }
 
     /// The charge matrix per um at VDS = +1 mV (F/um), rows and columns in
     /// the order gate, drain, source, in the gm/ID tables' sense: dQi/dVi on
     /// the diagonal and -dQi/dVj off it, overlaps included.
     pub fn charge(&self, vgs: f64, l: f64, vsb: f64) -> Result<[[f64; 3]; 3]> {
-        let rows = self.grid.curve_at(&self.path, &[vsb, l])?;
-        let sweep = &self.grid.sweep;
-        let k = cubic::interval(sweep, vgs, SNAP).ok_or_else(|| outside(&self.path, "vgs", vgs, "V", sweep))?;
-        let at = |column: usize| {
-            let ys: Vec<f64> = rows.iter().map(|row| row[column]).collect();
-            cubic::hermite(sweep, &ys, k, vgs)
-        };
-        Ok([0, 1, 2].map(|i| [0, 1, 2].map(|j| at(CGG0_W + 3 * i + j))))
+        let c = self.columns_at(std::array::from_fn::<usize, 9, _>(|n| CGG0_W + n), vgs, l, vsb)?;
+        Ok([0, 1, 2].map(|i| [0, 1, 2].map(|j| c[3 * i + j])))
     }
 
     /// The gate voltage at which the conductance per um at VDS = 0 is
