@@ -28,7 +28,8 @@ enum Command {
         out: PathBuf,
     },
     /// Print the bias model at every corner of a specification: the
-    /// reference, the bias lines and the Rz replica, as built and as simulated
+    /// reference, the start-up's trip point, the bias lines and the Rz
+    /// replica, as built and as simulated
     Bias {
         #[arg(long, default_value = "signoff/opamp.limits.toml")]
         spec: PathBuf,

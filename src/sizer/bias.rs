@@ -19,6 +19,7 @@ const DIODE_STEPS: usize = 60;
 const LOOP_STEPS: usize = 60;
 const SCAN_STEPS: usize = 48;
 const BISECTION_STEPS: usize = 120;
+const TRIP_STEPS: usize = 48;
 
 /// Voltage tolerance of the fixed-point solves (V).
 const VOLT_TOLERANCE: f64 = 1e-9;
@@ -37,6 +38,9 @@ pub const I5_BUDGET: f64 = 0.10;
 
 /// Margin above VSDsat12 that the M12 headroom must keep (V).
 pub const M12_MARGIN: f64 = 0.1;
+
+/// Margin of nb above the start-up's trip point that releases it (V).
+pub const RELEASE_MARGIN: f64 = 0.05;
 
 /// The lowest gate that a replica can hold above vss (V): its current sink
 /// needs VDSsat plus margin, which we take as the M12 headroom row's floor.
@@ -235,6 +239,8 @@ pub struct BiasPoint {
     pub i12: f64,
     /// Start-up leg through MS1 (A)
     pub i_startup: f64,
+    /// nb at which the start-up inverter switches (V)
+    pub trip: f64,
     /// Total from vdd (A)
     pub supply: f64,
     /// Source-gate voltage of the input pair (V)
@@ -266,6 +272,11 @@ impl BiasPoint {
     pub fn headroom12_margin(&self) -> f64 {
         self.vsd12 - self.vsdsat12 - M12_MARGIN
     }
+
+    /// nb above the trip point plus RELEASE_MARGIN (V); below zero fails.
+    pub fn release_margin(&self) -> f64 {
+        self.vgs1 - self.trip - RELEASE_MARGIN
+    }
 }
 
 /// One device evaluated from its table, with its threshold shift.
@@ -295,6 +306,13 @@ impl<'a> Device<'a> {
 
     pub(crate) fn current(&self, vgs: f64, vds: f64, vsb: f64) -> Result<f64> {
         Ok(self.at(vgs, vds, vsb)?.id_w * self.group.width_um())
+    }
+
+    /// The current against the gate at one VDS and VSB, from one curve of the
+    /// table built once for the many gates of a search.
+    pub(crate) fn current_curve(&self, vds: f64, vsb: f64) -> Result<impl Fn(f64) -> Result<f64> + '_> {
+        let curve = self.table.curve(self.group.length_um(), vds, vsb).map_err(|e| self.wrap(e))?;
+        Ok(move |vgs: f64| Ok(curve.at_vgs(vgs - self.shift).map_err(|e| self.wrap(e))?.id_w * self.group.width_um()))
     }
 
     /// The gate voltage at which the device carries `current`, and its point.
@@ -560,6 +578,7 @@ pub fn solve(design: &Design, tables: &CornerTables, model: RbModel, shifts: &Sh
             i_startup * 1e6
         )));
     }
+    let trip = trip_point(design, tables)?;
 
     let supply = i1 + iref + i8 + i5 + i7 + i12 + i_startup;
     Ok(BiasPoint {
@@ -577,6 +596,7 @@ pub fn solve(design: &Design, tables: &CornerTables, model: RbModel, shifts: &Sh
         i7,
         i12,
         i_startup,
+        trip,
         supply,
         vsg_pair,
         vsd5,
@@ -589,6 +609,58 @@ pub fn solve(design: &Design, tables: &CornerTables, model: RbModel, shifts: &Sh
         vsdsat12,
         rz,
     })
+}
+
+/// The start-up inverter's switching point: the nb at which MS1 and MS2
+/// carry the same current with su at half the supply (V). MS1 is scaled by
+/// width from the tables' 5 um fingers, and its narrow finger carries more
+/// current per um than that, so the trip point comes out low: 25 to 28 mV
+/// against ngspice on the committed sizing.
+pub fn trip_point(design: &Design, tables: &CornerTables) -> Result<f64> {
+    let name = tables.corner.name.as_str();
+    let vdd = tables.corner.vdd;
+    let su = vdd / 2.0;
+    let b = &design.bias;
+    let ms1 = Device::estimate("MS1", b.ms1, tables, 0.0)?;
+    let ms2 = Device::new("MS2", b.ms2, tables, 0.0)?;
+
+    // MS2 pulling down less MS1 pulling up, rising with nb
+    let down = ms2.current_curve(su, 0.0)?;
+    let up = ms1.current_curve(vdd - su, 0.0)?;
+    let pull = |nb: f64| -> Result<f64> { Ok(down(nb)? - up(vdd - nb)?) };
+
+    // nb wherever both gates lie in the tables
+    let (nfet, pfet) = (ms2.table.vgs_values(), ms1.table.vgs_values());
+    let mut low = nfet[0].max(vdd - pfet[pfet.len() - 1]);
+    let mut high = nfet[nfet.len() - 1].min(vdd - pfet[0]);
+    if low >= high {
+        return Err(Error::Query(format!("corner {name}: the tables hold no nb at which both MS1 and MS2 have a gate in range")));
+    }
+    let range = format!("between {low:.3} and {high:.3} V of nb");
+    if pull(high)? <= 0.0 {
+        return Err(Error::Query(format!(
+            "corner {name}: MS2 ({}) cannot pull su below {su:.2} V against MS1 ({}) anywhere {range}, so the start-up never releases",
+            b.ms2.describe(),
+            b.ms1.describe()
+        )));
+    }
+    if pull(low)? >= 0.0 {
+        return Err(Error::Query(format!(
+            "corner {name}: MS1 ({}) cannot hold su above {su:.2} V against MS2 ({}) anywhere {range}, so the start-up never acts",
+            b.ms1.describe(),
+            b.ms2.describe()
+        )));
+    }
+
+    for _ in 0..TRIP_STEPS {
+        let middle = 0.5 * (low + high);
+        if pull(middle)? > 0.0 {
+            high = middle;
+        } else {
+            low = middle;
+        }
+    }
+    Ok(0.5 * (low + high))
 }
 
 /// The currents that the budget follows.
@@ -807,6 +879,11 @@ pub fn worst_headroom(points: &[BiasPoint]) -> Option<&BiasPoint> {
     points.iter().min_by(|a, b| a.headroom12_margin().total_cmp(&b.headroom12_margin()))
 }
 
+/// The corner with the least start-up release margin.
+pub fn least_release(points: &[BiasPoint]) -> Option<&BiasPoint> {
+    points.iter().min_by(|a, b| a.release_margin().total_cmp(&b.release_margin()))
+}
+
 /// The corner with the highest supply at 3 sigma high.
 pub fn worst_supply(budgets: &[Budget]) -> Option<&Budget> {
     budgets.iter().max_by(|a, b| a.spread(Current::Supply).high().total_cmp(&b.spread(Current::Supply).high()))
@@ -849,6 +926,7 @@ mod tests {
             i7: 0.0,
             i12: 0.0,
             i_startup: 0.0,
+            trip: 0.0,
             supply: 0.0,
             vsg_pair: 0.0,
             vsd5: 0.0,
@@ -935,6 +1013,54 @@ mod tests {
         // just past the need of VSDsat12 + 0.1 V, and just inside it
         assert!(point("tt", 0.3999, 0.3).headroom12_margin() < 0.0);
         assert!(point("tt", 0.4001, 0.3).headroom12_margin() > 0.0);
+    }
+
+    fn startup(corner: &str, nb: f64, trip: f64) -> BiasPoint {
+        BiasPoint { vgs1: nb, trip, ..point(corner, 0.5, 0.2) }
+    }
+
+    #[test]
+    fn least_release_either_order() {
+        let tight = startup("fs_hot", 0.531, 0.522);
+        let loose = startup("tt", 0.556, 0.534);
+        assert_eq!(least_release(&[tight.clone(), loose.clone()]).unwrap().corner, "fs_hot");
+        assert_eq!(least_release(&[loose, tight]).unwrap().corner, "fs_hot");
+        assert!(least_release(&[]).is_none());
+
+        // nb just short of the trip point plus 50 mV, and just past it
+        assert!(startup("tt", 0.5749, 0.525).release_margin() < 0.0);
+        assert!(startup("tt", 0.5751, 0.525).release_margin() > 0.0);
+    }
+
+    #[test]
+    fn trip_point_balances_ms1_and_ms2() {
+        let design = design();
+        let tables = tables();
+        let corner_tables = tables.corner(&design, &corner("tt")).unwrap();
+        let trip = trip_point(&design, &corner_tables).unwrap();
+        let su = corner_tables.corner.vdd / 2.0;
+        let ms1 = Device::estimate("MS1", design.bias.ms1, &corner_tables, 0.0).unwrap();
+        let ms2 = Device::new("MS2", design.bias.ms2, &corner_tables, 0.0).unwrap();
+        let up = ms1.current(2.0 * su - trip, su, 0.0).unwrap();
+        let down = ms2.current(trip, su, 0.0).unwrap();
+        assert!((down / up - 1.0).abs() < 1e-6, "MS2 {down:e} A against MS1 {up:e} A at nb = {trip} V");
+
+        let point = solve(&design, &corner_tables, RbModel::AsBuilt, &Shifts::default()).unwrap();
+        assert_eq!(point.trip, trip);
+    }
+
+    #[test]
+    fn a_start_up_that_never_releases_is_an_error() {
+        // Only a pull-up that leaks more with its gate at vdd than MS2 drives
+        // with its gate at vdd keeps su high for every nb: ten million short
+        // fingers against one long MS2.
+        let mut design = design();
+        design.bias.ms1 = MosGroup::new(design.kit, "pfet_01v8", 5.0, 0.15, 10_000_000).unwrap();
+        design.bias.ms2 = MosGroup::new(design.kit, "nfet_01v8", 5.0, 8.0, 1).unwrap();
+        let tables = tables();
+        let corner_tables = tables.corner(&design, &corner("tt")).unwrap();
+        let message = trip_point(&design, &corner_tables).unwrap_err().to_string();
+        assert!(message.contains("corner tt") && message.contains("MS2") && message.contains("never releases"), "{message}");
     }
 
     #[test]

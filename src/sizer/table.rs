@@ -20,15 +20,15 @@ pub fn bias(budgets: &[Budget], pfet: &[PfetRz]) -> String {
     let mut out = String::new();
     let w = &mut out;
 
-    writeln!(w, "\nCurrents in uA, nominal and 3 sigma low to high from mismatch. RB in kohm.\n").unwrap();
-    writeln!(w, "| corner | model | RB | Iref | I5 | I5 3 sigma | I7 | I12 | start-up leg | supply |").unwrap();
-    writeln!(w, "|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    writeln!(w, "\nCurrents in uA, nominal and 3 sigma low to high from mismatch. RB in kohm. nb and the start-up's trip point in V.\n").unwrap();
+    writeln!(w, "| corner | model | RB | Iref | I5 | I5 3 sigma | I7 | I12 | start-up leg | supply | nb | trip point |").unwrap();
+    writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
     for b in budgets {
         let p = &b.point;
         let over = if b.over() { " over" } else { "" };
         writeln!(
             w,
-            "| {} | {} | {:.2} | {} | {} | {:.1}%{over} | {} | {} | {:.3} | {} |",
+            "| {} | {} | {:.2} | {} | {} | {:.1}%{over} | {} | {} | {:.3} | {} | {:.3} | {:.3} |",
             p.corner,
             p.model.name(),
             p.rb / 1e3,
@@ -39,6 +39,8 @@ pub fn bias(budgets: &[Budget], pfet: &[PfetRz]) -> String {
             spread(b, Current::I12),
             ua(p.i_startup),
             spread(b, Current::Supply),
+            p.vgs1,
+            p.trip,
         )
         .unwrap();
     }
@@ -77,6 +79,18 @@ pub fn bias(budgets: &[Budget], pfet: &[PfetRz]) -> String {
             p.headroom12(),
             p.vsdsat12 + bias::M12_MARGIN,
             p.headroom12_margin()
+        )
+        .unwrap();
+    }
+    if let Some(p) = bias::least_release(&points) {
+        writeln!(
+            w,
+            "Least start-up release, as built: {} with nb at {:.3} V against the trip point {:.3} V plus {} V ({:+.3} V).",
+            p.corner,
+            p.vgs1,
+            p.trip,
+            bias::RELEASE_MARGIN,
+            p.release_margin()
         )
         .unwrap();
     }

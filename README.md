@@ -216,6 +216,19 @@ Eight runs of 25 copies each (seeds 7100 to 7107 at tt and 7200 to 7207 at ss -4
 
 The bar is 25%. A run of the same test on 2026-12-25 with narrower fingers (M11, MB3 and MB4 2 um wide) put VGS11 up to 1.6% low and Rz up to 15% high, which is why the model refuses them.
 
+### Start-up release
+
+MS1 and MS2 invert nb into su, and MS3 pulls pb down while su is high. The start-up lets go of the reference only when nb sits clear above the inverter's trip point, the nb at which MS1 and MS2 carry the same current with su at vdd/2. The model finds the trip point at each corner by a bisection over nb in the tables, MS1 scaled by width as above, and asks nb to stay 50 mV above it. A design whose trip point cannot be bracketed inside the tables is an error that names the corner. `avenull bias` prints nb and the trip point beside the currents.
+
+`tests/startup.rs` sweeps nb on the design's MS1 and MS2 alone in ngspice (the deck in `tests/cases/startup/`), reads the nb at which su crosses vdd/2, and takes nb from the whole `opamp_bias` at its operating point. A run of `cargo test --release --test startup -- --nocapture --test-threads 2` on the committed sizing gave:
+
+| Corner | Trip point, model / ngspice (V) | nb as simulated, model / ngspice (V) |
+|---|---|---|
+| tt 27 C | 0.5058 / 0.5339 | 0.5564 / 0.5563 |
+| fs 125 C | 0.4970 / 0.5218 | 0.5311 / 0.5312 |
+
+The bar is 5 mV, and both corners are listed misses in `signoff/pending`. At these biases a 0.42 um finger of pfet_01v8 carries 2.3 times (tt) and 1.7 times (fs 125 C) the current per um of the tables' 5 um finger, which the scaling by width leaves out. The model's trip point is therefore 25 to 28 mV low, and its release margin reads that much too kind. As built with the reference nominal, the model puts nb between 0.2 mV (fs 125 C) and 14.5 mV (sf -40 C) above the trip point plus 50 mV at every corner. By ngspice's trip point nb is only 22 mV above it at tt and 9 mV at fs 125 C, so the committed start-up does not keep the 50 mV there.
+
 ## Sizer
 
 `avenull size` works from the specification down to every device. It reads the corners, the load, the input common mode and the rows of `signoff/opamp.limits.toml`, and evaluates the whole amplifier at each corner from that corner's tables. The bias point comes from the bias model below, as built. The first stage is then looked up at its real operating point: M1 and M2 at I5/2 with their drains at VGS3 and at X = VGS6, their VSB set by the n-well's net, and M4 at VDS = VGS6. The loop model (`Amplifier`, in the design equations above) takes every device's gm, gds, gmb and whole charge matrix from the tables at its own VDS and VSB, and the junctions of the diffusion that the netlists draw from the junction tables at each junction's reverse voltage. M9 carries no DC current, so it has no gm. Its channel is Rz from the triode table, and its charge matrix is the triode table's at VDS = +1 mV, wired with X as its drain: the junction on the Rz node leaks enough to settle that node a few nV below X, so the kit's model takes X as the drain. M9's gate sits on its own node, held by M11, M10 and M12. With the pair's n-well on the tail, the well's capacitance from the drawn cell sits on the tail. Noise is sqrt(2 (S1 + S3)) / gm1 from the tables' drain noise at 1 kHz and 100 kHz. Offset is the systematic part from the VDS difference between M3 and M4 and between M1 and M2, plus 3 sigma of the threshold spreads of M1 to M4 from the mismatch table. Each figure is taken with the reference nominal and moved 3 sigma low and high by mismatch, along the direction in which every part of the bias model's budget moves I5.
