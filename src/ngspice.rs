@@ -108,7 +108,7 @@ pub fn run(work: &Path, deck: &str) -> Result<BTreeMap<String, f64>> {
 
 /// The "name = number" lines of a log, or the first "name = text" line
 /// whose text is not a number. A name holds no spaces.
-fn figures(log: &str) -> std::result::Result<BTreeMap<String, f64>, String> {
+pub(crate) fn figures(log: &str) -> std::result::Result<BTreeMap<String, f64>, String> {
     let mut figures = BTreeMap::new();
     for line in log.lines() {
         let Some((name, value)) = line.split_once(" = ") else { continue };

@@ -5,13 +5,12 @@ mod common;
 use std::collections::HashMap;
 use std::path::PathBuf;
 
-use avenull::circuit::Instance;
 use avenull::design::Design;
 use avenull::equations::amplifier::Amplifier;
 use avenull::equations::MosSignal;
 use avenull::spec::{Corner, Specification};
-use avenull::views::spice;
 use avenull::sizer::bias::{RbModel, Tables};
+use avenull::sizer::check::{self, Device};
 use avenull::sizer::predict::Reference;
 use avenull::sizer::search::Corners;
 use common::{figure, pending_lists, root, run_ngspice, work_folder};
@@ -28,86 +27,18 @@ fn locked() -> Specification {
     Specification::load(&root().join("signoff/opamp.limits.toml")).unwrap()
 }
 
-/// A finger's path in ngspice: the instance inside `cell` (None at the top),
-/// then the kit's device inside its subcircuit.
-fn device_path(cell: Option<&str>, instance: &Instance) -> String {
-    let inner = format!("m{}", instance.model);
-    match cell {
-        Some(cell) => format!("m.{cell}.{}.{inner}", instance.name),
-        None => format!("m.{}.{inner}", instance.name),
-    }
-    .to_lowercase()
-}
-
-/// Every device of the loop with the paths of its fingers.
-struct Wiring {
-    devices: Vec<(&'static str, Vec<String>)>,
-    top: String,
-}
-
-fn wiring(design: &Design) -> Wiring {
-    let pair = design.pair.subckt();
-    let mirror = design.mirror.subckt();
-    let bias = design.bias.subckt();
-    let fingers = |cell: Option<&str>, instances: &[Instance], prefix: &str| -> Vec<String> {
-        let paths: Vec<String> = instances
-            .iter()
-            .filter(|i| i.name.strip_prefix(prefix).is_some_and(|rest| rest.starts_with('_')))
-            .map(|i| device_path(cell, i))
-            .collect();
-        assert!(!paths.is_empty(), "no fingers of {prefix}");
-        paths
-    };
-
-    let m5 = design.m5.instances("M5", "tail", "bias_p", "vdd", "vdd");
-    let m7 = design.m7.instances("M7", "out", "bias_p", "vdd", "vdd");
-    let m6 = design.m6.instances("M6", "out", "x", "0", "0");
-    let m9 = design.m9.instances("M9", "c", "rz_gate", "x", "0");
-    let mut top: String = [&m5, &m7, &m6, &m9].iter().flat_map(|g| g.iter()).map(spice::instance_line).collect();
-    for plate in 1..=design.cc.count {
-        top += &format!("xcc_{plate} c out sky130_fd_pr__cap_mim_m3_1 w={} l={}\n", design.cc.w_um(), design.cc.l_um());
-    }
-
-    let devices = vec![
-        ("M1", fingers(Some("xpair"), &pair.instances, "XM1")),
-        ("M2", fingers(Some("xpair"), &pair.instances, "XM2")),
-        ("M3", fingers(Some("xmirror"), &mirror.instances, "XM3")),
-        ("M4", fingers(Some("xmirror"), &mirror.instances, "XM4")),
-        ("M5", fingers(None, &m5, "XM5")),
-        ("M6", fingers(None, &m6, "XM6")),
-        ("M7", fingers(None, &m7, "XM7")),
-        ("M9", fingers(None, &m9, "XM9")),
-        ("M10", fingers(Some("xbias"), &bias.instances, "XM10")),
-        ("M11", fingers(Some("xbias"), &bias.instances, "XM11")),
-        ("M12", fingers(Some("xbias"), &bias.instances, "XM12")),
-    ];
-    Wiring { devices, top }
-}
-
-/// A folder with the loop deck, the corner, the design's cells and the
-/// devices around them, and, when `op` is set, a print of every finger's
-/// operating point.
-fn loop_folder(name: &str, design: &Design, corner: &Corner, op: bool) -> (PathBuf, Wiring) {
+/// A folder with the loop deck and the check's includes for the design at
+/// the corner, and, when `op` is set, a print of every finger's operating
+/// point.
+fn loop_folder(name: &str, design: &Design, corner: &Corner, op: bool) -> (PathBuf, Vec<Device>) {
     let work = work_folder(name);
     std::fs::copy(root().join("tests/cases/loop").join(DECK), work.join(DECK)).unwrap();
-    let section = avenull::ngspice::corner_section(&corner.process, &corner.res, &corner.cap, false).unwrap();
-    let lines = format!(
-        "{section}.temp {}\n.param vdd={} vcm={} cload={:e}\n",
-        corner.temp_c, corner.vdd, corner.vcm, corner.cload
-    );
-    std::fs::write(work.join("corner.inc"), lines).unwrap();
-
-    let cells = [design.bias.subckt(), design.pair.subckt(), design.mirror.subckt()];
-    let text: String = cells.iter().map(|cell| spice::write(cell, "avenull build")).collect();
-    std::fs::write(work.join("cells.inc"), text).unwrap();
-
-    let wiring = wiring(design);
-    std::fs::write(work.join("devices.inc"), &wiring.top).unwrap();
+    let devices = check::write_includes(&work, design, corner).unwrap();
     let mut prints = String::new();
     if op {
         prints += ".control\nop\n";
-        for (_, paths) in &wiring.devices {
-            for path in paths {
+        for device in &devices {
+            for path in device.paths() {
                 for value in OP_VALUES {
                     prints += &format!("print @{path}[{value}]\n");
                 }
@@ -116,7 +47,7 @@ fn loop_folder(name: &str, design: &Design, corner: &Corner, op: bool) -> (PathB
         prints += "destroy all\n.endc\n";
     }
     std::fs::write(work.join("oppoint.inc"), prints).unwrap();
-    (work, wiring)
+    (work, devices)
 }
 
 /// One finger's small-signal values from its printed operating point.
@@ -135,16 +66,13 @@ fn finger_signal(figures: &HashMap<String, f64>, path: &str) -> MosSignal {
     if get("vds") < 0.0 { signal.reversed() } else { signal }
 }
 
-fn device_signal(figures: &HashMap<String, f64>, paths: &[String]) -> MosSignal {
-    paths.iter().map(|path| finger_signal(figures, path)).fold(MosSignal::default(), |sum, finger| sum.plus(&finger))
+fn device_signal(figures: &HashMap<String, f64>, device: &Device) -> MosSignal {
+    device.paths().iter().map(|path| finger_signal(figures, path)).fold(MosSignal::default(), |sum, finger| sum.plus(&finger))
 }
 
 /// The amplifier built from ngspice's own operating point of every device.
-fn from_oppoint(design: &Design, corner: &Corner, figures: &HashMap<String, f64>, wiring: &Wiring) -> Amplifier {
-    let signal = |name: &str| {
-        let (_, paths) = wiring.devices.iter().find(|(device, _)| *device == name).unwrap();
-        device_signal(figures, paths)
-    };
+fn from_oppoint(design: &Design, corner: &Corner, figures: &HashMap<String, f64>, devices: &[Device]) -> Amplifier {
+    let signal = |name: &str| device_signal(figures, devices.iter().find(|device| device.name == name).unwrap());
     let cc = design.cc.count as f64 * mim_capacitance(design, corner);
     Amplifier {
         m1: signal("M1"),
@@ -180,9 +108,9 @@ fn committed_design() -> Design {
 fn structure_at(corner_name: &str) {
     let design = committed_design();
     let corner = locked().corner(corner_name).unwrap().clone();
-    let (work, wiring) = loop_folder(&format!("loop_structure_{corner_name}"), &design, &corner, true);
+    let (work, devices) = loop_folder(&format!("loop_structure_{corner_name}"), &design, &corner, true);
     let figures = run_ngspice(&work, DECK);
-    let amplifier = from_oppoint(&design, &corner, &figures, &wiring);
+    let amplifier = from_oppoint(&design, &corner, &figures, &devices);
     let model = amplifier.analyse().unwrap();
 
     let pm = figure(&figures, "pm_deg");
@@ -216,11 +144,11 @@ fn structure_at_ff_hot() {
 #[test]
 fn device_paths_follow_the_kit_subcircuits() {
     let design = committed_design();
-    let wiring = wiring(&design);
-    let (_, m1) = &wiring.devices[0];
+    let (_, devices) = check::top_devices(&design).unwrap();
+    let m1 = devices[0].paths();
     assert_eq!(m1.len() as u32, design.pair.fingers);
     assert_eq!(m1[0], "m.xpair.xm1_1.msky130_fd_pr__pfet_01v8_lvt");
-    let (_, m6) = wiring.devices.iter().find(|(name, _)| *name == "M6").unwrap();
+    let m6 = devices.iter().find(|device| device.name == "M6").unwrap().paths();
     assert!(m6[0].starts_with("m.xm6_1.msky130_fd_pr__nfet"), "{}", m6[0]);
 }
 
@@ -256,31 +184,34 @@ const PM_BAR: f64 = 3.0;
 const RATIO_BAR: f64 = 0.05;
 
 /// The model as simulated with the reference nominal, against the loop
-/// deck at every corner of `spec`, one ngspice a thread.
+/// deck at every corner of `spec`, one ngspice a thread and four at a time.
 fn against_ngspice(label: &str, spec: &Specification, design: &Design) -> Vec<Point> {
     let tables = Tables::open(&root().join("tests/cases")).unwrap();
     let corners = Corners::open(spec, &tables, design).unwrap();
     let (_, predictions) = corners.evaluate(design, RbModel::AsSimulated, 1).unwrap();
-    std::thread::scope(|scope| {
-        let runs: Vec<_> = spec
-            .corners
-            .iter()
-            .map(|corner| {
-                let p = predictions.iter().find(|p| p.corner == corner.name && p.reference == Reference::Nominal).unwrap();
-                scope.spawn(move || {
-                    let (work, _) = loop_folder(&format!("loop_{label}_{}", corner.name), design, corner, false);
-                    let figures = run_ngspice(&work, DECK);
-                    let spice_gain = 10f64.powf(figure(&figures, "gain_db") / 20.0);
-                    Point {
-                        corner: corner.name.clone(),
-                        model: (p.figures.pm_deg, p.figures.ugf_hz, p.figures.dc_gain),
-                        spice: (figure(&figures, "pm_deg"), figure(&figures, "ugf_hz"), spice_gain),
-                    }
+    let mut points = Vec::new();
+    for chunk in spec.corners.chunks(4) {
+        std::thread::scope(|scope| {
+            let runs: Vec<_> = chunk
+                .iter()
+                .map(|corner| {
+                    let p = predictions.iter().find(|p| p.corner == corner.name && p.reference == Reference::Nominal).unwrap();
+                    scope.spawn(move || {
+                        let (work, _) = loop_folder(&format!("loop_{label}_{}", corner.name), design, corner, false);
+                        let figures = run_ngspice(&work, DECK);
+                        let spice_gain = 10f64.powf(figure(&figures, "gain_db") / 20.0);
+                        Point {
+                            corner: corner.name.clone(),
+                            model: (p.figures.pm_deg, p.figures.ugf_hz, p.figures.dc_gain),
+                            spice: (figure(&figures, "pm_deg"), figure(&figures, "ugf_hz"), spice_gain),
+                        }
+                    })
                 })
-            })
-            .collect();
-        runs.into_iter().map(|run| run.join().unwrap()).collect()
-    })
+                .collect();
+            points.extend(runs.into_iter().map(|run| run.join().unwrap()));
+        });
+    }
+    points
 }
 
 /// Holds every point to the bars. A point past one is a listed miss in

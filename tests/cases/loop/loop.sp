@@ -2,7 +2,8 @@
 * output is taken by Middlebrook's two injections, which count the load of
 * inn on the output: Tv = -v(out)/v(inn) with a voltage in series, and
 * Ti = ix/iy with a current into the output, where iy flows on into inn and
-* ix into the amplifier; then T = (Tv Ti - 1)/(Tv + Ti + 2).
+* ix into the amplifier; then T = (Tv Ti - 1)/(Tv + Ti + 2). The amplifier
+* comes from devices.inc, which uses the nets fb (inn) and cm (inp).
 .include corner.inc
 .include cells.inc
 .include devices.inc
@@ -12,9 +13,6 @@
 
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
-xbias bias_p rz_gate vdd 0 opamp_bias
-xpair d1 x fb cm tail vdd opamp_pair
-xmirror d1 x 0 opamp_mirror
 cl out 0 {cload}
 
 vprobe fb out dc 0 ac 1

@@ -277,6 +277,17 @@ Over the 27 points the phase margin is within 0.1 deg, the UGF within 0.4% and t
 
 Rz gm6 comes out at 6.75 at tt, which puts the zero of Rz and Cc at 19.2 MHz, 1.05 times gm1 / (2 pi Cc). The zero lifts the crossing, so the model's UGF at tt (25.6 MHz) is 41% above gm1 / (2 pi Cc), and the model's phase margin at tt is 90 deg. With Rz = 1/gm6 the same network crosses at 15.9 MHz, 12% below gm1 / (2 pi Cc), as the output pole would have it. `tests/sizer.rs` checks the second figure within 15% and lists the first as the miss `miss:sizer:hand_ugf`. A zero this low can leave a slow pole-zero pair in the step response, which the step bench will show.
 
+### The check in ngspice
+
+`sizer::check` runs a finished sizing once on the schematic at every corner of the specification, one ngspice thread a corner in a folder of its own. Its deck holds the same amplifier in unity feedback as the loop model's test and reads the loop gain by the same two injections. It also reads the DC current drawn from vdd and the input-referred noise of the buffer at 1 kHz and 100 kHz. ngspice refers the noise to the input source by the gain from that source, which for the buffer is the closed-loop gain, and the test holds that reading to the output noise over the buffer's gain within 0.1%. A failed measure, such as that of a loop that never falls through 0 dB, is an error that names the corner, and so is a printed figure that is missing or not a number. With the pair's n-well on the tail, the drawn well's capacitance to the substrate sits on the tail, as in the loop model. `check::to_csv` writes the figures with the command that asked for them in the first line.
+
+On the committed sizing, the run of `cargo test --release --test check -- --nocapture --test-threads 2` on 2026-12-25 gave these figures against the model as simulated with the reference nominal. The bars are 0.5 deg of phase margin, 1% of UGF and gain, 2% of supply and 5% of noise at 100 kHz.
+
+| Corner | PM model / ngspice (deg) | UGF model / ngspice (MHz) | Gain model / ngspice (dB) | Supply model / ngspice (uA) | Noise at 100 kHz model / ngspice (nV/rtHz) |
+|---|---|---|---|---|---|
+| tt | 90.06 / 90.02 | 25.531 / 25.485 | 74.43 / 74.44 | 142.7 / 142.7 | 18.48 / 18.50 |
+| ff_hot | 80.59 / 80.60 | 32.503 / 32.450 | 73.41 / 73.39 | 224.3 / 224.7 | 20.67 / 20.69 |
+
 ## Guard rings
 
 Every transistor sits in a closed tap ring of its own type: an n-tap ring in n-well around a pfet group, a p-tap ring around an nfet group. The kit's DRC decks do not check this and extraction is R and C only, so the project has its own KLayout deck, `rules/guard_rings.drc`:
