@@ -288,6 +288,26 @@ On the committed sizing, the run of `cargo test --release --test check -- --noca
 | tt | 90.06 / 90.02 | 25.531 / 25.485 | 74.43 / 74.44 | 142.7 / 142.7 | 18.48 / 18.50 |
 | ff_hot | 80.59 / 80.60 | 32.503 / 32.450 | 73.41 / 73.39 | 224.3 / 224.7 | 20.67 / 20.69 |
 
+### The family of specifications
+
+`tests/sizer_family.rs` runs `avenull size` on nine specifications in `tests/cases/sizer/family`, one at a time with four jobs. Each is the locked specification with other limits or another load, and its first line says what it is. The test writes down for each member whether it should be sized or refused. A refusal must end with an error, write no design, and name a row with a figure. A sized member is held in ngspice at every corner on the binding rows that the check measures (gain, UGF, phase margin, noise at 100 kHz and supply), and the stretch row noise_1k is printed. The figures come from the sizer's own `check.csv` where it wrote one, and from `sizer::check` on the written design otherwise. Its predictions as simulated are held to ngspice within 3 deg of phase margin and 5% of gain, UGF, noise at 100 kHz and supply. A member that misses stays in as `miss:sizer:family:NAME` in `signoff/pending`.
+
+The run of `cargo test --release --test sizer_family -- --nocapture --test-threads 2` on 2026-12-25 took 759 s (the stage time that it printed), 361 s of it on fast_40mhz. It gave:
+
+| Member | Outcome | Supply at the worst corner (ngspice) | Least PM (ngspice) | Least UGF (ngspice) | Largest PM model - ngspice |
+|---|---|---|---|---|---|
+| micro_100ua | refused (row offset) | | | | |
+| load_8pf | refused (row ugf) | | | | |
+| light_1pf | sized | 224.7 uA (ff_hot) | 81.6 deg (ff_hot) | 22.38 MHz (ss_cold) | -0.1 deg (ff_cold) |
+| low_60ua | failed without a refusal | | | | |
+| fast_40mhz | refused (row ugf) | | | | |
+| noise_bound | sized | 231.7 uA (ff_hot) | 77.1 deg (ff_hot) | 19.28 MHz (ss_cold) | +0.1 deg (ss_cold) |
+| adc_driver_10pf | sized | 259.7 uA (ff_hot) | 75.4 deg (ff_hot) | 20.08 MHz (ss_cold) | +0.1 deg (ss_cold) |
+| past_supply | refused (row ugf) | | | | |
+| past_ugf | refused (row ugf) | | | | |
+
+The three sized members hold every binding row in ngspice and every bar between model and ngspice. Four members that should be sized are listed misses. The search's first cut draws 300.9 uA at ff_hot (3 sigma high), and a supply over its row ends the search at once, so micro_100ua and load_8pf are refused at the first step. The first cut of low_60ua has a loop gain that crosses unity three times, which the loop model reports as an error rather than a refusal. fast_40mhz is refused on UGF at 34.0 MHz after 27 steps. For the same reason as the first two, past_supply is refused at the first step today at any supply row below the first cut's, so it does not yet show where the reach ends.
+
 ## Guard rings
 
 Every transistor sits in a closed tap ring of its own type: an n-tap ring in n-well around a pfet group, a p-tap ring around an nfet group. The kit's DRC decks do not check this and extraction is R and C only, so the project has its own KLayout deck, `rules/guard_rings.drc`:
