@@ -6,8 +6,9 @@ fix that the design now carries and the test or run that covers it. Cases S1 to
 S3 came later from a second reading of the design and were checked with the short
 decks in ``char/review/``. R1 to R3 come from the section *Review of the change
 for S1 to S3* of the same document, R5 from the same section, T1 to T5
-from its section *Review of the tables change*, and P1 and P2 from its section
-*Review of the sizer and loop-model change*. M1 is the measurement that led
+from its section *Review of the tables change*, P1 and P2 from its section
+*Review of the sizer and loop-model change*, and P3 to P5 from its review of
+the sizer repair. M1 is the measurement that led
 to that change: the model's phase margin against an AC run of the whole
 amplifier at every corner. A finding whose test is not built yet stays on the
 pending list (``signoff/pending``, key ``missing:review:<label>``) until the part
@@ -16,7 +17,7 @@ that tests it lands. The figures in the rows of L1 to O5 are those of the
 section *Review of the change for S1 to S3*; none of them were rerun here. The
 figures of S1 to S3 come from the runs in the last section. Those in the
 "Covered by" column of L1 to L4, B1, B2, O1, R1, R3, R5, S1, S2, T1 to T5,
-P1, P2 and M1 come from the runs that the README names.
+P1 to P5 and M1 come from the runs that the README names.
 
 Findings
 --------
@@ -335,6 +336,48 @@ Findings
        and the 2 pF and 10 pF sizings in ``tests/cases/sizer/``): phase
        margin within 0.1 deg, UGF within 0.4% and gain within 0.4% at all
        27 points, against bars of 3 deg and 5%.
+   * - P3
+     - A phase that lowers the supply removes the surplus that the phase
+       margin relied on: the committed block held 60 deg at ff 125 C only
+       because its first cut left it at 68.9 deg.
+     - Serious
+     - The second phase keeps every aim, the phase-margin aim of 68 deg with
+       Rz gm6 20% either way among them, and the finished sizing is run in
+       ngspice at every corner. Where the schematic's phase margin, less the
+       model's loss with Rz 20% either way, is under 68 deg, the sizer steps
+       back along the trims or refuses.
+     - ``src/sizer/search.rs`` (``a_trim_keeps_every_aim_and_every_held_stretch_row``):
+       a trim just past the phase-margin aim is not kept. The sizer's own
+       check on the committed sizing (README): 71.2 deg after the Rz allowance
+       at the least corner. ``tests/sizer_family.rs``: every sized member of
+       the family in ngspice at every corner.
+   * - P4
+     - The aims were held as built while sign-off judges as simulated: noise
+       at 100 kHz at ss 125 C is 18.5 nV as built and 20.4 nV as simulated.
+     - Serious
+     - Every figure is taken at its worst over both RB models, every
+       reference state and every corner.
+     - ``tests/sizer.rs`` (``aims_take_the_worse_of_the_two_models``): on the
+       committed sizing of that time, noise at 100 kHz is taken as simulated
+       (22.60 against 20.80 nV/rtHz as built) and the supply as built (300.9
+       against 237.2 uA as simulated). ``tests/sizer_family.rs``: the
+       noise-bound member in ngspice.
+   * - P5
+     - The start-up's sensing inverter tripped only 9 to 37 mV below nb, and
+       with a lower reference current it stays on.
+     - Serious
+     - The bias model finds the trip point of MS1 and MS2 at every corner,
+       and the sizer holds nb 50 mV above it with the reference 3 sigma low,
+       plus 30 mV for the model's known error there, by the width of MS2,
+       which widens as the reference current falls.
+     - ``tests/startup.rs``: the trip point against an ngspice sweep at tt and
+       fs 125 C. It is 25 to 28 mV low, past the 5 mV bar, so both corners
+       are listed misses (``miss:startup:trip``). ``src/sizer/bias.rs``: the
+       least release margin in both orders, and nb 49.9 and 50.1 mV above the
+       trip point. ``tests/bias.rs`` found one mismatch sample of 200 at
+       ss -40 C that settles with the start-up half on at the lower trip
+       point of the wider MS2 (``miss:startup:stuck:ss_cold``). Not built
+       yet: the startup bench.
 
 Runs for S1 to S3
 -----------------

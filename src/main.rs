@@ -5,7 +5,7 @@ use clap::{Parser, Subcommand};
 
 use avenull::design::Design;
 use avenull::sizer::bias::{self, RbModel};
-use avenull::sizer::{output, search, table};
+use avenull::sizer::{check, output, search, table};
 use avenull::spec::Specification;
 use avenull::layout::{mirror, pair};
 use avenull::tables::probe::{self, TableSet};
@@ -39,8 +39,9 @@ enum Command {
         #[arg(long, default_value = "tests/cases")]
         tables: PathBuf,
     },
-    /// Size the block for a specification and write design/opamp.toml and
-    /// design/predictions.csv; a specification out of reach writes nothing
+    /// Size the block for a specification and write design/opamp.toml,
+    /// design/predictions.csv and design/check.csv; a specification out of
+    /// reach writes nothing
     Size {
         #[arg(default_value = "signoff/opamp.limits.toml")]
         spec: PathBuf,
@@ -50,7 +51,10 @@ enum Command {
         /// Folder that holds gmid/, triode/, passives/ and mismatch/
         #[arg(long, default_value = "tests/cases")]
         tables: PathBuf,
-        /// Corners evaluated at once (default: every core)
+        /// Folder for the ngspice check, one folder a corner
+        #[arg(long, default_value = "build/size")]
+        work: PathBuf,
+        /// Corners, candidates or ngspice runs at once (default: every core)
         #[arg(long)]
         jobs: Option<usize>,
     },
@@ -123,18 +127,17 @@ fn bias_table(spec_path: &Path, design_path: &Path, tables_path: &Path) -> avenu
     Ok(())
 }
 
-fn size(spec_path: &Path, out: &Path, tables_path: &Path, jobs: Option<usize>) -> avenull::Result<()> {
+fn size(spec_path: &Path, out: &Path, tables_path: &Path, work: &Path, jobs: Option<usize>) -> avenull::Result<()> {
     let start = std::time::Instant::now();
     let spec = Specification::load(spec_path)?;
     let tables = bias::Tables::open(tables_path)?;
     let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
-    let sizing = search::size(&spec, &tables, jobs, &|line| eprintln!("{line}"))?;
+    let sizing = search::size(&spec, &tables, jobs, work, &|line| eprintln!("{line}"), &|text| println!("{text}"))?;
 
-    // the same devices as simulated, and the pfet Rz that the bias model refuses
+    // the pfet Rz that the bias model refuses
     let corners = search::Corners::open(&spec, &tables, &sizing.design)?;
-    let (_, simulated) = corners.evaluate(&sizing.design, RbModel::AsSimulated, jobs)?;
     let mut pfet = Vec::new();
-    for (corner_tables, prediction) in corners.list.iter().zip(sizing.predictions.iter().step_by(3)) {
+    for (corner_tables, prediction) in corners.list.iter().zip(sizing.built.iter().step_by(3)) {
         pfet.push(bias::pfet_rz(&sizing.design, corner_tables, &prediction.bias)?);
     }
     let pfet_note = match bias::refuse_pfet_rz(&pfet) {
@@ -148,8 +151,9 @@ fn size(spec_path: &Path, out: &Path, tables_path: &Path, jobs: Option<usize>) -
     notes.m9 = format!("{} The pfet option of Rz is {pfet_note}.", notes.m9);
     let text = sizing.choice.to_toml(&header, &notes);
     Design::parse(&text)?;
-    let csv = output::predictions_csv(&spec, &sizing.design, &sizing.predictions, &simulated, &command);
-    for (name, bytes) in [("opamp.toml", text.as_bytes()), ("predictions.csv", csv.as_bytes())] {
+    let csv = output::predictions_csv(&spec, &sizing.design, &sizing.built, &sizing.simulated, &command);
+    let checked = check::to_csv(&sizing.checked, &command);
+    for (name, bytes) in [("opamp.toml", text.as_bytes()), ("predictions.csv", csv.as_bytes()), ("check.csv", checked.as_bytes())] {
         let path = out.join(name);
         write_atomic(&path, bytes)?;
         eprintln!("wrote {}", path.display());
@@ -159,7 +163,7 @@ fn size(spec_path: &Path, out: &Path, tables_path: &Path, jobs: Option<usize>) -
     for line in &sizing.log {
         println!("    {line}");
     }
-    print!("{}", output::summary(&spec, &sizing, &simulated, &["tt", "ss_cold", "fs_hot", "ff_hot"]));
+    print!("{}", output::summary(&spec, &sizing, &["tt", "ss_cold", "fs_hot", "ff_hot"]));
     println!("\nThe pfet option of Rz is {pfet_note}.");
     eprintln!("size: {:.1} s", start.elapsed().as_secs_f64());
     Ok(())
@@ -197,7 +201,7 @@ fn main() -> ExitCode {
     let result = match &cli.command {
         Command::Build { design, out } => build(design, out),
         Command::Bias { spec, design, tables } => bias_table(spec, design, tables),
-        Command::Size { spec, out, tables, jobs } => size(spec, out, tables, *jobs),
+        Command::Size { spec, out, tables, work, jobs } => size(spec, out, tables, work, *jobs),
         Command::Tables { command: TablesCommand::Probe { seed, points, tables, work, jobs } } => {
             probe(*seed, *points, tables, work, *jobs)
         }

@@ -13,7 +13,7 @@ use avenull::sizer::bias::{self, BiasPoint, Current, PfetRz, RbModel, Shifts};
 use avenull::spec::{Corner, Specification};
 use avenull::tables::Resistor;
 use avenull::views::spice;
-use common::{figure, root, run_ngspice, work_folder};
+use common::{figure, pending_lists, root, run_ngspice, work_folder};
 
 fn design() -> Design {
     Design::load(&root().join("design/opamp.toml")).unwrap()
@@ -197,8 +197,8 @@ fn as_built_against_a_stand_in_with_the_card_coefficients() {
 }
 
 /// Fixed-seed mismatch samples of opamp_bias and M5, in `runs` parallel runs
-/// of `copies` samples each; returns (Iref, I5) of every sample.
-fn samples(name: &str, corner: &Corner, vtail: f64, runs: usize, copies: usize, seed: u64) -> Vec<(f64, f64)> {
+/// of `copies` samples each; returns (Iref, I5, su) of every sample.
+fn samples(name: &str, corner: &Corner, vtail: f64, runs: usize, copies: usize, seed: u64) -> Vec<(f64, f64, f64)> {
     let design = design();
     let handles: Vec<_> = (0..runs)
         .map(|run| {
@@ -220,11 +220,14 @@ fn samples(name: &str, corner: &Corner, vtail: f64, runs: usize, copies: usize, 
                 for k in 1..=copies {
                     measure += &format!("let iref_{k} = {}\nprint iref_{k}\n", drain_sum(&format!("x{k}.xbias"), "MB4", &mb4));
                     measure += &format!("let i5_{k} = abs(i(v.x{k}.vm5))\nprint i5_{k}\n");
+                    measure += &format!("let su_{k} = v(x{k}.xbias.su)\nprint su_{k}\n");
                 }
                 measure += ".endc\n";
                 std::fs::write(work.join("measure.inc"), measure).unwrap();
                 let figures = run_ngspice(&work, "mismatch.sp");
-                (1..=copies).map(|k| (figure(&figures, &format!("iref_{k}")), figure(&figures, &format!("i5_{k}")))).collect::<Vec<_>>()
+                (1..=copies)
+                    .map(|k| (figure(&figures, &format!("iref_{k}")), figure(&figures, &format!("i5_{k}")), figure(&figures, &format!("su_{k}"))))
+                    .collect::<Vec<_>>()
             })
         })
         .collect();
@@ -249,8 +252,18 @@ fn three_sigma_against_mismatch_samples() {
         let vtail = corner.vdd - budget.point.vsd5;
         let drawn = samples(name, &corner, vtail, 8, 25, seed);
         assert_eq!(drawn.len(), 200);
-        let iref: Vec<f64> = drawn.iter().map(|s| s.0).collect();
-        let i5: Vec<f64> = drawn.iter().map(|s| s.1).collect();
+
+        // A sample whose start-up is still on (su above vdd/2) sits in another
+        // state of the reference. It is its own listed miss, and the spread is
+        // taken over the samples that let go.
+        let (stuck, released): (Vec<_>, Vec<_>) = drawn.iter().partition(|s| s.2 > corner.vdd / 2.0);
+        let key = format!("miss:startup:stuck:{name}");
+        for s in &stuck {
+            println!("{name}: a sample keeps its start-up on, su {:.3} V, Iref {:.3} uA", s.2, s.0 * 1e6);
+        }
+        assert_eq!(!stuck.is_empty(), pending_lists(&key), "{key}: {} of 200 samples keep the start-up on, and signoff/pending must list exactly the corners that have one", stuck.len());
+        let iref: Vec<f64> = released.iter().map(|s| s.0).collect();
+        let i5: Vec<f64> = released.iter().map(|s| s.1).collect();
         close("sigma of Iref / Iref", name, budget.spread(Current::Iref).relative(), relative_sigma(&iref), 0.25);
         close("sigma of I5 / I5", name, budget.spread(Current::I5).relative(), relative_sigma(&i5), 0.25);
     }

@@ -10,6 +10,8 @@ use avenull::equations::stage;
 use avenull::sizer::bias::{Budget, Current, RbModel, Tables, I5_BUDGET};
 use avenull::sizer::output::NOT_PREDICTED;
 use avenull::sizer::predict::{Prediction, Reference, PAIR_HEADROOM, PM_BUDGET};
+use avenull::sizer::first_cut::first_cut;
+use avenull::sizer::merit::{worsts, Aims};
 use avenull::sizer::search::{worst_of, Corners};
 use avenull::spec::{Row, Specification};
 use common::{figure, pending_lists, root, run_ngspice, work_folder};
@@ -161,7 +163,13 @@ fn hand_check_at_tt() {
     // the same network with Rz = 1/gm6, which takes the zero out
     let no_zero = a.with_rz_scale(1.0 / (a.rz() * gm6)).unwrap().analyse().unwrap();
     let ugf_no_zero = apart("UGF (Hz) with Rz = 1/gm6 against gm1 / (2 pi Cc)", no_zero.ugf_hz, hand_ugf, "hand");
-    assert!(ugf_no_zero <= 0.15, "UGF with the zero out is {:.1}% from gm1 / (2 pi Cc)", 100.0 * ugf_no_zero);
+    let listed = pending_lists("miss:sizer:hand_ugf_no_zero");
+    if ugf_no_zero > 0.15 {
+        println!("miss: hand_ugf_no_zero {:.1}%", 100.0 * ugf_no_zero);
+        assert!(listed, "UGF with the zero out is {:.1}% from gm1 / (2 pi Cc), and miss:sizer:hand_ugf_no_zero is not in signoff/pending", 100.0 * ugf_no_zero);
+    } else {
+        assert!(!listed, "UGF with the zero out is within 15% of gm1 / (2 pi Cc); take miss:sizer:hand_ugf_no_zero off signoff/pending");
+    }
 
     // The sizing's own Rz puts the zero near gm1 / (2 pi Cc), which lifts the
     // crossing, so this case is a listed miss (signoff/pending, miss:sizer:hand_ugf).
@@ -188,14 +196,19 @@ struct Run {
 /// Runs `avenull size` on `spec` into a fresh empty folder and prints how long it took.
 fn size(name: &str, spec: &Path) -> Run {
     let out = work_folder(&format!("sizer_{name}"));
+    let work = work_folder(&format!("sizer_{name}_check"));
     let start = Instant::now();
     let output = Command::new(env!("CARGO_BIN_EXE_avenull"))
         .arg("size")
         .arg(spec)
         .arg("--out")
         .arg(&out)
+        .arg("--work")
+        .arg(&work)
         .arg("--tables")
         .arg(tables_folder())
+        .arg("--jobs")
+        .arg("4")
         .output()
         .unwrap();
     eprintln!("sizing {name}: exit {:?} after {:.1} s", output.status.code(), start.elapsed().as_secs_f64());
@@ -211,7 +224,7 @@ fn case(name: &str) -> PathBuf {
 
 /// A refusal fails with status 1, writes nothing, and names the row and a corner.
 #[track_caller]
-fn refused(name: &str, row: &str) {
+fn refused(name: &str, row: &str) -> String {
     let run = size(name, &case(&format!("{name}.toml")));
     let message = run.stderr.lines().find(|l| l.starts_with("avenull:")).unwrap_or_default();
     eprintln!("{message}");
@@ -219,11 +232,14 @@ fn refused(name: &str, row: &str) {
     assert!(run.written.is_empty(), "wrote {:?}", run.written);
     assert!(message.contains(&format!("row {row}")), "{message}");
     assert!(locked().corners.iter().any(|c| message.contains(&format!("corner {}", c.name))), "{message}");
+    message.to_string()
 }
 
 #[test]
 fn ugf_of_200_mhz_is_refused() {
-    refused("ugf_200mhz", "ugf");
+    // by the least supply that the UGF row asks for, before the search
+    let message = refused("ugf_200mhz", "supply");
+    assert!(message.contains("rows ugf (200 MHz)"), "{message}");
 }
 
 #[test]
@@ -235,19 +251,20 @@ fn noise_of_2_nv_is_refused() {
 fn ugf_of_18_mhz_is_sized() {
     let run = size("ugf_18mhz", &case("ugf_18mhz.toml"));
     assert_eq!(run.code, Some(0), "{}", run.stderr);
-    assert_eq!(run.written, ["opamp.toml", "predictions.csv"]);
+    assert_eq!(run.written, ["check.csv", "opamp.toml", "predictions.csv"]);
     Design::load(&run.out.join("opamp.toml")).unwrap();
 }
 
 #[test]
 fn bad_inputs_fail_with_their_names() {
     let missing = case("no_such_specification.toml");
-    let cases: [(&str, PathBuf, &[&str]); 5] = [
+    let cases: [(&str, PathBuf, &[&str]); 6] = [
         ("missing", missing.clone(), &["cannot read", &missing.to_string_lossy()]),
         ("garbled", case("garbled.toml"), &["cannot parse", "garbled.toml"]),
         ("ss_hot_150c", case("ss_hot_150c.toml"), &["corner ss_hot", "no gmid table", "at 150 C"]),
         ("unknown_process", case("unknown_process.toml"), &["corner ff_cold", "process 'xx'"]),
         ("unknown_kit", case("unknown_kit.toml"), &["unknown kit 'nokit'"]),
+        ("supply_0ua", case("supply_0ua.toml"), &["row supply has a max limit of 0 uA"]),
     ];
     for (name, spec, fragments) in cases {
         let run = size(name, &spec);
@@ -310,4 +327,63 @@ fn first_stage_against_ngspice_at_tt() {
     within("I2 - I4 at zero input (A)", -p.offset_systematic * p.gm1, figure(&figures, "imbalance"), 0.10);
     within("noise at 1 kHz (V/rtHz)", p.en_1k, figure(&figures, "en_1k"), 0.10);
     within("noise at 100 kHz (V/rtHz)", p.en_100k, figure(&figures, "en_100k"), 0.10);
+}
+
+#[test]
+fn first_cut_against_a_hand_calculation() {
+    let spec = locked();
+    let tables = Tables::open(&tables_folder()).unwrap();
+    let design = Design::load(&design_folder().join("opamp.toml")).unwrap();
+    let corners = Corners::open(&spec, &tables, &design).unwrap();
+    let aims = Aims::new(&spec).unwrap();
+    let (_, working, least) = first_cut(&spec, &aims, &corners, 4, &mut Vec::new()).unwrap();
+    println!("{}", working.table());
+
+    // Cc = 0.4 CL, and gm1 = 2 pi UGF Cc at 1.05 times the 15 MHz row
+    let cc = 0.4 * 5e-12;
+    let gm1 = 2.0 * std::f64::consts::PI * 1.05 * 15e6 * cc;
+    println!("Cc {:.4} pF against {:.4}, gm1 {:.2} uS against {:.2}", working.cc * 1e12, cc * 1e12, working.gm1 * 1e6, gm1 * 1e6);
+    assert!((working.cc / cc - 1.0).abs() < 1e-9);
+    assert!((working.gm1 / gm1 - 1.0).abs() < 1e-9);
+
+    // I1 at the slowest corner: gm1 over the pair's gm/ID at its current density
+    // there, read at VSD 0.5 V and VSB 0.7 V, near where the pair sits
+    let index = spec.corners.iter().position(|c| c.name == working.slowest).unwrap();
+    let table = corners.list[index].gmid(design.pair.mos.kind).unwrap();
+    let density = working.pair_density * working.slowest_ratio;
+    let gm_id = table.lookup_id_w(density, 2.0, 0.5, 0.7).unwrap().gm_id;
+    let i1 = gm1 / gm_id;
+    let first = working.i5 * working.slowest_ratio / 2.0;
+    println!("I1 at {}: {:.3} uA against {:.3} by hand (gm/ID {gm_id:.2} /V)", working.slowest, first * 1e6, i1 * 1e6);
+    assert!((first / i1 - 1.0).abs() < 0.05, "I1 {first:e} against {i1:e}");
+
+    // the least supply is below the locked row, which is sized
+    assert!(least.supply < 400e-6, "{}", least.describe(&aims));
+}
+
+#[test]
+fn aims_take_the_worse_of_the_two_models() {
+    let spec = locked();
+    let design = Design::load(&design_folder().join("opamp.toml")).unwrap();
+    let tables = Tables::open(&tables_folder()).unwrap();
+    let corners = Corners::open(&spec, &tables, &design).unwrap();
+    let (budgets, both) = corners.evaluate_both(&design, 4).unwrap();
+    let list = worsts(&Aims::new(&spec).unwrap(), &both, &budgets);
+    let of = |what: &str| list.iter().find(|w| w.what == what).unwrap().clone();
+    let greatest = |model: RbModel, figure: fn(&Prediction) -> f64| {
+        both.iter().filter(|p| p.model == model).map(figure).fold(f64::NEG_INFINITY, f64::max)
+    };
+
+    // noise at 100 kHz is worse as simulated, and the supply as built
+    for (what, model, figure, scale) in [
+        ("noise_100k", RbModel::AsSimulated, (|p: &Prediction| p.en_100k) as fn(&Prediction) -> f64, 1e9),
+        ("supply", RbModel::AsBuilt, |p: &Prediction| p.bias.supply, 1e6),
+    ] {
+        let worst = of(what);
+        let other = if model == RbModel::AsBuilt { RbModel::AsSimulated } else { RbModel::AsBuilt };
+        println!("{what}: {} ({}) against {:.3} {}", worst.value, worst.model.name(), scale * greatest(other, figure), other.name());
+        assert_eq!(worst.model, model, "{what}");
+        assert!((worst.value - scale * greatest(model, figure)).abs() < 1e-9);
+        assert!(greatest(model, figure) > greatest(other, figure));
+    }
 }

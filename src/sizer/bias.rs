@@ -133,7 +133,7 @@ pub struct CornerTables {
 }
 
 impl CornerTables {
-    pub(crate) fn gmid(&self, kind: DeviceKind) -> Result<&GmIdTable> {
+    pub fn gmid(&self, kind: DeviceKind) -> Result<&GmIdTable> {
         self.gmid.get(&kind).ok_or_else(|| Error::Query(format!("corner {}: no gm/ID table of {}", self.corner.name, kind.short_name())))
     }
 

@@ -2,6 +2,10 @@
 
 pub mod bias;
 pub mod check;
+pub mod choice;
+pub mod first_cut;
+pub mod merit;
+pub mod moves;
 pub mod output;
 pub mod predict;
 pub mod search;

@@ -5,7 +5,9 @@ use std::fmt::Write;
 
 use super::bias::{Budget, Current, RbModel, I5_BUDGET};
 use super::predict::{Prediction, Reference, PAIR_HEADROOM, PM_BUDGET};
-use super::search::{worst_of, Notes, Sizing};
+use super::choice::Notes;
+use super::merit::worst_of;
+use super::search::Sizing;
 use crate::design::Design;
 use crate::spec::{Row, Specification};
 
@@ -96,7 +98,7 @@ pub fn predictions_csv(spec: &Specification, design: &Design, built: &[Predictio
 
 /// The notes of the design file: nets and the currents at the nominal corner.
 pub fn notes(sizing: &Sizing) -> Notes {
-    let Some(p) = sizing.predictions.iter().find(|p| p.reference == Reference::Nominal) else {
+    let Some(p) = sizing.built.iter().find(|p| p.reference == Reference::Nominal) else {
         return Notes::default();
     };
     let b = &p.bias;
@@ -132,7 +134,7 @@ fn bias_nets(design: &Design) -> std::collections::BTreeMap<String, String> {
 
 /// The printed summary: devices, budgets with their margins and the
 /// predictions at the named corners.
-pub fn summary(spec: &Specification, sizing: &Sizing, simulated: &[Prediction], corners: &[&str]) -> String {
+pub fn summary(spec: &Specification, sizing: &Sizing, corners: &[&str]) -> String {
     let mut out = String::new();
     let w = &mut out;
     let d = &sizing.design;
@@ -165,10 +167,11 @@ pub fn summary(spec: &Specification, sizing: &Sizing, simulated: &[Prediction], 
     writeln!(w, "| Cc | {} | {} plates | {}/{} | |", d.cc.plate.kind.short_name(), d.cc.count, d.cc.w_um(), d.cc.l_um()).unwrap();
     writeln!(w, "\nPair n-well: {}.", sizing.well_reason).unwrap();
 
-    writeln!(w, "\nBudgets as built, each at its worst corner and reference (margin above zero holds).\n").unwrap();
-    writeln!(w, "| Budget | Corner | Reference | Figure | Limit | Margin |").unwrap();
-    writeln!(w, "|---|---|---|---|---|---|").unwrap();
-    for line in budget_lines(spec, d, &sizing.predictions, &sizing.budgets) {
+    writeln!(w, "\nBudgets, each at its worst corner, model and reference (margin above zero holds).\n").unwrap();
+    writeln!(w, "| Budget | Corner | Model | Reference | Figure | Limit | Margin |").unwrap();
+    writeln!(w, "|---|---|---|---|---|---|---|").unwrap();
+    let both: Vec<Prediction> = sizing.built.iter().chain(&sizing.simulated).cloned().collect();
+    for line in budget_lines(spec, d, &both, &sizing.budgets) {
         writeln!(w, "{line}").unwrap();
     }
 
@@ -176,7 +179,7 @@ pub fn summary(spec: &Specification, sizing: &Sizing, simulated: &[Prediction], 
     writeln!(w, "| Corner | Model | Gain (dB) | UGF (MHz) | PM (deg) | PM, Rz 20% (deg) | Noise 1 kHz | Noise 100 kHz | Offset (mV) | Supply (uA) | Rz gm6 |").unwrap();
     writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
     for corner in corners {
-        for (model, list) in [(RbModel::AsBuilt, &sizing.predictions[..]), (RbModel::AsSimulated, simulated)] {
+        for (model, list) in [(RbModel::AsBuilt, &sizing.built[..]), (RbModel::AsSimulated, &sizing.simulated[..])] {
             let (Some(n), Some(l), Some(h)) =
                 (find(list, corner, Reference::Nominal), find(list, corner, Reference::Low), find(list, corner, Reference::High))
             else {
@@ -200,6 +203,42 @@ pub fn summary(spec: &Specification, sizing: &Sizing, simulated: &[Prediction], 
             .unwrap();
         }
     }
+
+    writeln!(w, "\nThe schematic in ngspice at every corner, reference nominal, against the model as simulated.\n").unwrap();
+    writeln!(w, "| Corner | Gain (dB) | UGF (MHz) | PM (deg) | Supply (uA) | Noise 1 kHz | Noise 100 kHz |").unwrap();
+    writeln!(w, "|---|---|---|---|---|---|---|").unwrap();
+    for s in &sizing.checked {
+        let Some(p) = find(&sizing.simulated, &s.corner, Reference::Nominal) else {
+            continue;
+        };
+        writeln!(
+            w,
+            "| {} | {:.1} / {:.1} | {:.2} / {:.2} | {:.1} / {:.1} | {:.1} / {:.1} | {:.1} / {:.1} | {:.2} / {:.2} |",
+            s.corner,
+            s.gain_db,
+            p.gain_db(),
+            s.ugf_hz / 1e6,
+            p.figures.ugf_hz / 1e6,
+            s.pm_deg,
+            p.figures.pm_deg,
+            s.supply * 1e6,
+            p.bias.supply * 1e6,
+            s.en_1k * 1e9,
+            p.en_1k * 1e9,
+            s.en_100k * 1e9,
+            p.en_100k * 1e9
+        )
+        .unwrap();
+    }
+
+    if sizing.stretch_misses.is_empty() {
+        writeln!(w, "\nEvery stretch row that the sizer models holds.").unwrap();
+    } else {
+        writeln!(w, "\nStretch rows that the sizing misses (aimed at after the binding rows, never a refusal):\n").unwrap();
+        for miss in &sizing.stretch_misses {
+            writeln!(w, "- {}, {:.3} {} past its limit", miss.describe(), -miss.margin, miss.unit).unwrap();
+        }
+    }
     out
 }
 
@@ -210,7 +249,12 @@ pub fn budget_lines(spec: &Specification, design: &Design, predictions: &[Predic
         if let Some(p) = worst_of(predictions, least, figure) {
             let value = figure(p);
             let margin = if least { value - limit } else { limit - value };
-            lines.push(format!("| {name} | {} | {} | {value:.3} {unit} | {limit} {unit} | {margin:.3} {unit} |", p.corner, p.reference.name()));
+            lines.push(format!(
+                "| {name} | {} | {} | {} | {value:.3} {unit} | {limit} {unit} | {margin:.3} {unit} |",
+                p.corner,
+                p.model.name(),
+                p.reference.name()
+            ));
         }
     };
     let row = |name: &str| -> Option<&Row> { spec.rows.iter().find(|r| r.name == name) };
@@ -236,18 +280,20 @@ pub fn budget_lines(spec: &Specification, design: &Design, predictions: &[Predic
     line("pair headroom, least of VSD1 and VSD2", true, |p| p.pair_headroom(), PAIR_HEADROOM, "V");
     line("M12 above VSDsat12 + 0.1 V", true, |p| p.bias.headroom12_margin(), 0.0, "V");
     line("M5 above VSDsat5 + 0.1 V", true, |p| p.tail_headroom_margin(), 0.0, "V");
+    line("nb above the start-up's trip point + 50 mV", true, |p| p.bias.release_margin(), 0.0, "V");
     if let Some(worst) = budgets.iter().max_by(|a, b| a.spread(Current::I5).relative().total_cmp(&b.spread(Current::I5).relative())) {
         let value = 300.0 * worst.spread(Current::I5).relative();
         lines.push(format!(
-            "| I5 at 3 sigma | {} | | {value:.2} % | {} % | {:.2} % |",
+            "| I5 at 3 sigma | {} | {} | | {value:.2} % | {} % | {:.2} % |",
             worst.point.corner,
+            worst.point.model.name(),
             100.0 * I5_BUDGET,
             100.0 * I5_BUDGET - value
         ));
     }
     if let Some(max) = row("area").and_then(|r| r.max) {
         let area = device_area(design);
-        lines.push(format!("| device and MiM area (stretch) | | | {area:.0} um2 | {max} um2 | {:.0} um2 |", max - area));
+        lines.push(format!("| device and MiM area (stretch) | | | | {area:.0} um2 | {max} um2 | {:.0} um2 |", max - area));
     }
     lines
 }

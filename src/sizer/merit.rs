@@ -1,0 +1,268 @@
+//! The figures that the search holds, each at its worst corner and on the
+//! worse of the two RB models, and one number for how far they fall short.
+
+use super::bias::{Budget, Current, RbModel, I5_BUDGET};
+use super::predict::{self, Prediction, Reference, PM_BUDGET};
+use crate::error::{Error, Result};
+use crate::spec::{Row, Specification};
+
+/// The search aims this far inside the rows, so that the netlist's own
+/// parasitics and the tables' error do not eat the whole margin.
+pub const UGF_AIM: f64 = 1.05;
+pub const NOISE_AIM: f64 = 0.95;
+pub const OFFSET_AIM: f64 = 0.95;
+pub const GAIN_AIM_DB: f64 = 1.0;
+
+/// The model's trip point of the start-up reads 25 to 28 mV below ngspice's
+/// at tt and fs 125 C, because MS1's 0.42 um finger carries about twice the
+/// current per um of the tables' 5 um one. The search holds nb this much
+/// above the release margin as well.
+pub const TRIP_ALLOWANCE: f64 = 0.03;
+
+/// A named figure that the search holds, at its worst corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Worst {
+    pub what: String,
+    pub corner: String,
+    pub model: RbModel,
+    pub reference: Reference,
+    pub value: f64,
+    pub unit: &'static str,
+    /// Inside the aim when above zero, in the figure's unit
+    pub margin: f64,
+    /// A stretch row, aimed at but never a reason to refuse
+    pub stretch: bool,
+}
+
+impl Worst {
+    pub fn fails(&self) -> bool {
+        self.margin < 0.0
+    }
+
+    /// One line for logs and refusals.
+    pub fn describe(&self) -> String {
+        format!("{} {:.3} {} at {} ({}, {})", self.what, self.value, self.unit, self.corner, self.model.name(), self.reference.name())
+    }
+}
+
+/// Which rows the search holds and how hard.
+pub struct Aims<'a> {
+    pub gain: &'a Row,
+    pub ugf: &'a Row,
+    pub pm: &'a Row,
+    pub noise_100k: &'a Row,
+    pub noise_1k: Option<&'a Row>,
+    pub offset: &'a Row,
+    pub supply: &'a Row,
+}
+
+impl<'a> Aims<'a> {
+    pub fn new(spec: &'a Specification) -> Result<Aims<'a>> {
+        let need = |name: &str, min: bool| -> Result<&'a Row> {
+            let row = spec.row(name)?;
+            let limit = if min { row.min } else { row.max };
+            match limit {
+                None => Err(Error::Query(format!("row {name} has no {} limit for the sizer to hold", if min { "min" } else { "max" }))),
+                Some(value) if !value.is_finite() || value <= 0.0 => {
+                    Err(Error::Query(format!("row {name} has a {} limit of {value} {}, which no sizing can hold", if min { "min" } else { "max" }, row.unit)))
+                }
+                Some(_) => Ok(row),
+            }
+        };
+        let noise_1k = spec.rows.iter().find(|r| r.name == "noise_1k" && r.max.is_some());
+        Ok(Aims {
+            gain: need("gain", true)?,
+            ugf: need("ugf", true)?,
+            pm: need("pm", true)?,
+            noise_100k: need("noise_100k", false)?,
+            noise_1k,
+            offset: need("offset", false)?,
+            supply: need("supply", false)?,
+        })
+    }
+
+    pub fn ugf_min(&self) -> f64 {
+        self.ugf.min.unwrap_or_default()
+    }
+
+    pub fn supply_max(&self) -> f64 {
+        self.supply.max.unwrap_or_default()
+    }
+
+    /// The phase-margin aim: the row or the budget with Rz 20% either way, whichever is higher.
+    pub fn pm_aim(&self) -> f64 {
+        PM_BUDGET.max(self.pm.min.unwrap_or_default())
+    }
+}
+
+/// The worst of `figure` over `items`: the least when `least`, else the greatest.
+pub fn worst_of<T>(items: &[T], least: bool, figure: impl Fn(&T) -> f64) -> Option<&T> {
+    items.iter().min_by(|a, b| {
+        let (x, y) = (figure(a), figure(b));
+        if least {
+            x.total_cmp(&y)
+        } else {
+            y.total_cmp(&x)
+        }
+    })
+}
+
+/// Every figure that the search holds, each at its worst corner over both
+/// RB models and every reference state, in the order in which they are mended.
+pub fn worsts(aims: &Aims, predictions: &[Prediction], budgets: &[Budget]) -> Vec<Worst> {
+    let mut list = Vec::new();
+    let mut push = |what: &str, least: bool, unit: &'static str, figure: &dyn Fn(&Prediction) -> f64, margin: &dyn Fn(f64) -> f64, stretch: bool| {
+        if let Some(p) = worst_of(predictions, least, figure) {
+            let value = figure(p);
+            list.push(Worst {
+                what: what.into(),
+                corner: p.corner.clone(),
+                model: p.model,
+                reference: p.reference,
+                value,
+                unit,
+                margin: margin(value),
+                stretch,
+            });
+        }
+    };
+
+    push("tail headroom", true, "V", &|p| p.tail_headroom_margin(), &|v| v, false);
+    push("pair headroom", true, "V", &|p| p.pair_headroom(), &|v| v - predict::PAIR_HEADROOM, false);
+    push("M12 headroom", true, "V", &|p| p.bias.headroom12_margin(), &|v| v, false);
+    push("start-up release", true, "V", &|p| p.bias.release_margin(), &|v| v - TRIP_ALLOWANCE, false);
+    let ugf_min = aims.ugf_min();
+    push("ugf", true, "MHz", &|p| p.figures.ugf_hz / 1e6, &|v| v - UGF_AIM * ugf_min, aims.ugf.stretch);
+    let noise_max = aims.noise_100k.max.unwrap_or_default();
+    push("noise_100k", false, "nV/rtHz", &|p| p.en_100k * 1e9, &|v| NOISE_AIM * noise_max - v, aims.noise_100k.stretch);
+    let offset_max = aims.offset.max.unwrap_or_default().min(-aims.offset.min.unwrap_or(f64::NEG_INFINITY));
+    push("offset", false, "mV", &|p| p.offset_worst() * 1e3, &|v| OFFSET_AIM * offset_max - v, aims.offset.stretch);
+    let gain_min = aims.gain.min.unwrap_or_default();
+    push("gain", true, "dB", &|p| p.gain_db(), &|v| v - gain_min - GAIN_AIM_DB, aims.gain.stretch);
+    let pm_aim = aims.pm_aim();
+    push("pm", true, "deg", &|p| p.pm_spread_deg, &|v| v - pm_aim, aims.pm.stretch);
+    let supply_max = aims.supply_max();
+    push("supply", false, "uA", &|p| p.bias.supply * 1e6, &|v| supply_max - v, aims.supply.stretch);
+    if let Some(row) = aims.noise_1k {
+        let max = row.max.unwrap_or_default();
+        push("noise_1k", false, "nV/rtHz", &|p| p.en_1k * 1e9, &|v| max - v, row.stretch);
+    }
+
+    // I5's mismatch spread, from the budgets
+    if let Some(b) = budgets.iter().max_by(|a, b| spread3(a).total_cmp(&spread3(b))) {
+        let value = spread3(b);
+        list.push(Worst {
+            what: "I5 3 sigma".into(),
+            corner: b.point.corner.clone(),
+            model: b.point.model,
+            reference: Reference::Nominal,
+            value: 100.0 * value,
+            unit: "%",
+            margin: 100.0 * (I5_BUDGET - value),
+            stretch: false,
+        });
+    }
+    list
+}
+
+fn spread3(budget: &Budget) -> f64 {
+    3.0 * budget.spread(Current::I5).relative()
+}
+
+/// How far the failing figures fall short, each against its own scale,
+/// with the supply as a light pull towards less current.
+pub fn merit(list: &[Worst]) -> f64 {
+    let mut total = 0.0;
+    for w in list {
+        let scale = match w.unit {
+            "V" => 0.1,
+            "dB" | "deg" => 10.0,
+            "%" => 10.0,
+            _ => w.value.abs().max(1e-12),
+        };
+        if w.fails() {
+            total += -w.margin / scale;
+        }
+        if w.what == "supply" {
+            total += 1e-3 * w.value / (w.value + w.margin).max(1e-12);
+        }
+    }
+    total
+}
+
+/// The binding figures that fail.
+pub fn binding_failures(list: &[Worst]) -> Vec<&Worst> {
+    list.iter().filter(|w| w.fails() && !w.stretch).collect()
+}
+
+/// The figure named `what`, if the list holds it.
+pub fn named<'l>(list: &'l [Worst], what: &str) -> Option<&'l Worst> {
+    list.iter().find(|w| w.what == what)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    pub(crate) fn worst(what: &str, value: f64, unit: &'static str, margin: f64) -> Worst {
+        Worst {
+            what: what.into(),
+            corner: "tt".into(),
+            model: RbModel::AsBuilt,
+            reference: Reference::Nominal,
+            value,
+            unit,
+            margin,
+            stretch: false,
+        }
+    }
+
+    #[test]
+    fn worst_picks_either_way_in_both_orders() {
+        for order in [[3.0, 1.0, 2.0], [1.0, 2.0, 3.0], [3.0, 2.0, 1.0]] {
+            assert_eq!(worst_of(&order, true, |v: &f64| *v), Some(&1.0));
+            assert_eq!(worst_of(&order, false, |v: &f64| *v), Some(&3.0));
+        }
+        assert_eq!(worst_of(&[] as &[f64], true, |v: &f64| *v), None);
+    }
+
+    #[test]
+    fn merit_counts_only_what_fails() {
+        let holds = [worst("ugf", 16.0, "MHz", 0.25), worst("supply", 300.0, "uA", 100.0)];
+        let fails = [worst("ugf", 14.0, "MHz", -1.75), worst("supply", 300.0, "uA", 100.0)];
+        assert!(merit(&holds) < 0.01);
+        assert!(merit(&fails) > merit(&holds) + 0.1);
+
+        // just past and just inside the aim
+        let past = [worst("gain", 70.99, "dB", -0.01)];
+        let inside = [worst("gain", 71.01, "dB", 0.01)];
+        assert!(merit(&past) > 0.0 && merit(&inside) == 0.0);
+
+        // less supply is better when everything holds, in both orders
+        let low = [worst("supply", 200.0, "uA", 200.0)];
+        let high = [worst("supply", 300.0, "uA", 100.0)];
+        assert!(merit(&low) < merit(&high));
+    }
+
+    #[test]
+    fn a_stretch_miss_is_not_binding() {
+        let list = [Worst { stretch: true, ..worst("noise_1k", 104.6, "nV/rtHz", -4.6) }, worst("gain", 71.5, "dB", 0.5)];
+        assert!(binding_failures(&list).is_empty());
+        let list = [Worst { stretch: false, ..list[0].clone() }];
+        assert_eq!(binding_failures(&list).len(), 1);
+    }
+
+    #[test]
+    fn rows_without_the_limit_the_sizer_holds_are_refused() {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/opamp.limits.toml");
+        let text = std::fs::read_to_string(path).unwrap();
+        let spec = Specification::parse(&text.replace("figure = \"loop.ugf_mhz\"\nmin = 15\n", "figure = \"loop.ugf_mhz\"\n")).unwrap();
+        let error = Aims::new(&spec).err().unwrap().to_string();
+        assert!(error.contains("row ugf has no min limit"), "{error}");
+
+        // a supply row of 0 uA contradicts every sizing
+        let spec = Specification::parse(&text.replace("max = 400", "max = 0")).unwrap();
+        let error = Aims::new(&spec).err().unwrap().to_string();
+        assert!(error.contains("row supply has a max limit of 0 uA"), "{error}");
+    }
+}

@@ -233,36 +233,69 @@ The bar is 5 mV, and both corners are listed misses in `signoff/pending`. At the
 
 `avenull size` works from the specification down to every device. It reads the corners, the load, the input common mode and the rows of `signoff/opamp.limits.toml`, and evaluates the whole amplifier at each corner from that corner's tables. The bias point comes from the bias model below, as built. The first stage is then looked up at its real operating point: M1 and M2 at I5/2 with their drains at VGS3 and at X = VGS6, their VSB set by the n-well's net, and M4 at VDS = VGS6. The loop model (`Amplifier`, in the design equations above) takes every device's gm, gds, gmb and whole charge matrix from the tables at its own VDS and VSB, and the junctions of the diffusion that the netlists draw from the junction tables at each junction's reverse voltage. M9 carries no DC current, so it has no gm. Its channel is Rz from the triode table, and its charge matrix is the triode table's at VDS = +1 mV, wired with X as its drain: the junction on the Rz node leaks enough to settle that node a few nV below X, so the kit's model takes X as the drain. M9's gate sits on its own node, held by M11, M10 and M12. With the pair's n-well on the tail, the well's capacitance from the drawn cell sits on the tail. Noise is sqrt(2 (S1 + S3)) / gm1 from the tables' drain noise at 1 kHz and 100 kHz. Offset is the systematic part from the VDS difference between M3 and M4 and between M1 and M2, plus 3 sigma of the threshold spreads of M1 to M4 from the mismatch table. Each figure is taken with the reference nominal and moved 3 sigma low and high by mismatch, along the direction in which every part of the bias model's budget moves I5.
 
-The search starts from a first cut: the pair at 32 fingers of 2 um, Cc at 0.4 CL in MiM plates, and RB's length set for a reference current of 4.5 uA at tt. Three counts follow the others at every step: the mirror and M10 get the width at which their VGS equals VGS6 at tt, so that M4 sits at M3's VDS and M10 copies VGS6, and M9 gets the width for the Rz gm6 aim. Cc is then raised, never lowered, until the slowest UGF over every corner and reference is 1.15 times the search's UGF aim, in at most three fits, each printed. Without that fit a 2 pF load kept Cc at 0.8 pF, and the search was refused on gain at ss -40 C (68.7 dB) before it reached the UGF. The Rz gm6 aim is taken from the loop: the sizer scales Rz in the evaluated networks and keeps the value with the best least phase margin over every corner with Rz 20% either way. Rounding can send M9 back to the count that it just left, and a rescale that would undo the one before is skipped.
+The search starts from a first cut taken from the rows by the hand procedure of the compensation lecture (sections *Miller compensation of two stage op amp* and *RHP zero removal*) and the phase-margin tutorial (section 4). A provisional sizing with the topology's copy ratios gives each corner's I5 and I7 against tt, with the reference 3 sigma low (the slow side) and 3 sigma high (the supply side), on both RB models. Then:
 
-The search then holds each figure at its worst corner and reference. Every step tries a fixed list of changes, each both ways: tail current, pair width and length, mirror length, second-stage current, M6 width and length, M11 width and Cc, then the pair's n-well net and a larger reference core. Where UGF or noise falls short, it also tries a larger step of the first-stage current sized to the shortfall. It judges each change at every corner with the reference shifts of the step's budgets, and keeps the one that most reduces the shortfall. Where no single change helps, it tries every pair of changes once, because two aims can pull against each other (a longer pair helps gain and offset and costs UGF, more tail current the reverse). It stops after 60 steps. A specification that no change brings closer is refused with the row, the corner, the reference and the best figure, and nothing is written. A supply over its row ends the search at once: the moves that take current away serve sizings whose supply holds, and the reference current and the copy ratios of M8 stay where the first cut put them. Stretch rows are aimed at but never hold the search back. Once every binding aim holds, the search ends, and its log names the stretch rows that miss and by how much.
+| Step | Quantity | From |
+|---|---|---|
+| 1 | Cc | 0.4 CL, in MiM plates of equal side |
+| 2 | gm1 | 2 pi UGF Cc, with the UGF 5% above the row |
+| 3 | I5 | 2 gm1 / (gm/ID) at the corner where that asks most, the pair at 2 um and half the top of its gm/ID branch at tt |
+| 4 | gm6 and I7 | the output pole gm6 / (2 pi CL) at 2.2 times gm1 / (2 pi Cc), M6 at 0.65 of its top |
+| 5 | noise | I5 and the pair raised together by the square of the noise shortfall at 100 kHz, at most three times |
+| 6 | mirror and M10 | the width at which VGS3 and VGS10 equal VGS6 at tt |
+| 7 | reference and copies | Iref = I5 / 8 within 1 to 10 uA by RB's length, and M5, M7 and M12 as copies of M8's two fingers |
+| 8 | MS2 | doubled until nb clears the start-up's trip point at every corner (below) |
+| 9 | UGF in the model | I5 up where the model's slowest UGF falls below 1.15 times the aim, Cc up where it is more than 5% over, at most three times |
 
-The sizer aims inside the rows: UGF 5% above its minimum, noise and offset 5% below their maximum, gain 1 dB above its minimum, and 68 deg of phase margin with Rz gm6 20% either way. The other budgets are held at their limits: supply, VSD1 and VSD2 of 0.3 V or more, M12 and M5 each VSDsat + 0.1 V, and 3 sigma of I5 within 10%. The stretch rows are noise_1k and area, area as the sum of gate, MiM and resistor body area.
+`avenull size` prints this working as a table before the search. Before step 3 it works out the least supply that the UGF and phase-margin rows allow: the pair and M6 at the highest gm/ID that the tables take (0.9 of the top of the branch), Cc at 0.22 CL, the output pole at tan(pm) times the UGF row, and the bias circuit scaled down to a reference of 1 uA, all at the worst corner of the supply with the reference 3 sigma high. A specification whose supply row is below that is refused with the arithmetic. For the locked rows the least supply is 124.6 uA at ff 125 C.
+
+The search then holds each figure at its worst corner, reference state and RB model. Every aim is held on the worse of the as-built and as-simulated predictions, because sign-off judges the second and the search would otherwise spend margin that only the first has (finding P4). Every step tries a list of 27 changes, each both ways: tail current, pair width and length, mirror length, second-stage current, M6 width and length, M11 width, Cc, the reference core, the reference current through RB's length (MS2 widens as it falls), M12, MS2 and the pair's n-well net. Where UGF or noise falls short by more than 10%, it also tries a first-stage step sized to the shortfall. A candidate is judged at the points where the last full evaluation found some figure at its worst or next worst, and the chosen change is evaluated again at every corner. Where no single change helps, the eight best are each followed by every change, and last every pair of changes is tried. Three counts follow the others at every step: the mirror and M10 for VGS6, and M9 for the Rz gm6 aim. That aim comes from the loop: the sizer scales Rz in the networks of the four corners and models with the least phase margin and keeps the value with the best least phase margin with Rz 20% either way. The first phase stops after 60 steps. A specification that no change brings closer is refused with the row, the corner, the model, the reference and the best figure, and nothing is written.
+
+Once every binding aim holds, a second phase lowers the supply at its worst corner, and then the area, one change a step, while every aim and every stretch row that held still holds. A change must take 0.5% off to be kept. Where no single change keeps every aim, the four changes that lower the supply most are each followed by every change. The phase-margin aim is one of the aims, so it is never traded for current (finding P3). The phase stops after 30 steps or when no change helps.
+
+The finished sizing is then run in ngspice on the schematic at every corner with the check's deck below. The schematic's phase margin at each corner, less what the model loses there with Rz 20% either way, must hold 68 deg. Where it does not, the sizer steps back along the second phase (to its middle, then to its start) and runs again, and refuses with the figures if no sizing held after three runs. A missing ngspice or a failed run is an error. The ngspice figures go to `design/check.csv`, and the summary prints them beside the model's.
+
+The sizer aims inside the rows: UGF 5% above its minimum, noise and offset 5% below their maximum, gain 1 dB above its minimum, and 68 deg of phase margin with Rz gm6 20% either way. The other budgets are held at their limits: VSD1 and VSD2 of 0.3 V or more, M12 and M5 each VSDsat + 0.1 V, 3 sigma of I5 within 10%, and nb 50 mV above the start-up's trip point plus 30 mV for the model's error there (see *Start-up release*). The stretch rows are noise_1k and area, area as the sum of gate, MiM and resistor body area. They are aimed at after the binding rows, never cause a refusal, and the summary lists those that miss and by how much. Progress goes to stderr, one line a step with its number against the limit and the failing figures.
 
 `design/predictions.csv` holds each predicted row and budget at each corner as built and as simulated (RB without its coefficient, as ngspice runs it), each with the reference nominal and 3 sigma low and high. Start-up time, PSRR and settling are listed there as not predicted, with the reason. Both files say in their first line that they are generated and by which command, and signoff compares them with the sizing that `make check` writes into `build/design/`.
 
-The committed sizing is the one that `avenull size signoff/opamp.limits.toml` writes from the committed tables. Its run of 2026-12-25 on this project's 8-core build machine took 26.2 s (the time that it printed) and five steps. CI sizes again and signoff holds the two equal. The sizing holds every binding budget as built, and misses the stretch row noise_1k:
+The committed sizing is the one that `avenull size signoff/opamp.limits.toml` writes from the committed tables. Its run of 2026-12-25 on this project's 8-core build machine took 70.6 s (the time that it printed, of which about 16 s is the ngspice check), 11 steps of the first phase and 5 trims. The first phase ended at 332.1 uA and the trims brought the supply to 230.6 uA, against 300.9 uA for the sizing before the second phase existed. CI sizes again and signoff holds the two equal. The sizing holds every binding budget and both stretch rows, each on the worse of the two models:
 
-| Budget | Worst corner | Figure | Limit | Margin |
+| Budget | Worst corner and model | Figure | Limit | Margin |
 |---|---|---|---|---|
-| Supply | ff_hot, 3 sigma high | 300.9 uA | 400 uA | 99.1 uA |
-| UGF | ss_cold, 3 sigma low | 17.46 MHz | 15 MHz | 2.46 MHz |
-| Gain | fs_hot, 3 sigma high | 71.7 dB | 70 dB | 1.7 dB |
-| Phase margin, Rz gm6 20% either way | ff_hot, 3 sigma high | 71.8 deg | 68 deg | 3.8 deg |
-| Noise at 100 kHz | fs_hot, 3 sigma low | 20.8 nV/rtHz | 25 nV/rtHz | 4.2 nV/rtHz |
-| Noise at 1 kHz (stretch) | ff_hot, 3 sigma high | 104.6 nV/rtHz | 100 nV/rtHz | misses by 4.6 nV/rtHz |
-| Offset, mean and 3 sigma | fs_cold, 3 sigma low | 4.71 mV | 6 mV | 1.29 mV |
-| VSD1 and VSD2 | fs_hot, 3 sigma high | 0.432 V | 0.3 V | 0.132 V |
-| M12 above VSDsat12 + 0.1 V | fs_hot, 3 sigma high | 0.193 V | 0 V | 0.193 V |
-| M5 above VSDsat5 + 0.1 V | sf_cold, 3 sigma high | 0.110 V | 0 V | 0.110 V |
-| I5 at 3 sigma | ss_cold | 8.2% | 10% | 1.8% |
-| Gate, MiM and body area (stretch) | | 4752 um2 | 30000 um2 | 25248 um2 |
+| Supply | ff_hot, as built, 3 sigma high | 230.6 uA | 400 uA | 169.4 uA |
+| UGF | ss_cold, as built, 3 sigma low | 17.37 MHz | 15 MHz | 2.37 MHz |
+| Gain | fs_hot, as built, 3 sigma high | 72.2 dB | 70 dB | 2.2 dB |
+| Phase margin, Rz gm6 20% either way | ff_hot, as built, 3 sigma high | 69.6 deg | 68 deg | 1.6 deg |
+| Noise at 100 kHz | ss_hot, as simulated, 3 sigma low | 22.2 nV/rtHz | 25 nV/rtHz | 2.8 nV/rtHz |
+| Noise at 1 kHz (stretch) | ff_hot, as built, 3 sigma high | 89.7 nV/rtHz | 100 nV/rtHz | 10.3 nV/rtHz |
+| Offset, mean and 3 sigma | fs_cold, as built, 3 sigma low | 4.28 mV | 6 mV | 1.72 mV |
+| VSD1 and VSD2 | fs_hot, as built, 3 sigma high | 0.470 V | 0.3 V | 0.170 V |
+| M12 above VSDsat12 + 0.1 V | fs_hot, as built, 3 sigma high | 0.277 V | 0 V | 0.277 V |
+| M5 above VSDsat5 + 0.1 V | sf_cold, as simulated, 3 sigma high | 0.084 V | 0 V | 0.084 V |
+| nb above the trip point + 50 mV | fs_cold, as built, 3 sigma low | 32 mV | 30 mV | 2 mV |
+| I5 at 3 sigma | ss_cold, as built | 7.8% | 10% | 2.2% |
+| Gate, MiM and body area (stretch) | | 5608 um2 | 30000 um2 | 24392 um2 |
 
-The aims are held as built. As simulated, the same file gives noise at 100 kHz of 22.6 nV/rtHz at ss_hot with the reference 3 sigma low, still within the row, because RB without its coefficient puts less current into the pair at 125 C.
+The same run's check in ngspice, reference nominal, against the model as simulated:
 
-The pair's n-well stays on vdd. With the same devices and the n-well on the tail, M5 would gain headroom (0.194 V against 0.110 V above VSDsat5 + 0.1 V at sf -40 C), but VSD1 and VSD2 would fall to 0.272 V at fs 125 C, below the 0.3 V budget. A pfet_01v8_lvt Rz is refused at this sizing with its gate 0.478 V below the 0.2 V that a replica can hold, at sf -40 C.
+| Corner | Gain (dB) | UGF (MHz) | PM (deg) | Supply (uA) | Noise 100 kHz (nV/rtHz) |
+|---|---|---|---|---|---|
+| tt | 73.8 / 73.8 | 23.49 / 23.39 | 84.7 / 84.7 | 110.3 / 110.0 | 18.16 / 18.13 |
+| ss_hot | 74.0 / 74.0 | 22.63 / 22.56 | 84.7 / 84.7 | 126.9 / 126.5 | 21.82 / 21.82 |
+| ss_cold | 73.3 / 73.2 | 21.64 / 21.48 | 87.9 / 88.1 | 75.4 / 75.2 | 15.88 / 15.88 |
+| ff_hot | 73.2 / 73.2 | 27.99 / 27.97 | 77.5 / 77.5 | 173.7 / 173.2 | 20.46 / 20.46 |
+| ff_cold | 73.5 / 73.5 | 26.87 / 27.01 | 81.4 / 81.3 | 104.1 / 104.0 | 14.77 / 14.73 |
+| sf_hot | 74.0 / 74.0 | 24.95 / 24.96 | 81.8 / 81.7 | 146.3 / 146.0 | 20.66 / 20.65 |
+| sf_cold | 73.4 / 73.4 | 23.31 / 23.29 | 85.8 / 85.8 | 87.1 / 87.2 | 15.05 / 15.00 |
+| fs_hot | 72.5 / 72.5 | 24.31 / 24.26 | 81.8 / 81.9 | 147.1 / 146.8 | 21.84 / 21.82 |
+| fs_cold | 73.2 / 73.2 | 23.82 / 23.93 | 84.9 / 84.8 | 87.9 / 87.9 | 15.82 / 15.76 |
 
-These are the model's figures. The loop, noise, supply and op benches on the netlist are not built yet. `tests/sizer.rs` holds the model's first stage to ngspice at tt, and `tests/loop_model.rs` holds its loop at every corner.
+The least phase margin in ngspice less the model's loss with Rz 20% either way is 71.2 deg.
+
+The pair's n-well stays on vdd, where the first cut puts it. With the same devices and the n-well on the tail, M5 would gain headroom (0.185 V against 0.103 V above VSDsat5 + 0.1 V at sf -40 C) and VSD1 and VSD2 would fall to 0.312 V at fs 125 C, both within their budgets, so neither phase had a reason to move it. A pfet_01v8_lvt Rz is refused at this sizing with its gate 0.442 V below the 0.2 V that a replica can hold, at sf -40 C.
+
+The benches of sign-off on the netlist are not built yet; the check above is the sizer's own. `tests/sizer.rs` holds the model's first stage to ngspice at tt, and `tests/loop_model.rs` holds its loop at every corner.
 
 The first-stage check runs the committed `opamp_pair` and `opamp_mirror` netlists with the model's I5 in an ideal tail and X held at the model's VGS6 by a large inductor. In the run of `cargo test --release --test sizer -- --nocapture` on 2026-12-25, VGS3 and VSD2 agree within 0.01%, the current that X cannot take at zero input (I2 - I4, which sets the systematic offset) within 0.14%, and the input noise at 1 kHz and 100 kHz within 0.2%. The bar is 1% for the voltages and 10% for the rest.
 
