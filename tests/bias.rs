@@ -253,10 +253,11 @@ fn three_sigma_against_mismatch_samples() {
         let drawn = samples(name, &corner, vtail, 8, 25, seed);
         assert_eq!(drawn.len(), 200);
 
-        // A sample whose start-up is still on (su above vdd/2) sits in another
-        // state of the reference. It is its own listed miss, and the spread is
-        // taken over the samples that let go.
-        let (stuck, released): (Vec<_>, Vec<_>) = drawn.iter().partition(|s| s.2 > corner.vdd / 2.0);
+        // A sample whose start-up is still on sits in another state of the
+        // reference. A released start-up holds su a few mV above vss, so su
+        // above a tenth of vdd counts as on. Such a sample is its own listed
+        // miss, and the spread is taken over the samples that let go.
+        let (stuck, released): (Vec<&(f64, f64, f64)>, Vec<&(f64, f64, f64)>) = drawn.iter().partition(|s| s.2 > 0.1 * corner.vdd);
         let key = format!("miss:startup:stuck:{name}");
         for s in &stuck {
             println!("{name}: a sample keeps its start-up on, su {:.3} V, Iref {:.3} uA", s.2, s.0 * 1e6);

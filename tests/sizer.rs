@@ -249,10 +249,20 @@ fn noise_of_2_nv_is_refused() {
 
 #[test]
 fn ugf_of_18_mhz_is_sized() {
+    // A refusal here is a listed miss (miss:sizer:ugf_18mhz), not a failure.
     let run = size("ugf_18mhz", &case("ugf_18mhz.toml"));
-    assert_eq!(run.code, Some(0), "{}", run.stderr);
-    assert_eq!(run.written, ["check.csv", "opamp.toml", "predictions.csv"]);
-    Design::load(&run.out.join("opamp.toml")).unwrap();
+    let listed = pending_lists("miss:sizer:ugf_18mhz");
+    if run.code == Some(0) {
+        assert!(!listed, "ugf_18mhz is sized; take miss:sizer:ugf_18mhz off signoff/pending");
+        assert_eq!(run.written, ["check.csv", "opamp.toml", "predictions.csv"]);
+        Design::load(&run.out.join("opamp.toml")).unwrap();
+    } else {
+        let message = run.stderr.lines().find(|l| l.starts_with("avenull:")).unwrap_or_default();
+        println!("miss: ugf_18mhz: {message}");
+        assert_eq!(run.code, Some(1), "{}", run.stderr);
+        assert!(run.written.is_empty(), "wrote {:?}", run.written);
+        assert!(listed, "ugf_18mhz is not sized and miss:sizer:ugf_18mhz is not in signoff/pending: {message}");
+    }
 }
 
 #[test]

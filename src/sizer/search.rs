@@ -31,6 +31,12 @@ pub const CHECK_STEPS: usize = 3;
 /// Single changes that go on to pairs when no single change helps.
 const PAIR_LEADERS: usize = 8;
 
+/// The figures that are rows of the specification; the others are budgets.
+const ROWS: [&str; 7] = ["gain", "ugf", "pm", "noise_100k", "noise_1k", "offset", "supply"];
+
+/// Improving candidates tried in turn when the best fails its full evaluation.
+const TRIES: usize = 4;
+
 /// Corners and models that the Rz scan takes, those with the least phase margin.
 const RZ_CORNERS: usize = 4;
 
@@ -314,7 +320,7 @@ fn mend(mut state: State, corners: &Corners, aims: &Aims, rz_gm6: &mut f64, jobs
         // every change once, because two aims can pull against each other
         // (the pair's length helps gain and offset and costs UGF, the tail
         // current the reverse).
-        if best.is_none() {
+        if best.is_empty() {
             let leaders: Vec<(Choice, String)> = ranked.into_iter().take(PAIR_LEADERS).collect();
             let (pairs, dropped) = expand(&leaders, &moves, corners, *rz_gm6, jobs);
             if dropped > 0 {
@@ -325,18 +331,34 @@ fn mend(mut state: State, corners: &Corners, aims: &Aims, rz_gm6: &mut f64, jobs
         }
 
         // and last, every pair of changes
-        if best.is_none() {
+        if best.is_empty() {
             let (singles, _) = expand(&[(state.choice.clone(), String::new())], &moves, corners, *rz_gm6, jobs);
             let (pairs, _) = expand(&singles, &moves, corners, *rz_gm6, jobs);
             progress(&format!("size: step {step} of {STEPS}: no pair from the best single changes helps; trying all {} pairs", pairs.len()));
             best = pick(corners, pairs, &keys, aims, &state.budgets, jobs, now, step, log).0;
         }
-        let Some((next, what)) = best else {
+        if best.is_empty() {
+            return Err(stuck(first, &state.worsts, step));
+        }
+
+        // A candidate is judged at a few corners only, so the full evaluation
+        // can still find a corner where it leaves the tables; the next one is taken.
+        let mut taken = None;
+        for (next, what) in best {
+            match State::new(next, corners, aims, jobs) {
+                Ok(next) => {
+                    taken = Some((next, what));
+                    break;
+                }
+                Err(error) => log.push(format!("step {step}:   {what} was dropped: {error}")),
+            }
+        }
+        let Some((next, what)) = taken else {
             return Err(stuck(first, &state.worsts, step));
         };
         log.push(format!("step {step}:   {what}"));
         progress(&format!("size: {what}"));
-        state = State::new(next, corners, aims, jobs)?;
+        state = next;
     }
     let first = binding_failures(&state.worsts).first().copied().cloned();
     match first {
@@ -388,7 +410,13 @@ fn trim(start: State, corners: &Corners, aims: &Aims, rz_gm6: f64, jobs: usize, 
             log.push(format!("trim {step}: no change lowers the supply or the area with every aim held"));
             return Ok(held);
         };
-        let next = State::new(choice, corners, aims, jobs)?;
+        let next = match State::new(choice, corners, aims, jobs) {
+            Ok(next) => next,
+            Err(error) => {
+                log.push(format!("trim {step}: {what} leaves the tables at a corner that the trim did not evaluate ({error}), so the trim stops"));
+                return Ok(held);
+            }
+        };
         if !keeps(&next.worsts, &state.worsts) || next.supply() > supply {
             log.push(format!("trim {step}: {what} fails an aim at a corner that the trim did not evaluate, so the trim stops"));
             return Ok(held);
@@ -571,8 +599,8 @@ pub fn parallel_map<T: Sync, R: Send>(items: &[T], jobs: usize, work: impl Fn(&T
     out
 }
 
-/// The candidate with the least merit, if it is below `now`, and every
-/// candidate that solved, best first.
+/// The best few candidates whose merit is below `now`, and every candidate
+/// that solved, best first.
 #[allow(clippy::too_many_arguments)]
 fn pick(
     corners: &Corners,
@@ -584,7 +612,7 @@ fn pick(
     now: f64,
     step: usize,
     log: &mut Vec<String>,
-) -> (Option<(Choice, String)>, Vec<(Choice, String)>) {
+) -> (Vec<(Choice, String)>, Vec<(Choice, String)>) {
     let judged = corners.judge(&candidates, keys, aims, budgets, jobs);
     let unsolved = judged.iter().filter(|m| m.is_none()).count();
     if unsolved > 0 {
@@ -593,7 +621,7 @@ fn pick(
     let mut ranked: Vec<(f64, (Choice, String))> =
         judged.into_iter().zip(candidates).filter_map(|(list, candidate)| list.map(|list| (merit(&list), candidate))).collect();
     ranked.sort_by(|a, b| a.0.total_cmp(&b.0));
-    let best = ranked.first().filter(|(value, _)| *value < now - 1e-9).map(|(_, candidate)| candidate.clone());
+    let best: Vec<(Choice, String)> = ranked.iter().take_while(|(value, _)| *value < now - 1e-9).take(TRIES).map(|(_, c)| c.clone()).collect();
     (best, ranked.into_iter().map(|(_, candidate)| candidate).collect())
 }
 
@@ -622,8 +650,9 @@ fn stuck(worst: &Worst, list: &[Worst], step: usize) -> Error {
 }
 
 fn refusal(worst: &Worst, steps: usize) -> String {
+    let kind = if ROWS.contains(&worst.what.as_str()) { "row" } else { "budget" };
     format!(
-        "row {} at corner {} ({}, reference {}): the best figure reached is {:.3} {}, {:.3} {} short of the aim, after {steps} steps",
+        "{kind} {} at corner {} ({}, reference {}): the best figure reached is {:.3} {}, {:.3} {} short of the aim, after {steps} steps",
         worst.what,
         worst.corner,
         worst.model.name(),

@@ -1,4 +1,4 @@
-# Just past reach on supply: the locked rows with the supply row at 125 uA, below the least supply of about 131 uA that the 15 MHz UGF row allows.
+# Just past reach on supply: the locked rows with the supply row at 120 uA, below the least supply of about 125 uA that the 15 MHz UGF row allows.
 # Specification of the two-stage Miller op-amp with tracking nulling resistor.
 # Supply 1.8 V, load 5 pF, input common mode 0.6 V, -40 to 125 C.
 kind = "analog"
@@ -118,7 +118,7 @@ about = "Input offset, mean and 3 sigma over 40 mismatch samples"
 [[spec]]
 name = "supply"
 figure = "supply.idd_ua"
-max = 125
+max = 120
 unit = "uA"
 about = "Total supply current including bias"
 

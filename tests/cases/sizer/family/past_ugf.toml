@@ -1,4 +1,4 @@
-# Just past reach on speed: the locked rows with the UGF row at 50 MHz at the 5 pF load, where the least supply that the UGF and phase-margin rows allow passes the 400 uA row.
+# Just past reach on speed: the locked rows with the UGF row at 55 MHz at the 5 pF load, where the least supply that the UGF and phase-margin rows allow passes the 400 uA row.
 # Specification of the two-stage Miller op-amp with tracking nulling resistor.
 # Supply 1.8 V, load 5 pF, input common mode 0.6 V, -40 to 125 C.
 kind = "analog"
@@ -87,7 +87,7 @@ about = "DC open-loop gain"
 [[spec]]
 name = "ugf"
 figure = "loop.ugf_mhz"
-min = 50
+min = 55
 unit = "MHz"
 about = "Unity-gain frequency of the loop gain in unity feedback"
 
