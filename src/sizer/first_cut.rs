@@ -286,7 +286,12 @@ pub fn first_cut(spec: &Specification, aims: &Aims, corners: &Corners, jobs: usi
         let m6 = corners.list[index].gmid(design.m6.kind())?.curve(choice.m6_l, t.vds6, 0.0)?.branch().limit;
         limits.push((pair, m6));
     }
-    let iref = predictions[0].bias.iref;
+    let tt = &corners.nominal().corner.name;
+    let iref = predictions
+        .iter()
+        .find(|p| &p.corner == tt && p.model == RbModel::AsBuilt && p.reference == Reference::Nominal)
+        .map(|p| p.bias.iref)
+        .ok_or_else(|| Error::Query("the provisional sizing has no nominal prediction".into()))?;
     let least_ugf = aims.ugf_min() * 1e6;
     let cc_least = CC_LEAST_PER_CL * cload;
     let gm6_least = aims.pm.min.unwrap_or_default().to_radians().tan() * 2.0 * PI * least_ugf * cload;
