@@ -358,9 +358,10 @@ Findings
      - Every figure is taken at its worst over both RB models, every
        reference state and every corner.
      - ``tests/sizer.rs`` (``aims_take_the_worse_of_the_two_models``): on the
-       committed sizing of that time, noise at 100 kHz is taken as simulated
-       (22.60 against 20.80 nV/rtHz as built) and the supply as built (300.9
-       against 237.2 uA as simulated). ``tests/sizer_family.rs``: the
+       committed sizing, noise at 100 kHz is taken as simulated (22.22
+       against 20.64 nV/rtHz as built) and the supply as built (230.6
+       against 182.8 uA as simulated), in the run of
+       ``cargo test --release --test sizer -- --nocapture`` on 2026-12-25. ``tests/sizer_family.rs``: the
        noise-bound member in ngspice.
    * - P5
      - The start-up's sensing inverter tripped only 9 to 37 mV below nb, and
