@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use crate::error::{Error, Result};
+use crate::spec::Corner;
 
 /// The kit's combined library under $PDK_ROOT, refused when missing.
 pub fn library() -> Result<PathBuf> {
@@ -14,6 +15,13 @@ pub fn library() -> Result<PathBuf> {
         return Err(Error::Simulation(format!("no model library at {}", library.display())));
     }
     Ok(library)
+}
+
+/// The lines of a deck's corner.inc: the kit's section for `corner` (with
+/// `_mm` for mismatch), its temperature and the parameters vdd, vcm and cload.
+pub fn corner_lines(corner: &Corner, mismatch: bool) -> Result<String> {
+    let section = corner_section(&corner.process, &corner.res, &corner.cap, mismatch)?;
+    Ok(format!("{section}.temp {}\n.param vdd={} vcm={} cload={:e}\n", corner.temp_c, corner.vdd, corner.vcm, corner.cload))
 }
 
 /// The library section of `process` (with `_mm` for mismatch), with the

@@ -65,9 +65,7 @@ fn cells(stand_in: Option<&str>) -> String {
 }
 
 fn corner_lines(corner: &Corner, mismatch: bool) -> String {
-    let section = avenull::ngspice::corner_section(&corner.process, &corner.res, &corner.cap, mismatch)
-        .unwrap_or_else(|e| panic!("{e}"));
-    format!("{section}.temp {}\n.param vdd={} vcm={}\n", corner.temp_c, corner.vdd, corner.vcm)
+    avenull::ngspice::corner_lines(corner, mismatch).unwrap_or_else(|e| panic!("{e}"))
 }
 
 /// A plain resistor body and two heads that carry the card's coefficients,

@@ -140,6 +140,19 @@ fn predictions_name_every_row_of_the_specification() {
     assert_eq!(not_predicted.get("startup"), Some(&startup));
 }
 
+/// A case past its bar must be listed in signoff/pending under `key`, and a
+/// listed one that holds must come off the list.
+#[track_caller]
+fn listed_miss(key: &str, missed: bool, what: &str) {
+    let listed = pending_lists(key);
+    if missed {
+        println!("miss: {key}: {what}");
+        assert!(listed, "{what}, and {key} is not in signoff/pending");
+    } else {
+        assert!(!listed, "{what}, within its bar; take {key} off signoff/pending");
+    }
+}
+
 /// Prints the model's figure beside the other and returns how far apart they are, as a fraction.
 fn apart(what: &str, model: f64, other: f64, source: &str) -> f64 {
     let error = (model - other).abs() / other.abs();
@@ -163,26 +176,14 @@ fn hand_check_at_tt() {
     // the same network with Rz = 1/gm6, which takes the zero out
     let no_zero = a.with_rz_scale(1.0 / (a.rz() * gm6)).unwrap().analyse().unwrap();
     let ugf_no_zero = apart("UGF (Hz) with Rz = 1/gm6 against gm1 / (2 pi Cc)", no_zero.ugf_hz, hand_ugf, "hand");
-    let listed = pending_lists("miss:sizer:hand_ugf_no_zero");
-    if ugf_no_zero > 0.15 {
-        println!("miss: hand_ugf_no_zero {:.1}%", 100.0 * ugf_no_zero);
-        assert!(listed, "UGF with the zero out is {:.1}% from gm1 / (2 pi Cc), and miss:sizer:hand_ugf_no_zero is not in signoff/pending", 100.0 * ugf_no_zero);
-    } else {
-        assert!(!listed, "UGF with the zero out is within 15% of gm1 / (2 pi Cc); take miss:sizer:hand_ugf_no_zero off signoff/pending");
-    }
+    listed_miss("miss:sizer:hand_ugf_no_zero", ugf_no_zero > 0.15, &format!("UGF with the zero out is {:.1}% from gm1 / (2 pi Cc)", 100.0 * ugf_no_zero));
 
     // The sizing's own Rz puts the zero near gm1 / (2 pi Cc), which lifts the
     // crossing, so this case is a listed miss (signoff/pending, miss:sizer:hand_ugf).
     let ugf = apart("UGF (Hz) against gm1 / (2 pi Cc)", p.figures.ugf_hz, hand_ugf, "hand");
     let zero_hz = gm6 / (2.0 * std::f64::consts::PI * a.cc * (a.rz() * gm6 - 1.0));
     println!("zero of Rz and Cc at {:.2} MHz, {:.2} times gm1 / (2 pi Cc)", zero_hz / 1e6, zero_hz / hand_ugf);
-    let listed = pending_lists("miss:sizer:hand_ugf");
-    if ugf > 0.15 {
-        println!("miss: hand_ugf {:.1}%", 100.0 * ugf);
-        assert!(listed, "UGF is {:.1}% from gm1 / (2 pi Cc), and miss:sizer:hand_ugf is not in signoff/pending", 100.0 * ugf);
-    } else {
-        assert!(!listed, "UGF is within 15% of gm1 / (2 pi Cc); take miss:sizer:hand_ugf off signoff/pending");
-    }
+    listed_miss("miss:sizer:hand_ugf", ugf > 0.15, &format!("UGF is {:.1}% from gm1 / (2 pi Cc)", 100.0 * ugf));
 }
 
 /// What one `avenull size` run left behind.
@@ -306,8 +307,7 @@ fn deck_folder(name: &str, deck: &str, params: &str, cells: &[&str]) -> PathBuf 
     let corner = locked().corner("tt").unwrap().clone();
     let work = work_folder(name);
     std::fs::copy(case(deck), work.join(deck)).unwrap();
-    let section = avenull::ngspice::corner_section(&corner.process, &corner.res, &corner.cap, false).unwrap();
-    let lines = format!("{section}.temp {}\n.param vdd={} vcm={} {params}\n", corner.temp_c, corner.vdd, corner.vcm);
+    let lines = avenull::ngspice::corner_lines(&corner, false).unwrap() + &format!(".param {params}\n");
     std::fs::write(work.join("corner.inc"), lines).unwrap();
     let mut text = String::new();
     for cell in cells {

@@ -34,8 +34,7 @@ fn tables() -> Tables {
 fn trip_folder(design: &Design, corner: &Corner) -> PathBuf {
     let work = work_folder(&format!("startup_{}", corner.name));
     std::fs::copy(root().join("tests/cases/startup").join(DECK), work.join(DECK)).unwrap();
-    let section = avenull::ngspice::corner_section(&corner.process, &corner.res, &corner.cap, false).unwrap_or_else(|e| panic!("{e}"));
-    std::fs::write(work.join("corner.inc"), format!("{section}.temp {}\n.param vdd={}\n", corner.temp_c, corner.vdd)).unwrap();
+    std::fs::write(work.join("corner.inc"), avenull::ngspice::corner_lines(corner, false).unwrap_or_else(|e| panic!("{e}"))).unwrap();
     std::fs::write(work.join("cells.inc"), spice::write(&design.bias.subckt(), "avenull build")).unwrap();
 
     let b = &design.bias;

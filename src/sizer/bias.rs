@@ -614,8 +614,8 @@ pub fn solve(design: &Design, tables: &CornerTables, model: RbModel, shifts: &Sh
 /// The start-up inverter's switching point: the nb at which MS1 and MS2
 /// carry the same current with su at half the supply (V). MS1 is scaled by
 /// width from the tables' 5 um fingers, and its narrow finger carries more
-/// current per um than that, so the trip point comes out low: 25 to 28 mV
-/// against ngspice on the committed sizing.
+/// current per um than that, so the trip point comes out low: 21 to 28 mV
+/// against ngspice at tt and fs 125 C on the sizings so far.
 pub fn trip_point(design: &Design, tables: &CornerTables) -> Result<f64> {
     let name = tables.corner.name.as_str();
     let vdd = tables.corner.vdd;

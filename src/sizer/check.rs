@@ -139,9 +139,7 @@ fn write(path: &Path, text: &str) -> Result<()> {
 /// the three cells and devices.inc with the top level. Returns the devices.
 pub fn write_includes(folder: &Path, design: &Design, corner: &Corner) -> Result<Vec<Device>> {
     std::fs::create_dir_all(folder).map_err(|error| Error::Write { path: folder.to_path_buf(), message: error.to_string() })?;
-    let section = ngspice::corner_section(&corner.process, &corner.res, &corner.cap, false)?;
-    let lines = format!("{section}.temp {}\n.param vdd={} vcm={} cload={:e}\n", corner.temp_c, corner.vdd, corner.vcm, corner.cload);
-    write(&folder.join("corner.inc"), &lines)?;
+    write(&folder.join("corner.inc"), &ngspice::corner_lines(corner, false)?)?;
 
     let cells = [design.bias.subckt(), design.pair.subckt(), design.mirror.subckt()];
     let text: String = cells.iter().map(|cell| spice::write(cell, "avenull build")).collect();

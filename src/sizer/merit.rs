@@ -13,7 +13,7 @@ pub const NOISE_AIM: f64 = 0.95;
 pub const OFFSET_AIM: f64 = 0.95;
 pub const GAIN_AIM_DB: f64 = 1.0;
 
-/// The model's trip point of the start-up reads 25 to 28 mV below ngspice's
+/// The model's trip point of the start-up reads 21 to 28 mV below ngspice's
 /// at tt and fs 125 C, because MS1's 0.42 um finger carries about twice the
 /// current per um of the tables' 5 um one. The search holds nb this much
 /// above the release margin as well.
