@@ -3,6 +3,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
+use avenull::circuit::opamp;
 use avenull::design::Design;
 use avenull::sizer::bias::{self, RbModel};
 use avenull::sizer::{check, output, search, table};
@@ -185,9 +186,11 @@ fn build(design_path: &Path, out: &Path) -> avenull::Result<()> {
         views.push((out.join("netlist").join(format!("{}.spice", subckt.name)), netlist.into_bytes()));
     }
 
-    // the bias cell has no layout yet
-    let bias = design.bias.subckt();
-    views.push((out.join("netlist").join(format!("{}.spice", bias.name)), spice::write(&bias, "avenull build").into_bytes()));
+    // cells with no layout yet, and the top level
+    for subckt in [design.bias.subckt(), opamp::output_subckt(&design), opamp::subckt(&design)?] {
+        let netlist = spice::write(&subckt, "avenull build");
+        views.push((out.join("netlist").join(format!("{}.spice", subckt.name)), netlist.into_bytes()));
+    }
 
     for (path, bytes) in &views {
         write_atomic(path, bytes)?;

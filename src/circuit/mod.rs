@@ -2,6 +2,7 @@
 
 pub mod bias;
 pub mod mirror;
+pub mod opamp;
 pub mod pair;
 
 use crate::error::{Error, Result};

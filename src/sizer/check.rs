@@ -8,6 +8,7 @@ use std::path::Path;
 use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
 use std::sync::Mutex;
 
+use crate::circuit::opamp::{self, Pins};
 use crate::circuit::Instance;
 use crate::circuit::pair::Well;
 use crate::design::Design;
@@ -65,47 +66,22 @@ pub struct Simulated {
     pub en_100k: f64,
 }
 
-/// The top level of the amplifier as SPICE lines: the three cells, M5, M6,
-/// M7 and M9, the plates of Cc and, with the pair's n-well on the tail, the
-/// well's capacitance to the substrate. Also every device that the loop
-/// model names, with its fingers.
+/// The top level of the amplifier as SPICE lines, wired flat into the
+/// check's nets (inn on fb, inp on cm, vss on 0) and, with the pair's n-well
+/// on the tail, the well's capacitance to the substrate. Also every device
+/// that the loop model reads back.
 pub fn top_devices(design: &Design) -> Result<(String, Vec<Device>)> {
-    let pair = design.pair.subckt();
-    let mirror = design.mirror.subckt();
-    let bias = design.bias.subckt();
+    let pins = Pins { inp: "cm", inn: "fb", out: "out", vdd: "vdd", vss: "0" };
+    let instances = opamp::top_instances(design, pins)?;
+    let mut top: String = instances.iter().map(spice::instance_line).collect();
 
-    // cells
-    let pair_net = |port: &String| match port.as_str() {
-        "d1" => Ok("d1"),
-        "d2" => Ok("x"),
-        "g1" => Ok("fb"),
-        "g2" => Ok("cm"),
-        "s" => Ok("tail"),
-        "vdd" => Ok("vdd"),
-        other => Err(Error::Geometry(format!("{} has a port {other} that the check does not wire", pair.name))),
-    };
-    let pair_nets = pair.ports.iter().map(pair_net).collect::<Result<Vec<_>>>()?;
-    let mut top = format!("xbias bias_p rz_gate vdd 0 {}\n", bias.name);
-    top += &format!("xpair {} {}\n", pair_nets.join(" "), pair.name);
-    top += &format!("xmirror d1 x 0 {}\n", mirror.name);
-
-    // devices outside the cells
-    let m5 = design.m5.instances("M5", "tail", "bias_p", "vdd", "vdd");
-    let m7 = design.m7.instances("M7", "out", "bias_p", "vdd", "vdd");
-    let m6 = design.m6.instances("M6", "out", "x", "0", "0");
-    let m9 = design.m9.instances("M9", "c", "rz_gate", "x", "0");
-    for instance in [&m5, &m7, &m6, &m9].into_iter().flatten() {
-        top += &spice::instance_line(instance);
-    }
-    for plate in 1..=design.cc.count {
-        top += &format!("xcc_{plate} c out sky130_fd_pr__cap_mim_m3_1 w={} l={}\n", design.cc.w_um(), design.cc.l_um());
-    }
     // The schematic has no n-well, so the drawn well's capacitance goes on
     // the tail here, as the loop model puts it. On vdd it carries no signal.
     if design.pair.well == Well::Tail {
         top += &format!("cwell tail 0 {:e}\n", well_capacitance(&design.pair)?);
     }
 
+    let [bias, pair, mirror, output] = opamp::cells(design);
     let fingers = |name: &'static str, cell: Option<&'static str>, instances: &[Instance]| -> Result<Device> {
         let prefix = format!("X{name}_");
         let fingers: Vec<Instance> = instances.iter().filter(|i| i.name.starts_with(&prefix)).cloned().collect();
@@ -119,10 +95,10 @@ pub fn top_devices(design: &Design) -> Result<(String, Vec<Device>)> {
         fingers("M2", Some("xpair"), &pair.instances)?,
         fingers("M3", Some("xmirror"), &mirror.instances)?,
         fingers("M4", Some("xmirror"), &mirror.instances)?,
-        fingers("M5", None, &m5)?,
-        fingers("M6", None, &m6)?,
-        fingers("M7", None, &m7)?,
-        fingers("M9", None, &m9)?,
+        fingers("M5", None, &instances)?,
+        fingers("M6", Some("xoutput"), &output.instances)?,
+        fingers("M7", Some("xoutput"), &output.instances)?,
+        fingers("M9", Some("xoutput"), &output.instances)?,
         fingers("M10", Some("xbias"), &bias.instances)?,
         fingers("M11", Some("xbias"), &bias.instances)?,
         fingers("M12", Some("xbias"), &bias.instances)?,
@@ -136,13 +112,12 @@ fn write(path: &Path, text: &str) -> Result<()> {
 
 /// Writes the includes of one corner into `folder`: corner.inc with the
 /// kit's section, the temperature and the bench parameters, cells.inc with
-/// the three cells and devices.inc with the top level. Returns the devices.
+/// the four cells and devices.inc with the top level. Returns the devices.
 pub fn write_includes(folder: &Path, design: &Design, corner: &Corner) -> Result<Vec<Device>> {
     std::fs::create_dir_all(folder).map_err(|error| Error::Write { path: folder.to_path_buf(), message: error.to_string() })?;
     write(&folder.join("corner.inc"), &ngspice::corner_lines(corner, false)?)?;
 
-    let cells = [design.bias.subckt(), design.pair.subckt(), design.mirror.subckt()];
-    let text: String = cells.iter().map(|cell| spice::write(cell, "avenull build")).collect();
+    let text: String = opamp::cells(design).iter().map(|cell| spice::write(cell, "avenull build")).collect();
     write(&folder.join("cells.inc"), &text)?;
 
     let (top, devices) = top_devices(design)?;
@@ -354,8 +329,8 @@ mod tests {
     fn the_top_level_wires_every_device() {
         let design = committed();
         let (top, devices) = top_devices(&design).unwrap();
-        assert!(top.starts_with("xbias bias_p rz_gate vdd 0 opamp_bias\nxpair d1 x fb cm tail vdd opamp_pair\nxmirror d1 x 0 opamp_mirror\n"), "{top}");
-        assert_eq!(top.lines().filter(|line| line.starts_with("xcc_")).count() as u32, design.cc.count);
+        assert!(top.starts_with("xbias bias_p rz_gate vdd 0 opamp_bias\nxpair d1 x fb cm tail vdd opamp_pair\nxmirror d1 x 0 opamp_mirror\nxoutput x out bias_p rz_gate vdd 0 opamp_output\n"), "{top}");
+        assert_eq!(top.lines().filter(|line| line.starts_with("XM5_")).count() as u32, design.m5.count);
         assert!(!top.contains("cwell"));
         let names: Vec<&str> = devices.iter().map(|d| d.name).collect();
         assert_eq!(names, ["M1", "M2", "M3", "M4", "M5", "M6", "M7", "M9", "M10", "M11", "M12"]);

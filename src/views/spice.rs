@@ -13,8 +13,11 @@ pub fn write(subckt: &Subckt, command: &str) -> String {
 
 /// One instance as a SPICE line: name, nets, model and parameters.
 pub fn instance_line(inst: &Instance) -> String {
-    let params: Vec<String> = inst.params.iter().map(|(k, v)| format!("{k}={v}")).collect();
-    format!("{} {} {} {}\n", inst.name, inst.nets.join(" "), inst.model, params.join(" "))
+    let mut line = format!("{} {} {}", inst.name, inst.nets.join(" "), inst.model);
+    for (key, value) in &inst.params {
+        line += &format!(" {key}={value}");
+    }
+    line + "\n"
 }
 
 #[cfg(test)]
