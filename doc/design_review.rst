@@ -4,8 +4,8 @@ Design review findings
 Every finding of the *Design review of the first plan* has a row here, with the
 fix that the design now carries and the test or run that covers it. Cases S1 to
 S3 came later from a second reading of the design and were checked with the short
-decks in ``char/review/``. R1 to R3 come from the section *Review of the change
-for S1 to S3* of the same document, R5 from the same section, T1 to T5
+decks in ``char/review/``. R1 to R5 come from the section *Review of the change
+for S1 to S3* of the same document, T1 to T5
 from its section *Review of the tables change*, P1 and P2 from its section
 *Review of the sizer and loop-model change*, and P3 to P5 from its review of
 the sizer repair. M1 is the measurement that led
@@ -13,7 +13,7 @@ to that change: the model's phase margin against an AC run of the whole
 amplifier at every corner. A finding whose test is not built yet stays on the
 pending list (``signoff/pending``, key ``missing:review:<label>``) until the part
 that tests it lands. The figures in the rows of L1 to O5 are those of the
-*Design review of the first plan*, and those of R1 to R3 are those of its
+*Design review of the first plan*, and those of R1 to R4 are those of its
 section *Review of the change for S1 to S3*; none of them were rerun here. The
 figures of S1 to S3 come from the runs in the last section. Those in the
 "Covered by" column of L1 to L4, B1, B2, O1, R1, R3, R5, S1, S2, T1 to T5,
@@ -39,9 +39,10 @@ Findings
        2 um output-stage length.
      - ``tests/sizer.rs`` holds the committed sizing's VSD1 and VSD2 at
        0.3 V or more in the sizer's model at every corner with the reference
-       nominal and 3 sigma either way (least 0.432 V at fs 125 C), and gain
-       at 70 dB or more (least 71.7 dB at fs 125 C). Not built yet: the ``op``
-       bench (``pair_headroom_v``) on the netlist.
+       nominal and 3 sigma either way (least 0.470 V at fs 125 C), and gain
+       at 70 dB or more. The ``op`` bench holds the schematic to the own row
+       ``pair_headroom`` (0.25 V or more) at every corner, least 0.472 V at
+       fs 125 C. Not built yet: that row on the extracted netlist.
    * - L2
      - At fs -40 C the gate of M9 reaches 1.62 V and leaves M12 0.18 V, so Rz
        stops tracking.
@@ -51,8 +52,10 @@ Findings
      - ``avenull bias`` gives the M12 headroom against VSDsat12 + 0.1 V at
        every corner, least at fs 125 C (0.610 V against 0.401 V), and
        ``tests/bias.rs`` holds the model's gate of M9 to ngspice within 0.02%
-       at tt 27 C, ss -40 C and ff 125 C. Not built yet: the ``op`` bench
-       (``m12_headroom_v``).
+       at tt 27 C, ss -40 C and ff 125 C. The ``op`` bench holds the
+       schematic to the own row ``m12_headroom`` (0.2 V or more) at every
+       corner, least 0.568 V at fs -40 C. Not built yet: that row on the
+       extracted netlist.
    * - L3
      - ngspice drops the temperature coefficient of res_xhigh_po, so a real RB
        is about 22% lower at 125 C than any sign-off run shows.
@@ -102,11 +105,13 @@ Findings
      - One nfet flavour for M3, M4, M6, M9, M10 and M11. Rz gm6 and Cc set from
        the loop for 68 deg with a 20% spread.
      - The sizer sets Rz gm6 from the loop for the best least phase margin
-       with Rz 20% either way (6.75 at tt), and ``tests/sizer.rs`` holds
+       with Rz 20% either way (5.24 at tt), and ``tests/sizer.rs`` holds
        68 deg or more with that spread at every corner in its model.
        ``tests/loop_model.rs`` holds the model's phase margin within 3 deg of
-       an AC run of the whole amplifier at every corner (row M1). Not built
-       yet: the loop bench and Rz gm6 from a schematic run in the prediction
+       an AC run of the whole amplifier at every corner (row M1). The
+       ``loop`` bench holds the schematic to the pm row at every corner,
+       least 77.5 deg at ff 125 C. Not built yet: the pm row on the
+       extracted netlist, and Rz gm6 from a schematic run in the prediction
        comparison.
    * - B3
      - Two sign-off runs in CI would take about 49 minutes on 8 cores.
@@ -128,7 +133,9 @@ Findings
      - The sizer's gain takes gds2, gds4, gds6 and gds7 at each device's own
        VSD and VSB, and ``tests/sizer.rs`` holds it at 70 dB or more at every
        corner and checks it at tt against gm1 gm6 / ((gds2 + gds4)(gds6 +
-       gds7)). Not built yet: the loop bench and the prediction comparison.
+       gds7)). The ``loop`` bench holds the schematic to the gain row at
+       every corner, least 72.48 dB at fs 125 C. Not built yet: the gain row
+       on the extracted netlist, and the prediction comparison.
    * - O2
      - The sizer needs RB and Cc at every corner, and nothing produced them.
      - Serious
@@ -159,7 +166,9 @@ Findings
      - Two pin orders, so a bench could tie vdd to inp.
      - Minor
      - One order, ``inp inn out vdd vss``.
-     - Not built yet: the symbol check through xschem.
+     - ``netlist/opamp.spice`` and the benches use this order, and
+       ``src/circuit/opamp.rs`` tests the top cell's first line. Not built
+       yet: the symbol check through xschem.
    * - R1
      - The tables had no source-to-bulk axis, so a stacked M11 needed 0.700 V
        at tt 27 C where a grounded-source table said 0.605 V, which is the
@@ -232,6 +241,20 @@ Findings
        loop and noise at the temperature extremes, naming both runs, and marks
        other bias-dependent figures as simulated without the coefficient.
      - Not built yet: the datasheet and ``tc_study``.
+   * - R4
+     - RB's coefficient and its mismatch are never simulated together. A
+       block at 395 uA as built with 10% of 3-sigma shift draws about 435 uA
+       at ff 125 C, yet the own mismatch row sees about 348 uA (no
+       coefficient), ``tc_study`` 395 uA (no mismatch) and the locked row
+       about 317 uA.
+     - Serious
+     - ``tc_study`` runs at all eight process corners at -40 and 125 C, and
+       also runs the two own mismatch rows with a stand-in that carries tc1,
+       tc2 and the card's body mismatch term. The datasheet prints the worse
+       figure.
+     - Not built yet: ``tc_study`` and its mismatch runs. The sizer holds the
+       supply budget as built, with RB's coefficient, and with the reference
+       3 sigma high at ff 125 C.
    * - R5
      - Start-up time is a binding row that no model predicts, so a test that
        every binding row holds in the sizer's model could not pass.

@@ -149,7 +149,9 @@ fn device_paths_follow_the_kit_subcircuits() {
     assert_eq!(m1.len() as u32, design.pair.fingers);
     assert_eq!(m1[0], "m.xpair.xm1_1.msky130_fd_pr__pfet_01v8_lvt");
     let m6 = devices.iter().find(|device| device.name == "M6").unwrap().paths();
-    assert!(m6[0].starts_with("m.xm6_1.msky130_fd_pr__nfet"), "{}", m6[0]);
+    assert!(m6[0].starts_with("m.xoutput.xm6_1.msky130_fd_pr__nfet"), "{}", m6[0]);
+    let m5 = devices.iter().find(|device| device.name == "M5").unwrap().paths();
+    assert!(m5[0].starts_with("m.xm5_1.msky130_fd_pr__pfet"), "{}", m5[0]);
 }
 
 #[test]

@@ -5,7 +5,7 @@
 
 Avenull sizes and draws a two-stage Miller op-amp on SKY130 for a 1.8 V supply and a 5 pF load. A pfet_01v8_lvt input pair drives an nfet mirror, and an nfet common-source second stage drives the output. Cc is compensated by a nulling resistor, which is a triode nfet whose gate comes from a replica chain, so that Rz keeps a fixed ratio to 1/gm6 over process, temperature and the bias resistor's spread. A constant-gm reference inside the block sets every bias current.
 
-The design is one typed Rust value, and every view is written from it: the SPICE netlist, the GDS and, later, the LEF, the xschem symbol, the Verilog-A model and the datasheet. `avenull size` writes that value as `design/opamp.toml` from the specification and the device tables. So far two cells are drawn and carried through DRC, LVS and RC extraction: the input pair `opamp_pair` and the first-stage mirror `opamp_mirror`. The bias cell `opamp_bias` exists as a schematic, and its model is held against ngspice. `signoff/pending` lists every row, cell, bench, view and fault of the specification that is not built or not met yet.
+The design is one typed Rust value, and every view is written from it: the SPICE netlist, the GDS and, later, the LEF, the xschem symbol, the Verilog-A model and the datasheet. `avenull size` writes that value as `design/opamp.toml` from the specification and the device tables. The whole block is the subcircuit `opamp` in `netlist/opamp.spice`, and signoff holds that schematic to the gain, UGF, phase-margin, supply and headroom rows at every corner. So far two cells are drawn and carried through DRC, LVS and RC extraction: the input pair `opamp_pair` and the first-stage mirror `opamp_mirror`. The bias cell `opamp_bias` and the second stage `opamp_output` exist as schematics. `signoff/pending` lists every row, cell, bench, view and fault of the specification that is not built or not met yet.
 
 ## Cells
 
@@ -15,6 +15,9 @@ Geometry comes from `design/opamp.toml`, which the sizer writes. Each cell sits 
 |---|---|---|---|
 | `opamp_pair` | M1, M2: pfet_01v8_lvt, 32 fingers of W/L = 5/2 um each | ABBA over BAAB, one n-well, n-tap ring | `d1 d2 g1 g2 s vdd` (n-well on vdd) |
 | `opamp_mirror` | M3 (diode), M4: nfet_01v8_lvt, 6 fingers of W/L = 5/2 um each | ABBA in one row, p-tap ring | `d3 d4 vss` |
+| `opamp_output` | M6, M7, the Rz device M9 and the plates of Cc | not drawn yet | `x out bias_p rz_gate vdd vss` |
+| `opamp_bias` | the reference MB1 to MB5 with RB, the start-up MS1 to MS3, the bias diode M8 and the replica M10 to M12 | not drawn yet | `bias_p rz_gate vdd vss` |
+| `opamp` | the four cells above and the tail source M5 | not drawn yet | `inp inn out vdd vss` |
 
 The netlists give every finger the drain and source diffusion that the layout draws for it, as AD and AS in um^2 and PD and PS in um, which the kit's libraries scale by 1e-12 and 1e-6. An island is one strip W high with a source or drain region at each end and between the gates, 0.29 um wide (0.33 um at L = 0.15 um). A finger at the end of an island has the end region to itself, and two neighbours share an inner region half and half. The perimeters include the gate edge, because the kit's models set permod = 1 and take the gate edge off themselves. So an inner finger of the pair has AD = 0.725 um^2 and PD = 5.29 um, as Magic extracts it from the drawn cell. The pair and mirror netlists take their fingers from the same lists as their layouts, and the dummies, which are islands of their own, are left out. Devices that no cell draws yet (those of `opamp_bias`, and M5, M6, M7 and M9) get the diffusion of a finger drawn alone. `circuit::total_diffusion` adds up a device's diffusion from the instances that the netlist writes.
 
@@ -24,7 +27,7 @@ With the n-well on the tail, the well's capacitance to the substrate loads the t
 
 | Command | What it does |
 |---|---|
-| `make` | sizes `signoff/opamp.limits.toml` into `design/`, then writes every view into `build/` (`build/gds/CELL.gds`, `build/netlist/CELL.spice`; the bias cell has a netlist only) |
+| `make` | sizes `signoff/opamp.limits.toml` into `design/`, then writes every view into `build/` (`build/netlist/CELL.spice` for every cell, and `build/gds/CELL.gds` for the drawn ones) |
 | `avenull size [SPEC]` | sizes the block for a specification, runs the result in ngspice at every corner, and writes `opamp.toml`, `predictions.csv` and `check.csv` into `design/` (options `--out`, `--work` for the ngspice folders, `--tables`, `--jobs`); it prints the first cut before the search and a line a step on stderr; a specification out of reach writes nothing |
 | `make check-rings` | runs the guard-ring deck on every built cell and prints the count of unringed transistors of each |
 | `avenull bias` | prints the bias model at every corner of the specification, as built and as simulated (options `--spec`, `--design`, `--tables`) |
@@ -38,6 +41,40 @@ With the n-well on the tail, the well's capacitance to the substrate loads the t
 ## Sign-off
 
 The project needs the `signoff` command, which runs the kit's DRC, LVS with Magic and Netgen, extraction and the benches against the specification in `signoff/opamp.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that rows are still on the pending list.
+
+### Benches
+
+The benches in `bench/` are plain ngspice decks. Each puts `opamp` in unity feedback with its non-inverting input at vcm and CL on the output, and signoff supplies vdd, vcm, CL, the temperature and the kit's section of each corner. Until the top cell is drawn, signoff judges each row on the schematic (the item `ROW/schematic`), and the row itself stays on the pending list.
+
+| Bench | What it does | Figures |
+|---|---|---|
+| `loop` | breaks the loop between out and inn with a voltage in series and a current into out (Tian's probe), two AC runs from 1 Hz to 10 GHz | `gain_db` (at 1 Hz), `ugf_mhz`, `pm_deg` |
+| `supply` | DC current from vdd into the whole block | `idd_ua` |
+| `op` | DC operating point | `pair_headroom_v` (the smaller of VSD1 and VSD2), `m12_headroom_v` (vdd less the gate of M9) |
+
+A loop gain that never falls through 0 dB, or crosses it more than once, ends the loop bench in a failed measure and prints none of its figures, so signoff counts the run as void. The two `op` figures are rows of our own configuration, `pair_headroom` (0.25 V or more) and `m12_headroom` (0.2 V or more), held at every corner because they guard the headroom budgets of findings L1 and L2 of the *Design review of the first plan*.
+
+One bench at one corner, while designing:
+
+    signoff sim signoff/opamp.toml loop --corner ss_cold --schematic
+
+Without `--corner` it runs all nine. The runs stay in `build/signoff/opamp.sim.BENCH/`.
+
+On the committed sizing, `signoff sim` of the three benches on the schematic (2026-12-26, commit 17e74b9) gave:
+
+| Corner | Gain (dB) | UGF (MHz) | PM (deg) | Supply (uA) | Pair headroom (V) | M12 headroom (V) |
+|---|---|---|---|---|---|---|
+| tt | 73.85 | 23.49 | 84.67 | 110.27 | 0.704 | 0.714 |
+| ss_hot | 74.04 | 22.63 | 84.68 | 126.89 | 0.666 | 0.770 |
+| ss_cold | 73.25 | 21.64 | 87.93 | 75.36 | 0.800 | 0.601 |
+| ff_hot | 73.22 | 27.99 | 77.54 | 173.67 | 0.568 | 0.834 |
+| ff_cold | 73.52 | 26.87 | 81.35 | 104.15 | 0.714 | 0.674 |
+| sf_hot | 74.04 | 24.95 | 81.75 | 146.30 | 0.758 | 0.875 |
+| sf_cold | 73.43 | 23.31 | 85.76 | 87.14 | 0.906 | 0.709 |
+| fs_hot | 72.48 | 24.31 | 81.83 | 147.11 | 0.472 | 0.732 |
+| fs_cold | 73.19 | 23.82 | 84.87 | 87.91 | 0.604 | 0.568 |
+
+Every row holds at every corner. The loop and supply figures equal those of the sizer's own check in `design/check.csv` to the digits shown, because it runs the same netlist.
 
 ## Device tables
 
@@ -297,13 +334,13 @@ The least phase margin in ngspice less the model's loss with Rz 20% either way i
 
 The pair's n-well stays on vdd, where the first cut puts it. With the same devices and the n-well on the tail, M5 would gain headroom (0.185 V against 0.103 V above VSDsat5 + 0.1 V at sf -40 C) and VSD1 and VSD2 would fall to 0.312 V at fs 125 C, both within their budgets, so neither phase had a reason to move it. A pfet_01v8_lvt Rz is refused at this sizing with its gate 0.442 V below the 0.2 V that a replica can hold, at sf -40 C.
 
-The benches of sign-off on the netlist are not built yet; the check above is the sizer's own. `tests/sizer.rs` holds the model's first stage to ngspice at tt, and `tests/loop_model.rs` holds its loop at every corner.
+The check above is the sizer's own; signoff's benches (see Benches) run the same netlist. `tests/sizer.rs` holds the model's first stage to ngspice at tt, and `tests/loop_model.rs` holds its loop at every corner.
 
 The first-stage check runs the committed `opamp_pair` and `opamp_mirror` netlists with the model's I5 in an ideal tail and X held at the model's VGS6 by a large inductor. In the run of `cargo test --release --test sizer -- --nocapture` on 2026-12-25, VGS3 and VSD2 agree within 0.01%, the current that X cannot take at zero input (I2 - I4, which sets the systematic offset) within 0.14%, and the input noise at 1 kHz and 100 kHz within 0.2%. The bar is 1% for the voltages and 10% for the rest. These figures come from the run on the sizing that came before this one (commit a66768b, pair 32 x 5/2, Cc 2.298 pF). The test passes on the present sizing, and its new figures were not copied here.
 
 ### The loop model against ngspice
 
-`tests/loop_model.rs` wires the committed `opamp_bias`, `opamp_pair` and `opamp_mirror` netlists with M5, M6, M7 and M9, the MiM plates of Cc and CL into one amplifier in unity feedback (`tests/cases/loop/loop.sp`), with every finger's drawn diffusion. The deck reads the loop gain across a break between the output and inn by two AC runs, a voltage in series and a current into the output, combined by Middlebrook's formula, as the model does. Each run is one ngspice thread in a folder of its own.
+`tests/loop_model.rs` wires the committed cells by the netlist writer's own top level (`opamp_bias`, `opamp_pair`, `opamp_mirror` and `opamp_output`, with M5) and CL into one amplifier in unity feedback (`tests/cases/loop/loop.sp`), with every finger's drawn diffusion. The deck reads the loop gain across a break between the output and inn by two AC runs, a voltage in series and a current into the output, combined by Middlebrook's formula, as the model does. Each run is one ngspice thread in a folder of its own.
 
 The structure check feeds the model with ngspice's own operating-point values of every finger (gm, gds, gmbs, the nine intrinsic capacitances, the overlaps and the junctions, from a `.op` of the same netlist) and holds it to the transistor AC run. A missing term in the model shows here, apart from any error of the tables. In the run of `cargo test --release --test loop_model -- --nocapture --test-threads 2` on 2026-12-25 it gave 90.02 deg against 90.02 deg and 25.522 MHz against 25.485 MHz (0.14%) at tt, and 80.61 deg against 80.60 deg and 32.508 MHz against 32.450 MHz (0.18%) at ff 125 C, against bars of 1 deg and 2%. These figures come from the run on the sizing that came before this one (commit a66768b, pair 32 x 5/2, Cc 2.298 pF). The test passes on the present sizing, and its new figures were not copied here.
 
@@ -356,7 +393,7 @@ The run of `cargo test --release --test sizer_family -- --nocapture` on 2026-12-
 
 The three sized members hold every binding row in ngspice and every bar between model and ngspice, and the two `past_` members are refused by the least-supply arithmetic before the search. Four members that should be sized are listed misses. load_8pf and adc_driver_10pf end about 3 dB short of the gain aim at fs 125 C with the reference 3 sigma high, as does the 18 MHz case of `tests/sizer.rs`: the search mends the phase margin first, most often by a shorter pair, and from there no single change or pair of changes brings the gain back. low_60ua runs at so little current that the reference's mismatch spreads I5 by 11.8% at 3 sigma, and its refusal names that budget, which the test does not count as a row. fast_40mhz is refused on offset after 59 steps. micro_100ua, which the search before this change refused at its first step, is sized at 69.5 uA.
 
-## Guard rings## Guard rings
+## Guard rings
 
 Every transistor sits in a closed tap ring of its own type: an n-tap ring in n-well around a pfet group, a p-tap ring around an nfet group. The kit's DRC decks do not check this and extraction is R and C only, so the project has its own KLayout deck, `rules/guard_rings.drc`:
 
