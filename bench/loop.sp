@@ -4,6 +4,8 @@ Loop gain of the op-amp in unity feedback by a Tian probe
 * voltage run gives Tv = -v(out)/v(fb); the current run, where iy of the
 * unit current flows on through vprobe, gives Ti = (1 - iy)/iy. The loop
 * gain is T = (Tv Ti - 1)/(Tv + Ti + 2), which is Tian's result for this probe.
+* It is taken as (Tv - 1/Ti)/(1 + (Tv + 2)/Ti), which stays finite when no
+* current flows into inn and iy is zero.
 xdut vcm fb out vdd 0 opamp
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
@@ -23,29 +25,27 @@ alter iprobe acmag = 1
 ac dec 40 1 1e10
 let tv = -{$voltage}.v(out) / {$voltage}.v(fb)
 let iy = -i(vprobe)
-let ti = (1 - iy) / iy
-let loop = (tv * ti - 1) / (tv + ti + 2)
+let ti_inverse = iy / (1 - iy)
+let loop = (tv - ti_inverse) / (1 + (tv + 2) * ti_inverse)
 let loop_db = db(loop)
 let phase = 180 / pi * cph(loop) + 180
 
-* The loop gain must cross unity exactly once. With none, the first measure
-* fails; with several, a measure that cannot succeed voids the run.
+* The loop gain must cross unity exactly once, and only then are the three
+* figures measured and printed. With no crossing or several, a measure that
+* cannot succeed voids the run and none of them is printed.
+let cross_first = 0
+let cross_last = 0
 meas ac cross_first when loop_db = 0 cross = 1
 meas ac cross_last when loop_db = 0 cross = last
-if cross_last > cross_first
-  echo "loop: the loop gain crosses unity more than once"
-  meas ac ugf_hz when loop_db = 1e9
-else
+if cross_first > 0 and cross_last = cross_first
   meas ac ugf_hz when loop_db = 0 cross = 1
+  meas ac pm_deg find phase at = ugf_hz
+  meas ac gain_db find loop_db at = 1
+  let ugf_mhz = ugf_hz / 1e6
+  print gain_db ugf_mhz pm_deg
+else
+  echo "loop: the loop gain does not cross unity exactly once"
+  meas ac ugf_hz when loop_db = 1e9
 end
-meas ac pm_deg find phase at = ugf_hz
-let ugf_mhz = ugf_hz / 1e6
-
-* DC gain, read at 1 Hz
-meas ac gain_db find loop_db at = 1
-
-print gain_db
-print ugf_mhz
-print pm_deg
 .endc
 .end
