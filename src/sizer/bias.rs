@@ -813,6 +813,71 @@ pub fn budget(design: &Design, tables: &Tables, corner: &CornerTables, model: Rb
     Ok(Budget { point, terms, spreads })
 }
 
+/// The devices whose threshold mismatch moves Rz against 1/gm6: M6 sets X,
+/// which is M9's source, M10 and M11 set M9's gate, and M9 itself.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ReplicaPart {
+    M6,
+    M9,
+    M10,
+    M11,
+}
+
+impl ReplicaPart {
+    pub const ALL: [ReplicaPart; 4] = [ReplicaPart::M6, ReplicaPart::M9, ReplicaPart::M10, ReplicaPart::M11];
+
+    fn group(&self, design: &Design) -> MosGroup {
+        match self {
+            ReplicaPart::M6 => design.m6,
+            ReplicaPart::M9 => design.m9,
+            ReplicaPart::M10 => design.bias.m10,
+            ReplicaPart::M11 => design.bias.m11,
+        }
+    }
+}
+
+/// Rz at the bias point's currents with one replica part's threshold moved
+/// by `shift` (V). X follows M6's threshold, because the loop holds M6 at I7.
+/// I12 is held, so M12's output conductance is left out.
+pub fn replica_rz(design: &Design, tables: &CornerTables, point: &BiasPoint, part: Option<(ReplicaPart, f64)>) -> Result<f64> {
+    let shift = |which: ReplicaPart| part.filter(|(p, _)| *p == which).map_or(0.0, |(_, value)| value);
+    let name = tables.corner.name.as_str();
+
+    let vgs6 = point.vgs6 + shift(ReplicaPart::M6);
+    let m10 = Device::new("M10", design.bias.m10, tables, shift(ReplicaPart::M10))?;
+    let m11 = Device::new("M11", design.bias.m11, tables, shift(ReplicaPart::M11))?;
+    let vgs10 = m10.diode(point.i12, 0.0)?.0;
+    let vg9 = vgs10 + m11.diode(point.i12, vgs10)?.0;
+
+    let triode = tables.triode(design.m9.kind())?;
+    let (gds0_w, _) = triode
+        .conductance(vg9 - vgs6 - shift(ReplicaPart::M9), design.m9.length_um(), vgs6)
+        .map_err(|e| Error::Query(format!("corner {name}, M9 ({}): {e}", design.m9.describe())))?;
+    Ok(1.0 / (gds0_w * design.m9.width_um()))
+}
+
+/// Relative sigma of Rz gm6 from mismatch: each part moved by its own sigma
+/// either way, the changes of ln(Rz gm6) added in quadrature. M6, M9, M10
+/// and M11 move Rz alone. M7 and M12 move I7 against I12, which the replica
+/// needs in a fixed ratio, so they are solved whole.
+pub fn rz_sigma(design: &Design, mismatch: &Mismatch, corner: &CornerTables, model: RbModel, point: &BiasPoint) -> Result<f64> {
+    let sigma_of = |group: MosGroup| mismatch.sigma_vt(group.device(), group.width_um(), group.length_um());
+    let mut sum = 0.0;
+    for part in ReplicaPart::ALL {
+        let sigma = sigma_of(part.group(design))?;
+        let up = replica_rz(design, corner, point, Some((part, sigma)))?;
+        let down = replica_rz(design, corner, point, Some((part, -sigma)))?;
+        sum += ((up.ln() - down.ln()) / 2.0).powi(2);
+    }
+    for (part, group) in [(Part::M7, design.m7), (Part::M12, design.bias.m12)] {
+        let sigma = sigma_of(group)?;
+        let up = solve(design, corner, model, &Shifts::one(part, sigma))?.rz_gm6();
+        let down = solve(design, corner, model, &Shifts::one(part, -sigma))?.rz_gm6();
+        sum += ((up.ln() - down.ln()) / 2.0).powi(2);
+    }
+    Ok(sum.sqrt())
+}
+
 /// A pfet_01v8_lvt M9 of M9's width and length, its n-well on its own source
 /// (the kindest case), set to the Rz that the nfet gives at this corner.
 #[derive(Clone, Debug, PartialEq)]

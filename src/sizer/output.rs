@@ -25,7 +25,7 @@ struct Figure {
     value: fn(&Prediction) -> f64,
 }
 
-const FIGURES: [Figure; 13] = [
+const FIGURES: [Figure; 15] = [
     Figure { name: "gain", unit: "dB", value: |p| p.gain_db() },
     Figure { name: "ugf", unit: "MHz", value: |p| p.figures.ugf_hz / 1e6 },
     Figure { name: "pm", unit: "deg", value: |p| p.figures.pm_deg },
@@ -35,6 +35,8 @@ const FIGURES: [Figure; 13] = [
     Figure { name: "supply", unit: "uA", value: |p| p.bias.supply * 1e6 },
     Figure { name: "slew", unit: "V/us", value: |p| p.slew / 1e6 },
     Figure { name: "budget:pm_rz_spread", unit: "deg", value: |p| p.pm_spread_deg },
+    Figure { name: "budget:ugf_rz_low", unit: "MHz", value: |p| p.ugf_low_rz_hz / 1e6 },
+    Figure { name: "budget:rz_3sigma", unit: "%", value: |p| 300.0 * p.rz_sigma },
     Figure { name: "budget:pair_headroom", unit: "V", value: |p| p.pair_headroom() },
     Figure { name: "budget:tail_headroom", unit: "V", value: |p| p.tail_headroom_margin() },
     Figure { name: "budget:m12_headroom", unit: "V", value: |p| p.bias.headroom12_margin() },

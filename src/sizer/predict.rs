@@ -2,7 +2,7 @@
 //! first stage at its real VSD and VSB, the loop, noise, offset, headroom,
 //! supply and slew rate.
 
-use super::bias::{budget, solve, BiasPoint, Budget, CornerTables, Current, Device, RbModel, Shifts, Tables, M12_MARGIN};
+use super::bias::{budget, rz_sigma, solve, BiasPoint, Budget, CornerTables, Current, Device, RbModel, Shifts, Tables, M12_MARGIN};
 use crate::circuit::bias::MosGroup;
 use crate::circuit::pair::Well;
 use crate::circuit::{total_diffusion, Diffusion, Instance};
@@ -68,6 +68,10 @@ pub struct Prediction {
     pub figures: LoopFigures,
     /// Least phase margin with Rz moved by RZ_SPREAD either way (deg)
     pub pm_spread_deg: f64,
+    /// UGF with Rz RZ_SPREAD low, where the zero lifts the crossing least (Hz)
+    pub ugf_low_rz_hz: f64,
+    /// Relative sigma of Rz gm6 from the replica's threshold mismatch
+    pub rz_sigma: f64,
     /// Input-referred noise densities (V/rtHz)
     pub en_1k: f64,
     pub en_100k: f64,
@@ -226,9 +230,15 @@ pub fn amplifier(
     };
     let figures = amplifier.analyse()?;
     let mut pm_spread_deg = figures.pm_deg;
+    let mut ugf_low_rz_hz = figures.ugf_hz;
     for scale in [1.0 - RZ_SPREAD, 1.0 + RZ_SPREAD] {
-        pm_spread_deg = pm_spread_deg.min(amplifier.with_rz_scale(scale)?.analyse()?.pm_deg);
+        let moved = amplifier.with_rz_scale(scale)?.analyse()?;
+        pm_spread_deg = pm_spread_deg.min(moved.pm_deg);
+        if scale < 1.0 {
+            ugf_low_rz_hz = moved.ugf_hz;
+        }
     }
+    let rz_sigma = rz_sigma(design, mismatch, tables, model, &point)?;
 
     let noise = |density: fn(&Point) -> f64| stage::input_noise_v_per_rthz(density(&p2) * w1, density(&p3) * w3, gm1);
     let en_1k = noise(|p| p.sid_1k)?;
@@ -255,6 +265,8 @@ pub fn amplifier(
         amplifier,
         figures,
         pm_spread_deg,
+        ugf_low_rz_hz,
+        rz_sigma,
         en_1k,
         en_100k,
         offset_systematic,
