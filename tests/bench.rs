@@ -15,12 +15,18 @@ const VDD: f64 = 1.8;
 const CLOAD: f64 = 5e-12;
 
 const LOOP_FIGURES: [&str; 3] = ["gain_db", "ugf_mhz", "pm_deg"];
+const NOISE_FIGURES: [&str; 2] = ["en_1k_nv", "en_100k_nv"];
 const NETWORK: [&str; 9] = ["gm1", "g_x", "c_x", "gm3", "c_mirror", "gm6", "g_out", "cc", "rz"];
 
 const UGF_TOLERANCE: f64 = 0.01;
 const PM_TOLERANCE_DEG: f64 = 1.0;
 const GAIN_TOLERANCE_DB: f64 = 0.1;
 const HEADROOM_TOLERANCE_V: f64 = 5e-3;
+const NOISE_TOLERANCE: f64 = 0.02;
+const OFFSET_TOLERANCE_MV: f64 = 1e-3;
+
+const BOLTZMANN: f64 = 1.380649e-23;
+const DECK_KELVIN: f64 = 300.15;
 
 fn case(name: &str) -> PathBuf {
     root().join("tests/cases/bench").join(name)
@@ -144,24 +150,54 @@ fn crossings(stand_in: &str, cload: f64) -> f64 {
     figure(&figures_of(result), "crossings")
 }
 
-/// Fails unless the loop bench on `stand_in` is void: ngspice refuses the
-/// run or a measure fails, and none of the three figures is printed.
-fn assert_void(stand_in: &str, cload: f64) {
-    let (work, result) = run_on(&format!("bench_void_{}", stand_in.trim_end_matches(".sp")), &bench("loop.sp"), stand_in, cload);
+/// Fails unless `source` of bench/ on `stand_in` is void: ngspice refuses
+/// the run or a measure fails, and none of `names` is printed.
+fn assert_void(source: &str, stand_in: &str, cload: f64, names: &[&str]) {
+    let folder = format!("bench_void_{}_{}", source.trim_end_matches(".sp"), stand_in.trim_end_matches(".sp"));
+    let (work, result) = run_on(&folder, &bench(source), stand_in, cload);
     let log_path = work.join("ngspice.log");
     let log = std::fs::read_to_string(&log_path).unwrap_or_else(|error| panic!("{}: {error}", log_path.display()));
 
     let failed_measure = log.lines().any(|line| line.trim_start().starts_with("meas ") && line.trim_end().ends_with("failed!"));
     let printed: Vec<&str> = log
         .lines()
-        .filter(|line| line.split_once(" = ").is_some_and(|(name, _)| LOOP_FIGURES.contains(&name.trim())))
+        .filter(|line| line.split_once(" = ").is_some_and(|(name, _)| names.contains(&name.trim())))
         .collect();
     match &result {
-        Err(error) => println!("{stand_in}: refused, {error}"),
-        Ok(figures) => println!("{stand_in}: ran and printed {figures:?}"),
+        Err(error) => println!("{source} on {stand_in}: refused, {error}"),
+        Ok(figures) => println!("{source} on {stand_in}: ran and printed {figures:?}"),
     }
-    assert!(result.is_err() || failed_measure, "{stand_in}: the run was not voided (log in {})", log_path.display());
-    assert!(printed.is_empty(), "{stand_in}: printed {printed:?}");
+    assert!(result.is_err() || failed_measure, "{source} on {stand_in}: the run was not voided (log in {})", log_path.display());
+    assert!(printed.is_empty(), "{source} on {stand_in}: printed {printed:?}");
+}
+
+/// The noise bench on `stand_in` against the thermal noise of its r_noise,
+/// sqrt(4 k T R), at both frequencies.
+fn compare_noise(stand_in: &str) {
+    let values = parameters(&case(stand_in));
+    assert_eq!(values.len(), 1, "{stand_in}: {values:?}");
+    let hand_nv = (4.0 * BOLTZMANN * DECK_KELVIN * get(&values, "r_noise")).sqrt() * 1e9;
+
+    let (_, result) = run_on(&format!("bench_noise_{}", stand_in.trim_end_matches(".sp")), &bench("noise.sp"), stand_in, CLOAD);
+    let figures = figures_of(result);
+    for name in NOISE_FIGURES {
+        let bench_nv = figure(&figures, name);
+        let off = bench_nv / hand_nv - 1.0;
+        println!("{stand_in}: {name} hand {hand_nv:.4}, bench {bench_nv:.4} nV/rtHz, {:+.3}%", 100.0 * off);
+        assert!(off.abs() <= NOISE_TOLERANCE, "{stand_in}: {name} {bench_nv} against {hand_nv} nV/rtHz");
+    }
+}
+
+/// The offset bench on `stand_in` against its v_offset, sign and all.
+fn compare_offset(stand_in: &str) {
+    let values = parameters(&case(stand_in));
+    assert_eq!(values.len(), 1, "{stand_in}: {values:?}");
+    let hand_mv = get(&values, "v_offset") * 1e3;
+
+    let (_, result) = run_on(&format!("bench_offset_{}", stand_in.trim_end_matches(".sp")), &bench("offset.sp"), stand_in, CLOAD);
+    let vos_mv = figure(&figures_of(result), "vos_mv");
+    println!("{stand_in}: vos hand {hand_mv:+.6} mV, bench {vos_mv:+.6} mV");
+    assert!((vos_mv - hand_mv).abs() <= OFFSET_TOLERANCE_MV, "{stand_in}: vos_mv {vos_mv} against {hand_mv}");
 }
 
 #[test]
@@ -184,7 +220,7 @@ fn loop_bench_void_without_a_single_crossing() {
     let flat = crossings("loop_flat.sp", CLOAD);
     println!("loop_flat.sp: {flat} crossings");
     assert_eq!(flat, 0.0);
-    assert_void("loop_flat.sp", CLOAD);
+    assert_void("loop.sp", "loop_flat.sp", CLOAD, &LOOP_FIGURES);
 
     // the ringing case needs its own light load in place of the bench's
     let ringing_load = 36e-15;
@@ -201,7 +237,7 @@ fn loop_bench_void_without_a_single_crossing() {
     let count = crossings("loop_ringing.sp", ringing_load);
     println!("loop_ringing.sp: {count} crossings");
     assert_eq!(count, 3.0);
-    assert_void("loop_ringing.sp", ringing_load);
+    assert_void("loop.sp", "loop_ringing.sp", ringing_load, &LOOP_FIGURES);
 }
 
 #[test]
@@ -216,6 +252,31 @@ fn supply_bench_on_a_resistor() {
     println!("idd: hand {hand_ua:.4} uA, bench {idd_ua:.4} uA, {:+.4}%", 100.0 * off);
     assert!(idd_ua > 0.0, "idd_ua {idd_ua}");
     assert!(off.abs() <= 1e-3, "idd_ua {idd_ua} against {hand_ua}");
+}
+
+#[test]
+fn noise_bench_on_a_resistor() {
+    compare_noise("noise_resistor.sp");
+}
+
+#[test]
+fn noise_bench_on_a_buffer_of_half_gain() {
+    let plain = parameters(&case("noise_resistor.sp"));
+    let half = parameters(&case("noise_half_gain.sp"));
+    assert_eq!(half, plain, "the two noise stand-ins' parameters");
+    compare_noise("noise_half_gain.sp");
+}
+
+#[test]
+fn noise_bench_void_without_noise() {
+    assert!(parameters(&case("noise_silent.sp")).is_empty(), "noise_silent.sp sets parameters");
+    assert_void("noise.sp", "noise_silent.sp", CLOAD, &NOISE_FIGURES);
+}
+
+#[test]
+fn offset_bench_with_either_sign() {
+    compare_offset("offset_plus.sp");
+    compare_offset("offset_minus.sp");
 }
 
 #[test]

@@ -76,6 +76,8 @@ On the committed sizing, `signoff sim` of the three benches on the schematic (20
 
 The benches are our own measurement, so `tests/bench.rs` runs each in plain ngspice on a stand-in with the same five pins and a known answer (`tests/cases/bench/`). The loop bench on the loop model's linear network (the values of `tests/cases/equations/loop.sp`) must give the UGF within 1%, the phase margin within 1 deg and the gain within 0.1 dB of the Rust loop model, once as it is and once with 1 pF on inn, so that the current run of the probe counts too. On a stand-in whose gain stays at 0.5, and on the ringing network of the loop model's own test, which crosses unity three times, the run must fail and print none of the three figures. The supply bench on 18 kohm from vdd to vss must give 100 uA within 0.1%, and the op bench at tt must agree within 5 mV with VSD of M1, M2 and M12 read from the devices' operating points in a second deck. In the run of `cargo test --release --test bench -- --nocapture` on 2026-12-26 the loop bench gave 21.4734 against 21.4662 MHz and 82.299 against 82.298 deg (79.085 dB both), and 20.9524 against 20.9482 MHz and 78.424 deg both with inn loaded. Note that the bench takes the loop gain as (Tv - 1/Ti)/(1 + (Tv + 2)/Ti), the same value as (Tv Ti - 1)/(Tv + Ti + 2), because Ti is infinite where inn draws no current.
 
+The noise bench runs on 20 kohm in series with inp ahead of an ideal buffer, the stand-in's only noise source, and must give sqrt(4 k T R) at 27 C, 18.21 nV/rtHz, within 2% at 1 kHz and 100 kHz. It must give the same figure when the controlled source's gain is 1, so that the feedback wire brings the closed-loop gain to 0.5 and the output noise to half, because the bench divides by the closed-loop gain. ngspice's inoise_spectrum, referred to vcm, equals that quotient on this stand-in, while the bare output noise reads 9.10 nV/rtHz. On an ideal buffer with no noise source at all the run must fail and print neither figure. The offset bench must read +3 mV and -3 mV, each within 1 uV, from a DC source in series with inp; the buffer's gain there is 1e9, because 1e6 would itself leave 0.6 uV.
+
 Every row holds at every corner. The loop and supply figures equal those of the sizer's own check in `design/check.csv` to the digits shown, because it runs the same netlist.
 
 ## Device tables
