@@ -139,7 +139,8 @@ mod tests {
         assert_eq!(count("XCC_"), design.cc.count);
         let text = spice::write(&cell, "avenull build");
         assert!(text.contains("\nXM9_1 c rz_gate x vss sky130_fd_pr__nfet_01v8_lvt "), "{text}");
-        assert!(text.contains("\nXCC_1 c out sky130_fd_pr__cap_mim_m3_1 W=26.375 L=26.375\n"), "{text}");
+        let plate = format!("\nXCC_1 c out sky130_fd_pr__cap_mim_m3_1 W={} L={}\n", design.cc.w_um(), design.cc.l_um());
+        assert!(text.contains(&plate), "{text}");
         // every net of the cell is a port, or c between M9 and Cc
         for instance in &cell.instances {
             for net in &instance.nets {

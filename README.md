@@ -5,7 +5,7 @@
 
 Avenull sizes and draws a two-stage Miller op-amp on SKY130 for a 1.8 V supply and a 5 pF load. A pfet_01v8_lvt input pair drives an nfet mirror, and an nfet common-source second stage drives the output. Cc is compensated by a nulling resistor, which is a triode nfet whose gate comes from a replica chain, so that Rz keeps a fixed ratio to 1/gm6 over process, temperature and the bias resistor's spread. A constant-gm reference inside the block sets every bias current.
 
-The design is one typed Rust value, and every view is written from it: the SPICE netlist, the GDS and, later, the LEF, the xschem symbol, the Verilog-A model and the datasheet. `avenull size` writes that value as `design/opamp.toml` from the specification and the device tables. The whole block is the subcircuit `opamp` in `netlist/opamp.spice`, and signoff holds that schematic to the gain, UGF, phase-margin, supply and headroom rows at every corner. So far two cells are drawn and carried through DRC, LVS and RC extraction: the input pair `opamp_pair` and the first-stage mirror `opamp_mirror`. The bias cell `opamp_bias` and the second stage `opamp_output` exist as schematics. `signoff/pending` lists every row, cell, bench, view and fault of the specification that is not built or not met yet.
+The design is one typed Rust value, and every view is written from it: the SPICE netlist, the GDS and, later, the LEF, the xschem symbol, the Verilog-A model and the datasheet. `avenull size` writes that value as `design/opamp.toml` from the specification and the device tables. The whole block is the subcircuit `opamp` in `netlist/opamp.spice`, and signoff holds that schematic to every row but start-up: gain, UGF, phase margin, noise, supply and the headroom rows at every corner, offset over 40 mismatch samples, and supply and UGF over 40 mismatch samples each at their worst corner. So far two cells are drawn and carried through DRC, LVS and RC extraction: the input pair `opamp_pair` and the first-stage mirror `opamp_mirror`. The bias cell `opamp_bias` and the second stage `opamp_output` exist as schematics. `signoff/pending` lists every row, cell, bench, view and fault of the specification that is not built or not met yet.
 
 ## Cells
 
@@ -14,7 +14,7 @@ Geometry comes from `design/opamp.toml`, which the sizer writes. Each cell sits 
 | Cell | Devices (committed sizing) | Drawing | Ports |
 |---|---|---|---|
 | `opamp_pair` | M1, M2: pfet_01v8_lvt, 32 fingers of W/L = 5/2 um each | ABBA over BAAB, one n-well, n-tap ring | `d1 d2 g1 g2 s vdd` (n-well on vdd) |
-| `opamp_mirror` | M3 (diode), M4: nfet_01v8_lvt, 6 fingers of W/L = 5/2 um each | ABBA in one row, p-tap ring | `d3 d4 vss` |
+| `opamp_mirror` | M3 (diode), M4: nfet_01v8_lvt, 8 fingers of W/L = 5/2 um each | ABBA in one row, p-tap ring | `d3 d4 vss` |
 | `opamp_output` | M6, M7, the Rz device M9 and the plates of Cc | not drawn yet | `x out bias_p rz_gate vdd vss` |
 | `opamp_bias` | the reference MB1 to MB5 with RB, the start-up MS1 to MS3, the bias diode M8 and the replica M10 to M12 | not drawn yet | `bias_p rz_gate vdd vss` |
 | `opamp` | the four cells above and the tail source M5 | not drawn yet | `inp inn out vdd vss` |
@@ -51,8 +51,10 @@ The benches in `bench/` are plain ngspice decks. Each puts `opamp` in unity feed
 | `loop` | breaks the loop between out and inn with a voltage in series and a current into out (Tian's probe), two AC runs from 1 Hz to 10 GHz | `gain_db` (at 1 Hz), `ugf_mhz`, `pm_deg` |
 | `supply` | DC current from vdd into the whole block | `idd_ua` |
 | `op` | DC operating point | `pair_headroom_v` (the smaller of VSD1 and VSD2), `m12_headroom_v` (vdd less the gate of M9) |
+| `noise` | `.noise` from vcm to out at 1 kHz and 100 kHz, divided by the buffer's own gain from an AC run at the same frequencies | `en_1k_nv`, `en_100k_nv` |
+| `offset` | DC operating point of one mismatch sample | `vos_mv` (out less inp) |
 
-A loop gain that never falls through 0 dB, or crosses it more than once, ends the loop bench in a failed measure and prints none of its figures, so signoff counts the run as void. The two `op` figures are rows of our own configuration, `pair_headroom` (0.25 V or more) and `m12_headroom` (0.2 V or more), held at every corner because they guard the headroom budgets of findings L1 and L2 of the *Design review of the first plan*.
+A loop gain that never falls through 0 dB, or crosses it more than once, ends the loop bench in a failed measure and prints none of its figures, so signoff counts the run as void. The two `op` figures are rows of our own configuration, `pair_headroom` (0.25 V or more) and `m12_headroom` (0.2 V or more), held at every corner because they guard the headroom budgets of findings L1 and L2 of the *Design review of the first plan*. Two more own rows take case S1 of the same document: `supply_mismatch` runs the supply bench at ff_hot and `ugf_mismatch` the loop bench at ss_cold, each over 40 fixed-seed mismatch samples, judged at 3 sigma about the mean (400 uA or less, 15 MHz or more). Mismatch inside the reference moves every bias current at once, and mismatch in the replica moves Rz, which the offset row does not see. The noise bench divides by the closed-loop gain because near the UGF the buffer's gain is no longer 1, and a noise analysis that finds no noise on the output ends in a failed measure.
 
 One bench at one corner, while designing:
 
@@ -60,25 +62,33 @@ One bench at one corner, while designing:
 
 Without `--corner` it runs all nine. The runs stay in `build/signoff/opamp.sim.BENCH/`.
 
-On the committed sizing, `signoff sim` of the three benches on the schematic (2026-12-26, commit 17e74b9) gave:
+On the committed sizing, `signoff run signoff/opamp.toml --only spec` (2026-12-26) gave on the schematic:
 
-| Corner | Gain (dB) | UGF (MHz) | PM (deg) | Supply (uA) | Pair headroom (V) | M12 headroom (V) |
-|---|---|---|---|---|---|---|
-| tt | 73.85 | 23.49 | 84.67 | 110.27 | 0.704 | 0.714 |
-| ss_hot | 74.04 | 22.63 | 84.68 | 126.89 | 0.666 | 0.770 |
-| ss_cold | 73.25 | 21.64 | 87.93 | 75.36 | 0.800 | 0.601 |
-| ff_hot | 73.22 | 27.99 | 77.54 | 173.67 | 0.568 | 0.834 |
-| ff_cold | 73.52 | 26.87 | 81.35 | 104.15 | 0.714 | 0.674 |
-| sf_hot | 74.04 | 24.95 | 81.75 | 146.30 | 0.758 | 0.875 |
-| sf_cold | 73.43 | 23.31 | 85.76 | 87.14 | 0.906 | 0.709 |
-| fs_hot | 72.48 | 24.31 | 81.83 | 147.11 | 0.472 | 0.732 |
-| fs_cold | 73.19 | 23.82 | 84.87 | 87.91 | 0.604 | 0.568 |
+| Corner | Gain (dB) | UGF (MHz) | PM (deg) | Supply (uA) | Noise 1 kHz (nV/rtHz) | Noise 100 kHz (nV/rtHz) | Pair headroom (V) | M12 headroom (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 73.56 | 24.76 | 82.16 | 156.7 | 63.18 | 17.18 | 0.721 | 0.638 |
+| ss_hot | 73.72 | 23.48 | 84.73 | 179.0 | 71.34 | 20.77 | 0.686 | 0.676 |
+| ss_cold | 73.05 | 20.53 | 87.43 | 107.6 | 52.32 | 14.84 | 0.813 | 0.538 |
+| ff_hot | 72.87 | 32.23 | 74.40 | 247.2 | 78.02 | 19.57 | 0.591 | 0.733 |
+| ff_cold | 73.21 | 28.93 | 77.09 | 149.7 | 55.44 | 13.94 | 0.728 | 0.608 |
+| sf_hot | 73.71 | 27.76 | 79.63 | 207.1 | 72.38 | 19.68 | 0.779 | 0.779 |
+| sf_cold | 73.22 | 24.28 | 82.29 | 124.8 | 52.77 | 14.08 | 0.919 | 0.645 |
+| fs_hot | 72.18 | 26.23 | 80.39 | 208.4 | 76.69 | 20.88 | 0.495 | 0.635 |
+| fs_cold | 72.88 | 23.49 | 82.91 | 125.9 | 55.05 | 14.93 | 0.618 | 0.503 |
+
+Over 40 mismatch samples the same run gave:
+
+| Row | Corner | Mean | Sigma | At 3 sigma | Limit |
+|---|---|---|---|---|---|
+| offset | tt | +0.48 mV | 1.05 mV | -2.67 to +3.63 mV | within 6 mV |
+| supply_mismatch | ff_hot | 247.5 uA | 4.4 uA | 260.8 uA | 400 uA |
+| ugf_mismatch | ss_cold | 20.43 MHz | 1.32 MHz | 16.47 MHz | 15 MHz |
 
 The benches are our own measurement, so `tests/bench.rs` runs each in plain ngspice on a stand-in with the same five pins and a known answer (`tests/cases/bench/`). The loop bench on the loop model's linear network (the values of `tests/cases/equations/loop.sp`) must give the UGF within 1%, the phase margin within 1 deg and the gain within 0.1 dB of the Rust loop model, once as it is and once with 1 pF on inn, so that the current run of the probe counts too. On a stand-in whose gain stays at 0.5, and on the ringing network of the loop model's own test, which crosses unity three times, the run must fail and print none of the three figures. The supply bench on 18 kohm from vdd to vss must give 100 uA within 0.1%, and the op bench at tt must agree within 5 mV with VSD of M1, M2 and M12 read from the devices' operating points in a second deck. In the run of `cargo test --release --test bench -- --nocapture` on 2026-12-26 the loop bench gave 21.4734 against 21.4662 MHz and 82.299 against 82.298 deg (79.085 dB both), and 20.9524 against 20.9482 MHz and 78.424 deg both with inn loaded. Note that the bench takes the loop gain as (Tv - 1/Ti)/(1 + (Tv + 2)/Ti), the same value as (Tv Ti - 1)/(Tv + Ti + 2), because Ti is infinite where inn draws no current.
 
 The noise bench runs on 20 kohm in series with inp ahead of an ideal buffer, the stand-in's only noise source, and must give sqrt(4 k T R) at 27 C, 18.21 nV/rtHz, within 2% at 1 kHz and 100 kHz. It must give the same figure when the controlled source's gain is 1, so that the feedback wire brings the closed-loop gain to 0.5 and the output noise to half, because the bench divides by the closed-loop gain. ngspice's inoise_spectrum, referred to vcm, equals that quotient on this stand-in, while the bare output noise reads 9.10 nV/rtHz. On an ideal buffer with no noise source at all the run must fail and print neither figure. The offset bench must read +3 mV and -3 mV, each within 1 uV, from a DC source in series with inp; the buffer's gain there is 1e9, because 1e6 would itself leave 0.6 uV.
 
-Every row holds at every corner. The loop and supply figures equal those of the sizer's own check in `design/check.csv` to the digits shown, because it runs the same netlist.
+Every row holds at every corner. The loop, supply and noise figures equal those of the sizer's own check in `design/check.csv` to the digits shown, because it runs the same netlist.
 
 ## Device tables
 
@@ -215,45 +225,45 @@ Every current of the block comes from a constant-gm reference inside it. `opamp_
 | M11 | nfet_01v8_lvt, 1 x 5/1 | rz_gate rz_gate rep vss | sets the gate of M9 |
 | M10 | nfet_01v8_lvt, 1 x 5/0.5 | rep rep vss vss | copies VGS6 at M6's current density |
 
-The sizes are the sizer's. The cell's ports are `bias_p rz_gate vdd vss`. M5 (17 x 5/4), M7 (23 x 5/4), M6 (10 x 5/0.5) and M9 (10 x 5/1) sit outside it. The design file refuses a copy that does not share its master's device and length (M5, M7 and M12 against M8, M10 against M6, M11 against M9, MB5 against MB1), an unequal MB3 and MB4, and K below 2.
+The sizes are the sizer's. The cell's ports are `bias_p rz_gate vdd vss`. M5 (17 x 5/4), M7 (26 x 5/4), M6 (15 x 5/0.5) and M9 (4 x 5/1) sit outside it. The design file refuses a copy that does not share its master's device and length (M5, M7 and M12 against M8, M10 against M6, M11 against M9, MB5 against MB1), an unequal MB3 and MB4, and K below 2.
 
 `avenull bias` solves this circuit at each corner of `signoff/opamp.limits.toml` from the tables of that corner, and never from square law. The reference is solved for the current of MB2 by a scan and a bisection. Every device is looked up at its own VDS and VSB, so MB2 sits at VSB = I RB and M11 at VSB = VGS10. M8 takes MB5's current, and M5, M7 and M12 mirror it at their own VSD. M5's drain is the pair's source (the pair at I5/2 with its n-well on the net that the design file names), and M7's is the output at vcm, as in unity feedback. M6 carries I7 with its drain at vcm, which sets X = VGS6 and gm6. M9 is read from the triode table at VGS = VGS10 + VGS11 - VGS6 and VSB = VGS6. Every solve stops after a fixed count of steps, and one that does not converge is an error that names the corner. The tables are swept on 5 um fingers, and the kit's models are binned in width, so the model refuses any other finger width. MS1 is the one exception. It is a narrow pull-up, and its current in the table is only an estimate (the start-up bench will measure it).
 
-RB is taken twice. "As built" applies the card's tc1 and tc2 to the body, which is what silicon does. "As simulated" keeps the body at its nominal value and applies only the heads' coefficients, which is what ngspice does. For the committed sizing, `avenull bias` puts RB at ff 125 C at 6.90 kOhm as built against 8.65 kOhm as simulated, and the supply at 219 uA against 173 uA.
+RB is taken twice. "As built" applies the card's tc1 and tc2 to the body, which is what silicon does. "As simulated" keeps the body at its nominal value and applies only the heads' coefficients, which is what ngspice does. For the committed sizing, `avenull bias` puts RB at ff 125 C at 5.73 kOhm as built against 7.18 kOhm as simulated, and the supply at 314 uA against 247 uA.
 
 The mismatch budget moves each of MB1 to MB5, M8, M5, M7, M12 and RB by one sigma from the mismatch table, in both directions, solves again, and adds the changes in quadrature. Each current is printed at nominal and at 3 sigma low and high, and a corner where 3 sigma of I5 is above 10% is marked `over`. For ss_cold and ff_hot the model also prints each part's share and the area at which it would take an equal share of the 10%. By a hand calculation from the mismatch table's body coefficient, an RB of 0.35 um width, the width that *Avenull architecture* gives in "Reference and start-up", would be about 1.45 um long for the same 10.5 kOhm and would alone spread I5 by about 20% at 3 sigma, so RB is 1.41 um wide.
 
-The pfet Rz option is modelled and refused. A pfet_01v8_lvt of M9's size, with its n-well on its own source (its kindest case), is set to the nfet's Rz at each corner from the pfet triode table. For the committed sizing its gate has to sit 0.04 to 0.48 V below the 0.2 V that a replica's current sink can hold above vss, worst at sf -40 C.
+The pfet Rz option is modelled and refused. A pfet_01v8_lvt of M9's size, with its n-well on its own source (its kindest case), is set to the nfet's Rz at each corner from the pfet triode table. For the committed sizing its gate has to sit up to 0.59 V below the 0.2 V that a replica's current sink can hold above vss, worst at sf -40 C.
 
-For the committed sizing `avenull bias` gives these figures (run of 2026-12-25 on the sizing that the sizer section describes).
+For the committed sizing `avenull bias` gives these figures (run of 2026-12-26 on the sizing that the sizer section describes).
 
 | Corner | Iref as built (uA) | Supply as built, 3 sigma high (uA) | I5 at 3 sigma | Rz gm6 | M12 headroom and need (V) |
 |---|---|---|---|---|---|
-| tt 27 C | 4.71 | 117.3 | 6.3% | 5.24 | 0.713, 0.309 |
-| ss -40 C | 2.73 | 68.0 | 7.8% | 5.35 | 0.615, 0.242 |
-| ff 125 C | 9.27 | 230.2 | 5.4% | 5.25 | 0.803, 0.429 |
+| tt 27 C | 5.88 | 168.1 | 6.8% | 4.95 | 0.637, 0.330 |
+| ss -40 C | 3.41 | 97.7 | 8.0% | 4.61 | 0.553, 0.256 |
+| ff 125 C | 11.67 | 332.8 | 6.0% | 5.51 | 0.697, 0.466 |
 
-The least M12 headroom is at fs 125 C, 0.292 V above its need. The least start-up release, as built, is at fs -40 C, with nb 34 mV above the trip point plus 50 mV.
+The least M12 headroom is at fs 125 C, 0.156 V above its need. The least start-up release, as built, is at fs -40 C, with nb 52 mV above the trip point plus 50 mV.
 
 ### Against ngspice
 
-`tests/bias.rs` runs the committed `opamp_bias` with the first stage, M5, M6, M7 and M9 around it (the decks in `tests/cases/bias/`, one thread a run). X is servoed so that the output sits at vcm. Rz is read from an AC current of 1 A into M9's drain at 1 kHz. The run of `cargo test --release --test bias -- --nocapture --test-threads 2` on 2026-12-25, on the present committed sizing, gave:
+`tests/bias.rs` runs the committed `opamp_bias` with the first stage, M5, M6, M7 and M9 around it (the decks in `tests/cases/bias/`, one thread a run). X is servoed so that the output sits at vcm. Rz is read from an AC current of 1 A into M9's drain at 1 kHz. The run of `cargo test --release --test bias -- --nocapture --test-threads 2` on 2026-12-26, on the present committed sizing, gave the model against ngspice:
 
 | Run | Reference current | VGS11 | Gate of M9 | Rz |
 |---|---|---|---|---|
-| tt 27 C, as simulated | -0.10% | -0.02% | -0.01% | -0.26% |
-| ss -40 C, as simulated | -0.12% | -0.02% | -0.01% | -0.10% |
-| ff 125 C, as simulated | -0.15% | -0.02% | -0.02% | -0.15% |
-| ff 125 C, as built, against a plain RB with the card's tc1 and tc2 | -0.13% | -0.03% | -0.02% | -0.03% |
+| tt 27 C, as simulated | +0.13% | +0.02% | +0.01% | -0.33% |
+| ss -40 C, as simulated | +0.25% | +0.02% | +0.01% | -0.36% |
+| ff 125 C, as simulated | -0.01% | 0.00% | 0.00% | -0.16% |
+| ff 125 C, as built, against a plain RB with the card's tc1 and tc2 | -0.11% | -0.01% | -0.01% | -0.06% |
 
-The bars are 5% and, for Rz, 10%. The same decks hold a pfet_01v8_lvt of M9's size at the source-gate voltage that the pfet option asks for, and its Rz lands within 0.15% of the nfet's. At ff 125 C the stand-in draws 1.27 times the reference current of the kit's resistor.
+The bars are 5% and, for Rz, 10%. The same decks hold a pfet_01v8_lvt of M9's size at the source-gate voltage that the pfet option asks for, and its Rz lands within 0.07% of the nfet's. At ff 125 C the stand-in draws 1.28 times the reference current of the kit's resistor.
 
-Eight runs of 25 copies each (seeds 7100 to 7107 at tt and 7200 to 7207 at ss -40 C, with the `tt_mm` and `ss_mm` sections) give 200 mismatch samples a corner, with M5's drain held at the model's pair source. At ss -40 C the spread is taken over the 199 samples whose start-up let go (see *Start-up release*):
+Eight runs of 25 copies each (seeds 7100 to 7107 at tt and 7200 to 7207 at ss -40 C, with the `tt_mm` and `ss_mm` sections) give 200 mismatch samples a corner, with M5's drain held at the model's pair source. At tt the spread is taken over the 198 samples whose start-up let go (see *Start-up release*):
 
 | Corner | sigma of Iref, model / samples | sigma of I5, model / samples |
 |---|---|---|
-| tt 27 C | 1.62% / 1.64% | 2.11% / 2.17% |
-| ss -40 C, RB high | 1.72% / 1.76% | 2.50% / 2.44% |
+| tt 27 C | 1.82% / 1.88% | 2.26% / 2.37% |
+| ss -40 C, RB high | 1.88% / 1.77% | 2.59% / 2.56% |
 
 The bar is 25%. A run of the same test on 2026-12-25 with narrower fingers (M11, MB3 and MB4 2 um wide) put VGS11 up to 1.6% low and Rz up to 15% high, which is why the model refuses them.
 
@@ -270,7 +280,7 @@ MS1 and MS2 invert nb into su, and MS3 pulls pb down while su is high. The start
 
 That run was on the present sizing, with MS2 at 5 fingers. The bar is 5 mV, and both corners are listed misses in `signoff/pending`. On the sizing before (MS2 at one finger) the model was 25 to 28 mV low, and a 0.42 um finger of pfet_01v8 was found to carry 2.3 times (tt) and 1.7 times (fs 125 C) the current per um of the tables' 5 um finger, which the scaling by width leaves out. The model's release margin therefore reads about 25 mV too kind, and the sizer holds nb 30 mV above the trip point plus 50 mV to cover it. By ngspice's trip point, nb now sits 64 mV above it at tt and 67 mV at fs 125 C with the reference nominal.
 
-A wider MS2 lowers the trip point, so the start-up stops pushing at a lower nb. In the mismatch samples of `tests/bias.rs` at ss -40 C, one of 200 (seed 7205, sample 3) settles in its DC operating point with the start-up half on: nb at 0.534 V, near the trip point, su at 0.704 V and Iref at 0.538 uA against about 3.2 uA. The test counts such samples apart and lists the corner (`miss:startup:stuck:ss_cold`). Whether a supply ramp can end there is for the startup bench.
+A wider MS2 lowers the trip point, so the start-up stops pushing at a lower nb. In the mismatch samples of `tests/bias.rs` at tt (run of 2026-12-26), two of 200 settle in their DC operating point with the start-up half on: su at 0.660 and 0.659 V and Iref at 0.918 and 0.879 uA against about 5.9 uA. The test counts such samples apart and lists the corner (`miss:startup:stuck:tt`). On the sizing before this one the same happened to one sample of 200 at ss -40 C and to none at tt. The model's release margin does not see this, because it checks nb against the trip point at the normal operating point only, and a mismatched core can also hold a second point with the start-up partly on. Whether a supply ramp can end there is for the startup bench.
 
 ## Sizer
 
@@ -292,51 +302,52 @@ The search starts from a first cut taken from the rows by the hand procedure of 
 
 While the cut's supply at its worst corner is over 90% of the row, steps 3 to 9 are taken again with the pair and M6 at higher gm/ID (0.6 and 0.72, then 0.7 and 0.8 of the top), and a level whose devices leave the tables leaves the cut before it. `avenull size` prints this working as a table before the search. Before step 3 it works out the least supply that the UGF and phase-margin rows allow: the pair and M6 at the highest gm/ID that the tables take (0.9 of the top of the branch), Cc at 0.22 CL, the output pole at tan(pm) times the UGF row, and the bias circuit scaled down to a reference of 1 uA, all at the worst corner of the supply with the reference 3 sigma high. A specification whose supply row is below that is refused with the arithmetic. For the locked rows the least supply is 124.6 uA at ff 125 C.
 
-The search then holds each figure at its worst corner, reference state and RB model. Every aim is held on the worse of the as-built and as-simulated predictions, because sign-off judges the second and the search would otherwise spend margin that only the first has (finding P4). Every step tries a list of 27 changes, each both ways: tail current, pair width and length, mirror length, second-stage current, M6 width and length, M11 width, Cc, the reference core, the reference current through RB's length (MS2 widens as it falls), M12, MS2 and the pair's n-well net. Where UGF or noise falls short by more than 10%, it also tries a first-stage step sized to the shortfall. A candidate is judged at the points where the last full evaluation found some figure at its worst or next worst, and the chosen change is evaluated again at every corner. Where no single change helps, the eight best are each followed by every change, and last every pair of changes is tried. A chosen change that leaves the tables at a corner that its judgement skipped is dropped for the next best. Three counts follow the others at every step: the mirror and M10 for VGS6, and M9 for the Rz gm6 aim. That aim comes from the loop: the sizer scales Rz in the networks of the four corners and models with the least phase margin and keeps the value with the best least phase margin with Rz 20% either way. The first phase stops after 60 steps. A specification that no change brings closer is refused with the row (or the budget), the corner, the model, the reference and the best figure, and nothing is written.
+The search then holds each figure at its worst corner, reference state and RB model. Every aim is held on the worse of the as-built and as-simulated predictions, because sign-off judges the second and the search would otherwise spend margin that only the first has (finding P4). Every step tries a list of 27 changes, each both ways: tail current, pair width and length, mirror length, second-stage current, M6 width and length, M11 width, Cc, the reference core, the reference current through RB's length (MS2 widens as it falls), M12, MS2 and the pair's n-well net. Where UGF or noise falls short by more than 10%, it also tries a first-stage step sized to the shortfall. A candidate is judged at the points where the last full evaluation found some figure at its worst or next worst, and the chosen change is evaluated again at every corner. Where no single change helps, the eight best are each followed by every change, and last every pair of changes is tried. A chosen change that leaves the tables at a corner that its judgement skipped is dropped for the next best. Four counts follow the others at every step: the mirror and M10 for VGS6, M11 with as many fingers as M10, and M9 for the Rz gm6 aim. That aim comes from the loop: the sizer scales Rz in the networks of the four corners and models with the least phase margin and keeps the value with the best least phase margin with Rz 20% either way. The first phase stops after 60 steps. A specification that no change brings closer is refused with the row (or the budget), the corner, the model, the reference and the best figure, and nothing is written.
 
 Once every binding aim holds, a second phase lowers the supply at its worst corner, and then the area, one change a step, while every aim and every stretch row that held still holds. A change must take 0.5% off to be kept. Where no single change keeps every aim, the four changes that lower the supply most are each followed by every change. The phase-margin aim is one of the aims, so it is never traded for current (finding P3). The phase stops after 30 steps or when no change helps.
 
 The finished sizing is then run in ngspice on the schematic at every corner with the check's deck below. The schematic's phase margin at each corner, less what the model loses there with Rz 20% either way, must hold 68 deg. Where it does not, the sizer steps back along the second phase (to its middle, then to its start) and runs again, and refuses with the figures if no sizing held after three runs. A missing ngspice or a failed run is an error. The ngspice figures go to `design/check.csv`, and the summary prints them beside the model's.
 
-The sizer aims inside the rows: UGF 5% above its minimum, noise and offset 5% below their maximum, gain 1 dB above its minimum, and 68 deg of phase margin with Rz gm6 20% either way. The other budgets are held at their limits: VSD1 and VSD2 of 0.3 V or more, M12 and M5 each VSDsat + 0.1 V, 3 sigma of I5 within 10%, and nb 50 mV above the start-up's trip point plus 30 mV for the model's error there (see *Start-up release*). The stretch rows are noise_1k and area, area as the sum of gate, MiM and resistor body area. They are aimed at after the binding rows, never cause a refusal, and the summary lists those that miss and by how much. Progress goes to stderr, one line a step with its number against the limit and the failing figures.
+The sizer aims inside the rows: UGF 5% above its minimum, noise and offset 5% below their maximum, gain 1 dB above its minimum, and 68 deg of phase margin with Rz gm6 20% either way. The other budgets are held at their limits: VSD1 and VSD2 of 0.3 V or more, M12 and M5 each VSDsat + 0.1 V, 3 sigma of I5 within 10%, 3 sigma of Rz gm6 from mismatch within the 20% that the phase-margin aim allows (see *The replica's mismatch*), and nb 50 mV above the start-up's trip point plus 30 mV for the model's error there (see *Start-up release*). The stretch rows are noise_1k and area, area as the sum of gate, MiM and resistor body area. They are aimed at after the binding rows, never cause a refusal, and the summary lists those that miss and by how much. Progress goes to stderr, one line a step with its number against the limit and the failing figures.
 
 `design/predictions.csv` holds each predicted row and budget at each corner as built and as simulated (RB without its coefficient, as ngspice runs it), each with the reference nominal and 3 sigma low and high. Start-up time, PSRR and settling are listed there as not predicted, with the reason. Both files say in their first line that they are generated and by which command, and signoff compares them with the sizing that `make check` writes into `build/design/`.
 
-The committed sizing is the one that `avenull size signoff/opamp.limits.toml` writes from the committed tables. Its run of 2026-12-25 on this project's 8-core build machine took 62.7 s (the time that it printed, of which about 16 s is the ngspice check), 11 steps of the first phase and 5 trims. The first phase ended at 332.1 uA and the trims brought the supply to 230.6 uA, against 300.9 uA for the sizing before the second phase existed. CI sizes again and signoff holds the two equal. The sizing holds every binding budget and both stretch rows, each on the worse of the two models:
+The committed sizing is the one that `avenull size signoff/opamp.limits.toml` writes from the committed tables. Its run of 2026-12-26 took 97.6 s on 6 jobs while other tests ran (the time that it printed), 10 steps of the first phase and one trim. The first phase ended at 339.8 uA and the trim brought the supply to 333.6 uA. The sizing before the replica's budget (commit e5f1c5a) trimmed down to 230.6 uA, but failed the UGF mismatch row on the schematic (see *The replica's mismatch*). CI sizes again and signoff holds the two equal. The sizing holds every binding budget and both stretch rows, each on the worse of the two models:
 
 | Budget | Worst corner and model | Figure | Limit | Margin |
 |---|---|---|---|---|
-| Supply | ff_hot, as built, 3 sigma high | 230.6 uA | 400 uA | 169.4 uA |
-| UGF | ss_cold, as built, 3 sigma low | 17.37 MHz | 15 MHz | 2.37 MHz |
-| Gain | fs_hot, as built, 3 sigma high | 72.2 dB | 70 dB | 2.2 dB |
-| Phase margin, Rz gm6 20% either way | ff_hot, as built, 3 sigma high | 69.6 deg | 68 deg | 1.6 deg |
-| Noise at 100 kHz | ss_hot, as simulated, 3 sigma low | 22.2 nV/rtHz | 25 nV/rtHz | 2.8 nV/rtHz |
-| Noise at 1 kHz (stretch) | ff_hot, as built, 3 sigma high | 89.7 nV/rtHz | 100 nV/rtHz | 10.3 nV/rtHz |
-| Offset, mean and 3 sigma | fs_cold, as built, 3 sigma low | 4.28 mV | 6 mV | 1.72 mV |
-| VSD1 and VSD2 | fs_hot, as built, 3 sigma high | 0.470 V | 0.3 V | 0.170 V |
-| M12 above VSDsat12 + 0.1 V | fs_hot, as built, 3 sigma high | 0.277 V | 0 V | 0.277 V |
-| M5 above VSDsat5 + 0.1 V | sf_cold, as simulated, 3 sigma high | 0.084 V | 0 V | 0.084 V |
-| nb above the trip point + 50 mV | fs_cold, as built, 3 sigma low | 32 mV | 30 mV | 2 mV |
-| I5 at 3 sigma | ss_cold, as built | 7.8% | 10% | 2.2% |
-| Gate, MiM and body area (stretch) | | 5608 um2 | 30000 um2 | 24392 um2 |
+| Supply | ff_hot, as built, 3 sigma high | 333.6 uA | 400 uA | 66.4 uA |
+| UGF | ss_cold, as built, 3 sigma low | 16.12 MHz | 15 MHz | 1.12 MHz |
+| Gain | fs_hot, as built, 3 sigma high | 71.9 dB | 70 dB | 1.9 dB |
+| Phase margin, Rz gm6 20% either way | ff_hot, as built, 3 sigma high | 68.3 deg | 68 deg | 0.3 deg |
+| Rz gm6 at 3 sigma of mismatch | ss_cold, as built, 3 sigma low | 16.6% | 20% | 3.4% |
+| Noise at 100 kHz | fs_hot, as simulated, 3 sigma low | 21.2 nV/rtHz | 25 nV/rtHz | 3.8 nV/rtHz |
+| Noise at 1 kHz (stretch) | ff_hot, as built, 3 sigma high | 84.3 nV/rtHz | 100 nV/rtHz | 15.7 nV/rtHz |
+| Offset, mean and 3 sigma | fs_cold, as built, 3 sigma low | 4.08 mV | 6 mV | 1.92 mV |
+| VSD1 and VSD2 | fs_hot, as simulated, 3 sigma low | 0.494 V | 0.3 V | 0.194 V |
+| M12 above VSDsat12 + 0.1 V | fs_hot, as built, 3 sigma high | 0.136 V | 0 V | 0.136 V |
+| M5 above VSDsat5 + 0.1 V | sf_cold, as simulated, 3 sigma high | 0.055 V | 0 V | 0.055 V |
+| nb above the trip point + 50 mV | fs_cold, as built, 3 sigma low | 49 mV | 30 mV | 19 mV |
+| I5 at 3 sigma | ss_cold, as built | 8.0% | 10% | 2.0% |
+| Gate, MiM and body area (stretch) | | 4851 um2 | 30000 um2 | 25149 um2 |
 
 The same run's check in ngspice, reference nominal, against the model as simulated:
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Supply (uA) | Noise 100 kHz (nV/rtHz) |
 |---|---|---|---|---|---|
-| tt | 73.8 / 73.8 | 23.49 / 23.39 | 84.7 / 84.7 | 110.3 / 110.0 | 18.16 / 18.13 |
-| ss_hot | 74.0 / 74.0 | 22.63 / 22.56 | 84.7 / 84.7 | 126.9 / 126.5 | 21.82 / 21.82 |
-| ss_cold | 73.3 / 73.2 | 21.64 / 21.48 | 87.9 / 88.1 | 75.4 / 75.2 | 15.88 / 15.88 |
-| ff_hot | 73.2 / 73.2 | 27.99 / 27.97 | 77.5 / 77.5 | 173.7 / 173.2 | 20.46 / 20.46 |
-| ff_cold | 73.5 / 73.5 | 26.87 / 27.01 | 81.4 / 81.3 | 104.1 / 104.0 | 14.77 / 14.73 |
-| sf_hot | 74.0 / 74.0 | 24.95 / 24.96 | 81.8 / 81.7 | 146.3 / 146.0 | 20.66 / 20.65 |
-| sf_cold | 73.4 / 73.4 | 23.31 / 23.29 | 85.8 / 85.8 | 87.1 / 87.2 | 15.05 / 15.00 |
-| fs_hot | 72.5 / 72.5 | 24.31 / 24.26 | 81.8 / 81.9 | 147.1 / 146.8 | 21.84 / 21.82 |
-| fs_cold | 73.2 / 73.2 | 23.82 / 23.93 | 84.9 / 84.8 | 87.9 / 87.9 | 15.82 / 15.76 |
+| tt | 73.6 / 73.6 | 24.76 / 24.77 | 82.2 / 82.1 | 156.7 / 156.8 | 17.18 / 17.14 |
+| ss_hot | 73.7 / 73.7 | 23.48 / 23.45 | 84.7 / 84.7 | 179.0 / 178.7 | 20.77 / 20.75 |
+| ss_cold | 73.1 / 73.1 | 20.53 / 20.54 | 87.4 / 87.4 | 107.6 / 107.8 | 14.84 / 14.79 |
+| ff_hot | 72.9 / 72.9 | 32.23 / 32.26 | 74.4 / 74.4 | 247.2 / 247.0 | 19.57 / 19.56 |
+| ff_cold | 73.2 / 73.2 | 28.93 / 28.98 | 77.1 / 77.1 | 149.7 / 149.6 | 13.94 / 13.92 |
+| sf_hot | 73.7 / 73.7 | 27.76 / 27.78 | 79.6 / 79.6 | 207.1 / 206.8 | 19.68 / 19.66 |
+| sf_cold | 73.2 / 73.2 | 24.28 / 24.28 | 82.3 / 82.2 | 124.8 / 124.7 | 14.08 / 14.02 |
+| fs_hot | 72.2 / 72.2 | 26.23 / 26.20 | 80.4 / 80.4 | 208.4 / 208.1 | 20.88 / 20.86 |
+| fs_cold | 72.9 / 72.9 | 23.49 / 23.48 | 82.9 / 82.9 | 125.9 / 125.6 | 14.93 / 14.88 |
 
-The least phase margin in ngspice less the model's loss with Rz 20% either way is 71.2 deg.
+The least phase margin in ngspice less the model's loss with Rz 20% either way is 71.3 deg.
 
-The pair's n-well stays on vdd, where the first cut puts it. With the same devices and the n-well on the tail, M5 would gain headroom (0.185 V against 0.103 V above VSDsat5 + 0.1 V at sf -40 C) and VSD1 and VSD2 would fall to 0.312 V at fs 125 C, both within their budgets, so neither phase had a reason to move it. A pfet_01v8_lvt Rz is refused at this sizing with its gate 0.442 V below the 0.2 V that a replica can hold, at sf -40 C.
+The pair's n-well stays on vdd, where the first cut puts it. With the same devices and the n-well on the tail, M5 would gain headroom (0.156 V against 0.061 V above VSDsat5 + 0.1 V, at sf -40 C against sf 125 C) and VSD1 and VSD2 would fall to 0.342 V at fs 125 C, both within their budgets, so neither phase had a reason to move it. A pfet_01v8_lvt Rz is refused at this sizing with its gate 0.586 V below the 0.2 V that a replica can hold, at sf -40 C.
 
 The check above is the sizer's own; signoff's benches (see Benches) run the same netlist. `tests/sizer.rs` holds the model's first stage to ngspice at tt, and `tests/loop_model.rs` holds its loop at every corner.
 
@@ -364,7 +375,7 @@ The model from the tables, as simulated with the reference nominal, is then held
 
 Over the 27 points the phase margin is within 0.1 deg, the UGF within 0.4% and the DC gain within 0.4% (0.04 dB). Before the whole charge matrix, the junctions and M9's own gate node were in the model, the same kind of run put the model's phase margin 7 to 17 deg above ngspice on the sizing of that time (91.9 against 81.1 deg at tt). Finding P2 of the *Design review of the first plan* (section *Review of the sizer and loop-model change*) traces most of it to the source row of the charge matrix, which five capacitances cannot give.
 
-Rz gm6 comes out at 6.75 at tt, which puts the zero of Rz and Cc at 19.2 MHz, 1.05 times gm1 / (2 pi Cc). The zero lifts the crossing, so the model's UGF at tt (25.6 MHz) is 41% above gm1 / (2 pi Cc), and the model's phase margin at tt is 90 deg. With Rz = 1/gm6 the same network crosses at 15.9 MHz, 12% below gm1 / (2 pi Cc), as the output pole would have it. `tests/sizer.rs` checks the second figure within 15% and lists the first as the miss `miss:sizer:hand_ugf`. A zero this low can leave a slow pole-zero pair in the step response, which the step bench will show.
+On the committed sizing (the run of `cargo test --release --test sizer hand_check -- --nocapture` on 2026-12-26), Rz gm6 comes out at 4.95 at tt, which puts the zero of Rz and Cc at 23.3 MHz, 1.12 times gm1 / (2 pi Cc) (20.8 MHz). The zero lifts the crossing, so the model's UGF at tt (24.9 MHz) is 19.6% above gm1 / (2 pi Cc), and the model's phase margin at tt is 82.1 deg. With Rz = 1/gm6 the same network crosses at 17.7 MHz, 14.98% below gm1 / (2 pi Cc), as the output pole would have it. `tests/sizer.rs` checks the second figure within 15%, which it now just meets, and lists the first as the miss `miss:sizer:hand_ugf`. A zero this close to the crossing can leave a slow pole-zero pair in the step response, which the step bench will show.
 
 ### The check in ngspice
 
@@ -376,6 +387,23 @@ On the committed sizing, the run of `cargo test --release --test check -- --noca
 |---|---|---|---|---|---|
 | tt | 90.06 / 90.02 | 25.531 / 25.485 | 74.43 / 74.44 | 142.7 / 142.7 | 18.48 / 18.50 |
 | ff_hot | 80.59 / 80.60 | 32.503 / 32.450 | 73.41 / 73.39 | 224.3 / 224.7 | 20.67 / 20.69 |
+
+### The replica's mismatch
+
+Rz is M9 in triode close to its threshold, and its gate comes from M10 and M11, so every millivolt of mismatch between M10 and M6, or between M11 and M9, moves Rz by a few percent. Because the zero of Rz and Cc sits near the crossing, Rz moves the UGF as well. The first sign-off runs of the two mismatch rows, on the sizing before (commit e5f1c5a, with M10, M11 and M12 of one finger each), gave a UGF at ss -40 C from 14.1 to 31.7 MHz over 40 samples, 6.8 MHz at 3 sigma below the mean against the row's 15 MHz. The phase margin moved the other way, from 68.6 to 91 deg. In a one-off reading of those runs' decks with M9's conductance printed, the sum over M9's fingers spread by 14.9% sigma at ss -40 C and by 12.0% at tt.
+
+The sizer now predicts the sigma of ln(Rz gm6) from mismatch. M6, M9, M10 and M11 are each moved by their own sigma from the mismatch table and the replica is solved again, and M7 and M12 are moved through the whole bias solve, because they move I7 against I12. It holds 3 sigma within 20% at every corner, the spread that the phase-margin aim already allows for, and M12 (with M10 and M11 after it) is the change that mends it. `tests/replica.rs` holds the prediction to 40 fixed-seed samples of the whole op-amp at tt and ss -40 C within 30%. In its run of 2026-12-26 (`cargo test --release --test replica -- --nocapture`) it gave 3.85% against 3.58% at tt and 5.15% against 5.10% at ss -40 C on the committed sizing. On the sizing before, it gave 9.42% against 9.51% and 11.76% against 12.20%.
+
+These were the attempts:
+
+| Attempt | Outcome |
+|---|---|
+| Also hold the UGF aim with Rz 20% low (reference nominal) | refused after 7 steps: UGF with Rz low 15.20 MHz at ss -40 C against the aim of 15.75 MHz; taken out, and the figure stays in `design/predictions.csv` as `budget:ugf_rz_low` |
+| The replica budget alone | sized, with M12 of 5 fingers and M10 and M11 of 3 |
+| The first cut sets M12 from the budget before the search | the same sizing; taken out |
+| Twelve trim leaders in place of four | the same sizing; taken out |
+
+On the committed sizing the UGF mismatch row holds on the schematic, at 16.47 MHz at 3 sigma below a mean of 20.43 MHz (signoff's run of 2026-12-26). The cost is current. The search takes a different path from the start, and the trim phase finds no single change or pair of changes that lowers the supply with every aim held (the phase margin keeps only 0.3 deg above its aim at ff 125 C). So the supply at ff 125 C as built, 3 sigma high, is 333.6 uA against 230.6 uA before, and 247 uA against 174 uA in ngspice.
 
 ### The family of specifications
 
