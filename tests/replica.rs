@@ -146,7 +146,7 @@ fn rz_sigma_against_mismatch_samples() {
         let corner = corner(name);
         let corner_tables = tables.corner(&design, &corner).unwrap();
         let point = bias::solve(&design, &corner_tables, RbModel::AsSimulated, &Shifts::default()).unwrap();
-        let model = bias::rz_sigma(&design, &tables.mismatch, &corner_tables, RbModel::AsSimulated, &point).unwrap();
+        let model = bias::rz_sigma(&design, &tables.mismatch, &corner_tables, &point).unwrap();
 
         let ln_rz_gm6: Vec<f64> = values.iter().map(|(gds9, gm6)| (gm6 / gds9).ln()).collect();
         let ln_rz: Vec<f64> = values.iter().map(|(gds9, _)| -gds9.ln()).collect();

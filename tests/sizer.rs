@@ -406,7 +406,7 @@ fn replica_budget_just_past_its_limit_fails() {
     let corners = Corners::open(&spec, &tables, &design).unwrap();
     let (budgets, both) = corners.evaluate_both(&design, 4).unwrap();
     let aims = Aims::new(&spec).unwrap();
-    let limit = predict::RZ_SPREAD / 3.0;
+    let limit = predict::RZ_MISMATCH / 3.0;
 
     // every corner just inside, then one just past, in both orders of the list
     let mut inside = both.clone();

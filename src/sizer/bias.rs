@@ -63,7 +63,8 @@ impl RbModel {
     }
 }
 
-/// The devices whose mismatch moves the bias currents, and RB.
+/// The devices whose mismatch moves the bias currents, and RB (ALL), and
+/// those that move only Rz against 1/gm6 (M6, M9, M10 and M11).
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Part {
     Mb1,
@@ -76,6 +77,10 @@ pub enum Part {
     M7,
     M12,
     Rb,
+    M6,
+    M9,
+    M10,
+    M11,
 }
 
 impl Part {
@@ -94,6 +99,31 @@ impl Part {
             Part::M7 => "M7",
             Part::M12 => "M12",
             Part::Rb => "RB",
+            Part::M6 => "M6",
+            Part::M9 => "M9",
+            Part::M10 => "M10",
+            Part::M11 => "M11",
+        }
+    }
+
+    /// The part's devices, or None for RB.
+    pub fn group(&self, design: &Design) -> Option<MosGroup> {
+        let b = &design.bias;
+        match self {
+            Part::Mb1 => Some(b.mb1),
+            Part::Mb2 => Some(b.mb2()),
+            Part::Mb3 => Some(b.mb3),
+            Part::Mb4 => Some(b.mb4),
+            Part::Mb5 => Some(b.mb5),
+            Part::M8 => Some(b.m8),
+            Part::M5 => Some(design.m5),
+            Part::M7 => Some(design.m7),
+            Part::M12 => Some(b.m12),
+            Part::Rb => None,
+            Part::M6 => Some(design.m6),
+            Part::M9 => Some(design.m9),
+            Part::M10 => Some(b.m10),
+            Part::M11 => Some(b.m11),
         }
     }
 }
@@ -499,6 +529,59 @@ fn solve_reference_core(design: &Design, tables: &CornerTables, rb: f64, shifts:
 }
 
 /// Solves the bias circuit of `design` at one corner.
+struct SecondStage {
+    i7: f64,
+    vgs6: f64,
+    gm6: f64,
+}
+
+/// M7 at M8's gate, and M6 at I7 with its drain at vcm, as in unity
+/// feedback, which sets X = VGS6 and gm6.
+fn second_stage(design: &Design, tables: &CornerTables, vsg8: f64, shifts: &Shifts) -> Result<SecondStage> {
+    let corner = &tables.corner;
+    let m7 = Device::new("M7", design.m7, tables, shifts.of(Part::M7))?;
+    let i7 = m7.current(vsg8, corner.vdd - corner.vcm, 0.0)?;
+    let m6 = Device::new("M6", design.m6, tables, shifts.of(Part::M6))?;
+    let (vgs6, point6) = m6.gate_for(i7, corner.vcm, 0.0)?;
+    Ok(SecondStage { i7, vgs6, gm6: point6.gm_id * i7 })
+}
+
+struct Replica {
+    i12: f64,
+    vgs10: f64,
+    vgs11: f64,
+    vg9: f64,
+    vsdsat12: f64,
+    rz: f64,
+}
+
+/// M12 into M11 over M10, which sets the gate of M9, and M9 in triode with
+/// its source at X = VGS6.
+fn replica(design: &Design, tables: &CornerTables, vsg8: f64, vgs6: f64, shifts: &Shifts) -> Result<Replica> {
+    let name = tables.corner.name.as_str();
+    let vdd = tables.corner.vdd;
+    let b = &design.bias;
+    let m12 = Device::new("M12", b.m12, tables, shifts.of(Part::M12))?;
+    let m10 = Device::new("M10", b.m10, tables, shifts.of(Part::M10))?;
+    let m11 = Device::new("M11", b.m11, tables, shifts.of(Part::M11))?;
+    let (mut i12, mut vgs10, mut vgs11) = (0.0, 0.0, 0.0);
+    let vg9 = settle(1.2, "M12, M11 and M10", name, |vg9| {
+        i12 = m12.current(vsg8, vdd - vg9, 0.0)?;
+        vgs10 = m10.diode(i12, 0.0)?.0;
+        vgs11 = m11.diode(i12, vgs10)?.0;
+        Ok(vgs10 + vgs11)
+    })?;
+    let vsdsat12 = m12.at(vsg8, vdd - vg9, 0.0)?.vdsat;
+
+    // a higher threshold of M9 takes as much off its gate drive
+    check_finger("M9", &design.m9)?;
+    let triode = tables.triode(design.m9.kind())?;
+    let (gds0_w, _) = triode
+        .conductance(vg9 - vgs6 - shifts.of(Part::M9), design.m9.length_um(), vgs6)
+        .map_err(|e| Error::Query(format!("corner {name}, M9 ({}): {e}", design.m9.describe())))?;
+    Ok(Replica { i12, vgs10, vgs11, vg9, vsdsat12, rz: 1.0 / (gds0_w * design.m9.width_um()) })
+}
+
 pub fn solve(design: &Design, tables: &CornerTables, model: RbModel, shifts: &Shifts) -> Result<BiasPoint> {
     let corner = &tables.corner;
     let name = corner.name.as_str();
@@ -518,12 +601,7 @@ pub fn solve(design: &Design, tables: &CornerTables, model: RbModel, shifts: &Sh
         Ok(m8.diode(i8, 0.0)?.0)
     })?;
 
-    // second stage: the output sits at vcm in unity feedback
-    let m7 = Device::new("M7", design.m7, tables, shifts.of(Part::M7))?;
-    let i7 = m7.current(vsg8, vdd - corner.vcm, 0.0)?;
-    let m6 = Device::new("M6", design.m6, tables, 0.0)?;
-    let (vgs6, point6) = m6.gate_for(i7, corner.vcm, 0.0)?;
-    let gm6 = point6.gm_id * i7;
+    let SecondStage { i7, vgs6, gm6 } = second_stage(design, tables, vsg8, shifts)?;
 
     // tail and pair, the pair's n-well on vdd or on the tail
     let m5 = Device::new("M5", design.m5, tables, shifts.of(Part::M5))?;
@@ -541,28 +619,8 @@ pub fn solve(design: &Design, tables: &CornerTables, model: RbModel, shifts: &Sh
     })?;
     let vsd5 = vdd - corner.vcm - vsg_pair;
 
-    // Rz replica: M12 into M11 over M10
-    let m12 = Device::new("M12", b.m12, tables, shifts.of(Part::M12))?;
-    let m10 = Device::new("M10", b.m10, tables, 0.0)?;
-    let m11 = Device::new("M11", b.m11, tables, 0.0)?;
-    let (mut i12, mut vgs10, mut vgs11) = (0.0, 0.0, 0.0);
-    let vg9 = settle(1.2, "M12, M11 and M10", name, |vg9| {
-        i12 = m12.current(vsg8, vdd - vg9, 0.0)?;
-        vgs10 = m10.diode(i12, 0.0)?.0;
-        vgs11 = m11.diode(i12, vgs10)?.0;
-        Ok(vgs10 + vgs11)
-    })?;
+    let Replica { i12, vgs10, vgs11, vg9, vsdsat12, rz } = replica(design, tables, vsg8, vgs6, shifts)?;
     let vsd12 = vdd - vg9;
-    let vsdsat12 = m12.at(vsg8, vsd12, 0.0)?.vdsat;
-
-    // M9 in triode, its source at X = VGS6
-    let vgs9 = vg9 - vgs6;
-    check_finger("M9", &design.m9)?;
-    let triode = tables.triode(design.m9.kind())?;
-    let (gds0_w, _) = triode
-        .conductance(vgs9, design.m9.length_um(), vgs6)
-        .map_err(|e| Error::Query(format!("corner {name}, M9 ({}): {e}", design.m9.describe())))?;
-    let rz = 1.0 / (gds0_w * design.m9.width_um());
 
     // start-up leg: MS1 and MS2 invert nb, and MS2 holds su within VDS_FLOOR of vss.
     // MS1 is a narrow pull-up, so its current is an estimate.
@@ -765,26 +823,14 @@ impl Budget {
 
 /// Sigma of each part from the mismatch table, and its area.
 pub fn sigmas(design: &Design, tables: &Tables, corner: &CornerTables) -> Result<Vec<(Part, f64, f64)>> {
-    let b = &design.bias;
     let mut found = Vec::new();
     for part in Part::ALL {
-        let group = match part {
-            Part::Mb1 => b.mb1,
-            Part::Mb2 => b.mb2(),
-            Part::Mb3 => b.mb3,
-            Part::Mb4 => b.mb4,
-            Part::Mb5 => b.mb5,
-            Part::M8 => b.m8,
-            Part::M5 => design.m5,
-            Part::M7 => design.m7,
-            Part::M12 => b.m12,
-            Part::Rb => {
-                let rb = &b.rb;
-                let one = tables.mismatch.sigma_resistor(&corner.resistor, rb.l_um())?;
-                let segments = rb.segments as f64;
-                found.push((part, one / segments.sqrt(), rb.w_um() * rb.l_um() * segments));
-                continue;
-            }
+        let Some(group) = part.group(design) else {
+            let rb = &design.bias.rb;
+            let one = tables.mismatch.sigma_resistor(&corner.resistor, rb.l_um())?;
+            let segments = rb.segments as f64;
+            found.push((part, one / segments.sqrt(), rb.w_um() * rb.l_um() * segments));
+            continue;
         };
         let sigma = tables.mismatch.sigma_vt(group.device(), group.width_um(), group.length_um())?;
         found.push((part, sigma, group.area_um2()));
@@ -813,66 +859,21 @@ pub fn budget(design: &Design, tables: &Tables, corner: &CornerTables, model: Rb
     Ok(Budget { point, terms, spreads })
 }
 
-/// The devices whose threshold mismatch moves Rz against 1/gm6: M6 sets X,
-/// which is M9's source, M10 and M11 set M9's gate, and M9 itself.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum ReplicaPart {
-    M6,
-    M9,
-    M10,
-    M11,
-}
-
-impl ReplicaPart {
-    pub const ALL: [ReplicaPart; 4] = [ReplicaPart::M6, ReplicaPart::M9, ReplicaPart::M10, ReplicaPart::M11];
-
-    fn group(&self, design: &Design) -> MosGroup {
-        match self {
-            ReplicaPart::M6 => design.m6,
-            ReplicaPart::M9 => design.m9,
-            ReplicaPart::M10 => design.bias.m10,
-            ReplicaPart::M11 => design.bias.m11,
-        }
-    }
-}
-
-/// Rz at the bias point's currents with one replica part's threshold moved
-/// by `shift` (V). X follows M6's threshold, because the loop holds M6 at I7.
-/// I12 is held, so M12's output conductance is left out.
-pub fn replica_rz(design: &Design, tables: &CornerTables, point: &BiasPoint, part: Option<(ReplicaPart, f64)>) -> Result<f64> {
-    let shift = |which: ReplicaPart| part.filter(|(p, _)| *p == which).map_or(0.0, |(_, value)| value);
-    let name = tables.corner.name.as_str();
-
-    let vgs6 = point.vgs6 + shift(ReplicaPart::M6);
-    let m10 = Device::new("M10", design.bias.m10, tables, shift(ReplicaPart::M10))?;
-    let m11 = Device::new("M11", design.bias.m11, tables, shift(ReplicaPart::M11))?;
-    let vgs10 = m10.diode(point.i12, 0.0)?.0;
-    let vg9 = vgs10 + m11.diode(point.i12, vgs10)?.0;
-
-    let triode = tables.triode(design.m9.kind())?;
-    let (gds0_w, _) = triode
-        .conductance(vg9 - vgs6 - shift(ReplicaPart::M9), design.m9.length_um(), vgs6)
-        .map_err(|e| Error::Query(format!("corner {name}, M9 ({}): {e}", design.m9.describe())))?;
-    Ok(1.0 / (gds0_w * design.m9.width_um()))
-}
-
 /// Relative sigma of Rz gm6 from mismatch: each part moved by its own sigma
-/// either way, the changes of ln(Rz gm6) added in quadrature. M6, M9, M10
-/// and M11 move Rz alone. M7 and M12 move I7 against I12, which the replica
-/// needs in a fixed ratio, so they are solved whole.
-pub fn rz_sigma(design: &Design, mismatch: &Mismatch, corner: &CornerTables, model: RbModel, point: &BiasPoint) -> Result<f64> {
-    let sigma_of = |group: MosGroup| mismatch.sigma_vt(group.device(), group.width_um(), group.length_um());
+/// either way from M8's gate at `point`, the changes of ln(Rz gm6) added in
+/// quadrature. M6 sets X, which is M9's source, M10 and M11 set M9's gate,
+/// and M7 and M12 move I7 against I12, which the replica needs in a fixed ratio.
+pub fn rz_sigma(design: &Design, mismatch: &Mismatch, corner: &CornerTables, point: &BiasPoint) -> Result<f64> {
+    let rz_gm6 = |shifts: &Shifts| -> Result<f64> {
+        let stage = second_stage(design, corner, point.vsg8, shifts)?;
+        Ok(replica(design, corner, point.vsg8, stage.vgs6, shifts)?.rz * stage.gm6)
+    };
     let mut sum = 0.0;
-    for part in ReplicaPart::ALL {
-        let sigma = sigma_of(part.group(design))?;
-        let up = replica_rz(design, corner, point, Some((part, sigma)))?;
-        let down = replica_rz(design, corner, point, Some((part, -sigma)))?;
-        sum += ((up.ln() - down.ln()) / 2.0).powi(2);
-    }
-    for (part, group) in [(Part::M7, design.m7), (Part::M12, design.bias.m12)] {
-        let sigma = sigma_of(group)?;
-        let up = solve(design, corner, model, &Shifts::one(part, sigma))?.rz_gm6();
-        let down = solve(design, corner, model, &Shifts::one(part, -sigma))?.rz_gm6();
+    for part in [Part::M6, Part::M9, Part::M10, Part::M11, Part::M7, Part::M12] {
+        let Some(group) = part.group(design) else { continue };
+        let sigma = mismatch.sigma_vt(group.device(), group.width_um(), group.length_um())?;
+        let up = rz_gm6(&Shifts::one(part, sigma))?;
+        let down = rz_gm6(&Shifts::one(part, -sigma))?;
         sum += ((up.ln() - down.ln()) / 2.0).powi(2);
     }
     Ok(sum.sqrt())

@@ -4,7 +4,7 @@
 use std::fmt::Write;
 
 use super::bias::{Budget, Current, RbModel, I5_BUDGET};
-use super::predict::{Prediction, Reference, PAIR_HEADROOM, PM_BUDGET, RZ_SPREAD};
+use super::predict::{Prediction, Reference, PAIR_HEADROOM, PM_BUDGET, RZ_MISMATCH};
 use super::choice::Notes;
 use super::merit::worst_of;
 use super::search::Sizing;
@@ -270,7 +270,7 @@ pub fn budget_lines(spec: &Specification, design: &Design, predictions: &[Predic
         line("gain", true, |p| p.gain_db(), r, "dB");
     }
     line("phase margin, Rz gm6 20% either way", true, |p| p.pm_spread_deg, PM_BUDGET, "deg");
-    line("Rz gm6 at 3 sigma of the replica's mismatch", false, |p| 300.0 * p.rz_sigma, 100.0 * RZ_SPREAD, "%");
+    line("Rz gm6 at 3 sigma of the replica's mismatch", false, |p| 300.0 * p.rz_sigma, 100.0 * RZ_MISMATCH, "%");
     if let Some(r) = row("noise_100k").and_then(|r| r.max) {
         line("noise at 100 kHz", false, |p| p.en_100k * 1e9, r, "nV/rtHz");
     }

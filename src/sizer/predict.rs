@@ -19,6 +19,11 @@ pub const PAIR_HEADROOM: f64 = 0.3;
 pub const PM_BUDGET: f64 = 68.0;
 pub const RZ_SPREAD: f64 = 0.2;
 
+/// 3 sigma of Rz gm6 from mismatch is held this far inside RZ_SPREAD,
+/// because near the crossing the UGF moves about one and a half times as
+/// much as Rz, and the UGF row is judged at 3 sigma over mismatch samples.
+pub const RZ_MISMATCH: f64 = 0.15;
+
 /// The reference current at nominal, or moved 3 sigma by mismatch.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Reference {
@@ -119,16 +124,26 @@ pub fn reference_shifts(spread: &Budget) -> [Shifts; 3] {
     Reference::ALL.map(|reference| Shifts::along(spread, Current::I5, reference.sigmas()))
 }
 
-/// The amplifier at the three reference states given by `shifts`.
+/// The amplifier at the three reference states given by `shifts`, nominal
+/// first. The spread of Rz gm6 is the nominal state's in all three.
 pub fn shifted(design: &Design, tables: &Tables, corner: &CornerTables, model: RbModel, shifts: &[Shifts; 3]) -> Result<Vec<Prediction>> {
-    Reference::ALL
-        .iter()
-        .zip(shifts)
-        .map(|(&reference, shifts)| amplifier(design, &tables.mismatch, corner, model, reference, shifts))
-        .collect()
+    let mut predictions: Vec<Prediction> = Vec::new();
+    for (&reference, shifts) in Reference::ALL.iter().zip(shifts) {
+        let spread = predictions.first().map(|nominal| nominal.rz_sigma);
+        predictions.push(amplifier(design, &tables.mismatch, corner, model, reference, shifts, spread)?);
+    }
+    Ok(predictions)
 }
 
-/// The amplifier at one corner and one set of mismatch shifts in the bias circuit.
+/// Relative sigma of Rz gm6 from mismatch at one corner, the reference nominal.
+pub fn rz_spread(design: &Design, mismatch: &Mismatch, tables: &CornerTables, model: RbModel) -> Result<f64> {
+    let point = solve(design, tables, model, &Shifts::default())?;
+    rz_sigma(design, mismatch, tables, &point)
+}
+
+/// The amplifier at one corner and one set of mismatch shifts in the bias
+/// circuit. The spread of Rz gm6 is taken at this point unless `rz_spread`
+/// gives it.
 pub fn amplifier(
     design: &Design,
     mismatch: &Mismatch,
@@ -136,6 +151,7 @@ pub fn amplifier(
     model: RbModel,
     reference: Reference,
     shifts: &Shifts,
+    rz_spread: Option<f64>,
 ) -> Result<Prediction> {
     let corner = &tables.corner;
     let (vdd, vcm) = (corner.vdd, corner.vcm);
@@ -238,7 +254,10 @@ pub fn amplifier(
             ugf_low_rz_hz = moved.ugf_hz;
         }
     }
-    let rz_sigma = rz_sigma(design, mismatch, tables, model, &point)?;
+    let rz_sigma = match rz_spread {
+        Some(spread) => spread,
+        None => rz_sigma(design, mismatch, tables, &point)?,
+    };
 
     let noise = |density: fn(&Point) -> f64| stage::input_noise_v_per_rthz(density(&p2) * w1, density(&p3) * w3, gm1);
     let en_1k = noise(|p| p.sid_1k)?;

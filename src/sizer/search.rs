@@ -129,8 +129,18 @@ impl<'t> Corners<'t> {
         let one = |choice: &Choice| -> Option<Vec<Worst>> {
             let (design, _) = choice.design().ok()?;
             let mut predictions = Vec::new();
+            let mut spreads: Vec<(&str, RbModel, f64)> = Vec::new();
             for (ct, model, reference, shifts) in &tasks {
-                predictions.push(predict::amplifier(&design, &self.tables.mismatch, ct, *model, *reference, shifts).ok()?);
+                let name = ct.corner.name.as_str();
+                let spread = match spreads.iter().find(|(n, m, _)| *n == name && m == model) {
+                    Some(&(_, _, spread)) => spread,
+                    None => {
+                        let spread = predict::rz_spread(&design, &self.tables.mismatch, ct, *model).ok()?;
+                        spreads.push((name, *model, spread));
+                        spread
+                    }
+                };
+                predictions.push(predict::amplifier(&design, &self.tables.mismatch, ct, *model, *reference, shifts, Some(spread)).ok()?);
             }
             Some(worsts(aims, &predictions, budgets))
         };
