@@ -50,11 +50,11 @@ Findings
      - M6 and M10 at a low current density, and the sizer holds vdd minus the
        gate of M9 at VSDsat12 + 0.1 V.
      - ``avenull bias`` gives the M12 headroom against VSDsat12 + 0.1 V at
-       every corner, least at fs 125 C (0.597 V against 0.441 V), and
+       every corner, least at fs 125 C (0.603 V against 0.441 V), and
        ``tests/bias.rs`` holds the model's gate of M9 to ngspice within 0.02%
        at tt 27 C, ss -40 C and ff 125 C. The ``op`` bench holds the
        schematic to the own row ``m12_headroom`` (0.2 V or more) at every
-       corner, least 0.503 V at fs -40 C. Not built yet: that row on the
+       corner, least 0.507 V at fs -40 C. Not built yet: that row on the
        extracted netlist.
    * - L3
      - ngspice drops the temperature coefficient of res_xhigh_po, so a real RB
@@ -93,12 +93,12 @@ Findings
        phase-margin model, gm1 sized at ss -40 C.
      - The sizer's model carries the doublet, and ``tests/sizer.rs`` holds
        noise at 100 kHz, UGF and phase margin of the committed sizing at
-       every corner in that model (21.2 nV/rtHz at worst, UGF 16.1 MHz at
+       every corner in that model (21.2 nV/rtHz at worst, UGF 16.2 MHz at
        ss -40 C with the reference 3 sigma low), and holds the model's
        noise at tt to ngspice on the committed pair and mirror within
        0.2%. The ``noise`` and ``loop`` benches hold the schematic to the
        noise and UGF rows at every corner, at worst 20.88 nV/rtHz at fs
-       125 C and 20.53 MHz at ss -40 C. Not built yet: those rows on the
+       125 C and 20.79 MHz at ss -40 C. Not built yet: those rows on the
        extracted netlist, and the prediction comparison.
    * - B2
      - Pole cancellation at Rz gm6 = 3.5 leaves 57 to 61 deg at ff 125 C, and a
@@ -107,12 +107,12 @@ Findings
      - One nfet flavour for M3, M4, M6, M9, M10 and M11. Rz gm6 and Cc set from
        the loop for 68 deg with a 20% spread.
      - The sizer sets Rz gm6 from the loop for the best least phase margin
-       with Rz 20% either way (4.95 at tt), and ``tests/sizer.rs`` holds
+       with Rz 20% either way (5.26 at tt), and ``tests/sizer.rs`` holds
        68 deg or more with that spread at every corner in its model.
        ``tests/loop_model.rs`` holds the model's phase margin within 3 deg of
        an AC run of the whole amplifier at every corner (row M1). The
        ``loop`` bench holds the schematic to the pm row at every corner,
-       least 74.4 deg at ff 125 C. Not built yet: the pm row on the
+       least 80.2 deg at ff 125 C. Not built yet: the pm row on the
        extracted netlist, and Rz gm6 from a schematic run in the prediction
        comparison.
    * - B3
@@ -219,12 +219,12 @@ Findings
      - The bias model's 3-sigma budget counts RB's body and head and every
        device on the current's path, and ``tests/bias.rs`` holds its sigma of
        the reference current and of I5 to 200 fixed-seed samples at tt 27 C
-       and ss -40 C within 25% (6.1% at worst). The sizer evaluates every
+       and ss -40 C within 25% (9.7% at worst). The sizer evaluates every
        corner with all parts moved together by 3 sigma of I5 either way and
        holds UGF, supply and the other budgets there. The own rows
        ``supply_mismatch`` (ff 125 C) and ``ugf_mismatch`` (ss -40 C) run
        the supply and loop benches on 40 fixed-seed mismatch samples:
-       260.8 uA and 16.47 MHz at 3 sigma on the schematic. They first
+       274.1 uA and 16.34 MHz at 3 sigma on the schematic. They first
        showed that the replica's mismatch moves Rz, and the UGF with it,
        which the sizer now holds as a budget of its own (README, *The
        replica's mismatch*). Not built yet: the same rows in ``tc_study``,

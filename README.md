@@ -66,23 +66,23 @@ On the committed sizing, `signoff run signoff/opamp.toml --only spec` (2026-12-2
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Supply (uA) | Noise 1 kHz (nV/rtHz) | Noise 100 kHz (nV/rtHz) | Pair headroom (V) | M12 headroom (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 73.56 | 24.76 | 82.16 | 156.7 | 63.18 | 17.18 | 0.721 | 0.638 |
-| ss_hot | 73.72 | 23.48 | 84.73 | 179.0 | 71.34 | 20.77 | 0.686 | 0.676 |
-| ss_cold | 73.05 | 20.53 | 87.43 | 107.6 | 52.32 | 14.84 | 0.813 | 0.538 |
-| ff_hot | 72.87 | 32.23 | 74.40 | 247.2 | 78.02 | 19.57 | 0.591 | 0.733 |
-| ff_cold | 73.21 | 28.93 | 77.09 | 149.7 | 55.44 | 13.94 | 0.728 | 0.608 |
-| sf_hot | 73.71 | 27.76 | 79.63 | 207.1 | 72.38 | 19.68 | 0.779 | 0.779 |
-| sf_cold | 73.22 | 24.28 | 82.29 | 124.8 | 52.77 | 14.08 | 0.919 | 0.645 |
-| fs_hot | 72.18 | 26.23 | 80.39 | 208.4 | 76.69 | 20.88 | 0.495 | 0.635 |
-| fs_cold | 72.88 | 23.49 | 82.91 | 125.9 | 55.05 | 14.93 | 0.618 | 0.503 |
+| tt | 73.56 | 24.73 | 88.22 | 165.4 | 63.18 | 17.18 | 0.721 | 0.642 |
+| ss_hot | 73.72 | 24.12 | 89.58 | 188.9 | 71.34 | 20.77 | 0.686 | 0.682 |
+| ss_cold | 73.05 | 20.79 | 93.29 | 113.6 | 52.32 | 14.84 | 0.813 | 0.541 |
+| ff_hot | 72.87 | 32.25 | 80.18 | 260.9 | 78.02 | 19.57 | 0.591 | 0.739 |
+| ff_cold | 73.21 | 28.55 | 83.61 | 158.0 | 55.44 | 13.94 | 0.728 | 0.612 |
+| sf_hot | 73.71 | 28.11 | 84.98 | 218.6 | 72.38 | 19.68 | 0.779 | 0.784 |
+| sf_cold | 73.22 | 24.18 | 88.58 | 131.7 | 52.77 | 14.08 | 0.919 | 0.649 |
+| fs_hot | 72.18 | 26.47 | 85.89 | 219.9 | 76.69 | 20.88 | 0.495 | 0.641 |
+| fs_cold | 72.88 | 23.44 | 89.15 | 132.9 | 55.05 | 14.93 | 0.618 | 0.507 |
 
 Over 40 mismatch samples the same run gave:
 
 | Row | Corner | Mean | Sigma | At 3 sigma | Limit |
 |---|---|---|---|---|---|
-| offset | tt | +0.48 mV | 1.05 mV | -2.67 to +3.63 mV | within 6 mV |
-| supply_mismatch | ff_hot | 247.5 uA | 4.4 uA | 260.8 uA | 400 uA |
-| ugf_mismatch | ss_cold | 20.43 MHz | 1.32 MHz | 16.47 MHz | 15 MHz |
+| offset | tt | -0.01 mV | 1.39 mV | -4.17 to +4.15 mV | within 6 mV |
+| supply_mismatch | ff_hot | 260.9 uA | 4.4 uA | 274.1 uA | 400 uA |
+| ugf_mismatch | ss_cold | 20.75 MHz | 1.47 MHz | 16.34 MHz | 15 MHz |
 
 The benches are our own measurement, so `tests/bench.rs` runs each in plain ngspice on a stand-in with the same five pins and a known answer (`tests/cases/bench/`). The loop bench on the loop model's linear network (the values of `tests/cases/equations/loop.sp`) must give the UGF within 1%, the phase margin within 1 deg and the gain within 0.1 dB of the Rust loop model, once as it is and once with 1 pF on inn, so that the current run of the probe counts too. On a stand-in whose gain stays at 0.5, and on the ringing network of the loop model's own test, which crosses unity three times, the run must fail and print none of the three figures. The supply bench on 18 kohm from vdd to vss must give 100 uA within 0.1%, and the op bench at tt must agree within 5 mV with VSD of M1, M2 and M12 read from the devices' operating points in a second deck. In the run of `cargo test --release --test bench -- --nocapture` on 2026-12-26 the loop bench gave 21.4734 against 21.4662 MHz and 82.299 against 82.298 deg (79.085 dB both), and 20.9524 against 20.9482 MHz and 78.424 deg both with inn loaded. Note that the bench takes the loop gain as (Tv - 1/Ti)/(1 + (Tv + 2)/Ti), the same value as (Tv Ti - 1)/(Tv + Ti + 2), because Ti is infinite where inn draws no current.
 
@@ -229,21 +229,21 @@ The sizes are the sizer's. The cell's ports are `bias_p rz_gate vdd vss`. M5 (17
 
 `avenull bias` solves this circuit at each corner of `signoff/opamp.limits.toml` from the tables of that corner, and never from square law. The reference is solved for the current of MB2 by a scan and a bisection. Every device is looked up at its own VDS and VSB, so MB2 sits at VSB = I RB and M11 at VSB = VGS10. M8 takes MB5's current, and M5, M7 and M12 mirror it at their own VSD. M5's drain is the pair's source (the pair at I5/2 with its n-well on the net that the design file names), and M7's is the output at vcm, as in unity feedback. M6 carries I7 with its drain at vcm, which sets X = VGS6 and gm6. M9 is read from the triode table at VGS = VGS10 + VGS11 - VGS6 and VSB = VGS6. Every solve stops after a fixed count of steps, and one that does not converge is an error that names the corner. The tables are swept on 5 um fingers, and the kit's models are binned in width, so the model refuses any other finger width. MS1 is the one exception. It is a narrow pull-up, and its current in the table is only an estimate (the start-up bench will measure it).
 
-RB is taken twice. "As built" applies the card's tc1 and tc2 to the body, which is what silicon does. "As simulated" keeps the body at its nominal value and applies only the heads' coefficients, which is what ngspice does. For the committed sizing, `avenull bias` puts RB at ff 125 C at 5.73 kOhm as built against 7.18 kOhm as simulated, and the supply at 314 uA against 247 uA.
+RB is taken twice. "As built" applies the card's tc1 and tc2 to the body, which is what silicon does. "As simulated" keeps the body at its nominal value and applies only the heads' coefficients, which is what ngspice does. For the committed sizing, `avenull bias` puts RB at ff 125 C at 5.73 kOhm as built against 7.18 kOhm as simulated, and the supply at 332 uA against 261 uA.
 
 The mismatch budget moves each of MB1 to MB5, M8, M5, M7, M12 and RB by one sigma from the mismatch table, in both directions, solves again, and adds the changes in quadrature. Each current is printed at nominal and at 3 sigma low and high, and a corner where 3 sigma of I5 is above 10% is marked `over`. For ss_cold and ff_hot the model also prints each part's share and the area at which it would take an equal share of the 10%. By a hand calculation from the mismatch table's body coefficient, an RB of 0.35 um width, the width that *Avenull architecture* gives in "Reference and start-up", would be about 1.45 um long for the same 10.5 kOhm and would alone spread I5 by about 20% at 3 sigma, so RB is 1.41 um wide.
 
-The pfet Rz option is modelled and refused. A pfet_01v8_lvt of M9's size, with its n-well on its own source (its kindest case), is set to the nfet's Rz at each corner from the pfet triode table. For the committed sizing its gate has to sit up to 0.59 V below the 0.2 V that a replica's current sink can hold above vss, worst at sf -40 C.
+The pfet Rz option is modelled and refused. A pfet_01v8_lvt of M9's size, with its n-well on its own source (its kindest case), is set to the nfet's Rz at each corner from the pfet triode table. For the committed sizing its gate has to sit up to 0.58 V below the 0.2 V that a replica's current sink can hold above vss, worst at sf -40 C.
 
 For the committed sizing `avenull bias` gives these figures (run of 2026-12-26 on the sizing that the sizer section describes).
 
 | Corner | Iref as built (uA) | Supply as built, 3 sigma high (uA) | I5 at 3 sigma | Rz gm6 | M12 headroom and need (V) |
 |---|---|---|---|---|---|
-| tt 27 C | 5.88 | 168.1 | 6.8% | 4.95 | 0.637, 0.330 |
-| ss -40 C | 3.41 | 97.7 | 8.0% | 4.61 | 0.553, 0.256 |
-| ff 125 C | 11.67 | 332.8 | 6.0% | 5.51 | 0.697, 0.466 |
+| tt 27 C | 5.88 | 177.4 | 6.8% | 5.26 | 0.641, 0.330 |
+| ss -40 C | 3.41 | 103.1 | 8.0% | 4.93 | 0.557, 0.256 |
+| ff 125 C | 11.67 | 351.2 | 6.0% | 5.82 | 0.703, 0.466 |
 
-The least M12 headroom is at fs 125 C, 0.156 V above its need. The least start-up release, as built, is at fs -40 C, with nb 52 mV above the trip point plus 50 mV.
+The least M12 headroom is at fs 125 C, 0.162 V above its need. The least start-up release, as built, is at fs -40 C, with nb 52 mV above the trip point plus 50 mV.
 
 ### Against ngspice
 
@@ -251,19 +251,19 @@ The least M12 headroom is at fs 125 C, 0.156 V above its need. The least start-u
 
 | Run | Reference current | VGS11 | Gate of M9 | Rz |
 |---|---|---|---|---|
-| tt 27 C, as simulated | +0.13% | +0.02% | +0.01% | -0.33% |
-| ss -40 C, as simulated | +0.25% | +0.02% | +0.01% | -0.36% |
-| ff 125 C, as simulated | -0.01% | 0.00% | 0.00% | -0.16% |
-| ff 125 C, as built, against a plain RB with the card's tc1 and tc2 | -0.11% | -0.01% | -0.01% | -0.06% |
+| tt 27 C, as simulated | +0.13% | +0.02% | +0.01% | -0.36% |
+| ss -40 C, as simulated | +0.25% | +0.02% | +0.01% | -0.38% |
+| ff 125 C, as simulated | -0.01% | 0.00% | 0.00% | -0.20% |
+| ff 125 C, as built, against a plain RB with the card's tc1 and tc2 | -0.11% | -0.02% | -0.02% | -0.03% |
 
-The bars are 5% and, for Rz, 10%. The same decks hold a pfet_01v8_lvt of M9's size at the source-gate voltage that the pfet option asks for, and its Rz lands within 0.07% of the nfet's. At ff 125 C the stand-in draws 1.28 times the reference current of the kit's resistor.
+The bars are 5% and, for Rz, 10%. The same decks hold a pfet_01v8_lvt of M9's size at the source-gate voltage that the pfet option asks for, and its Rz lands within 0.08% of the nfet's. At ff 125 C the stand-in draws 1.28 times the reference current of the kit's resistor.
 
-Eight runs of 25 copies each (seeds 7100 to 7107 at tt and 7200 to 7207 at ss -40 C, with the `tt_mm` and `ss_mm` sections) give 200 mismatch samples a corner, with M5's drain held at the model's pair source. At tt the spread is taken over the 198 samples whose start-up let go (see *Start-up release*):
+Eight runs of 25 copies each (seeds 7100 to 7107 at tt and 7200 to 7207 at ss -40 C, with the `tt_mm` and `ss_mm` sections) give 200 mismatch samples a corner, with M5's drain held at the model's pair source. At tt the spread is taken over the 199 samples whose start-up let go (see *Start-up release*):
 
 | Corner | sigma of Iref, model / samples | sigma of I5, model / samples |
 |---|---|---|
-| tt 27 C | 1.82% / 1.88% | 2.26% / 2.37% |
-| ss -40 C, RB high | 1.88% / 1.77% | 2.59% / 2.56% |
+| tt 27 C | 1.82% / 1.66% | 2.26% / 2.24% |
+| ss -40 C, RB high | 1.88% / 1.73% | 2.59% / 2.40% |
 
 The bar is 25%. A run of the same test on 2026-12-25 with narrower fingers (M11, MB3 and MB4 2 um wide) put VGS11 up to 1.6% low and Rz up to 15% high, which is why the model refuses them.
 
@@ -280,7 +280,7 @@ MS1 and MS2 invert nb into su, and MS3 pulls pb down while su is high. The start
 
 That run was on the present sizing, with MS2 at 5 fingers. The bar is 5 mV, and both corners are listed misses in `signoff/pending`. On the sizing before (MS2 at one finger) the model was 25 to 28 mV low, and a 0.42 um finger of pfet_01v8 was found to carry 2.3 times (tt) and 1.7 times (fs 125 C) the current per um of the tables' 5 um finger, which the scaling by width leaves out. The model's release margin therefore reads about 25 mV too kind, and the sizer holds nb 30 mV above the trip point plus 50 mV to cover it. By ngspice's trip point, nb now sits 64 mV above it at tt and 67 mV at fs 125 C with the reference nominal.
 
-A wider MS2 lowers the trip point, so the start-up stops pushing at a lower nb. In the mismatch samples of `tests/bias.rs` at tt (run of 2026-12-26), two of 200 settle in their DC operating point with the start-up half on: su at 0.660 and 0.659 V and Iref at 0.918 and 0.879 uA against about 5.9 uA. The test counts such samples apart and lists the corner (`miss:startup:stuck:tt`). On the sizing before this one the same happened to one sample of 200 at ss -40 C and to none at tt. The model's release margin does not see this, because it checks nb against the trip point at the normal operating point only, and a mismatched core can also hold a second point with the start-up partly on. Whether a supply ramp can end there is for the startup bench.
+A wider MS2 lowers the trip point, so the start-up stops pushing at a lower nb. In the mismatch samples of `tests/bias.rs` at tt (run of 2026-12-26), one of 200 settles in its DC operating point with the start-up half on: su at 0.662 V and Iref at 0.861 uA against about 5.9 uA. The test counts such samples apart and lists the corner (`miss:startup:stuck:tt`). On the sizing before this one the same happened to one sample of 200 at ss -40 C and to none at tt. The model's release margin does not see this, because it checks nb against the trip point at the normal operating point only, and a mismatched core can also hold a second point with the start-up partly on. Whether a supply ramp can end there is for the startup bench.
 
 ## Sizer
 
@@ -312,42 +312,42 @@ The sizer aims inside the rows: UGF 5% above its minimum, noise and offset 5% be
 
 `design/predictions.csv` holds each predicted row and budget at each corner as built and as simulated (RB without its coefficient, as ngspice runs it), each with the reference nominal and 3 sigma low and high. Start-up time, PSRR and settling are listed there as not predicted, with the reason. Both files say in their first line that they are generated and by which command, and signoff compares them with the sizing that `make check` writes into `build/design/`.
 
-The committed sizing is the one that `avenull size signoff/opamp.limits.toml` writes from the committed tables. Its run of 2026-12-26 took 97.6 s on 6 jobs while other tests ran (the time that it printed), 10 steps of the first phase and one trim. The first phase ended at 339.8 uA and the trim brought the supply to 333.6 uA. The sizing before the replica's budget (commit e5f1c5a) trimmed down to 230.6 uA, but failed the UGF mismatch row on the schematic (see *The replica's mismatch*). CI sizes again and signoff holds the two equal. The sizing holds every binding budget and both stretch rows, each on the worse of the two models:
+The committed sizing is the one that `avenull size signoff/opamp.limits.toml` writes from the committed tables. Its run of 2026-12-26 on this project's 8-core build machine took 79.6 s (the time that it printed) and 11 steps of the first phase, which ended at 352.0 uA. The trim phase found no change that lowers the supply with every aim held. The sizing before the replica's budget (commit e5f1c5a) trimmed down to 230.6 uA, but failed the UGF mismatch row on the schematic (see *The replica's mismatch*). CI sizes again and signoff holds the two equal. The sizing holds every binding budget and both stretch rows, each on the worse of the two models:
 
 | Budget | Worst corner and model | Figure | Limit | Margin |
 |---|---|---|---|---|
-| Supply | ff_hot, as built, 3 sigma high | 333.6 uA | 400 uA | 66.4 uA |
-| UGF | ss_cold, as built, 3 sigma low | 16.12 MHz | 15 MHz | 1.12 MHz |
+| Supply | ff_hot, as built, 3 sigma high | 352.0 uA | 400 uA | 48.0 uA |
+| UGF | ss_cold, as built, 3 sigma low | 16.18 MHz | 15 MHz | 1.18 MHz |
 | Gain | fs_hot, as built, 3 sigma high | 71.9 dB | 70 dB | 1.9 dB |
-| Phase margin, Rz gm6 20% either way | ff_hot, as built, 3 sigma high | 68.3 deg | 68 deg | 0.3 deg |
-| Rz gm6 at 3 sigma of mismatch | ss_cold, as built, 3 sigma low | 16.6% | 20% | 3.4% |
+| Phase margin, Rz gm6 20% either way | ff_hot, as built, 3 sigma high | 69.0 deg | 68 deg | 1.0 deg |
+| Rz gm6 at 3 sigma of mismatch | ss_cold, as built | 14.0% | 15% | 1.0% |
 | Noise at 100 kHz | fs_hot, as simulated, 3 sigma low | 21.2 nV/rtHz | 25 nV/rtHz | 3.8 nV/rtHz |
 | Noise at 1 kHz (stretch) | ff_hot, as built, 3 sigma high | 84.3 nV/rtHz | 100 nV/rtHz | 15.7 nV/rtHz |
 | Offset, mean and 3 sigma | fs_cold, as built, 3 sigma low | 4.08 mV | 6 mV | 1.92 mV |
 | VSD1 and VSD2 | fs_hot, as simulated, 3 sigma low | 0.494 V | 0.3 V | 0.194 V |
-| M12 above VSDsat12 + 0.1 V | fs_hot, as built, 3 sigma high | 0.136 V | 0 V | 0.136 V |
+| M12 above VSDsat12 + 0.1 V | fs_hot, as built, 3 sigma high | 0.143 V | 0 V | 0.143 V |
 | M5 above VSDsat5 + 0.1 V | sf_cold, as simulated, 3 sigma high | 0.055 V | 0 V | 0.055 V |
 | nb above the trip point + 50 mV | fs_cold, as built, 3 sigma low | 49 mV | 30 mV | 19 mV |
 | I5 at 3 sigma | ss_cold, as built | 8.0% | 10% | 2.0% |
-| Gate, MiM and body area (stretch) | | 4851 um2 | 30000 um2 | 25149 um2 |
+| Gate, MiM and body area (stretch) | | 5118 um2 | 30000 um2 | 24882 um2 |
 
 The same run's check in ngspice, reference nominal, against the model as simulated:
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Supply (uA) | Noise 100 kHz (nV/rtHz) |
 |---|---|---|---|---|---|
-| tt | 73.6 / 73.6 | 24.76 / 24.77 | 82.2 / 82.1 | 156.7 / 156.8 | 17.18 / 17.14 |
-| ss_hot | 73.7 / 73.7 | 23.48 / 23.45 | 84.7 / 84.7 | 179.0 / 178.7 | 20.77 / 20.75 |
-| ss_cold | 73.1 / 73.1 | 20.53 / 20.54 | 87.4 / 87.4 | 107.6 / 107.8 | 14.84 / 14.79 |
-| ff_hot | 72.9 / 72.9 | 32.23 / 32.26 | 74.4 / 74.4 | 247.2 / 247.0 | 19.57 / 19.56 |
-| ff_cold | 73.2 / 73.2 | 28.93 / 28.98 | 77.1 / 77.1 | 149.7 / 149.6 | 13.94 / 13.92 |
-| sf_hot | 73.7 / 73.7 | 27.76 / 27.78 | 79.6 / 79.6 | 207.1 / 206.8 | 19.68 / 19.66 |
-| sf_cold | 73.2 / 73.2 | 24.28 / 24.28 | 82.3 / 82.2 | 124.8 / 124.7 | 14.08 / 14.02 |
-| fs_hot | 72.2 / 72.2 | 26.23 / 26.20 | 80.4 / 80.4 | 208.4 / 208.1 | 20.88 / 20.86 |
-| fs_cold | 72.9 / 72.9 | 23.49 / 23.48 | 82.9 / 82.9 | 125.9 / 125.6 | 14.93 / 14.88 |
+| tt | 73.6 / 73.6 | 24.73 / 24.71 | 88.2 / 88.2 | 165.4 / 165.5 | 17.18 / 17.14 |
+| ss_hot | 73.7 / 73.7 | 24.12 / 24.07 | 89.6 / 89.6 | 188.9 / 188.6 | 20.77 / 20.75 |
+| ss_cold | 73.1 / 73.1 | 20.79 / 20.78 | 93.3 / 93.3 | 113.6 / 113.8 | 14.84 / 14.79 |
+| ff_hot | 72.9 / 72.9 | 32.25 / 32.27 | 80.2 / 80.2 | 260.9 / 260.7 | 19.57 / 19.56 |
+| ff_cold | 73.2 / 73.2 | 28.55 / 28.62 | 83.6 / 83.6 | 158.0 / 157.8 | 13.94 / 13.92 |
+| sf_hot | 73.7 / 73.7 | 28.11 / 28.13 | 85.0 / 84.9 | 218.6 / 218.2 | 19.68 / 19.66 |
+| sf_cold | 73.2 / 73.2 | 24.18 / 24.16 | 88.6 / 88.5 | 131.7 / 131.6 | 14.08 / 14.02 |
+| fs_hot | 72.2 / 72.2 | 26.47 / 26.43 | 85.9 / 85.9 | 219.9 / 219.6 | 20.88 / 20.86 |
+| fs_cold | 72.9 / 72.9 | 23.44 / 23.45 | 89.2 / 89.2 | 132.9 / 132.6 | 14.93 / 14.88 |
 
-The least phase margin in ngspice less the model's loss with Rz 20% either way is 71.3 deg.
+The least phase margin in ngspice less the model's loss with Rz 20% either way is 73.0 deg.
 
-The pair's n-well stays on vdd, where the first cut puts it. With the same devices and the n-well on the tail, M5 would gain headroom (0.156 V against 0.061 V above VSDsat5 + 0.1 V, at sf -40 C against sf 125 C) and VSD1 and VSD2 would fall to 0.342 V at fs 125 C, both within their budgets, so neither phase had a reason to move it. A pfet_01v8_lvt Rz is refused at this sizing with its gate 0.586 V below the 0.2 V that a replica can hold, at sf -40 C.
+The pair's n-well stays on vdd, where the first cut puts it. With the same devices and the n-well on the tail, M5 would gain headroom (0.156 V against 0.061 V above VSDsat5 + 0.1 V, at sf -40 C against sf 125 C) and VSD1 and VSD2 would fall to 0.342 V at fs 125 C, both within their budgets, so neither phase had a reason to move it. A pfet_01v8_lvt Rz is refused at this sizing with its gate 0.577 V below the 0.2 V that a replica can hold, at sf -40 C.
 
 The check above is the sizer's own; signoff's benches (see Benches) run the same netlist. `tests/sizer.rs` holds the model's first stage to ngspice at tt, and `tests/loop_model.rs` holds its loop at every corner.
 
@@ -375,7 +375,7 @@ The model from the tables, as simulated with the reference nominal, is then held
 
 Over the 27 points the phase margin is within 0.1 deg, the UGF within 0.4% and the DC gain within 0.4% (0.04 dB). Before the whole charge matrix, the junctions and M9's own gate node were in the model, the same kind of run put the model's phase margin 7 to 17 deg above ngspice on the sizing of that time (91.9 against 81.1 deg at tt). Finding P2 of the *Design review of the first plan* (section *Review of the sizer and loop-model change*) traces most of it to the source row of the charge matrix, which five capacitances cannot give.
 
-On the committed sizing (the run of `cargo test --release --test sizer hand_check -- --nocapture` on 2026-12-26), Rz gm6 comes out at 4.95 at tt, which puts the zero of Rz and Cc at 23.3 MHz, 1.12 times gm1 / (2 pi Cc) (20.8 MHz). The zero lifts the crossing, so the model's UGF at tt (24.9 MHz) is 19.6% above gm1 / (2 pi Cc), and the model's phase margin at tt is 82.1 deg. With Rz = 1/gm6 the same network crosses at 17.7 MHz, 14.98% below gm1 / (2 pi Cc), as the output pole would have it. `tests/sizer.rs` checks the second figure within 15%, which it now just meets, and lists the first as the miss `miss:sizer:hand_ugf`. A zero this close to the crossing can leave a slow pole-zero pair in the step response, which the step bench will show.
+On the committed sizing (the run of `cargo test --release --test sizer hand_check -- --nocapture` on 2026-12-26), Rz gm6 comes out at 5.26 at tt, which puts the zero of Rz and Cc at 18.9 MHz, 1.04 times gm1 / (2 pi Cc) (18.1 MHz). The zero lifts the crossing, so the model's UGF at tt (24.8 MHz) is 37.2% above gm1 / (2 pi Cc), and the model's phase margin at tt is 88.2 deg. With Rz = 1/gm6 the same network crosses at 15.8 MHz, 12.6% below gm1 / (2 pi Cc), as the output pole would have it. `tests/sizer.rs` checks the second figure within 15% and lists the first as the miss `miss:sizer:hand_ugf`. A zero this close to the crossing can leave a slow pole-zero pair in the step response, which the step bench will show.
 
 ### The check in ngspice
 
@@ -390,20 +390,22 @@ On the committed sizing, the run of `cargo test --release --test check -- --noca
 
 ### The replica's mismatch
 
-Rz is M9 in triode close to its threshold, and its gate comes from M10 and M11, so every millivolt of mismatch between M10 and M6, or between M11 and M9, moves Rz by a few percent. Because the zero of Rz and Cc sits near the crossing, Rz moves the UGF as well. The first sign-off runs of the two mismatch rows, on the sizing before (commit e5f1c5a, with M10, M11 and M12 of one finger each), gave a UGF at ss -40 C from 14.1 to 31.7 MHz over 40 samples, 6.8 MHz at 3 sigma below the mean against the row's 15 MHz. The phase margin moved the other way, from 68.6 to 91 deg. In a one-off reading of those runs' decks with M9's conductance printed, the sum over M9's fingers spread by 14.9% sigma at ss -40 C and by 12.0% at tt.
+Rz is M9 in triode close to its threshold, and its gate comes from M10 and M11, so every millivolt of mismatch between M10 and M6, or between M11 and M9, moves Rz by a few percent. Because the zero of Rz and Cc sits near the crossing, Rz moves the UGF as well, by about one and a half times as much. The first sign-off runs of the two mismatch rows, on the sizing before (commit e5f1c5a, with M10, M11 and M12 of one finger each), gave a UGF at ss -40 C from 14.1 to 31.7 MHz over 40 samples, 6.8 MHz at 3 sigma below the mean against the row's 15 MHz. The phase margin moved the other way, from 68.6 to 91 deg. In a one-off reading of those runs' decks with M9's conductance printed, the sum over M9's fingers spread by 14.9% sigma at ss -40 C and by 12.0% at tt.
 
-The sizer now predicts the sigma of ln(Rz gm6) from mismatch. M6, M9, M10 and M11 are each moved by their own sigma from the mismatch table and the replica is solved again, and M7 and M12 are moved through the whole bias solve, because they move I7 against I12. It holds 3 sigma within 20% at every corner, the spread that the phase-margin aim already allows for, and M12 (with M10 and M11 after it) is the change that mends it. `tests/replica.rs` holds the prediction to 40 fixed-seed samples of the whole op-amp at tt and ss -40 C within 30%. In its run of 2026-12-26 (`cargo test --release --test replica -- --nocapture`) it gave 3.85% against 3.58% at tt and 5.15% against 5.10% at ss -40 C on the committed sizing. On the sizing before, it gave 9.42% against 9.51% and 11.76% against 12.20%.
+The sizer now predicts the sigma of ln(Rz gm6) from mismatch at each corner and model with the reference nominal. M6, M7, M9, M10, M11 and M12 are each moved by their own sigma from the mismatch table, and the second stage and the replica are solved again from M8's gate. M7 and M12 count because they move I7 against I12, which the replica needs in a fixed ratio. It holds 3 sigma within 15% at every corner, inside the 20% that the phase-margin aim allows, so that the UGF row keeps some margin at 3 sigma. M12 (with M10 and M11 after it) is the change that mends it. `tests/replica.rs` holds the prediction to 40 fixed-seed samples of the whole op-amp at tt and ss -40 C within 30%. In its run of 2026-12-26 (`cargo test --release --test replica -- --nocapture`) it gave 3.35% against 3.20% at tt and 4.45% against 4.77% at ss -40 C on the committed sizing. On the sizing before, it gave 9.42% against 9.51% and 11.76% against 12.20%.
 
-These were the attempts:
+These were the attempts, each sized by `avenull size` on the locked specification and, where sized, run through the two mismatch rows by `signoff run signoff/opamp.toml --only spec` on 2026-12-26:
 
 | Attempt | Outcome |
 |---|---|
 | Also hold the UGF aim with Rz 20% low (reference nominal) | refused after 7 steps: UGF with Rz low 15.20 MHz at ss -40 C against the aim of 15.75 MHz; taken out, and the figure stays in `design/predictions.csv` as `budget:ugf_rz_low` |
-| The replica budget alone | sized, with M12 of 5 fingers and M10 and M11 of 3 |
+| The spread with I12 held for M6, M9, M10 and M11 and from whole bias solves for M7 and M12, at every reference state, held at 20% | sized at 333.6 uA (M12 of 5 fingers, M10 and M11 of 3); UGF row 16.47 MHz at 3 sigma |
 | The first cut sets M12 from the budget before the search | the same sizing; taken out |
 | Twelve trim leaders in place of four | the same sizing; taken out |
+| The spread from the second stage and replica alone, once a corner and model, held at 20% | sized at 322.9 uA (M12 of 3, M10 and M11 of 2); UGF row 15.06 MHz at 3 sigma, 0.06 MHz from the row |
+| The same, held at 15% | the committed sizing, at 352.0 uA (M12 of 8, M10 and M11 of 5); UGF row 16.34 MHz at 3 sigma |
 
-On the committed sizing the UGF mismatch row holds on the schematic, at 16.47 MHz at 3 sigma below a mean of 20.43 MHz (signoff's run of 2026-12-26). The cost is current. The search takes a different path from the start, and the trim phase finds no single change or pair of changes that lowers the supply with every aim held (the phase margin keeps only 0.3 deg above its aim at ff 125 C). So the supply at ff 125 C as built, 3 sigma high, is 333.6 uA against 230.6 uA before, and 247 uA against 174 uA in ngspice.
+The spread is taken once a corner and model because the whole bias solves made an evaluation of every corner about 60% slower, against 20% now. The cost of the budget is current. The supply at ff 125 C as built, 3 sigma high, is 352.0 uA against 230.6 uA before, and 261 uA against 174 uA in ngspice, of which M12's branch takes about 36 uA. The search also ends on a larger first stage and second stage than before, and the trim phase finds no single change or pair of changes that lowers the supply with every aim held.
 
 ### The family of specifications
 
