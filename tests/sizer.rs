@@ -9,9 +9,9 @@ use avenull::design::Design;
 use avenull::equations::stage;
 use avenull::sizer::bias::{Budget, Current, RbModel, Tables, I5_BUDGET};
 use avenull::sizer::output::NOT_PREDICTED;
-use avenull::sizer::predict::{self, Prediction, Reference, PAIR_HEADROOM, PM_BUDGET};
+use avenull::sizer::predict::{Prediction, Reference, PAIR_HEADROOM, PM_BUDGET};
 use avenull::sizer::first_cut::first_cut;
-use avenull::sizer::merit::{worsts, Aims, Worst};
+use avenull::sizer::merit::{worsts, Aims};
 use avenull::sizer::search::{worst_of, Corners};
 use avenull::spec::{Row, Specification};
 use common::{figure, pending_lists, root, run_ngspice, work_folder};
@@ -395,35 +395,5 @@ fn aims_take_the_worse_of_the_two_models() {
         assert_eq!(worst.model, model, "{what}");
         assert!((worst.value - scale * greatest(model, figure)).abs() < 1e-9);
         assert!(greatest(model, figure) > greatest(other, figure));
-    }
-}
-
-#[test]
-fn replica_budget_just_past_its_limit_fails() {
-    let spec = locked();
-    let design = Design::load(&design_folder().join("opamp.toml")).unwrap();
-    let tables = Tables::open(&tables_folder()).unwrap();
-    let corners = Corners::open(&spec, &tables, &design).unwrap();
-    let (budgets, both) = corners.evaluate_both(&design, 4).unwrap();
-    let aims = Aims::new(&spec).unwrap();
-    let limit = predict::RZ_MISMATCH / 3.0;
-
-    // every corner just inside, then one just past, in both orders of the list
-    let mut inside = both.clone();
-    for p in &mut inside {
-        p.rz_sigma = 0.999 * limit;
-    }
-    let rz = |list: &[Worst]| list.iter().find(|w| w.what == "Rz 3 sigma").unwrap().clone();
-    assert!(!rz(&worsts(&aims, &inside, &budgets)).fails());
-    for reversed in [false, true] {
-        let mut past = inside.clone();
-        past[5].rz_sigma = 1.001 * limit;
-        let corner = past[5].corner.clone();
-        if reversed {
-            past.reverse();
-        }
-        let worst = rz(&worsts(&aims, &past, &budgets));
-        assert!(worst.fails(), "{}", worst.describe());
-        assert_eq!(worst.corner, corner);
     }
 }

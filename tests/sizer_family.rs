@@ -6,6 +6,8 @@ mod common;
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
 use std::time::Instant;
 
 use avenull::sizer::check::{self, Simulated};
@@ -39,6 +41,8 @@ const FAMILY: [(&str, Expected); 9] = [
     ("past_supply", Expected::Refused(&["supply"])),
     ("past_ugf", Expected::Refused(&["supply"])),
 ];
+
+const MEMBERS_AT_ONCE: usize = 3;
 
 const PM_BAR_DEG: f64 = 3.0;
 const RATIO_BAR: f64 = 0.05;
@@ -101,7 +105,7 @@ fn refusal(stderr: &str) -> Option<(String, String)> {
 }
 
 /// Runs the binary on `spec` into `out`, which must be empty.
-fn size(name: &str, spec: &Path, out: &Path) -> Outcome {
+fn size(name: &str, spec: &Path, out: &Path, jobs: usize) -> Outcome {
     let start = Instant::now();
     let output = Command::new(env!("CARGO_BIN_EXE_avenull"))
         .arg("size")
@@ -113,7 +117,7 @@ fn size(name: &str, spec: &Path, out: &Path) -> Outcome {
         .arg("--tables")
         .arg(root().join("tests/cases"))
         .arg("--jobs")
-        .arg(std::thread::available_parallelism().map_or(1, usize::from).to_string())
+        .arg(jobs.to_string())
         .output()
         .unwrap();
     let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
@@ -231,12 +235,31 @@ fn spec_path(name: &str) -> PathBuf {
 #[test]
 fn every_member_of_the_family() {
     let start = Instant::now();
+
+    // A sizing keeps its cores busy only part of the time, so MEMBERS_AT_ONCE
+    // members run side by side on a share of the cores each.
+    let cores = std::thread::available_parallelism().map_or(1, usize::from);
+    let jobs = cores.div_ceil(MEMBERS_AT_ONCE);
+    let next = AtomicUsize::new(0);
+    let outcomes: Mutex<Vec<Option<Outcome>>> = Mutex::new(FAMILY.iter().map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for _ in 0..MEMBERS_AT_ONCE {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some((name, _)) = FAMILY.get(index) else { break };
+                let outcome = size(name, &spec_path(name), &work_folder(&format!("family_{name}")), jobs);
+                outcomes.lock().unwrap()[index] = Some(outcome);
+            });
+        }
+    });
+    let outcomes = outcomes.into_inner().unwrap();
+
     let mut lines = Vec::new();
     let mut problems = Vec::new();
-    for (name, expected) in FAMILY {
+    for ((name, expected), outcome) in FAMILY.into_iter().zip(outcomes) {
         let spec = Specification::load(&spec_path(name)).unwrap();
-        let out = work_folder(&format!("family_{name}"));
-        let outcome = size(name, &spec_path(name), &out);
+        let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("family_{name}"));
+        let outcome = outcome.unwrap_or_else(|| panic!("{name}: its sizing did not run"));
         let mut line = Line { member: name, outcome: outcome.describe(), supply: dash(), least_pm: dash(), least_ugf: dash(), pm_apart: dash() };
 
         let mut misses = Vec::new();

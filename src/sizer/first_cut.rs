@@ -568,8 +568,7 @@ fn fingers_for(table_point: Point, current: f64) -> f64 {
 }
 
 /// The derived counts: the mirror and M10 at VGS6 at the nominal corner, so
-/// that M4 sits at the VDS of M3 and M10 copies VGS6, M11 as many fingers as
-/// M10, and M9 for the Rz gm6 aim.
+/// that M4 sits at the VDS of M3 and M10 copies VGS6, and M9 for the Rz gm6 aim.
 pub fn derive(choice: &mut Choice, corners: &Corners, rz_gm6: f64) -> Result<()> {
     let nominal = corners.nominal();
     let (design, _) = choice.design()?;
@@ -583,7 +582,6 @@ pub fn derive(choice: &mut Choice, corners: &Corners, rz_gm6: f64) -> Result<()>
     let m10_table = nominal.gmid(design.bias.m10.kind())?;
     let at = m10_table.lookup_vgs(vgs6, choice.m6_l, vgs6, 0.0)?;
     choice.m10 = fingers_for(at, point.i12).round().max(1.0) as u32;
-    choice.m11 = choice.m10;
 
     // Rz goes as 1/W9 at a fixed gate
     let (design, _) = choice.design()?;

@@ -139,7 +139,6 @@ pub fn worsts(aims: &Aims, predictions: &[Prediction], budgets: &[Budget]) -> Ve
     push("offset", false, "mV", &|p| p.offset_worst() * 1e3, &|v| OFFSET_AIM * offset_max - v, aims.offset.stretch);
     let gain_min = aims.gain.min.unwrap_or_default();
     push("gain", true, "dB", &|p| p.gain_db(), &|v| v - gain_min - GAIN_AIM_DB, aims.gain.stretch);
-    push("Rz 3 sigma", false, "%", &|p| 300.0 * p.rz_sigma, &|v| 100.0 * predict::RZ_MISMATCH - v, false);
     let pm_aim = aims.pm_aim();
     push("pm", true, "deg", &|p| p.pm_spread_deg, &|v| v - pm_aim, aims.pm.stretch);
     let supply_max = aims.supply_max();

@@ -241,15 +241,13 @@ impl Move {
                 Some(format!("reference {way}: RB {} um long, MS2 {} fingers", um(c.rb_l), c.ms2))
             }
             Move::ReplicaUp => {
-                c.m12 = up_to(c.m12 as f64 * 1.5, 1);
-                Some(format!("M12 to {} fingers, M10 and M11 with it", c.m12))
+                c.m12 += 1.max(c.m12 / 4);
+                Some(format!("M12 to {} fingers", c.m12))
             }
             Move::ReplicaDown => {
-                let m12 = down_to(c.m12 as f64 / 1.5, 1)?;
-                (m12 < c.m12).then(|| {
-                    c.m12 = m12;
-                    format!("M12 to {} fingers, M10 and M11 with it", c.m12)
-                })
+                let m12 = c.m12.checked_sub(1.max(c.m12 / 5)).filter(|&m| m >= 1)?;
+                c.m12 = m12;
+                Some(format!("M12 to {} fingers", c.m12))
             }
             Move::StartupWider => {
                 c.ms2 = up_to(c.ms2 as f64 * 1.5, 1);

@@ -25,7 +25,7 @@ struct Figure {
     value: fn(&Prediction) -> f64,
 }
 
-const FIGURES: [Figure; 15] = [
+const FIGURES: [Figure; 13] = [
     Figure { name: "gain", unit: "dB", value: |p| p.gain_db() },
     Figure { name: "ugf", unit: "MHz", value: |p| p.figures.ugf_hz / 1e6 },
     Figure { name: "pm", unit: "deg", value: |p| p.figures.pm_deg },
@@ -35,8 +35,6 @@ const FIGURES: [Figure; 15] = [
     Figure { name: "supply", unit: "uA", value: |p| p.bias.supply * 1e6 },
     Figure { name: "slew", unit: "V/us", value: |p| p.slew / 1e6 },
     Figure { name: "budget:pm_rz_spread", unit: "deg", value: |p| p.pm_spread_deg },
-    Figure { name: "budget:ugf_rz_low", unit: "MHz", value: |p| p.ugf_low_rz_hz / 1e6 },
-    Figure { name: "budget:rz_3sigma", unit: "%", value: |p| 300.0 * p.rz_sigma },
     Figure { name: "budget:pair_headroom", unit: "V", value: |p| p.pair_headroom() },
     Figure { name: "budget:tail_headroom", unit: "V", value: |p| p.tail_headroom_margin() },
     Figure { name: "budget:m12_headroom", unit: "V", value: |p| p.bias.headroom12_margin() },
@@ -176,6 +174,17 @@ pub fn summary(spec: &Specification, sizing: &Sizing, corners: &[&str]) -> Strin
     for line in budget_lines(spec, d, &both, &sizing.budgets) {
         writeln!(w, "{line}").unwrap();
     }
+    let spread = &sizing.rz_spread;
+    writeln!(
+        w,
+        "| Rz gm6 at 3 sigma of mismatch | {} | {} | nominal | {:.2} % | {:.0} % | {:.2} % |",
+        spread.corner,
+        spread.model.name(),
+        100.0 * spread.three_sigma,
+        100.0 * RZ_MISMATCH,
+        100.0 * (RZ_MISMATCH - spread.three_sigma)
+    )
+    .unwrap();
 
     writeln!(w, "\nPredictions, reference nominal (3 sigma low to high).\n").unwrap();
     writeln!(w, "| Corner | Model | Gain (dB) | UGF (MHz) | PM (deg) | PM, Rz 20% (deg) | Noise 1 kHz | Noise 100 kHz | Offset (mV) | Supply (uA) | Rz gm6 |").unwrap();
@@ -270,7 +279,6 @@ pub fn budget_lines(spec: &Specification, design: &Design, predictions: &[Predic
         line("gain", true, |p| p.gain_db(), r, "dB");
     }
     line("phase margin, Rz gm6 20% either way", true, |p| p.pm_spread_deg, PM_BUDGET, "deg");
-    line("Rz gm6 at 3 sigma of the replica's mismatch", false, |p| 300.0 * p.rz_sigma, 100.0 * RZ_MISMATCH, "%");
     if let Some(r) = row("noise_100k").and_then(|r| r.max) {
         line("noise at 100 kHz", false, |p| p.en_100k * 1e9, r, "nV/rtHz");
     }

@@ -73,10 +73,6 @@ pub struct Prediction {
     pub figures: LoopFigures,
     /// Least phase margin with Rz moved by RZ_SPREAD either way (deg)
     pub pm_spread_deg: f64,
-    /// UGF with Rz RZ_SPREAD low, where the zero lifts the crossing least (Hz)
-    pub ugf_low_rz_hz: f64,
-    /// Relative sigma of Rz gm6 from the replica's threshold mismatch
-    pub rz_sigma: f64,
     /// Input-referred noise densities (V/rtHz)
     pub en_1k: f64,
     pub en_100k: f64,
@@ -124,15 +120,13 @@ pub fn reference_shifts(spread: &Budget) -> [Shifts; 3] {
     Reference::ALL.map(|reference| Shifts::along(spread, Current::I5, reference.sigmas()))
 }
 
-/// The amplifier at the three reference states given by `shifts`, nominal
-/// first. The spread of Rz gm6 is the nominal state's in all three.
+/// The amplifier at the three reference states given by `shifts`.
 pub fn shifted(design: &Design, tables: &Tables, corner: &CornerTables, model: RbModel, shifts: &[Shifts; 3]) -> Result<Vec<Prediction>> {
-    let mut predictions: Vec<Prediction> = Vec::new();
-    for (&reference, shifts) in Reference::ALL.iter().zip(shifts) {
-        let spread = predictions.first().map(|nominal| nominal.rz_sigma);
-        predictions.push(amplifier(design, &tables.mismatch, corner, model, reference, shifts, spread)?);
-    }
-    Ok(predictions)
+    Reference::ALL
+        .iter()
+        .zip(shifts)
+        .map(|(&reference, shifts)| amplifier(design, &tables.mismatch, corner, model, reference, shifts))
+        .collect()
 }
 
 /// Relative sigma of Rz gm6 from mismatch at one corner, the reference nominal.
@@ -141,9 +135,7 @@ pub fn rz_spread(design: &Design, mismatch: &Mismatch, tables: &CornerTables, mo
     rz_sigma(design, mismatch, tables, &point)
 }
 
-/// The amplifier at one corner and one set of mismatch shifts in the bias
-/// circuit. The spread of Rz gm6 is taken at this point unless `rz_spread`
-/// gives it.
+/// The amplifier at one corner and one set of mismatch shifts in the bias circuit.
 pub fn amplifier(
     design: &Design,
     mismatch: &Mismatch,
@@ -151,7 +143,6 @@ pub fn amplifier(
     model: RbModel,
     reference: Reference,
     shifts: &Shifts,
-    rz_spread: Option<f64>,
 ) -> Result<Prediction> {
     let corner = &tables.corner;
     let (vdd, vcm) = (corner.vdd, corner.vcm);
@@ -246,18 +237,9 @@ pub fn amplifier(
     };
     let figures = amplifier.analyse()?;
     let mut pm_spread_deg = figures.pm_deg;
-    let mut ugf_low_rz_hz = figures.ugf_hz;
     for scale in [1.0 - RZ_SPREAD, 1.0 + RZ_SPREAD] {
-        let moved = amplifier.with_rz_scale(scale)?.analyse()?;
-        pm_spread_deg = pm_spread_deg.min(moved.pm_deg);
-        if scale < 1.0 {
-            ugf_low_rz_hz = moved.ugf_hz;
-        }
+        pm_spread_deg = pm_spread_deg.min(amplifier.with_rz_scale(scale)?.analyse()?.pm_deg);
     }
-    let rz_sigma = match rz_spread {
-        Some(spread) => spread,
-        None => rz_sigma(design, mismatch, tables, &point)?,
-    };
 
     let noise = |density: fn(&Point) -> f64| stage::input_noise_v_per_rthz(density(&p2) * w1, density(&p3) * w3, gm1);
     let en_1k = noise(|p| p.sid_1k)?;
@@ -284,8 +266,6 @@ pub fn amplifier(
         amplifier,
         figures,
         pm_spread_deg,
-        ugf_low_rz_hz,
-        rz_sigma,
         en_1k,
         en_100k,
         offset_systematic,

@@ -49,6 +49,9 @@ const TRIM_LEADERS: usize = 4;
 /// A trim must take this much off the supply or the area to be taken.
 const TRIM_GAIN: f64 = 0.005;
 
+/// The third phase's limit
+const REPLICA_STEPS: usize = 12;
+
 /// The models that every aim is held on.
 const MODELS: [RbModel; 2] = [RbModel::AsBuilt, RbModel::AsSimulated];
 
@@ -70,6 +73,31 @@ pub struct Sizing {
     pub checked: Vec<Simulated>,
     /// Stretch rows that the sizing misses
     pub stretch_misses: Vec<Worst>,
+    /// The widest 3-sigma spread of Rz gm6 from mismatch over the corners and models
+    pub rz_spread: Spread,
+}
+
+/// 3 sigma of Rz gm6 from mismatch at one corner and model, as a fraction.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Spread {
+    pub corner: String,
+    pub model: RbModel,
+    pub three_sigma: f64,
+}
+
+impl Spread {
+    pub fn holds(&self) -> bool {
+        self.three_sigma <= predict::RZ_MISMATCH
+    }
+
+    pub fn describe(&self) -> String {
+        format!("3 sigma of Rz gm6 {:.1}% at {} ({})", 100.0 * self.three_sigma, self.corner, self.model.name())
+    }
+}
+
+/// The widest of `spreads`.
+pub fn widest(spreads: &[Spread]) -> Option<&Spread> {
+    worst_of(spreads, false, |s| s.three_sigma)
 }
 
 /// The corners' tables, opened once for the topology's devices.
@@ -129,22 +157,24 @@ impl<'t> Corners<'t> {
         let one = |choice: &Choice| -> Option<Vec<Worst>> {
             let (design, _) = choice.design().ok()?;
             let mut predictions = Vec::new();
-            let mut spreads: Vec<(&str, RbModel, f64)> = Vec::new();
             for (ct, model, reference, shifts) in &tasks {
-                let name = ct.corner.name.as_str();
-                let spread = match spreads.iter().find(|(n, m, _)| *n == name && m == model) {
-                    Some(&(_, _, spread)) => spread,
-                    None => {
-                        let spread = predict::rz_spread(&design, &self.tables.mismatch, ct, *model).ok()?;
-                        spreads.push((name, *model, spread));
-                        spread
-                    }
-                };
-                predictions.push(predict::amplifier(&design, &self.tables.mismatch, ct, *model, *reference, shifts, Some(spread)).ok()?);
+                predictions.push(predict::amplifier(&design, &self.tables.mismatch, ct, *model, *reference, shifts).ok()?);
             }
             Some(worsts(aims, &predictions, budgets))
         };
         parallel_map(candidates, jobs, |(choice, _)| one(choice)).into_iter().map(Option::flatten).collect()
+    }
+
+    /// The widest 3-sigma spread of Rz gm6 over the corners and both models.
+    pub fn rz_spread(&self, design: &Design) -> Result<Spread> {
+        let mut spreads = Vec::new();
+        for ct in &self.list {
+            for model in MODELS {
+                let sigma = predict::rz_spread(design, &self.tables.mismatch, ct, model)?;
+                spreads.push(Spread { corner: ct.corner.name.clone(), model, three_sigma: 3.0 * sigma });
+            }
+        }
+        widest(&spreads).cloned().ok_or_else(|| Error::Query("no corner to read the spread of Rz gm6 at".into()))
     }
 
     /// The nominal corner: tt if the specification has it, else the first.
@@ -242,7 +272,9 @@ pub fn size(spec: &Specification, tables: &Tables, jobs: usize, work: &Path, pro
     let mut rz_gm6 = RZ_GM6_START;
     let mended = mend(State::new(choice, &corners, &aims, jobs)?, &corners, &aims, &mut rz_gm6, jobs, &mut log, progress)?;
     let trimmed = trim(mended, &corners, &aims, rz_gm6, jobs, &mut log, progress)?;
-    let (state, checked) = check_in_ngspice(trimmed, spec, &aims, work, jobs, &mut log, progress)?;
+    let replicated = replica(trimmed, &corners, &aims, jobs, &mut log, progress)?;
+    let (state, checked) = check_in_ngspice(replicated, spec, &aims, work, jobs, &mut log, progress)?;
+    let rz_spread = corners.rz_spread(&state.choice.design()?.0)?;
 
     let stretch_misses: Vec<Worst> = state.worsts.iter().filter(|w| w.stretch && w.fails()).cloned().collect();
     let (design, text) = state.choice.design()?;
@@ -267,7 +299,52 @@ pub fn size(spec: &Specification, tables: &Tables, jobs: usize, work: &Path, pro
         least,
         checked,
         stretch_misses,
+        rz_spread,
     })
+}
+
+/// The third phase: the replica M10 to M12 copied n times over, n = 2, 3
+/// and so on, until 3 sigma of Rz gm6 from mismatch holds RZ_MISMATCH at every
+/// corner and model, while every aim that held still holds. Copies keep every
+/// current density, so VGS10, VGS11, Rz and the loop stay where the search
+/// left them, and the spread of the three falls as one over the root of n. It runs after the search
+/// because the replica's current is a small share of the supply, and as an
+/// aim of the search it turned the search's path for every other figure.
+/// A sizing that cannot afford it stands, and the summary gives the spread.
+#[allow(clippy::too_many_arguments)]
+fn replica(mut held: Vec<State>, corners: &Corners, aims: &Aims, jobs: usize, log: &mut Vec<String>, progress: &dyn Fn(&str)) -> Result<Vec<State>> {
+    let base = held.last().expect("the phase starts from a sizing").choice.clone();
+    for step in 1..=REPLICA_STEPS {
+        let state = held.last().expect("the phase starts from a sizing");
+        let spread = corners.rz_spread(&state.choice.design()?.0)?;
+        progress(&format!("size: replica {step} of {REPLICA_STEPS}: {}", spread.describe()));
+        if spread.holds() {
+            log.push(format!("replica: {}, within {:.0}%", spread.describe(), 100.0 * predict::RZ_MISMATCH));
+            return Ok(held);
+        }
+
+        let copies = step as u32 + 1;
+        let mut choice = state.choice.clone();
+        (choice.m10, choice.m11, choice.m12) = (copies * base.m10, copies * base.m11, copies * base.m12);
+        let what = format!("the replica {copies} times over: M10 {}, M11 {} and M12 {} fingers", choice.m10, choice.m11, choice.m12);
+        let next = match State::new(choice, corners, aims, jobs) {
+            Ok(next) if keeps(&next.worsts, &state.worsts) => next,
+            Ok(next) => {
+                let failing = next.worsts.iter().find(|w| w.fails()).map_or(String::new(), |w| w.describe());
+                log.push(format!("replica {step}: {what} fails {failing}, so the sizing stays with {}", spread.describe()));
+                return Ok(held);
+            }
+            Err(error) => {
+                log.push(format!("replica {step}: {what} leaves the tables ({error}), so the sizing stays with {}", spread.describe()));
+                return Ok(held);
+            }
+        };
+        log.push(format!("replica {step}: {what}, supply {:.1} uA", next.supply()));
+        progress(&format!("size: replica: {what}"));
+        held.push(next);
+    }
+    log.push(format!("replica: stopped after {REPLICA_STEPS} steps"));
+    Ok(held)
 }
 
 /// The worst failing binding figures as one line.
@@ -677,6 +754,22 @@ fn refusal(worst: &Worst, steps: usize) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn replica_spread_just_past_its_limit_fails() {
+        let at = |three_sigma: f64| Spread { corner: "ss_cold".into(), model: RbModel::AsBuilt, three_sigma };
+        assert!(at(0.999 * predict::RZ_MISMATCH).holds());
+        assert!(!at(1.001 * predict::RZ_MISMATCH).holds());
+    }
+
+    #[test]
+    fn widest_spread_in_both_orders() {
+        let spread = |corner: &str, three_sigma: f64| Spread { corner: corner.into(), model: RbModel::AsSimulated, three_sigma };
+        for list in [vec![spread("tt", 0.10), spread("ss_cold", 0.20), spread("ff_hot", 0.05)], vec![spread("ff_hot", 0.05), spread("ss_cold", 0.20), spread("tt", 0.10)]] {
+            assert_eq!(widest(&list).unwrap().corner, "ss_cold");
+        }
+        assert!(widest(&[]).is_none());
+    }
 
     fn worst(what: &str, value: f64, unit: &'static str, margin: f64, stretch: bool) -> Worst {
         Worst { what: what.into(), corner: "tt".into(), model: RbModel::AsBuilt, reference: Reference::Nominal, value, unit, margin, stretch }
