@@ -39,9 +39,9 @@ Findings
        2 um output-stage length.
      - ``tests/sizer.rs`` holds the committed sizing's VSD1 and VSD2 at
        0.3 V or more in the sizer's model at every corner with the reference
-       nominal and 3 sigma either way (least 0.494 V at fs 125 C), and gain
+       nominal and 3 sigma either way (least 0.470 V at fs 125 C), and gain
        at 70 dB or more. The ``op`` bench holds the schematic to the own row
-       ``pair_headroom`` (0.25 V or more) at every corner, least 0.495 V at
+       ``pair_headroom`` (0.25 V or more) at every corner, least 0.472 V at
        fs 125 C. Not built yet: that row on the extracted netlist.
    * - L2
      - At fs -40 C the gate of M9 reaches 1.62 V and leaves M12 0.18 V, so Rz
@@ -50,11 +50,11 @@ Findings
      - M6 and M10 at a low current density, and the sizer holds vdd minus the
        gate of M9 at VSDsat12 + 0.1 V.
      - ``avenull bias`` gives the M12 headroom against VSDsat12 + 0.1 V at
-       every corner, least at fs 125 C (0.603 V against 0.441 V), and
+       every corner, least at fs 125 C (0.610 V against 0.401 V), and
        ``tests/bias.rs`` holds the model's gate of M9 to ngspice within 0.02%
        at tt 27 C, ss -40 C and ff 125 C. The ``op`` bench holds the
        schematic to the own row ``m12_headroom`` (0.2 V or more) at every
-       corner, least 0.507 V at fs -40 C. Not built yet: that row on the
+       corner, least 0.568 V at fs -40 C. Not built yet: that row on the
        extracted netlist.
    * - L3
      - ngspice drops the temperature coefficient of res_xhigh_po, so a real RB
@@ -93,12 +93,12 @@ Findings
        phase-margin model, gm1 sized at ss -40 C.
      - The sizer's model carries the doublet, and ``tests/sizer.rs`` holds
        noise at 100 kHz, UGF and phase margin of the committed sizing at
-       every corner in that model (21.2 nV/rtHz at worst, UGF 16.2 MHz at
+       every corner in that model (20.8 nV/rtHz at worst, UGF 17.5 MHz at
        ss -40 C with the reference 3 sigma low), and holds the model's
        noise at tt to ngspice on the committed pair and mirror within
        0.2%. The ``noise`` and ``loop`` benches hold the schematic to the
-       noise and UGF rows at every corner, at worst 20.88 nV/rtHz at fs
-       125 C and 20.79 MHz at ss -40 C. Not built yet: those rows on the
+       noise and UGF rows at every corner, at worst 21.84 nV/rtHz at fs
+       125 C and 21.57 MHz at ss -40 C. Not built yet: those rows on the
        extracted netlist, and the prediction comparison.
    * - B2
      - Pole cancellation at Rz gm6 = 3.5 leaves 57 to 61 deg at ff 125 C, and a
@@ -107,12 +107,12 @@ Findings
      - One nfet flavour for M3, M4, M6, M9, M10 and M11. Rz gm6 and Cc set from
        the loop for 68 deg with a 20% spread.
      - The sizer sets Rz gm6 from the loop for the best least phase margin
-       with Rz 20% either way (5.26 at tt), and ``tests/sizer.rs`` holds
+       with Rz 20% either way (5.24 at tt), and ``tests/sizer.rs`` holds
        68 deg or more with that spread at every corner in its model.
        ``tests/loop_model.rs`` holds the model's phase margin within 3 deg of
        an AC run of the whole amplifier at every corner (row M1). The
        ``loop`` bench holds the schematic to the pm row at every corner,
-       least 80.2 deg at ff 125 C. Not built yet: the pm row on the
+       least 76.1 deg at ff 125 C. Not built yet: the pm row on the
        extracted netlist, and Rz gm6 from a schematic run in the prediction
        comparison.
    * - B3
@@ -136,7 +136,7 @@ Findings
        VSD and VSB, and ``tests/sizer.rs`` holds it at 70 dB or more at every
        corner and checks it at tt against gm1 gm6 / ((gds2 + gds4)(gds6 +
        gds7)). The ``loop`` bench holds the schematic to the gain row at
-       every corner, least 72.18 dB at fs 125 C. Not built yet: the gain row
+       every corner, least 72.48 dB at fs 125 C. Not built yet: the gain row
        on the extracted netlist, and the prediction comparison.
    * - O2
      - The sizer needs RB and Cc at every corner, and nothing produced them.
@@ -207,7 +207,7 @@ Findings
      - ``tests/bias.rs``: the model's sigma of the reference current and of
        I5 against 200 fixed-seed samples of ``opamp_bias`` with M5 at tt
        27 C and at ss -40 C with RB high, within 25%. With the committed
-       sizes 3 sigma of I5 is 8.0% at ss -40 C, the worst corner.
+       sizes 3 sigma of I5 is 7.8% at ss -40 C, the worst corner.
    * - S1
      - Only the offset bench runs mismatch samples, but a threshold step
        between MB1 and MB2 moves every bias current, and UGF and supply with
@@ -219,16 +219,16 @@ Findings
      - The bias model's 3-sigma budget counts RB's body and head and every
        device on the current's path, and ``tests/bias.rs`` holds its sigma of
        the reference current and of I5 to 200 fixed-seed samples at tt 27 C
-       and ss -40 C within 25% (9.7% at worst). The sizer evaluates every
+       and ss -40 C within 25% (5.3% at worst). The sizer evaluates every
        corner with all parts moved together by 3 sigma of I5 either way and
        holds UGF, supply and the other budgets there. The own rows
        ``supply_mismatch`` (ff 125 C) and ``ugf_mismatch`` (ss -40 C) run
        the supply and loop benches on 40 fixed-seed mismatch samples:
-       274.1 uA and 16.34 MHz at 3 sigma on the schematic. They first
-       showed that the replica's mismatch moves Rz, and the UGF with it,
-       which the sizer now holds as a budget of its own (README, *The
-       replica's mismatch*). Not built yet: the same rows in ``tc_study``,
-       which carries RB's coefficient.
+       195.5 uA and 12.36 MHz at 3 sigma on the schematic. The second
+       misses the row's 15 MHz, because the replica's mismatch moves Rz and
+       the UGF with it (README, *The replica's mismatch*), and stands as a
+       listed miss. Not built yet: the same rows in ``tc_study``, which
+       carries RB's coefficient.
    * - S2
      - The sizer honours RB's coefficient and signoff does not, so a correct
        sizer predicts UGF high at 125 C, by about the 1.27 times of the

@@ -1033,10 +1033,10 @@ mod tests {
 
     #[test]
     fn a_reference_without_an_operating_point_is_an_error() {
-        // about 1.7 Mohm: the core's current would be near 30 nA, below the
+        // about 1.5 Mohm: the core's current would be near 30 nA, below the
         // scan, while I RB at the scan's start stays inside MB2's VSB axis
         let mut design = design();
-        design.bias.rb.segments = 200;
+        design.bias.rb.segments = 150;
         let tables = tables();
         let corner_tables = tables.corner(&design, &corner("tt")).unwrap();
         let message = solve(&design, &corner_tables, RbModel::AsBuilt, &Shifts::default()).unwrap_err().to_string();

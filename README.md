@@ -14,7 +14,7 @@ Geometry comes from `design/opamp.toml`, which the sizer writes. Each cell sits 
 | Cell | Devices (committed sizing) | Drawing | Ports |
 |---|---|---|---|
 | `opamp_pair` | M1, M2: pfet_01v8_lvt, 32 fingers of W/L = 5/2 um each | ABBA over BAAB, one n-well, n-tap ring | `d1 d2 g1 g2 s vdd` (n-well on vdd) |
-| `opamp_mirror` | M3 (diode), M4: nfet_01v8_lvt, 8 fingers of W/L = 5/2 um each | ABBA in one row, p-tap ring | `d3 d4 vss` |
+| `opamp_mirror` | M3 (diode), M4: nfet_01v8_lvt, 6 fingers of W/L = 5/2 um each | ABBA in one row, p-tap ring | `d3 d4 vss` |
 | `opamp_output` | M6, M7, the Rz device M9 and the plates of Cc | not drawn yet | `x out bias_p rz_gate vdd vss` |
 | `opamp_bias` | the reference MB1 to MB5 with RB, the start-up MS1 to MS3, the bias diode M8 and the replica M10 to M12 | not drawn yet | `bias_p rz_gate vdd vss` |
 | `opamp` | the four cells above and the tail source M5 | not drawn yet | `inp inn out vdd vss` |
@@ -66,29 +66,29 @@ On the committed sizing, `signoff run signoff/opamp.toml --only spec` (2026-12-2
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Supply (uA) | Noise 1 kHz (nV/rtHz) | Noise 100 kHz (nV/rtHz) | Pair headroom (V) | M12 headroom (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 73.56 | 24.73 | 88.22 | 165.4 | 63.18 | 17.18 | 0.721 | 0.642 |
-| ss_hot | 73.72 | 24.12 | 89.58 | 188.9 | 71.34 | 20.77 | 0.686 | 0.682 |
-| ss_cold | 73.05 | 20.79 | 93.29 | 113.6 | 52.32 | 14.84 | 0.813 | 0.541 |
-| ff_hot | 72.87 | 32.25 | 80.18 | 260.9 | 78.02 | 19.57 | 0.591 | 0.739 |
-| ff_cold | 73.21 | 28.55 | 83.61 | 158.0 | 55.44 | 13.94 | 0.728 | 0.612 |
-| sf_hot | 73.71 | 28.11 | 84.98 | 218.6 | 72.38 | 19.68 | 0.779 | 0.784 |
-| sf_cold | 73.22 | 24.18 | 88.58 | 131.7 | 52.77 | 14.08 | 0.919 | 0.649 |
-| fs_hot | 72.18 | 26.47 | 85.89 | 219.9 | 76.69 | 20.88 | 0.495 | 0.641 |
-| fs_cold | 72.88 | 23.44 | 89.15 | 132.9 | 55.05 | 14.93 | 0.618 | 0.507 |
+| tt | 73.85 | 23.41 | 83.29 | 117.3 | 68.42 | 18.16 | 0.704 | 0.714 |
+| ss_hot | 74.04 | 22.54 | 83.29 | 135.0 | 77.07 | 21.82 | 0.666 | 0.770 |
+| ss_cold | 73.25 | 21.57 | 86.54 | 80.2 | 57.01 | 15.88 | 0.800 | 0.601 |
+| ff_hot | 73.22 | 27.78 | 76.11 | 184.7 | 83.69 | 20.46 | 0.568 | 0.834 |
+| ff_cold | 73.52 | 26.66 | 80.00 | 110.8 | 59.80 | 14.77 | 0.714 | 0.674 |
+| sf_hot | 74.04 | 24.79 | 80.38 | 155.6 | 78.05 | 20.66 | 0.758 | 0.875 |
+| sf_cold | 73.43 | 23.18 | 84.43 | 92.7 | 57.42 | 15.05 | 0.906 | 0.709 |
+| fs_hot | 72.48 | 24.21 | 80.40 | 156.5 | 82.47 | 21.84 | 0.472 | 0.732 |
+| fs_cold | 73.19 | 23.73 | 83.46 | 93.5 | 59.47 | 15.82 | 0.604 | 0.568 |
 
 Over 40 mismatch samples the same run gave:
 
 | Row | Corner | Mean | Sigma | At 3 sigma | Limit |
 |---|---|---|---|---|---|
-| offset | tt | -0.01 mV | 1.39 mV | -4.17 to +4.15 mV | within 6 mV |
-| supply_mismatch | ff_hot | 260.9 uA | 4.4 uA | 274.1 uA | 400 uA |
-| ugf_mismatch | ss_cold | 20.75 MHz | 1.47 MHz | 16.34 MHz | 15 MHz |
+| offset | tt | +0.06 mV | 1.34 mV | -3.97 to +4.10 mV | within 6 mV |
+| supply_mismatch | ff_hot | 185.1 uA | 3.5 uA | 195.5 uA | 400 uA |
+| ugf_mismatch | ss_cold | 21.66 MHz | 3.10 MHz | 12.36 MHz (a listed miss) | 15 MHz |
 
 The benches are our own measurement, so `tests/bench.rs` runs each in plain ngspice on a stand-in with the same five pins and a known answer (`tests/cases/bench/`). The loop bench on the loop model's linear network (the values of `tests/cases/equations/loop.sp`) must give the UGF within 1%, the phase margin within 1 deg and the gain within 0.1 dB of the Rust loop model, once as it is and once with 1 pF on inn, so that the current run of the probe counts too. On a stand-in whose gain stays at 0.5, and on the ringing network of the loop model's own test, which crosses unity three times, the run must fail and print none of the three figures. The supply bench on 18 kohm from vdd to vss must give 100 uA within 0.1%, and the op bench at tt must agree within 5 mV with VSD of M1, M2 and M12 read from the devices' operating points in a second deck. In the run of `cargo test --release --test bench -- --nocapture` on 2026-12-26 the loop bench gave 21.4734 against 21.4662 MHz and 82.299 against 82.298 deg (79.085 dB both), and 20.9524 against 20.9482 MHz and 78.424 deg both with inn loaded. Note that the bench takes the loop gain as (Tv - 1/Ti)/(1 + (Tv + 2)/Ti), the same value as (Tv Ti - 1)/(Tv + Ti + 2), because Ti is infinite where inn draws no current.
 
 The noise bench runs on 20 kohm in series with inp ahead of an ideal buffer, the stand-in's only noise source, and must give sqrt(4 k T R) at 27 C, 18.21 nV/rtHz, within 2% at 1 kHz and 100 kHz. It must give the same figure when the controlled source's gain is 1, so that the feedback wire brings the closed-loop gain to 0.5 and the output noise to half, because the bench divides by the closed-loop gain. ngspice's inoise_spectrum, referred to vcm, equals that quotient on this stand-in, while the bare output noise reads 9.10 nV/rtHz. On an ideal buffer with no noise source at all the run must fail and print neither figure. The offset bench must read +3 mV and -3 mV, each within 1 uV, from a DC source in series with inp; the buffer's gain there is 1e9, because 1e6 would itself leave 0.6 uV.
 
-Every row holds at every corner. The loop, supply and noise figures equal those of the sizer's own check in `design/check.csv` to the digits shown, because it runs the same netlist.
+The loop, supply and noise figures equal those of the sizer's own check in `design/check.csv` to the digits shown, because it runs the same netlist.
 
 ## Device tables
 
@@ -225,45 +225,45 @@ Every current of the block comes from a constant-gm reference inside it. `opamp_
 | M11 | nfet_01v8_lvt, 1 x 5/1 | rz_gate rz_gate rep vss | sets the gate of M9 |
 | M10 | nfet_01v8_lvt, 1 x 5/0.5 | rep rep vss vss | copies VGS6 at M6's current density |
 
-The sizes are the sizer's. The cell's ports are `bias_p rz_gate vdd vss`. M5 (17 x 5/4), M7 (26 x 5/4), M6 (15 x 5/0.5) and M9 (4 x 5/1) sit outside it. The design file refuses a copy that does not share its master's device and length (M5, M7 and M12 against M8, M10 against M6, M11 against M9, MB5 against MB1), an unequal MB3 and MB4, and K below 2.
+The sizes are the sizer's. The cell's ports are `bias_p rz_gate vdd vss`. M5 (17 x 5/4), M7 (23 x 5/4), M6 (10 x 5/0.5) and M9 (10 x 5/1) sit outside it. The design file refuses a copy that does not share its master's device and length (M5, M7 and M12 against M8, M10 against M6, M11 against M9, MB5 against MB1), an unequal MB3 and MB4, and K below 2.
 
 `avenull bias` solves this circuit at each corner of `signoff/opamp.limits.toml` from the tables of that corner, and never from square law. The reference is solved for the current of MB2 by a scan and a bisection. Every device is looked up at its own VDS and VSB, so MB2 sits at VSB = I RB and M11 at VSB = VGS10. M8 takes MB5's current, and M5, M7 and M12 mirror it at their own VSD. M5's drain is the pair's source (the pair at I5/2 with its n-well on the net that the design file names), and M7's is the output at vcm, as in unity feedback. M6 carries I7 with its drain at vcm, which sets X = VGS6 and gm6. M9 is read from the triode table at VGS = VGS10 + VGS11 - VGS6 and VSB = VGS6. Every solve stops after a fixed count of steps, and one that does not converge is an error that names the corner. The tables are swept on 5 um fingers, and the kit's models are binned in width, so the model refuses any other finger width. MS1 is the one exception. It is a narrow pull-up, and its current in the table is only an estimate (the start-up bench will measure it).
 
-RB is taken twice. "As built" applies the card's tc1 and tc2 to the body, which is what silicon does. "As simulated" keeps the body at its nominal value and applies only the heads' coefficients, which is what ngspice does. For the committed sizing, `avenull bias` puts RB at ff 125 C at 5.73 kOhm as built against 7.18 kOhm as simulated, and the supply at 332 uA against 261 uA.
+RB is taken twice. "As built" applies the card's tc1 and tc2 to the body, which is what silicon does. "As simulated" keeps the body at its nominal value and applies only the heads' coefficients, which is what ngspice does. For the committed sizing, `avenull bias` puts RB at ff 125 C at 6.90 kOhm as built against 8.65 kOhm as simulated, and the supply at 233 uA against 184 uA.
 
 The mismatch budget moves each of MB1 to MB5, M8, M5, M7, M12 and RB by one sigma from the mismatch table, in both directions, solves again, and adds the changes in quadrature. Each current is printed at nominal and at 3 sigma low and high, and a corner where 3 sigma of I5 is above 10% is marked `over`. For ss_cold and ff_hot the model also prints each part's share and the area at which it would take an equal share of the 10%. By a hand calculation from the mismatch table's body coefficient, an RB of 0.35 um width, the width that *Avenull architecture* gives in "Reference and start-up", would be about 1.45 um long for the same 10.5 kOhm and would alone spread I5 by about 20% at 3 sigma, so RB is 1.41 um wide.
 
-The pfet Rz option is modelled and refused. A pfet_01v8_lvt of M9's size, with its n-well on its own source (its kindest case), is set to the nfet's Rz at each corner from the pfet triode table. For the committed sizing its gate has to sit up to 0.58 V below the 0.2 V that a replica's current sink can hold above vss, worst at sf -40 C.
+The pfet Rz option is modelled and refused. A pfet_01v8_lvt of M9's size, with its n-well on its own source (its kindest case), is set to the nfet's Rz at each corner from the pfet triode table. For the committed sizing its gate has to sit 0.04 to 0.48 V below the 0.2 V that a replica's current sink can hold above vss, worst at sf -40 C.
 
 For the committed sizing `avenull bias` gives these figures (run of 2026-12-26 on the sizing that the sizer section describes).
 
 | Corner | Iref as built (uA) | Supply as built, 3 sigma high (uA) | I5 at 3 sigma | Rz gm6 | M12 headroom and need (V) |
 |---|---|---|---|---|---|
-| tt 27 C | 5.88 | 177.4 | 6.8% | 5.26 | 0.641, 0.330 |
-| ss -40 C | 3.41 | 103.1 | 8.0% | 4.93 | 0.557, 0.256 |
-| ff 125 C | 11.67 | 351.2 | 6.0% | 5.82 | 0.703, 0.466 |
+| tt 27 C | 4.71 | 124.8 | 6.3% | 5.24 | 0.713, 0.309 |
+| ss -40 C | 2.73 | 72.4 | 7.8% | 5.35 | 0.615, 0.242 |
+| ff 125 C | 9.27 | 244.9 | 5.4% | 5.25 | 0.803, 0.429 |
 
-The least M12 headroom is at fs 125 C, 0.162 V above its need. The least start-up release, as built, is at fs -40 C, with nb 52 mV above the trip point plus 50 mV.
+The least M12 headroom is at fs 125 C, 0.292 V above its need. The least start-up release, as built, is at fs -40 C, with nb 34 mV above the trip point plus 50 mV.
 
 ### Against ngspice
 
-`tests/bias.rs` runs the committed `opamp_bias` with the first stage, M5, M6, M7 and M9 around it (the decks in `tests/cases/bias/`, one thread a run). X is servoed so that the output sits at vcm. Rz is read from an AC current of 1 A into M9's drain at 1 kHz. The run of `cargo test --release --test bias -- --nocapture --test-threads 2` on 2026-12-26, on the present committed sizing, gave the model against ngspice:
+`tests/bias.rs` runs the committed `opamp_bias` with the first stage, M5, M6, M7 and M9 around it (the decks in `tests/cases/bias/`, one thread a run). X is servoed so that the output sits at vcm. Rz is read from an AC current of 1 A into M9's drain at 1 kHz. The run of `cargo test --release --test bias -- --nocapture --test-threads 2` on 2026-12-26, on the present committed sizing, gave:
 
 | Run | Reference current | VGS11 | Gate of M9 | Rz |
 |---|---|---|---|---|
-| tt 27 C, as simulated | +0.13% | +0.02% | +0.01% | -0.36% |
-| ss -40 C, as simulated | +0.25% | +0.02% | +0.01% | -0.38% |
-| ff 125 C, as simulated | -0.01% | 0.00% | 0.00% | -0.20% |
-| ff 125 C, as built, against a plain RB with the card's tc1 and tc2 | -0.11% | -0.02% | -0.02% | -0.03% |
+| tt 27 C, as simulated | -0.10% | -0.02% | -0.01% | -0.26% |
+| ss -40 C, as simulated | -0.12% | -0.02% | -0.01% | -0.10% |
+| ff 125 C, as simulated | -0.15% | -0.02% | -0.02% | -0.15% |
+| ff 125 C, as built, against a plain RB with the card's tc1 and tc2 | -0.13% | -0.03% | -0.02% | -0.03% |
 
-The bars are 5% and, for Rz, 10%. The same decks hold a pfet_01v8_lvt of M9's size at the source-gate voltage that the pfet option asks for, and its Rz lands within 0.08% of the nfet's. At ff 125 C the stand-in draws 1.28 times the reference current of the kit's resistor.
+The bars are 5% and, for Rz, 10%. The same decks hold a pfet_01v8_lvt of M9's size at the source-gate voltage that the pfet option asks for, and its Rz lands within 0.15% of the nfet's. At ff 125 C the stand-in draws 1.27 times the reference current of the kit's resistor.
 
-Eight runs of 25 copies each (seeds 7100 to 7107 at tt and 7200 to 7207 at ss -40 C, with the `tt_mm` and `ss_mm` sections) give 200 mismatch samples a corner, with M5's drain held at the model's pair source. At tt the spread is taken over the 199 samples whose start-up let go (see *Start-up release*):
+Eight runs of 25 copies each (seeds 7100 to 7107 at tt and 7200 to 7207 at ss -40 C, with the `tt_mm` and `ss_mm` sections) give 200 mismatch samples a corner, with M5's drain held at the model's pair source. A sample whose start-up stays on would be counted apart (see *Start-up release*), and in the run of 2026-12-26 none did:
 
 | Corner | sigma of Iref, model / samples | sigma of I5, model / samples |
 |---|---|---|
-| tt 27 C | 1.82% / 1.66% | 2.26% / 2.24% |
-| ss -40 C, RB high | 1.88% / 1.73% | 2.59% / 2.40% |
+| tt 27 C | 1.62% / 1.55% | 2.11% / 2.07% |
+| ss -40 C, RB high | 1.72% / 1.69% | 2.50% / 2.38% |
 
 The bar is 25%. A run of the same test on 2026-12-25 with narrower fingers (M11, MB3 and MB4 2 um wide) put VGS11 up to 1.6% low and Rz up to 15% high, which is why the model refuses them.
 
@@ -280,7 +280,7 @@ MS1 and MS2 invert nb into su, and MS3 pulls pb down while su is high. The start
 
 That run was on the present sizing, with MS2 at 5 fingers. The bar is 5 mV, and both corners are listed misses in `signoff/pending`. On the sizing before (MS2 at one finger) the model was 25 to 28 mV low, and a 0.42 um finger of pfet_01v8 was found to carry 2.3 times (tt) and 1.7 times (fs 125 C) the current per um of the tables' 5 um finger, which the scaling by width leaves out. The model's release margin therefore reads about 25 mV too kind, and the sizer holds nb 30 mV above the trip point plus 50 mV to cover it. By ngspice's trip point, nb now sits 64 mV above it at tt and 67 mV at fs 125 C with the reference nominal.
 
-A wider MS2 lowers the trip point, so the start-up stops pushing at a lower nb. In the mismatch samples of `tests/bias.rs` at tt (run of 2026-12-26), one of 200 settles in its DC operating point with the start-up half on: su at 0.662 V and Iref at 0.861 uA against about 5.9 uA. The test counts such samples apart and lists the corner (`miss:startup:stuck:tt`). On the sizing before this one the same happened to one sample of 200 at ss -40 C and to none at tt. The model's release margin does not see this, because it checks nb against the trip point at the normal operating point only, and a mismatched core can also hold a second point with the start-up partly on. Whether a supply ramp can end there is for the startup bench.
+A wider MS2 lowers the trip point, so the start-up stops pushing at a lower nb. On the sizing before this one, one of the 200 mismatch samples of `tests/bias.rs` at ss -40 C (seed 7205, sample 3) settled in its DC operating point with the start-up half on: nb at 0.534 V, near the trip point, su at 0.704 V and Iref at 0.538 uA against about 3.2 uA. The replica's copies in the committed sizing change the draws, and in the run of 2026-12-26 no sample at tt or ss -40 C stayed on, so the listed miss `miss:startup:stuck:ss_cold` is gone. The model's release margin does not see such a sample, because it checks nb against the trip point at the normal operating point only, and a mismatched core can also hold a second point with the start-up partly on. Whether a supply ramp can end there is for the startup bench.
 
 ## Sizer
 
@@ -302,52 +302,54 @@ The search starts from a first cut taken from the rows by the hand procedure of 
 
 While the cut's supply at its worst corner is over 90% of the row, steps 3 to 9 are taken again with the pair and M6 at higher gm/ID (0.6 and 0.72, then 0.7 and 0.8 of the top), and a level whose devices leave the tables leaves the cut before it. `avenull size` prints this working as a table before the search. Before step 3 it works out the least supply that the UGF and phase-margin rows allow: the pair and M6 at the highest gm/ID that the tables take (0.9 of the top of the branch), Cc at 0.22 CL, the output pole at tan(pm) times the UGF row, and the bias circuit scaled down to a reference of 1 uA, all at the worst corner of the supply with the reference 3 sigma high. A specification whose supply row is below that is refused with the arithmetic. For the locked rows the least supply is 124.6 uA at ff 125 C.
 
-The search then holds each figure at its worst corner, reference state and RB model. Every aim is held on the worse of the as-built and as-simulated predictions, because sign-off judges the second and the search would otherwise spend margin that only the first has (finding P4). Every step tries a list of 27 changes, each both ways: tail current, pair width and length, mirror length, second-stage current, M6 width and length, M11 width, Cc, the reference core, the reference current through RB's length (MS2 widens as it falls), M12, MS2 and the pair's n-well net. Where UGF or noise falls short by more than 10%, it also tries a first-stage step sized to the shortfall. A candidate is judged at the points where the last full evaluation found some figure at its worst or next worst, and the chosen change is evaluated again at every corner. Where no single change helps, the eight best are each followed by every change, and last every pair of changes is tried. A chosen change that leaves the tables at a corner that its judgement skipped is dropped for the next best. Four counts follow the others at every step: the mirror and M10 for VGS6, M11 with as many fingers as M10, and M9 for the Rz gm6 aim. That aim comes from the loop: the sizer scales Rz in the networks of the four corners and models with the least phase margin and keeps the value with the best least phase margin with Rz 20% either way. The first phase stops after 60 steps. A specification that no change brings closer is refused with the row (or the budget), the corner, the model, the reference and the best figure, and nothing is written.
+The search then holds each figure at its worst corner, reference state and RB model. Every aim is held on the worse of the as-built and as-simulated predictions, because sign-off judges the second and the search would otherwise spend margin that only the first has (finding P4). Every step tries a list of 27 changes, each both ways: tail current, pair width and length, mirror length, second-stage current, M6 width and length, M11 width, Cc, the reference core, the reference current through RB's length (MS2 widens as it falls), M12, MS2 and the pair's n-well net. Where UGF or noise falls short by more than 10%, it also tries a first-stage step sized to the shortfall. A candidate is judged at the points where the last full evaluation found some figure at its worst or next worst, and the chosen change is evaluated again at every corner. Where no single change helps, the eight best are each followed by every change, and last every pair of changes is tried. A chosen change that leaves the tables at a corner that its judgement skipped is dropped for the next best. Three counts follow the others at every step: the mirror and M10 for VGS6, and M9 for the Rz gm6 aim. That aim comes from the loop: the sizer scales Rz in the networks of the four corners and models with the least phase margin and keeps the value with the best least phase margin with Rz 20% either way. The first phase stops after 60 steps. A specification that no change brings closer is refused with the row (or the budget), the corner, the model, the reference and the best figure, and nothing is written.
 
 Once every binding aim holds, a second phase lowers the supply at its worst corner, and then the area, one change a step, while every aim and every stretch row that held still holds. A change must take 0.5% off to be kept. Where no single change keeps every aim, the four changes that lower the supply most are each followed by every change. The phase-margin aim is one of the aims, so it is never traded for current (finding P3). The phase stops after 30 steps or when no change helps.
 
+A third phase then takes the replica's mismatch (see *The replica's mismatch*). It copies M10, M11 and M12 two, three and more times over, which keeps every current density and so VGS10, VGS11, Rz and the loop where the search left them, and stops once 3 sigma of Rz gm6 from mismatch is within 15% at every corner and model, or before the copy that would break an aim. A sizing that cannot reach 15% stands, and the summary gives its spread. This phase runs after the search rather than as one of its aims, because as an aim it turned the search's path for every other figure (see the attempts below).
+
 The finished sizing is then run in ngspice on the schematic at every corner with the check's deck below. The schematic's phase margin at each corner, less what the model loses there with Rz 20% either way, must hold 68 deg. Where it does not, the sizer steps back along the second phase (to its middle, then to its start) and runs again, and refuses with the figures if no sizing held after three runs. A missing ngspice or a failed run is an error. The ngspice figures go to `design/check.csv`, and the summary prints them beside the model's.
 
-The sizer aims inside the rows: UGF 5% above its minimum, noise and offset 5% below their maximum, gain 1 dB above its minimum, and 68 deg of phase margin with Rz gm6 20% either way. The other budgets are held at their limits: VSD1 and VSD2 of 0.3 V or more, M12 and M5 each VSDsat + 0.1 V, 3 sigma of I5 within 10%, 3 sigma of Rz gm6 from mismatch within 15%, inside the 20% that the phase-margin aim allows (see *The replica's mismatch*), and nb 50 mV above the start-up's trip point plus 30 mV for the model's error there (see *Start-up release*). The stretch rows are noise_1k and area, area as the sum of gate, MiM and resistor body area. They are aimed at after the binding rows, never cause a refusal, and the summary lists those that miss and by how much. Progress goes to stderr, one line a step with its number against the limit and the failing figures.
+The sizer aims inside the rows: UGF 5% above its minimum, noise and offset 5% below their maximum, gain 1 dB above its minimum, and 68 deg of phase margin with Rz gm6 20% either way. The other budgets are held at their limits: VSD1 and VSD2 of 0.3 V or more, M12 and M5 each VSDsat + 0.1 V, 3 sigma of I5 within 10%, and nb 50 mV above the start-up's trip point plus 30 mV for the model's error there (see *Start-up release*). The stretch rows are noise_1k and area, area as the sum of gate, MiM and resistor body area. They are aimed at after the binding rows, never cause a refusal, and the summary lists those that miss and by how much. Progress goes to stderr, one line a step with its number against the limit and the failing figures.
 
 `design/predictions.csv` holds each predicted row and budget at each corner as built and as simulated (RB without its coefficient, as ngspice runs it), each with the reference nominal and 3 sigma low and high. Start-up time, PSRR and settling are listed there as not predicted, with the reason. Both files say in their first line that they are generated and by which command, and signoff compares them with the sizing that `make check` writes into `build/design/`.
 
-The committed sizing is the one that `avenull size signoff/opamp.limits.toml` writes from the committed tables. Its run of 2026-12-26 on this project's 8-core build machine took 79.6 s (the time that it printed) and 11 steps of the first phase, which ended at 352.0 uA. The trim phase found no change that lowers the supply with every aim held. The sizing before the replica's budget (commit e5f1c5a) trimmed down to 230.6 uA, but failed the UGF mismatch row on the schematic (see *The replica's mismatch*). CI sizes again and signoff holds the two equal. The sizing holds every binding budget and both stretch rows, each on the worse of the two models:
+The committed sizing is the one that `avenull size signoff/opamp.limits.toml` writes from the committed tables. Its run of 2026-12-26 on this project's 8-core build machine took 63.4 s (the time that it printed), 11 steps of the first phase, 5 trims and 3 steps of the replica phase. The first phase ended at 332.1 uA, the trims brought the supply to 230.6 uA, and the replica phase, which copies M10 to M12 four times over, took it to 245.3 uA. CI sizes again and signoff holds the two equal. The sizing holds every binding budget and both stretch rows, each on the worse of the two models, but not the spread of Rz gm6:
 
 | Budget | Worst corner and model | Figure | Limit | Margin |
 |---|---|---|---|---|
-| Supply | ff_hot, as built, 3 sigma high | 352.0 uA | 400 uA | 48.0 uA |
-| UGF | ss_cold, as built, 3 sigma low | 16.18 MHz | 15 MHz | 1.18 MHz |
-| Gain | fs_hot, as built, 3 sigma high | 71.9 dB | 70 dB | 1.9 dB |
-| Phase margin, Rz gm6 20% either way | ff_hot, as built, 3 sigma high | 69.0 deg | 68 deg | 1.0 deg |
-| Rz gm6 at 3 sigma of mismatch | ss_cold, as built | 14.0% | 15% | 1.0% |
-| Noise at 100 kHz | fs_hot, as simulated, 3 sigma low | 21.2 nV/rtHz | 25 nV/rtHz | 3.8 nV/rtHz |
-| Noise at 1 kHz (stretch) | ff_hot, as built, 3 sigma high | 84.3 nV/rtHz | 100 nV/rtHz | 15.7 nV/rtHz |
-| Offset, mean and 3 sigma | fs_cold, as built, 3 sigma low | 4.08 mV | 6 mV | 1.92 mV |
-| VSD1 and VSD2 | fs_hot, as simulated, 3 sigma low | 0.494 V | 0.3 V | 0.194 V |
-| M12 above VSDsat12 + 0.1 V | fs_hot, as built, 3 sigma high | 0.143 V | 0 V | 0.143 V |
-| M5 above VSDsat5 + 0.1 V | sf_cold, as simulated, 3 sigma high | 0.055 V | 0 V | 0.055 V |
-| nb above the trip point + 50 mV | fs_cold, as built, 3 sigma low | 49 mV | 30 mV | 19 mV |
-| I5 at 3 sigma | ss_cold, as built | 8.0% | 10% | 2.0% |
-| Gate, MiM and body area (stretch) | | 5118 um2 | 30000 um2 | 24882 um2 |
+| Supply | ff_hot, as built, 3 sigma high | 245.3 uA | 400 uA | 154.7 uA |
+| UGF | ss_cold, as built, 3 sigma low | 17.33 MHz | 15 MHz | 2.33 MHz |
+| Gain | fs_hot, as built, 3 sigma high | 72.2 dB | 70 dB | 2.2 dB |
+| Phase margin, Rz gm6 20% either way | ff_hot, as built, 3 sigma high | 68.1 deg | 68 deg | 0.1 deg |
+| Noise at 100 kHz | ss_hot, as simulated, 3 sigma low | 22.2 nV/rtHz | 25 nV/rtHz | 2.8 nV/rtHz |
+| Noise at 1 kHz (stretch) | ff_hot, as built, 3 sigma high | 89.7 nV/rtHz | 100 nV/rtHz | 10.3 nV/rtHz |
+| Offset, mean and 3 sigma | fs_cold, as built, 3 sigma low | 4.28 mV | 6 mV | 1.72 mV |
+| VSD1 and VSD2 | fs_hot, as built, 3 sigma high | 0.470 V | 0.3 V | 0.170 V |
+| M12 above VSDsat12 + 0.1 V | fs_hot, as built, 3 sigma high | 0.277 V | 0 V | 0.277 V |
+| M5 above VSDsat5 + 0.1 V | sf_cold, as simulated, 3 sigma high | 0.084 V | 0 V | 0.084 V |
+| nb above the trip point + 50 mV | fs_cold, as built, 3 sigma low | 32 mV | 30 mV | 2 mV |
+| I5 at 3 sigma | ss_cold, as built | 7.8% | 10% | 2.2% |
+| Gate, MiM and body area (stretch) | | 5690 um2 | 30000 um2 | 24310 um2 |
+| Rz gm6 at 3 sigma of mismatch (replica phase) | ss_cold, as built | 20.4% | 15% | -5.4% |
 
 The same run's check in ngspice, reference nominal, against the model as simulated:
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Supply (uA) | Noise 100 kHz (nV/rtHz) |
 |---|---|---|---|---|---|
-| tt | 73.6 / 73.6 | 24.73 / 24.71 | 88.2 / 88.2 | 165.4 / 165.5 | 17.18 / 17.14 |
-| ss_hot | 73.7 / 73.7 | 24.12 / 24.07 | 89.6 / 89.6 | 188.9 / 188.6 | 20.77 / 20.75 |
-| ss_cold | 73.1 / 73.1 | 20.79 / 20.78 | 93.3 / 93.3 | 113.6 / 113.8 | 14.84 / 14.79 |
-| ff_hot | 72.9 / 72.9 | 32.25 / 32.27 | 80.2 / 80.2 | 260.9 / 260.7 | 19.57 / 19.56 |
-| ff_cold | 73.2 / 73.2 | 28.55 / 28.62 | 83.6 / 83.6 | 158.0 / 157.8 | 13.94 / 13.92 |
-| sf_hot | 73.7 / 73.7 | 28.11 / 28.13 | 85.0 / 84.9 | 218.6 / 218.2 | 19.68 / 19.66 |
-| sf_cold | 73.2 / 73.2 | 24.18 / 24.16 | 88.6 / 88.5 | 131.7 / 131.6 | 14.08 / 14.02 |
-| fs_hot | 72.2 / 72.2 | 26.47 / 26.43 | 85.9 / 85.9 | 219.9 / 219.6 | 20.88 / 20.86 |
-| fs_cold | 72.9 / 72.9 | 23.44 / 23.45 | 89.2 / 89.2 | 132.9 / 132.6 | 14.93 / 14.88 |
+| tt | 73.8 / 73.8 | 23.41 / 23.31 | 83.3 / 83.4 | 117.3 / 117.0 | 18.16 / 18.13 |
+| ss_hot | 74.0 / 74.0 | 22.54 / 22.48 | 83.3 / 83.4 | 135.0 / 134.6 | 21.82 / 21.82 |
+| ss_cold | 73.3 / 73.2 | 21.57 / 21.43 | 86.5 / 86.7 | 80.2 / 80.0 | 15.88 / 15.88 |
+| ff_hot | 73.2 / 73.2 | 27.78 / 27.77 | 76.1 / 76.1 | 184.7 / 184.2 | 20.46 / 20.46 |
+| ff_cold | 73.5 / 73.5 | 26.66 / 26.81 | 80.0 / 79.9 | 110.8 / 110.6 | 14.77 / 14.73 |
+| sf_hot | 74.0 / 74.0 | 24.79 / 24.81 | 80.4 / 80.4 | 155.6 / 155.3 | 20.66 / 20.65 |
+| sf_cold | 73.4 / 73.4 | 23.18 / 23.17 | 84.4 / 84.5 | 92.7 / 92.8 | 15.05 / 15.00 |
+| fs_hot | 72.5 / 72.5 | 24.21 / 24.17 | 80.4 / 80.4 | 156.5 / 156.1 | 21.84 / 21.82 |
+| fs_cold | 73.2 / 73.2 | 23.73 / 23.84 | 83.5 / 83.4 | 93.5 / 93.5 | 15.82 / 15.76 |
 
-The least phase margin in ngspice less the model's loss with Rz 20% either way is 73.0 deg.
+The least phase margin in ngspice less the model's loss with Rz 20% either way is 69.8 deg.
 
-The pair's n-well stays on vdd, where the first cut puts it. With the same devices and the n-well on the tail, M5 would gain headroom (0.156 V against 0.061 V above VSDsat5 + 0.1 V, at sf -40 C against sf 125 C) and VSD1 and VSD2 would fall to 0.342 V at fs 125 C, both within their budgets, so neither phase had a reason to move it. A pfet_01v8_lvt Rz is refused at this sizing with its gate 0.577 V below the 0.2 V that a replica can hold, at sf -40 C.
+The pair's n-well stays on vdd, where the first cut puts it. With the same devices and the n-well on the tail, M5 would gain headroom (0.185 V against 0.103 V above VSDsat5 + 0.1 V at sf -40 C) and VSD1 and VSD2 would fall to 0.312 V at fs 125 C, both within their budgets, so neither phase had a reason to move it. A pfet_01v8_lvt Rz is refused at this sizing with its gate 0.442 V below the 0.2 V that a replica can hold, at sf -40 C.
 
 The check above is the sizer's own; signoff's benches (see Benches) run the same netlist. `tests/sizer.rs` holds the model's first stage to ngspice at tt, and `tests/loop_model.rs` holds its loop at every corner.
 
@@ -375,7 +377,7 @@ The model from the tables, as simulated with the reference nominal, is then held
 
 Over the 27 points the phase margin is within 0.1 deg, the UGF within 0.4% and the DC gain within 0.4% (0.04 dB). Before the whole charge matrix, the junctions and M9's own gate node were in the model, the same kind of run put the model's phase margin 7 to 17 deg above ngspice on the sizing of that time (91.9 against 81.1 deg at tt). Finding P2 of the *Design review of the first plan* (section *Review of the sizer and loop-model change*) traces most of it to the source row of the charge matrix, which five capacitances cannot give.
 
-On the committed sizing (the run of `cargo test --release --test sizer hand_check -- --nocapture` on 2026-12-26), Rz gm6 comes out at 5.26 at tt, which puts the zero of Rz and Cc at 18.9 MHz, 1.04 times gm1 / (2 pi Cc) (18.1 MHz). The zero lifts the crossing, so the model's UGF at tt (24.8 MHz) is 37.2% above gm1 / (2 pi Cc), and the model's phase margin at tt is 88.2 deg. With Rz = 1/gm6 the same network crosses at 15.8 MHz, 12.6% below gm1 / (2 pi Cc), as the output pole would have it. `tests/sizer.rs` checks the second figure within 15% and lists the first as the miss `miss:sizer:hand_ugf`. A zero this close to the crossing can leave a slow pole-zero pair in the step response, which the step bench will show.
+On the committed sizing (the run of `cargo test --release --test sizer hand_check -- --nocapture` on 2026-12-26), Rz gm6 comes out at 5.24 at tt, which puts the zero of Rz and Cc at 14.1 MHz, 0.87 times gm1 / (2 pi Cc) (16.2 MHz). The zero lifts the crossing, so the model's UGF at tt (23.4 MHz) is 44.5% above gm1 / (2 pi Cc). With Rz = 1/gm6 the same network crosses at 13.5 MHz, 16.9% below gm1 / (2 pi Cc), as the output pole would have it. `tests/sizer.rs` checks both within 15% and lists them as the misses `miss:sizer:hand_ugf` and `miss:sizer:hand_ugf_no_zero`. A zero this low can leave a slow pole-zero pair in the step response, which the step bench will show, and it is also why the UGF follows Rz so closely (see *The replica's mismatch*).
 
 ### The check in ngspice
 
@@ -390,28 +392,28 @@ On the committed sizing, the run of `cargo test --release --test check -- --noca
 
 ### The replica's mismatch
 
-Rz is M9 in triode close to its threshold, and its gate comes from M10 and M11, so every millivolt of mismatch between M10 and M6, or between M11 and M9, moves Rz by a few percent. Because the zero of Rz and Cc sits near the crossing, Rz moves the UGF as well, by about one and a half times as much. The first sign-off runs of the two mismatch rows, on the sizing before (commit e5f1c5a, with M10, M11 and M12 of one finger each), gave a UGF at ss -40 C from 14.1 to 31.7 MHz over 40 samples, 6.8 MHz at 3 sigma below the mean against the row's 15 MHz. The phase margin moved the other way, from 68.6 to 91 deg. In a one-off reading of those runs' decks with M9's conductance printed, the sum over M9's fingers spread by 14.9% sigma at ss -40 C and by 12.0% at tt.
+Rz is M9 in triode close to its threshold, and its gate comes from M10 and M11, so every millivolt of mismatch between M10 and M6, or between M11 and M9, moves Rz by a few percent. Because the zero of Rz and Cc sits near the crossing, Rz moves the UGF as well, by about twice as much on this sizing. The first sign-off runs of the two mismatch rows, on the sizing before (commit e5f1c5a, with M10, M11 and M12 of one finger each), gave a UGF at ss -40 C from 14.1 to 31.7 MHz over 40 samples, 6.8 MHz at 3 sigma below the mean against the row's 15 MHz. The phase margin moved the other way, from 68.6 to 91 deg. In a one-off reading of those runs' decks with M9's conductance printed, the sum over M9's fingers spread by 14.9% sigma at ss -40 C and by 12.0% at tt.
 
-The sizer now predicts the sigma of ln(Rz gm6) from mismatch at each corner and model with the reference nominal. M6, M7, M9, M10, M11 and M12 are each moved by their own sigma from the mismatch table, and the second stage and the replica are solved again from M8's gate. M7 and M12 count because they move I7 against I12, which the replica needs in a fixed ratio. It holds 3 sigma within 15% at every corner, inside the 20% that the phase-margin aim allows, so that the UGF row keeps some margin at 3 sigma. M12 (with M10 and M11 after it) is the change that mends it. `tests/replica.rs` holds the prediction to 40 fixed-seed samples of the whole op-amp at tt and ss -40 C within 30%. In its run of 2026-12-26 (`cargo test --release --test replica -- --nocapture`) it gave 3.35% against 3.20% at tt and 4.45% against 4.77% at ss -40 C on the committed sizing. On the sizing before, it gave 9.42% against 9.51% and 11.76% against 12.20%.
+The sizer predicts the sigma of ln(Rz gm6) from mismatch at each corner and model with the reference nominal (`bias::rz_sigma`). M6, M7, M9, M10, M11 and M12 are each moved by their own sigma from the mismatch table, and the second stage and the replica are solved again from M8's gate. M7 and M12 count because they move I7 against I12, which the replica needs in a fixed ratio. `tests/replica.rs` holds the prediction to 40 fixed-seed samples of the whole op-amp at tt and ss -40 C within 30%. In its run of 2026-12-26 (`cargo test --release --test replica -- --nocapture`) it gave 5.31% against 4.88% at tt and 6.62% against 6.35% at ss -40 C on the committed sizing, and 9.42% against 9.51% and 11.76% against 12.20% on the sizing before.
 
-These were the attempts, each sized by `avenull size` on the locked specification and, where sized, run through the two mismatch rows by `signoff run signoff/opamp.toml --only spec` on 2026-12-26:
+These were the attempts to meet the UGF row at 3 sigma, each sized by `avenull size` on the locked specification and, where sized, run through the mismatch rows by `signoff run signoff/opamp.toml --only spec` on 2026-12-26. The family of specifications below was run on two of them.
 
 | Attempt | Outcome |
 |---|---|
-| Also hold the UGF aim with Rz 20% low (reference nominal) | refused after 7 steps: UGF with Rz low 15.20 MHz at ss -40 C against the aim of 15.75 MHz; taken out, and the figure stays in `design/predictions.csv` as `budget:ugf_rz_low` |
-| The spread with I12 held for M6, M9, M10 and M11 and from whole bias solves for M7 and M12, at every reference state, held at 20% | sized at 333.6 uA (M12 of 5 fingers, M10 and M11 of 3); UGF row 16.47 MHz at 3 sigma |
-| The first cut sets M12 from the budget before the search | the same sizing; taken out |
-| Twelve trim leaders in place of four | the same sizing; taken out |
-| The spread from the second stage and replica alone, once a corner and model, held at 20% | sized at 322.9 uA (M12 of 3, M10 and M11 of 2); UGF row 15.06 MHz at 3 sigma, 0.06 MHz from the row |
-| The same, held at 15% | the committed sizing, at 352.0 uA (M12 of 8, M10 and M11 of 5); UGF row 16.34 MHz at 3 sigma |
+| Hold the UGF aim with Rz 20% low as well, in the search | refused after 7 steps: UGF with Rz low 15.20 MHz at ss -40 C against the aim of 15.75 MHz |
+| Hold 3 sigma of Rz gm6 within 20% as an aim of the search | sized at 333.6 uA (M12 of 5 fingers, M10 and M11 of 3); UGF row 16.47 MHz at 3 sigma; the family: micro_100ua and noise_bound refused where they had been sized, low_60ua sized where it had been refused |
+| The same with the first cut setting M12 from the spread, or with twelve trim leaders in place of four | the same sizing |
+| The spread taken once a corner and model, held within 20% | sized at 322.9 uA; UGF row 15.06 MHz at 3 sigma |
+| The same within 15% | sized at 352.0 uA (M12 of 8 fingers, M10 and M11 of 5); UGF row 16.34 MHz at 3 sigma; the family: every member that should be sized was refused, micro_100ua and low_60ua on the spread itself |
+| A third phase after the trim that copies the replica (committed) | the search's sizing as before, then the replica four times over at 245.3 uA; a fifth copy takes the phase margin below its aim; 3 sigma of Rz gm6 20.4% in the model; UGF row 12.36 MHz at 3 sigma, a listed miss |
 
-The spread is taken once a corner and model because the whole bias solves made an evaluation of every corner about 60% slower, against 20% now. The cost of the budget is current. The supply at ff 125 C as built, 3 sigma high, is 352.0 uA against 230.6 uA before, and 261 uA against 174 uA in ngspice, of which M12's branch takes about 36 uA. The search also ends on a larger first stage and second stage than before, and the trim phase finds no single change or pair of changes that lowers the supply with every aim held.
+As an aim of the search the spread turned the search's path for every other figure, and the family lost every sizing that it had, so the committed sizer holds it only in the third phase, where it can cost neither. The UGF row at 3 sigma stays a listed miss (`opamp:spec:ugf_mismatch/schematic`) at 12.36 MHz, against 6.8 MHz before. What would meet it is a zero further above the crossing, where Rz moves the UGF less, or a replica that tracks with less area. Both change the loop, and neither was tried here. The replica's copies cost 14.7 uA at ff 125 C as built, 3 sigma high, and 11 uA in ngspice.
 
 ### The family of specifications
 
-`tests/sizer_family.rs` runs `avenull size` on nine specifications in `tests/cases/sizer/family`, one at a time on every core. Each is the locked specification with other limits or another load, and its first line says what it is. The test writes down for each member whether it should be sized or refused. A refusal must end with an error, write no design, and name a row with a figure. A sized member is held in ngspice at every corner on the binding rows that the check measures (gain, UGF, phase margin, noise at 100 kHz and supply), and the stretch row noise_1k is printed. The ngspice figures are those of the sizer's own check, read from the `check.csv` that it wrote. Its predictions as simulated are held to ngspice within 3 deg of phase margin and 5% of gain, UGF, noise at 100 kHz and supply. A member that misses stays in as `miss:sizer:family:NAME` in `signoff/pending`. The two `past_` members sit just past the least supply: 120 uA against 124.6 uA for the 15 MHz row, and a 55 MHz row whose least supply is 434 uA against the 400 uA row.
+`tests/sizer_family.rs` runs `avenull size` on nine specifications in `tests/cases/sizer/family`, three at a time on a third of the cores each. Each is the locked specification with other limits or another load, and its first line says what it is. The test writes down for each member whether it should be sized or refused. A refusal must end with an error, write no design, and name a row with a figure. A sized member is held in ngspice at every corner on the binding rows that the check measures (gain, UGF, phase margin, noise at 100 kHz and supply), and the stretch row noise_1k is printed. The ngspice figures are those of the sizer's own check, read from the `check.csv` that it wrote. Its predictions as simulated are held to ngspice within 3 deg of phase margin and 5% of gain, UGF, noise at 100 kHz and supply. A member that misses stays in as `miss:sizer:family:NAME` in `signoff/pending`. The two `past_` members sit just past the least supply: 120 uA against 124.6 uA for the 15 MHz row, and a 55 MHz row whose least supply is 434 uA against the 400 uA row.
 
-The run of `cargo test --release --test sizer_family -- --nocapture` on 2026-12-25, on the 8-core build machine, took 793 s (the stage time that it printed), 217 s of it on fast_40mhz. The ngspice columns are at the reference nominal. It gave:
+The run of `cargo test --release --test sizer_family -- --nocapture` on 2026-12-25, on the 8-core build machine and before the replica phase, took 793 s (the stage time that it printed), 217 s of it on fast_40mhz. The ngspice columns are at the reference nominal. With the replica phase the test passed on 2026-12-26 with the same outcome for every member, in 885 s, but that run printed no table, so the figures below are those of the run before.
 
 | Member | Outcome | Supply at the worst corner (ngspice) | Least PM (ngspice) | Least UGF (ngspice) | Largest PM model - ngspice |
 |---|---|---|---|---|---|
