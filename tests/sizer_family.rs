@@ -240,6 +240,7 @@ fn every_member_of_the_family() {
     // members run side by side on a share of the cores each.
     let cores = std::thread::available_parallelism().map_or(1, usize::from);
     let jobs = cores.div_ceil(MEMBERS_AT_ONCE);
+    let folders: Vec<PathBuf> = FAMILY.iter().map(|(name, _)| work_folder(&format!("family_{name}"))).collect();
     let next = AtomicUsize::new(0);
     let outcomes: Mutex<Vec<Option<Outcome>>> = Mutex::new(FAMILY.iter().map(|_| None).collect());
     std::thread::scope(|scope| {
@@ -247,7 +248,7 @@ fn every_member_of_the_family() {
             scope.spawn(|| loop {
                 let index = next.fetch_add(1, Ordering::SeqCst);
                 let Some((name, _)) = FAMILY.get(index) else { break };
-                let outcome = size(name, &spec_path(name), &work_folder(&format!("family_{name}")), jobs);
+                let outcome = size(name, &spec_path(name), &folders[index], jobs);
                 outcomes.lock().unwrap()[index] = Some(outcome);
             });
         }
@@ -256,9 +257,8 @@ fn every_member_of_the_family() {
 
     let mut lines = Vec::new();
     let mut problems = Vec::new();
-    for ((name, expected), outcome) in FAMILY.into_iter().zip(outcomes) {
+    for (((name, expected), outcome), out) in FAMILY.into_iter().zip(outcomes).zip(folders) {
         let spec = Specification::load(&spec_path(name)).unwrap();
-        let out = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("family_{name}"));
         let outcome = outcome.unwrap_or_else(|| panic!("{name}: its sizing did not run"));
         let mut line = Line { member: name, outcome: outcome.describe(), supply: dash(), least_pm: dash(), least_ugf: dash(), pm_apart: dash() };
 

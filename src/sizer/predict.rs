@@ -2,7 +2,7 @@
 //! first stage at its real VSD and VSB, the loop, noise, offset, headroom,
 //! supply and slew rate.
 
-use super::bias::{budget, rz_sigma, solve, BiasPoint, Budget, CornerTables, Current, Device, RbModel, Shifts, Tables, M12_MARGIN};
+use super::bias::{budget, solve, BiasPoint, Budget, CornerTables, Current, Device, RbModel, Shifts, Tables, M12_MARGIN};
 use crate::circuit::bias::MosGroup;
 use crate::circuit::pair::Well;
 use crate::circuit::{total_diffusion, Diffusion, Instance};
@@ -127,12 +127,6 @@ pub fn shifted(design: &Design, tables: &Tables, corner: &CornerTables, model: R
         .zip(shifts)
         .map(|(&reference, shifts)| amplifier(design, &tables.mismatch, corner, model, reference, shifts))
         .collect()
-}
-
-/// Relative sigma of Rz gm6 from mismatch at one corner, the reference nominal.
-pub fn rz_spread(design: &Design, mismatch: &Mismatch, tables: &CornerTables, model: RbModel) -> Result<f64> {
-    let point = solve(design, tables, model, &Shifts::default())?;
-    rz_sigma(design, mismatch, tables, &point)
 }
 
 /// The amplifier at one corner and one set of mismatch shifts in the bias circuit.

@@ -7,7 +7,7 @@
 
 use std::path::Path;
 
-use super::bias::{Budget, CornerTables, RbModel, Shifts, Tables};
+use super::bias::{rz_sigma, Budget, CornerTables, RbModel, Shifts, Tables};
 use super::check::{self, Simulated};
 use super::choice::Choice;
 use super::first_cut::{self, derive, LeastSupply, Working, RZ_GM6_START};
@@ -165,14 +165,18 @@ impl<'t> Corners<'t> {
         parallel_map(candidates, jobs, |(choice, _)| one(choice)).into_iter().map(Option::flatten).collect()
     }
 
-    /// The widest 3-sigma spread of Rz gm6 over the corners and both models.
-    pub fn rz_spread(&self, design: &Design) -> Result<Spread> {
+    /// The widest 3-sigma spread of Rz gm6 over the corners and models of
+    /// `predictions`, each from its bias point with the reference nominal.
+    pub fn rz_spread(&self, design: &Design, predictions: &[Prediction]) -> Result<Spread> {
         let mut spreads = Vec::new();
-        for ct in &self.list {
-            for model in MODELS {
-                let sigma = predict::rz_spread(design, &self.tables.mismatch, ct, model)?;
-                spreads.push(Spread { corner: ct.corner.name.clone(), model, three_sigma: 3.0 * sigma });
-            }
+        for p in predictions.iter().filter(|p| p.reference == Reference::Nominal) {
+            let ct = self
+                .list
+                .iter()
+                .find(|ct| ct.corner.name == p.corner)
+                .ok_or_else(|| Error::Query(format!("no tables for corner {}", p.corner)))?;
+            let sigma = rz_sigma(design, &self.tables.mismatch, ct, &p.bias)?;
+            spreads.push(Spread { corner: p.corner.clone(), model: p.model, three_sigma: 3.0 * sigma });
         }
         widest(&spreads).cloned().ok_or_else(|| Error::Query("no corner to read the spread of Rz gm6 at".into()))
     }
@@ -274,7 +278,7 @@ pub fn size(spec: &Specification, tables: &Tables, jobs: usize, work: &Path, pro
     let trimmed = trim(mended, &corners, &aims, rz_gm6, jobs, &mut log, progress)?;
     let replicated = replica(trimmed, &corners, &aims, jobs, &mut log, progress)?;
     let (state, checked) = check_in_ngspice(replicated, spec, &aims, work, jobs, &mut log, progress)?;
-    let rz_spread = corners.rz_spread(&state.choice.design()?.0)?;
+    let rz_spread = corners.rz_spread(&state.choice.design()?.0, &state.predictions)?;
 
     let stretch_misses: Vec<Worst> = state.worsts.iter().filter(|w| w.stretch && w.fails()).cloned().collect();
     let (design, text) = state.choice.design()?;
@@ -305,18 +309,16 @@ pub fn size(spec: &Specification, tables: &Tables, jobs: usize, work: &Path, pro
 
 /// The third phase: the replica M10 to M12 copied n times over, n = 2, 3
 /// and so on, until 3 sigma of Rz gm6 from mismatch holds RZ_MISMATCH at every
-/// corner and model, while every aim that held still holds. Copies keep every
-/// current density, so VGS10, VGS11, Rz and the loop stay where the search
-/// left them, and the spread of the three falls as one over the root of n. It runs after the search
-/// because the replica's current is a small share of the supply, and as an
-/// aim of the search it turned the search's path for every other figure.
-/// A sizing that cannot afford it stands, and the summary gives the spread.
-#[allow(clippy::too_many_arguments)]
+/// corner and model, while every aim that held still holds. Copies keep the
+/// current densities, so VGS10, VGS11 and Rz stay where the search left them.
+/// As an aim of the search the spread turned the search's path for every
+/// other figure, so it is taken here. A sizing that cannot afford it stands,
+/// and the summary gives the spread.
 fn replica(mut held: Vec<State>, corners: &Corners, aims: &Aims, jobs: usize, log: &mut Vec<String>, progress: &dyn Fn(&str)) -> Result<Vec<State>> {
     let base = held.last().expect("the phase starts from a sizing").choice.clone();
     for step in 1..=REPLICA_STEPS {
         let state = held.last().expect("the phase starts from a sizing");
-        let spread = corners.rz_spread(&state.choice.design()?.0)?;
+        let spread = corners.rz_spread(&state.choice.design()?.0, &state.predictions)?;
         progress(&format!("size: replica {step} of {REPLICA_STEPS}: {}", spread.describe()));
         if spread.holds() {
             log.push(format!("replica: {}, within {:.0}%", spread.describe(), 100.0 * predict::RZ_MISMATCH));
