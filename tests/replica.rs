@@ -4,13 +4,12 @@
 mod common;
 
 use std::collections::HashMap;
-use std::sync::atomic::{AtomicUsize, Ordering};
 
 use avenull::circuit::bias::MosGroup;
 use avenull::design::Design;
 use avenull::sizer::bias::{self, RbModel, Shifts};
 use avenull::spec::{Corner, Specification};
-use common::{pending_lists, root, run_ngspice, work_folder};
+use common::{pending_lists, pool, root, run_ngspice, work_folder};
 
 const SAMPLES: usize = 40;
 const COPIES: usize = 10;
@@ -101,28 +100,14 @@ fn run(folder: &str, corner: &Corner, seed: u64) -> Vec<(f64, f64)> {
 fn samples(corners: &[(&str, u64)]) -> Vec<Vec<(f64, f64)>> {
     let runs = SAMPLES / COPIES;
     let jobs: Vec<(usize, usize)> = (0..corners.len()).flat_map(|c| (0..runs).map(move |r| (c, r))).collect();
-    let next = AtomicUsize::new(0);
-    let mut done: Vec<(usize, Vec<(f64, f64)>)> = std::thread::scope(|scope| {
-        let workers: Vec<_> = (0..PARALLEL)
-            .map(|_| {
-                scope.spawn(|| {
-                    let mut out = Vec::new();
-                    while let Some(&(c, r)) = jobs.get(next.fetch_add(1, Ordering::SeqCst)) {
-                        let (name, seed) = corners[c];
-                        let values = run(&format!("replica_{name}_{r}"), &corner(name), seed + r as u64);
-                        out.push((c * runs + r, values));
-                    }
-                    out
-                })
-            })
-            .collect();
-        workers.into_iter().flat_map(|w| w.join().unwrap()).collect()
+    let done = pool(&jobs, PARALLEL, |&(c, r)| {
+        let (name, seed) = corners[c];
+        run(&format!("replica_{name}_{r}"), &corner(name), seed + r as u64)
     });
-    done.sort_by_key(|(job, _)| *job);
 
     let mut drawn = vec![Vec::new(); corners.len()];
-    for (job, values) in done {
-        drawn[job / runs].extend(values);
+    for (&(c, _), values) in jobs.iter().zip(done) {
+        drawn[c].extend(values);
     }
     drawn
 }

@@ -6,13 +6,11 @@ mod common;
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::Mutex;
 use std::time::Instant;
 
 use avenull::sizer::check::{self, Simulated};
 use avenull::spec::Specification;
-use common::{pending_lists, root, work_folder};
+use common::{pending_lists, pool, root, work_folder};
 
 /// What a member should come to: a sizing, or a refusal that names one of the rows.
 #[derive(Clone, Copy)]
@@ -241,25 +239,13 @@ fn every_member_of_the_family() {
     let cores = std::thread::available_parallelism().map_or(1, usize::from);
     let jobs = cores.div_ceil(MEMBERS_AT_ONCE);
     let folders: Vec<PathBuf> = FAMILY.iter().map(|(name, _)| work_folder(&format!("family_{name}"))).collect();
-    let next = AtomicUsize::new(0);
-    let outcomes: Mutex<Vec<Option<Outcome>>> = Mutex::new(FAMILY.iter().map(|_| None).collect());
-    std::thread::scope(|scope| {
-        for _ in 0..MEMBERS_AT_ONCE {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some((name, _)) = FAMILY.get(index) else { break };
-                let outcome = size(name, &spec_path(name), &folders[index], jobs);
-                outcomes.lock().unwrap()[index] = Some(outcome);
-            });
-        }
-    });
-    let outcomes = outcomes.into_inner().unwrap();
+    let members: Vec<(&str, &PathBuf)> = FAMILY.iter().map(|(name, _)| *name).zip(&folders).collect();
+    let outcomes = pool(&members, MEMBERS_AT_ONCE, |(name, folder)| size(name, &spec_path(name), folder, jobs));
 
     let mut lines = Vec::new();
     let mut problems = Vec::new();
     for (((name, expected), outcome), out) in FAMILY.into_iter().zip(outcomes).zip(folders) {
         let spec = Specification::load(&spec_path(name)).unwrap();
-        let outcome = outcome.unwrap_or_else(|| panic!("{name}: its sizing did not run"));
         let mut line = Line { member: name, outcome: outcome.describe(), supply: dash(), least_pm: dash(), least_ugf: dash(), pm_apart: dash() };
 
         let mut misses = Vec::new();
