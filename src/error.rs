@@ -11,6 +11,9 @@ pub enum Error {
     #[error("{device}: {what} = {value_um} um is off the {grid_nm} nm grid")]
     OffGrid { device: String, what: &'static str, value_um: f64, grid_nm: i64 },
 
+    #[error("{device}: {what} = {value_um} um is not a positive length")]
+    NotPositive { device: String, what: &'static str, value_um: f64 },
+
     #[error("{device}: {what} = {value_um} um is below the kit's minimum of {min_um} um")]
     BelowMinimum { device: String, what: &'static str, value_um: f64, min_um: f64 },
 

@@ -114,22 +114,29 @@ pub fn run(work: &Path, deck: &str) -> Result<BTreeMap<String, f64>> {
     figures(&log).map_err(|line| Error::Simulation(format!("unparsed line '{line}' from {place}")))
 }
 
+/// Where a measure took its value, as ngspice prints it after the value
+const MEASURE_PLACES: [&str; 3] = ["at=", "from=", "to="];
+
 /// The "name = number" lines of a log, or the first "name = text" line
-/// whose text is not a number. A name holds no spaces.
+/// whose text is not a number. A name holds no spaces. A measure's line may
+/// go on with where it was taken ("at= 8.2e-07", "from= 8.1e-07 to= 1e-06").
 pub(crate) fn figures(log: &str) -> std::result::Result<BTreeMap<String, f64>, String> {
     let mut figures = BTreeMap::new();
     for line in log.lines() {
-        let Some((name, value)) = line.split_once(" = ") else { continue };
+        let Some((name, text)) = line.split_once(" = ") else { continue };
         let name = name.trim();
         if name.is_empty() || name.contains(char::is_whitespace) {
             continue;
         }
-        match value.trim().parse::<f64>() {
-            Ok(value) if value.is_finite() => {
-                figures.insert(name.to_string(), value);
+        let number = |token: Option<&str>| token.and_then(|token| token.parse::<f64>().ok()).filter(|value| value.is_finite());
+        let mut tokens = text.split_whitespace();
+        let Some(value) = number(tokens.next()) else { return Err(line.to_string()) };
+        while let Some(place) = tokens.next() {
+            if !MEASURE_PLACES.contains(&place) || number(tokens.next()).is_none() {
+                return Err(line.to_string());
             }
-            _ => return Err(line.to_string()),
         }
+        figures.insert(name.to_string(), value);
     }
     Ok(figures)
 }
@@ -151,5 +158,19 @@ mod tests {
     fn refuses_a_figure_that_is_not_a_number() {
         assert_eq!(figures("id = 4.2e-06\ngds = nan\n"), Err("gds = nan".to_string()));
         assert_eq!(figures("cgg = 1.2e-14x\n"), Err("cgg = 1.2e-14x".to_string()));
+        assert_eq!(figures("cgg = \n"), Err("cgg = ".to_string()));
+    }
+
+    #[test]
+    fn reads_where_a_measure_was_taken() {
+        let log = "tail                =  2.081104e-05 at=  8.193284e-07\nafter = 6.100593e-01 from=  8.100000e-07 to=  1.010000e-06\n";
+        let read = figures(log).unwrap();
+        assert_eq!(read.len(), 2);
+        assert_eq!(read["tail"], 2.081104e-05);
+        assert_eq!(read["after"], 6.100593e-01);
+
+        for line in ["tail = 2.1e-05 at= nan", "tail = 2.1e-05 at=", "tail = 2.1e-05 near= 8.2e-07", "tail = 2.1e-05 8.2e-07"] {
+            assert_eq!(figures(line), Err(line.to_string()));
+        }
     }
 }

@@ -16,6 +16,8 @@ const CLOAD: f64 = 5e-12;
 
 const LOOP_FIGURES: [&str; 3] = ["gain_db", "ugf_mhz", "pm_deg"];
 const NOISE_FIGURES: [&str; 2] = ["en_1k_nv", "en_100k_nv"];
+const STEP_FIGURES: [&str; 3] = ["settle_small_ns", "settle_ns", "slew_v_us"];
+const STEP_REFUSAL: &str = "step: a step did not settle";
 const NETWORK: [&str; 9] = ["gm1", "g_x", "c_x", "gm3", "c_mirror", "gm6", "g_out", "cc", "rz"];
 
 const UGF_TOLERANCE: f64 = 0.01;
@@ -24,6 +26,7 @@ const GAIN_TOLERANCE_DB: f64 = 0.1;
 const HEADROOM_TOLERANCE_V: f64 = 5e-3;
 const NOISE_TOLERANCE: f64 = 0.02;
 const OFFSET_TOLERANCE_MV: f64 = 1e-3;
+const STEP_TOLERANCE: f64 = 0.01;
 
 const BOLTZMANN: f64 = 1.380649e-23;
 const DECK_KELVIN: f64 = 300.15;
@@ -144,6 +147,13 @@ fn compare_loop(stand_in: &str, net: &LoopNetwork) {
     );
 }
 
+/// Fails unless `value` is within STEP_TOLERANCE of `hand`.
+fn compare_step(what: &str, value: f64, hand: f64) {
+    let off = value / hand - 1.0;
+    println!("{what}: hand {hand:.4}, bench {value:.4}, {:+.3}%", 100.0 * off);
+    assert!(off.abs() <= STEP_TOLERANCE, "{what}: {value} against {hand}");
+}
+
 /// The unity crossings of the stand-in's open-loop gain over the loop bench's scan.
 fn crossings(stand_in: &str, cload: f64) -> f64 {
     let (_, result) = run_on(&format!("bench_crossings_{}", stand_in.trim_end_matches(".sp")), &case("crossings.sp"), stand_in, cload);
@@ -151,8 +161,8 @@ fn crossings(stand_in: &str, cload: f64) -> f64 {
 }
 
 /// Fails unless `source` of bench/ on `stand_in` is void: ngspice refuses
-/// the run or a measure fails, and none of `names` is printed.
-fn assert_void(source: &str, stand_in: &str, cload: f64, names: &[&str]) {
+/// the run or a measure fails, and none of `names` is printed. Returns the log.
+fn assert_void(source: &str, stand_in: &str, cload: f64, names: &[&str]) -> String {
     let folder = format!("bench_void_{}_{}", source.trim_end_matches(".sp"), stand_in.trim_end_matches(".sp"));
     let (work, result) = run_on(&folder, &bench(source), stand_in, cload);
     let log_path = work.join("ngspice.log");
@@ -169,6 +179,7 @@ fn assert_void(source: &str, stand_in: &str, cload: f64, names: &[&str]) {
     }
     assert!(result.is_err() || failed_measure, "{source} on {stand_in}: the run was not voided (log in {})", log_path.display());
     assert!(printed.is_empty(), "{source} on {stand_in}: printed {printed:?}");
+    log
 }
 
 /// The noise bench on `stand_in` against the thermal noise of its r_noise,
@@ -306,6 +317,44 @@ fn op_bench_against_the_device_operating_points() {
     println!("M12 headroom: devices {:.4} V, bench {m12_bench:.4} V", vds12.abs());
     assert!((pair_bench - pair_devices).abs() <= HEADROOM_TOLERANCE_V, "pair headroom {pair_bench} against {pair_devices}");
     assert!((m12_bench - vds12.abs()).abs() <= HEADROOM_TOLERANCE_V, "M12 headroom {m12_bench} against {}", vds12.abs());
+}
+
+#[test]
+fn step_bench_on_a_single_pole() {
+    let values = parameters(&case("step_single_pole.sp"));
+    assert_eq!(values.len(), 1, "{values:?}");
+    let tau = CLOAD / get(&values, "gm_out");
+    let hand_ns = tau * 1000f64.ln() * 1e9;
+
+    let (_, result) = run_on("bench_step_single_pole", &bench("step.sp"), "step_single_pole.sp", CLOAD);
+    let figures = figures_of(result);
+    compare_step("single pole, 10 mV settle_small_ns", figure(&figures, "settle_small_ns"), hand_ns);
+    compare_step("single pole, 0.1 V settle_ns", figure(&figures, "settle_ns"), hand_ns);
+}
+
+#[test]
+fn step_bench_slew_on_a_current_limit() {
+    let values = parameters(&case("step_slew_limited.sp"));
+    assert_eq!(values.len(), 2, "{values:?}");
+    let cload = 1e-12;
+    let hand_v_us = get(&values, "i_max") / cload / 1e6;
+
+    let (_, result) = run_on("bench_step_slew", &bench("step.sp"), "step_slew_limited.sp", cload);
+    compare_step("current limit, slew_v_us", figure(&figures_of(result), "slew_v_us"), hand_v_us);
+}
+
+#[test]
+fn step_bench_void_when_a_step_does_not_settle() {
+    let values = parameters(&case("step_slow.sp"));
+    let tau_ns = CLOAD / get(&values, "gm_out") * 1e9;
+    println!("step_slow.sp: a 1/e time of {tau_ns} ns");
+    let log = assert_void("step.sp", "step_slow.sp", CLOAD, &STEP_FIGURES);
+    assert!(log.contains(STEP_REFUSAL), "step_slow.sp: no '{STEP_REFUSAL}' in the log");
+
+    // every step moves the output by as much, but down
+    assert!(parameters(&case("step_inverted.sp")).is_empty(), "step_inverted.sp sets parameters");
+    let log = assert_void("step.sp", "step_inverted.sp", CLOAD, &STEP_FIGURES);
+    assert!(log.contains(STEP_REFUSAL), "step_inverted.sp: no '{STEP_REFUSAL}' in the log");
 }
 
 /// The message of a caught panic.

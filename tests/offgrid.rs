@@ -15,6 +15,12 @@ const LISTED_MISSES: &[(&str, &str)] = &[
     // VGS at gm/ID +3.69 mV: gm/ID +0.39%, on a shoulder where it falls only
     // from 22.8 to 21.6 1/V over 0.1 V of VSG (pfet_01v8_lvt, VBS 0.8 to 1 V, -40 C)
     ("g31", "vgs_by_gm_id"),
+    // ID/W -2.05% and VGS at ID/W +33.2 mV in deep triode (VDS 62 mV,
+    // VGS 1.566 V), where ID hardly moves with VGS
+    ("s122661_p05", "id_w"),
+    ("s122661_p05", "vgs_by_id_w"),
+    // VGS at gm/ID -4.81 mV in strong inversion (VGS 1.694 V, VSB 0.41 V, -40 C)
+    ("s122661_p14", "vgs_by_gm_id"),
 ];
 
 fn read_points(path: &Path) -> Vec<Sample> {

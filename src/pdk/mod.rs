@@ -131,10 +131,10 @@ pub fn um(nm: Nm) -> f64 {
 
 /// Converts a length in um to nm, refusing anything off the grid.
 pub fn to_grid_nm(device: &str, what: &'static str, value_um: f64) -> Result<Nm> {
-    let off_grid = || Error::OffGrid { device: device.to_string(), what, value_um, grid_nm: GRID_NM };
     if !value_um.is_finite() || value_um <= 0.0 {
-        return Err(off_grid());
+        return Err(Error::NotPositive { device: device.to_string(), what, value_um });
     }
+    let off_grid = || Error::OffGrid { device: device.to_string(), what, value_um, grid_nm: GRID_NM };
     let nm = value_um * 1000.0;
     let steps = (nm / GRID_NM as f64).round();
     if (nm - steps * GRID_NM as f64).abs() > 1e-6 {
@@ -363,8 +363,8 @@ mod tests {
         let err = kit.mos("nfet_01v8", 1.0, 1.002).unwrap_err();
         assert!(matches!(err, Error::OffGrid { what: "L", .. }), "{err}");
         assert!(kit.mos("nfet_01v8", 1.0, 1.005).is_ok());
-        assert!(matches!(kit.mos("nfet_01v8", 1.0, f64::NAN), Err(Error::OffGrid { .. })));
-        assert!(matches!(kit.mos("nfet_01v8", -1.0, 1.0), Err(Error::OffGrid { what: "W", .. })));
+        assert!(matches!(kit.mos("nfet_01v8", 1.0, f64::NAN), Err(Error::NotPositive { what: "L", .. })));
+        assert!(matches!(kit.mos("nfet_01v8", -1.0, 1.0), Err(Error::NotPositive { what: "W", .. })));
     }
 
     #[test]
@@ -413,7 +413,7 @@ mod tests {
 
         assert!(matches!(kit.resistor("res_xhigh_po", 0.352, 4.0), Err(Error::OffGrid { what: "W", .. })));
         assert!(matches!(kit.resistor("res_xhigh_po", 0.35, 4.002), Err(Error::OffGrid { what: "L", .. })));
-        assert!(matches!(kit.resistor("res_xhigh_po", 0.35, f64::NAN), Err(Error::OffGrid { .. })));
+        assert!(matches!(kit.resistor("res_xhigh_po", 0.35, f64::NAN), Err(Error::NotPositive { what: "L", .. })));
         assert!(matches!(kit.resistor("nfet_01v8", 0.35, 4.0), Err(Error::WrongKind { .. })));
     }
 
@@ -433,6 +433,11 @@ mod tests {
             assert!(err.to_string().contains("30 um"), "{err}");
         }
         assert!(matches!(kit.mim_capacitor("cap_mim_m3_1", 10.002, 10.0), Err(Error::OffGrid { .. })));
+        for (w, l, what) in [(-10.0, 10.0, "W"), (10.0, 0.0, "L")] {
+            let err = kit.mim_capacitor("cap_mim_m3_1", w, l).unwrap_err();
+            assert!(matches!(err, Error::NotPositive { what: found, .. } if found == what), "{err}");
+            assert!(err.to_string().contains("not a positive length"), "{err}");
+        }
         assert!(matches!(kit.mim_capacitor("res_xhigh_po", 10.0, 10.0), Err(Error::WrongKind { .. })));
         assert!(matches!(kit.mim_capacitor("cap_mim_m3_9", 10.0, 10.0), Err(Error::UnknownDevice { .. })));
     }
