@@ -1,6 +1,6 @@
 //! The corners and rows of a specification in the form of signoff/opamp.limits.toml.
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
@@ -8,7 +8,8 @@ use crate::error::{Error, Result};
 
 #[derive(Debug, Deserialize)]
 struct SpecFile {
-    kit: String,
+    include: Option<String>,
+    kit: Option<String>,
     #[serde(default)]
     corner: Vec<CornerFile>,
     #[serde(default)]
@@ -24,6 +25,9 @@ struct RowFile {
     unit: Option<String>,
     #[serde(default)]
     stretch: bool,
+    samples: Option<u32>,
+    #[serde(default)]
+    corners: Vec<String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -70,6 +74,10 @@ pub struct Row {
     pub max: Option<f64>,
     pub unit: String,
     pub stretch: bool,
+    /// mismatch samples of a row judged on a statistic
+    pub samples: Option<u32>,
+    /// the corners that a row runs at, empty for every corner
+    pub corners: Vec<String>,
 }
 
 impl Row {
@@ -110,15 +118,74 @@ impl Specification {
     pub fn parse(text: &str) -> Result<Specification> {
         let fail = |message: String| Error::Parse { path: "specification".into(), message };
         let file: SpecFile = toml::from_str(text).map_err(|e| fail(e.to_string()))?;
-        if file.corner.is_empty() {
+        let Some(kit) = file.kit.clone() else {
+            return Err(fail("no kit".into()));
+        };
+        let mut spec = Specification { kit, corners: Vec::new(), rows: Vec::new() };
+        spec.add(file, &fail)?;
+        if spec.corners.is_empty() {
             return Err(fail("no [[corner]] entries".into()));
         }
-        let mut corners: Vec<Corner> = Vec::new();
+        Ok(spec)
+    }
+
+    /// A sign-off configuration and every file of its `include` chain, with
+    /// the corners and rows of an included file ahead of those of the file
+    /// that includes it. Included paths are taken from the current folder.
+    pub fn load_config(path: &Path) -> Result<Specification> {
+        let mut chain: Vec<(PathBuf, SpecFile)> = Vec::new();
+        let mut next = Some(path.to_path_buf());
+        while let Some(path) = next.take() {
+            let fail = |message: String| Error::Parse { path: path.clone(), message };
+            if chain.iter().any(|(seen, _)| *seen == path) {
+                return Err(fail("the include chain comes back to this file".into()));
+            }
+            let text = std::fs::read_to_string(&path).map_err(|source| match chain.last() {
+                Some((includer, _)) => Error::Parse {
+                    path: includer.clone(),
+                    message: format!("included file {} cannot be read: {source}", path.display()),
+                },
+                None => Error::Read { path: path.clone(), source },
+            })?;
+            let file: SpecFile = toml::from_str(&text).map_err(|e| fail(e.to_string()))?;
+            next = file.include.as_ref().map(PathBuf::from);
+            chain.push((path, file));
+        }
+
+        // kit from exactly one file
+        let fail = |message: String| Error::Parse { path: path.to_path_buf(), message };
+        let kits: Vec<(&PathBuf, &String)> = chain.iter().filter_map(|(path, file)| Some((path, file.kit.as_ref()?))).collect();
+        let kit = match kits.as_slice() {
+            [(_, kit)] => kit.to_string(),
+            [] => return Err(fail("no file of the include chain sets kit".into())),
+            _ => {
+                let names: Vec<String> = kits.iter().map(|(path, _)| path.display().to_string()).collect();
+                return Err(fail(format!("kit is set in more than one file ({})", names.join(", "))));
+            }
+        };
+
+        let mut spec = Specification { kit, corners: Vec::new(), rows: Vec::new() };
+        for (path, file) in chain.into_iter().rev() {
+            spec.add(file, &|message| Error::Parse { path: path.clone(), message })?;
+        }
+        if spec.corners.is_empty() {
+            return Err(fail("no [[corner]] entries".into()));
+        }
+        for row in &spec.rows {
+            if let Some(unknown) = row.corners.iter().find(|name| spec.corner(name).is_err()) {
+                return Err(fail(format!("row {} runs at corner {unknown}, which the configuration does not have", row.name)));
+            }
+        }
+        Ok(spec)
+    }
+
+    /// Adds the corners and rows of one file, refusing a name that is already taken.
+    fn add(&mut self, file: SpecFile, fail: &dyn Fn(String) -> Error) -> Result<()> {
         for c in file.corner {
             if !PROCESSES.contains(&c.process.as_str()) {
                 return Err(fail(format!("corner {}: process '{}' is not one of {}", c.name, c.process, PROCESSES.join(", "))));
             }
-            if corners.iter().any(|other| other.name == c.name) {
+            if self.corners.iter().any(|other| other.name == c.name) {
                 return Err(fail(format!("corner {} repeats", c.name)));
             }
             let level = |value: &Option<String>, what: &str| -> Result<String> {
@@ -135,7 +202,7 @@ impl Specification {
                     return Err(fail(format!("corner {}: {what} = {value} must be positive", c.name)));
                 }
             }
-            corners.push(Corner {
+            self.corners.push(Corner {
                 name: c.name,
                 process: c.process,
                 vdd: c.vdd,
@@ -146,9 +213,8 @@ impl Specification {
                 cload: c.params.cload,
             });
         }
-        let mut rows: Vec<Row> = Vec::new();
         for r in file.spec {
-            if rows.iter().any(|other| other.name == r.name) {
+            if self.rows.iter().any(|other| other.name == r.name) {
                 return Err(fail(format!("row {} repeats", r.name)));
             }
             for value in [r.min, r.max].into_iter().flatten() {
@@ -161,9 +227,18 @@ impl Specification {
                     return Err(fail(format!("row {}: min {min} is above max {max}", r.name)));
                 }
             }
-            rows.push(Row { name: r.name, figure: r.figure, min: r.min, max: r.max, unit: r.unit.unwrap_or_default(), stretch: r.stretch });
+            self.rows.push(Row {
+                name: r.name,
+                figure: r.figure,
+                min: r.min,
+                max: r.max,
+                unit: r.unit.unwrap_or_default(),
+                stretch: r.stretch,
+                samples: r.samples,
+                corners: r.corners,
+            });
         }
-        Ok(Specification { kit: file.kit, corners, rows })
+        Ok(())
     }
 
     pub fn row(&self, name: &str) -> Result<&Row> {
@@ -236,7 +311,16 @@ min = 70
         let spec = Specification::parse(TWO).unwrap();
         let gain = spec.row("gain").unwrap();
         assert!(gain.margin(70.01) > 0.0 && gain.margin(69.99) < 0.0);
-        let band = Row { name: "offset".into(), figure: "offset.vos_mv".into(), min: Some(-6.0), max: Some(6.0), unit: "mV".into(), stretch: false };
+        let band = Row {
+            name: "offset".into(),
+            figure: "offset.vos_mv".into(),
+            min: Some(-6.0),
+            max: Some(6.0),
+            unit: "mV".into(),
+            stretch: false,
+            samples: Some(40),
+            corners: Vec::new(),
+        };
         assert!(band.margin(5.99) > 0.0 && band.margin(6.01) < 0.0 && band.margin(-6.01) < 0.0);
         assert!(spec.row("pm").unwrap_err().to_string().contains("gain"));
     }
@@ -253,5 +337,19 @@ min = 70
         assert!(Specification::parse(&TWO.replace("min = 70", "min = 70\nmax = 60")).is_err());
         assert!(Specification::parse(&TWO.replace("min = 70", "min = \"seventy\"")).is_err());
         assert!(Specification::parse(&format!("{TWO}[[spec]]\nname = \"gain\"\nfigure = \"x\"\n")).is_err());
+    }
+
+    #[test]
+    fn crossings_config_adds_up_the_chain() {
+        let spec = Specification::load_config(Path::new("signoff/crossings.toml")).unwrap();
+        assert_eq!(spec.kit, "sky130");
+        assert_eq!(spec.corners.len(), 25);
+        assert_eq!(spec.corners[0].name, "tt");
+        assert_eq!(spec.corner("ff_cold_high").unwrap().res, "high");
+        assert_eq!(spec.rows.len(), 16);
+        assert!(spec.row("startup").is_ok() && spec.row("pair_headroom").is_ok());
+        let mismatch = spec.row("ugf_mismatch").unwrap();
+        assert_eq!((mismatch.samples, mismatch.corners.as_slice()), (Some(40), &["ss_cold".to_string()][..]));
+        assert!(spec.row("gain").unwrap().corners.is_empty());
     }
 }
