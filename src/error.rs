@@ -67,6 +67,9 @@ pub enum Error {
     #[error("{what} = {value} {unit} {rule}")]
     Argument { what: &'static str, value: f64, unit: &'static str, rule: &'static str },
 
+    #[error("values: {0}")]
+    Values(String),
+
     #[error("simulation: {0}")]
     Simulation(String),
 

@@ -1,4 +1,5 @@
 pub mod circuit;
+pub mod crossings;
 pub mod design;
 pub mod equations;
 pub mod error;

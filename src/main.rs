@@ -4,6 +4,7 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use avenull::circuit::opamp;
+use avenull::crossings;
 use avenull::design::Design;
 use avenull::sizer::bias::{self, RbModel};
 use avenull::sizer::{check, output, search, table};
@@ -58,6 +59,18 @@ enum Command {
         /// Corners, candidates or ngspice runs at once (default: every core)
         #[arg(long)]
         jobs: Option<usize>,
+    },
+    /// Print the rows of a signoff run at every corner of a configuration,
+    /// the worst corner of each and the misses, from its values.csv files
+    Crossings {
+        #[arg(long, default_value = "signoff/crossings.toml")]
+        config: PathBuf,
+        /// Rows to print, by name
+        #[arg(long, value_delimiter = ',', required = true)]
+        rows: Vec<String>,
+        /// values.csv files of the run, one a bench
+        #[arg(required = true)]
+        values: Vec<PathBuf>,
     },
     /// Work with the device tables
     Tables {
@@ -170,6 +183,23 @@ fn size(spec_path: &Path, out: &Path, tables_path: &Path, work: &Path, jobs: Opt
     Ok(())
 }
 
+fn crossings(config: &Path, rows: &[String], files: &[PathBuf]) -> avenull::Result<()> {
+    let spec = Specification::load_config(config)?;
+    let mut values = Vec::new();
+    for file in files {
+        values.extend(crossings::read(file)?);
+    }
+    let report = crossings::report(&spec, rows, &values)?;
+
+    let names: Vec<String> = files.iter().map(|file| format!("`{}`", file.display())).collect();
+    println!("# Worst corners of {}
+", config.display());
+    println!("From {}.
+", names.join(", "));
+    print!("{report}");
+    Ok(())
+}
+
 fn build(design_path: &Path, out: &Path) -> avenull::Result<()> {
     let design = Design::load(design_path)?;
 
@@ -205,6 +235,7 @@ fn main() -> ExitCode {
         Command::Build { design, out } => build(design, out),
         Command::Bias { spec, design, tables } => bias_table(spec, design, tables),
         Command::Size { spec, out, tables, work, jobs } => size(spec, out, tables, work, *jobs),
+        Command::Crossings { config, rows, values } => crossings(config, rows, values),
         Command::Tables { command: TablesCommand::Probe { seed, points, tables, work, jobs } } => {
             probe(*seed, *points, tables, work, *jobs)
         }
