@@ -8,7 +8,7 @@ CELLS := opamp_pair opamp_mirror
 # Runs a stage and prints its wall time, keeping its exit status.
 stage = @t0=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - t0 )) s"; exit $$status
 
-.PHONY: all size views check test check-rings signoff tables tables-ci table-files
+.PHONY: all size views check test check-rings signoff crossings tables tables-ci table-files
 
 # `make` sizes into design/ and builds from it; `make check` sizes into
 # build/design/ and builds from that, and signoff compares the two.
@@ -51,6 +51,13 @@ check-rings: views
 
 signoff:
 	signoff run signoff/opamp.toml
+
+# Worst corners of the crossings run
+CROSSINGS := build/signoff/crossings.sim
+crossings: $(AVENULL)
+	signoff sim signoff/crossings.toml loop --schematic --samples 0
+	signoff sim signoff/crossings.toml supply --schematic --samples 0
+	$(AVENULL) crossings --rows gain,ugf,pm,supply $(CROSSINGS).loop/spec/values.csv $(CROSSINGS).supply/spec/values.csv
 
 tables:
 	$(call stage,tables,$(MAKE) --no-print-directory -B -j$(JOBS) TABLES=tests/cases table-files)

@@ -34,6 +34,8 @@ With the n-well on the tail, the well's capacitance to the substrate loads the t
 | `make tables` | reruns every device sweep, the mismatch samples and the passive fits into `tests/cases/`, in parallel on `JOBS` cores (all of them by default), and prints its time and the tables' total size |
 | `avenull tables probe --seed N --points K` | scores the loader at K random points between grid points against direct ngspice runs (options `--tables`, `--work`, `--jobs`) |
 | `make tables-ci` | reruns the CI list of tables into `build/tables/` |
+| `avenull crossings --rows ROWS VALUES.csv...` | prints the named rows of a signoff run at every corner of `signoff/crossings.toml` (option `--config`), the worst corner of each row against its limit, whether each mismatch row of the same figure sits at that corner, and every row that misses at some corner; a miss leaves the exit status at zero |
+| `make crossings` | runs the loop and supply benches on the schematic at the 25 corners of `signoff/crossings.toml` without mismatch samples, then `avenull crossings` on gain, UGF, phase margin and supply |
 | `make check` | runs the unit tests, rebuilds the CI list of tables, sizes into `build/design/`, builds every view from that sizing, runs the guard-ring deck, runs `signoff run signoff/opamp.toml` once, and prints each stage's time |
 
 `.ci/run` installs what the build needs, runs `make check` and prints `signoff/pending`.
@@ -61,6 +63,8 @@ One bench at one corner, while designing:
     signoff sim signoff/opamp.toml loop --corner ss_cold --schematic
 
 Without `--corner` it runs all nine. The runs stay in `build/signoff/opamp.sim.BENCH/`.
+
+`signoff/crossings.toml` includes `signoff/opamp.toml` and adds 16 corners, every process with the passives at both extremes at -40 and 125 C. `make crossings` runs the loop and supply benches at all 25 corners and prints the worst corner of gain, UGF, phase margin and supply, so that it shows whether ss_cold is still the worst corner of the UGF and ff_hot that of the supply, where the two mismatch rows run. It runs outside CI. `avenull crossings` reads a configuration through its `include` chain. Every file of the chain adds its corners and rows, a corner or row name that repeats is an error, and exactly one file sets `kit`. The values files that it reads are the `spec/values.csv` of each bench's run folder, and a line that gives a statistic over samples is skipped for a row with `samples` and refused for any other.
 
 On the committed sizing, `signoff run signoff/opamp.toml --only spec` (2026-12-26) gave on the schematic:
 
