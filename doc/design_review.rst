@@ -7,8 +7,9 @@ S3 came later from a second reading of the design and were checked with the shor
 decks in ``char/review/``. R1 to R5 come from the section *Review of the change
 for S1 to S3* of the same document, T1 to T5
 from its section *Review of the tables change*, P1 and P2 from its section
-*Review of the sizer and loop-model change*, and P3 to P5 from its review of
-the sizer repair. M1 is the measurement that led
+*Review of the sizer and loop-model change*, P3 to P5 from its review of
+the sizer repair, and Q4 from its section *Review of the compensation and
+lengths change*. M1 is the measurement that led
 to that change: the model's phase margin against an AC run of the whole
 amplifier at every corner. A finding whose test is not built yet stays on the
 pending list (``signoff/pending``, key ``missing:review:<label>``) until the part
@@ -17,7 +18,7 @@ that tests it lands. The figures in the rows of L1 to O5 are those of the
 section *Review of the change for S1 to S3*; none of them were rerun here. The
 figures of S1 to S3 come from the runs in the last section. Those in the
 "Covered by" column of L1 to L4, B1, B2, O1, R1, R3, R5, S1, S2, T1 to T5,
-P1 to P5 and M1 come from the runs that the README names.
+P1 to P5, M1 and Q4 come from the runs that the README names.
 
 Findings
 --------
@@ -410,6 +411,24 @@ Findings
        ss -40 C that settles with the start-up half on at the lower trip
        point of the wider MS2 (``miss:startup:stuck:ss_cold``). Not built
        yet: the startup bench.
+   * - Q4
+     - The locked settle row is a stretch row without a limit, so a doublet
+       near the zero passes every gate, and Rz cannot be read once the block
+       is extracted. A 10 mV step settles to 0.1% in 108 ns at tt and 148 ns
+       at ss -40 C on the committed sizing.
+     - Moderate
+     - The step bench prints ``settle_small_ns`` (10 mV to 0.1%), and the own
+       row ``settle_small`` holds it to 95 ns or less at every corner, 1.3
+       times a single pole's settling to 0.1% at the 15 MHz UGF row.
+     - ``tests/bench.rs`` (``step_bench_on_a_single_pole``): 69.09 and
+       69.07 ns against 69.08 ns by hand, within 1%.
+       ``step_bench_slew_on_a_current_limit``: 9.9994 against 10 V/us.
+       ``step_bench_void_when_a_step_does_not_settle``: a pole too slow for
+       the window and a step of the wrong sign print no figure. The row at
+       every corner of signoff's run, which the committed sizing misses at 8
+       of 10 corners (108.5 ns at tt, 147.6 ns at ss_cold), a listed miss.
+       Not built yet: the sizer's settling aim, and the row on the extracted
+       netlist.
 
 Runs for S1 to S3
 -----------------

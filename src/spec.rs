@@ -346,10 +346,10 @@ min = 70
         assert_eq!(spec.corners.len(), 25);
         assert_eq!(spec.corners[0].name, "tt");
         assert_eq!(spec.corner("ff_cold_high").unwrap().res, "high");
-        assert_eq!(spec.rows.len(), 16);
+        assert_eq!(spec.rows.len(), 17);
         assert!(spec.row("startup").is_ok() && spec.row("pair_headroom").is_ok());
         let mismatch = spec.row("ugf_mismatch").unwrap();
-        assert_eq!((mismatch.samples, mismatch.corners.as_slice()), (Some(40), &["ss_cold".to_string()][..]));
+        assert_eq!((mismatch.samples, mismatch.corners.as_slice()), (Some(40), &["ff_cold_high".to_string()][..]));
         assert!(spec.row("gain").unwrap().corners.is_empty());
     }
 }

@@ -5,7 +5,7 @@
 
 Avenull sizes and draws a two-stage Miller op-amp on SKY130 for a 1.8 V supply and a 5 pF load. A pfet_01v8_lvt input pair drives an nfet mirror, and an nfet common-source second stage drives the output. Cc is compensated by a nulling resistor, which is a triode nfet whose gate comes from a replica chain, so that Rz keeps a fixed ratio to 1/gm6 over process, temperature and the bias resistor's spread. A constant-gm reference inside the block sets every bias current.
 
-The design is one typed Rust value, and every view is written from it: the SPICE netlist, the GDS and, later, the LEF, the xschem symbol, the Verilog-A model and the datasheet. `avenull size` writes that value as `design/opamp.toml` from the specification and the device tables. The whole block is the subcircuit `opamp` in `netlist/opamp.spice`, and signoff holds that schematic to every row but start-up: gain, UGF, phase margin, noise, supply and the headroom rows at every corner, offset over 40 mismatch samples, and supply and UGF over 40 mismatch samples each at their worst corner. So far two cells are drawn and carried through DRC, LVS and RC extraction: the input pair `opamp_pair` and the first-stage mirror `opamp_mirror`. The bias cell `opamp_bias` and the second stage `opamp_output` exist as schematics. `signoff/pending` lists every row, cell, bench, view and fault of the specification that is not built or not met yet.
+The design is one typed Rust value, and every view is written from it: the SPICE netlist, the GDS and, later, the LEF, the xschem symbol, the Verilog-A model and the datasheet. `avenull size` writes that value as `design/opamp.toml` from the specification and the device tables. The whole block is the subcircuit `opamp` in `netlist/opamp.spice`, and signoff holds that schematic to every row but start-up: gain, UGF, phase margin, noise, supply, the headroom rows and the small-step settling at every corner, offset over 40 mismatch samples, and supply and UGF over 40 mismatch samples each at the corner or crossing where it is worst. So far two cells are drawn and carried through DRC, LVS and RC extraction: the input pair `opamp_pair` and the first-stage mirror `opamp_mirror`. The bias cell `opamp_bias` and the second stage `opamp_output` exist as schematics. `signoff/pending` lists every row, cell, bench, view and fault of the specification that is not built or not met yet.
 
 ## Cells
 
@@ -55,18 +55,19 @@ The benches in `bench/` are plain ngspice decks. Each puts `opamp` in unity feed
 | `op` | DC operating point | `pair_headroom_v` (the smaller of VSD1 and VSD2), `m12_headroom_v` (vdd less the gate of M9) |
 | `noise` | `.noise` from vcm to out at 1 kHz and 100 kHz, divided by the buffer's own gain from an AC run at the same frequencies | `en_1k_nv`, `en_100k_nv` |
 | `offset` | DC operating point of one mismatch sample | `vos_mv` (out less inp) |
+| `step` | three transients, each from its own operating point, 1 us long with a largest time step of 0.5 ns: 10 mV and 0.1 V up from vcm, and 0.4 V from vcm - 0.2 V to vcm + 0.2 V | `settle_small_ns` and `settle_ns` (10 mV and 0.1 V, to 0.1% of the step), `slew_v_us` (0.4 V, between 20% and 80% of the output's rise) |
 
-A loop gain that never falls through 0 dB, or crosses it more than once, ends the loop bench in a failed measure and prints none of its figures, so signoff counts the run as void. The two `op` figures are rows of our own configuration, `pair_headroom` (0.25 V or more) and `m12_headroom` (0.2 V or more), held at every corner because they guard the headroom budgets of findings L1 and L2 of the *Design review of the first plan*. Two more own rows take case S1 of the same document: `supply_mismatch` runs the supply bench at ff_hot and `ugf_mismatch` the loop bench at ss_cold, each over 40 fixed-seed mismatch samples, judged at 3 sigma about the mean (400 uA or less, 15 MHz or more). Mismatch inside the reference moves every bias current at once, and mismatch in the replica moves Rz, which the offset row does not see. The noise bench divides by the closed-loop gain because near the UGF the buffer's gain is no longer 1, and a noise analysis that finds no noise on the output ends in a failed measure.
+A loop gain that never falls through 0 dB, or crosses it more than once, ends the loop bench in a failed measure and prints none of its figures, so signoff counts the run as void. The two `op` figures are rows of our own configuration, `pair_headroom` (0.25 V or more) and `m12_headroom` (0.2 V or more), held at every corner because they guard the headroom budgets of findings L1 and L2 of the *Design review of the first plan*. Two more own rows take case S1 of the same document: `supply_mismatch` runs the supply bench at ff_hot and `ugf_mismatch` the loop bench at ff_cold_high, each over 40 fixed-seed mismatch samples, judged at 3 sigma about the mean (400 uA or less, 15 MHz or more). Mismatch inside the reference moves every bias current at once, and mismatch in the replica moves Rz, which the offset row does not see. ff_cold_high (ff at -40 C with res and cap high) is a crossing that our configuration adds as a tenth corner, because the crossings run below finds the least UGF there. Every row is judged at it, while the supply is still highest at the locked corner ff_hot.
+
+In the step bench, settling is the last time that the output leaves 0.1% of the step about its final value, the mean of the last 200 ns of the window, counted from the input's edge. A step counts only if the output moved by the step within 10% and with its sign, and stayed within 0.1% of the step over those last 200 ns. Otherwise the run ends in a failed measure and prints none of the three figures. The settle and slew rows of the specification are stretch rows without a limit, so our configuration adds `settle_small` (95 ns or less at every corner, finding Z1 and case Q4 of the *Design review of the first plan*). A doublet near the zero leaves a slow tail after a small step that the loop bench does not see, and once the block is extracted Rz cannot be read. 95 ns is 1.3 times the settling of a single pole to 0.1% at the 15 MHz UGF row (ln 1000 / (2 pi 15 MHz) = 73.3 ns). The noise bench divides by the closed-loop gain because near the UGF the buffer's gain is no longer 1, and a noise analysis that finds no noise on the output ends in a failed measure.
 
 One bench at one corner, while designing:
 
     signoff sim signoff/opamp.toml loop --corner ss_cold --schematic
 
-Without `--corner` it runs all nine. The runs stay in `build/signoff/opamp.sim.BENCH/`.
+Without `--corner` it runs all ten. The runs stay in `build/signoff/opamp.sim.BENCH/`.
 
-`signoff/crossings.toml` includes `signoff/opamp.toml` and adds 16 corners, every process with the passives at both extremes at -40 and 125 C. `make crossings` runs the loop and supply benches at all 25 corners and prints the worst corner of gain, UGF, phase margin and supply, so that it shows whether ss_cold is still the worst corner of the UGF and ff_hot that of the supply, where the two mismatch rows run. It runs outside CI. `avenull crossings` reads a configuration through its `include` chain. Every file of the chain adds its corners and rows, a corner or row name that repeats is an error, and exactly one file sets `kit`. The values files that it reads are the `spec/values.csv` of each bench's run folder, and a line that gives a statistic over samples is skipped for a row with `samples` and refused for any other.
-
-On the committed sizing, `signoff run signoff/opamp.toml --only spec` (2026-12-26) gave on the schematic:
+On the committed sizing, `signoff run signoff/opamp.toml --only spec` (2026-12-26, 62 s on 8 cores) gave on the schematic:
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Supply (uA) | Noise 1 kHz (nV/rtHz) | Noise 100 kHz (nV/rtHz) | Pair headroom (V) | M12 headroom (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -79,6 +80,24 @@ On the committed sizing, `signoff run signoff/opamp.toml --only spec` (2026-12-2
 | sf_cold | 73.43 | 23.18 | 84.43 | 92.7 | 57.42 | 15.05 | 0.906 | 0.709 |
 | fs_hot | 72.48 | 24.21 | 80.40 | 156.5 | 82.47 | 21.84 | 0.472 | 0.732 |
 | fs_cold | 73.19 | 23.73 | 83.46 | 93.5 | 59.47 | 15.82 | 0.604 | 0.568 |
+| ff_cold_high | 73.00 | 19.70 | 89.07 | 81.0 | 57.71 | 16.26 | 0.713 | 0.700 |
+
+The step bench in the same run gave:
+
+| Corner | 10 mV to 0.1% (ns) | 0.1 V to 0.1% (ns) | Slew (V/us) |
+|---|---|---|---|
+| tt | 108.5 (miss) | 114.8 | 4.79 |
+| ss_hot | 133.6 (miss) | 115.1 | 5.57 |
+| ss_cold | 147.6 (miss) | 160.8 | 2.88 |
+| ff_hot | 76.4 | 79.9 | 9.01 |
+| ff_cold | 80.5 | 99.9 | 4.64 |
+| sf_hot | 99.5 (miss) | 98.0 | 7.16 |
+| sf_cold | 106.6 (miss) | 127.2 | 3.65 |
+| fs_hot | 106.6 (miss) | 99.0 | 6.86 |
+| fs_cold | 116.6 (miss) | 130.9 | 3.52 |
+| ff_cold_high | 143.4 (miss) | 155.9 | 2.99 |
+
+The small step misses 95 ns at 8 of the 10 corners, a listed miss (`opamp:spec:settle_small/schematic`). The sizer puts the zero under the crossing (Rz gm6 5.24 at tt, where cancelling the output pole needs about 2.8), and the doublet that it leaves in the closed loop settles slowly. A single pole at the 23.4 MHz UGF of tt would settle in 47 ns.
 
 Over 40 mismatch samples the same run gave:
 
@@ -86,13 +105,51 @@ Over 40 mismatch samples the same run gave:
 |---|---|---|---|---|---|
 | offset | tt | +0.06 mV | 1.34 mV | -3.97 to +4.10 mV | within 6 mV |
 | supply_mismatch | ff_hot | 185.1 uA | 3.5 uA | 195.5 uA | 400 uA |
-| ugf_mismatch | ss_cold | 21.66 MHz | 3.10 MHz | 12.36 MHz (a listed miss) | 15 MHz |
+| ugf_mismatch | ff_cold_high | 19.88 MHz | 2.82 MHz | 11.41 MHz (a listed miss) | 15 MHz |
 
 The benches are our own measurement, so `tests/bench.rs` runs each in plain ngspice on a stand-in with the same five pins and a known answer (`tests/cases/bench/`). The loop bench on the loop model's linear network (the values of `tests/cases/equations/loop.sp`) must give the UGF within 1%, the phase margin within 1 deg and the gain within 0.1 dB of the Rust loop model, once as it is and once with 1 pF on inn, so that the current run of the probe counts too. On a stand-in whose gain stays at 0.5, and on the ringing network of the loop model's own test, which crosses unity three times, the run must fail and print none of the three figures. The supply bench on 18 kohm from vdd to vss must give 100 uA within 0.1%, and the op bench at tt must agree within 5 mV with VSD of M1, M2 and M12 read from the devices' operating points in a second deck. In the run of `cargo test --release --test bench -- --nocapture` on 2026-12-26 the loop bench gave 21.4734 against 21.4662 MHz and 82.299 against 82.298 deg (79.085 dB both), and 20.9524 against 20.9482 MHz and 78.424 deg both with inn loaded. Note that the bench takes the loop gain as (Tv - 1/Ti)/(1 + (Tv + 2)/Ti), the same value as (Tv Ti - 1)/(Tv + Ti + 2), because Ti is infinite where inn draws no current.
+
+The step bench runs on a single pole, 0.5 mA/V into the bench's 5 pF, whose 10 ns time constant settles to 0.1% in 10 ns times ln 1000, 69.08 ns. Both settling figures must land within 1% of that, and in the same run of 2026-12-26 they gave 69.09 ns (10 mV) and 69.07 ns (0.1 V). A stand-in that drives at most 10 uA into 1 pF must slew at 10 V/us within 1% (9.9994 V/us). Two stand-ins must void the run with none of the three figures printed: the same single pole at a hundredth of its gm, whose 1 us time constant cannot settle inside the window, and an inverting buffer about vcm, whose output moves by each step with the wrong sign.
 
 The noise bench runs on 20 kohm in series with inp ahead of an ideal buffer, the stand-in's only noise source, and must give sqrt(4 k T R) at 27 C, 18.21 nV/rtHz, within 2% at 1 kHz and 100 kHz. It must give the same figure when the controlled source's gain is 1, so that the feedback wire brings the closed-loop gain to 0.5 and the output noise to half, because the bench divides by the closed-loop gain. ngspice's inoise_spectrum, referred to vcm, equals that quotient on this stand-in, while the bare output noise reads 9.10 nV/rtHz. On an ideal buffer with no noise source at all the run must fail and print neither figure. The offset bench must read +3 mV and -3 mV, each within 1 uV, from a DC source in series with inp; the buffer's gain there is 1e9, because 1e6 would itself leave 0.6 uV.
 
 The loop, supply and noise figures equal those of the sizer's own check in `design/check.csv` to the digits shown, because it runs the same netlist.
+
+### Crossings
+
+The corners of the specification pair the slow devices with the high passives and the fast with the low, but the UGF follows the reference current, which follows RB, and Cc, which follows the cap corner, more than it follows the devices. `signoff/crossings.toml` includes `signoff/opamp.toml` and adds the other 15 crossings, so that every process meets the passives at both extremes at -40 and 125 C. `make crossings` runs the loop and supply benches on the schematic at all 25 corners without mismatch samples, then `avenull crossings`, which prints each row at every corner, the worst corner of each row, whether each own mismatch row sits at the worst corner of its figure, and every row that misses. It runs outside CI. `avenull crossings` reads a configuration through its `include` chain, where every file adds its corners and rows, a corner or row name that repeats is an error and exactly one file sets `kit`. It reads the `spec/values.csv` of each bench's run folder, and fails on a missing or garbled file, on a row without a value at some corner and on a corner that the configuration does not have.
+
+`make crossings` on the committed sizing (2026-12-26, 18 s on 8 cores) gave:
+
+| Corner | Process | Temp (C) | Passives | gain (dB) | ugf (MHz) | pm (deg) | supply (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | tt | 27 | typical | 73.85 | 23.41 | 83.29 | 117.3 |
+| ss_hot | ss | 125 | high | 74.04 | 22.54 | 83.29 | 135.0 |
+| ss_cold | ss | -40 | high | 73.25 | 21.57 | 86.54 | 80.15 |
+| ff_hot | ff | 125 | low | 73.22 | 27.78 | 76.11 | 184.7 |
+| ff_cold | ff | -40 | low | 73.52 | 26.66 | 80.00 | 110.8 |
+| sf_hot | sf | 125 | typical | 74.04 | 24.79 | 80.38 | 155.6 |
+| sf_cold | sf | -40 | typical | 73.43 | 23.18 | 84.43 | 92.69 |
+| fs_hot | fs | 125 | typical | 72.48 | 24.21 | 80.40 | 156.5 |
+| fs_cold | fs | -40 | typical | 73.19 | 23.73 | 83.46 | 93.49 |
+| ff_cold_high | ff | -40 | high | 73.00 | 19.70 | 89.07 | 81.02 |
+| tt_cold_low | tt | -40 | low | 73.72 | 27.85 | 79.10 | 110.2 |
+| tt_hot_low | tt | 125 | low | 73.78 | 28.86 | 75.15 | 184.0 |
+| tt_cold_high | tt | -40 | high | 73.15 | 20.70 | 87.81 | 80.58 |
+| tt_hot_high | tt | 125 | high | 73.65 | 21.64 | 84.58 | 135.5 |
+| ss_cold_low | ss | -40 | low | 73.85 | 28.85 | 78.19 | 109.7 |
+| ss_hot_low | ss | 125 | low | 74.21 | 29.82 | 74.18 | 183.4 |
+| ff_hot_high | ff | 125 | high | 73.16 | 20.66 | 85.84 | 136.1 |
+| sf_cold_low | sf | -40 | low | 73.76 | 27.41 | 79.58 | 109.7 |
+| sf_hot_low | sf | 125 | low | 74.13 | 29.01 | 75.30 | 183.5 |
+| sf_cold_high | sf | -40 | high | 73.14 | 19.99 | 88.75 | 80.23 |
+| sf_hot_high | sf | 125 | high | 73.92 | 21.57 | 84.88 | 135.2 |
+| fs_cold_low | fs | -40 | low | 73.43 | 27.53 | 78.95 | 110.7 |
+| fs_hot_low | fs | 125 | low | 72.37 | 28.09 | 75.43 | 184.5 |
+| fs_cold_high | fs | -40 | high | 72.97 | 20.86 | 87.30 | 80.91 |
+| fs_hot_high | fs | 125 | high | 72.51 | 21.25 | 84.76 | 135.9 |
+
+The UGF is least at ff_cold_high (19.70 MHz, against 21.57 MHz at ss_cold), the gain at fs_hot_low (72.37 dB), the phase margin at ss_hot_low (74.18 deg) and the supply at the locked corner ff_hot (184.7 uA). No row misses at any crossing, so no crossing needs a row or a listed miss of its own. The two own mismatch rows sit at the worst corners of their figures, and over 40 samples at ff_cold_high the UGF reads 11.41 MHz at 3 sigma, against 12.36 MHz at ss_cold in the run before (see *The replica's mismatch*).
 
 ## Device tables
 
@@ -411,7 +468,7 @@ These were the attempts to meet the UGF row at 3 sigma, each sized by `avenull s
 | The same within 15% | sized at 352.0 uA (M12 of 8 fingers, M10 and M11 of 5); UGF row 16.34 MHz at 3 sigma; the family: every member that should be sized was refused, micro_100ua and low_60ua on the spread itself |
 | A third phase after the trim that copies the replica (committed) | the search's sizing as before, then the replica four times over at 245.3 uA; a fifth copy takes the phase margin below its aim; 3 sigma of Rz gm6 20.4% in the model; UGF row 12.36 MHz at 3 sigma, a listed miss |
 
-As an aim of the search the spread turned the search's path for every other figure, and the family lost every sizing that it had, so the committed sizer holds it only in the third phase, where it can cost neither. The UGF row at 3 sigma stays a listed miss (`opamp:spec:ugf_mismatch/schematic`) at 12.36 MHz, against 6.8 MHz before. What would meet it is a zero further above the crossing, where Rz moves the UGF less, or a replica that tracks with less area. Both change the loop, and neither was tried here. The replica's copies cost 14.7 uA at ff 125 C as built, 3 sigma high, and 11 uA in ngspice.
+As an aim of the search the spread turned the search's path for every other figure, and the family lost every sizing that it had, so the committed sizer holds it only in the third phase, where it can cost neither. The UGF row at 3 sigma stays a listed miss (`opamp:spec:ugf_mismatch/schematic`) at 12.36 MHz at ss -40 C, against 6.8 MHz before, and at 11.41 MHz at ff_cold_high, where the row now runs (see *Crossings*). What would meet it is a zero further above the crossing, where Rz moves the UGF less, or a replica that tracks with less area. Both change the loop, and neither was tried here. The replica's copies cost 14.7 uA at ff 125 C as built, 3 sigma high, and 11 uA in ngspice.
 
 ### The family of specifications
 
