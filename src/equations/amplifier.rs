@@ -1,6 +1,7 @@
 //! The whole amplifier at transistor level in unity feedback, every device
 //! at its own nodes, with the feedback wire from the output to inn cut for
-//! the loop probe. The bias lines (vdd, vss, vcm, bias_p) are AC ground.
+//! the loop probe, or closed for a step on inp. The bias lines (vdd, vss,
+//! vcm, bias_p) are AC ground.
 
 use super::loop_model::{Circuit, LoopFigures, MosSignal, Node, Probe};
 use super::{non_negative, positive};
@@ -16,6 +17,12 @@ const RZ_NODE: usize = 5;
 const RZ_GATE: usize = 6;
 const REP: usize = 7;
 const NODES: usize = 8;
+
+// The closed loop has no inn node, so inp takes its place.
+const INP: usize = INN;
+
+/// The step bench's band, 0.1% of the step
+pub const SETTLING_BAND: f64 = 1e-3;
 
 /// Small-signal values of every device on the signal path and of the Rz
 /// replica that holds M9's gate.
@@ -58,6 +65,21 @@ impl Amplifier {
     }
 
     pub fn circuit(&self) -> Result<Circuit> {
+        self.network(Probe::Break { output: OUT, input: INN }, INN, None)
+    }
+
+    /// The buffer with inn on the output and a step on inp, whose probe
+    /// reads the closed-loop gain.
+    pub fn closed_loop(&self) -> Result<Circuit> {
+        self.network(Probe::Forced { input: INP, output: OUT, inverting: false }, OUT, Some(INP))
+    }
+
+    /// Time (s) for the buffer to settle within 0.1% after a small step on inp
+    pub fn settling_s(&self) -> Result<f64> {
+        self.closed_loop()?.settling_s(INP, OUT, SETTLING_BAND)
+    }
+
+    fn network(&self, probe: Probe, inn: usize, inp: Node) -> Result<Circuit> {
         for (name, signal) in self.devices() {
             signal.check(name)?;
         }
@@ -72,9 +94,9 @@ impl Amplifier {
         };
 
         let n = |node: usize| Some(node);
-        let mut circuit = Circuit::new(NODES, Probe::Break { output: OUT, input: INN });
-        circuit.mos([n(MIRROR), n(INN), n(TAIL), well], &self.m1);
-        circuit.mos([n(X), None, n(TAIL), well], &self.m2);
+        let mut circuit = Circuit::new(NODES, probe);
+        circuit.mos([n(MIRROR), n(inn), n(TAIL), well], &self.m1);
+        circuit.mos([n(X), inp, n(TAIL), well], &self.m2);
         circuit.mos([n(MIRROR), n(MIRROR), None, None], &self.m3);
         circuit.mos([n(X), n(MIRROR), None, None], &self.m4);
         circuit.mos([n(TAIL), None, None, None], &self.m5);
@@ -118,7 +140,7 @@ mod tests {
     use super::*;
     use crate::equations::loop_model::tests::block;
     use crate::equations::loop_model::{LoopNetwork, TailNode};
-    use crate::equations::off;
+    use crate::equations::{off, TWO_PI};
 
     fn device(gm: f64, gds: f64, c_gs: f64, c_gd: f64) -> MosSignal {
         let c = [[c_gs + c_gd, c_gd, c_gs], [c_gd, c_gd, 0.0], [c_gs, 0.0, c_gs]];
@@ -162,6 +184,58 @@ mod tests {
         assert!(off(a.dc_gain, b.dc_gain) < 1e-6);
         assert!(off(a.ugf_hz, b.ugf_hz) < 1e-6);
         assert!((a.pm_deg - b.pm_deg).abs() < 1e-4);
+    }
+
+    /// `plain()` with gate capacitance on the replica, whose nodes would
+    /// otherwise leave the step without a state form
+    fn held() -> Amplifier {
+        let replica = device(0.0, 1e-12, 0.1e-12, 0.0);
+        Amplifier { m10: replica, m11: replica, ..plain() }
+    }
+
+    /// The textbook block of loop_model's tests in unity feedback, wired by
+    /// hand with M2's Cgs from the tail to inp
+    fn textbook_buffer() -> Circuit {
+        let net = block();
+        let (mirror, x, y, out, tail, inp) = (0, 1, 2, 3, 4, 5);
+        let n = |node: usize| Some(node);
+        let mut circuit = Circuit::new(6, Probe::Forced { input: inp, output: out, inverting: false });
+        circuit.transconductance(n(tail), n(mirror), n(tail), n(out), net.gm1);
+        circuit.transconductance(n(tail), n(x), n(tail), n(inp), net.gm1);
+        circuit.branch(n(tail), n(inp), 0.0, 0.2e-12);
+        circuit.branch(n(tail), None, 0.1e-6, 0.0);
+        circuit.branch(n(mirror), None, net.gm3, net.c_mirror);
+        circuit.transconductance(n(x), None, n(mirror), None, net.gm3);
+        circuit.branch(n(x), None, net.g_x, net.c_x);
+        circuit.transconductance(n(out), None, n(x), None, net.gm6);
+        circuit.branch(n(out), None, net.g_out, net.c_load);
+        circuit.branch(n(x), n(y), 1.0 / net.rz, 0.0);
+        circuit.branch(n(y), n(out), 0.0, net.cc);
+        circuit
+    }
+
+    #[test]
+    fn buffer_settles_near_its_single_pole() {
+        let amplifier = held();
+        let figures = amplifier.analyse().unwrap();
+        let closed = amplifier.closed_loop().unwrap().gain(0.0).unwrap();
+        let hand = figures.dc_gain / (1.0 + figures.dc_gain);
+        assert!(off(closed.re, hand) < 1e-9, "{closed} against {hand}");
+
+        let settled = amplifier.settling_s().unwrap();
+        let single = SETTLING_BAND.recip().ln() / (TWO_PI * figures.ugf_hz);
+        println!("{:.3} ns, {:.3} ns for a single pole at the UGF", settled * 1e9, single * 1e9);
+        assert!(settled > 0.8 * single && settled < 4.0 * single);
+    }
+
+    #[test]
+    fn buffer_settles_as_the_textbook_network() {
+        let (a, b) = (held().settling_s().unwrap(), textbook_buffer().settling_s(5, 3, SETTLING_BAND).unwrap());
+        println!("{:.6} ns against {:.6} ns", a * 1e9, b * 1e9);
+        assert!(off(a, b) < 1e-6);
+
+        let err = plain().settling_s().unwrap_err();
+        assert!(err.to_string().contains("node 6, 7"), "{err}");
     }
 
     #[test]

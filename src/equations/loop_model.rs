@@ -2,6 +2,7 @@
 //! transconductances, solved by nodal analysis at each frequency. The loop
 //! gain is read either with one input node held at 1 V, or across a break in
 //! the feedback wire by Middlebrook's two injections, as the loop bench does.
+//! The same network gives the time to settle after a step on one node.
 
 use nalgebra::{DMatrix, DVector};
 use num_complex::Complex64;
@@ -274,6 +275,114 @@ impl Circuit {
         let phase = unwrap(self.gain(ugf_hz)?.arg().to_degrees(), scan[index - 1].2);
         Ok(LoopFigures { dc_gain: dc.re, ugf_hz, pm_deg: 180.0 + phase })
     }
+
+    /// Time (s) for `output` to settle within `band` of its final change
+    /// after a unit step on `input`, which is held at the step in place of
+    /// its own row. The probe is not used.
+    pub fn settling_s(&self, input: usize, output: usize, band: f64) -> Result<f64> {
+        if input >= self.size || output >= self.size || input == output {
+            return Err(Error::Loop(format!(
+                "a step on node {input} read at node {output} needs two different nodes of the {}",
+                self.size
+            )));
+        }
+        if !(band > 0.0 && band < 1.0) {
+            return Err(Error::Loop(format!("a settling band of {band} is not a fraction between 0 and 1")));
+        }
+
+        // the undriven nodes as the state
+        let rest: Vec<usize> = (0..self.size).filter(|&node| node != input).collect();
+        let m = rest.len();
+        let k = if output < input { output } else { output - 1 };
+        let at = |values: &[f64], row: usize, col: usize| values[row * self.size + col];
+        let g_xx = DMatrix::from_fn(m, m, |i, j| at(&self.g, rest[i], rest[j]));
+        let c_xx = DMatrix::from_fn(m, m, |i, j| at(&self.c, rest[i], rest[j]));
+        let g_xu = DVector::from_fn(m, |i, _| at(&self.g, rest[i], input));
+        let c_xu = DVector::from_fn(m, |i, _| at(&self.c, rest[i], input));
+        if !g_xx.iter().chain(&c_xx).chain(&g_xu).chain(&c_xu).all(|v| v.is_finite()) {
+            return Err(Error::Loop("the network holds a value that is not finite".to_string()));
+        }
+
+        let Some(c_inverse) = c_xx.try_inverse() else {
+            let bare: Vec<String> = rest
+                .iter()
+                .filter(|&&node| (0..self.size).all(|col| at(&self.c, node, col) == 0.0))
+                .map(|node| node.to_string())
+                .collect();
+            let note =
+                if bare.is_empty() { String::new() } else { format!(" (no capacitance at node {})", bare.join(", ")) };
+            return Err(Error::Loop(format!(
+                "the capacitance matrix of the nodes other than the driven node {input} is singular{note}, \
+                 so the step response has no state form"
+            )));
+        };
+        let a = -(&c_inverse * &g_xx);
+
+        // charge conservation across the edge, then the DC solve
+        let start = -(&c_inverse * &c_xu);
+        let end = g_xx
+            .lu()
+            .solve(&(-&g_xu))
+            .ok_or_else(|| Error::Loop(format!("the network has no DC solution with node {input} driven")))?;
+        if !a.iter().chain(&start).chain(&end).all(|v| v.is_finite()) {
+            return Err(Error::Loop("the state form of the step holds a value that is not finite".to_string()));
+        }
+        let change = end[k];
+        if change < 0.5 {
+            return Err(Error::Loop(format!(
+                "the output's final change is {change:.4} times the step on the input, \
+                 where a settling time needs at least half of the step with its sign"
+            )));
+        }
+
+        // exact steps of the distance from the final state
+        let h = STEP_WINDOW_S / STEP_SAMPLES as f64;
+        let phi = (&a * h).exp();
+        let phi_block = (&a * (h * STEP_BLOCK as f64)).exp();
+        if !phi.iter().chain(&phi_block).all(|v| v.is_finite()) {
+            return Err(Error::Loop(format!("exp(A h) over a step of {h:e} s is not finite")));
+        }
+
+        // Sample i B + j is the output's row r Φ^j times the state Φ^(i B) x0,
+        // so that one product of two small matrices gives every sample in
+        // order, with far fewer operations than stepping the whole state.
+        let mut rows = DMatrix::zeros(STEP_BLOCK, m);
+        rows[(0, k)] = 1.0;
+        for j in 1..STEP_BLOCK {
+            let row = rows.row(j - 1) * &phi;
+            rows.set_row(j, &row);
+        }
+        let mut states = DMatrix::zeros(m, STEP_SAMPLES / STEP_BLOCK + 1);
+        states.set_column(0, &(&start - &end));
+        for i in 1..states.ncols() {
+            let state = &phi_block * states.column(i - 1);
+            states.set_column(i, &state);
+        }
+        let samples = rows * states;
+        let off = &samples.as_slice()[..=STEP_SAMPLES];
+        if !off.iter().all(|v| v.is_finite()) {
+            return Err(Error::Loop("the step response is not finite inside the window".to_string()));
+        }
+
+        // the last sample outside the band, then the band's edge between it and the next
+        let limit = band * change;
+        let Some(last) = off.iter().rposition(|v| v.abs() > limit) else {
+            return Ok(0.0);
+        };
+        if last as f64 >= TAIL_FROM * STEP_SAMPLES as f64 {
+            return Err(Error::Loop(format!(
+                "the output is {:.3e} of its change off its final value {:.1} ns after the step, \
+                 outside the band of {band:e} in the last {:.0} ns of the {:.0} ns window",
+                off[last].abs() / change,
+                last as f64 * h * 1e9,
+                (1.0 - TAIL_FROM) * STEP_WINDOW_S * 1e9,
+                STEP_WINDOW_S * 1e9
+            )));
+        }
+        let (outside, inside) = (off[last], off[last + 1]);
+        let edge = limit.copysign(outside);
+        Ok(h * (last as f64 + (outside - edge) / (outside - inside)))
+    }
 }
 
 /// What the loop model reports: DC loop gain as a ratio, the unity-gain
@@ -297,6 +406,14 @@ const SCAN_FROM_HZ: f64 = 1e-3;
 const SCAN_DECADES: usize = 15;
 const POINTS_PER_DECADE: usize = 40;
 const BISECTIONS: usize = 60;
+
+// The step runs over the step bench's window of 1 us after the edge,
+// sampled every 0.1 ns in blocks of 100, and the output must stay in the
+// band over the last fifth of it as on the bench.
+const STEP_WINDOW_S: f64 = 1e-6;
+const STEP_SAMPLES: usize = 10_000;
+const STEP_BLOCK: usize = 100;
+const TAIL_FROM: f64 = 0.8;
 
 /// The branch of `raw` (deg) nearest to `previous`.
 fn unwrap(raw: f64, previous: f64) -> f64 {
@@ -700,6 +817,123 @@ pub(crate) mod tests {
         let negative = MosSignal { c_db: -1e-15, ..MosSignal::default() };
         assert!(negative.check("M1").is_err());
         assert!(MosSignal::default().check("M1").is_ok());
+    }
+
+    /// gm from (input - out) into C on the output, with the input at node 1
+    fn follower(gm: f64, c: f64) -> Circuit {
+        let (output, input) = (0, 1);
+        let mut circuit = Circuit::new(2, Probe::Forced { input, output, inverting: false });
+        circuit.transconductance(None, Some(output), Some(input), Some(output), gm);
+        circuit.branch(Some(output), None, 0.0, c);
+        circuit
+    }
+
+    /// Two stages into 5 pF and 2 pF at 0.5 mA/V, the output at node 1 and
+    /// the input at node 2. As two followers in a row they have real poles
+    /// at 10 ns and 4 ns. With the first stage an integrator of the output's
+    /// error they ring at a damping of 0.5 with both time constants 10 ns.
+    fn two_poles(ringing: bool) -> Circuit {
+        let (middle, output, input) = (0, 1, 2);
+        let mut circuit = Circuit::new(3, Probe::Forced { input, output, inverting: false });
+        let minus = if ringing { output } else { middle };
+        circuit.transconductance(None, Some(middle), Some(input), Some(minus), 0.5e-3);
+        circuit.branch(Some(middle), None, 0.0, 5e-12);
+        circuit.transconductance(None, Some(output), Some(middle), Some(output), 0.5e-3);
+        circuit.branch(Some(output), None, 0.0, if ringing { 5e-12 } else { 2e-12 });
+        circuit
+    }
+
+    /// The last time that |1 - step(t)| exceeds `band`, by a scan back from
+    /// 1 us in 1 ps steps and a bisection
+    fn last_exit_s(step: impl Fn(f64) -> f64, band: f64) -> f64 {
+        let outside = |t: f64| (1.0 - step(t)).abs() > band;
+        let mut high = 1e-6;
+        while !outside(high - 1e-12) {
+            high -= 1e-12;
+        }
+        let mut low = high - 1e-12;
+        for _ in 0..60 {
+            let middle = 0.5 * (low + high);
+            if outside(middle) {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        0.5 * (low + high)
+    }
+
+    #[test]
+    fn single_pole_settles_in_tau_ln_1000() {
+        let settled = follower(0.5e-3, 5e-12).settling_s(1, 0, 1e-3).unwrap();
+        let hand = 10e-9 * 1000f64.ln();
+        println!("{:.4} ns against {:.4} ns", settled * 1e9, hand * 1e9);
+        assert!(off(settled, hand) < 5e-3);
+    }
+
+    #[test]
+    fn two_poles_settle_as_their_step_response() {
+        let real = |t: f64| 1.0 - (10e-9 * (-t / 10e-9).exp() - 4e-9 * (-t / 4e-9).exp()) / 6e-9;
+        let (damping, natural) = (0.5f64, 1e8);
+        let damped = natural * (1.0 - damping * damping).sqrt();
+        let ringing = |t: f64| {
+            let sine = damping / (1.0 - damping * damping).sqrt() * (damped * t).sin();
+            1.0 - (-damping * natural * t).exp() * ((damped * t).cos() + sine)
+        };
+        for (circuit, hand, name) in [
+            (two_poles(false), last_exit_s(real, 1e-3), "real"),
+            (two_poles(true), last_exit_s(ringing, 1e-3), "ringing"),
+        ] {
+            let settled = circuit.settling_s(2, 1, 1e-3).unwrap();
+            println!("{name}: {:.4} ns against {:.4} ns", settled * 1e9, hand * 1e9);
+            assert!(off(settled, hand) < 1e-4, "{name}");
+        }
+    }
+
+    #[test]
+    fn wider_band_settles_sooner() {
+        let circuit = two_poles(true);
+        let wide = circuit.settling_s(2, 1, 1.01e-3).unwrap();
+        let narrow = circuit.settling_s(2, 1, 0.99e-3).unwrap();
+        println!("{:.4} ns at 0.101%, {:.4} ns at 0.099%", wide * 1e9, narrow * 1e9);
+        assert!(wide < narrow);
+    }
+
+    #[test]
+    fn steps_that_do_not_settle_refused() {
+        let message = |circuit: &Circuit| match circuit.settling_s(1, 0, 1e-3) {
+            Err(Error::Loop(message)) => message,
+            other => panic!("expected a refusal, got {other:?}"),
+        };
+
+        // a 1 us time constant
+        let slow = message(&follower(5e-6, 5e-12));
+        assert!(slow.contains("last 200 ns"), "{slow}");
+
+        // an inverter, and a follower that loses most of the step
+        let mut inverting = Circuit::new(2, Probe::Forced { input: 1, output: 0, inverting: true });
+        inverting.transconductance(Some(0), None, Some(1), None, 0.5e-3);
+        inverting.branch(Some(0), None, 0.5e-3, 5e-12);
+        let sign = message(&inverting);
+        assert!(sign.contains("-1.0000 times"), "{sign}");
+        let mut losing = follower(0.5e-3, 5e-12);
+        losing.branch(Some(0), None, 0.75e-3, 0.0);
+        let small = message(&losing);
+        assert!(small.contains("0.4000 times"), "{small}");
+
+        // a node of conductances alone
+        let mut bare = Circuit::new(3, Probe::Forced { input: 1, output: 0, inverting: false });
+        bare.transconductance(None, Some(0), Some(1), Some(0), 0.5e-3);
+        bare.branch(Some(0), None, 0.0, 5e-12);
+        bare.branch(Some(0), Some(2), 1e-3, 0.0);
+        bare.branch(Some(2), None, 1e-3, 0.0);
+        let singular = message(&bare);
+        assert!(singular.contains("singular") && singular.contains("node 2"), "{singular}");
+
+        let circuit = follower(0.5e-3, 5e-12);
+        assert!(circuit.settling_s(1, 1, 1e-3).is_err());
+        assert!(circuit.settling_s(1, 2, 1e-3).is_err());
+        assert!(circuit.settling_s(1, 0, 0.0).is_err());
     }
 
     #[test]

@@ -255,14 +255,16 @@ The sizer's hand arithmetic lives in `src/equations` as plain functions in SI un
 | `triode` | square-law triode resistance and the gate drive that it needs for a given Rz, the tutorial's diode W/L beside the square-law one, and Rz gm6 of the nfet replica from (W/L)9, (W/L)11, (W/L)6 and I11/I6 | Improving OP-AMP Phase Margin Tutorial, sections 4 and 5 |
 | `bias` | kT/q, the beta multiplier's current n UT ln(K) / RB and gm ln(K) / RB in weak inversion, and its square-law gm (2/RB)(1 - 1/sqrt(K)) | |
 | `stage` | DC gain gm1 gm6 / ((gds2 + gds4)(gds6 + gds7)), UGF gm1 / (2 pi Cc), slew rate I5 / Cc, input noise sqrt(2 (S1 + S3)) / gm1 from drain noise densities, and the offset sigma from the threshold sigmas of M1 to M4 with the mirror's scaled by gm3/gm1 | |
-| `loop_model` | `Circuit`, a linear network of conductances, capacitances and transconductances solved by nodal analysis at each frequency; `MosSignal`, a transistor's gm, gds, gmb, charge matrix and drawn junctions; the loop gain with one node held at 1 V or across a break in the feedback wire; DC gain, UGF and phase margin; `LoopNetwork`, the textbook network of four nodes | Middlebrook's two-injection formula for the break |
-| `amplifier` | the whole amplifier in unity feedback as a `Circuit` of eight nodes, every device of the signal path and of the Rz replica at its own nodes | |
+| `loop_model` | `Circuit`, a linear network of conductances, capacitances and transconductances solved by nodal analysis at each frequency; `MosSignal`, a transistor's gm, gds, gmb, charge matrix and drawn junctions; the loop gain with one node held at 1 V or across a break in the feedback wire; DC gain, UGF and phase margin; the settling time after a step on one node; `LoopNetwork`, the textbook network of four nodes | Middlebrook's two-injection formula for the break |
+| `amplifier` | the whole amplifier in unity feedback as a `Circuit` of eight nodes, every device of the signal path and of the Rz replica at its own nodes, with the feedback wire cut for the loop probe or closed for a step on inp | |
 
 A zero, negative, infinite or NaN value where a positive one is needed is an error that names the quantity.
 
 The loop model is a nodal solution. `Circuit` holds the admittance matrix G + sC of a network. `Circuit::mos` stamps a transistor at its drain, gate, source and bulk: gm, gds and gmb, the nine entries of its charge matrix over gate, drain and source (dQi/dVj, transcapacitances included, the bulk row and column from the sums), and the junctions of its drawn diffusion from drain and source to bulk. `Amplifier` is the whole block on eight nodes: the output, inn, the pair's tail, the mirror node, X, the node between Rz and Cc, M9's gate (`rz_gate`) and the replica node between M11 and M10. M1 to M7 and M9 each sit at their own terminals. M9's gate is held by the small-signal values of M11, M10 and M12, not by AC ground. vdd, vss, vcm and bias_p are AC ground. With the pair's n-well on the tail, the well's capacitance to the substrate sits on the tail node. The loop is read as a loop bench reads it. The feedback wire from the output to inn is cut, and a voltage in series and a current into the output are combined by Middlebrook's formula T = (Tv Ti - 1) / (Tv + Ti + 2), so that the load of inn on the output is counted. The loop gain is scanned at 40 points a decade from 1 mHz to 1 THz and the unity crossing is bisected 60 times, with the phase unwrapped from DC. A loop that is not above unity at DC, that is still above unity at 1 THz, or that crosses unity more than once is an error that says so. A singular matrix or a gain that is not finite is an error that names the frequency.
 
 `LoopNetwork` is the textbook network of four nodes: the mirror node (conductance gm3 and its capacitance, which form the mirror's pole and the doublet's zero at twice its frequency), X (gds2 + gds4 and its capacitance), the node between Rz and Cc, and the output (gm6, gds6 + gds7 and the load), with the pair's tail as a fifth node when given. It is written into a `Circuit` and solved the same way. A unit test in `src/equations/amplifier.rs` holds `Amplifier` to `LoopNetwork` on devices that carry only the textbook's values.
+
+`Circuit::settling_s` gives the time for one node to settle within a band of its final change after a unit step on another node, which is held at the step. The other nodes are the state, with x' = A x and A = -C⁻¹G over them, so each of them needs capacitance, and a capacitance matrix that cannot be inverted is an error that names the nodes without any. The state just after the edge follows from charge conservation and the final state from the DC solve. The distance between them is stepped exactly by exp(A h) over the step bench's 1 us window at 0.1 ns, and the settling time is the last sample outside the band, interpolated linearly to the band's edge. As on the bench, a step whose output is still outside the band in the last 200 ns, or moves by less than half the step or against it, is an error. `Amplifier::closed_loop` wires the same devices as the buffer, with M1's gate on the output and M2's on inp, driven in the place of inn, and `Amplifier::settling_s` gives its settling to 0.1% (`SETTLING_BAND`). The unit tests hold a single pole to 10 ns ln 1000, and two real poles and a ringing pair to the last band crossing of their step responses found by a fine search. On the devices of the textbook test, `Amplifier::settling_s` agrees with the textbook block closed by hand, 51.97 ns against the 50.43 ns of a single pole at the loop's UGF.
 
 `tests/cases/equations/loop.sp` is the same network written as an ngspice deck, with values near the hand-sized block in the "Operating point and budgets" section of *Avenull architecture*: gm1 = 300 uS, gm6 = 1.8 mS, CL = 5 pF, Cc = 2 pF, Rz = 3 kOhm and a mirror pole at 24 MHz. In the run of `cargo test --release --test equations -- --nocapture` on 2026-12-25 the model gave 21.466 MHz and 82.298 deg against ngspice's 21.467 MHz and 82.298 deg. In the same run the model without the doublet gave 100.78 deg, so the doublet alone moves the margin by 18.5 deg at this point.
 
@@ -507,7 +509,7 @@ The generator's crates beside the views' own (gds21, serde, toml, clap):
 | Crate | Use | Why |
 |---|---|---|
 | num-complex | the complex numbers of the loop model | the type that nalgebra's complex matrices are built on |
-| nalgebra | the dense complex LU of the loop model's nodal matrix, one solve a frequency | a well-kept linear algebra crate whose LU takes complex matrices, so the model keeps no elimination of its own as the network grows past eight nodes |
+| nalgebra | the dense complex LU of the loop model's nodal matrix, one solve a frequency, and the matrix exponential of its step | a well-kept linear algebra crate whose LU takes complex matrices, so the model keeps no elimination of its own as the network grows past eight nodes |
 | flate2 | reading the gzipped gm/ID tables | the common gzip reader; its error on a truncated or garbled stream is passed on with the file's name |
 
 Note that ngspice ignores the temperature coefficient of res_xhigh_po, because the body's value is an expression in the node voltages. So every simulated figure that depends on the reference current is taken with RB flat over temperature. By the card's tc1 (-2.47e-3 per K) and tc2 (2.7e-6), a real RB is about 22% lower at 125 C than at 27 C (a hand calculation from the card). `doc/design_review.rst` (finding L3 and cases S2 and S3) gives the runs that show what this does to the reference current.
