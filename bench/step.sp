@@ -7,9 +7,7 @@ xdut in out out vdd 0 opamp
 vdd vdd 0 {vdd}
 cl out 0 {cload}
 
-.param start_v = 0
-.param step_v = 0.01
-vin in 0 pulse({vcm + start_v} {vcm + start_v + step_v} 10n 10p 10p 10u 20u)
+vin in 0 pulse({vcm} {vcm + 0.01} 10n 10p 10p 10u 20u)
 
 .control
 * A step counts only when the output moved by the step, within 10% and with
@@ -20,6 +18,7 @@ vin in 0 pulse({vcm + start_v} {vcm + start_v + step_v} 10n 10p 10p 10u 20u)
 * 10 mV
 tran 0.5n 1010n 0 0.5n
 set small = $curplot
+let base = v(in)[0]
 meas tran before find v(out) at = 9n
 meas tran after avg v(out) from = 810n to = 1010n
 let moved = (after - before) / 0.01
@@ -29,9 +28,11 @@ meas tran leaves when off = 1e-3 cross = last
 let settled = moved gt 0.9 and moved lt 1.1 and tail lt 1e-3
 let settle_time_ns = (leaves - 10n) * 1e9
 
-* 0.1 V
-alterparam step_v = 0.1
-reset
+* 0.1 V. The source is altered rather than the deck reset, which would
+* parse the netlist again and check the kit's models once more.
+let from = {$small}.base
+let to = {$small}.base + 0.1
+alter @vin[pulse] = [ $&from $&to 10n 10p 10p 10u 20u ]
 tran 0.5n 1010n 0 0.5n
 set medium = $curplot
 meas tran before find v(out) at = 9n
@@ -44,9 +45,9 @@ let settled = moved gt 0.9 and moved lt 1.1 and tail lt 1e-3
 let settle_time_ns = (leaves - 10n) * 1e9
 
 * 0.4 V, slew between 20% and 80% of the output's rise
-alterparam start_v = -0.2
-alterparam step_v = 0.4
-reset
+let from = {$small}.base - 0.2
+let to = {$small}.base + 0.2
+alter @vin[pulse] = [ $&from $&to 10n 10p 10p 10u 20u ]
 tran 0.5n 1010n 0 0.5n
 meas tran before find v(out) at = 9n
 meas tran after avg v(out) from = 810n to = 1010n

@@ -8,7 +8,8 @@ decks in ``char/review/``. R1 to R5 come from the section *Review of the change
 for S1 to S3* of the same document, T1 to T5
 from its section *Review of the tables change*, P1 and P2 from its section
 *Review of the sizer and loop-model change*, P3 to P5 from its review of
-the sizer repair, and Q4 from its section *Review of the compensation and
+the sizer repair, Z1 from its section *The compensation zero and the
+lengths*, and Q1 and Q4 from its section *Review of the compensation and
 lengths change*. M1 is the measurement that led
 to that change: the model's phase margin against an AC run of the whole
 amplifier at every corner. A finding whose test is not built yet stays on the
@@ -18,7 +19,7 @@ that tests it lands. The figures in the rows of L1 to O5 are those of the
 section *Review of the change for S1 to S3*; none of them were rerun here. The
 figures of S1 to S3 come from the runs in the last section. Those in the
 "Covered by" column of L1 to L4, B1, B2, O1, R1, R3, R5, S1, S2, T1 to T5,
-P1 to P5, M1 and Q4 come from the runs that the README names.
+P1 to P5, M1, Z1, Q1 and Q4 come from the runs that the README names.
 
 Findings
 --------
@@ -411,6 +412,49 @@ Findings
        ss -40 C that settles with the start-up half on at the lower trip
        point of the wider MS2 (``miss:startup:stuck:ss_cold``). Not built
        yet: the startup bench.
+   * - Z1
+     - The UGF rides on the zero. With Rz gm6 at 5.24 at tt, where cancelling
+       the output pole needs about 2.8, the zero sits at 14.1 MHz under a
+       23.4 MHz crossing. The loop gain falls 14 dB a decade there, so Rz
+       moves the UGF about three times as much, and the UGF at 3 sigma over
+       40 samples reads 12.4 MHz at ss -40 C and 11.4 MHz at ff -40 C with
+       the passives high. A 10 mV step settles in 108 ns at tt and 148 ns at
+       ss -40 C.
+     - Serious
+     - The sizer holds the UGF with I5 and Rz at their 3-sigma extremes at
+       every corner and crossing, and the small step's settling to 0.1% from
+       the closed loop of its model at 95 ns, both as simulated. M9's count
+       is chosen for the phase margin with Rz 20% either way, the small step
+       and the UGF at 3 sigma together. The step bench holds the same
+       settling as an own row, and the UGF row at 3 sigma runs at its worst
+       crossing.
+     - ``tests/sizer.rs`` (``the_zero_under_the_crossing_fails_the_doublet_aims``):
+       the sizing of this case, kept as a fixture, fails both aims in the
+       model (13.08 MHz and 151.9 ns), with the same worst points whichever
+       order the predictions come in. ``src/equations/loop_model.rs``: the
+       settling against written-out step responses of one and two poles.
+       ``tests/bench.rs`` (``step_bench_against_the_model``): the model
+       against the step bench at tt and ss -40 C within 5%. The rows
+       ``ugf_mismatch`` at ff_cold_high and ``settle_small`` at every corner
+       of signoff's run, met on the present sizing.
+   * - Q1
+     - A rule that holds the zero at or above the crossing costs the budget
+       and buys nothing: at the rule's edge the UGF at ss -40 C falls to
+       13.3 MHz, and a block that obeys it at every corner draws 299 uA at
+       ff 125 C for 16.0 MHz at 3 sigma, where the same currents with the
+       zero 13% under the crossing give 16.3 MHz and settle in 81 ns.
+     - Serious
+     - No rule on the zero. The zero's frequency over the UGF is reported at
+       every corner and crossing (``budget:zero_over_ugf`` in
+       ``design/predictions.csv``), and both figures that see the doublet
+       enter the least-supply arithmetic: the output pole there is the
+       larger of tan(pm) and what a two-pole loop needs to settle within
+       95 ns at the UGF row.
+     - ``src/equations/miller.rs``
+       (``settling_asks_the_output_pole_for_what_a_single_pole_leaves``):
+       the two-pole loop against its hand solution and the least pole ratio
+       at the edge of the aim. The sizer's summary (README): the zero over
+       the UGF at every corner on the present sizing.
    * - Q4
      - The locked settle row is a stretch row without a limit, so a doublet
        near the zero passes every gate, and Rz cannot be read once the block
@@ -425,10 +469,10 @@ Findings
        ``step_bench_slew_on_a_current_limit``: 9.9994 against 10 V/us.
        ``step_bench_void_when_a_step_does_not_settle``: a pole too slow for
        the window and a step of the wrong sign print no figure. The row at
-       every corner of signoff's run, which the committed sizing misses at 8
-       of 10 corners (108.5 ns at tt, 147.6 ns at ss_cold), a listed miss.
-       Not built yet: the sizer's settling aim, and the row on the extracted
-       netlist.
+       every corner of signoff's run. The sizing before missed it at 8 of 10
+       corners (108.5 ns at tt, 147.6 ns at ss_cold), and the present one
+       meets it (84.5 ns at worst, at ss_hot). The sizer holds the same
+       figure (row Z1). Not built yet: the row on the extracted netlist.
 
 Runs for S1 to S3
 -----------------

@@ -84,6 +84,9 @@ pub enum Error {
 
     #[error("refused: {0}")]
     Refused(String),
+
+    #[error("corner {corner}: MS2 sinks {hold_ua:.3} uA at its floor, less than the {leak_ua:.3} uA of MS1, so the start-up stays on")]
+    StartupOn { corner: String, hold_ua: f64, leak_ua: f64 },
 }
 
 pub type Result<T> = std::result::Result<T, Error>;

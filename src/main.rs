@@ -7,6 +7,7 @@ use avenull::circuit::opamp;
 use avenull::crossings;
 use avenull::design::Design;
 use avenull::sizer::bias::{self, RbModel};
+use avenull::sizer::predict::Reference;
 use avenull::sizer::{check, output, search, table};
 use avenull::spec::Specification;
 use avenull::layout::{mirror, pair};
@@ -149,10 +150,13 @@ fn size(spec_path: &Path, out: &Path, tables_path: &Path, work: &Path, jobs: Opt
     let sizing = search::size(&spec, &tables, jobs, work, &|line| eprintln!("{line}"), &|text| println!("{text}"))?;
 
     // the pfet Rz that the bias model refuses
-    let corners = search::Corners::open(&spec, &tables, &sizing.design)?;
+    let corners = search::Corners::open(&sizing.spec, &tables, &sizing.design)?;
     let mut pfet = Vec::new();
-    for (corner_tables, prediction) in corners.list.iter().zip(sizing.built.iter().step_by(3)) {
-        pfet.push(bias::pfet_rz(&sizing.design, corner_tables, &prediction.bias)?);
+    for corner_tables in &corners.list {
+        let nominal = sizing.built.iter().find(|p| p.corner == corner_tables.corner.name && p.reference == Reference::Nominal);
+        if let Some(prediction) = nominal {
+            pfet.push(bias::pfet_rz(&sizing.design, corner_tables, &prediction.bias)?);
+        }
     }
     let pfet_note = match bias::refuse_pfet_rz(&pfet) {
         Err(refusal) => refusal.to_string(),
@@ -165,7 +169,7 @@ fn size(spec_path: &Path, out: &Path, tables_path: &Path, work: &Path, jobs: Opt
     notes.m9 = format!("{} The pfet option of Rz is {pfet_note}.", notes.m9);
     let text = sizing.choice.to_toml(&header, &notes);
     Design::parse(&text)?;
-    let csv = output::predictions_csv(&spec, &sizing.design, &sizing.built, &sizing.simulated, &command);
+    let csv = output::predictions_csv(&sizing.spec, &sizing.design, &sizing.built, &sizing.simulated, &command);
     let checked = check::to_csv(&sizing.checked, &command);
     for (name, bytes) in [("opamp.toml", text.as_bytes()), ("predictions.csv", csv.as_bytes()), ("check.csv", checked.as_bytes())] {
         let path = out.join(name);
@@ -177,7 +181,7 @@ fn size(spec_path: &Path, out: &Path, tables_path: &Path, work: &Path, jobs: Opt
     for line in &sizing.log {
         println!("    {line}");
     }
-    print!("{}", output::summary(&spec, &sizing, &["tt", "ss_cold", "fs_hot", "ff_hot"]));
+    print!("{}", output::summary(&sizing.spec, &sizing, &["tt", "ss_cold", "fs_hot", "ff_hot", "ff_cold_high"]));
     println!("\nThe pfet option of Rz is {pfet_note}.");
     eprintln!("size: {:.1} s", start.elapsed().as_secs_f64());
     Ok(())

@@ -248,6 +248,40 @@ impl Specification {
         })
     }
 
+    /// The same specification with every process of its corners at both
+    /// passive extremes and at its coldest and hottest temperature, each
+    /// combination that it does not hold already added as a corner named
+    /// PROCESS_cold_LEVEL or PROCESS_hot_LEVEL. Supply, common mode and load
+    /// are the nominal corner's.
+    pub fn with_crossings(&self) -> Specification {
+        let mut out = self.clone();
+        let Some(nominal) = self.corners.iter().find(|c| c.process == "tt").or(self.corners.first()) else {
+            return out;
+        };
+        let coldest = self.corners.iter().map(|c| c.temp_c).min().unwrap_or(nominal.temp_c);
+        let hottest = self.corners.iter().map(|c| c.temp_c).max().unwrap_or(nominal.temp_c);
+        for process in PROCESSES.iter().filter(|p| self.corners.iter().any(|c| c.process == **p)) {
+            for level in ["low", "high"] {
+                for (temp_c, side) in [(coldest, "cold"), (hottest, "hot")] {
+                    let held = out.corners.iter().any(|c| c.process == *process && c.temp_c == temp_c && c.res == level && c.cap == level);
+                    let name = format!("{process}_{side}_{level}");
+                    if held || out.corners.iter().any(|c| c.name == name) {
+                        continue;
+                    }
+                    out.corners.push(Corner {
+                        name,
+                        process: process.to_string(),
+                        temp_c,
+                        res: level.into(),
+                        cap: level.into(),
+                        ..nominal.clone()
+                    });
+                }
+            }
+        }
+        out
+    }
+
     pub fn corner(&self, name: &str) -> Result<&Corner> {
         self.corners.iter().find(|c| c.name == name).ok_or_else(|| {
             let names: Vec<&str> = self.corners.iter().map(|c| c.name.as_str()).collect();
@@ -337,6 +371,22 @@ min = 70
         assert!(Specification::parse(&TWO.replace("min = 70", "min = 70\nmax = 60")).is_err());
         assert!(Specification::parse(&TWO.replace("min = 70", "min = \"seventy\"")).is_err());
         assert!(Specification::parse(&format!("{TWO}[[spec]]\nname = \"gain\"\nfigure = \"x\"\n")).is_err());
+    }
+
+    #[test]
+    fn crossings_of_the_locked_specification_are_those_of_signoff() {
+        let locked = Specification::load(Path::new("signoff/opamp.limits.toml")).unwrap();
+        let crossed = locked.with_crossings();
+        let config = Specification::load_config(Path::new("signoff/crossings.toml")).unwrap();
+        let mut ours: Vec<&Corner> = crossed.corners.iter().collect();
+        let mut signoff: Vec<&Corner> = config.corners.iter().collect();
+        ours.sort_by(|a, b| a.name.cmp(&b.name));
+        signoff.sort_by(|a, b| a.name.cmp(&b.name));
+        assert_eq!(ours, signoff);
+        assert_eq!(&crossed.corners[..locked.corners.len()], &locked.corners[..]);
+
+        // twice adds nothing
+        assert_eq!(crossed.with_crossings().corners, crossed.corners);
     }
 
     #[test]

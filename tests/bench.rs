@@ -7,6 +7,8 @@ use std::panic::{catch_unwind, AssertUnwindSafe};
 use std::path::{Path, PathBuf};
 
 use avenull::equations::LoopNetwork;
+use avenull::sizer::bias::{RbModel, Shifts, Tables};
+use avenull::sizer::predict::{self, Reference};
 use avenull::error::Result;
 use avenull::spec::Specification;
 use common::{figure, root, work_folder};
@@ -27,6 +29,7 @@ const HEADROOM_TOLERANCE_V: f64 = 5e-3;
 const NOISE_TOLERANCE: f64 = 0.02;
 const OFFSET_TOLERANCE_MV: f64 = 1e-3;
 const STEP_TOLERANCE: f64 = 0.01;
+const MODEL_STEP_TOLERANCE: f64 = 0.05;
 
 const BOLTZMANN: f64 = 1.380649e-23;
 const DECK_KELVIN: f64 = 300.15;
@@ -355,6 +358,36 @@ fn step_bench_void_when_a_step_does_not_settle() {
     assert!(parameters(&case("step_inverted.sp")).is_empty(), "step_inverted.sp sets parameters");
     let log = assert_void("step.sp", "step_inverted.sp", CLOAD, &STEP_FIGURES);
     assert!(log.contains(STEP_REFUSAL), "step_inverted.sp: no '{STEP_REFUSAL}' in the log");
+}
+
+/// The step bench on the committed netlists at `corner` with the kit's models.
+fn step_on_the_block(corner: &avenull::spec::Corner) -> HashMap<String, f64> {
+    let head = avenull::ngspice::corner_lines(corner, false).unwrap_or_else(|error| panic!("{error}"));
+    let cells: Vec<PathBuf> = ["opamp_bias", "opamp_pair", "opamp_mirror", "opamp_output", "opamp"]
+        .iter()
+        .map(|cell| root().join("netlist").join(format!("{cell}.spice")))
+        .collect();
+    let work = work_folder(&format!("bench_step_{}", corner.name));
+    let deck = write_deck(&work, &bench("step.sp"), &head, &cells);
+    figures_of(avenull::ngspice::run(&work, &deck))
+}
+
+#[test]
+fn step_bench_against_the_model() {
+    let spec = Specification::load(&root().join("signoff/opamp.limits.toml")).unwrap_or_else(|error| panic!("{error}"));
+    let design = avenull::design::Design::load(&root().join("design/opamp.toml")).unwrap_or_else(|error| panic!("{error}"));
+    let tables = Tables::open(&root().join("tests/cases")).unwrap_or_else(|error| panic!("{error}"));
+    for name in ["tt", "ss_cold"] {
+        let corner = spec.corner(name).unwrap().clone();
+        let corner_tables = tables.corner(&design, &corner).unwrap_or_else(|error| panic!("{error}"));
+        let model = predict::amplifier(&design, &tables.mismatch, &corner_tables, RbModel::AsSimulated, Reference::Nominal, &Shifts::default())
+            .unwrap_or_else(|error| panic!("{error}"));
+        let model_ns = model.settle_s.expect("the nominal prediction takes the small step") * 1e9;
+        let bench_ns = figure(&step_on_the_block(&corner), "settle_small_ns");
+        let off = model_ns / bench_ns - 1.0;
+        println!("{name}: small step to 0.1%, model {model_ns:.2} ns, bench {bench_ns:.2} ns, {:+.2}%", 100.0 * off);
+        assert!(off.abs() <= MODEL_STEP_TOLERANCE, "{name}: the model's {model_ns} ns against the bench's {bench_ns} ns");
+    }
 }
 
 /// The message of a caught panic.

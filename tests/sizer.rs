@@ -9,9 +9,9 @@ use avenull::design::Design;
 use avenull::equations::stage;
 use avenull::sizer::bias::{Budget, Current, RbModel, Tables, I5_BUDGET};
 use avenull::sizer::output::NOT_PREDICTED;
-use avenull::sizer::predict::{Prediction, Reference, PAIR_HEADROOM, PM_BUDGET};
+use avenull::sizer::predict::{add_ugf_3_sigma, Prediction, Reference, PAIR_HEADROOM, PM_BUDGET};
 use avenull::sizer::first_cut::first_cut;
-use avenull::sizer::merit::{worsts, Aims};
+use avenull::sizer::merit::{worsts, Aims, Worst};
 use avenull::sizer::search::{worst_of, Corners};
 use avenull::spec::{Row, Specification};
 use common::{figure, pending_lists, root, run_ngspice, work_folder};
@@ -92,7 +92,8 @@ fn locked_specification_holds_in_the_model() {
 
 #[test]
 fn predictions_name_every_row_of_the_specification() {
-    let spec = locked();
+    let locked = locked();
+    let spec = locked.with_crossings();
     let text = std::fs::read_to_string(design_folder().join("predictions.csv")).unwrap();
     let mut lines = text.lines();
     let first = lines.next().unwrap();
@@ -112,7 +113,14 @@ fn predictions_name_every_row_of_the_specification() {
             assert!(figures.iter().all(|cell| cell.is_empty()), "{line}");
             assert!(not_predicted.insert(name, note).is_none(), "{name} repeats");
         } else {
-            for cell in figures {
+            // The small step is taken at nominal and the UGF at 3 sigma low
+            // only, and the crossings as simulated only.
+            let filled: Vec<&&str> = figures.iter().filter(|cell| !cell.is_empty()).collect();
+            let states = if ["budget:settle_small", "budget:ugf_3sigma"].contains(&name) { 1 } else { 3 };
+            let models = if locked.corners.iter().any(|c| c.name == corner) { 2 } else { 1 };
+            let expected = if name == "area" { 6 } else { states * models };
+            assert_eq!(filled.len(), expected, "{line}");
+            for cell in filled {
                 assert!(cell.parse::<f64>().is_ok_and(f64::is_finite), "{cell:?} in {line}");
             }
             corners.entry(name).or_default().push(corner);
@@ -179,7 +187,7 @@ fn hand_check_at_tt() {
     listed_miss("miss:sizer:hand_ugf_no_zero", ugf_no_zero > 0.15, &format!("UGF with the zero out is {:.1}% from gm1 / (2 pi Cc)", 100.0 * ugf_no_zero));
 
     // The sizing's own Rz puts the zero near gm1 / (2 pi Cc), which lifts the
-    // crossing, so this case is a listed miss (signoff/pending, miss:sizer:hand_ugf).
+    // crossing; past the bar this case is listed as miss:sizer:hand_ugf.
     let ugf = apart("UGF (Hz) against gm1 / (2 pi Cc)", p.figures.ugf_hz, hand_ugf, "hand");
     let zero_hz = gm6 / (2.0 * std::f64::consts::PI * a.cc * (a.rz() * gm6 - 1.0));
     println!("zero of Rz and Cc at {:.2} MHz, {:.2} times gm1 / (2 pi Cc)", zero_hz / 1e6, zero_hz / hand_ugf);
@@ -396,4 +404,89 @@ fn aims_take_the_worse_of_the_two_models() {
         assert!((worst.value - scale * greatest(model, figure)).abs() < 1e-9);
         assert!(greatest(model, figure) > greatest(other, figure));
     }
+}
+
+/// The worst of each figure that sees the doublet, with its point, from
+/// `predictions` in the order given.
+fn doublet_worsts(aims: &Aims, predictions: &[Prediction], budgets: &[Budget]) -> (Worst, Worst) {
+    let list = worsts(aims, predictions, budgets);
+    let of = |what: &str| list.iter().find(|w| w.what == what).unwrap_or_else(|| panic!("no {what} among the aims")).clone();
+    (of("ugf 3 sigma"), of("settle_small"))
+}
+
+#[test]
+fn the_zero_under_the_crossing_fails_the_doublet_aims() {
+    let spec = locked().with_crossings();
+    let aims = Aims::new(&spec).unwrap();
+    let design = Design::load(&case("zero_under_crossing.toml")).unwrap();
+    let tables = Tables::open(&tables_folder()).unwrap();
+    let corners = Corners::open(&spec, &tables, &design).unwrap();
+    let jobs = std::thread::available_parallelism().map_or(1, usize::from);
+    let (budgets, both) = corners.evaluate_both(&design, jobs).unwrap();
+
+    println!("| Corner | Zero over UGF | Small step (ns) | UGF at 3 sigma, as simulated (as built) (MHz) |");
+    for corner in &spec.corners {
+        let at = |model: RbModel, reference: Reference| both.iter().find(|p| p.corner == corner.name && p.model == model && p.reference == reference).unwrap();
+        let nominal = at(RbModel::AsSimulated, Reference::Nominal);
+        let low = at(RbModel::AsSimulated, Reference::Low);
+        let mut built = at(RbModel::AsBuilt, Reference::Low).clone();
+        let corner_tables = corners.list.iter().find(|ct| ct.corner.name == corner.name).unwrap();
+        add_ugf_3_sigma(&design, &tables.mismatch, corner_tables, &mut built).unwrap();
+        println!(
+            "| {} | {:.2} | {:.1} | {:.2} ({:.2}) |",
+            corner.name,
+            nominal.zero_over_ugf(),
+            nominal.settle_s.unwrap() * 1e9,
+            low.ugf_3sigma_hz.unwrap() / 1e6,
+            built.ugf_3sigma_hz.unwrap() / 1e6
+        );
+    }
+
+    // the same worst points with the predictions in either order
+    let (ugf, settle) = doublet_worsts(&aims, &both, &budgets);
+    let reversed: Vec<Prediction> = both.iter().rev().cloned().collect();
+    assert_eq!(doublet_worsts(&aims, &reversed, &budgets), (ugf.clone(), settle.clone()));
+    let least = both.iter().filter(|p| p.model == RbModel::AsSimulated).filter_map(|p| p.ugf_3sigma_hz).fold(f64::INFINITY, f64::min);
+    assert_eq!(ugf.value, least / 1e6);
+    println!("{}; {}", ugf.describe(), settle.describe());
+    assert!(ugf.fails() && settle.fails());
+    assert_eq!((ugf.model, settle.model), (RbModel::AsSimulated, RbModel::AsSimulated));
+}
+
+#[test]
+fn the_small_step_aim_is_the_row_of_our_own() {
+    let spec = locked();
+    let aims = Aims::new(&spec).unwrap();
+    assert_eq!(aims.settle_aim_s(), 95e-9);
+    let margin = |ns: f64| aims.settle_aim_s() * 1e9 - ns;
+    assert!(margin(95.1) < 0.0 && margin(94.9) > 0.0);
+}
+
+/// The sizer holds the UGF at 3 sigma and the small step as simulated, which
+/// is what sign-off judges. Where the committed sizing misses either as built,
+/// with RB's coefficient, the miss stands in signoff/pending for the
+/// temperature study, and a listed one that holds must come off.
+#[test]
+fn as_built_doublet_misses_are_listed() {
+    let spec = locked();
+    let aims = Aims::new(&spec).unwrap();
+    let text = std::fs::read_to_string(design_folder().join("predictions.csv")).unwrap();
+    let mut seen = 0;
+    for line in text.lines().skip(2) {
+        let cells: Vec<&str> = line.split(',').collect();
+        let (name, corner) = (cells[0], cells[2]);
+        let (cell, missed): (&str, fn(f64, &Aims) -> bool) = match name {
+            "budget:ugf_3sigma" => (cells[4], |mhz, aims| mhz < aims.ugf_min()),
+            "budget:settle_small" => (cells[3], |ns, aims| ns > aims.settle_aim_s() * 1e9),
+            _ => continue,
+        };
+        if cell.is_empty() {
+            continue;
+        }
+        let value: f64 = cell.parse().unwrap_or_else(|_| panic!("{cell:?} in {line}"));
+        let row = if name == "budget:ugf_3sigma" { "ugf_3sigma" } else { "settle_small" };
+        listed_miss(&format!("miss:sizer:as_built:{row}:{corner}"), missed(value, &aims), &format!("{row} as built at {corner}: {value}"));
+        seen += 1;
+    }
+    assert_eq!(seen, 2 * spec.corners.len(), "as-built cells of the two budgets in design/predictions.csv");
 }

@@ -162,8 +162,9 @@ fn simulated(name: &str, spec: &Specification, out: &Path) -> Vec<Simulated> {
     let text = std::fs::read_to_string(&csv).unwrap_or_else(|error| panic!("{name}: the sizer wrote no {} ({error})", csv.display()));
     let list = check::from_csv(&text).unwrap_or_else(|error| panic!("{}: {error}", csv.display()));
     let names: Vec<&str> = list.iter().map(|s| s.corner.as_str()).collect();
-    let corners: Vec<&str> = spec.corners.iter().map(|c| c.name.as_str()).collect();
-    assert_eq!(names, corners, "{name}: the check's corners");
+    let crossed = spec.with_crossings();
+    let corners: Vec<&str> = crossed.corners.iter().map(|c| c.name.as_str()).collect();
+    assert_eq!(names, corners, "{name}: the check's corners, the specification's and its crossings");
     list
 }
 

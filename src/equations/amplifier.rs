@@ -79,6 +79,11 @@ impl Amplifier {
         self.closed_loop()?.settling_s(INP, OUT, SETTLING_BAND)
     }
 
+    /// The same over a window of `window_s`
+    pub fn settling_within(&self, window_s: f64) -> Result<f64> {
+        self.closed_loop()?.settling_within(INP, OUT, SETTLING_BAND, window_s)
+    }
+
     fn network(&self, probe: Probe, inn: usize, inp: Node) -> Result<Circuit> {
         for (name, signal) in self.devices() {
             signal.check(name)?;

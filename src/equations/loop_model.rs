@@ -280,6 +280,14 @@ impl Circuit {
     /// after a unit step on `input`, which is held at the step in place of
     /// its own row. The probe is not used.
     pub fn settling_s(&self, input: usize, output: usize, band: f64) -> Result<f64> {
+        self.settling_within(input, output, band, STEP_WINDOW_S)
+    }
+
+    /// The same over a window of `window_s` in place of the step bench's.
+    pub fn settling_within(&self, input: usize, output: usize, band: f64, window_s: f64) -> Result<f64> {
+        if !(window_s.is_finite() && window_s > 0.0) {
+            return Err(Error::Loop(format!("a settling window of {window_s:e} s is not a positive time")));
+        }
         if input >= self.size || output >= self.size || input == output {
             return Err(Error::Loop(format!(
                 "a step on node {input} read at node {output} needs two different nodes of the {}",
@@ -336,7 +344,7 @@ impl Circuit {
         }
 
         // exact steps of the distance from the final state
-        let h = STEP_WINDOW_S / STEP_SAMPLES as f64;
+        let h = window_s / STEP_SAMPLES as f64;
         let phi = (&a * h).exp();
         let phi_block = (&a * (h * STEP_BLOCK as f64)).exp();
         if !phi.iter().chain(&phi_block).all(|v| v.is_finite()) {
@@ -375,8 +383,8 @@ impl Circuit {
                  outside the band of {band:e} in the last {:.0} ns of the {:.0} ns window",
                 off[last].abs() / change,
                 last as f64 * h * 1e9,
-                (1.0 - TAIL_FROM) * STEP_WINDOW_S * 1e9,
-                STEP_WINDOW_S * 1e9
+                (1.0 - TAIL_FROM) * window_s * 1e9,
+                window_s * 1e9
             )));
         }
         let (outside, inside) = (off[last], off[last + 1]);
@@ -411,6 +419,12 @@ const BISECTIONS: usize = 60;
 // sampled every 0.1 ns in blocks of 100, and the output must stay in the
 // band over the last fifth of it as on the bench.
 const STEP_WINDOW_S: f64 = 1e-6;
+
+/// Thirty time constants of a single pole at `ugf_hz`, or the step bench's
+/// window if longer, so that a slow loop's step can settle inside it
+pub fn step_window_s(ugf_hz: f64) -> f64 {
+    STEP_WINDOW_S.max(30.0 / (TWO_PI * ugf_hz))
+}
 const STEP_SAMPLES: usize = 10_000;
 const STEP_BLOCK: usize = 100;
 const TAIL_FROM: f64 = 0.8;

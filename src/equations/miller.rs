@@ -3,6 +3,7 @@
 //! amp", "Right half plane zero" and "RHP Zero removal". The lecture's gm9 is
 //! our gm6.
 
+use super::loop_model::{step_window_s, Circuit, Probe};
 use super::{non_negative, positive, TWO_PI};
 use crate::error::{Error, Result};
 
@@ -116,6 +117,59 @@ pub fn rz_pole_cancelling_approx_ohm(gm6: f64, cl: f64, cc: f64) -> Result<f64> 
     rz_pole_cancelling_ohm(gm6, cl, 0.0, cc)
 }
 
+/// The least ratio of the output pole to the UGF at which a loop of one
+/// integrator and that pole, closed around unity, settles within `band`
+/// after a step in `aim_s` or less, at that ratio and at every higher one of
+/// a fine scan. A loop that cannot settle in time even with the pole far
+/// out, where it is nearly a single pole at the UGF, is refused.
+pub fn settling_pole_ratio(ugf_hz: f64, band: f64, aim_s: f64) -> Result<f64> {
+    let ugf_hz = positive("UGF", ugf_hz, "Hz")?;
+    let aim_s = positive("settling aim", aim_s, "s")?;
+    let window = step_window_s(ugf_hz).max(2.0 * aim_s);
+    let settles = |ratio: f64| -> Result<bool> { Ok(two_pole_buffer(ugf_hz, ratio)?.settling_within(INPUT, OUTPUT, band, window)? <= aim_s) };
+
+    let ratios: Vec<f64> = (0..=RATIO_STEPS).map(|step| RATIO_RANGE.0 * (RATIO_RANGE.1 / RATIO_RANGE.0).powf(step as f64 / RATIO_STEPS as f64)).collect();
+    let mut least = None;
+    for &ratio in ratios.iter().rev() {
+        if !settles(ratio)? {
+            break;
+        }
+        least = Some(ratio);
+    }
+    least.ok_or_else(|| {
+        Error::Loop(format!(
+            "a two-pole loop at a UGF of {:.3} MHz does not settle within {band:e} in {:.1} ns even with its output pole at {} times the UGF",
+            ugf_hz / 1e6,
+            aim_s * 1e9,
+            RATIO_RANGE.1
+        ))
+    })
+}
+
+// nodes of the two-pole buffer
+const INTEGRATOR: usize = 0;
+const OUTPUT: usize = 1;
+const INPUT: usize = 2;
+
+/// Output pole over UGF, scanned from the first to the second in RATIO_STEPS steps
+const RATIO_RANGE: (f64, f64) = (0.5, 20.0);
+const RATIO_STEPS: usize = 200;
+
+/// An integrator of unity-gain frequency `ugf_hz` into a follower with its
+/// pole at `ratio` times that, closed from the output to the integrator's
+/// minus input.
+fn two_pole_buffer(ugf_hz: f64, ratio: f64) -> Result<Circuit> {
+    let ratio = positive("pole ratio", ratio, "")?;
+    let c = 1e-12;
+    let (gm_first, g_second) = (TWO_PI * ugf_hz * c, TWO_PI * ratio * ugf_hz * c);
+    let mut circuit = Circuit::new(3, Probe::Forced { input: INPUT, output: OUTPUT, inverting: false });
+    circuit.transconductance(None, Some(INTEGRATOR), Some(INPUT), Some(OUTPUT), gm_first);
+    circuit.branch(Some(INTEGRATOR), None, 0.0, c);
+    circuit.transconductance(None, Some(OUTPUT), Some(INTEGRATOR), None, g_second);
+    circuit.branch(Some(OUTPUT), None, g_second, c);
+    Ok(circuit)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -206,5 +260,32 @@ mod tests {
         let bad = MillerNetwork { c_c: 0.0, ..network(1e-3) };
         let err = bad.output_pole_hz().unwrap_err();
         assert!(err.to_string().contains("Cc"), "{err}");
+    }
+
+    #[test]
+    fn settling_asks_the_output_pole_for_what_a_single_pole_leaves() {
+        let (ugf, band): (f64, f64) = (15e6, 1e-3);
+        // With the pole r times the UGF out, the closed loop has real poles at
+        // s1,2 = (r/2)(1 -+ sqrt(1 - 4/r)) times 2 pi UGF, and the slower one
+        // settles with the amplitude s2 / (s2 - s1).
+        let r = RATIO_RANGE.1;
+        let (s1, s2) = (r / 2.0 * (1.0 - (1.0 - 4.0 / r).sqrt()), r / 2.0 * (1.0 + (1.0 - 4.0 / r).sqrt()));
+        let hand = (s2 / (s2 - s1) / band).ln() / (s1 * TWO_PI * ugf);
+        let far = two_pole_buffer(ugf, r).unwrap().settling_s(INPUT, OUTPUT, band).unwrap();
+        let single = (1.0 / band).ln() / (TWO_PI * ugf);
+        println!("pole at {r} times the UGF: {:.3} ns against {:.3} ns by hand, {:.3} ns for a single pole", far * 1e9, hand * 1e9, single * 1e9);
+        assert!(off(far, hand) < 0.005);
+
+        // the least ratio for 95 ns holds there and fails one step of the scan below
+        let ratio = settling_pole_ratio(ugf, band, 95e-9).unwrap();
+        let step = (RATIO_RANGE.1 / RATIO_RANGE.0).powf(1.0 / RATIO_STEPS as f64);
+        let at = |r: f64| two_pole_buffer(ugf, r).unwrap().settling_s(INPUT, OUTPUT, band).unwrap();
+        println!("least ratio {ratio:.3}: {:.2} ns, {:.2} ns one step below", at(ratio) * 1e9, at(ratio / step) * 1e9);
+        assert!(at(ratio) <= 95e-9 && at(ratio / step) > 95e-9);
+
+        // no pole lets the loop settle much faster than its single pole
+        let error = settling_pole_ratio(ugf, band, 0.9 * single).unwrap_err().to_string();
+        assert!(error.contains("does not settle"), "{error}");
+        assert!(settling_pole_ratio(0.0, band, 95e-9).is_err());
     }
 }

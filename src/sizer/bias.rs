@@ -583,6 +583,14 @@ fn replica(design: &Design, tables: &CornerTables, vsg8: f64, vgs6: f64, shifts:
 }
 
 pub fn solve(design: &Design, tables: &CornerTables, model: RbModel, shifts: &Shifts) -> Result<BiasPoint> {
+    solve_with(design, tables, model, shifts, None)
+}
+
+/// The bias point, or with `held` the currents alone: the replica then stays
+/// at `held`'s operating point and M12 carries its current at `held`'s VSD12,
+/// which moves I12 by M12's output conductance alone. The mismatch budget
+/// asks only for currents, and the replica's solve was half of its time.
+fn solve_with(design: &Design, tables: &CornerTables, model: RbModel, shifts: &Shifts, held: Option<&BiasPoint>) -> Result<BiasPoint> {
     let corner = &tables.corner;
     let name = corner.name.as_str();
     let vdd = corner.vdd;
@@ -619,7 +627,14 @@ pub fn solve(design: &Design, tables: &CornerTables, model: RbModel, shifts: &Sh
     })?;
     let vsd5 = vdd - corner.vcm - vsg_pair;
 
-    let Replica { i12, vgs10, vgs11, vg9, vsdsat12, rz } = replica(design, tables, vsg8, vgs6, shifts)?;
+    let Replica { i12, vgs10, vgs11, vg9, vsdsat12, rz } = match held {
+        None => replica(design, tables, vsg8, vgs6, shifts)?,
+        Some(point) => {
+            let m12 = Device::new("M12", b.m12, tables, shifts.of(Part::M12))?;
+            let i12 = m12.current(vsg8, point.vsd12, 0.0)?;
+            Replica { i12, vgs10: point.vgs10, vgs11: point.vgs11, vg9: point.vg9, vsdsat12: point.vsdsat12, rz: point.rz }
+        }
+    };
     let vsd12 = vdd - vg9;
 
     // start-up leg: MS1 and MS2 invert nb, and MS2 holds su within VDS_FLOOR of vss.
@@ -629,12 +644,7 @@ pub fn solve(design: &Design, tables: &CornerTables, model: RbModel, shifts: &Sh
     let i_startup = ms1.current(vdd - vgs1, vdd - VDS_FLOOR, 0.0)?;
     let hold = ms2.current(vgs1, VDS_FLOOR, 0.0)?;
     if hold <= i_startup {
-        return Err(Error::Query(format!(
-            "corner {name}: MS2 sinks {:.3} uA at {:.0} mV, less than the {:.3} uA of MS1, so the start-up stays on",
-            hold * 1e6,
-            VDS_FLOOR * 1e3,
-            i_startup * 1e6
-        )));
+        return Err(Error::StartupOn { corner: name.into(), hold_ua: hold * 1e6, leak_ua: i_startup * 1e6 });
     }
     let trip = trip_point(design, tables)?;
 
@@ -844,8 +854,8 @@ pub fn budget(design: &Design, tables: &Tables, corner: &CornerTables, model: Rb
     let point = solve(design, corner, model, &Shifts::default())?;
     let mut terms = Vec::new();
     for (part, sigma, area_um2) in sigmas(design, tables, corner)? {
-        let up = solve(design, corner, model, &Shifts::one(part, sigma))?;
-        let down = solve(design, corner, model, &Shifts::one(part, -sigma))?;
+        let up = solve_with(design, corner, model, &Shifts::one(part, sigma), Some(&point))?;
+        let down = solve_with(design, corner, model, &Shifts::one(part, -sigma), Some(&point))?;
         let moves = Current::ALL.iter().map(|&c| (c, (c.of(&up) - c.of(&down)) / 2.0)).collect();
         terms.push(Term { part, sigma, area_um2, moves });
     }

@@ -13,6 +13,8 @@ use super::moves::{up_to, PLATE_SIDE_MAX};
 use super::predict::{Prediction, Reference};
 use super::search::Corners;
 use crate::circuit::pair::Well;
+use crate::equations::amplifier::SETTLING_BAND;
+use crate::equations::miller::settling_pole_ratio;
 use crate::error::{Error, Result};
 use crate::spec::Specification;
 use crate::tables::{Point, FINGER_W_UM};
@@ -148,6 +150,8 @@ pub struct LeastSupply {
     pub gm_id_pair: f64,
     pub gm_id_m6: f64,
     pub cc: f64,
+    /// The output pole over the UGF: tan(pm), or more where the small step needs it
+    pub pole_ratio: f64,
 }
 
 impl LeastSupply {
@@ -155,7 +159,7 @@ impl LeastSupply {
         format!(
             "the least supply that rows ugf ({} MHz) and pm ({} deg) need is {:.1} uA at corner {} (reference 3 sigma high): \
              I5 {:.1} uA with the pair at gm/ID {:.1} /V and Cc {:.3} pF ({CC_LEAST_PER_CL} CL), \
-             I7 {:.1} uA with M6 at gm/ID {:.1} /V for an output pole at tan(pm) times the UGF, \
+             I7 {:.1} uA with M6 at gm/ID {:.1} /V for an output pole at {:.2} times the UGF (tan(pm), or what the small step needs within {:.0} ns), \
              and {:.1} uA in the bias circuit with the reference at {:.1} uA",
             aims.ugf_min(),
             aims.pm.min.unwrap_or_default(),
@@ -166,6 +170,8 @@ impl LeastSupply {
             self.cc * 1e12,
             self.i7 * 1e6,
             self.gm_id_m6,
+            self.pole_ratio,
+            aims.settle_aim_s() * 1e9,
             self.overhead * 1e6,
             IREF_RANGE.0 * 1e6
         )
@@ -220,7 +226,7 @@ fn at_fraction(corners: &Corners, index: usize, kind: crate::pdk::DeviceKind, l:
 /// highest usable gm/ID of the pair and M6 there (`limits`), for `gm1` and
 /// `gm6` at the slow side and the bias circuit scaled from `iref` to the
 /// least reference current.
-fn least_supply(track: &[Tracking], limits: &[(f64, f64)], iref: f64, cc: f64, gm1: f64, gm6: f64) -> Option<LeastSupply> {
+fn least_supply(track: &[Tracking], limits: &[(f64, f64)], iref: f64, cc: f64, gm1: f64, gm6: f64, pole_ratio: f64) -> Option<LeastSupply> {
     let (mut i5, mut i7, mut gm_id_pair, mut gm_id_m6) = (0.0f64, 0.0f64, f64::INFINITY, f64::INFINITY);
     for (t, &(pair, m6)) in track.iter().zip(limits) {
         i5 = i5.max(2.0 * gm1 / (pair * t.i5_low));
@@ -242,6 +248,7 @@ fn least_supply(track: &[Tracking], limits: &[(f64, f64)], iref: f64, cc: f64, g
                 gm_id_pair,
                 gm_id_m6,
                 cc,
+                pole_ratio,
             });
         }
     }
@@ -275,8 +282,8 @@ pub fn first_cut(spec: &Specification, aims: &Aims, corners: &Corners, jobs: usi
     // the provisional sizing's currents at every corner
     fit_rb(&mut choice, corners, IREF_PROVISIONAL, log)?;
     derive(&mut choice, corners, RZ_GM6_START)?;
+    let predictions = evaluate_holding(&mut choice, corners, jobs)?;
     let (design, _) = choice.design()?;
-    let (_, predictions) = corners.evaluate_both(&design, jobs)?;
     let track = tracking(corners, &predictions)?;
 
     // the least supply, with the pair and M6 at the highest gm/ID that the tables take
@@ -294,8 +301,11 @@ pub fn first_cut(spec: &Specification, aims: &Aims, corners: &Corners, jobs: usi
         .ok_or_else(|| Error::Query("the provisional sizing has no nominal prediction".into()))?;
     let least_ugf = aims.ugf_min() * 1e6;
     let cc_least = CC_LEAST_PER_CL * cload;
-    let gm6_least = aims.pm.min.unwrap_or_default().to_radians().tan() * 2.0 * PI * least_ugf * cload;
-    let least = least_supply(&track, &limits, iref, cc_least, 2.0 * PI * least_ugf * cc_least, gm6_least)
+    let settle_ratio = settling_pole_ratio(least_ugf, SETTLING_BAND, aims.settle_aim_s())
+        .map_err(|error| Error::Refused(format!("the small step's aim of {:.0} ns: {error}", aims.settle_aim_s() * 1e9)))?;
+    let pole_ratio = aims.pm.min.unwrap_or_default().to_radians().tan().max(settle_ratio);
+    let gm6_least = pole_ratio * 2.0 * PI * least_ugf * cload;
+    let least = least_supply(&track, &limits, iref, cc_least, 2.0 * PI * least_ugf * cc_least, gm6_least, pole_ratio)
         .ok_or_else(|| Error::Query("the specification has no corner".into()))?;
     working.add("least supply", format!("{:.1} uA at {}", least.supply * 1e6, least.corner), least.describe(aims));
     refuse_below_least(aims, &least)?;
@@ -316,8 +326,7 @@ pub fn first_cut(spec: &Specification, aims: &Aims, corners: &Corners, jobs: usi
                 _ => return Err(error),
             }
         }
-        let (design, _) = choice.design()?;
-        let (_, predictions) = corners.evaluate_both(&design, jobs)?;
+        let predictions = evaluate_holding(&mut choice, corners, jobs)?;
         let worst = worst_of(&predictions, false, |p| p.bias.supply).ok_or_else(|| Error::Query("no corner to read the supply at".into()))?;
         let share = worst.bias.supply / (aims.supply_max() * 1e-6);
         let at = format!("{:.1} uA at {} ({}, {})", worst.bias.supply * 1e6, worst.corner, worst.model.name(), worst.reference.name());
@@ -399,8 +408,7 @@ fn cut_at(
     let mut scale = 1.0;
     for pass in 0..=NOISE_STEPS {
         place(choice, corners, i5 * scale, i7, density, m6_point.id_w, log)?;
-        let (design, _) = choice.design()?;
-        let (_, predictions) = corners.evaluate_both(&design, jobs)?;
+        let predictions = evaluate_holding(choice, corners, jobs)?;
         let worst = worst_of(&predictions, false, |p| p.en_100k).ok_or_else(|| Error::Query("no corner to read the noise at".into()))?;
         let noise = worst.en_100k;
         if noise <= aim {
@@ -453,8 +461,7 @@ fn cut_at(
     // where it falls short, Cc up where it is over
     let target = UGF_FIRST * UGF_AIM * aims.ugf_min() * 1e6;
     for _ in 0..CC_FIT_STEPS {
-        let (design, _) = choice.design()?;
-        let (_, predictions) = corners.evaluate_both(&design, jobs)?;
+        let predictions = evaluate_holding(choice, corners, jobs)?;
         let slowest = worst_of(&predictions, true, |p| p.figures.ugf_hz).ok_or_else(|| Error::Query("no corner to read the UGF at".into()))?;
         let ratio = slowest.figures.ugf_hz / target;
         let at = format!("{:.2} MHz at {} ({}, {})", slowest.figures.ugf_hz / 1e6, slowest.corner, slowest.model.name(), slowest.reference.name());
@@ -499,10 +506,24 @@ fn place(choice: &mut Choice, corners: &Corners, i5: f64, i7: f64, pair_density:
 
 /// MS2 doubled until nb holds the release margin at every corner with the
 /// reference 3 sigma low, on both RB models.
-fn fit_ms2(choice: &mut Choice, corners: &Corners, jobs: usize) -> Result<String> {
+/// The predictions at every corner on both models, with MS2 doubled where
+/// it cannot hold the start-up's leg off against MS1 at some corner (the
+/// hot crossings with the passives high ask most of it).
+fn evaluate_holding(choice: &mut Choice, corners: &Corners, jobs: usize) -> Result<Vec<Prediction>> {
     for _ in 0..MS2_STEPS {
         let (design, _) = choice.design()?;
-        let (_, predictions) = corners.evaluate_both(&design, jobs)?;
+        match corners.evaluate_both(&design, jobs) {
+            Ok((_, predictions)) => return Ok(predictions),
+            Err(Error::StartupOn { .. }) => choice.ms2 *= 2,
+            Err(error) => return Err(error),
+        }
+    }
+    Err(Error::Refused(format!("row startup: MS2 of {} fingers still cannot hold the start-up's leg off against MS1", choice.ms2)))
+}
+
+fn fit_ms2(choice: &mut Choice, corners: &Corners, jobs: usize) -> Result<String> {
+    for _ in 0..MS2_STEPS {
+        let predictions = evaluate_holding(choice, corners, jobs)?;
         let least = worst_of(&predictions, true, |p| p.bias.release_margin()).ok_or_else(|| Error::Query("no corner to hold the release at".into()))?;
         let margin = least.bias.release_margin();
         if margin >= TRIP_ALLOWANCE {
@@ -615,7 +636,7 @@ mod tests {
         let fast = track("ff_hot", 2.0, 2.1, 1.8);
         let limits = [(20.0, 20.0), (18.0, 18.0)];
         for (order, limits) in [([slow_clone(&slow), slow_clone(&fast)], limits), ([slow_clone(&fast), slow_clone(&slow)], [limits[1], limits[0]])] {
-            let least = least_supply(&order, &limits, 4.5e-6, 1e-12, 100e-6, 1e-3).unwrap();
+            let least = least_supply(&order, &limits, 4.5e-6, 1e-12, 100e-6, 1e-3, 1.73).unwrap();
             assert_eq!(least.corner, "ff_hot");
 
             // I5 from the slow side: 2 gm1 / (gm/ID ratio) at ss_cold
@@ -626,7 +647,7 @@ mod tests {
             assert!((least.overhead - 10e-6 / 4.5).abs() < 1e-12);
             assert_eq!(least.gm_id_pair, 18.0);
         }
-        assert!(least_supply(&[], &[], 4.5e-6, 1e-12, 100e-6, 1e-3).is_none());
+        assert!(least_supply(&[], &[], 4.5e-6, 1e-12, 100e-6, 1e-3, 1.73).is_none());
     }
 
     fn slow_clone(t: &Tracking) -> Tracking {
@@ -637,7 +658,7 @@ mod tests {
     fn a_supply_row_just_below_the_least_is_refused() {
         let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/opamp.limits.toml");
         let text = std::fs::read_to_string(path).unwrap();
-        let least = LeastSupply { supply: 124.6e-6, corner: "ff_hot".into(), i5: 30e-6, i7: 90e-6, overhead: 4.6e-6, gm_id_pair: 19.1, gm_id_m6: 20.4, cc: 1.1e-12 };
+        let least = LeastSupply { supply: 124.6e-6, corner: "ff_hot".into(), i5: 30e-6, i7: 90e-6, overhead: 4.6e-6, gm_id_pair: 19.1, gm_id_m6: 20.4, cc: 1.1e-12, pole_ratio: 1.73 };
         for (row, refused) in [("124.5", true), ("124.7", false)] {
             let spec = Specification::parse(&text.replace("max = 400", &format!("max = {row}"))).unwrap();
             let aims = Aims::new(&spec).unwrap();

@@ -13,6 +13,10 @@ pub const NOISE_AIM: f64 = 0.95;
 pub const OFFSET_AIM: f64 = 0.95;
 pub const GAIN_AIM_DB: f64 = 1.0;
 
+/// A small step must settle to 0.1% within this many times a single pole's
+/// time at the UGF row.
+pub const SETTLE_FACTOR: f64 = 1.3;
+
 /// The model's trip point of the start-up reads 21 to 28 mV below ngspice's
 /// at tt and fs 125 C, because MS1's 0.42 um finger carries about twice the
 /// current per um of the tables' 5 um one. The search holds nb this much
@@ -46,6 +50,7 @@ impl Worst {
 }
 
 /// Which rows the search holds and how hard.
+#[derive(Clone)]
 pub struct Aims<'a> {
     pub gain: &'a Row,
     pub ugf: &'a Row,
@@ -54,6 +59,9 @@ pub struct Aims<'a> {
     pub noise_1k: Option<&'a Row>,
     pub offset: &'a Row,
     pub supply: &'a Row,
+    /// Aims held on the as-simulated model alone, because no change held
+    /// them as built as well
+    pub as_simulated: Vec<String>,
 }
 
 impl<'a> Aims<'a> {
@@ -78,7 +86,12 @@ impl<'a> Aims<'a> {
             noise_1k,
             offset: need("offset", false)?,
             supply: need("supply", false)?,
+            as_simulated: Vec::new(),
         })
+    }
+
+    pub fn held_as_simulated(&self, what: &str) -> bool {
+        self.as_simulated.iter().any(|name| name == what)
     }
 
     pub fn ugf_min(&self) -> f64 {
@@ -89,10 +102,22 @@ impl<'a> Aims<'a> {
         self.supply.max.unwrap_or_default()
     }
 
+    pub fn settle_aim_s(&self) -> f64 {
+        settle_aim_s(self.ugf_min())
+    }
+
     /// The phase-margin aim: the row or the budget with Rz 20% either way, whichever is higher.
     pub fn pm_aim(&self) -> f64 {
         PM_BUDGET.max(self.pm.min.unwrap_or_default())
     }
+}
+
+/// The small step's aim for a UGF row of `ugf_min_mhz`: SETTLE_FACTOR times
+/// a single pole's ln(1000) / (2 pi UGF), rounded down to the ns as our own
+/// row states it (s).
+pub fn settle_aim_s(ugf_min_mhz: f64) -> f64 {
+    let single_pole_ns = 1000f64.ln() / (2.0 * std::f64::consts::PI * ugf_min_mhz * 1e6) * 1e9;
+    (SETTLE_FACTOR * single_pole_ns).floor() * 1e-9
 }
 
 /// The worst of `figure` over `items`: the least when `least`, else the greatest.
@@ -110,9 +135,17 @@ pub fn worst_of<T>(items: &[T], least: bool, figure: impl Fn(&T) -> f64) -> Opti
 /// Every figure that the search holds, each at its worst corner over both
 /// RB models and every reference state, in the order in which they are mended.
 pub fn worsts(aims: &Aims, predictions: &[Prediction], budgets: &[Budget]) -> Vec<Worst> {
+    // The UGF with I5 and Rz both 3 sigma low, and the small step, are held
+    // as simulated, which is what sign-off judges.
+    let all: Vec<&Prediction> = predictions.iter().collect();
+    let simulated: Vec<&Prediction> = predictions.iter().filter(|p| p.model == RbModel::AsSimulated).collect();
+    let low: Vec<&Prediction> = simulated.iter().copied().filter(|p| p.ugf_3sigma_hz.is_some()).collect();
+    let stepped: Vec<&Prediction> = simulated.iter().copied().filter(|p| p.settle_s.is_some()).collect();
+
     let mut list = Vec::new();
-    let mut push = |what: &str, least: bool, unit: &'static str, figure: &dyn Fn(&Prediction) -> f64, margin: &dyn Fn(f64) -> f64, stretch: bool| {
-        if let Some(p) = worst_of(predictions, least, figure) {
+    let mut push = |what: &str, from: &[&Prediction], least: bool, unit: &'static str, figure: &dyn Fn(&Prediction) -> f64, margin: &dyn Fn(f64) -> f64, stretch: bool| {
+        let from = if aims.held_as_simulated(what) { &simulated[..] } else { from };
+        if let Some(p) = worst_of(from, least, |p| figure(p)) {
             let value = figure(p);
             list.push(Worst {
                 what: what.into(),
@@ -127,25 +160,29 @@ pub fn worsts(aims: &Aims, predictions: &[Prediction], budgets: &[Budget]) -> Ve
         }
     };
 
-    push("tail headroom", true, "V", &|p| p.tail_headroom_margin(), &|v| v, false);
-    push("pair headroom", true, "V", &|p| p.pair_headroom(), &|v| v - predict::PAIR_HEADROOM, false);
-    push("M12 headroom", true, "V", &|p| p.bias.headroom12_margin(), &|v| v, false);
-    push("start-up release", true, "V", &|p| p.bias.release_margin(), &|v| v - TRIP_ALLOWANCE, false);
+    push("tail headroom", &all, true, "V", &|p| p.tail_headroom_margin(), &|v| v, false);
+    push("pair headroom", &all, true, "V", &|p| p.pair_headroom(), &|v| v - predict::PAIR_HEADROOM, false);
+    push("M12 headroom", &all, true, "V", &|p| p.bias.headroom12_margin(), &|v| v, false);
+    push("start-up release", &all, true, "V", &|p| p.bias.release_margin(), &|v| v - TRIP_ALLOWANCE, false);
     let ugf_min = aims.ugf_min();
-    push("ugf", true, "MHz", &|p| p.figures.ugf_hz / 1e6, &|v| v - UGF_AIM * ugf_min, aims.ugf.stretch);
+    push("ugf", &all, true, "MHz", &|p| p.figures.ugf_hz / 1e6, &|v| v - UGF_AIM * ugf_min, aims.ugf.stretch);
+    push("ugf 3 sigma", &low, true, "MHz", &|p| p.ugf_3sigma_hz.unwrap_or_default() / 1e6, &|v| v - ugf_min, aims.ugf.stretch);
+
     let noise_max = aims.noise_100k.max.unwrap_or_default();
-    push("noise_100k", false, "nV/rtHz", &|p| p.en_100k * 1e9, &|v| NOISE_AIM * noise_max - v, aims.noise_100k.stretch);
+    push("noise_100k", &all, false, "nV/rtHz", &|p| p.en_100k * 1e9, &|v| NOISE_AIM * noise_max - v, aims.noise_100k.stretch);
     let offset_max = aims.offset.max.unwrap_or_default().min(-aims.offset.min.unwrap_or(f64::NEG_INFINITY));
-    push("offset", false, "mV", &|p| p.offset_worst() * 1e3, &|v| OFFSET_AIM * offset_max - v, aims.offset.stretch);
+    push("offset", &all, false, "mV", &|p| p.offset_worst() * 1e3, &|v| OFFSET_AIM * offset_max - v, aims.offset.stretch);
     let gain_min = aims.gain.min.unwrap_or_default();
-    push("gain", true, "dB", &|p| p.gain_db(), &|v| v - gain_min - GAIN_AIM_DB, aims.gain.stretch);
+    push("gain", &all, true, "dB", &|p| p.gain_db(), &|v| v - gain_min - GAIN_AIM_DB, aims.gain.stretch);
     let pm_aim = aims.pm_aim();
-    push("pm", true, "deg", &|p| p.pm_spread_deg, &|v| v - pm_aim, aims.pm.stretch);
+    push("pm", &all, true, "deg", &|p| p.pm_spread_deg, &|v| v - pm_aim, aims.pm.stretch);
+    let settle_aim = aims.settle_aim_s() * 1e9;
+    push("settle_small", &stepped, false, "ns", &|p| p.settle_s.unwrap_or_default() * 1e9, &|v| settle_aim - v, false);
     let supply_max = aims.supply_max();
-    push("supply", false, "uA", &|p| p.bias.supply * 1e6, &|v| supply_max - v, aims.supply.stretch);
+    push("supply", &all, false, "uA", &|p| p.bias.supply * 1e6, &|v| supply_max - v, aims.supply.stretch);
     if let Some(row) = aims.noise_1k {
         let max = row.max.unwrap_or_default();
-        push("noise_1k", false, "nV/rtHz", &|p| p.en_1k * 1e9, &|v| max - v, row.stretch);
+        push("noise_1k", &all, false, "nV/rtHz", &|p| p.en_1k * 1e9, &|v| max - v, row.stretch);
     }
 
     // I5's mismatch spread, from the budgets

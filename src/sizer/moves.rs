@@ -67,12 +67,16 @@ pub enum Move {
     ReferenceDown,
     ReplicaUp,
     ReplicaDown,
+    /// M11 and M12 one copy more or fewer at the same ratio, so that M10
+    /// follows and every density stays
+    ReplicaMore,
+    ReplicaFewer,
     StartupWider,
     StartupNarrower,
 }
 
 impl Move {
-    pub const ALL: [Move; 27] = [
+    pub const ALL: [Move; 29] = [
         Move::TailUp,
         Move::TailDown,
         Move::PairWider,
@@ -98,6 +102,8 @@ impl Move {
         Move::ReferenceDown,
         Move::ReplicaUp,
         Move::ReplicaDown,
+        Move::ReplicaMore,
+        Move::ReplicaFewer,
         Move::StartupWider,
         Move::StartupNarrower,
     ];
@@ -249,6 +255,13 @@ impl Move {
                 c.m12 = m12;
                 Some(format!("M12 to {} fingers", c.m12))
             }
+            Move::ReplicaMore | Move::ReplicaFewer => {
+                let copies = gcd(c.m11, c.m12);
+                let (m11, m12) = (c.m11 / copies, c.m12 / copies);
+                let copies = if *self == Move::ReplicaMore { copies + 1 } else { copies.checked_sub(1).filter(|&n| n >= 1)? };
+                (c.m11, c.m12) = (copies * m11, copies * m12);
+                Some(format!("the replica {copies} times over: M11 {} and M12 {} fingers", c.m11, c.m12))
+            }
             Move::StartupWider => {
                 c.ms2 = up_to(c.ms2 as f64 * 1.5, 1);
                 Some(format!("MS2 to {} fingers for a lower trip point", c.ms2))
@@ -264,15 +277,24 @@ impl Move {
     }
 }
 
+fn gcd(a: u32, b: u32) -> u32 {
+    if b == 0 {
+        a.max(1)
+    } else {
+        gcd(b, a % b)
+    }
+}
+
 /// A first-stage current step as large as the UGF or noise shortfall asks
 /// for (gm1 taken as proportional to I5), when that is more than the small
 /// step, up to 3 times.
 pub fn first_stage_factor(failing: &[&Worst]) -> Option<f64> {
     let mut factor: f64 = 1.0;
     for w in failing {
-        let aim = w.value + if w.what == "ugf" { -w.margin } else { w.margin };
+        let least = matches!(w.what.as_str(), "ugf" | "ugf 3 sigma");
+        let aim = w.value + if least { -w.margin } else { w.margin };
         match w.what.as_str() {
-            "ugf" if w.value > 0.0 => factor = factor.max(aim / w.value),
+            "ugf" | "ugf 3 sigma" if w.value > 0.0 => factor = factor.max(aim / w.value),
             "noise_100k" | "noise_1k" if aim > 0.0 => factor = factor.max(w.value / aim),
             _ => {}
         }
@@ -338,6 +360,7 @@ mod tests {
             (Move::CoreUp, Move::CoreDown),
             (Move::ReferenceUp, Move::ReferenceDown),
             (Move::ReplicaUp, Move::ReplicaDown),
+            (Move::ReplicaMore, Move::ReplicaFewer),
             (Move::StartupWider, Move::StartupNarrower),
         ];
         for (up, down) in pairs {
@@ -365,5 +388,14 @@ mod tests {
         assert!(Move::M6Shorter.apply(&mut short).is_none());
         let mut one = Choice { ms2: 1, ..choice() };
         assert!(Move::StartupNarrower.apply(&mut one).is_none());
+
+        // copies keep M11 against M12, and one copy cannot lose one
+        let mut copied = Choice { m11: 2, m12: 6, ..choice() };
+        Move::ReplicaMore.apply(&mut copied).unwrap();
+        assert_eq!((copied.m11, copied.m12), (3, 9));
+        Move::ReplicaFewer.apply(&mut copied).unwrap();
+        Move::ReplicaFewer.apply(&mut copied).unwrap();
+        assert_eq!((copied.m11, copied.m12), (1, 3));
+        assert!(Move::ReplicaFewer.apply(&mut copied).is_none());
     }
 }

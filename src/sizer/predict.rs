@@ -2,12 +2,16 @@
 //! first stage at its real VSD and VSB, the loop, noise, offset, headroom,
 //! supply and slew rate.
 
-use super::bias::{budget, solve, BiasPoint, Budget, CornerTables, Current, Device, RbModel, Shifts, Tables, M12_MARGIN};
+use std::collections::HashMap;
+use std::sync::{Arc, Mutex, OnceLock};
+
+use super::bias::{budget, rz_sigma, solve, BiasPoint, Budget, CornerTables, Current, Device, RbModel, Shifts, Tables, M12_MARGIN};
 use crate::circuit::bias::MosGroup;
 use crate::circuit::pair::Well;
 use crate::circuit::{total_diffusion, Diffusion, Instance};
 use crate::design::Design;
-use crate::equations::{stage, Amplifier, LoopFigures, MosSignal};
+use crate::equations::loop_model::step_window_s;
+use crate::equations::{miller, stage, Amplifier, LoopFigures, MosSignal};
 use crate::error::{Error, Result};
 use crate::layout::pair::well_capacitance;
 use crate::tables::{JunctionTable, Mismatch, Point};
@@ -81,11 +85,25 @@ pub struct Prediction {
     pub offset_sigma: f64,
     /// Rising or falling, whichever is slower (V/s)
     pub slew: f64,
+    /// Time to 0.1% after a small step in unity feedback (s), with the
+    /// reference nominal; infinite where the model does not settle
+    pub settle_s: Option<f64>,
+    /// 3 sigma of ln(Rz gm6) from mismatch, and the UGF at 3 sigma with the
+    /// reference 3 sigma low (`ugf_at_3_sigma`)
+    pub rz_three_sigma: Option<f64>,
+    pub ugf_3sigma_hz: Option<f64>,
+    /// The zero of Rz and Cc, 1 / (2 pi Cc (Rz - 1/gm6)); below zero in the
+    /// right half plane (Hz)
+    pub zero_hz: f64,
 }
 
 impl Prediction {
     pub fn gain_db(&self) -> f64 {
         self.figures.dc_gain_db()
+    }
+
+    pub fn zero_over_ugf(&self) -> f64 {
+        self.zero_hz / self.figures.ugf_hz
     }
 
     /// The offset bench's worst: |mean| + 3 sigma (V).
@@ -137,6 +155,21 @@ pub fn amplifier(
     model: RbModel,
     reference: Reference,
     shifts: &Shifts,
+) -> Result<Prediction> {
+    amplifier_with_spread(design, mismatch, tables, model, reference, shifts, None)
+}
+
+/// The same with 3 sigma of ln(Rz gm6) given where it is known, as the
+/// search knows it for a candidate from the sizing that the candidate
+/// changes.
+pub fn amplifier_with_spread(
+    design: &Design,
+    mismatch: &Mismatch,
+    tables: &CornerTables,
+    model: RbModel,
+    reference: Reference,
+    shifts: &Shifts,
+    known_spread: Option<f64>,
 ) -> Result<Prediction> {
     let corner = &tables.corner;
     let (vdd, vcm) = (corner.vdd, corner.vcm);
@@ -191,7 +224,7 @@ pub fn amplifier(
         Well::Vdd => vdd,
         Well::Tail => tail,
     };
-    let drawn = Drawn::of(design)?;
+    let drawn = Drawn::cached(design)?;
     let junction = |group: MosGroup, name: &str, drain_reverse: f64, source_reverse: f64| -> Result<(f64, f64)> {
         drawn.junctions(name, group, tables.junction(group.kind())?, drain_reverse, source_reverse)
     };
@@ -235,6 +268,23 @@ pub fn amplifier(
         pm_spread_deg = pm_spread_deg.min(amplifier.with_rz_scale(scale)?.analyse()?.pm_deg);
     }
 
+    // the two figures that see the doublet near the zero
+    let window = step_window_s(figures.ugf_hz);
+    let settle_s = (reference == Reference::Nominal).then(|| amplifier.settling_within(window).unwrap_or(f64::INFINITY));
+    // The search holds the UGF at 3 sigma as simulated, and the spread's
+    // dozen bias solves are the costliest part of a prediction, so the
+    // as-built figure is added for the finished sizing alone.
+    let rz_three_sigma = match (reference, model, known_spread) {
+        (Reference::Low, RbModel::AsSimulated, Some(spread)) => Some(spread),
+        (Reference::Low, RbModel::AsSimulated, None) => Some(3.0 * rz_sigma(design, mismatch, tables, &point)?),
+        _ => None,
+    };
+    let ugf_3sigma_hz = match rz_three_sigma {
+        Some(spread) => Some(ugf_at_3_sigma(&amplifier, 1.0, spread)?),
+        None => None,
+    };
+    let zero_hz = -miller::nulled_zero_hz(amplifier.m6.gm, cc, point.rz)?;
+
     let noise = |density: fn(&Point) -> f64| stage::input_noise_v_per_rthz(density(&p2) * w1, density(&p3) * w3, gm1);
     let en_1k = noise(|p| p.sid_1k)?;
     let en_100k = noise(|p| p.sid_100k)?;
@@ -265,15 +315,65 @@ pub fn amplifier(
         offset_systematic,
         offset_sigma,
         slew,
+        settle_s,
+        rz_three_sigma,
+        ugf_3sigma_hz,
+        zero_hz,
         bias: point,
     })
+}
+
+/// Adds the spread of Rz gm6 and the UGF at 3 sigma to a prediction with
+/// the reference 3 sigma low that lacks them.
+pub fn add_ugf_3_sigma(design: &Design, mismatch: &Mismatch, tables: &CornerTables, prediction: &mut Prediction) -> Result<()> {
+    if prediction.reference != Reference::Low || prediction.ugf_3sigma_hz.is_some() {
+        return Ok(());
+    }
+    let spread = 3.0 * rz_sigma(design, mismatch, tables, &prediction.bias)?;
+    prediction.rz_three_sigma = Some(spread);
+    prediction.ugf_3sigma_hz = Some(ugf_at_3_sigma(&prediction.amplifier, 1.0, spread)?);
+    Ok(())
+}
+
+/// The UGF with I5 3 sigma low (the amplifier as given) less half its span
+/// over Rz moved `three_sigma` of ln(Rz gm6) either way from `rz_scale`
+/// times its own. Sign-off judges the mean less 3 sigma over its samples,
+/// and the UGF climbs faster with Rz than it falls, which widens sigma, so
+/// half the span is taken rather than the fall alone.
+pub fn ugf_at_3_sigma(amplifier: &Amplifier, rz_scale: f64, three_sigma: f64) -> Result<f64> {
+    let ugf = |scale: f64| -> Result<f64> { Ok(amplifier.with_rz_scale(rz_scale * scale)?.analyse()?.ugf_hz) };
+    let (low, high) = (ugf((-three_sigma).exp())?, ugf(three_sigma.exp())?);
+    Ok(ugf(1.0)? - 0.5 * (high - low).abs())
 }
 
 /// Drawn diffusion of the devices on the loop, summed over the fingers
 /// that the netlists give each of them, with the count of those fingers.
 struct Drawn(Vec<(&'static str, Diffusion, usize)>);
 
+/// Designs whose diffusion is summed already, kept before they start afresh
+const DRAWN_DESIGNS: usize = 256;
+
 impl Drawn {
+    /// The design's diffusion, summed once for every prediction that asks,
+    /// because writing the cells to count it costs more than the rest of a
+    /// prediction.
+    fn cached(design: &Design) -> Result<Arc<Drawn>> {
+        static SUMMED: OnceLock<Mutex<HashMap<String, Arc<Drawn>>>> = OnceLock::new();
+        let key = format!("{design:?}");
+        let summed = SUMMED.get_or_init(|| Mutex::new(HashMap::new()));
+        if let Some(found) = summed.lock().ok().and_then(|map| map.get(&key).cloned()) {
+            return Ok(found);
+        }
+        let drawn = Arc::new(Drawn::of(design)?);
+        if let Ok(mut map) = summed.lock() {
+            if map.len() >= DRAWN_DESIGNS {
+                map.clear();
+            }
+            map.insert(key, drawn.clone());
+        }
+        Ok(drawn)
+    }
+
     fn of(design: &Design) -> Result<Drawn> {
         let cells = [design.pair.subckt(), design.mirror.subckt(), design.bias.subckt()];
         let mut devices = Vec::new();

@@ -17,6 +17,7 @@ use super::moves::{first_stage_factor, Move};
 use super::output::device_area;
 use super::predict::{self, Prediction, Reference};
 use crate::circuit::pair::Well;
+use crate::equations::loop_model::step_window_s;
 use crate::design::Design;
 use crate::error::{Error, Result};
 use crate::spec::Specification;
@@ -32,7 +33,7 @@ pub const CHECK_STEPS: usize = 3;
 const PAIR_LEADERS: usize = 8;
 
 /// The figures that are rows of the specification; the others are budgets.
-const ROWS: [&str; 7] = ["gain", "ugf", "pm", "noise_100k", "noise_1k", "offset", "supply"];
+const ROWS: [&str; 9] = ["gain", "ugf", "ugf 3 sigma", "pm", "settle_small", "noise_100k", "noise_1k", "offset", "supply"];
 
 /// Improving candidates tried in turn when the best fails its full evaluation.
 const TRIES: usize = 4;
@@ -40,8 +41,10 @@ const TRIES: usize = 4;
 /// Corners and models that the Rz scan takes, those with the least phase margin.
 const RZ_CORNERS: usize = 4;
 
-/// The least phase margin that an M9 rescale must gain (deg).
+/// The least phase margin that an M9 rescale must gain (deg), where it
+/// leaves the shortfall as it is, and the least shortfall that it must take off.
 const RZ_GAIN_DEG: f64 = 0.5;
+const RZ_SHORTFALL_GAIN: f64 = 0.01;
 
 /// Supply-lowering changes that go on to pairs when no single trim keeps every aim.
 const TRIM_LEADERS: usize = 4;
@@ -57,6 +60,8 @@ const MODELS: [RbModel; 2] = [RbModel::AsBuilt, RbModel::AsSimulated];
 
 /// The sizing: the description, its evaluation and how the search got there.
 pub struct Sizing {
+    /// The specification with its crossings, the corners of every list below
+    pub spec: Specification,
     pub choice: Choice,
     pub design: Design,
     pub text: String,
@@ -73,6 +78,8 @@ pub struct Sizing {
     pub checked: Vec<Simulated>,
     /// Stretch rows that the sizing misses
     pub stretch_misses: Vec<Worst>,
+    /// The rows held as simulated alone, each at its worst over both models
+    pub as_built: Vec<Worst>,
     /// The widest 3-sigma spread of Rz gm6 from mismatch over the corners and models
     pub rz_spread: Spread,
 }
@@ -104,6 +111,9 @@ pub fn widest(spreads: &[Spread]) -> Option<&Spread> {
 pub struct Corners<'t> {
     pub tables: &'t Tables,
     pub list: Vec<CornerTables>,
+    /// Corners evaluated as simulated alone: the crossings, whose as-built
+    /// figures belong to the temperature study
+    pub simulated_only: Vec<bool>,
 }
 
 impl<'t> Corners<'t> {
@@ -112,7 +122,22 @@ impl<'t> Corners<'t> {
             return Err(Error::Query("the specification has no corner".into()));
         }
         let list = spec.corners.iter().map(|c| tables.corner(design, c)).collect::<Result<Vec<_>>>()?;
-        Ok(Corners { tables, list })
+        let simulated_only = vec![false; list.len()];
+        Ok(Corners { tables, list, simulated_only })
+    }
+
+    /// The same corners with those that `base` does not hold taken as simulated alone.
+    pub fn crossings_as_simulated(mut self, base: &Specification) -> Corners<'t> {
+        self.simulated_only = self.list.iter().map(|ct| base.corners.iter().all(|c| c.name != ct.corner.name)).collect();
+        self
+    }
+
+    /// Every corner with each of `models` that it is evaluated on, corner by corner.
+    fn points<'c>(&'c self, models: &'c [RbModel]) -> impl Iterator<Item = (&'c CornerTables, RbModel)> + 'c {
+        self.list
+            .iter()
+            .zip(&self.simulated_only)
+            .flat_map(move |(ct, &only)| models.iter().filter(move |&&m| !only || m == RbModel::AsSimulated).map(move |&m| (ct, m)))
     }
 
     /// Predictions at every corner on one model, one thread a corner up to `jobs` at once.
@@ -126,7 +151,7 @@ impl<'t> Corners<'t> {
     }
 
     fn evaluate_on(&self, design: &Design, models: &[RbModel], jobs: usize) -> Result<(Vec<Budget>, Vec<Prediction>)> {
-        let tasks: Vec<(&CornerTables, RbModel)> = self.list.iter().flat_map(|ct| models.iter().map(move |&m| (ct, m))).collect();
+        let tasks: Vec<(&CornerTables, RbModel)> = self.points(models).collect();
         let results = parallel_map(&tasks, jobs, |(ct, model)| predict::corner(design, self.tables, ct, *model));
         let mut budgets = Vec::new();
         let mut predictions = Vec::new();
@@ -144,21 +169,20 @@ impl<'t> Corners<'t> {
     /// in the order of `evaluate_both`); None where a corner fails to solve.
     /// Every step evaluates the chosen sizing again at every corner.
     fn judge(&self, candidates: &[(Choice, String)], keys: &[Key], aims: &Aims, budgets: &[Budget], jobs: usize) -> Vec<Option<Vec<Worst>>> {
-        let mut tasks: Vec<(&CornerTables, RbModel, Reference, Shifts)> = Vec::new();
-        let pairs = self.list.iter().flat_map(|ct| MODELS.iter().map(move |&m| (ct, m)));
-        for ((ct, model), budget) in pairs.zip(budgets) {
+        let mut tasks: Vec<(&CornerTables, RbModel, Reference, Shifts, Option<f64>)> = Vec::new();
+        for ((ct, model), budget) in self.points(&MODELS).zip(budgets) {
             let shifts = predict::reference_shifts(budget);
             for (reference, shift) in Reference::ALL.into_iter().zip(shifts) {
-                if keys.iter().any(|k| k.corner == ct.corner.name && k.model == model && k.reference == reference) {
-                    tasks.push((ct, model, reference, shift));
+                if let Some(key) = keys.iter().find(|k| k.corner == ct.corner.name && k.model == model && k.reference == reference) {
+                    tasks.push((ct, model, reference, shift, key.spread));
                 }
             }
         }
         let one = |choice: &Choice| -> Option<Vec<Worst>> {
             let (design, _) = choice.design().ok()?;
             let mut predictions = Vec::new();
-            for (ct, model, reference, shifts) in &tasks {
-                predictions.push(predict::amplifier(&design, &self.tables.mismatch, ct, *model, *reference, shifts).ok()?);
+            for (ct, model, reference, shifts, spread) in &tasks {
+                predictions.push(predict::amplifier_with_spread(&design, &self.tables.mismatch, ct, *model, *reference, shifts, *spread).ok()?);
             }
             Some(worsts(aims, &predictions, budgets))
         };
@@ -191,12 +215,15 @@ impl<'t> Corners<'t> {
     }
 }
 
-/// One point of the evaluation: a corner, an RB model and a reference state.
+/// One point of the evaluation: a corner, an RB model and a reference state,
+/// with the spread of Rz gm6 that the evaluation found there, which a
+/// candidate is judged with (its full evaluation takes its own).
 #[derive(Clone, Debug, PartialEq)]
 struct Key {
     corner: String,
     model: RbModel,
     reference: Reference,
+    spread: Option<f64>,
 }
 
 /// One sizing with its evaluation on both models.
@@ -220,7 +247,7 @@ impl State {
     /// figure its worst and next worst corner, model and reference.
     fn keys(&self) -> Vec<Key> {
         let mut keys: Vec<Key> = Vec::new();
-        let figures: [(bool, fn(&Prediction) -> f64); 11] = [
+        let figures: [(bool, fn(&Prediction) -> f64); 13] = [
             (true, |p| p.tail_headroom_margin()),
             (true, |p| p.pair_headroom()),
             (true, |p| p.bias.headroom12_margin()),
@@ -232,12 +259,14 @@ impl State {
             (true, |p| p.gain_db()),
             (true, |p| p.pm_spread_deg),
             (false, |p| p.bias.supply),
+            (true, |p| if p.model == RbModel::AsSimulated { p.ugf_3sigma_hz.unwrap_or(f64::INFINITY) } else { f64::INFINITY }),
+            (false, |p| if p.model == RbModel::AsSimulated { p.settle_s.unwrap_or(f64::NEG_INFINITY) } else { f64::NEG_INFINITY }),
         ];
         for (least, figure) in figures {
             let mut ranked: Vec<&Prediction> = self.predictions.iter().collect();
             ranked.sort_by(|a, b| if least { figure(a).total_cmp(&figure(b)) } else { figure(b).total_cmp(&figure(a)) });
             for p in ranked.into_iter().take(2) {
-                let key = Key { corner: p.corner.clone(), model: p.model, reference: p.reference };
+                let key = Key { corner: p.corner.clone(), model: p.model, reference: p.reference, spread: p.rz_three_sigma };
                 if !keys.contains(&key) {
                     keys.push(key);
                 }
@@ -266,23 +295,34 @@ pub fn size(spec: &Specification, tables: &Tables, jobs: usize, work: &Path, pro
     if spec.kit != "sky130" {
         return Err(Error::UnknownKit(spec.kit.clone()));
     }
-    let aims = Aims::new(spec)?;
+    let crossed = spec.with_crossings();
+    let mut aims = Aims::new(&crossed)?;
     let mut log = Vec::new();
     let (design, _) = first_cut::provisional(spec).design()?;
-    let corners = Corners::open(spec, tables, &design)?;
+    let corners = Corners::open(&crossed, tables, &design)?.crossings_as_simulated(spec);
+    let spec = &crossed;
     let (choice, working, least) = first_cut::first_cut(spec, &aims, &corners, jobs, &mut log)?;
     print(&format!("First cut from the rows\n\n{}", working.table()));
 
     let mut rz_gm6 = RZ_GM6_START;
-    let mended = mend(State::new(choice, &corners, &aims, jobs)?, &corners, &aims, &mut rz_gm6, jobs, &mut log, progress)?;
+    let mended = mend(State::new(choice, &corners, &aims, jobs)?, &corners, &mut aims, &mut rz_gm6, jobs, &mut log, progress)?;
     let trimmed = trim(mended, &corners, &aims, rz_gm6, jobs, &mut log, progress)?;
     let replicated = replica(trimmed, &corners, &aims, jobs, &mut log, progress)?;
     let (state, checked) = check_in_ngspice(replicated, spec, &aims, work, jobs, &mut log, progress)?;
     let rz_spread = corners.rz_spread(&state.choice.design()?.0, &state.predictions)?;
 
     let stretch_misses: Vec<Worst> = state.worsts.iter().filter(|w| w.stretch && w.fails()).cloned().collect();
+    let both_models = Aims { as_simulated: Vec::new(), ..aims.clone() };
+    let as_built: Vec<Worst> = worsts(&both_models, &state.predictions, &state.budgets)
+        .into_iter()
+        .filter(|w| aims.held_as_simulated(&w.what))
+        .collect();
     let (design, text) = state.choice.design()?;
-    let built = state.model(RbModel::AsBuilt);
+    let mut built = state.model(RbModel::AsBuilt);
+    for p in &mut built {
+        let ct = corners.list.iter().find(|ct| ct.corner.name == p.corner).ok_or_else(|| Error::Query(format!("no tables for corner {}", p.corner)))?;
+        predict::add_ugf_3_sigma(&design, &tables.mismatch, ct, p)?;
+    }
     let simulated = state.model(RbModel::AsSimulated);
 
     // the other n-well net at the same sizing, for the record
@@ -291,6 +331,7 @@ pub fn size(spec: &Specification, tables: &Tables, jobs: usize, work: &Path, pro
     let other_predictions = other.design().and_then(|(d, _)| corners.evaluate(&d, RbModel::AsBuilt, jobs)).map(|(_, list)| list).unwrap_or_default();
     let well_reason = well_reason(&state.choice, &built, &other_predictions);
     Ok(Sizing {
+        spec: spec.clone(),
         choice: state.choice,
         design,
         text,
@@ -303,6 +344,7 @@ pub fn size(spec: &Specification, tables: &Tables, jobs: usize, work: &Path, pro
         least,
         checked,
         stretch_misses,
+        as_built,
         rz_spread,
     })
 }
@@ -361,7 +403,7 @@ fn failing_line(list: &[Worst]) -> String {
 
 /// The first phase: one change a step until every binding aim holds.
 #[allow(clippy::too_many_arguments)]
-fn mend(mut state: State, corners: &Corners, aims: &Aims, rz_gm6: &mut f64, jobs: usize, log: &mut Vec<String>, progress: &dyn Fn(&str)) -> Result<State> {
+fn mend(mut state: State, corners: &Corners, aims: &mut Aims, rz_gm6: &mut f64, jobs: usize, log: &mut Vec<String>, progress: &dyn Fn(&str)) -> Result<State> {
     let mut rescaled: Option<(Choice, u32)> = None;
     for step in 1..=STEPS {
         progress(&format!("size: step {step} of {STEPS}: supply {:.1} uA, {}", state.supply(), failing_line(&state.worsts)));
@@ -370,15 +412,15 @@ fn mend(mut state: State, corners: &Corners, aims: &Aims, rz_gm6: &mut f64, jobs
         // send M9 back to the count that it just left, so that step is skipped.
         // A rescale must gain RZ_GAIN_DEG, because at low currents the least
         // phase margin can swing between corners from one M9 count to the next.
-        let (scale, gain) = best_rz_scale(&state.predictions, jobs)?;
+        let (scale, beats) = best_rz_scale(&state.predictions, aims, jobs)?;
         let choice = &state.choice;
         let m9 = ((choice.m9 as f64 / scale).round().max(1.0)) as u32;
         let back = rescaled.as_ref().is_some_and(|(before, left)| *left == m9 && Choice { m9, ..choice.clone() } == *before);
-        if m9 != choice.m9 && !back && gain > RZ_GAIN_DEG {
+        if m9 != choice.m9 && !back && beats {
             rescaled = Some((choice.clone(), choice.m9));
             let nominal = state.predictions.iter().find(|p| p.reference == Reference::Nominal).map_or(*rz_gm6, |p| p.bias.rz_gm6());
             *rz_gm6 = nominal * choice.m9 as f64 / m9 as f64;
-            log.push(format!("step {step}: M9 to {m9} fingers for Rz gm6 {rz_gm6:.2} at tt, the best phase margin with Rz 20% either way"));
+            log.push(format!("step {step}: M9 to {m9} fingers for Rz gm6 {rz_gm6:.2} at tt, the best phase margin with Rz 20% either way, small step and UGF at 3 sigma"));
             let mut next = choice.clone();
             next.m9 = m9;
             derive(&mut next, corners, *rz_gm6)?;
@@ -427,7 +469,11 @@ fn mend(mut state: State, corners: &Corners, aims: &Aims, rz_gm6: &mut f64, jobs
             best = pick(corners, pairs, &keys, aims, &state.budgets, jobs, now, step, log).0;
         }
         if best.is_empty() {
-            return Err(stuck(first, &state.worsts, step));
+            let first = first.clone();
+            if hold_as_simulated(&mut state, aims, step, log) {
+                continue;
+            }
+            return Err(stuck(&first, &state.worsts, step));
         }
 
         // A candidate is judged at a few corners only, so the full evaluation
@@ -454,6 +500,33 @@ fn mend(mut state: State, corners: &Corners, aims: &Aims, rz_gm6: &mut f64, jobs
         Some(first) => Err(Error::Refused(format!("{}; no sizing held every binding aim", refusal(&first, STEPS)))),
         None => Ok(state),
     }
+}
+
+/// Where the search is stuck on rows that fail as built, those rows are held
+/// as simulated from here on, which is what sign-off judges, and their
+/// as-built figures go to the summary for the temperature study. False
+/// where no failing row fails as built alone.
+fn hold_as_simulated(state: &mut State, aims: &mut Aims, step: usize, log: &mut Vec<String>) -> bool {
+    let built = failing_as_built(&state.worsts, aims);
+    if built.is_empty() {
+        return false;
+    }
+    for w in &built {
+        aims.as_simulated.push(w.what.clone());
+        log.push(format!("step {step}: no change holds row {} as built ({}), so it is held as simulated from here on", w.what, w.describe()));
+    }
+    state.worsts = worsts(aims, &state.predictions, &state.budgets);
+    true
+}
+
+/// The failing binding rows whose worst point is as built and that are not
+/// held as simulated yet; budgets stay on both models.
+fn failing_as_built(list: &[Worst], aims: &Aims) -> Vec<Worst> {
+    binding_failures(list)
+        .into_iter()
+        .filter(|w| w.model == RbModel::AsBuilt && ROWS.contains(&w.what.as_str()) && !aims.held_as_simulated(&w.what))
+        .cloned()
+        .collect()
 }
 
 /// True where `candidate` holds every binding aim and every stretch row
@@ -607,40 +680,98 @@ fn check_in_ngspice(
     )))
 }
 
-/// The Rz gm6 scale that gives the best least phase margin, and what it
-/// gains over the present Rz (deg), from the
-/// evaluated networks with Rz scaled (M9 changes Rz and little else). Only
-/// the RZ_CORNERS corners and models with the least phase margin are
-/// scanned; the next full evaluation shows the others.
-fn best_rz_scale(all: &[Prediction], jobs: usize) -> Result<(f64, f64)> {
+/// What one Rz scale gives over the scanned networks: how far the phase
+/// margin with Rz 20% either way, the small step and the UGF with Rz 3
+/// sigma either way fall short of their aims, each as a fraction of its
+/// scale, and the least phase margin.
+#[derive(Clone, Copy, Debug, PartialEq)]
+struct RzScore {
+    shortfall: f64,
+    least_pm: f64,
+}
+
+impl RzScore {
+    /// True where `self` is better than `other` by enough to rescale M9:
+    /// less shortfall, or as little and RZ_GAIN_DEG more phase margin.
+    fn beats(&self, other: &RzScore) -> bool {
+        if self.shortfall < other.shortfall - RZ_SHORTFALL_GAIN {
+            return true;
+        }
+        self.shortfall <= other.shortfall + RZ_SHORTFALL_GAIN && self.least_pm > other.least_pm + RZ_GAIN_DEG
+    }
+}
+
+/// The Rz gm6 scale with the best score, and whether it beats the present
+/// Rz, from the evaluated networks with Rz scaled (M9 changes Rz and little
+/// else). The RZ_CORNERS corners and models with the least phase margin are
+/// scanned, and the two with the slowest small step and the two with the
+/// least UGF at 3 sigma as simulated; the next full evaluation shows the others.
+fn best_rz_scale(all: &[Prediction], aims: &Aims, jobs: usize) -> Result<(f64, bool)> {
     let mut ranked: Vec<&Prediction> = all.iter().collect();
     ranked.sort_by(|a, b| a.pm_spread_deg.total_cmp(&b.pm_spread_deg));
-    let mut keys: Vec<(&str, RbModel)> = Vec::new();
+    let mut corners: Vec<(&str, RbModel)> = Vec::new();
     for p in ranked {
-        if keys.len() < RZ_CORNERS && !keys.contains(&(p.corner.as_str(), p.model)) {
-            keys.push((p.corner.as_str(), p.model));
+        if corners.len() < RZ_CORNERS && !corners.contains(&(p.corner.as_str(), p.model)) {
+            corners.push((p.corner.as_str(), p.model));
         }
     }
-    let predictions: Vec<&Prediction> = all.iter().filter(|p| keys.contains(&(p.corner.as_str(), p.model))).collect();
-    let scales: Vec<f64> = (0..=40).map(|step| 0.5 * (3.0f64).powf(step as f64 / 40.0)).collect();
-    let least_at = |scale: &f64| -> Result<f64> {
-        let mut least = f64::INFINITY;
+    let mut keys: Vec<(&str, RbModel, Reference)> = Vec::new();
+    let simulated: Vec<&Prediction> = all.iter().filter(|p| p.model == RbModel::AsSimulated).collect();
+    let mut slow: Vec<&Prediction> = simulated.iter().copied().filter(|p| p.settle_s.is_some()).collect();
+    slow.sort_by(|a, b| b.settle_s.unwrap_or_default().total_cmp(&a.settle_s.unwrap_or_default()));
+    let mut low: Vec<&Prediction> = simulated.iter().copied().filter(|p| p.ugf_3sigma_hz.is_some()).collect();
+    low.sort_by(|a, b| a.ugf_3sigma_hz.unwrap_or_default().total_cmp(&b.ugf_3sigma_hz.unwrap_or_default()));
+    for p in slow.into_iter().take(2).chain(low.into_iter().take(2)) {
+        let key = (p.corner.as_str(), p.model, p.reference);
+        if !keys.contains(&key) {
+            keys.push(key);
+        }
+    }
+    let predictions: Vec<&Prediction> = all
+        .iter()
+        .filter(|p| corners.contains(&(p.corner.as_str(), p.model)) || keys.contains(&(p.corner.as_str(), p.model, p.reference)))
+        .collect();
+
+    let (pm_aim, settle_aim, ugf_min) = (aims.pm_aim(), aims.settle_aim_s(), aims.ugf_min() * 1e6);
+    let score = |scale: &f64| -> Result<RzScore> {
+        let mut least_pm = f64::INFINITY;
+        let mut shortfall = 0.0;
         for p in &predictions {
+            let mut pm = f64::INFINITY;
             for spread in [1.0 - predict::RZ_SPREAD, 1.0, 1.0 + predict::RZ_SPREAD] {
-                least = least.min(p.amplifier.with_rz_scale(scale * spread)?.analyse()?.pm_deg);
+                pm = pm.min(p.amplifier.with_rz_scale(scale * spread)?.analyse()?.pm_deg);
+            }
+            least_pm = least_pm.min(pm);
+            shortfall += (pm_aim - pm).max(0.0) / 10.0;
+            if p.model != RbModel::AsSimulated {
+                continue;
+            }
+            if p.settle_s.is_some() {
+                let settle = p.amplifier.with_rz_scale(*scale)?.settling_within(step_window_s(p.figures.ugf_hz)).unwrap_or(f64::INFINITY);
+                shortfall += ((settle - settle_aim) / settle_aim).clamp(0.0, 10.0);
+            }
+            if let Some(spread) = p.rz_three_sigma {
+                let ugf = predict::ugf_at_3_sigma(&p.amplifier, *scale, spread)?;
+                shortfall += ((ugf_min - ugf) / ugf_min).max(0.0);
             }
         }
-        Ok(least)
+        Ok(RzScore { shortfall, least_pm })
     };
-    let mut best = (f64::NEG_INFINITY, 1.0);
-    for (scale, least) in scales.iter().zip(parallel_map(&scales, jobs, least_at)) {
-        let least = least.unwrap_or_else(|| Err(Error::Query("a thread of the Rz scan panicked".into())))?;
-        if least > best.0 {
-            best = (least, *scale);
+    let scales: Vec<f64> = (0..=40).map(|step| 0.5 * (3.0f64).powf(step as f64 / 40.0)).collect();
+    let mut best: Option<(RzScore, f64)> = None;
+    for (scale, result) in scales.iter().zip(parallel_map(&scales, jobs, score)) {
+        let here = result.unwrap_or_else(|| Err(Error::Query("a thread of the Rz scan panicked".into())))?;
+        let better = match &best {
+            None => true,
+            Some((held, _)) => here.shortfall < held.shortfall - 1e-9 || (here.shortfall <= held.shortfall + 1e-9 && here.least_pm > held.least_pm),
+        };
+        if better {
+            best = Some((here, *scale));
         }
     }
-    let now = least_at(&1.0)?;
-    Ok((best.1, best.0 - now))
+    let (best, scale) = best.ok_or_else(|| Error::Query("the Rz scan has no scale".into()))?;
+    let now = score(&1.0)?;
+    Ok((scale, best.beats(&now)))
 }
 
 /// Every change of `moves` applied to every candidate, with the derived
@@ -677,15 +808,25 @@ fn expand(from: &[(Choice, String)], moves: &[Move], corners: &Corners, rz_gm6: 
 /// `work` on every item, `jobs` threads at a time, the results in the
 /// items' order; None where a thread panicked.
 pub fn parallel_map<T: Sync, R: Send>(items: &[T], jobs: usize, work: impl Fn(&T) -> R + Sync) -> Vec<Option<R>> {
-    let work = &work;
-    let mut out = Vec::with_capacity(items.len());
-    for chunk in items.chunks(jobs.max(1)) {
-        std::thread::scope(|scope| {
-            let handles: Vec<_> = chunk.iter().map(|item| scope.spawn(move || work(item))).collect();
-            out.extend(handles.into_iter().map(|handle| handle.join().ok()));
-        });
-    }
-    out
+    use std::sync::atomic::{AtomicUsize, Ordering};
+    use std::sync::Mutex;
+
+    // each thread takes the next item as it comes free
+    let next = AtomicUsize::new(0);
+    let results: Mutex<Vec<Option<R>>> = Mutex::new((0..items.len()).map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for _ in 0..jobs.clamp(1, items.len().max(1)) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some(item) = items.get(index) else { break };
+                let result = std::panic::catch_unwind(std::panic::AssertUnwindSafe(|| work(item))).ok();
+                if let Ok(mut list) = results.lock() {
+                    list[index] = result;
+                }
+            });
+        }
+    });
+    results.into_inner().unwrap_or_else(|poisoned| poisoned.into_inner())
 }
 
 /// The best few candidates whose merit is below `now`, and every candidate
@@ -775,6 +916,37 @@ mod tests {
 
     fn worst(what: &str, value: f64, unit: &'static str, margin: f64, stretch: bool) -> Worst {
         Worst { what: what.into(), corner: "tt".into(), model: RbModel::AsBuilt, reference: Reference::Nominal, value, unit, margin, stretch }
+    }
+
+    #[test]
+    fn only_rows_failing_as_built_go_to_the_simulated_model() {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/opamp.limits.toml");
+        let spec = Specification::load(&path).unwrap();
+        let mut aims = Aims::new(&spec).unwrap();
+        let simulated = |w: Worst| Worst { model: RbModel::AsSimulated, ..w };
+        let list = [
+            worst("gain", 70.99, "dB", -0.01, false),
+            simulated(worst("offset", 5.8, "mV", -0.1, false)),
+            worst("pair headroom", 0.29, "V", -0.01, false),
+            worst("ugf", 15.8, "MHz", 0.05, false),
+        ];
+        let names = |list: Vec<Worst>| list.into_iter().map(|w| w.what).collect::<Vec<_>>();
+        assert_eq!(names(failing_as_built(&list, &aims)), ["gain"]);
+
+        // once held as simulated, a row is not taken again
+        aims.as_simulated.push("gain".into());
+        assert!(failing_as_built(&list, &aims).is_empty());
+    }
+
+    #[test]
+    fn an_rz_rescale_must_gain_enough() {
+        let now = RzScore { shortfall: 0.5, least_pm: 70.0 };
+        let at = |shortfall: f64, least_pm: f64| RzScore { shortfall, least_pm };
+        assert!(at(0.5 - 1.01 * RZ_SHORTFALL_GAIN, 60.0).beats(&now));
+        assert!(!at(0.5 - 0.99 * RZ_SHORTFALL_GAIN, 70.0).beats(&now));
+        assert!(at(0.5, 70.0 + 1.01 * RZ_GAIN_DEG).beats(&now));
+        assert!(!at(0.5, 70.0 + 0.99 * RZ_GAIN_DEG).beats(&now));
+        assert!(!at(0.5 + 1.01 * RZ_SHORTFALL_GAIN, 80.0).beats(&now));
     }
 
     #[test]

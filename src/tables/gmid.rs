@@ -1,4 +1,6 @@
+use std::collections::HashMap;
 use std::path::{Path, PathBuf};
+use std::sync::{Arc, Mutex};
 
 use super::{cubic, gmid_table_name, outside, Axis, Fit, Grid, Sheet, SNAP};
 use crate::error::{Error, Result};
@@ -112,7 +114,14 @@ impl Point {
 pub struct GmIdTable {
     path: PathBuf,
     grid: Grid,
+    /// Curves already built, by the bits of their length, VDS and VSB. The
+    /// sizer asks for the same curve many times over (every candidate that
+    /// leaves a device where it was), and building one is most of a lookup.
+    built: Mutex<HashMap<[u64; 3], Arc<Vec<Vec<f64>>>>>,
 }
+
+/// Curves a table keeps before it starts afresh
+const BUILT_CURVES: usize = 4096;
 
 impl GmIdTable {
     /// Opens `<device>_<corner>_<temp>.csv.gz` in `dir`.
@@ -128,7 +137,7 @@ impl GmIdTable {
             return Err(sheet.error(grid.curves[0].line, "l must be positive".into()));
         }
         grid.take_logs(&sheet, &LOG_COLUMNS)?;
-        Ok(GmIdTable { path: path.to_path_buf(), grid })
+        Ok(GmIdTable { path: path.to_path_buf(), grid, built: Mutex::new(HashMap::new()) })
     }
 
     pub fn path(&self) -> &Path {
@@ -158,8 +167,22 @@ impl GmIdTable {
     /// The sweep over VGS at one length, VDS and VSB, a cubic in VDS and in
     /// VSB between table curves.
     pub fn curve(&self, l: f64, vds: f64, vsb: f64) -> Result<SweepCurve<'_>> {
-        let rows = self.grid.curve_at(&self.path, &[vsb, vds, l])?;
-        let columns = (0..COLUMNS.len()).map(|c| rows.iter().map(|row| row[c]).collect()).collect();
+        let key = [l.to_bits(), vds.to_bits(), vsb.to_bits()];
+        let found = self.built.lock().ok().and_then(|built| built.get(&key).cloned());
+        let columns = match found {
+            Some(columns) => columns,
+            None => {
+                let rows = self.grid.curve_at(&self.path, &[vsb, vds, l])?;
+                let columns: Arc<Vec<Vec<f64>>> = Arc::new((0..COLUMNS.len()).map(|c| rows.iter().map(|row| row[c]).collect()).collect());
+                if let Ok(mut built) = self.built.lock() {
+                    if built.len() >= BUILT_CURVES {
+                        built.clear();
+                    }
+                    built.insert(key, columns.clone());
+                }
+                columns
+            }
+        };
         let name = self.grid.describe(&[vsb, vds, l]);
         Ok(SweepCurve { path: &self.path, name, vgs: &self.grid.sweep, columns })
     }
@@ -197,7 +220,7 @@ pub struct SweepCurve<'a> {
     path: &'a Path,
     name: String,
     vgs: &'a [f64],
-    columns: Vec<Vec<f64>>,
+    columns: Arc<Vec<Vec<f64>>>,
 }
 
 impl SweepCurve<'_> {

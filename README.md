@@ -57,55 +57,57 @@ The benches in `bench/` are plain ngspice decks. Each puts `opamp` in unity feed
 | `offset` | DC operating point of one mismatch sample | `vos_mv` (out less inp) |
 | `step` | three transients, each from its own operating point, 1 us long with a largest time step of 0.5 ns: 10 mV and 0.1 V up from vcm, and 0.4 V from vcm - 0.2 V to vcm + 0.2 V | `settle_small_ns` and `settle_ns` (10 mV and 0.1 V, to 0.1% of the step), `slew_v_us` (0.4 V, between 20% and 80% of the output's rise) |
 
-A loop gain that never falls through 0 dB, or crosses it more than once, ends the loop bench in a failed measure and prints none of its figures, so signoff counts the run as void. The two `op` figures are rows of our own configuration, `pair_headroom` (0.25 V or more) and `m12_headroom` (0.2 V or more), held at every corner because they guard the headroom budgets of findings L1 and L2 of the *Design review of the first plan*. Two more own rows take case S1 of the same document: `supply_mismatch` runs the supply bench at ff_hot and `ugf_mismatch` the loop bench at ff_cold_high, each over 40 fixed-seed mismatch samples, judged at 3 sigma about the mean (400 uA or less, 15 MHz or more). Mismatch inside the reference moves every bias current at once, and mismatch in the replica moves Rz, which the offset row does not see. ff_cold_high (ff at -40 C with res and cap high) is a crossing that our configuration adds as a tenth corner, because the crossings run below finds the least UGF there. Every row is judged at it, while the supply is still highest at the locked corner ff_hot.
+A loop gain that never falls through 0 dB, or crosses it more than once, ends the loop bench in a failed measure and prints none of its figures, so signoff counts the run as void. The two `op` figures are rows of our own configuration, `pair_headroom` (0.25 V or more) and `m12_headroom` (0.2 V or more), held at every corner because they guard the headroom budgets of findings L1 and L2 of the *Design review of the first plan*. Two more own rows take case S1 of the same document: `supply_mismatch` runs the supply bench at fs_hot_low and `ugf_mismatch` the loop bench at ff_cold_high, each over 40 fixed-seed mismatch samples, judged at 3 sigma about the mean (400 uA or less, 15 MHz or more). Mismatch inside the reference moves every bias current at once, and mismatch in the replica moves Rz, which the offset row does not see. ff_cold_high (ff at -40 C with res and cap high) and fs_hot_low (fs at 125 C with them low) are crossings that our configuration adds as corners, because the crossings run below finds the least UGF at the first and the greatest supply at the second. Every row is judged at both.
 
-In the step bench, settling is the last time that the output leaves 0.1% of the step about its final value, the mean of the last 200 ns of the window, counted from the input's edge. A step counts only if the output moved by the step within 10% and with its sign, and stayed within 0.1% of the step over those last 200 ns. Otherwise the run ends in a failed measure and prints none of the three figures. The settle and slew rows of the specification are stretch rows without a limit, so our configuration adds `settle_small` (95 ns or less at every corner, finding Z1 and case Q4 of the *Design review of the first plan*). A doublet near the zero leaves a slow tail after a small step that the loop bench does not see, and once the block is extracted Rz cannot be read. 95 ns is 1.3 times the settling of a single pole to 0.1% at the 15 MHz UGF row (ln 1000 / (2 pi 15 MHz) = 73.3 ns). The noise bench divides by the closed-loop gain because near the UGF the buffer's gain is no longer 1, and a noise analysis that finds no noise on the output ends in a failed measure.
+In the step bench, settling is the last time that the output leaves 0.1% of the step about its final value, the mean of the last 200 ns of the window, counted from the input's edge. A step counts only if the output moved by the step within 10% and with its sign, and stayed within 0.1% of the step over those last 200 ns. Otherwise the run ends in a failed measure and prints none of the three figures. Between the transients the deck alters the input source rather than resetting itself, which would parse the netlist again and check the kit's models once more. The settle and slew rows of the specification are stretch rows without a limit, so our configuration adds `settle_small` (95 ns or less at every corner, finding Z1 and case Q4 of the *Design review of the first plan*). A doublet near the zero leaves a slow tail after a small step that the loop bench does not see, and once the block is extracted Rz cannot be read. 95 ns is 1.3 times the settling of a single pole to 0.1% at the 15 MHz UGF row (ln 1000 / (2 pi 15 MHz) = 73.3 ns). The noise bench divides by the closed-loop gain because near the UGF the buffer's gain is no longer 1, and a noise analysis that finds no noise on the output ends in a failed measure.
 
 One bench at one corner, while designing:
 
     signoff sim signoff/opamp.toml loop --corner ss_cold --schematic
 
-Without `--corner` it runs all ten. The runs stay in `build/signoff/opamp.sim.BENCH/`.
+Without `--corner` it runs all eleven. The runs stay in `build/signoff/opamp.sim.BENCH/`.
 
-On the committed sizing, `signoff run signoff/opamp.toml --only spec` (2026-12-26, 62 s on 8 cores) gave on the schematic:
+On the committed sizing, `signoff run signoff/opamp.toml --only spec` (2026-12-26) gave on the schematic:
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Supply (uA) | Noise 1 kHz (nV/rtHz) | Noise 100 kHz (nV/rtHz) | Pair headroom (V) | M12 headroom (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 73.85 | 23.41 | 83.29 | 117.3 | 68.42 | 18.16 | 0.704 | 0.714 |
-| ss_hot | 74.04 | 22.54 | 83.29 | 135.0 | 77.07 | 21.82 | 0.666 | 0.770 |
-| ss_cold | 73.25 | 21.57 | 86.54 | 80.2 | 57.01 | 15.88 | 0.800 | 0.601 |
-| ff_hot | 73.22 | 27.78 | 76.11 | 184.7 | 83.69 | 20.46 | 0.568 | 0.834 |
-| ff_cold | 73.52 | 26.66 | 80.00 | 110.8 | 59.80 | 14.77 | 0.714 | 0.674 |
-| sf_hot | 74.04 | 24.79 | 80.38 | 155.6 | 78.05 | 20.66 | 0.758 | 0.875 |
-| sf_cold | 73.43 | 23.18 | 84.43 | 92.7 | 57.42 | 15.05 | 0.906 | 0.709 |
-| fs_hot | 72.48 | 24.21 | 80.40 | 156.5 | 82.47 | 21.84 | 0.472 | 0.732 |
-| fs_cold | 73.19 | 23.73 | 83.46 | 93.5 | 59.47 | 15.82 | 0.604 | 0.568 |
-| ff_cold_high | 73.00 | 19.70 | 89.07 | 81.0 | 57.71 | 16.26 | 0.713 | 0.700 |
+| tt | 73.82 | 24.36 | 81.44 | 181.9 | 62.22 | 16.18 | 0.709 | 0.617 |
+| ss_hot | 73.94 | 23.01 | 84.35 | 207.8 | 70.28 | 19.53 | 0.673 | 0.650 |
+| ss_cold | 73.35 | 20.07 | 86.71 | 124.9 | 51.35 | 14.02 | 0.803 | 0.521 |
+| ff_hot | 72.97 | 31.74 | 73.95 | 286.9 | 77.05 | 18.39 | 0.581 | 0.706 |
+| ff_cold | 73.51 | 28.56 | 76.38 | 173.7 | 54.55 | 13.15 | 0.718 | 0.591 |
+| sf_hot | 73.93 | 27.29 | 79.21 | 240.4 | 71.34 | 18.51 | 0.770 | 0.752 |
+| sf_cold | 73.52 | 23.88 | 81.53 | 144.8 | 51.81 | 13.30 | 0.909 | 0.628 |
+| fs_hot | 72.19 | 25.78 | 79.92 | 241.8 | 75.71 | 19.63 | 0.480 | 0.609 |
+| fs_cold | 73.18 | 23.09 | 82.16 | 146.1 | 54.15 | 14.09 | 0.608 | 0.487 |
+| ff_cold_high | 73.05 | 18.98 | 86.42 | 126.0 | 52.20 | 14.42 | 0.716 | 0.621 |
+| fs_hot_low | 72.00 | 31.43 | 74.03 | 287.0 | 78.94 | 18.73 | 0.483 | 0.583 |
 
 The step bench in the same run gave:
 
 | Corner | 10 mV to 0.1% (ns) | 0.1 V to 0.1% (ns) | Slew (V/us) |
 |---|---|---|---|
-| tt | 108.5 (miss) | 114.8 | 4.79 |
-| ss_hot | 133.6 (miss) | 115.1 | 5.57 |
-| ss_cold | 147.6 (miss) | 160.8 | 2.88 |
-| ff_hot | 76.4 | 79.9 | 9.01 |
-| ff_cold | 80.5 | 99.9 | 4.64 |
-| sf_hot | 99.5 (miss) | 98.0 | 7.16 |
-| sf_cold | 106.6 (miss) | 127.2 | 3.65 |
-| fs_hot | 106.6 (miss) | 99.0 | 6.86 |
-| fs_cold | 116.6 (miss) | 130.9 | 3.52 |
-| ff_cold_high | 143.4 (miss) | 155.9 | 2.99 |
+| tt | 64.6 | 75.0 | 6.69 |
+| ss_hot | 84.5 | 75.8 | 7.73 |
+| ss_cold | 83.7 | 102.9 | 3.96 |
+| ff_hot | 47.7 | 53.2 | 12.72 |
+| ff_cold | 44.4 | 63.9 | 6.60 |
+| sf_hot | 62.6 | 65.0 | 9.96 |
+| sf_cold | 60.4 | 81.9 | 5.13 |
+| fs_hot | 67.5 | 65.9 | 9.67 |
+| fs_cold | 65.5 | 83.9 | 4.91 |
+| ff_cold_high | 82.5 | 100.9 | 4.17 |
+| fs_hot_low | 50.4 | 54.2 | 12.25 |
 
-The small step misses 95 ns at 8 of the 10 corners, a listed miss (`opamp:spec:settle_small/schematic`). The sizer puts the zero under the crossing (Rz gm6 5.24 at tt, where cancelling the output pole needs about 2.8), and the doublet that it leaves in the closed loop settles slowly. A single pole at the 23.4 MHz UGF of tt would settle in 47 ns.
+Every corner holds the 95 ns of `settle_small`, the least margin at ss_hot (84.5 ns). On the sizing before this one, which put the zero under the crossing (Rz gm6 5.24 at tt, where cancelling the output pole needs about 2.8), the small step took 108.5 ns at tt and 147.6 ns at ss_cold and missed at 8 of the 10 corners, because the doublet that such a zero leaves in the closed loop settles slowly. The sizer now holds the small step itself (see *Sizer*).
 
 Over 40 mismatch samples the same run gave:
 
 | Row | Corner | Mean | Sigma | At 3 sigma | Limit |
 |---|---|---|---|---|---|
-| offset | tt | +0.06 mV | 1.34 mV | -3.97 to +4.10 mV | within 6 mV |
-| supply_mismatch | ff_hot | 185.1 uA | 3.5 uA | 195.5 uA | 400 uA |
-| ugf_mismatch | ff_cold_high | 19.88 MHz | 2.82 MHz | 11.41 MHz (a listed miss) | 15 MHz |
+| offset | tt | +0.09 mV | 1.09 mV | -3.17 to +3.35 mV | within 6 mV |
+| supply_mismatch | fs_hot_low | 288.0 uA | 5.1 uA | 303.1 uA | 400 uA |
+| ugf_mismatch | ff_cold_high | 19.21 MHz | 0.80 MHz | 16.82 MHz | 15 MHz |
 
 The benches are our own measurement, so `tests/bench.rs` runs each in plain ngspice on a stand-in with the same five pins and a known answer (`tests/cases/bench/`). The loop bench on the loop model's linear network (the values of `tests/cases/equations/loop.sp`) must give the UGF within 1%, the phase margin within 1 deg and the gain within 0.1 dB of the Rust loop model, once as it is and once with 1 pF on inn, so that the current run of the probe counts too. On a stand-in whose gain stays at 0.5, and on the ringing network of the loop model's own test, which crosses unity three times, the run must fail and print none of the three figures. The supply bench on 18 kohm from vdd to vss must give 100 uA within 0.1%, and the op bench at tt must agree within 5 mV with VSD of M1, M2 and M12 read from the devices' operating points in a second deck. In the run of `cargo test --release --test bench -- --nocapture` on 2026-12-26 the loop bench gave 21.4734 against 21.4662 MHz and 82.299 against 82.298 deg (79.085 dB both), and 20.9524 against 20.9482 MHz and 78.424 deg both with inn loaded. Note that the bench takes the loop gain as (Tv - 1/Ti)/(1 + (Tv + 2)/Ti), the same value as (Tv Ti - 1)/(Tv + Ti + 2), because Ti is infinite where inn draws no current.
 
@@ -117,39 +119,39 @@ The loop, supply and noise figures equal those of the sizer's own check in `desi
 
 ### Crossings
 
-The corners of the specification pair the slow devices with the high passives and the fast with the low, but the UGF follows the reference current, which follows RB, and Cc, which follows the cap corner, more than it follows the devices. `signoff/crossings.toml` includes `signoff/opamp.toml` and adds the other 15 crossings, so that every process meets the passives at both extremes at -40 and 125 C. `make crossings` runs the loop and supply benches on the schematic at all 25 corners without mismatch samples, then `avenull crossings`, which prints each row at every corner, the worst corner of each row, whether each own mismatch row sits at the worst corner of its figure, and every row that misses. It runs outside CI. `avenull crossings` reads a configuration through its `include` chain, where every file adds its corners and rows, a corner or row name that repeats is an error and exactly one file sets `kit`. It reads the `spec/values.csv` of each bench's run folder, and fails on a missing or garbled file, on a row without a value at some corner and on a corner that the configuration does not have.
+The corners of the specification pair the slow devices with the high passives and the fast with the low, but the UGF follows the reference current, which follows RB, and Cc, which follows the cap corner, more than it follows the devices. `signoff/crossings.toml` includes `signoff/opamp.toml` and adds the other 14 crossings, so that every process meets the passives at both extremes at -40 and 125 C. `make crossings` runs the loop and supply benches on the schematic at all 25 corners without mismatch samples, then `avenull crossings`, which prints each row at every corner, the worst corner of each row, whether each own mismatch row sits at the worst corner of its figure, and every row that misses. It runs outside CI. `avenull crossings` reads a configuration through its `include` chain, where every file adds its corners and rows, a corner or row name that repeats is an error and exactly one file sets `kit`. It reads the `spec/values.csv` of each bench's run folder, and fails on a missing or garbled file, on a row without a value at some corner and on a corner that the configuration does not have.
 
-`make crossings` on the committed sizing (2026-12-26, 18 s on 8 cores) gave:
+`make crossings` on the committed sizing (2026-12-26) gave:
 
 | Corner | Process | Temp (C) | Passives | gain (dB) | ugf (MHz) | pm (deg) | supply (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | tt | 27 | typical | 73.85 | 23.41 | 83.29 | 117.3 |
-| ss_hot | ss | 125 | high | 74.04 | 22.54 | 83.29 | 135.0 |
-| ss_cold | ss | -40 | high | 73.25 | 21.57 | 86.54 | 80.15 |
-| ff_hot | ff | 125 | low | 73.22 | 27.78 | 76.11 | 184.7 |
-| ff_cold | ff | -40 | low | 73.52 | 26.66 | 80.00 | 110.8 |
-| sf_hot | sf | 125 | typical | 74.04 | 24.79 | 80.38 | 155.6 |
-| sf_cold | sf | -40 | typical | 73.43 | 23.18 | 84.43 | 92.69 |
-| fs_hot | fs | 125 | typical | 72.48 | 24.21 | 80.40 | 156.5 |
-| fs_cold | fs | -40 | typical | 73.19 | 23.73 | 83.46 | 93.49 |
-| ff_cold_high | ff | -40 | high | 73.00 | 19.70 | 89.07 | 81.02 |
-| tt_cold_low | tt | -40 | low | 73.72 | 27.85 | 79.10 | 110.2 |
-| tt_hot_low | tt | 125 | low | 73.78 | 28.86 | 75.15 | 184.0 |
-| tt_cold_high | tt | -40 | high | 73.15 | 20.70 | 87.81 | 80.58 |
-| tt_hot_high | tt | 125 | high | 73.65 | 21.64 | 84.58 | 135.5 |
-| ss_cold_low | ss | -40 | low | 73.85 | 28.85 | 78.19 | 109.7 |
-| ss_hot_low | ss | 125 | low | 74.21 | 29.82 | 74.18 | 183.4 |
-| ff_hot_high | ff | 125 | high | 73.16 | 20.66 | 85.84 | 136.1 |
-| sf_cold_low | sf | -40 | low | 73.76 | 27.41 | 79.58 | 109.7 |
-| sf_hot_low | sf | 125 | low | 74.13 | 29.01 | 75.30 | 183.5 |
-| sf_cold_high | sf | -40 | high | 73.14 | 19.99 | 88.75 | 80.23 |
-| sf_hot_high | sf | 125 | high | 73.92 | 21.57 | 84.88 | 135.2 |
-| fs_cold_low | fs | -40 | low | 73.43 | 27.53 | 78.95 | 110.7 |
-| fs_hot_low | fs | 125 | low | 72.37 | 28.09 | 75.43 | 184.5 |
-| fs_cold_high | fs | -40 | high | 72.97 | 20.86 | 87.30 | 80.91 |
-| fs_hot_high | fs | 125 | high | 72.51 | 21.25 | 84.76 | 135.9 |
+| tt | tt | 27 | typical | 73.82 | 24.36 | 81.44 | 181.9 |
+| ss_hot | ss | 125 | high | 73.94 | 23.01 | 84.35 | 207.8 |
+| ss_cold | ss | -40 | high | 73.35 | 20.07 | 86.71 | 124.9 |
+| ff_hot | ff | 125 | low | 72.97 | 31.74 | 73.95 | 286.9 |
+| ff_cold | ff | -40 | low | 73.51 | 28.56 | 76.38 | 173.7 |
+| sf_hot | sf | 125 | typical | 73.93 | 27.29 | 79.21 | 240.4 |
+| sf_cold | sf | -40 | typical | 73.52 | 23.88 | 81.53 | 144.8 |
+| fs_hot | fs | 125 | typical | 72.19 | 25.78 | 79.92 | 241.8 |
+| fs_cold | fs | -40 | typical | 73.18 | 23.09 | 82.16 | 146.1 |
+| ff_cold_high | ff | -40 | high | 73.05 | 18.98 | 86.42 | 126.0 |
+| tt_cold_low | tt | -40 | low | 73.73 | 29.43 | 76.39 | 173.0 |
+| tt_hot_low | tt | 125 | low | 73.55 | 32.72 | 73.57 | 286.1 |
+| tt_cold_high | tt | -40 | high | 73.23 | 19.58 | 86.57 | 125.5 |
+| tt_hot_high | tt | 125 | high | 73.53 | 22.31 | 84.63 | 208.5 |
+| ss_cold_low | ss | -40 | low | 73.90 | 30.12 | 76.41 | 172.4 |
+| ss_hot_low | ss | 125 | low | 74.01 | 33.56 | 73.21 | 285.3 |
+| ff_hot_high | ff | 125 | high | 73.02 | 21.55 | 84.85 | 209.1 |
+| sf_cold_low | sf | -40 | low | 73.82 | 29.66 | 76.20 | 172.2 |
+| sf_hot_low | sf | 125 | low | 73.96 | 33.32 | 73.39 | 285.1 |
+| sf_cold_high | sf | -40 | high | 73.25 | 19.56 | 86.23 | 124.9 |
+| sf_hot_high | sf | 125 | high | 73.85 | 22.68 | 84.35 | 207.9 |
+| fs_cold_low | fs | -40 | low | 73.38 | 28.43 | 76.68 | 173.8 |
+| fs_hot_low | fs | 125 | low | 72.00 | 31.43 | 74.03 | 287.0 |
+| fs_cold_high | fs | -40 | high | 72.98 | 19.09 | 86.99 | 126.0 |
+| fs_hot_high | fs | 125 | high | 72.28 | 21.49 | 85.10 | 209.0 |
 
-The UGF is least at ff_cold_high (19.70 MHz, against 21.57 MHz at ss_cold), the gain at fs_hot_low (72.37 dB), the phase margin at ss_hot_low (74.18 deg) and the supply at the locked corner ff_hot (184.7 uA). No row misses at any crossing, so no crossing needs a row or a listed miss of its own. The two own mismatch rows sit at the worst corners of their figures, and over 40 samples at ff_cold_high the UGF reads 11.41 MHz at 3 sigma, against 12.36 MHz at ss_cold in the run before (see *The replica's mismatch*).
+The UGF is least at ff_cold_high (18.98 MHz, against 20.07 MHz at ss_cold), the gain at fs_hot_low (72.00 dB), the phase margin at ss_hot_low (73.21 deg) and the supply at fs_hot_low (287.0 uA, against 286.9 uA at the locked corner ff_hot). No row misses at any crossing, so no crossing needs a row or a listed miss of its own, and the two own mismatch rows run at ff_cold_high and fs_hot_low. On the sizing before this one the same run found the least UGF at ff_cold_high too (19.70 MHz, and 11.41 MHz at 3 sigma over 40 samples there) and the greatest supply at ff_hot (184.7 uA).
 
 ## Device tables
 
@@ -349,6 +351,10 @@ A wider MS2 lowers the trip point, so the start-up stops pushing at a lower nb. 
 
 `avenull size` works from the specification down to every device. It reads the corners, the load, the input common mode and the rows of `signoff/opamp.limits.toml`, and evaluates the whole amplifier at each corner from that corner's tables. The bias point comes from the bias model below, as built. The first stage is then looked up at its real operating point: M1 and M2 at I5/2 with their drains at VGS3 and at X = VGS6, their VSB set by the n-well's net, and M4 at VDS = VGS6. The loop model (`Amplifier`, in the design equations above) takes every device's gm, gds, gmb and whole charge matrix from the tables at its own VDS and VSB, and the junctions of the diffusion that the netlists draw from the junction tables at each junction's reverse voltage. M9 carries no DC current, so it has no gm. Its channel is Rz from the triode table, and its charge matrix is the triode table's at VDS = +1 mV, wired with X as its drain: the junction on the Rz node leaks enough to settle that node a few nV below X, so the kit's model takes X as the drain. M9's gate sits on its own node, held by M11, M10 and M12. With the pair's n-well on the tail, the well's capacitance from the drawn cell sits on the tail. Noise is sqrt(2 (S1 + S3)) / gm1 from the tables' drain noise at 1 kHz and 100 kHz. Offset is the systematic part from the VDS difference between M3 and M4 and between M1 and M2, plus 3 sigma of the threshold spreads of M1 to M4 from the mismatch table. Each figure is taken with the reference nominal and moved 3 sigma low and high by mismatch, along the direction in which every part of the bias model's budget moves I5.
 
+Two more figures see the doublet that the zero of Rz and Cc can leave in the closed loop. The small step is the same network closed with inn on the output and stepped exactly, by exp(A h) in 0.1 ns steps over the step bench's 1 us window, and read as the step bench reads it, the time to 0.1%. The UGF at 3 sigma takes I5 3 sigma low and then Rz moved 3 sigma of ln(Rz gm6) either way from the replica's mismatch (`bias::rz_sigma`), and subtracts half the span of the UGF between those two. Half the span is taken rather than the fall alone because signoff judges the mean less 3 sigma over its samples, and the UGF climbs faster with Rz than it falls, which widens sigma. The zero's frequency over the UGF, 1 / (2 pi Cc (Rz - 1/gm6)) over the UGF, is reported at every corner and not held.
+
+The sizer also evaluates the 16 crossings that `make crossings` runs as corners of its own (`Specification::with_crossings`) and holds every aim there, on the as-simulated model alone. Their as-built figures carry RB's temperature coefficient at the temperature extremes, which signoff cannot simulate, and belong to the temperature study.
+
 The search starts from a first cut taken from the rows by the hand procedure of the compensation lecture (sections *Miller compensation of two stage op amp* and *RHP zero removal*) and the phase-margin tutorial (section 4). A provisional sizing with the topology's copy ratios gives each corner's I5 and I7 against tt, with the reference 3 sigma low (the slow side) and 3 sigma high (the supply side), on both RB models. Then:
 
 | Step | Quantity | From |
@@ -363,9 +369,9 @@ The search starts from a first cut taken from the rows by the hand procedure of 
 | 8 | MS2 | doubled until nb clears the start-up's trip point at every corner (below) |
 | 9 | UGF in the model | I5 up where the model's slowest UGF falls below 1.15 times the aim, Cc up where it is more than 5% over, at most three times |
 
-While the cut's supply at its worst corner is over 90% of the row, steps 3 to 9 are taken again with the pair and M6 at higher gm/ID (0.6 and 0.72, then 0.7 and 0.8 of the top), and a level whose devices leave the tables leaves the cut before it. `avenull size` prints this working as a table before the search. Before step 3 it works out the least supply that the UGF and phase-margin rows allow: the pair and M6 at the highest gm/ID that the tables take (0.9 of the top of the branch), Cc at 0.22 CL, the output pole at tan(pm) times the UGF row, and the bias circuit scaled down to a reference of 1 uA, all at the worst corner of the supply with the reference 3 sigma high. A specification whose supply row is below that is refused with the arithmetic. For the locked rows the least supply is 124.6 uA at ff 125 C.
+While the cut's supply at its worst corner is over 90% of the row, steps 3 to 9 are taken again with the pair and M6 at higher gm/ID (0.6 and 0.72, then 0.7 and 0.8 of the top), and a level whose devices leave the tables leaves the cut before it. `avenull size` prints this working as a table before the search. Before step 3 it works out the least supply that the UGF and phase-margin rows allow: the pair and M6 at the highest gm/ID that the tables take (0.9 of the top of the branch), Cc at 0.22 CL, the output pole at tan(pm) times the UGF row or further out where an integrator with that pole needs it to settle within the small step's aim, and the bias circuit scaled down to a reference of 1 uA, all at the worst corner of the supply with the reference 3 sigma high. A specification whose supply row is below that is refused with the arithmetic. For the locked rows the least supply is 124.8 uA at fs_hot_low. The small step asks for the pole at 1.41 times the UGF there, less than tan 60 deg = 1.73, so the phase-margin row sets it.
 
-The search then holds each figure at its worst corner, reference state and RB model. Every aim is held on the worse of the as-built and as-simulated predictions, because sign-off judges the second and the search would otherwise spend margin that only the first has (finding P4). Every step tries a list of 27 changes, each both ways: tail current, pair width and length, mirror length, second-stage current, M6 width and length, M11 width, Cc, the reference core, the reference current through RB's length (MS2 widens as it falls), M12, MS2 and the pair's n-well net. Where UGF or noise falls short by more than 10%, it also tries a first-stage step sized to the shortfall. A candidate is judged at the points where the last full evaluation found some figure at its worst or next worst, and the chosen change is evaluated again at every corner. Where no single change helps, the eight best are each followed by every change, and last every pair of changes is tried. A chosen change that leaves the tables at a corner that its judgement skipped is dropped for the next best. Three counts follow the others at every step: the mirror and M10 for VGS6, and M9 for the Rz gm6 aim. That aim comes from the loop: the sizer scales Rz in the networks of the four corners and models with the least phase margin and keeps the value with the best least phase margin with Rz 20% either way. The first phase stops after 60 steps. A specification that no change brings closer is refused with the row (or the budget), the corner, the model, the reference and the best figure, and nothing is written.
+The search then holds each figure at its worst corner, reference state and RB model. Every aim is held on the worse of the as-built and as-simulated predictions, because sign-off judges the second and the search would otherwise spend margin that only the first has (finding P4). Every step tries a list of 29 changes, each both ways: tail current, pair width and length, mirror length, second-stage current, M6 width and length, M11 width, Cc, the reference core, the reference current through RB's length (MS2 widens as it falls), M12, the replica one copy more or fewer (M11 and M12 at their ratio, with M10 following), MS2 and the pair's n-well net. Where UGF or noise falls short by more than 10%, it also tries a first-stage step sized to the shortfall. A candidate is judged at the points where the last full evaluation found some figure at its worst or next worst, and the chosen change is evaluated again at every corner. Where no single change helps, the eight best are each followed by every change, and last every pair of changes is tried. A chosen change that leaves the tables at a corner that its judgement skipped is dropped for the next best. Three counts follow the others at every step: the mirror and M10 for VGS6, and M9 for the Rz gm6 aim. That aim comes from the loop: the sizer scales Rz in the networks of the four corners and models with the least phase margin, the two with the slowest small step and the two with the least UGF at 3 sigma, and keeps the value that leaves the least shortfall of the phase margin with Rz 20% either way, the small step and the UGF at 3 sigma, and among equals the best phase margin. Where no change or pair of changes brings the failing rows closer and a row fails only as built, that row is held as simulated from there on, which is what sign-off judges, and the summary lists its as-built figure for the temperature study. The first phase stops after 60 steps. A specification that no change brings closer is refused with the row (or the budget), the corner, the model, the reference and the best figure, and nothing is written.
 
 Once every binding aim holds, a second phase lowers the supply at its worst corner, and then the area, one change a step, while every aim and every stretch row that held still holds. A change must take 0.5% off to be kept. Where no single change keeps every aim, the four changes that lower the supply most are each followed by every change. The phase-margin aim is one of the aims, so it is never traded for current (finding P3). The phase stops after 30 steps or when no change helps.
 
@@ -373,46 +379,51 @@ A third phase then takes the replica's mismatch (see *The replica's mismatch*). 
 
 The finished sizing is then run in ngspice on the schematic at every corner with the check's deck below. The schematic's phase margin at each corner, less what the model loses there with Rz 20% either way, must hold 68 deg. Where it does not, the sizer steps back along the second phase (to its middle, then to its start) and runs again, and refuses with the figures if no sizing held after three runs. A missing ngspice or a failed run is an error. The ngspice figures go to `design/check.csv`, and the summary prints them beside the model's.
 
-The sizer aims inside the rows: UGF 5% above its minimum, noise and offset 5% below their maximum, gain 1 dB above its minimum, and 68 deg of phase margin with Rz gm6 20% either way. The other budgets are held at their limits: VSD1 and VSD2 of 0.3 V or more, M12 and M5 each VSDsat + 0.1 V, 3 sigma of I5 within 10%, and nb 50 mV above the start-up's trip point plus 30 mV for the model's error there (see *Start-up release*). The stretch rows are noise_1k and area, area as the sum of gate, MiM and resistor body area. They are aimed at after the binding rows, never cause a refusal, and the summary lists those that miss and by how much. Progress goes to stderr, one line a step with its number against the limit and the failing figures.
+The sizer aims inside the rows: UGF 5% above its minimum, noise and offset 5% below their maximum, gain 1 dB above its minimum, and 68 deg of phase margin with Rz gm6 20% either way. The UGF at 3 sigma is held at the row itself, and the small step within 1.3 times a single pole's settling to 0.1% at the UGF row, rounded down to the ns as our own row `settle_small` states it (95 ns), both as simulated. The other budgets are held at their limits: VSD1 and VSD2 of 0.3 V or more, M12 and M5 each VSDsat + 0.1 V, 3 sigma of I5 within 10%, and nb 50 mV above the start-up's trip point plus 30 mV for the model's error there (see *Start-up release*). The stretch rows are noise_1k and area, area as the sum of gate, MiM and resistor body area. They are aimed at after the binding rows, never cause a refusal, and the summary lists those that miss and by how much. Progress goes to stderr, one line a step with its number against the limit and the failing figures.
 
-`design/predictions.csv` holds each predicted row and budget at each corner as built and as simulated (RB without its coefficient, as ngspice runs it), each with the reference nominal and 3 sigma low and high. Start-up time, PSRR and settling are listed there as not predicted, with the reason. Both files say in their first line that they are generated and by which command, and signoff compares them with the sizing that `make check` writes into `build/design/`.
+`design/predictions.csv` holds each predicted row and budget at each corner as built and as simulated (RB without its coefficient, as ngspice runs it), each with the reference nominal and 3 sigma low and high. Three budgets there see the doublet: `budget:zero_over_ugf`, `budget:settle_small` (with the reference nominal only) and `budget:ugf_3sigma` (3 sigma low only), whose other cells stay empty. Start-up time, PSRR and the 0.1 V step's settling are listed as not predicted, with the reason. The crossings have no as-built cells. Both files say in their first line that they are generated and by which command, and signoff compares them with the sizing that `make check` writes into `build/design/`.
 
-The committed sizing is the one that `avenull size signoff/opamp.limits.toml` writes from the committed tables. Its run of 2026-12-26 on this project's 8-core build machine took 63.4 s (the time that it printed), 11 steps of the first phase, 5 trims and 3 steps of the replica phase. The first phase ended at 332.1 uA, the trims brought the supply to 230.6 uA, and the replica phase, which copies M10 to M12 four times over, took it to 245.3 uA. CI sizes again and signoff holds the two equal. The sizing holds every binding budget and both stretch rows, each on the worse of the two models, but not the spread of Rz gm6:
+The committed sizing is the one that `avenull size signoff/opamp.limits.toml` writes from the committed tables. Its run of 2026-12-26 on this project's 8-core build machine took 127.2 s (the time that it printed), against 63.4 s for the sizer before the crossings and the two doublet aims (25 corners in place of 9, 34 evaluations of a corner and model in place of 18). It took 11 steps of the first phase, 2 trims and 1 step of the replica phase. The first phase ended at 381.1 uA, the trims brought the supply to 350.3 uA, and the replica phase, which copies M10 to M12 twice over, took it to 387.1 uA, as built at ff_hot with the reference 3 sigma high. In ngspice the same corner draws 286.9 uA. CI sizes again and signoff holds the two equal. The sizing holds every binding budget and both stretch rows, each on the worse of the two models, or as simulated where the aim says so:
 
 | Budget | Worst corner and model | Figure | Limit | Margin |
 |---|---|---|---|---|
-| Supply | ff_hot, as built, 3 sigma high | 245.3 uA | 400 uA | 154.7 uA |
-| UGF | ss_cold, as built, 3 sigma low | 17.33 MHz | 15 MHz | 2.33 MHz |
-| Gain | fs_hot, as built, 3 sigma high | 72.2 dB | 70 dB | 2.2 dB |
-| Phase margin, Rz gm6 20% either way | ff_hot, as built, 3 sigma high | 68.1 deg | 68 deg | 0.1 deg |
-| Noise at 100 kHz | ss_hot, as simulated, 3 sigma low | 22.2 nV/rtHz | 25 nV/rtHz | 2.8 nV/rtHz |
-| Noise at 1 kHz (stretch) | ff_hot, as built, 3 sigma high | 89.7 nV/rtHz | 100 nV/rtHz | 10.3 nV/rtHz |
-| Offset, mean and 3 sigma | fs_cold, as built, 3 sigma low | 4.28 mV | 6 mV | 1.72 mV |
-| VSD1 and VSD2 | fs_hot, as built, 3 sigma high | 0.470 V | 0.3 V | 0.170 V |
-| M12 above VSDsat12 + 0.1 V | fs_hot, as built, 3 sigma high | 0.277 V | 0 V | 0.277 V |
-| M5 above VSDsat5 + 0.1 V | sf_cold, as simulated, 3 sigma high | 0.084 V | 0 V | 0.084 V |
-| nb above the trip point + 50 mV | fs_cold, as built, 3 sigma low | 32 mV | 30 mV | 2 mV |
-| I5 at 3 sigma | ss_cold, as built | 7.8% | 10% | 2.2% |
-| Gate, MiM and body area (stretch) | | 5690 um2 | 30000 um2 | 24310 um2 |
-| Rz gm6 at 3 sigma of mismatch (replica phase) | ss_cold, as built | 20.4% | 15% | -5.4% |
+| Supply | ff_hot, as built, 3 sigma high | 387.1 uA | 400 uA | 12.9 uA |
+| UGF | ss_cold, as built, 3 sigma low | 15.81 MHz | 15 MHz | 0.81 MHz |
+| UGF, I5 and Rz 3 sigma low | fs_cold_high, as simulated | 15.77 MHz | 15 MHz | 0.77 MHz |
+| Small step to 0.1% | fs_cold_high, as simulated, nominal | 88.3 ns | 95 ns | 6.7 ns |
+| Gain | fs_hot, as built, 3 sigma high | 71.7 dB | 70 dB | 1.7 dB |
+| Phase margin, Rz gm6 20% either way | ff_hot, as built, 3 sigma high | 69.5 deg | 68 deg | 1.5 deg |
+| Noise at 100 kHz | fs_hot_high, as simulated, 3 sigma low | 20.8 nV/rtHz | 25 nV/rtHz | 4.2 nV/rtHz |
+| Noise at 1 kHz (stretch) | ff_hot, as built, 3 sigma high | 83.4 nV/rtHz | 100 nV/rtHz | 16.6 nV/rtHz |
+| Offset, mean and 3 sigma | fs_cold, as built, 3 sigma low | 4.01 mV | 6 mV | 1.99 mV |
+| VSD1 and VSD2 | fs_hot_high, as simulated, 3 sigma low | 0.478 V | 0.3 V | 0.178 V |
+| M12 above VSDsat12 + 0.1 V | fs_hot, as built, 3 sigma high | 0.109 V | 0 V | 0.109 V |
+| M5 above VSDsat5 + 0.1 V | sf_cold_low, as simulated, 3 sigma high | 0.033 V | 0 V | 0.033 V |
+| nb above the trip point + 50 mV | ff_cold_high, as simulated, 3 sigma low | 46 mV | 30 mV | 16 mV |
+| I5 at 3 sigma | ss_cold, as built | 8.0% | 10% | 2.0% |
+| Gate, MiM and body area (stretch) | | 5239 um2 | 30000 um2 | 24761 um2 |
+| Rz gm6 at 3 sigma of mismatch (replica phase) | ss_cold, as built | 12.7% | 15% | 2.3% |
 
-The same run's check in ngspice, reference nominal, against the model as simulated:
+No row had to be held as simulated alone on this sizing. The zero sits at 0.82 to 1.13 times the UGF over the corners and crossings (Rz gm6 4.35 at tt), against 0.47 to 0.70 on the sizing before, and the small step in the model takes 44.9 to 88.3 ns.
+
+The same run's check in ngspice at the nine corners of the specification and at ff_cold_high, reference nominal, against the model as simulated (the summary prints all 25):
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Supply (uA) | Noise 100 kHz (nV/rtHz) |
 |---|---|---|---|---|---|
-| tt | 73.8 / 73.8 | 23.41 / 23.31 | 83.3 / 83.4 | 117.3 / 117.0 | 18.16 / 18.13 |
-| ss_hot | 74.0 / 74.0 | 22.54 / 22.48 | 83.3 / 83.4 | 135.0 / 134.6 | 21.82 / 21.82 |
-| ss_cold | 73.3 / 73.2 | 21.57 / 21.43 | 86.5 / 86.7 | 80.2 / 80.0 | 15.88 / 15.88 |
-| ff_hot | 73.2 / 73.2 | 27.78 / 27.77 | 76.1 / 76.1 | 184.7 / 184.2 | 20.46 / 20.46 |
-| ff_cold | 73.5 / 73.5 | 26.66 / 26.81 | 80.0 / 79.9 | 110.8 / 110.6 | 14.77 / 14.73 |
-| sf_hot | 74.0 / 74.0 | 24.79 / 24.81 | 80.4 / 80.4 | 155.6 / 155.3 | 20.66 / 20.65 |
-| sf_cold | 73.4 / 73.4 | 23.18 / 23.17 | 84.4 / 84.5 | 92.7 / 92.8 | 15.05 / 15.00 |
-| fs_hot | 72.5 / 72.5 | 24.21 / 24.17 | 80.4 / 80.4 | 156.5 / 156.1 | 21.84 / 21.82 |
-| fs_cold | 73.2 / 73.2 | 23.73 / 23.84 | 83.5 / 83.4 | 93.5 / 93.5 | 15.82 / 15.76 |
+| tt | 73.8 / 73.8 | 24.36 / 24.42 | 81.4 / 81.5 | 181.9 / 182.0 | 16.18 / 16.13 |
+| ss_hot | 73.9 / 73.9 | 23.01 / 22.96 | 84.4 / 84.4 | 207.8 / 207.5 | 19.53 / 19.51 |
+| ss_cold | 73.4 / 73.4 | 20.07 / 20.12 | 86.7 / 86.8 | 124.9 / 125.2 | 14.02 / 13.97 |
+| ff_hot | 73.0 / 73.0 | 31.74 / 31.82 | 74.0 / 74.0 | 286.9 / 286.7 | 18.39 / 18.39 |
+| ff_cold | 73.5 / 73.5 | 28.56 / 28.56 | 76.4 / 76.4 | 173.7 / 173.6 | 13.15 / 13.13 |
+| sf_hot | 73.9 / 73.9 | 27.29 / 27.28 | 79.2 / 79.2 | 240.4 / 240.0 | 18.51 / 18.49 |
+| sf_cold | 73.5 / 73.5 | 23.88 / 23.91 | 81.5 / 81.5 | 144.8 / 144.7 | 13.30 / 13.24 |
+| fs_hot | 72.2 / 72.2 | 25.78 / 25.79 | 79.9 / 80.0 | 241.8 / 241.5 | 19.63 / 19.62 |
+| fs_cold | 73.2 / 73.2 | 23.09 / 23.03 | 82.2 / 82.2 | 146.1 / 145.8 | 14.09 / 14.05 |
+| ff_cold_high | 73.0 / 73.1 | 18.98 / 19.01 | 86.4 / 86.4 | 126.0 / 125.7 | 14.42 / 14.36 |
 
-The least phase margin in ngspice less the model's loss with Rz 20% either way is 69.8 deg.
+The least phase margin in ngspice less the model's loss with Rz 20% either way is 69.7 deg.
 
-The pair's n-well stays on vdd, where the first cut puts it. With the same devices and the n-well on the tail, M5 would gain headroom (0.185 V against 0.103 V above VSDsat5 + 0.1 V at sf -40 C) and VSD1 and VSD2 would fall to 0.312 V at fs 125 C, both within their budgets, so neither phase had a reason to move it. A pfet_01v8_lvt Rz is refused at this sizing with its gate 0.442 V below the 0.2 V that a replica can hold, at sf -40 C.
+The pair's n-well stays on vdd, where the first cut puts it. With the same devices and the n-well on the tail, M5 would gain headroom (0.157 V against 0.063 V above VSDsat5 + 0.1 V) and VSD1 and VSD2 would fall to 0.330 V at fs 125 C, both within their budgets, so neither phase had a reason to move it. A pfet_01v8_lvt Rz is refused at this sizing with its gate 0.592 V below the 0.2 V that a replica can hold, at sf -40 C.
 
 The check above is the sizer's own; signoff's benches (see Benches) run the same netlist. `tests/sizer.rs` holds the model's first stage to ngspice at tt, and `tests/loop_model.rs` holds its loop at every corner.
 
@@ -440,7 +451,7 @@ The model from the tables, as simulated with the reference nominal, is then held
 
 Over the 27 points the phase margin is within 0.1 deg, the UGF within 0.4% and the DC gain within 0.4% (0.04 dB). Before the whole charge matrix, the junctions and M9's own gate node were in the model, the same kind of run put the model's phase margin 7 to 17 deg above ngspice on the sizing of that time (91.9 against 81.1 deg at tt). Finding P2 of the *Design review of the first plan* (section *Review of the sizer and loop-model change*) traces most of it to the source row of the charge matrix, which five capacitances cannot give.
 
-On the committed sizing (the run of `cargo test --release --test sizer hand_check -- --nocapture` on 2026-12-26), Rz gm6 comes out at 5.24 at tt, which puts the zero of Rz and Cc at 14.1 MHz, 0.87 times gm1 / (2 pi Cc) (16.2 MHz). The zero lifts the crossing, so the model's UGF at tt (23.4 MHz) is 44.5% above gm1 / (2 pi Cc). With Rz = 1/gm6 the same network crosses at 13.5 MHz, 16.9% below gm1 / (2 pi Cc), as the output pole would have it. `tests/sizer.rs` checks both within 15% and lists them as the misses `miss:sizer:hand_ugf` and `miss:sizer:hand_ugf_no_zero`. A zero this low can leave a slow pole-zero pair in the step response, which the step bench will show, and it is also why the UGF follows Rz so closely (see *The replica's mismatch*).
+On the committed sizing (the run of `cargo test --release --test sizer hand_check -- --nocapture` on 2026-12-26), Rz gm6 comes out at 4.35 at tt, which puts the zero of Rz and Cc at 24.3 MHz, 1.14 times gm1 / (2 pi Cc) (21.3 MHz). The zero still lifts the crossing, so the model's UGF at tt (24.5 MHz) is 15.0% above gm1 / (2 pi Cc), just inside the 15% bar. With Rz = 1/gm6 the same network crosses at 18.0 MHz, 15.6% below gm1 / (2 pi Cc), as the output pole would have it, and that case stays the listed miss `miss:sizer:hand_ugf_no_zero`. On the sizing before, Rz gm6 was 5.24, the zero sat at 0.87 times gm1 / (2 pi Cc) and the UGF 44.5% above it, and that zero left the slow pole-zero pair that the step bench showed (see *Crossings* and *The replica's mismatch*).
 
 ### The check in ngspice
 
@@ -470,7 +481,7 @@ These were the attempts to meet the UGF row at 3 sigma, each sized by `avenull s
 | The same within 15% | sized at 352.0 uA (M12 of 8 fingers, M10 and M11 of 5); UGF row 16.34 MHz at 3 sigma; the family: every member that should be sized was refused, micro_100ua and low_60ua on the spread itself |
 | A third phase after the trim that copies the replica (committed) | the search's sizing as before, then the replica four times over at 245.3 uA; a fifth copy takes the phase margin below its aim; 3 sigma of Rz gm6 20.4% in the model; UGF row 12.36 MHz at 3 sigma, a listed miss |
 
-As an aim of the search the spread turned the search's path for every other figure, and the family lost every sizing that it had, so the committed sizer holds it only in the third phase, where it can cost neither. The UGF row at 3 sigma stays a listed miss (`opamp:spec:ugf_mismatch/schematic`) at 12.36 MHz at ss -40 C, against 6.8 MHz before, and at 11.41 MHz at ff_cold_high, where the row now runs (see *Crossings*). What would meet it is a zero further above the crossing, where Rz moves the UGF less, or a replica that tracks with less area. Both change the loop, and neither was tried here. The replica's copies cost 14.7 uA at ff 125 C as built, 3 sigma high, and 11 uA in ngspice.
+As an aim of the search the spread turned the search's path for every other figure, and the family lost every sizing that it had, so the committed sizer holds it only in the third phase, where it can cost neither. On that sizing the UGF row at 3 sigma missed at 12.36 MHz at ss -40 C, against 6.8 MHz before, and at 11.41 MHz at ff_cold_high, where the row now runs (see *Crossings*). What met it was the loop: the sizer now holds the UGF at 3 sigma and the small step as aims and picks M9 for them beside the phase margin, which brings the zero close to the crossing (Rz gm6 4.35 at tt, the zero at 0.82 to 1.13 times the UGF), where Rz moves the UGF far less. On the committed sizing the row reads 16.82 MHz at ff_cold_high.
 
 ### The family of specifications
 
