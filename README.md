@@ -487,21 +487,21 @@ As an aim of the search the spread turned the search's path for every other figu
 
 `tests/sizer_family.rs` runs `avenull size` on nine specifications in `tests/cases/sizer/family`, three at a time on a third of the cores each. Each is the locked specification with other limits or another load, and its first line says what it is. The test writes down for each member whether it should be sized or refused. A refusal must end with an error, write no design, and name a row with a figure. A sized member is held in ngspice at every corner on the binding rows that the check measures (gain, UGF, phase margin, noise at 100 kHz and supply), and the stretch row noise_1k is printed. The ngspice figures are those of the sizer's own check, read from the `check.csv` that it wrote. Its predictions as simulated are held to ngspice within 3 deg of phase margin and 5% of gain, UGF, noise at 100 kHz and supply. A member that misses stays in as `miss:sizer:family:NAME` in `signoff/pending`. The two `past_` members sit just past the least supply: 120 uA against 124.6 uA for the 15 MHz row, and a 55 MHz row whose least supply is 434 uA against the 400 uA row.
 
-The run of `cargo test --release --test sizer_family -- --nocapture` on 2026-12-25, on the 8-core build machine and before the replica phase, took 793 s (the stage time that it printed), 217 s of it on fast_40mhz. The ngspice columns are at the reference nominal. With the replica phase the test passed on 2026-12-26 with the same outcome for every member, in 885 s, but that run printed no table, so the figures below are those of the run before.
+The run of `cargo test --release --test sizer_family -- --nocapture` on 2026-12-26, on the 8-core build machine with the crossings and the two doublet aims in the sizer, took 1103 s (the stage time that it printed), 817 s of it on micro_100ua. The ngspice columns are at the reference nominal and cover the crossings too.
 
 | Member | Outcome | Supply at the worst corner (ngspice) | Least PM (ngspice) | Least UGF (ngspice) | Largest PM model - ngspice |
 |---|---|---|---|---|---|
-| micro_100ua | sized | 69.5 uA (ff_hot) | 73.7 deg (ff_hot) | 8.46 MHz (ss_cold) | +0.1 deg (ss_cold) |
-| load_8pf | refused (row gain, 67.90 dB at fs_hot) | | | | |
-| light_1pf | sized | 100.4 uA (ff_hot) | 82.1 deg (ff_hot) | 19.23 MHz (ss_hot) | +0.3 deg (ss_cold) |
-| low_60ua | refused (budget of I5 at 3 sigma, 11.8% at ss_cold) | | | | |
-| fast_40mhz | refused (row offset, 7.41 mV at fs_cold) | | | | |
-| noise_bound | sized | 290.5 uA (ff_hot) | 80.9 deg (ff_hot) | 12.35 MHz (ss_hot) | -0.2 deg (sf_cold) |
-| adc_driver_10pf | refused (row gain, 67.92 dB at fs_hot) | | | | |
-| past_supply | refused (row supply, least supply 124.6 uA) | | | | |
-| past_ugf | refused (row supply, least supply 434.4 uA) | | | | |
+| micro_100ua | refused (row supply, 205.9 uA at fs_hot_low) | | | | |
+| load_8pf | refused (row gain, 67.59 dB at sf_cold_high) | | | | |
+| light_1pf | refused (UGF at 3 sigma, 12.89 MHz at fs_cold_high) | | | | |
+| low_60ua | sized | 40.9 uA (ff_hot) | 75.6 deg (ss_hot_low) | 5.88 MHz (sf_cold_high) | +0.2 deg (tt_cold_high) |
+| fast_40mhz | refused (row ugf, 30.11 MHz at sf_cold_high) | | | | |
+| noise_bound | sized | 295.9 uA (ff_hot) | 74.2 deg (ss_hot_low) | 18.27 MHz (ff_cold_high) | +0.1 deg (ss_cold) |
+| adc_driver_10pf | refused (row gain, 67.54 dB at sf_cold_high) | | | | |
+| past_supply | refused (row supply, least supply) | | | | |
+| past_ugf | refused (row supply, least supply) | | | | |
 
-The three sized members hold every binding row in ngspice and every bar between model and ngspice, and the two `past_` members are refused by the least-supply arithmetic before the search. Four members that should be sized are listed misses. load_8pf and adc_driver_10pf end about 3 dB short of the gain aim at fs 125 C with the reference 3 sigma high, as does the 18 MHz case of `tests/sizer.rs`: the search mends the phase margin first, most often by a shorter pair, and from there no single change or pair of changes brings the gain back. low_60ua runs at so little current that the reference's mismatch spreads I5 by 11.8% at 3 sigma, and its refusal names that budget, which the test does not count as a row. fast_40mhz is refused on offset after 59 steps. micro_100ua, which the search before this change refused at its first step, is sized at 69.5 uA.
+The two sized members hold every binding row in ngspice at every corner and crossing and every bar between model and ngspice, and the two `past_` members are refused by the least-supply arithmetic before the search. Five members that should be sized are listed misses, each refused at a crossing. load_8pf and adc_driver_10pf end about 3.4 dB short of the gain aim at sf -40 C with the passives high, where the lengths that the first cut fixes leave too little gain. fast_40mhz is 12 MHz short of its UGF at the same crossing. micro_100ua, which the sizer before the crossings sized at 69.5 uA in ngspice, cannot hold its 100 uA row at fs 125 C with the passives low, and light_1pf falls 2.1 MHz short of the UGF at 3 sigma at fs -40 C with the passives high. low_60ua, which was refused on the spread of I5 before, is now sized. Why its new search path holds that budget was not studied here. On the sizer before the crossings and the doublet aims (the run of 2026-12-25, 793 s), micro_100ua, light_1pf and noise_bound were sized and the other four members that should be sized were refused at the locked corners.
 
 ## Guard rings
 
