@@ -196,10 +196,8 @@ fn crossings(config: &Path, rows: &[String], files: &[PathBuf]) -> avenull::Resu
     let report = crossings::report(&spec, rows, &values)?;
 
     let names: Vec<String> = files.iter().map(|file| format!("`{}`", file.display())).collect();
-    println!("# Worst corners of {}
-", config.display());
-    println!("From {}.
-", names.join(", "));
+    println!("# Worst corners of {}\n", config.display());
+    println!("From {}.\n", names.join(", "));
     print!("{report}");
     Ok(())
 }

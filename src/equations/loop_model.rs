@@ -416,18 +416,18 @@ const POINTS_PER_DECADE: usize = 40;
 const BISECTIONS: usize = 60;
 
 // The step runs over the step bench's window of 1 us after the edge,
-// sampled every 0.1 ns in blocks of 100, and the output must stay in the
-// band over the last fifth of it as on the bench.
+// sampled in 10,000 steps in blocks of 100, and the output must stay in
+// the band over the last fifth of it as on the bench.
 const STEP_WINDOW_S: f64 = 1e-6;
+const STEP_SAMPLES: usize = 10_000;
+const STEP_BLOCK: usize = 100;
+const TAIL_FROM: f64 = 0.8;
 
 /// Thirty time constants of a single pole at `ugf_hz`, or the step bench's
 /// window if longer, so that a slow loop's step can settle inside it
 pub fn step_window_s(ugf_hz: f64) -> f64 {
     STEP_WINDOW_S.max(30.0 / (TWO_PI * ugf_hz))
 }
-const STEP_SAMPLES: usize = 10_000;
-const STEP_BLOCK: usize = 100;
-const TAIL_FROM: f64 = 0.8;
 
 /// The branch of `raw` (deg) nearest to `previous`.
 fn unwrap(raw: f64, previous: f64) -> f64 {
@@ -831,6 +831,18 @@ pub(crate) mod tests {
         let negative = MosSignal { c_db: -1e-15, ..MosSignal::default() };
         assert!(negative.check("M1").is_err());
         assert!(MosSignal::default().check("M1").is_ok());
+    }
+
+    #[test]
+    fn a_slow_pole_settles_in_a_window_of_its_own() {
+        // 5 uA/V into 5 pF, 1 us, which the bench's window cannot hold
+        let slow = follower(5e-6, 5e-12);
+        assert!(slow.settling_s(1, 0, 1e-3).is_err());
+        let window = step_window_s(5e-6 / (TWO_PI * 5e-12));
+        let settled = slow.settling_within(1, 0, 1e-3, window).unwrap();
+        println!("{:.4} us in a window of {:.2} us", settled * 1e6, window * 1e6);
+        assert!((settled / (1e-6 * 1000f64.ln()) - 1.0).abs() < 0.005);
+        assert!(slow.settling_within(1, 0, 1e-3, 0.0).is_err());
     }
 
     /// gm from (input - out) into C on the output, with the input at node 1

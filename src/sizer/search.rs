@@ -410,8 +410,9 @@ fn mend(mut state: State, corners: &Corners, aims: &mut Aims, rz_gm6: &mut f64, 
 
         // Rz gm6 from the loop, then the counts that follow it. Rounding can
         // send M9 back to the count that it just left, so that step is skipped.
-        // A rescale must gain RZ_GAIN_DEG, because at low currents the least
-        // phase margin can swing between corners from one M9 count to the next.
+        // A rescale must take RZ_SHORTFALL_GAIN off the shortfall, or leave it
+        // and gain RZ_GAIN_DEG, because at low currents the least phase
+        // margin can swing between corners from one M9 count to the next.
         let (scale, beats) = best_rz_scale(&state.predictions, aims, jobs)?;
         let choice = &state.choice;
         let m9 = ((choice.m9 as f64 / scale).round().max(1.0)) as u32;
