@@ -298,9 +298,9 @@ RB is taken twice. "As built" applies the card's tc1 and tc2 to the body, which 
 
 The mismatch budget moves each of MB1 to MB5, M8, M5, M7, M12 and RB by one sigma from the mismatch table, in both directions, solves again, and adds the changes in quadrature. Each current is printed at nominal and at 3 sigma low and high, and a corner where 3 sigma of I5 is above 10% is marked `over`. For ss_cold and ff_hot the model also prints each part's share and the area at which it would take an equal share of the 10%. By a hand calculation from the mismatch table's body coefficient, an RB of 0.35 um width, the width that *Avenull architecture* gives in "Reference and start-up", would be about 1.45 um long for the same 10.5 kOhm and would alone spread I5 by about 20% at 3 sigma, so RB is 1.41 um wide.
 
-The pfet Rz option is modelled and refused. A pfet_01v8_lvt of M9's size, with its n-well on its own source (its kindest case), is set to the nfet's Rz at each corner from the pfet triode table. For the committed sizing its gate has to sit 0.04 to 0.48 V below the 0.2 V that a replica's current sink can hold above vss, worst at sf -40 C.
+The pfet Rz option is modelled and refused. A pfet_01v8_lvt of M9's size, with its n-well on its own source (its kindest case), is set to the nfet's Rz at each corner from the pfet triode table. For the sizing before this one (commit 78ebe76) its gate had to sit 0.04 to 0.48 V below the 0.2 V that a replica's current sink can hold above vss, worst at sf -40 C, and for the committed sizing the sizer's summary gives 0.592 V below it at sf -40 C.
 
-For the committed sizing `avenull bias` gives these figures (run of 2026-12-26 on the sizing that the sizer section describes).
+For the sizing before this one (commit 78ebe76) `avenull bias` gave these figures in its run of 2026-12-26. They were not rerun on the committed sizing.
 
 | Corner | Iref as built (uA) | Supply as built, 3 sigma high (uA) | I5 at 3 sigma | Rz gm6 | M12 headroom and need (V) |
 |---|---|---|---|---|---|
@@ -311,6 +311,8 @@ For the committed sizing `avenull bias` gives these figures (run of 2026-12-26 o
 The least M12 headroom is at fs 125 C, 0.292 V above its need. The least start-up release, as built, is at fs -40 C, with nb 34 mV above the trip point plus 50 mV.
 
 ### Against ngspice
+
+The figures of this section come from the sizing of commit 78ebe76. The tests passed on the committed sizing in the run of `cargo test --release` on 2026-12-26, whose figures were not copied here.
 
 `tests/bias.rs` runs the committed `opamp_bias` with the first stage, M5, M6, M7 and M9 around it (the decks in `tests/cases/bias/`, one thread a run). X is servoed so that the output sits at vcm. Rz is read from an AC current of 1 A into M9's drain at 1 kHz. The run of `cargo test --release --test bias -- --nocapture --test-threads 2` on 2026-12-26, on the present committed sizing, gave:
 
@@ -336,14 +338,14 @@ The bar is 25%. A run of the same test on 2026-12-25 with narrower fingers (M11,
 
 MS1 and MS2 invert nb into su, and MS3 pulls pb down while su is high. The start-up lets go of the reference only when nb sits clear above the inverter's trip point, the nb at which MS1 and MS2 carry the same current with su at vdd/2. The model finds the trip point at each corner by a bisection over nb in the tables, MS1 scaled by width as above, and asks nb to stay 50 mV above it. A design whose trip point cannot be bracketed inside the tables is an error that names the corner. `avenull bias` prints nb and the trip point beside the currents.
 
-`tests/startup.rs` sweeps nb on the design's MS1 and MS2 alone in ngspice (the deck in `tests/cases/startup/`), reads the nb at which su crosses vdd/2, and takes nb from the whole `opamp_bias` at its operating point. A run of `cargo test --release --test startup -- --nocapture --test-threads 2` on 2026-12-25 gave:
+`tests/startup.rs` sweeps nb on the design's MS1 and MS2 alone in ngspice (the deck in `tests/cases/startup/`), reads the nb at which su crosses vdd/2, and takes nb from the whole `opamp_bias` at its operating point. A run of `cargo test --release --test startup trip_point_against -- --nocapture` on 2026-12-26 on the committed sizing, with MS2 at 4 fingers, gave:
 
 | Corner | Trip point, model / ngspice (V) | nb as simulated, model / ngspice (V) |
 |---|---|---|
-| tt 27 C | 0.4524 / 0.4761 | 0.5398 / 0.5400 |
-| fs 125 C | 0.4223 / 0.4435 | 0.5101 / 0.5101 |
+| tt 27 C | 0.4598 / 0.4840 | 0.5689 / 0.5687 |
+| fs 125 C | 0.4326 / 0.4542 | 0.5474 / 0.5475 |
 
-That run was on the present sizing, with MS2 at 5 fingers. The bar is 5 mV, and both corners are listed misses in `signoff/pending`. On the sizing before (MS2 at one finger) the model was 25 to 28 mV low, and a 0.42 um finger of pfet_01v8 was found to carry 2.3 times (tt) and 1.7 times (fs 125 C) the current per um of the tables' 5 um finger, which the scaling by width leaves out. The model's release margin therefore reads about 25 mV too kind, and the sizer holds nb 30 mV above the trip point plus 50 mV to cover it. By ngspice's trip point, nb now sits 64 mV above it at tt and 67 mV at fs 125 C with the reference nominal.
+On the sizing of 2026-12-25, with MS2 at 5 fingers, the same test gave 0.4524 / 0.4761 V at tt and 0.4223 / 0.4435 V at fs 125 C. The bar is 5 mV, and both corners are listed misses in `signoff/pending`. On the sizing before (MS2 at one finger) the model was 25 to 28 mV low, and a 0.42 um finger of pfet_01v8 was found to carry 2.3 times (tt) and 1.7 times (fs 125 C) the current per um of the tables' 5 um finger, which the scaling by width leaves out. The model's release margin therefore reads about 25 mV too kind, and the sizer holds nb 30 mV above the trip point plus 50 mV to cover it. By ngspice's trip point, nb sits 85 mV above it at tt and 93 mV at fs 125 C with the reference nominal on the committed sizing.
 
 A wider MS2 lowers the trip point, so the start-up stops pushing at a lower nb. On the sizing before this one, one of the 200 mismatch samples of `tests/bias.rs` at ss -40 C (seed 7205, sample 3) settled in its DC operating point with the start-up half on: nb at 0.534 V, near the trip point, su at 0.704 V and Iref at 0.538 uA against about 3.2 uA. The replica's copies in the committed sizing change the draws, and in the run of 2026-12-26 no sample at tt or ss -40 C stayed on, so the listed miss `miss:startup:stuck:ss_cold` is gone. The model's release margin does not see such a sample, because it checks nb against the trip point at the normal operating point only, and a mismatched core can also hold a second point with the start-up partly on. Whether a supply ramp can end there is for the startup bench.
 
@@ -427,17 +429,17 @@ The pair's n-well stays on vdd, where the first cut puts it. With the same devic
 
 The check above is the sizer's own; signoff's benches (see Benches) run the same netlist. `tests/sizer.rs` holds the model's first stage to ngspice at tt, and `tests/loop_model.rs` holds its loop at every corner.
 
-The first-stage check runs the committed `opamp_pair` and `opamp_mirror` netlists with the model's I5 in an ideal tail and X held at the model's VGS6 by a large inductor. In the run of `cargo test --release --test sizer -- --nocapture` on 2026-12-25, VGS3 and VSD2 agree within 0.01%, the current that X cannot take at zero input (I2 - I4, which sets the systematic offset) within 0.14%, and the input noise at 1 kHz and 100 kHz within 0.2%. The bar is 1% for the voltages and 10% for the rest. These figures come from the run on the sizing that came before this one (commit a66768b, pair 32 x 5/2, Cc 2.298 pF). The test passes on the present sizing, and its new figures were not copied here.
+The first-stage check runs the committed `opamp_pair` and `opamp_mirror` netlists with the model's I5 in an ideal tail and X held at the model's VGS6 by a large inductor. In the run of `cargo test --release --test sizer -- --nocapture` on 2026-12-25, VGS3 and VSD2 agree within 0.01%, the current that X cannot take at zero input (I2 - I4, which sets the systematic offset) within 0.14%, and the input noise at 1 kHz and 100 kHz within 0.2%. The bar is 1% for the voltages and 10% for the rest. These figures come from the run on the sizing of commit a66768b (pair 32 x 5/2, Cc 2.298 pF). The test passed on the committed sizing in the run of `cargo test --release` on 2026-12-26, and its new figures were not copied here.
 
 ### The loop model against ngspice
 
 `tests/loop_model.rs` wires the committed cells by the netlist writer's own top level (`opamp_bias`, `opamp_pair`, `opamp_mirror` and `opamp_output`, with M5) and CL into one amplifier in unity feedback (`tests/cases/loop/loop.sp`), with every finger's drawn diffusion. The deck reads the loop gain across a break between the output and inn by two AC runs, a voltage in series and a current into the output, combined by Middlebrook's formula, as the model does. Each run is one ngspice thread in a folder of its own.
 
-The structure check feeds the model with ngspice's own operating-point values of every finger (gm, gds, gmbs, the nine intrinsic capacitances, the overlaps and the junctions, from a `.op` of the same netlist) and holds it to the transistor AC run. A missing term in the model shows here, apart from any error of the tables. In the run of `cargo test --release --test loop_model -- --nocapture --test-threads 2` on 2026-12-25 it gave 90.02 deg against 90.02 deg and 25.522 MHz against 25.485 MHz (0.14%) at tt, and 80.61 deg against 80.60 deg and 32.508 MHz against 32.450 MHz (0.18%) at ff 125 C, against bars of 1 deg and 2%. These figures come from the run on the sizing that came before this one (commit a66768b, pair 32 x 5/2, Cc 2.298 pF). The test passes on the present sizing, and its new figures were not copied here.
+The structure check feeds the model with ngspice's own operating-point values of every finger (gm, gds, gmbs, the nine intrinsic capacitances, the overlaps and the junctions, from a `.op` of the same netlist) and holds it to the transistor AC run. A missing term in the model shows here, apart from any error of the tables. In the run of `cargo test --release --test loop_model -- --nocapture --test-threads 2` on 2026-12-25 it gave 90.02 deg against 90.02 deg and 25.522 MHz against 25.485 MHz (0.14%) at tt, and 80.61 deg against 80.60 deg and 32.508 MHz against 32.450 MHz (0.18%) at ff 125 C, against bars of 1 deg and 2%. These figures come from the run on the sizing that came before this one (commit a66768b, pair 32 x 5/2, Cc 2.298 pF). The test passed on the committed sizing in the run of `cargo test --release` on 2026-12-26, and its new figures were not copied here.
 
-The model from the tables, as simulated with the reference nominal, is then held to the same deck at all nine corners on three design files: the committed sizing, and the sizings that `avenull size` wrote for the locked specification with every load at 2 pF and at 10 pF (`tests/cases/sizer/load_2pf.toml` and `load_10pf.toml`, with their `opamp.toml` beside them, kept as fixtures and not sized again in the test). The 2 pF sizing differs from the committed one in Cc (1.842 pF) and M9 (7 fingers). The 10 pF sizing has 52 pair fingers, 26 of M5, Cc of three plates and M9 of 7. The bars are 3 deg of phase margin and 5% of UGF and gain. A point past a bar stays in as a listed miss (`miss:loop_model:SIZING:CORNER` in `signoff/pending`), and none is past. The same run gave: These figures come from the run on the sizing that came before this one (commit a66768b, pair 32 x 5/2, Cc 2.298 pF). The test passes on the present sizing, and its new figures were not copied here.
+The model from the tables, as simulated with the reference nominal, is then held to the same deck at all nine corners on three design files: the committed sizing, and the sizings that `avenull size` wrote for the locked specification with every load at 2 pF and at 10 pF (`tests/cases/sizer/load_2pf.toml` and `load_10pf.toml`, with their `opamp.toml` beside them, kept as fixtures and not sized again in the test). The 2 pF sizing differs from that of commit a66768b in Cc (1.842 pF) and M9 (7 fingers). The 10 pF sizing has 52 pair fingers, 26 of M5, Cc of three plates and M9 of 7. The bars are 3 deg of phase margin and 5% of UGF and gain. A point past a bar stays in as a listed miss (`miss:loop_model:SIZING:CORNER` in `signoff/pending`), and none is past. The same run gave: These figures come from the run on the sizing that came before this one (commit a66768b, pair 32 x 5/2, Cc 2.298 pF). The test passed on the committed sizing in the run of `cargo test --release` on 2026-12-26, and its new figures were not copied here.
 
-| Corner | Committed, PM model / ngspice (deg) | UGF model / ngspice (MHz) | 2 pF, PM (deg) | UGF (MHz) | 10 pF, PM (deg) | UGF (MHz) |
+| Corner | a66768b, PM model / ngspice (deg) | UGF model / ngspice (MHz) | 2 pF, PM (deg) | UGF (MHz) | 10 pF, PM (deg) | UGF (MHz) |
 |---|---|---|---|---|---|---|
 | tt | 90.1 / 90.0 | 25.53 / 25.49 | 93.8 / 93.7 | 30.86 / 30.81 | 83.2 / 83.2 | 22.81 / 22.75 |
 | ss_hot | 90.7 / 90.6 | 24.92 / 24.95 | 95.2 / 95.1 | 29.52 / 29.58 | 83.1 / 83.1 | 22.28 / 22.29 |
@@ -457,7 +459,7 @@ On the committed sizing (the run of `cargo test --release --test sizer hand_chec
 
 `sizer::check` runs a finished sizing once on the schematic at every corner of the specification, one ngspice thread a corner in a folder of its own. Its deck holds the same amplifier in unity feedback as the loop model's test and reads the loop gain by the same two injections. It also reads the DC current drawn from vdd and the input-referred noise of the buffer at 1 kHz and 100 kHz. ngspice refers the noise to the input source by the gain from that source, which for the buffer is the closed-loop gain, and the test holds that reading to the output noise over the buffer's gain within 0.1%. A failed measure, such as that of a loop that never falls through 0 dB, is an error that names the corner, and so is a printed figure that is missing or not a number. With the pair's n-well on the tail, the drawn well's capacitance to the substrate sits on the tail, as in the loop model. `check::to_csv` writes the figures with the command that asked for them in the first line.
 
-On the committed sizing, the run of `cargo test --release --test check -- --nocapture --test-threads 2` on 2026-12-25 gave these figures against the model as simulated with the reference nominal. The bars are 0.5 deg of phase margin, 1% of UGF and gain, 2% of supply and 5% of noise at 100 kHz. These figures come from the run on the sizing that came before this one (commit a66768b, pair 32 x 5/2, Cc 2.298 pF). The test passes on the present sizing, and its new figures were not copied here.
+On the sizing committed on 2026-12-25, the run of `cargo test --release --test check -- --nocapture --test-threads 2` on that day gave these figures against the model as simulated with the reference nominal. The bars are 0.5 deg of phase margin, 1% of UGF and gain, 2% of supply and 5% of noise at 100 kHz. These figures come from the run on the sizing that came before this one (commit a66768b, pair 32 x 5/2, Cc 2.298 pF). The test passed on the committed sizing in the run of `cargo test --release` on 2026-12-26, and its new figures were not copied here.
 
 | Corner | PM model / ngspice (deg) | UGF model / ngspice (MHz) | Gain model / ngspice (dB) | Supply model / ngspice (uA) | Noise at 100 kHz model / ngspice (nV/rtHz) |
 |---|---|---|---|---|---|
@@ -466,9 +468,9 @@ On the committed sizing, the run of `cargo test --release --test check -- --noca
 
 ### The replica's mismatch
 
-Rz is M9 in triode close to its threshold, and its gate comes from M10 and M11, so every millivolt of mismatch between M10 and M6, or between M11 and M9, moves Rz by a few percent. Because the zero of Rz and Cc sits near the crossing, Rz moves the UGF as well, by about twice as much on this sizing. The first sign-off runs of the two mismatch rows, on the sizing before (commit e5f1c5a, with M10, M11 and M12 of one finger each), gave a UGF at ss -40 C from 14.1 to 31.7 MHz over 40 samples, 6.8 MHz at 3 sigma below the mean against the row's 15 MHz. The phase margin moved the other way, from 68.6 to 91 deg. In a one-off reading of those runs' decks with M9's conductance printed, the sum over M9's fingers spread by 14.9% sigma at ss -40 C and by 12.0% at tt.
+Rz is M9 in triode close to its threshold, and its gate comes from M10 and M11, so every millivolt of mismatch between M10 and M6, or between M11 and M9, moves Rz by a few percent. Because the zero of Rz and Cc sits near the crossing, Rz moves the UGF as well, by about twice as much on the sizing of commit 78ebe76. The first sign-off runs of the two mismatch rows, on the sizing before (commit e5f1c5a, with M10, M11 and M12 of one finger each), gave a UGF at ss -40 C from 14.1 to 31.7 MHz over 40 samples, 6.8 MHz at 3 sigma below the mean against the row's 15 MHz. The phase margin moved the other way, from 68.6 to 91 deg. In a one-off reading of those runs' decks with M9's conductance printed, the sum over M9's fingers spread by 14.9% sigma at ss -40 C and by 12.0% at tt.
 
-The sizer predicts the sigma of ln(Rz gm6) from mismatch at each corner and model with the reference nominal (`bias::rz_sigma`). M6, M7, M9, M10, M11 and M12 are each moved by their own sigma from the mismatch table, and the second stage and the replica are solved again from M8's gate. M7 and M12 count because they move I7 against I12, which the replica needs in a fixed ratio. `tests/replica.rs` holds the prediction to 40 fixed-seed samples of the whole op-amp at tt and ss -40 C within 30%. In its run of 2026-12-26 (`cargo test --release --test replica -- --nocapture`) it gave 5.31% against 4.88% at tt and 6.62% against 6.35% at ss -40 C on the committed sizing, and 9.42% against 9.51% and 11.76% against 12.20% on the sizing before.
+The sizer predicts the sigma of ln(Rz gm6) from mismatch at each corner and model with the reference nominal (`bias::rz_sigma`). M6, M7, M9, M10, M11 and M12 are each moved by their own sigma from the mismatch table, and the second stage and the replica are solved again from M8's gate. M7 and M12 count because they move I7 against I12, which the replica needs in a fixed ratio. `tests/replica.rs` holds the prediction to 40 fixed-seed samples of the whole op-amp at tt and ss -40 C within 30%. In its run of 2026-12-26 (`cargo test --release --test replica -- --nocapture`) it gave 5.31% against 4.88% at tt and 6.62% against 6.35% at ss -40 C on the sizing of commit 78ebe76, and 9.42% against 9.51% and 11.76% against 12.20% on the sizing before that. The test passed on the committed sizing in the run of `cargo test --release` on 2026-12-26, whose figures were not copied here.
 
 These were the attempts to meet the UGF row at 3 sigma, each sized by `avenull size` on the locked specification and, where sized, run through the mismatch rows by `signoff run signoff/opamp.toml --only spec` on 2026-12-26. The family of specifications below was run on two of them.
 
