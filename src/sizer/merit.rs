@@ -3,6 +3,7 @@
 
 use super::bias::{Budget, Current, RbModel, I5_BUDGET};
 use super::predict::{self, Prediction, Reference, PM_BUDGET};
+use crate::equations::amplifier::SETTLING_BAND;
 use crate::error::{Error, Result};
 use crate::spec::{Row, Specification};
 
@@ -113,10 +114,10 @@ impl<'a> Aims<'a> {
 }
 
 /// The small step's aim for a UGF row of `ugf_min_mhz`: SETTLE_FACTOR times
-/// a single pole's ln(1000) / (2 pi UGF), rounded down to the ns as our own
-/// row states it (s).
+/// a single pole's settling into the step bench's band, ln(1/band) / (2 pi
+/// UGF), rounded down to the ns as our own row states it (s).
 pub fn settle_aim_s(ugf_min_mhz: f64) -> f64 {
-    let single_pole_ns = 1000f64.ln() / (2.0 * std::f64::consts::PI * ugf_min_mhz * 1e6) * 1e9;
+    let single_pole_ns = SETTLING_BAND.recip().ln() / (2.0 * std::f64::consts::PI * ugf_min_mhz * 1e6) * 1e9;
     (SETTLE_FACTOR * single_pole_ns).floor() * 1e-9
 }
 
@@ -135,8 +136,9 @@ pub fn worst_of<T>(items: &[T], least: bool, figure: impl Fn(&T) -> f64) -> Opti
 /// Every figure that the search holds, each at its worst corner over both
 /// RB models and every reference state, in the order in which they are mended.
 pub fn worsts(aims: &Aims, predictions: &[Prediction], budgets: &[Budget]) -> Vec<Worst> {
-    // The UGF with I5 and Rz both 3 sigma low, and the small step, are held
-    // as simulated, which is what sign-off judges.
+    // The UGF at 3 sigma (I5 3 sigma low, less half its span over Rz 3 sigma
+    // either way) and the small step are held as simulated, which is what
+    // sign-off judges.
     let all: Vec<&Prediction> = predictions.iter().collect();
     let simulated: Vec<&Prediction> = predictions.iter().filter(|p| p.model == RbModel::AsSimulated).collect();
     let low: Vec<&Prediction> = simulated.iter().copied().filter(|p| p.ugf_3sigma_hz.is_some()).collect();
