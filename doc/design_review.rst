@@ -406,7 +406,7 @@ Findings
        which widens as the reference current falls.
      - ``tests/startup.rs``: the trip point against an ngspice sweep at tt and
        fs 125 C. It is 25 to 28 mV low, past the 5 mV bar, so both corners
-       are listed misses (``miss:startup:trip``). ``src/sizer/bias.rs``: the
+       are listed misses (``miss:startup:trip``). ``src/model/bias.rs``: the
        least release margin in both orders, and nb 49.9 and 50.1 mV above the
        trip point. ``tests/bias.rs`` found one mismatch sample of 200 at
        ss -40 C that settles with the start-up half on at the lower trip

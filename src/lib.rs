@@ -4,6 +4,7 @@ pub mod design;
 pub mod equations;
 pub mod error;
 pub mod layout;
+pub mod model;
 pub mod ngspice;
 pub mod pdk;
 pub mod sizer;

@@ -6,8 +6,12 @@ use clap::{Parser, Subcommand};
 use avenull::circuit::opamp;
 use avenull::crossings;
 use avenull::design::Design;
-use avenull::sizer::bias::{self, RbModel};
-use avenull::sizer::predict::Reference;
+use avenull::model::budget;
+use avenull::model::corners::Corners;
+use avenull::model::predict::Reference;
+use avenull::model::reference::RbModel;
+use avenull::model::replica;
+use avenull::model::tables::Tables;
 use avenull::sizer::{check, output, search, table};
 use avenull::spec::Specification;
 use avenull::layout::{mirror, pair};
@@ -124,7 +128,7 @@ fn probe(seed: u64, points: usize, tables: &Path, work: &Path, jobs: Option<usiz
 fn bias_table(spec_path: &Path, design_path: &Path, tables_path: &Path) -> avenull::Result<()> {
     let spec = Specification::load(spec_path)?;
     let design = Design::load(design_path)?;
-    let tables = bias::Tables::open(tables_path)?;
+    let tables = Tables::open(tables_path)?;
 
     let mut budgets = Vec::new();
     let mut pfet = Vec::new();
@@ -132,10 +136,10 @@ fn bias_table(spec_path: &Path, design_path: &Path, tables_path: &Path) -> avenu
         eprintln!("bias: corner {} ({} of {})", corner.name, n + 1, spec.corners.len());
         let corner_tables = tables.corner(&design, corner)?;
         for model in [RbModel::AsBuilt, RbModel::AsSimulated] {
-            budgets.push(bias::budget(&design, &tables, &corner_tables, model)?);
+            budgets.push(budget::budget(&design, &tables, &corner_tables, model)?);
         }
         let as_built = &budgets[budgets.len() - 2].point;
-        pfet.push(bias::pfet_rz(&design, &corner_tables, as_built)?);
+        pfet.push(replica::pfet_rz(&design, &corner_tables, as_built)?);
     }
     println!("Bias model of {} at the corners of {}", design_path.display(), spec_path.display());
     print!("{}", table::bias(&budgets, &pfet));
@@ -145,20 +149,20 @@ fn bias_table(spec_path: &Path, design_path: &Path, tables_path: &Path) -> avenu
 fn size(spec_path: &Path, out: &Path, tables_path: &Path, work: &Path, jobs: Option<usize>) -> avenull::Result<()> {
     let start = std::time::Instant::now();
     let spec = Specification::load(spec_path)?;
-    let tables = bias::Tables::open(tables_path)?;
+    let tables = Tables::open(tables_path)?;
     let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
     let sizing = search::size(&spec, &tables, jobs, work, &|line| eprintln!("{line}"), &|text| println!("{text}"))?;
 
     // the pfet Rz that the bias model refuses
-    let corners = search::Corners::open(&sizing.spec, &tables, &sizing.design)?;
+    let corners = Corners::open(&sizing.spec, &tables, &sizing.design)?;
     let mut pfet = Vec::new();
     for corner_tables in &corners.list {
         let nominal = sizing.built.iter().find(|p| p.corner == corner_tables.corner.name && p.reference == Reference::Nominal);
         if let Some(prediction) = nominal {
-            pfet.push(bias::pfet_rz(&sizing.design, corner_tables, &prediction.bias)?);
+            pfet.push(replica::pfet_rz(&sizing.design, corner_tables, &prediction.bias)?);
         }
     }
-    let pfet_note = match bias::refuse_pfet_rz(&pfet) {
+    let pfet_note = match replica::refuse_pfet_rz(&pfet) {
         Err(refusal) => refusal.to_string(),
         Ok(()) => "not refused: a pfet_01v8_lvt Rz would hold its gate at every corner".into(),
     };

@@ -7,8 +7,10 @@ use std::panic::{catch_unwind, AssertUnwindSafe};
 use std::path::{Path, PathBuf};
 
 use avenull::equations::LoopNetwork;
-use avenull::sizer::bias::{RbModel, Shifts, Tables};
-use avenull::sizer::predict::{self, Reference};
+use avenull::model::bias::Shifts;
+use avenull::model::predict::{self, Reference};
+use avenull::model::reference::RbModel;
+use avenull::model::tables::Tables;
 use avenull::error::Result;
 use avenull::spec::Specification;
 use common::{figure, root, work_folder};

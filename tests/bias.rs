@@ -9,7 +9,11 @@ use std::collections::HashMap;
 use avenull::circuit::bias::MosGroup;
 use avenull::design::Design;
 use avenull::pdk::Kit;
-use avenull::sizer::bias::{self, BiasPoint, Current, PfetRz, RbModel, Shifts};
+use avenull::model::bias::{self, BiasPoint, Shifts};
+use avenull::model::budget::{self, Current};
+use avenull::model::reference::RbModel;
+use avenull::model::replica::{self, PfetRz};
+use avenull::model::tables::Tables;
 use avenull::spec::{Corner, Specification};
 use avenull::tables::Resistor;
 use avenull::views::spice;
@@ -24,8 +28,8 @@ fn corner(name: &str) -> Corner {
     spec.corner(name).unwrap().clone()
 }
 
-fn tables() -> bias::Tables {
-    bias::Tables::open(&root().join("tests/cases")).unwrap()
+fn tables() -> Tables {
+    Tables::open(&root().join("tests/cases")).unwrap()
 }
 
 /// Instance lines of a group of fingers.
@@ -133,7 +137,7 @@ fn model(corner: &Corner, rb: RbModel) -> (BiasPoint, PfetRz) {
     let design = design();
     let corner_tables = tables().corner(&design, corner).unwrap();
     let point = bias::solve(&design, &corner_tables, rb, &Shifts::default()).unwrap();
-    let pfet = bias::pfet_rz(&design, &corner_tables, &point).unwrap();
+    let pfet = replica::pfet_rz(&design, &corner_tables, &point).unwrap();
     (point, pfet)
 }
 
@@ -185,7 +189,7 @@ fn as_built_against_a_stand_in_with_the_card_coefficients() {
     let corner_tables = tables.corner(&design, &corner).unwrap();
     let lines = stand_in(&corner_tables.resistor, design.bias.rb.l_um());
     let built = bias::solve(&design, &corner_tables, RbModel::AsBuilt, &Shifts::default()).unwrap();
-    let pfet = bias::pfet_rz(&design, &corner_tables, &built).unwrap();
+    let pfet = replica::pfet_rz(&design, &corner_tables, &built).unwrap();
     let figures = operating_point("stand_in", &corner, Some(&lines), &pfet);
     compare("ff_hot stand-in", &figures, &built);
 
@@ -246,7 +250,7 @@ fn three_sigma_against_mismatch_samples() {
     for (name, seed) in [("tt", 7100), ("ss_cold", 7200)] {
         let corner = corner(name);
         let corner_tables = tables.corner(&design, &corner).unwrap();
-        let budget = bias::budget(&design, &tables, &corner_tables, RbModel::AsSimulated).unwrap();
+        let budget = budget::budget(&design, &tables, &corner_tables, RbModel::AsSimulated).unwrap();
         let vtail = corner.vdd - budget.point.vsd5;
         let drawn = samples(name, &corner, vtail, 8, 25, seed);
         assert_eq!(drawn.len(), 200);

@@ -5,10 +5,11 @@ mod common;
 use std::collections::HashMap;
 
 use avenull::design::Design;
-use avenull::sizer::bias::{RbModel, Tables};
+use avenull::model::corners::Corners;
+use avenull::model::predict::{Prediction, Reference};
+use avenull::model::reference::RbModel;
+use avenull::model::tables::Tables;
 use avenull::sizer::check::{self, Simulated};
-use avenull::sizer::predict::{Prediction, Reference};
-use avenull::sizer::search::Corners;
 use avenull::spec::Specification;
 use common::{pending_lists, root, work_folder};
 

@@ -9,10 +9,11 @@ use avenull::design::Design;
 use avenull::equations::amplifier::Amplifier;
 use avenull::equations::MosSignal;
 use avenull::spec::{Corner, Specification};
-use avenull::sizer::bias::{RbModel, Tables};
+use avenull::model::corners::Corners;
+use avenull::model::predict::Reference;
+use avenull::model::reference::RbModel;
+use avenull::model::tables::Tables;
 use avenull::sizer::check::{self, Device};
-use avenull::sizer::predict::Reference;
-use avenull::sizer::search::Corners;
 use common::{figure, pending_lists, root, run_ngspice, work_folder};
 
 const DECK: &str = "loop.sp";

@@ -7,7 +7,10 @@ use std::collections::HashMap;
 
 use avenull::circuit::bias::MosGroup;
 use avenull::design::Design;
-use avenull::sizer::bias::{self, RbModel, Shifts};
+use avenull::model::bias::{self, Shifts};
+use avenull::model::reference::RbModel;
+use avenull::model::replica;
+use avenull::model::tables::Tables;
 use avenull::spec::{Corner, Specification};
 use common::{pending_lists, pool, root, run_ngspice, work_folder};
 
@@ -121,7 +124,7 @@ fn sigma(values: &[f64]) -> f64 {
 #[test]
 fn rz_sigma_against_mismatch_samples() {
     let design = design();
-    let tables = bias::Tables::open(&root().join("tests/cases")).unwrap();
+    let tables = Tables::open(&root().join("tests/cases")).unwrap();
     let corners = [("tt", 7300), ("ss_cold", 7400)];
     let drawn = samples(&corners);
 
@@ -131,7 +134,7 @@ fn rz_sigma_against_mismatch_samples() {
         let corner = corner(name);
         let corner_tables = tables.corner(&design, &corner).unwrap();
         let point = bias::solve(&design, &corner_tables, RbModel::AsSimulated, &Shifts::default()).unwrap();
-        let model = bias::rz_sigma(&design, &tables.mismatch, &corner_tables, &point).unwrap();
+        let model = replica::rz_sigma(&design, &tables.mismatch, &corner_tables, &point).unwrap();
 
         let ln_rz_gm6: Vec<f64> = values.iter().map(|(gds9, gm6)| (gm6 / gds9).ln()).collect();
         let ln_rz: Vec<f64> = values.iter().map(|(gds9, _)| -gds9.ln()).collect();

@@ -7,12 +7,14 @@ use std::time::Instant;
 
 use avenull::design::Design;
 use avenull::equations::stage;
-use avenull::sizer::bias::{Budget, Current, RbModel, Tables, I5_BUDGET};
+use avenull::model::budget::{Budget, Current, I5_BUDGET};
+use avenull::model::corners::{worst_of, Corners};
+use avenull::model::predict::{add_ugf_3_sigma, Prediction, Reference, PAIR_HEADROOM, PM_BUDGET};
+use avenull::model::reference::RbModel;
+use avenull::model::tables::Tables;
 use avenull::sizer::output::NOT_PREDICTED;
-use avenull::sizer::predict::{add_ugf_3_sigma, Prediction, Reference, PAIR_HEADROOM, PM_BUDGET};
 use avenull::sizer::first_cut::first_cut;
 use avenull::sizer::merit::{worsts, Aims, Worst};
-use avenull::sizer::search::{worst_of, Corners};
 use avenull::spec::{Row, Specification};
 use common::{figure, pending_lists, root, run_ngspice, work_folder};
 

@@ -7,7 +7,9 @@ use std::collections::HashMap;
 use std::path::PathBuf;
 
 use avenull::design::Design;
-use avenull::sizer::bias::{self, RbModel, Shifts, Tables};
+use avenull::model::bias::{self, Shifts};
+use avenull::model::reference::{self, RbModel};
+use avenull::model::tables::Tables;
 use avenull::spec::{Corner, Specification};
 use avenull::views::spice;
 use common::{figure, pending_lists, root, run_ngspice, work_folder};
@@ -81,7 +83,7 @@ fn against_ngspice(design: &Design, names: &[&str]) -> Vec<Trip> {
                 let corner = spec.corner(name).unwrap().clone();
                 let corner_tables = tables.corner(design, &corner).unwrap();
                 let point = bias::solve(design, &corner_tables, RbModel::AsSimulated, &Shifts::default()).unwrap();
-                let model_trip = bias::trip_point(design, &corner_tables).unwrap();
+                let model_trip = reference::trip_point(design, &corner_tables).unwrap();
                 scope.spawn(move || {
                     let work = trip_folder(design, &corner);
                     let (spice_trip, spice_nb) = spice_figures(&run_ngspice(&work, DECK));
@@ -138,7 +140,7 @@ fn trip_point_against_ngspice_at_tt_and_fs_hot() {
 fn release_margin_of_the_committed_design() {
     let design = committed_design();
     let tables = tables();
-    println!("Release margin with the reference nominal, nb above the trip point plus {} V.", bias::RELEASE_MARGIN);
+    println!("Release margin with the reference nominal, nb above the trip point plus {} V.", reference::RELEASE_MARGIN);
     println!("| Corner | Trip point (V) | nb as built (V) | margin as built (V) | nb as simulated (V) | margin as simulated (V) |");
     let mut points = Vec::new();
     for corner in &locked().corners {

@@ -6,16 +6,17 @@
 use std::f64::consts::PI;
 use std::fmt::Write as _;
 
-use super::bias::{rb_ohm, solve, RbModel, Shifts};
 use super::choice::{um, Choice, Core};
-use super::merit::{worst_of, Aims, NOISE_AIM, TRIP_ALLOWANCE, UGF_AIM};
+use super::merit::{Aims, NOISE_AIM, TRIP_ALLOWANCE, UGF_AIM};
 use super::moves::{up_to, PLATE_SIDE_MAX};
-use super::predict::{Prediction, Reference};
-use super::search::Corners;
 use crate::circuit::pair::Well;
 use crate::equations::amplifier::SETTLING_BAND;
 use crate::equations::miller::settling_pole_ratio;
 use crate::error::{Error, Result};
+use crate::model::bias::{solve, Shifts};
+use crate::model::corners::{worst_of, Corners};
+use crate::model::predict::{Prediction, Reference};
+use crate::model::reference::{rb_ohm, RbModel};
 use crate::spec::Specification;
 use crate::tables::{Point, FINGER_W_UM};
 
@@ -529,7 +530,7 @@ fn fit_ms2(choice: &mut Choice, corners: &Corners, jobs: usize) -> Result<String
         if margin >= TRIP_ALLOWANCE {
             return Ok(format!(
                 "nb {:.0} mV above the trip point at {} ({}, {}), the least over the corners, against 50 mV and the model's 30 mV allowance",
-                (margin + super::bias::RELEASE_MARGIN) * 1e3,
+                (margin + crate::model::reference::RELEASE_MARGIN) * 1e3,
                 least.corner,
                 least.model.name(),
                 least.reference.name()

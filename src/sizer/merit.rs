@@ -1,10 +1,12 @@
 //! The figures that the search holds, each at its worst corner and on the
 //! worse of the two RB models, and one number for how far they fall short.
 
-use super::bias::{Budget, Current, RbModel, I5_BUDGET};
-use super::predict::{self, Prediction, Reference, PM_BUDGET};
 use crate::equations::amplifier::SETTLING_BAND;
 use crate::error::{Error, Result};
+use crate::model::budget::{Budget, Current, I5_BUDGET};
+use crate::model::corners::worst_of;
+use crate::model::predict::{self, Prediction, Reference, PM_BUDGET};
+use crate::model::reference::RbModel;
 use crate::spec::{Row, Specification};
 
 /// The search aims this far inside the rows, so that the netlist's own
@@ -119,18 +121,6 @@ impl<'a> Aims<'a> {
 pub fn settle_aim_s(ugf_min_mhz: f64) -> f64 {
     let single_pole_ns = SETTLING_BAND.recip().ln() / (2.0 * std::f64::consts::PI * ugf_min_mhz * 1e6) * 1e9;
     (SETTLE_FACTOR * single_pole_ns).floor() * 1e-9
-}
-
-/// The worst of `figure` over `items`: the least when `least`, else the greatest.
-pub fn worst_of<T>(items: &[T], least: bool, figure: impl Fn(&T) -> f64) -> Option<&T> {
-    items.iter().min_by(|a, b| {
-        let (x, y) = (figure(a), figure(b));
-        if least {
-            x.total_cmp(&y)
-        } else {
-            y.total_cmp(&x)
-        }
-    })
 }
 
 /// Every figure that the search holds, each at its worst corner over both
@@ -254,15 +244,6 @@ mod tests {
             margin,
             stretch: false,
         }
-    }
-
-    #[test]
-    fn worst_picks_either_way_in_both_orders() {
-        for order in [[3.0, 1.0, 2.0], [1.0, 2.0, 3.0], [3.0, 2.0, 1.0]] {
-            assert_eq!(worst_of(&order, true, |v: &f64| *v), Some(&1.0));
-            assert_eq!(worst_of(&order, false, |v: &f64| *v), Some(&3.0));
-        }
-        assert_eq!(worst_of(&[] as &[f64], true, |v: &f64| *v), None);
     }
 
     #[test]

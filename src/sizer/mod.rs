@@ -1,12 +1,10 @@
-//! The sizer's models, evaluated from the device tables at each corner.
+//! The search from the specification to a sizing, its ngspice check and what it writes.
 
-pub mod bias;
 pub mod check;
 pub mod choice;
 pub mod first_cut;
 pub mod merit;
 pub mod moves;
 pub mod output;
-pub mod predict;
 pub mod search;
 pub mod table;

@@ -3,12 +3,15 @@
 
 use std::fmt::Write;
 
-use super::bias::{Budget, Current, RbModel, I5_BUDGET};
-use super::predict::{Prediction, Reference, PAIR_HEADROOM, PM_BUDGET, RZ_MISMATCH};
 use super::choice::Notes;
-use super::merit::{settle_aim_s, worst_of};
+use super::merit::settle_aim_s;
 use super::search::Sizing;
 use crate::design::Design;
+use crate::model::area::device_area;
+use crate::model::budget::{Budget, Current, I5_BUDGET};
+use crate::model::corners::worst_of;
+use crate::model::predict::{Prediction, Reference, PAIR_HEADROOM, PM_BUDGET, RZ_MISMATCH};
+use crate::model::reference::RbModel;
 use crate::spec::{Row, Specification};
 
 /// Rows that the sizer has no model for, with the reason.
@@ -43,19 +46,6 @@ const FIGURES: [Figure; 16] = [
     Figure { name: "budget:settle_small", unit: "ns", value: |p| p.settle_s.map_or(f64::NAN, |s| s * 1e9) },
     Figure { name: "budget:ugf_3sigma", unit: "MHz", value: |p| p.ugf_3sigma_hz.map_or(f64::NAN, |f| f / 1e6) },
 ];
-
-/// Gate, MiM and resistor body area of every device (um^2).
-pub fn device_area(design: &Design) -> f64 {
-    let b = &design.bias;
-    let pair = 2.0 * design.pair.fingers as f64 * crate::pdk::um(design.pair.mos.width) * crate::pdk::um(design.pair.mos.length);
-    let mirror = 2.0 * design.mirror.fingers as f64 * crate::pdk::um(design.mirror.mos.width) * crate::pdk::um(design.mirror.mos.length);
-    let groups: f64 = [design.m5, design.m6, design.m7, design.m9, b.mb1, b.mb2(), b.mb3, b.mb4, b.mb5, b.m8, b.m10, b.m11, b.m12, b.ms1, b.ms2, b.ms3]
-        .iter()
-        .map(|g| g.area_um2())
-        .sum();
-    let rb = b.rb.w_um() * b.rb.l_um() * b.rb.segments as f64;
-    pair + mirror + groups + rb + design.cc.area_um2()
-}
 
 fn find<'p>(list: &'p [Prediction], corner: &str, reference: Reference) -> Option<&'p Prediction> {
     list.iter().find(|p| p.corner == corner && p.reference == reference)

@@ -7,19 +7,22 @@
 
 use std::path::Path;
 
-use super::bias::{rz_sigma, Budget, CornerTables, RbModel, Shifts, Tables};
 use super::check::{self, Simulated};
 use super::choice::Choice;
 use super::first_cut::{self, derive, LeastSupply, Working, RZ_GM6_START};
 use super::merit::{binding_failures, merit, named, worsts, Aims, Worst};
-pub use super::merit::worst_of;
 use super::moves::{first_stage_factor, Move};
-use super::output::device_area;
-use super::predict::{self, Prediction, Reference};
 use crate::circuit::pair::Well;
 use crate::equations::loop_model::step_window_s;
 use crate::design::Design;
 use crate::error::{Error, Result};
+use crate::model::area::device_area;
+use crate::model::bias::Shifts;
+use crate::model::budget::Budget;
+use crate::model::corners::{parallel_map, worst_of, Corners, RzSpread, MODELS};
+use crate::model::predict::{self, Prediction, Reference};
+use crate::model::reference::RbModel;
+use crate::model::tables::{CornerTables, Tables};
 use crate::spec::Specification;
 
 /// Mending steps before the search gives up, and trimming steps after.
@@ -55,9 +58,6 @@ const TRIM_GAIN: f64 = 0.005;
 /// The third phase's limit
 const REPLICA_STEPS: usize = 12;
 
-/// The models that every aim is held on.
-const MODELS: [RbModel; 2] = [RbModel::AsBuilt, RbModel::AsSimulated];
-
 /// The sizing: the description, its evaluation and how the search got there.
 pub struct Sizing {
     /// The specification with its crossings, the corners of every list below
@@ -81,138 +81,33 @@ pub struct Sizing {
     /// The rows held as simulated alone, each at its worst over both models
     pub as_built: Vec<Worst>,
     /// The widest 3-sigma spread of Rz gm6 from mismatch over the corners and models
-    pub rz_spread: Spread,
+    pub rz_spread: RzSpread,
 }
 
-/// 3 sigma of Rz gm6 from mismatch at one corner and model, as a fraction.
-#[derive(Clone, Debug, PartialEq)]
-pub struct Spread {
-    pub corner: String,
-    pub model: RbModel,
-    pub three_sigma: f64,
-}
-
-impl Spread {
-    pub fn holds(&self) -> bool {
-        self.three_sigma <= predict::RZ_MISMATCH
-    }
-
-    pub fn describe(&self) -> String {
-        format!("3 sigma of Rz gm6 {:.1}% at {} ({})", 100.0 * self.three_sigma, self.corner, self.model.name())
-    }
-}
-
-/// The widest of `spreads`.
-pub fn widest(spreads: &[Spread]) -> Option<&Spread> {
-    worst_of(spreads, false, |s| s.three_sigma)
-}
-
-/// The corners' tables, opened once for the topology's devices.
-pub struct Corners<'t> {
-    pub tables: &'t Tables,
-    pub list: Vec<CornerTables>,
-    /// Corners evaluated as simulated alone: the crossings, whose as-built
-    /// figures belong to the temperature study
-    pub simulated_only: Vec<bool>,
-}
-
-impl<'t> Corners<'t> {
-    pub fn open(spec: &Specification, tables: &'t Tables, design: &Design) -> Result<Corners<'t>> {
-        if spec.corners.is_empty() {
-            return Err(Error::Query("the specification has no corner".into()));
+/// The figures of each candidate at the corners, models and reference
+/// states where the last full evaluation found some figure near its
+/// worst (`keys`), with that evaluation's reference shifts (`budgets`,
+/// in the order of `evaluate_both`); None where a corner fails to solve.
+/// Every step evaluates the chosen sizing again at every corner.
+fn judge(corners: &Corners, candidates: &[(Choice, String)], keys: &[Key], aims: &Aims, budgets: &[Budget], jobs: usize) -> Vec<Option<Vec<Worst>>> {
+    let mut tasks: Vec<(&CornerTables, RbModel, Reference, Shifts, Option<f64>)> = Vec::new();
+    for ((ct, model), budget) in corners.points(&MODELS).zip(budgets) {
+        let shifts = predict::reference_shifts(budget);
+        for (reference, shift) in Reference::ALL.into_iter().zip(shifts) {
+            if let Some(key) = keys.iter().find(|k| k.corner == ct.corner.name && k.model == model && k.reference == reference) {
+                tasks.push((ct, model, reference, shift, key.spread));
+            }
         }
-        let list = spec.corners.iter().map(|c| tables.corner(design, c)).collect::<Result<Vec<_>>>()?;
-        let simulated_only = vec![false; list.len()];
-        Ok(Corners { tables, list, simulated_only })
     }
-
-    /// The same corners with those that `base` does not hold taken as simulated alone.
-    pub fn crossings_as_simulated(mut self, base: &Specification) -> Corners<'t> {
-        self.simulated_only = self.list.iter().map(|ct| base.corners.iter().all(|c| c.name != ct.corner.name)).collect();
-        self
-    }
-
-    /// Every corner with each of `models` that it is evaluated on, corner by corner.
-    fn points<'c>(&'c self, models: &'c [RbModel]) -> impl Iterator<Item = (&'c CornerTables, RbModel)> + 'c {
-        self.list
-            .iter()
-            .zip(&self.simulated_only)
-            .flat_map(move |(ct, &only)| models.iter().filter(move |&&m| !only || m == RbModel::AsSimulated).map(move |&m| (ct, m)))
-    }
-
-    /// Predictions at every corner on one model, one thread a corner up to `jobs` at once.
-    pub fn evaluate(&self, design: &Design, model: RbModel, jobs: usize) -> Result<(Vec<Budget>, Vec<Prediction>)> {
-        self.evaluate_on(design, &[model], jobs)
-    }
-
-    /// Predictions at every corner on both RB models, corner by corner.
-    pub fn evaluate_both(&self, design: &Design, jobs: usize) -> Result<(Vec<Budget>, Vec<Prediction>)> {
-        self.evaluate_on(design, &MODELS, jobs)
-    }
-
-    fn evaluate_on(&self, design: &Design, models: &[RbModel], jobs: usize) -> Result<(Vec<Budget>, Vec<Prediction>)> {
-        let tasks: Vec<(&CornerTables, RbModel)> = self.points(models).collect();
-        let results = parallel_map(&tasks, jobs, |(ct, model)| predict::corner(design, self.tables, ct, *model));
-        let mut budgets = Vec::new();
+    let one = |choice: &Choice| -> Option<Vec<Worst>> {
+        let (design, _) = choice.design().ok()?;
         let mut predictions = Vec::new();
-        for result in results {
-            let (budget, list) = result.unwrap_or_else(|| Err(Error::Query("a corner's thread panicked".into())))?;
-            budgets.push(budget);
-            predictions.extend(list);
+        for (ct, model, reference, shifts, spread) in &tasks {
+            predictions.push(predict::amplifier_with_spread(&design, &corners.tables.mismatch, ct, *model, *reference, shifts, *spread).ok()?);
         }
-        Ok((budgets, predictions))
-    }
-
-    /// The figures of each candidate at the corners, models and reference
-    /// states where the last full evaluation found some figure near its
-    /// worst (`keys`), with that evaluation's reference shifts (`budgets`,
-    /// in the order of `evaluate_both`); None where a corner fails to solve.
-    /// Every step evaluates the chosen sizing again at every corner.
-    fn judge(&self, candidates: &[(Choice, String)], keys: &[Key], aims: &Aims, budgets: &[Budget], jobs: usize) -> Vec<Option<Vec<Worst>>> {
-        let mut tasks: Vec<(&CornerTables, RbModel, Reference, Shifts, Option<f64>)> = Vec::new();
-        for ((ct, model), budget) in self.points(&MODELS).zip(budgets) {
-            let shifts = predict::reference_shifts(budget);
-            for (reference, shift) in Reference::ALL.into_iter().zip(shifts) {
-                if let Some(key) = keys.iter().find(|k| k.corner == ct.corner.name && k.model == model && k.reference == reference) {
-                    tasks.push((ct, model, reference, shift, key.spread));
-                }
-            }
-        }
-        let one = |choice: &Choice| -> Option<Vec<Worst>> {
-            let (design, _) = choice.design().ok()?;
-            let mut predictions = Vec::new();
-            for (ct, model, reference, shifts, spread) in &tasks {
-                predictions.push(predict::amplifier_with_spread(&design, &self.tables.mismatch, ct, *model, *reference, shifts, *spread).ok()?);
-            }
-            Some(worsts(aims, &predictions, budgets))
-        };
-        parallel_map(candidates, jobs, |(choice, _)| one(choice)).into_iter().map(Option::flatten).collect()
-    }
-
-    /// The widest 3-sigma spread of Rz gm6 over the corners and models of
-    /// `predictions`, each from its bias point with the reference nominal.
-    pub fn rz_spread(&self, design: &Design, predictions: &[Prediction]) -> Result<Spread> {
-        let mut spreads = Vec::new();
-        for p in predictions.iter().filter(|p| p.reference == Reference::Nominal) {
-            let ct = self
-                .list
-                .iter()
-                .find(|ct| ct.corner.name == p.corner)
-                .ok_or_else(|| Error::Query(format!("no tables for corner {}", p.corner)))?;
-            let sigma = rz_sigma(design, &self.tables.mismatch, ct, &p.bias)?;
-            spreads.push(Spread { corner: p.corner.clone(), model: p.model, three_sigma: 3.0 * sigma });
-        }
-        widest(&spreads).cloned().ok_or_else(|| Error::Query("no corner to read the spread of Rz gm6 at".into()))
-    }
-
-    /// The nominal corner: tt if the specification has it, else the first.
-    pub fn nominal(&self) -> &CornerTables {
-        &self.list[self.nominal_index()]
-    }
-
-    pub fn nominal_index(&self) -> usize {
-        self.list.iter().position(|c| c.corner.process == "tt").unwrap_or(0)
-    }
+        Some(worsts(aims, &predictions, budgets))
+    };
+    parallel_map(candidates, jobs, |(choice, _)| one(choice)).into_iter().map(Option::flatten).collect()
 }
 
 /// One point of the evaluation: a corner, an RB model and a reference state,
@@ -547,7 +442,7 @@ fn trim(start: State, corners: &Corners, aims: &Aims, rz_gm6: f64, jobs: usize, 
         progress(&format!("size: trim {step} of {TRIM_STEPS}: supply {supply:.1} uA at its worst corner, device area {area:.0} um2"));
         let keys = state.keys();
         let (singles, _) = expand(&[(state.choice.clone(), String::new())], &Move::ALL, corners, rz_gm6, jobs);
-        let judged = corners.judge(&singles, &keys, aims, &state.budgets, jobs);
+        let judged = judge(corners, &singles, &keys, aims, &state.budgets, jobs);
         let mut choice = lowest(&singles, &judged, &state.worsts, supply, area);
 
         // A change that lowers the supply but fails an aim is followed by every
@@ -565,7 +460,7 @@ fn trim(start: State, corners: &Corners, aims: &Aims, rz_gm6: f64, jobs: usize, 
             if !leaders.is_empty() {
                 progress(&format!("size: trim {step} of {TRIM_STEPS}: no single change keeps every aim; trying {} leaders with every change", leaders.len()));
                 let (pairs, _) = expand(&leaders, &Move::ALL, corners, rz_gm6, jobs);
-                let judged = corners.judge(&pairs, &keys, aims, &state.budgets, jobs);
+                let judged = judge(corners, &pairs, &keys, aims, &state.budgets, jobs);
                 choice = lowest(&pairs, &judged, &state.worsts, supply, f64::INFINITY);
             }
         }
@@ -806,30 +701,6 @@ fn expand(from: &[(Choice, String)], moves: &[Move], corners: &Corners, rz_gm6: 
     (out, dropped)
 }
 
-/// `work` on every item, `jobs` threads at a time, the results in the
-/// items' order; None where a thread panicked.
-pub fn parallel_map<T: Sync, R: Send>(items: &[T], jobs: usize, work: impl Fn(&T) -> R + Sync) -> Vec<Option<R>> {
-    use std::sync::atomic::{AtomicUsize, Ordering};
-    use std::sync::Mutex;
-
-    // each thread takes the next item as it comes free
-    let next = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<R>>> = Mutex::new((0..items.len()).map(|_| None).collect());
-    std::thread::scope(|scope| {
-        for _ in 0..jobs.clamp(1, items.len().max(1)) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, Ordering::SeqCst);
-                let Some(item) = items.get(index) else { break };
-                let result = std::panic::catch_unwind(std::panic::AssertUnwindSafe(|| work(item))).ok();
-                if let Ok(mut list) = results.lock() {
-                    list[index] = result;
-                }
-            });
-        }
-    });
-    results.into_inner().unwrap_or_else(|poisoned| poisoned.into_inner())
-}
-
 /// The best few candidates whose merit is below `now`, and every candidate
 /// that solved, best first.
 #[allow(clippy::too_many_arguments)]
@@ -844,7 +715,7 @@ fn pick(
     step: usize,
     log: &mut Vec<String>,
 ) -> (Vec<(Choice, String)>, Vec<(Choice, String)>) {
-    let judged = corners.judge(&candidates, keys, aims, budgets, jobs);
+    let judged = judge(corners, &candidates, keys, aims, budgets, jobs);
     let unsolved = judged.iter().filter(|m| m.is_none()).count();
     if unsolved > 0 {
         log.push(format!("step {step}:   {unsolved} of {} candidates found no operating point in the tables, and were dropped", judged.len()));
@@ -898,22 +769,6 @@ fn refusal(worst: &Worst, steps: usize) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn replica_spread_just_past_its_limit_fails() {
-        let at = |three_sigma: f64| Spread { corner: "ss_cold".into(), model: RbModel::AsBuilt, three_sigma };
-        assert!(at(0.999 * predict::RZ_MISMATCH).holds());
-        assert!(!at(1.001 * predict::RZ_MISMATCH).holds());
-    }
-
-    #[test]
-    fn widest_spread_in_both_orders() {
-        let spread = |corner: &str, three_sigma: f64| Spread { corner: corner.into(), model: RbModel::AsSimulated, three_sigma };
-        for list in [vec![spread("tt", 0.10), spread("ss_cold", 0.20), spread("ff_hot", 0.05)], vec![spread("ff_hot", 0.05), spread("ss_cold", 0.20), spread("tt", 0.10)]] {
-            assert_eq!(widest(&list).unwrap().corner, "ss_cold");
-        }
-        assert!(widest(&[]).is_none());
-    }
 
     fn worst(what: &str, value: f64, unit: &'static str, margin: f64, stretch: bool) -> Worst {
         Worst { what: what.into(), corner: "tt".into(), model: RbModel::AsBuilt, reference: Reference::Nominal, value, unit, margin, stretch }

@@ -2,7 +2,10 @@
 
 use std::fmt::Write;
 
-use super::bias::{self, Budget, Current, Part, PfetRz, RbModel};
+use crate::model::bias::{self, Part};
+use crate::model::budget::{self, Budget, Current};
+use crate::model::reference::{self, RbModel};
+use crate::model::replica::{self, PfetRz};
 
 fn ua(amps: f64) -> f64 {
     amps * 1e6
@@ -89,12 +92,12 @@ pub fn bias(budgets: &[Budget], pfet: &[PfetRz]) -> String {
             p.corner,
             p.vgs1,
             p.trip,
-            bias::RELEASE_MARGIN,
+            reference::RELEASE_MARGIN,
             p.release_margin()
         )
         .unwrap();
     }
-    if let Some(b) = bias::worst_supply(&built) {
+    if let Some(b) = budget::worst_supply(&built) {
         writeln!(w, "Highest supply, as built with the currents 3 sigma high: {} at {:.1} uA.", b.point.corner, ua(b.spread(Current::Supply).high())).unwrap();
     }
     let over: Vec<String> = budgets
@@ -103,9 +106,9 @@ pub fn bias(budgets: &[Budget], pfet: &[PfetRz]) -> String {
         .map(|b| format!("{} {} ({:.1}%)", b.point.corner, b.point.model.name(), 300.0 * b.spread(Current::I5).relative()))
         .collect();
     if over.is_empty() {
-        writeln!(w, "3 sigma of I5 is within {:.0}% at every corner.", 100.0 * bias::I5_BUDGET).unwrap();
+        writeln!(w, "3 sigma of I5 is within {:.0}% at every corner.", 100.0 * budget::I5_BUDGET).unwrap();
     } else {
-        writeln!(w, "3 sigma of I5 is above {:.0}% at: {}.", 100.0 * bias::I5_BUDGET, over.join(", ")).unwrap();
+        writeln!(w, "3 sigma of I5 is above {:.0}% at: {}.", 100.0 * budget::I5_BUDGET, over.join(", ")).unwrap();
     }
 
     for name in ["ss_cold", "ff_hot"] {
@@ -123,7 +126,7 @@ pub fn bias(budgets: &[Budget], pfet: &[PfetRz]) -> String {
     writeln!(
         w,
         "\npfet_01v8_lvt Rz of M9's size with its n-well on its source, set to the nfet's Rz as built. A replica holds a gate at {:.2} V or more.\n",
-        bias::PFET_GATE_FLOOR
+        replica::PFET_GATE_FLOOR
     )
     .unwrap();
     writeln!(w, "| corner | Rz | source (X) | VSG needed | gate needed | shortfall |").unwrap();
@@ -132,7 +135,7 @@ pub fn bias(budgets: &[Budget], pfet: &[PfetRz]) -> String {
     for o in pfet {
         writeln!(w, "| {} | {:.0} | {:.3} | {} | {} | {} |", o.corner, o.rz, o.source, show(o.vsg), show(o.gate()), show(o.shortfall())).unwrap();
     }
-    match bias::refuse_pfet_rz(pfet) {
+    match replica::refuse_pfet_rz(pfet) {
         Err(e) => writeln!(w, "\n{e}").unwrap(),
         Ok(()) => writeln!(w, "\nA pfet_01v8_lvt Rz would hold at every corner.").unwrap(),
     }

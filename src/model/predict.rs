@@ -5,7 +5,11 @@
 use std::collections::HashMap;
 use std::sync::{Arc, Mutex, OnceLock};
 
-use super::bias::{budget, rz_sigma, solve, BiasPoint, Budget, CornerTables, Current, Device, RbModel, Shifts, Tables, M12_MARGIN};
+use super::bias::{solve, BiasPoint, Device, Shifts, M12_MARGIN};
+use super::budget::{budget, Budget, Current};
+use super::reference::RbModel;
+use super::replica::rz_sigma;
+use super::tables::{CornerTables, Tables};
 use crate::circuit::bias::MosGroup;
 use crate::circuit::pair::Well;
 use crate::circuit::{total_diffusion, Diffusion, Instance};

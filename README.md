@@ -353,7 +353,7 @@ A wider MS2 lowers the trip point, so the start-up stops pushing at a lower nb. 
 
 `avenull size` works from the specification down to every device. It reads the corners, the load, the input common mode and the rows of `signoff/opamp.limits.toml`, and evaluates the whole amplifier at each corner from that corner's tables. The bias point comes from the bias model below, as built. The first stage is then looked up at its real operating point: M1 and M2 at I5/2 with their drains at VGS3 and at X = VGS6, their VSB set by the n-well's net, and M4 at VDS = VGS6. The loop model (`Amplifier`, in the design equations above) takes every device's gm, gds, gmb and whole charge matrix from the tables at its own VDS and VSB, and the junctions of the diffusion that the netlists draw from the junction tables at each junction's reverse voltage. M9 carries no DC current, so it has no gm. Its channel is Rz from the triode table, and its charge matrix is the triode table's at VDS = +1 mV, wired with X as its drain: the junction on the Rz node leaks enough to settle that node a few nV below X, so the kit's model takes X as the drain. M9's gate sits on its own node, held by M11, M10 and M12. With the pair's n-well on the tail, the well's capacitance from the drawn cell sits on the tail. Noise is sqrt(2 (S1 + S3)) / gm1 from the tables' drain noise at 1 kHz and 100 kHz. Offset is the systematic part from the VDS difference between M3 and M4 and between M1 and M2, plus 3 sigma of the threshold spreads of M1 to M4 from the mismatch table. Each figure is taken with the reference nominal and moved 3 sigma low and high by mismatch, along the direction in which every part of the bias model's budget moves I5.
 
-Two more figures see the doublet that the zero of Rz and Cc can leave in the closed loop. The small step is the same network closed with inn on the output and stepped exactly, by exp(A h) in 0.1 ns steps over the step bench's 1 us window, and read as the step bench reads it, the time to 0.1%. The UGF at 3 sigma takes I5 3 sigma low and then Rz moved 3 sigma of ln(Rz gm6) either way from the replica's mismatch (`bias::rz_sigma`), and subtracts half the span of the UGF between those two. Half the span is taken rather than the fall alone because signoff judges the mean less 3 sigma over its samples, and the UGF climbs faster with Rz than it falls, which widens sigma. The zero's frequency over the UGF, 1 / (2 pi Cc (Rz - 1/gm6)) over the UGF, is reported at every corner and not held.
+Two more figures see the doublet that the zero of Rz and Cc can leave in the closed loop. The small step is the same network closed with inn on the output and stepped exactly, by exp(A h) in 0.1 ns steps over the step bench's 1 us window, and read as the step bench reads it, the time to 0.1%. The UGF at 3 sigma takes I5 3 sigma low and then Rz moved 3 sigma of ln(Rz gm6) either way from the replica's mismatch (`replica::rz_sigma`), and subtracts half the span of the UGF between those two. Half the span is taken rather than the fall alone because signoff judges the mean less 3 sigma over its samples, and the UGF climbs faster with Rz than it falls, which widens sigma. The zero's frequency over the UGF, 1 / (2 pi Cc (Rz - 1/gm6)) over the UGF, is reported at every corner and not held.
 
 The sizer also evaluates the 16 crossings that `make crossings` runs as corners of its own (`Specification::with_crossings`) and holds every aim there, on the as-simulated model alone. Their as-built figures carry RB's temperature coefficient at the temperature extremes, which signoff cannot simulate, and belong to the temperature study.
 
@@ -470,7 +470,7 @@ On the sizing committed on 2026-12-25, the run of `cargo test --release --test c
 
 Rz is M9 in triode close to its threshold, and its gate comes from M10 and M11, so every millivolt of mismatch between M10 and M6, or between M11 and M9, moves Rz by a few percent. Because the zero of Rz and Cc sits near the crossing, Rz moves the UGF as well, by about twice as much on the sizing of commit 78ebe76. The first sign-off runs of the two mismatch rows, on the sizing before (commit e5f1c5a, with M10, M11 and M12 of one finger each), gave a UGF at ss -40 C from 14.1 to 31.7 MHz over 40 samples, 6.8 MHz at 3 sigma below the mean against the row's 15 MHz. The phase margin moved the other way, from 68.6 to 91 deg. In a one-off reading of those runs' decks with M9's conductance printed, the sum over M9's fingers spread by 14.9% sigma at ss -40 C and by 12.0% at tt.
 
-The sizer predicts the sigma of ln(Rz gm6) from mismatch at each corner and model with the reference nominal (`bias::rz_sigma`). M6, M7, M9, M10, M11 and M12 are each moved by their own sigma from the mismatch table, and the second stage and the replica are solved again from M8's gate. M7 and M12 count because they move I7 against I12, which the replica needs in a fixed ratio. `tests/replica.rs` holds the prediction to 40 fixed-seed samples of the whole op-amp at tt and ss -40 C within 30%. In its run of 2026-12-26 (`cargo test --release --test replica -- --nocapture`) it gave 5.31% against 4.88% at tt and 6.62% against 6.35% at ss -40 C on the sizing of commit 78ebe76, and 9.42% against 9.51% and 11.76% against 12.20% on the sizing before that. The test passed on the committed sizing in the run of `cargo test --release` on 2026-12-26, whose figures were not copied here.
+The sizer predicts the sigma of ln(Rz gm6) from mismatch at each corner and model with the reference nominal (`replica::rz_sigma`). M6, M7, M9, M10, M11 and M12 are each moved by their own sigma from the mismatch table, and the second stage and the replica are solved again from M8's gate. M7 and M12 count because they move I7 against I12, which the replica needs in a fixed ratio. `tests/replica.rs` holds the prediction to 40 fixed-seed samples of the whole op-amp at tt and ss -40 C within 30%. In its run of 2026-12-26 (`cargo test --release --test replica -- --nocapture`) it gave 5.31% against 4.88% at tt and 6.62% against 6.35% at ss -40 C on the sizing of commit 78ebe76, and 9.42% against 9.51% and 11.76% against 12.20% on the sizing before that. The test passed on the committed sizing in the run of `cargo test --release` on 2026-12-26, whose figures were not copied here.
 
 These were the attempts to meet the UGF row at 3 sigma, each sized by `avenull size` on the locked specification and, where sized, run through the mismatch rows by `signoff run signoff/opamp.toml --only spec` on 2026-12-26. The family of specifications below was run on two of them.
 
