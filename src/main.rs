@@ -151,7 +151,7 @@ fn size(spec_path: &Path, out: &Path, tables_path: &Path, work: &Path, jobs: Opt
     let spec = Specification::load(spec_path)?;
     let tables = Tables::open(tables_path)?;
     let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map_or(1, |n| n.get()));
-    let sizing = search::size(&spec, &tables, jobs, work, &|line| eprintln!("{line}"), &|text| println!("{text}"))?;
+    let sizing = search::size(&spec, &tables, jobs, work, &|line| eprintln!("{line} ({:.0} s)", start.elapsed().as_secs_f64()), &|text| println!("{text}"))?;
 
     // the pfet Rz that the bias model refuses
     let corners = Corners::open(&sizing.spec, &tables, &sizing.design)?;

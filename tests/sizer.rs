@@ -13,7 +13,8 @@ use avenull::model::predict::{add_ugf_3_sigma, Prediction, Reference, PAIR_HEADR
 use avenull::model::reference::RbModel;
 use avenull::model::tables::Tables;
 use avenull::sizer::output::NOT_PREDICTED;
-use avenull::sizer::first_cut::first_cut;
+use avenull::sizer::first_cut::{self, Hand, INVERSIONS};
+use avenull::sizer::lengths;
 use avenull::sizer::merit::{worsts, Aims, Worst};
 use avenull::spec::{Row, Specification};
 use common::{figure, pending_lists, root, run_ngspice, work_folder};
@@ -356,7 +357,15 @@ fn first_cut_against_a_hand_calculation() {
     let design = Design::load(&design_folder().join("opamp.toml")).unwrap();
     let corners = Corners::open(&spec, &tables, &design).unwrap();
     let aims = Aims::new(&spec).unwrap();
-    let (_, working, least) = first_cut(&spec, &aims, &corners, 4, &mut Vec::new()).unwrap();
+    let prepared = first_cut::prepare(&spec, &aims, &corners, 4, &mut Vec::new()).unwrap();
+    let hand = Hand::new(&prepared.base, &aims, &corners, INVERSIONS[0]).unwrap();
+
+    // the committed lengths, cut by hand
+    let mut choice = prepared.base.clone();
+    (choice.pair_l, choice.mirror_l, choice.m6_l) = (avenull::pdk::um(design.pair.mos.length), avenull::pdk::um(design.mirror.mos.length), design.m6.length_um());
+    first_cut::cut(&mut choice, &corners, &prepared.track, &hand, (1.0, 1.0), 4.0).unwrap();
+    let mut working = prepared.working.clone();
+    first_cut::finish(&mut choice, &mut working, &corners, &prepared.track, &hand, (1.0, 1.0), 4).unwrap();
     println!("{}", working.table());
 
     // Cc = 0.4 CL, and gm1 = 2 pi UGF Cc at 1.05 times the 15 MHz row
@@ -371,14 +380,43 @@ fn first_cut_against_a_hand_calculation() {
     let index = spec.corners.iter().position(|c| c.name == working.slowest).unwrap();
     let table = corners.list[index].gmid(design.pair.mos.kind).unwrap();
     let density = working.pair_density * working.slowest_ratio;
-    let gm_id = table.lookup_id_w(density, 2.0, 0.5, 0.7).unwrap().gm_id;
+    let gm_id = table.lookup_id_w(density, choice.pair_l, 0.5, 0.7).unwrap().gm_id;
     let i1 = gm1 / gm_id;
     let first = working.i5 * working.slowest_ratio / 2.0;
     println!("I1 at {}: {:.3} uA against {:.3} by hand (gm/ID {gm_id:.2} /V)", working.slowest, first * 1e6, i1 * 1e6);
     assert!((first / i1 - 1.0).abs() < 0.05, "I1 {first:e} against {i1:e}");
 
     // the least supply is below the locked row, which is sized
-    assert!(least.supply < 400e-6, "{}", least.describe(&aims));
+    assert!(prepared.least.supply < 400e-6, "{}", prepared.least.describe(&aims));
+}
+
+/// The DC gain from the four devices' intrinsic gains at their operating
+/// points against the whole model's gain, at tt on the committed sizing.
+#[test]
+fn dc_gain_from_the_intrinsic_gains() {
+    let (design, p) = at_tt();
+    let spec = locked();
+    let tables = Tables::open(&tables_folder()).unwrap();
+    let corners = Corners::open(&spec, &tables, &design).unwrap();
+    let ct = &corners.list[corners.nominal_index()];
+    let corner = &ct.corner;
+    let b = &p.bias;
+
+    // each device at its own bias, the pair's n-well on vdd
+    let vsb = corner.vdd - (corner.vcm + b.vsg_pair);
+    let table = |kind| ct.gmid(kind).unwrap();
+    let m2 = table(design.pair.mos.kind).lookup_vgs(b.vsg_pair, avenull::pdk::um(design.pair.mos.length), p.vsd2, vsb).unwrap();
+    let m4 = table(design.mirror.mos.kind).lookup_vgs(p.vgs3, avenull::pdk::um(design.mirror.mos.length), b.vgs6, 0.0).unwrap();
+    let m6 = table(design.m6.kind()).lookup_vgs(b.vgs6, design.m6.length_um(), corner.vcm, 0.0).unwrap();
+    let m7 = table(design.m7.kind()).lookup_vgs(b.vsg8, design.m7.length_um(), corner.vdd - corner.vcm, 0.0).unwrap();
+
+    // A1 = gm2 / (gds2 + gds4) and A2 = gm6 / (gds6 + gds7); each pair of devices carries one current
+    let first = m2.gm_id / (m2.gds_id + m4.gds_id);
+    let second = m6.gm_id / (m6.gds_id + m7.gds_id);
+    let by_hand = 20.0 * (first * second).log10();
+    println!("A1 {first:.1}, A2 {second:.1}: {by_hand:.2} dB by hand, {:.2} dB in the model", p.gain_db());
+    assert!((by_hand - p.gain_db()).abs() < 0.5, "{by_hand:.2} against {:.2} dB", p.gain_db());
+    assert!((lengths::intrinsic_gain_db(&m2, &m4, &m6, &m7) - by_hand).abs() < 1e-9);
 }
 
 #[test]

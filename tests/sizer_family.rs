@@ -9,6 +9,7 @@ use std::process::Command;
 use std::time::Instant;
 
 use avenull::sizer::check::{self, Simulated};
+use avenull::sizer::merit::settle_aim_s;
 use avenull::spec::Specification;
 use common::{pending_lists, pool, root, work_folder};
 
@@ -78,11 +79,13 @@ impl Outcome {
 /// One line of the printed table.
 struct Line {
     member: &'static str,
+    seconds: f64,
     outcome: String,
     supply: String,
     least_pm: String,
     least_ugf: String,
     pm_apart: String,
+    step: String,
 }
 
 fn dash() -> String {
@@ -102,8 +105,8 @@ fn refusal(stderr: &str) -> Option<(String, String)> {
     figure.then(|| (row, message.to_string()))
 }
 
-/// Runs the binary on `spec` into `out`, which must be empty.
-fn size(name: &str, spec: &Path, out: &Path, jobs: usize) -> Outcome {
+/// Runs the binary on `spec` into `out`, which must be empty, with its wall time (s).
+fn size(name: &str, spec: &Path, out: &Path, jobs: usize) -> (Outcome, f64) {
     let start = Instant::now();
     let output = Command::new(env!("CARGO_BIN_EXE_avenull"))
         .arg("size")
@@ -119,21 +122,23 @@ fn size(name: &str, spec: &Path, out: &Path, jobs: usize) -> Outcome {
         .output()
         .unwrap();
     let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
-    println!("{name}: exit {:?} after {:.1} s", output.status.code(), start.elapsed().as_secs_f64());
+    let seconds = start.elapsed().as_secs_f64();
+    println!("{name}: exit {:?} after {seconds:.1} s", output.status.code());
 
     let written: Vec<String> = std::fs::read_dir(out).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
     if output.status.success() {
         for file in ["opamp.toml", "predictions.csv", "check.csv"] {
             assert!(written.iter().any(|w| w == file), "{name}: sized without writing {file} ({written:?})");
         }
-        return Outcome::Sized;
+        return (Outcome::Sized, seconds);
     }
     assert!(output.status.code().is_some_and(|code| code != 0), "{name}: ended by a signal\n{stderr}");
     assert!(!written.iter().any(|w| w == "opamp.toml"), "{name}: exit {:?} and still wrote opamp.toml", output.status.code());
-    match refusal(&stderr) {
+    let outcome = match refusal(&stderr) {
         Some((row, message)) => Outcome::Refused { row, message },
         None => Outcome::Failed { message: stderr.lines().find(|l| l.starts_with("avenull:")).unwrap_or(stderr.trim()).to_string() },
-    }
+    };
+    (outcome, seconds)
 }
 
 /// The simulated_nominal column of predictions.csv by row and corner.
@@ -217,6 +222,18 @@ fn hold(name: &str, spec: &Specification, out: &Path, line: &mut Line) -> Vec<St
         }
     }
 
+    // the small step at tt on the member's own netlists
+    let aim_ns = settle_aim_s(spec.row("ugf").unwrap().min.unwrap()) * 1e9;
+    match step_at_tt(name, spec, out) {
+        Ok(ns) => {
+            line.step = format!("{ns:.1} ns");
+            if ns > aim_ns {
+                misses.push(format!("small step {ns:.1} ns at tt against the aim of {aim_ns:.0} ns"));
+            }
+        }
+        Err(error) => misses.push(format!("the step bench at tt gave no figure: {error}")),
+    }
+
     let supply = list.iter().max_by(|a, b| a.supply.total_cmp(&b.supply)).unwrap();
     let (pm, pm_corner) = least(&list, |s| s.pm_deg);
     let (ugf, ugf_corner) = least(&list, |s| s.ugf_hz / 1e6);
@@ -225,6 +242,38 @@ fn hold(name: &str, spec: &Specification, out: &Path, line: &mut Line) -> Vec<St
     line.least_ugf = format!("{ugf:.2} MHz ({ugf_corner})");
     line.pm_apart = format!("{:+.1} deg ({})", pm_apart.0, pm_apart.1);
     misses
+}
+
+/// settle_small_ns of bench/step.sp at tt on the netlists that `avenull
+/// build` writes from the member's design.
+fn step_at_tt(name: &str, spec: &Specification, out: &Path) -> Result<f64, String> {
+    let build = out.join("build");
+    let status = Command::new(env!("CARGO_BIN_EXE_avenull"))
+        .arg("build")
+        .arg("--design")
+        .arg(out.join("opamp.toml"))
+        .arg("--out")
+        .arg(&build)
+        .output()
+        .map_err(|error| error.to_string())?;
+    if !status.status.success() {
+        return Err(format!("avenull build: {}", String::from_utf8_lossy(&status.stderr).trim()));
+    }
+    let corner = spec.corner("tt").map_err(|error| error.to_string())?;
+    let head = avenull::ngspice::corner_lines(corner, false).map_err(|error| error.to_string())?;
+    let work = work_folder(&format!("family_{name}_step"));
+    let text = std::fs::read_to_string(root().join("bench/step.sp")).map_err(|error| error.to_string())?;
+    let (title, rest) = text.split_once('\n').ok_or("bench/step.sp holds no more than a title")?;
+    let mut deck = format!("{title}\n{head}");
+    for cell in ["opamp_bias", "opamp_pair", "opamp_mirror", "opamp_output", "opamp"] {
+        let file = format!("{cell}.spice");
+        std::fs::copy(build.join("netlist").join(&file), work.join(&file)).map_err(|error| format!("{file}: {error}"))?;
+        deck.push_str(&format!(".include {file}\n"));
+    }
+    deck.push_str(rest);
+    std::fs::write(work.join("step.sp"), deck).map_err(|error| error.to_string())?;
+    let figures = avenull::ngspice::run(&work, "step.sp").map_err(|error| error.to_string())?;
+    figures.get("settle_small_ns").copied().ok_or_else(|| "no settle_small_ns".to_string())
 }
 
 fn spec_path(name: &str) -> PathBuf {
@@ -245,9 +294,9 @@ fn every_member_of_the_family() {
 
     let mut lines = Vec::new();
     let mut problems = Vec::new();
-    for (((name, expected), outcome), out) in FAMILY.into_iter().zip(outcomes).zip(folders) {
+    for (((name, expected), (outcome, seconds)), out) in FAMILY.into_iter().zip(outcomes).zip(folders) {
         let spec = Specification::load(&spec_path(name)).unwrap();
-        let mut line = Line { member: name, outcome: outcome.describe(), supply: dash(), least_pm: dash(), least_ugf: dash(), pm_apart: dash() };
+        let mut line = Line { member: name, seconds, outcome: outcome.describe(), supply: dash(), least_pm: dash(), least_ugf: dash(), pm_apart: dash(), step: dash() };
 
         let mut misses = Vec::new();
         match (&outcome, expected) {
@@ -276,10 +325,10 @@ fn every_member_of_the_family() {
         lines.push(line);
     }
 
-    println!("\n| Member | Outcome | Supply at the worst corner (ngspice) | Least PM (ngspice) | Least UGF (ngspice) | Largest PM model - ngspice |");
-    println!("|---|---|---|---|---|---|");
+    println!("\n| Member | Time | Outcome | Supply at the worst corner (ngspice) | Least PM (ngspice) | Least UGF (ngspice) | Largest PM model - ngspice | Small step at tt |");
+    println!("|---|---|---|---|---|---|---|---|");
     for l in &lines {
-        println!("| {} | {} | {} | {} | {} | {} |", l.member, l.outcome, l.supply, l.least_pm, l.least_ugf, l.pm_apart);
+        println!("| {} | {:.0} s | {} | {} | {} | {} | {} | {} |", l.member, l.seconds, l.outcome, l.supply, l.least_pm, l.least_ugf, l.pm_apart, l.step);
     }
     println!("\nstage family: {:.0} s", start.elapsed().as_secs_f64());
     assert!(problems.is_empty(), "{}", problems.join("\n"));

@@ -7,9 +7,10 @@ use std::f64::consts::PI;
 use std::fmt::Write as _;
 
 use super::choice::{um, Choice, Core};
-use super::merit::{Aims, NOISE_AIM, TRIP_ALLOWANCE, UGF_AIM};
+use super::merit::{Aims, TRIP_ALLOWANCE, UGF_AIM};
 use super::moves::{up_to, PLATE_SIDE_MAX};
 use crate::circuit::pair::Well;
+use crate::design::Design;
 use crate::equations::amplifier::SETTLING_BAND;
 use crate::equations::miller::settling_pole_ratio;
 use crate::error::{Error, Result};
@@ -50,18 +51,12 @@ const IREF_PROVISIONAL: f64 = 4.5e-6;
 /// Rz gm6 that the first cut's M9 is sized for; the search sets it from the loop.
 pub const RZ_GM6_START: f64 = 5.4;
 
-/// The first cut's Cc puts the slowest UGF this far above the search's aim,
-/// in at most CC_FIT_STEPS passes.
-const UGF_FIRST: f64 = 1.15;
-const CC_FIT_STEPS: usize = 3;
-
-/// Passes of the noise scaling, MS2 doublings and RB fitting steps.
-const NOISE_STEPS: usize = 3;
-const MS2_STEPS: usize = 6;
+/// MS2 doublings and RB fitting steps.
+pub const MS2_STEPS: usize = 6;
 const RB_STEPS: usize = 20;
 
 /// The first cut's arithmetic, one line a quantity, as `avenull size` prints it.
-#[derive(Default)]
+#[derive(Clone, Default)]
 pub struct Working {
     lines: Vec<(String, String, String)>,
     /// Cc (F), gm1 (S), I5 at tt (A) and the pair's current density there (A/um)
@@ -75,7 +70,7 @@ pub struct Working {
 }
 
 impl Working {
-    fn add(&mut self, quantity: &str, value: String, from: String) {
+    pub fn add(&mut self, quantity: &str, value: String, from: String) {
         self.lines.push((quantity.into(), value, from));
     }
 
@@ -92,20 +87,24 @@ impl Working {
 /// corner's I5 and I7 against tt (as built, nominal), with the reference 3
 /// sigma low (the slow side, least over both RB models) and 3 sigma high
 /// (the supply side, greatest), and the bias circuit's own current there.
-struct Tracking {
-    corner: String,
-    i5_low: f64,
-    i7_low: f64,
-    i5_high: f64,
-    i7_high: f64,
-    overhead_high: f64,
+pub struct Tracking {
+    pub corner: String,
+    pub i5_low: f64,
+    pub i7_low: f64,
+    pub i5_high: f64,
+    pub i7_high: f64,
+    pub overhead_high: f64,
     /// The pair's VSD and VSB, and M6's VDS, at the slow side
-    vsd_pair: f64,
-    vsb_pair: f64,
-    vds6: f64,
+    pub vsd_pair: f64,
+    pub vsb_pair: f64,
+    pub vds6: f64,
+    /// M8's current density on both sides, which M7 copies (A/um)
+    pub m7_density_low: f64,
+    pub m7_density_high: f64,
 }
 
-fn tracking(corners: &Corners, predictions: &[Prediction]) -> Result<Vec<Tracking>> {
+fn tracking(corners: &Corners, predictions: &[Prediction], m8: u32) -> Result<Vec<Tracking>> {
+    let m8_width = m8 as f64 * FINGER_W_UM;
     let tt = &corners.nominal().corner.name;
     let nominal = predictions
         .iter()
@@ -133,6 +132,8 @@ fn tracking(corners: &Corners, predictions: &[Prediction]) -> Result<Vec<Trackin
                 vsd_pair: slow.vsd2,
                 vsb_pair: corner.vdd - corner.vcm - slow.bias.vsg_pair,
                 vds6: corner.vcm,
+                m7_density_low: slow.bias.i8 / m8_width,
+                m7_density_high: fast.bias.i8 / m8_width,
             })
         })
         .collect()
@@ -270,8 +271,20 @@ pub fn refuse_below_least(aims: &Aims, least: &LeastSupply) -> Result<()> {
     Ok(())
 }
 
-/// The first cut, with its arithmetic.
-pub fn first_cut(spec: &Specification, aims: &Aims, corners: &Corners, jobs: usize, log: &mut Vec<String>) -> Result<(Choice, Working, LeastSupply)> {
+/// The provisional sizing with its tracking, the least supply and the first
+/// lines of the cut's table.
+pub struct Prepared {
+    pub working: Working,
+    pub least: LeastSupply,
+    pub track: Vec<Tracking>,
+    /// The provisional sizing with Cc and RB fitted, whose lengths the
+    /// reference cut keeps
+    pub base: Choice,
+}
+
+/// The provisional sizing, its currents at every corner and the least
+/// supply that the rows allow, refusing a supply row below it.
+pub fn prepare(spec: &Specification, aims: &Aims, corners: &Corners, jobs: usize, log: &mut Vec<String>) -> Result<Prepared> {
     let mut working = Working::default();
     let mut choice = provisional(spec);
     let cload = largest_load(spec);
@@ -285,7 +298,7 @@ pub fn first_cut(spec: &Specification, aims: &Aims, corners: &Corners, jobs: usi
     derive(&mut choice, corners, RZ_GM6_START)?;
     let predictions = evaluate_holding(&mut choice, corners, jobs)?;
     let (design, _) = choice.design()?;
-    let track = tracking(corners, &predictions)?;
+    let track = tracking(corners, &predictions, choice.m8)?;
 
     // the least supply, with the pair and M6 at the highest gm/ID that the tables take
     let mut limits = Vec::new();
@@ -310,131 +323,114 @@ pub fn first_cut(spec: &Specification, aims: &Aims, corners: &Corners, jobs: usi
         .ok_or_else(|| Error::Query("the specification has no corner".into()))?;
     working.add("least supply", format!("{:.1} uA at {}", least.supply * 1e6, least.corner), least.describe(aims));
     refuse_below_least(aims, &least)?;
-
-    // The pair and M6 go to higher gm/ID, less current for more width, while
-    // the cut's supply is over FIRST_SUPPLY of the row.
-    // A level whose devices leave the tables ends the climb at the level before.
-    let base = choice.clone();
-    let mut previous: Option<Choice> = None;
-    for (level, &(pair_fraction, m6_fraction)) in INVERSIONS.iter().enumerate() {
-        let mut choice = base.clone();
-        if let Err(error) = cut_at(&mut choice, &mut working, aims, corners, &track, (pair_fraction, m6_fraction), jobs, log) {
-            match previous {
-                Some(before) if !matches!(error, Error::Refused(_)) => {
-                    working.add("higher gm/ID", format!("{pair_fraction} and {m6_fraction} of the top"), format!("left the tables ({error}), so the cut before stands"));
-                    return Ok((before, working, least));
-                }
-                _ => return Err(error),
-            }
-        }
-        let predictions = evaluate_holding(&mut choice, corners, jobs)?;
-        let worst = worst_of(&predictions, false, |p| p.bias.supply).ok_or_else(|| Error::Query("no corner to read the supply at".into()))?;
-        let share = worst.bias.supply / (aims.supply_max() * 1e-6);
-        let at = format!("{:.1} uA at {} ({}, {})", worst.bias.supply * 1e6, worst.corner, worst.model.name(), worst.reference.name());
-        if share <= FIRST_SUPPLY || level + 1 == INVERSIONS.len() {
-            working.add("supply of the cut", at, format!("{:.0}% of the row", 100.0 * share));
-            return Ok((choice, working, least));
-        }
-        working.add("supply of the cut", at, format!("{:.0}% of the row, over {:.0}%, so the pair and M6 go to higher gm/ID", 100.0 * share, 100.0 * FIRST_SUPPLY));
-        previous = Some(choice);
-    }
-    unreachable!("the last level returns")
+    Ok(Prepared { working, least, track, base: choice })
 }
 
-/// The cut with the pair and M6 at `fractions` of the top of their gm/ID branch.
-#[allow(clippy::too_many_arguments)]
-fn cut_at(
-    choice: &mut Choice,
-    working: &mut Working,
-    aims: &Aims,
-    corners: &Corners,
-    track: &[Tracking],
-    (pair_fraction, m6_fraction): (f64, f64),
-    jobs: usize,
-    log: &mut Vec<String>,
-) -> Result<()> {
-    let cload = corners.list.iter().map(|c| c.corner.cload).fold(0.0, f64::max);
-    let cc = CC_PER_CL * cload;
-    let (design, _) = choice.design()?;
+/// The hand procedure's quantities that do not depend on the lengths: Cc,
+/// gm1 from the UGF, and the pair and M6 at fractions of their branch tops.
+#[derive(Clone)]
+pub struct Hand {
+    pub design: Design,
+    pub cload: f64,
+    pub cc: f64,
+    pub gm1: f64,
+    pub fractions: (f64, f64),
+    /// M8's length, which M7 and the other copies keep (um)
+    pub m7_l: f64,
+}
 
-    // gm1 from the UGF at the slowest corner, and I5 from the pair's gm/ID
-    let ugf = UGF_AIM * aims.ugf_min() * 1e6;
-    let gm1 = 2.0 * PI * ugf * cc;
-    working.add("gm1", format!("{:.1} uS", gm1 * 1e6), format!("2 pi UGF Cc, UGF {:.2} MHz ({UGF_AIM} times the row)", ugf / 1e6));
+impl Hand {
+    pub fn new(base: &Choice, aims: &Aims, corners: &Corners, fractions: (f64, f64)) -> Result<Hand> {
+        let (design, _) = base.design()?;
+        let cload = corners.list.iter().map(|c| c.corner.cload).fold(0.0, f64::max);
+        let cc = CC_PER_CL * cload;
+        let gm1 = 2.0 * PI * UGF_AIM * aims.ugf_min() * 1e6 * cc;
+        Ok(Hand { design, cload, cc, gm1, fractions, m7_l: base.m8_l })
+    }
+}
+
+/// The current densities of one combination of lengths at the nominal
+/// corner: the pair and M6 at the hand's fractions of their branch tops,
+/// and the mirror at VGS6.
+#[derive(Clone, Copy, Debug)]
+pub struct Densities {
+    pub pair: f64,
+    pub m6: f64,
+    pub mirror: f64,
+    pub pair_gm_id: f64,
+    pub m6_gm_id: f64,
+}
+
+pub fn densities(corners: &Corners, track: &[Tracking], hand: &Hand, (pair_l, mirror_l, m6_l): (f64, f64, f64)) -> Result<Densities> {
     let nominal = corners.nominal_index();
     let t0 = &track[nominal];
-    let pair_point = at_fraction(corners, nominal, design.pair.mos.kind, choice.pair_l, t0.vsd_pair, t0.vsb_pair, pair_fraction)?;
-    let density = pair_point.id_w;
-    let mut i5 = 0.0f64;
-    let mut slowest = String::new();
+    let pair = at_fraction(corners, nominal, hand.design.pair.mos.kind, pair_l, t0.vsd_pair, t0.vsb_pair, hand.fractions.0)?;
+    let m6 = at_fraction(corners, nominal, hand.design.m6.kind(), m6_l, t0.vds6, 0.0, hand.fractions.1)?;
+    let mirror = corners.list[nominal].gmid(hand.design.mirror.mos.kind)?.lookup_vgs(m6.vgs, mirror_l, m6.vgs, 0.0)?;
+    Ok(Densities { pair: pair.id_w, m6: m6.id_w, mirror: mirror.id_w, pair_gm_id: pair.gm_id, m6_gm_id: m6.gm_id })
+}
+
+/// I5 and I7 at tt by the hand procedure for the lengths of `choice`: I5
+/// from gm1 at the slowest corner with the reference 3 sigma low, and I7
+/// for an output pole OUTPUT_POLE times gm1 / (2 pi Cc) at every corner.
+/// Also the corner that sets I5, and its I5 against tt.
+pub fn currents(choice: &Choice, corners: &Corners, track: &[Tracking], hand: &Hand, density: &Densities) -> Result<(f64, f64, String, f64)> {
+    let (mut i5, mut i7, mut slowest, mut ratio) = (0.0f64, 0.0f64, String::new(), 1.0);
     for (index, t) in track.iter().enumerate() {
-        let table = corners.list[index].gmid(design.pair.mos.kind)?;
-        let gm_id = table.lookup_id_w(density * t.i5_low, choice.pair_l, t.vsd_pair, t.vsb_pair)?.gm_id;
-        let need = 2.0 * gm1 / (gm_id * t.i5_low);
+        let pair = corners.list[index].gmid(hand.design.pair.mos.kind)?;
+        let gm_id = pair.lookup_id_w(density.pair * t.i5_low, choice.pair_l, t.vsd_pair, t.vsb_pair)?.gm_id;
+        let need = 2.0 * hand.gm1 / (gm_id * t.i5_low);
         if need > i5 {
-            (i5, slowest) = (need, t.corner.clone());
-            working.slowest_ratio = t.i5_low;
+            (i5, slowest, ratio) = (need, t.corner.clone(), t.i5_low);
         }
     }
-    (working.cc, working.gm1, working.i5, working.pair_density) = (cc, gm1, i5, density);
-    working.slowest = slowest.clone();
+    for (index, t) in track.iter().enumerate() {
+        let pair = corners.list[index].gmid(hand.design.pair.mos.kind)?;
+        let gm1_here = pair.lookup_id_w(density.pair * t.i5_low, choice.pair_l, t.vsd_pair, t.vsb_pair)?.gm_id * i5 * t.i5_low / 2.0;
+        let m6 = corners.list[index].gmid(hand.design.m6.kind())?;
+        let gm_id6 = m6.lookup_id_w(density.m6 * t.i7_low, choice.m6_l, t.vds6, 0.0)?.gm_id;
+        i7 = i7.max(OUTPUT_POLE * hand.cload / hand.cc * gm1_here / (gm_id6 * t.i7_low));
+    }
+    Ok((i5, i7, slowest, ratio))
+}
+
+/// The hand cut of `choice` at its lengths, with I5 and I7 scaled by
+/// `scales` and M9 for Rz gm6 `rz_gm6` at tt.
+pub fn cut(choice: &mut Choice, corners: &Corners, track: &[Tracking], hand: &Hand, scales: (f64, f64), rz_gm6: f64) -> Result<()> {
+    let density = densities(corners, track, hand, (choice.pair_l, choice.mirror_l, choice.m6_l))?;
+    let (i5, i7, _, _) = currents(choice, corners, track, hand, &density)?;
+    place(choice, corners, i5 * scales.0, i7 * scales.1, density.pair, density.m6, rz_gm6, &mut Vec::new())
+}
+
+/// The first cut's lines for the start that the lengths' screen chose, and
+/// MS2 fitted to it.
+#[allow(clippy::too_many_arguments)]
+pub fn finish(choice: &mut Choice, working: &mut Working, corners: &Corners, track: &[Tracking], hand: &Hand, scales: (f64, f64), jobs: usize) -> Result<()> {
+    let density = densities(corners, track, hand, (choice.pair_l, choice.mirror_l, choice.m6_l))?;
+    let (i5, i7, slowest, ratio) = currents(choice, corners, track, hand, &density)?;
+    (working.cc, working.gm1, working.i5, working.pair_density) = (hand.cc, hand.gm1, i5, density.pair);
+    (working.slowest, working.slowest_ratio) = (slowest.clone(), ratio);
+    let (pair_fraction, m6_fraction) = hand.fractions;
+    working.add("gm1", format!("{:.1} uS", hand.gm1 * 1e6), format!("2 pi UGF Cc, UGF {UGF_AIM} times the row, Cc {:.3} pF", hand.cc * 1e12));
     working.add(
         "pair gm/ID at tt",
-        format!("{:.1} /V at {:.3} uA/um", pair_point.gm_id, density * 1e6),
+        format!("{:.1} /V at {:.3} uA/um", density.pair_gm_id, density.pair * 1e6),
         format!("{pair_fraction:.2} of the top of its branch at L {} um", um(choice.pair_l)),
     );
     working.add("I5 at tt", format!("{:.2} uA", i5 * 1e6), format!("2 gm1 / (gm/ID) at {slowest}, the slowest corner with the reference 3 sigma low"));
-
-    // gm6 from the output pole, I7 from M6's gm/ID
-    let m6_point = at_fraction(corners, nominal, design.m6.kind(), choice.m6_l, t0.vds6, 0.0, m6_fraction)?;
-    let mut i7 = 0.0f64;
-    for (index, t) in track.iter().enumerate() {
-        let pair = corners.list[index].gmid(design.pair.mos.kind)?;
-        let gm1_here = pair.lookup_id_w(density * t.i5_low, choice.pair_l, t.vsd_pair, t.vsb_pair)?.gm_id * i5 * t.i5_low / 2.0;
-        let m6 = corners.list[index].gmid(design.m6.kind())?;
-        let gm_id6 = m6.lookup_id_w(m6_point.id_w * t.i7_low, choice.m6_l, t.vds6, 0.0)?.gm_id;
-        i7 = i7.max(OUTPUT_POLE * cload / cc * gm1_here / (gm_id6 * t.i7_low));
-    }
-    let gm6 = OUTPUT_POLE * cload / cc * gm1;
+    let gm6 = OUTPUT_POLE * hand.cload / hand.cc * hand.gm1;
     working.add("gm6", format!("{:.1} uS", gm6 * 1e6), format!("output pole gm6 / (2 pi CL) at {OUTPUT_POLE} times gm1 / (2 pi Cc)"));
     working.add(
         "I7 at tt",
         format!("{:.2} uA", i7 * 1e6),
-        format!("gm6 / (gm/ID) with M6 at {:.1} /V ({m6_fraction:.2} of its top at L {} um) at every corner's slow side", m6_point.gm_id, um(choice.m6_l)),
+        format!("gm6 / (gm/ID) with M6 at {:.1} /V ({m6_fraction:.2} of its top at L {} um) at every corner's slow side", density.m6_gm_id, um(choice.m6_l)),
     );
-
-    // noise: thermal and flicker both fall as the square root of the pair's current at a fixed density
-    let aim = NOISE_AIM * aims.noise_100k.max.unwrap_or_default() * 1e-9;
-    let supply_side = track.iter().map(|t| t.i5_high).fold(0.0, f64::max);
-    let mut scale = 1.0;
-    for pass in 0..=NOISE_STEPS {
-        place(choice, corners, i5 * scale, i7, density, m6_point.id_w, log)?;
-        let predictions = evaluate_holding(choice, corners, jobs)?;
-        let worst = worst_of(&predictions, false, |p| p.en_100k).ok_or_else(|| Error::Query("no corner to read the noise at".into()))?;
-        let noise = worst.en_100k;
-        if noise <= aim {
-            break;
-        }
-        let next = scale * 1.05 * (noise / aim).powi(2);
-        let tail = i5 * next * supply_side;
-        if pass == NOISE_STEPS || tail > aims.supply_max() * 1e-6 {
-            return Err(Error::Refused(format!(
-                "row noise_100k at corner {} ({}, {}): {:.2} nV/rtHz against an aim of {:.2} with I5 {:.1} uA at tt; \
-                 thermal and flicker noise fall as the square root of the pair's current at its density, so the aim asks for I5 {:.1} uA at tt, \
-                 {:.1} uA at the supply's worst corner, against the supply row of {} uA",
-                worst.corner,
-                worst.model.name(),
-                worst.reference.name(),
-                noise * 1e9,
-                aim * 1e9,
-                i5 * scale * 1e6,
-                i5 * next * 1e6,
-                tail * 1e6,
-                aims.supply_max()
-            )));
-        }
-        scale = next;
-        working.add("noise_100k", format!("{:.2} nV/rtHz", noise * 1e9), format!("over its aim of {:.2}, so I5 and the pair up {scale:.2} times", aim * 1e9));
+    if scales != (1.0, 1.0) {
+        working.add(
+            "I5 and I7 at tt",
+            format!("{:.2} and {:.2} uA", i5 * scales.0 * 1e6, i7 * scales.1 * 1e6),
+            format!("{:.2} and {:.2} times the hand figures, where the model found noise, UGF, phase margin or the small step short", scales.0, scales.1),
+        );
     }
     working.add("pair", format!("{} x {}/{}", choice.pair_fingers, um(FINGER_W_UM), um(choice.pair_l)), "I5 / 2 at the pair's density, a multiple of 4".into());
     working.add("M6", format!("{} x {}/{}", choice.m6, um(FINGER_W_UM), um(choice.m6_l)), "I7 at M6's density".into());
@@ -457,38 +453,12 @@ fn cut_at(
     // MS2 for the start-up's release
     let release = fit_ms2(choice, corners, jobs)?;
     working.add("MS2", format!("{} x {}/{}", choice.ms2, um(FINGER_W_UM), um(super::choice::MS2_L)), release);
-
-    // the model's UGF, which Rz's zero lifts above the hand figure: I5 up
-    // where it falls short, Cc up where it is over
-    let target = UGF_FIRST * UGF_AIM * aims.ugf_min() * 1e6;
-    for _ in 0..CC_FIT_STEPS {
-        let predictions = evaluate_holding(choice, corners, jobs)?;
-        let slowest = worst_of(&predictions, true, |p| p.figures.ugf_hz).ok_or_else(|| Error::Query("no corner to read the UGF at".into()))?;
-        let ratio = slowest.figures.ugf_hz / target;
-        let at = format!("{:.2} MHz at {} ({}, {})", slowest.figures.ugf_hz / 1e6, slowest.corner, slowest.model.name(), slowest.reference.name());
-        if ratio < 1.0 {
-            scale /= ratio;
-            place(choice, corners, i5 * scale, i7, density, m6_point.id_w, log)?;
-            fit_ms2(choice, corners, jobs)?;
-            working.add("UGF in the model", at, format!("under {:.2} MHz, so I5 and the pair up to {scale:.2} times the hand figure", target / 1e6));
-        } else if ratio > 1.05 {
-            let plate = corners.nominal().capacitor.capacitance(choice.cc_side, choice.cc_side)?;
-            let cc = choice.cc_plates as f64 * plate * ratio;
-            choice.cc_plates = plates_for(cc);
-            fit_cc(choice, corners, cc)?;
-            derive(choice, corners, RZ_GM6_START)?;
-            working.add("UGF in the model", at, format!("over {:.2} MHz, so Cc up {ratio:.2} times to {} plates of {} um", target / 1e6, choice.cc_plates, um(choice.cc_side)));
-        } else {
-            working.add("UGF in the model", at, format!("within 5% over {:.2} MHz", target / 1e6));
-            break;
-        }
-    }
-    working.add("I5 and I7 at tt", format!("{:.2} and {:.2} uA", i5 * scale * 1e6, i7 * 1e6), "the currents that the search starts from".into());
     Ok(())
 }
 
 /// Counts for I5, I7 and the reference from the currents at tt.
-fn place(choice: &mut Choice, corners: &Corners, i5: f64, i7: f64, pair_density: f64, m6_density: f64, log: &mut Vec<String>) -> Result<()> {
+#[allow(clippy::too_many_arguments)]
+fn place(choice: &mut Choice, corners: &Corners, i5: f64, i7: f64, pair_density: f64, m6_density: f64, rz_gm6: f64, log: &mut Vec<String>) -> Result<()> {
     choice.pair_fingers = up_to(i5 / 2.0 / (pair_density * FINGER_W_UM), 4);
     choice.m6 = up_to(i7 / (m6_density * FINGER_W_UM), 1);
     let iref = (i5 / TAIL_RATIO).clamp(IREF_RANGE.0, IREF_RANGE.1);
@@ -502,7 +472,7 @@ fn place(choice: &mut Choice, corners: &Corners, i5: f64, i7: f64, pair_density:
     choice.m5 = up_to(i5 / per_finger, 1);
     choice.m7 = up_to(i7 / per_finger, 1);
     choice.m12 = choice.m8;
-    derive(choice, corners, RZ_GM6_START)
+    derive(choice, corners, rz_gm6)
 }
 
 /// MS2 doubled until nb holds the release margin at every corner with the
@@ -522,7 +492,7 @@ fn evaluate_holding(choice: &mut Choice, corners: &Corners, jobs: usize) -> Resu
     Err(Error::Refused(format!("row startup: MS2 of {} fingers still cannot hold the start-up's leg off against MS1", choice.ms2)))
 }
 
-fn fit_ms2(choice: &mut Choice, corners: &Corners, jobs: usize) -> Result<String> {
+pub(crate) fn fit_ms2(choice: &mut Choice, corners: &Corners, jobs: usize) -> Result<String> {
     for _ in 0..MS2_STEPS {
         let predictions = evaluate_holding(choice, corners, jobs)?;
         let least = worst_of(&predictions, true, |p| p.bias.release_margin()).ok_or_else(|| Error::Query("no corner to hold the release at".into()))?;
@@ -628,6 +598,8 @@ mod tests {
             vsd_pair: 0.4,
             vsb_pair: 0.5,
             vds6: 0.6,
+            m7_density_low: 1e-7,
+            m7_density_high: 1e-7,
         }
     }
 

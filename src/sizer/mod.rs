@@ -3,8 +3,10 @@
 pub mod check;
 pub mod choice;
 pub mod first_cut;
+pub mod lengths;
 pub mod merit;
 pub mod moves;
 pub mod output;
 pub mod search;
+pub mod state;
 pub mod table;

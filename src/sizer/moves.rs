@@ -108,6 +108,18 @@ impl Move {
         Move::StartupNarrower,
     ];
 
+    /// The moves of the search. The pair's, the mirror's and M6's lengths
+    /// come from the screen of lengths before it, and a refusal on a row
+    /// that they move starts the search again from the next combination,
+    /// so the search keeps them.
+    pub fn search() -> Vec<Move> {
+        Move::ALL.into_iter().filter(|m| !m.changes_length()).collect()
+    }
+
+    pub fn changes_length(&self) -> bool {
+        matches!(self, Move::PairLonger | Move::PairShorter | Move::MirrorLonger | Move::MirrorShorter | Move::M6Longer | Move::M6Shorter)
+    }
+
     /// Applies the move, or None where it does not apply.
     pub fn apply(&self, c: &mut Choice) -> Option<String> {
         match self {
@@ -343,6 +355,18 @@ mod tests {
         assert_eq!(up_to(0.2, 2), 2);
         assert_eq!(down_to(7.9, 4), Some(4));
         assert_eq!(down_to(3.9, 4), None);
+    }
+
+    #[test]
+    fn the_search_keeps_the_lengths() {
+        let moves = Move::search();
+        assert_eq!(moves.len(), Move::ALL.len() - 6);
+        let choice = crate::sizer::first_cut::provisional(&crate::spec::Specification::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/opamp.limits.toml")).unwrap());
+        for m in moves {
+            let mut next = choice.clone();
+            m.apply(&mut next);
+            assert_eq!((next.pair_l, next.mirror_l, next.m6_l), (choice.pair_l, choice.mirror_l, choice.m6_l), "{m:?} moves a length");
+        }
     }
 
     #[test]

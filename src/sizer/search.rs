@@ -9,20 +9,20 @@ use std::path::Path;
 
 use super::check::{self, Simulated};
 use super::choice::Choice;
-use super::first_cut::{self, derive, LeastSupply, Working, RZ_GM6_START};
+use super::first_cut::{self, derive, LeastSupply, Working};
+use super::lengths::{self, Ended};
 use super::merit::{binding_failures, merit, named, worsts, Aims, Worst};
+use super::state::{best_rz_scale, judge, Key, State};
 use super::moves::{first_stage_factor, Move};
 use crate::circuit::pair::Well;
-use crate::equations::loop_model::step_window_s;
 use crate::design::Design;
 use crate::error::{Error, Result};
 use crate::model::area::device_area;
-use crate::model::bias::Shifts;
 use crate::model::budget::Budget;
-use crate::model::corners::{parallel_map, worst_of, Corners, RzSpread, MODELS};
+use crate::model::corners::{parallel_map, worst_of, Corners, RzSpread};
 use crate::model::predict::{self, Prediction, Reference};
 use crate::model::reference::RbModel;
-use crate::model::tables::{CornerTables, Tables};
+use crate::model::tables::Tables;
 use crate::spec::Specification;
 
 /// Mending steps before the search gives up, and trimming steps after.
@@ -40,14 +40,6 @@ const ROWS: [&str; 9] = ["gain", "ugf", "ugf 3 sigma", "pm", "settle_small", "no
 
 /// Improving candidates tried in turn when the best fails its full evaluation.
 const TRIES: usize = 4;
-
-/// Corners and models that the Rz scan takes, those with the least phase margin.
-const RZ_CORNERS: usize = 4;
-
-/// The least phase margin that an M9 rescale must gain (deg), where it
-/// leaves the shortfall as it is, and the least shortfall that it must take off.
-const RZ_GAIN_DEG: f64 = 0.5;
-const RZ_SHORTFALL_GAIN: f64 = 0.01;
 
 /// Supply-lowering changes that go on to pairs when no single trim keeps every aim.
 const TRIM_LEADERS: usize = 4;
@@ -84,105 +76,6 @@ pub struct Sizing {
     pub rz_spread: RzSpread,
 }
 
-/// The figures of each candidate at the corners, models and reference
-/// states where the last full evaluation found some figure near its
-/// worst (`keys`), with that evaluation's reference shifts (`budgets`,
-/// in the order of `evaluate_both`); None where a corner fails to solve.
-/// Every step evaluates the chosen sizing again at every corner.
-fn judge(corners: &Corners, candidates: &[(Choice, String)], keys: &[Key], aims: &Aims, budgets: &[Budget], jobs: usize) -> Vec<Option<Vec<Worst>>> {
-    let mut tasks: Vec<(&CornerTables, RbModel, Reference, Shifts, Option<f64>)> = Vec::new();
-    for ((ct, model), budget) in corners.points(&MODELS).zip(budgets) {
-        let shifts = predict::reference_shifts(budget);
-        for (reference, shift) in Reference::ALL.into_iter().zip(shifts) {
-            if let Some(key) = keys.iter().find(|k| k.corner == ct.corner.name && k.model == model && k.reference == reference) {
-                tasks.push((ct, model, reference, shift, key.spread));
-            }
-        }
-    }
-    let one = |choice: &Choice| -> Option<Vec<Worst>> {
-        let (design, _) = choice.design().ok()?;
-        let mut predictions = Vec::new();
-        for (ct, model, reference, shifts, spread) in &tasks {
-            predictions.push(predict::amplifier_with_spread(&design, &corners.tables.mismatch, ct, *model, *reference, shifts, *spread).ok()?);
-        }
-        Some(worsts(aims, &predictions, budgets))
-    };
-    parallel_map(candidates, jobs, |(choice, _)| one(choice)).into_iter().map(Option::flatten).collect()
-}
-
-/// One point of the evaluation: a corner, an RB model and a reference state,
-/// with the spread of Rz gm6 that the evaluation found there, which a
-/// candidate is judged with (its full evaluation takes its own).
-#[derive(Clone, Debug, PartialEq)]
-struct Key {
-    corner: String,
-    model: RbModel,
-    reference: Reference,
-    spread: Option<f64>,
-}
-
-/// One sizing with its evaluation on both models.
-#[derive(Clone)]
-struct State {
-    choice: Choice,
-    budgets: Vec<Budget>,
-    predictions: Vec<Prediction>,
-    worsts: Vec<Worst>,
-}
-
-impl State {
-    fn new(choice: Choice, corners: &Corners, aims: &Aims, jobs: usize) -> Result<State> {
-        let (design, _) = choice.design()?;
-        let (budgets, predictions) = corners.evaluate_both(&design, jobs)?;
-        let worsts = worsts(aims, &predictions, &budgets);
-        Ok(State { choice, budgets, predictions, worsts })
-    }
-
-    /// The points where some figure is at its worst, two deep: for every
-    /// figure its worst and next worst corner, model and reference.
-    fn keys(&self) -> Vec<Key> {
-        let mut keys: Vec<Key> = Vec::new();
-        let figures: [(bool, fn(&Prediction) -> f64); 13] = [
-            (true, |p| p.tail_headroom_margin()),
-            (true, |p| p.pair_headroom()),
-            (true, |p| p.bias.headroom12_margin()),
-            (true, |p| p.bias.release_margin()),
-            (true, |p| p.figures.ugf_hz),
-            (false, |p| p.en_100k),
-            (false, |p| p.en_1k),
-            (false, |p| p.offset_worst()),
-            (true, |p| p.gain_db()),
-            (true, |p| p.pm_spread_deg),
-            (false, |p| p.bias.supply),
-            (true, |p| if p.model == RbModel::AsSimulated { p.ugf_3sigma_hz.unwrap_or(f64::INFINITY) } else { f64::INFINITY }),
-            (false, |p| if p.model == RbModel::AsSimulated { p.settle_s.unwrap_or(f64::NEG_INFINITY) } else { f64::NEG_INFINITY }),
-        ];
-        for (least, figure) in figures {
-            let mut ranked: Vec<&Prediction> = self.predictions.iter().collect();
-            ranked.sort_by(|a, b| if least { figure(a).total_cmp(&figure(b)) } else { figure(b).total_cmp(&figure(a)) });
-            for p in ranked.into_iter().take(2) {
-                let key = Key { corner: p.corner.clone(), model: p.model, reference: p.reference, spread: p.rz_three_sigma };
-                if !keys.contains(&key) {
-                    keys.push(key);
-                }
-            }
-        }
-        keys
-    }
-
-    fn supply(&self) -> f64 {
-        named(&self.worsts, "supply").map_or(f64::INFINITY, |w| w.value)
-    }
-
-    fn area(&self) -> f64 {
-        self.choice.design().map_or(f64::INFINITY, |(d, _)| device_area(&d))
-    }
-
-    fn model(&self, model: RbModel) -> Vec<Prediction> {
-        self.predictions.iter().filter(|p| p.model == model).cloned().collect()
-    }
-}
-
 /// Sizes the block for `spec`. `jobs` corners, candidates or ngspice runs
 /// go at once; `work` takes a folder a corner for the ngspice check.
 /// `progress` gets a line a step and `print` the first cut's table.
@@ -191,19 +84,48 @@ pub fn size(spec: &Specification, tables: &Tables, jobs: usize, work: &Path, pro
         return Err(Error::UnknownKit(spec.kit.clone()));
     }
     let crossed = spec.with_crossings();
-    let mut aims = Aims::new(&crossed)?;
+    let aims = Aims::new(&crossed)?;
     let mut log = Vec::new();
     let (design, _) = first_cut::provisional(spec).design()?;
     let corners = Corners::open(&crossed, tables, &design)?.crossings_as_simulated(spec);
     let spec = &crossed;
-    let (choice, working, least) = first_cut::first_cut(spec, &aims, &corners, jobs, &mut log)?;
-    print(&format!("First cut from the rows\n\n{}", working.table()));
+    let prepared = first_cut::prepare(spec, &aims, &corners, jobs, &mut log)?;
+    let (screened, lines) = lengths::screen(&prepared, &corners, &aims, jobs, &mut log, progress)?;
+    print(&format!("Lengths of the pair, the mirror and M6\n\n{}", lengths::table(&screened.combinations, &aims)));
+    let starts = lengths::ranked(&screened.combinations);
+    if starts.is_empty() {
+        return Err(lengths::refusal(&screened.combinations));
+    }
 
-    let mut rz_gm6 = RZ_GM6_START;
-    let mended = mend(State::new(choice, &corners, &aims, jobs)?, &corners, &mut aims, &mut rz_gm6, jobs, &mut log, progress)?;
-    let trimmed = trim(mended, &corners, &aims, rz_gm6, jobs, &mut log, progress)?;
-    let replicated = replica(trimmed, &corners, &aims, jobs, &mut log, progress)?;
-    let (state, checked) = check_in_ngspice(replicated, spec, &aims, work, jobs, &mut log, progress)?;
+    // the search from the least supply, and again from the next after a
+    // refusal on a row that lengths move
+    let search = |start: &&lengths::Combination, attempt: usize| -> std::result::Result<_, Ended> {
+        let mut aims = aims.clone();
+        let mut working = prepared.working.clone();
+        for (quantity, value, from) in &lines {
+            working.add(quantity, value.clone(), from.clone());
+        }
+        working.add("start", start.lengths.describe(), format!("start {} of at most {} in the screen's order", attempt + 1, lengths::RESTARTS + 1));
+        let mut choice = start.choice.clone().ok_or_else(|| Error::Query("a kept combination has no cut".into()))?;
+        first_cut::finish(&mut choice, &mut working, &corners, &prepared.track, &screened.hand, start.scales, jobs)?;
+        let heading = if attempt == 0 { String::new() } else { format!(", start {} after a refusal", attempt + 1) };
+        print(&format!("First cut from the rows{heading}\n\n{}", working.table()));
+        log.push(format!("start {}: lengths {}", attempt + 1, start.lengths.describe()));
+
+        let mut rz_gm6 = start.rz_gm6;
+        let mended = mend(State::new(choice, &corners, &aims, jobs)?, &corners, &mut aims, &mut rz_gm6, jobs, &mut log, progress)?;
+        let trimmed = trim(mended, &corners, &aims, rz_gm6, jobs, &mut log, progress)?;
+        let replicated = replica(trimmed, &corners, &aims, jobs, &mut log, progress)?;
+        let (state, checked) = check_in_ngspice(replicated, spec, &aims, work, jobs, &mut log, progress)?;
+        Ok((state, checked, aims, working, prepared.least.clone()))
+    };
+    let mut refusals = Vec::new();
+    let sized = lengths::with_restarts(&starts, search, |attempt, error| {
+        progress(&format!("size: start {} refused, so the search starts again from the next lengths: {error}", attempt + 1));
+        refusals.push(format!("start {}: {error}", attempt + 1));
+    });
+    log.extend(refusals);
+    let (state, checked, aims, working, least) = sized?;
     let rz_spread = corners.rz_spread(&state.choice.design()?.0, &state.predictions)?;
 
     let stretch_misses: Vec<Worst> = state.worsts.iter().filter(|w| w.stretch && w.fails()).cloned().collect();
@@ -298,8 +220,12 @@ fn failing_line(list: &[Worst]) -> String {
 
 /// The first phase: one change a step until every binding aim holds.
 #[allow(clippy::too_many_arguments)]
-fn mend(mut state: State, corners: &Corners, aims: &mut Aims, rz_gm6: &mut f64, jobs: usize, log: &mut Vec<String>, progress: &dyn Fn(&str)) -> Result<State> {
+fn mend(mut state: State, corners: &Corners, aims: &mut Aims, rz_gm6: &mut f64, jobs: usize, log: &mut Vec<String>, progress: &dyn Fn(&str)) -> std::result::Result<State, Ended> {
     let mut rescaled: Option<(Choice, u32)> = None;
+
+    // Sizings already passed through are not taken again, because two moves
+    // that undo each other can otherwise swap for every step that is left.
+    let mut visited: Vec<Choice> = vec![state.choice.clone()];
     for step in 1..=STEPS {
         progress(&format!("size: step {step} of {STEPS}: supply {:.1} uA, {}", state.supply(), failing_line(&state.worsts)));
 
@@ -320,6 +246,7 @@ fn mend(mut state: State, corners: &Corners, aims: &mut Aims, rz_gm6: &mut f64, 
             let mut next = choice.clone();
             next.m9 = m9;
             derive(&mut next, corners, *rz_gm6)?;
+            visited.push(next.clone());
             state = State::new(next, corners, aims, jobs)?;
             continue;
         }
@@ -331,7 +258,7 @@ fn mend(mut state: State, corners: &Corners, aims: &mut Aims, rz_gm6: &mut f64, 
         };
         log.push(format!("step {step}: {}", first.describe()));
 
-        let mut moves = Move::ALL.to_vec();
+        let mut moves = Move::search();
         if let Some(factor) = first_stage_factor(&failing) {
             moves.push(Move::FirstStage(factor));
         }
@@ -341,7 +268,8 @@ fn mend(mut state: State, corners: &Corners, aims: &mut Aims, rz_gm6: &mut f64, 
         }
         let now = merit(&state.worsts);
         let keys = state.keys();
-        let (mut best, ranked) = pick(corners, singles, &keys, aims, &state.budgets, jobs, now, step, log);
+        let fresh = |list: Vec<(Choice, String)>| -> Vec<(Choice, String)> { list.into_iter().filter(|(c, _)| !visited.contains(c)).collect() };
+        let (mut best, ranked) = pick(corners, fresh(singles), &keys, aims, &state.budgets, jobs, now, step, log);
 
         // When no single change helps, the best few are each followed by
         // every change once, because two aims can pull against each other
@@ -354,7 +282,7 @@ fn mend(mut state: State, corners: &Corners, aims: &mut Aims, rz_gm6: &mut f64, 
                 log.push(format!("step {step}:   {dropped} pairs of changes left the tables when their counts were derived, and were dropped"));
             }
             progress(&format!("size: step {step} of {STEPS}: no single change helps; trying {} pairs of changes", pairs.len()));
-            best = pick(corners, pairs, &keys, aims, &state.budgets, jobs, now, step, log).0;
+            best = pick(corners, fresh(pairs), &keys, aims, &state.budgets, jobs, now, step, log).0;
         }
 
         // and last, every pair of changes
@@ -362,7 +290,7 @@ fn mend(mut state: State, corners: &Corners, aims: &mut Aims, rz_gm6: &mut f64, 
             let (singles, _) = expand(&[(state.choice.clone(), String::new())], &moves, corners, *rz_gm6, jobs);
             let (pairs, _) = expand(&singles, &moves, corners, *rz_gm6, jobs);
             progress(&format!("size: step {step} of {STEPS}: no pair from the best single changes helps; trying all {} pairs", pairs.len()));
-            best = pick(corners, pairs, &keys, aims, &state.budgets, jobs, now, step, log).0;
+            best = pick(corners, fresh(pairs), &keys, aims, &state.budgets, jobs, now, step, log).0;
         }
         if best.is_empty() {
             let first = first.clone();
@@ -389,11 +317,15 @@ fn mend(mut state: State, corners: &Corners, aims: &mut Aims, rz_gm6: &mut f64, 
         };
         log.push(format!("step {step}:   {what}"));
         progress(&format!("size: {what}"));
+        visited.push(next.choice.clone());
         state = next;
     }
     let first = binding_failures(&state.worsts).first().copied().cloned();
     match first {
-        Some(first) => Err(Error::Refused(format!("{}; no sizing held every binding aim", refusal(&first, STEPS)))),
+        Some(first) => Err(Ended::Refused {
+            row: first.what.clone(),
+            error: Error::Refused(format!("{}; no sizing held every binding aim; {}", refusal(&first, STEPS), still_failing(&state.worsts))),
+        }),
         None => Ok(state),
     }
 }
@@ -441,7 +373,7 @@ fn trim(start: State, corners: &Corners, aims: &Aims, rz_gm6: f64, jobs: usize, 
         let (supply, area) = (state.supply(), state.area());
         progress(&format!("size: trim {step} of {TRIM_STEPS}: supply {supply:.1} uA at its worst corner, device area {area:.0} um2"));
         let keys = state.keys();
-        let (singles, _) = expand(&[(state.choice.clone(), String::new())], &Move::ALL, corners, rz_gm6, jobs);
+        let (singles, _) = expand(&[(state.choice.clone(), String::new())], &Move::search(), corners, rz_gm6, jobs);
         let judged = judge(corners, &singles, &keys, aims, &state.budgets, jobs);
         let mut choice = lowest(&singles, &judged, &state.worsts, supply, area);
 
@@ -459,7 +391,7 @@ fn trim(start: State, corners: &Corners, aims: &Aims, rz_gm6: f64, jobs: usize, 
             let leaders: Vec<(Choice, String)> = leaders.into_iter().take(TRIM_LEADERS).map(|(_, c)| c.clone()).collect();
             if !leaders.is_empty() {
                 progress(&format!("size: trim {step} of {TRIM_STEPS}: no single change keeps every aim; trying {} leaders with every change", leaders.len()));
-                let (pairs, _) = expand(&leaders, &Move::ALL, corners, rz_gm6, jobs);
+                let (pairs, _) = expand(&leaders, &Move::search(), corners, rz_gm6, jobs);
                 let judged = judge(corners, &pairs, &keys, aims, &state.budgets, jobs);
                 choice = lowest(&pairs, &judged, &state.worsts, supply, f64::INFINITY);
             }
@@ -539,7 +471,7 @@ fn check_in_ngspice(
     jobs: usize,
     log: &mut Vec<String>,
     progress: &dyn Fn(&str),
-) -> Result<(State, Vec<Simulated>)> {
+) -> std::result::Result<(State, Vec<Simulated>), Ended> {
     let last = held.len() - 1;
     let mut tried: Vec<usize> = Vec::new();
     for attempt in 0..CHECK_STEPS {
@@ -569,105 +501,14 @@ fn check_in_ngspice(
         }
         log.push(format!("ngspice: the sizing after trim {index} misses the phase-margin aim at {}; stepping back", misses.join(", ")));
     }
-    Err(Error::Refused(format!(
-        "row pm: the schematic in ngspice misses {:.0} deg with Rz 20% either way on every sizing tried ({} of them); see the log lines above",
-        aims.pm_aim(),
-        tried.len()
-    )))
-}
-
-/// What one Rz scale gives over the scanned networks: how far the phase
-/// margin with Rz 20% either way, the small step and the UGF with Rz 3
-/// sigma either way fall short of their aims, each as a fraction of its
-/// scale, and the least phase margin.
-#[derive(Clone, Copy, Debug, PartialEq)]
-struct RzScore {
-    shortfall: f64,
-    least_pm: f64,
-}
-
-impl RzScore {
-    /// True where `self` is better than `other` by enough to rescale M9:
-    /// less shortfall, or as little and RZ_GAIN_DEG more phase margin.
-    fn beats(&self, other: &RzScore) -> bool {
-        if self.shortfall < other.shortfall - RZ_SHORTFALL_GAIN {
-            return true;
-        }
-        self.shortfall <= other.shortfall + RZ_SHORTFALL_GAIN && self.least_pm > other.least_pm + RZ_GAIN_DEG
-    }
-}
-
-/// The Rz gm6 scale with the best score, and whether it beats the present
-/// Rz, from the evaluated networks with Rz scaled (M9 changes Rz and little
-/// else). The RZ_CORNERS corners and models with the least phase margin are
-/// scanned, and the two with the slowest small step and the two with the
-/// least UGF at 3 sigma as simulated; the next full evaluation shows the others.
-fn best_rz_scale(all: &[Prediction], aims: &Aims, jobs: usize) -> Result<(f64, bool)> {
-    let mut ranked: Vec<&Prediction> = all.iter().collect();
-    ranked.sort_by(|a, b| a.pm_spread_deg.total_cmp(&b.pm_spread_deg));
-    let mut corners: Vec<(&str, RbModel)> = Vec::new();
-    for p in ranked {
-        if corners.len() < RZ_CORNERS && !corners.contains(&(p.corner.as_str(), p.model)) {
-            corners.push((p.corner.as_str(), p.model));
-        }
-    }
-    let mut keys: Vec<(&str, RbModel, Reference)> = Vec::new();
-    let simulated: Vec<&Prediction> = all.iter().filter(|p| p.model == RbModel::AsSimulated).collect();
-    let mut slow: Vec<&Prediction> = simulated.iter().copied().filter(|p| p.settle_s.is_some()).collect();
-    slow.sort_by(|a, b| b.settle_s.unwrap_or_default().total_cmp(&a.settle_s.unwrap_or_default()));
-    let mut low: Vec<&Prediction> = simulated.iter().copied().filter(|p| p.ugf_3sigma_hz.is_some()).collect();
-    low.sort_by(|a, b| a.ugf_3sigma_hz.unwrap_or_default().total_cmp(&b.ugf_3sigma_hz.unwrap_or_default()));
-    for p in slow.into_iter().take(2).chain(low.into_iter().take(2)) {
-        let key = (p.corner.as_str(), p.model, p.reference);
-        if !keys.contains(&key) {
-            keys.push(key);
-        }
-    }
-    let predictions: Vec<&Prediction> = all
-        .iter()
-        .filter(|p| corners.contains(&(p.corner.as_str(), p.model)) || keys.contains(&(p.corner.as_str(), p.model, p.reference)))
-        .collect();
-
-    let (pm_aim, settle_aim, ugf_min) = (aims.pm_aim(), aims.settle_aim_s(), aims.ugf_min() * 1e6);
-    let score = |scale: &f64| -> Result<RzScore> {
-        let mut least_pm = f64::INFINITY;
-        let mut shortfall = 0.0;
-        for p in &predictions {
-            let mut pm = f64::INFINITY;
-            for spread in [1.0 - predict::RZ_SPREAD, 1.0, 1.0 + predict::RZ_SPREAD] {
-                pm = pm.min(p.amplifier.with_rz_scale(scale * spread)?.analyse()?.pm_deg);
-            }
-            least_pm = least_pm.min(pm);
-            shortfall += (pm_aim - pm).max(0.0) / 10.0;
-            if p.model != RbModel::AsSimulated {
-                continue;
-            }
-            if p.settle_s.is_some() {
-                let settle = p.amplifier.with_rz_scale(*scale)?.settling_within(step_window_s(p.figures.ugf_hz)).unwrap_or(f64::INFINITY);
-                shortfall += ((settle - settle_aim) / settle_aim).clamp(0.0, 10.0);
-            }
-            if let Some(spread) = p.rz_three_sigma {
-                let ugf = predict::ugf_at_3_sigma(&p.amplifier, *scale, spread)?;
-                shortfall += ((ugf_min - ugf) / ugf_min).max(0.0);
-            }
-        }
-        Ok(RzScore { shortfall, least_pm })
-    };
-    let scales: Vec<f64> = (0..=40).map(|step| 0.5 * (3.0f64).powf(step as f64 / 40.0)).collect();
-    let mut best: Option<(RzScore, f64)> = None;
-    for (scale, result) in scales.iter().zip(parallel_map(&scales, jobs, score)) {
-        let here = result.unwrap_or_else(|| Err(Error::Query("a thread of the Rz scan panicked".into())))?;
-        let better = match &best {
-            None => true,
-            Some((held, _)) => here.shortfall < held.shortfall - 1e-9 || (here.shortfall <= held.shortfall + 1e-9 && here.least_pm > held.least_pm),
-        };
-        if better {
-            best = Some((here, *scale));
-        }
-    }
-    let (best, scale) = best.ok_or_else(|| Error::Query("the Rz scan has no scale".into()))?;
-    let now = score(&1.0)?;
-    Ok((scale, best.beats(&now)))
+    Err(Ended::Refused {
+        row: "pm".into(),
+        error: Error::Refused(format!(
+            "row pm: the schematic in ngspice misses {:.0} deg with Rz 20% either way on every sizing tried ({} of them); see the log lines above",
+            aims.pm_aim(),
+            tried.len()
+        )),
+    })
 }
 
 /// Every change of `moves` applied to every candidate, with the derived
@@ -743,12 +584,22 @@ fn well_reason(choice: &Choice, predictions: &[Prediction], other: &[Prediction]
     format!("n-well on {here}: {}; on {there} {alternative}", headrooms(predictions))
 }
 
-/// The refusal when no change brings the worst failing row closer, with the supply beside it.
-fn stuck(worst: &Worst, list: &[Worst], step: usize) -> Error {
+/// The refusal when no change brings the worst failing row closer, with
+/// every aim that still fails and the supply beside it.
+fn stuck(worst: &Worst, list: &[Worst], step: usize) -> Ended {
     let supply = named(list, "supply").map_or(String::new(), |s| {
         format!(", with the supply at {:.1} uA at {} ({}, {})", s.value, s.corner, s.model.name(), s.reference.name())
     });
-    Error::Refused(format!("{}, and no change brings it closer{supply}", refusal(worst, step)))
+    Ended::Refused {
+        row: worst.what.clone(),
+        error: Error::Refused(format!("{}, and no change brings it closer{supply}; {}", refusal(worst, step), still_failing(list))),
+    }
+}
+
+/// Every binding aim of `list` that fails, with its figure and shortfall.
+fn still_failing(list: &[Worst]) -> String {
+    let failing: Vec<String> = binding_failures(list).iter().map(|w| format!("{}, {:.3} {} short", w.describe(), -w.margin, w.unit)).collect();
+    format!("every aim that still fails: {}", failing.join("; "))
 }
 
 fn refusal(worst: &Worst, steps: usize) -> String {
@@ -794,23 +645,43 @@ mod tests {
         assert!(failing_as_built(&list, &aims).is_empty());
     }
 
-    #[test]
-    fn an_rz_rescale_must_gain_enough() {
-        let now = RzScore { shortfall: 0.5, least_pm: 70.0 };
-        let at = |shortfall: f64, least_pm: f64| RzScore { shortfall, least_pm };
-        assert!(at(0.5 - 1.01 * RZ_SHORTFALL_GAIN, 60.0).beats(&now));
-        assert!(!at(0.5 - 0.99 * RZ_SHORTFALL_GAIN, 70.0).beats(&now));
-        assert!(at(0.5, 70.0 + 1.01 * RZ_GAIN_DEG).beats(&now));
-        assert!(!at(0.5, 70.0 + 0.99 * RZ_GAIN_DEG).beats(&now));
-        assert!(!at(0.5 + 1.01 * RZ_SHORTFALL_GAIN, 80.0).beats(&now));
+    fn message(ended: Ended) -> (String, String) {
+        match ended {
+            Ended::Refused { row, error } => (row, error.to_string()),
+            Ended::Failed(error) => panic!("not a refusal: {error}"),
+        }
     }
 
     #[test]
     fn refusal_names_row_corner_and_figure() {
         let list = [worst("ugf", 40.0, "MHz", -170.0, false), worst("supply", 420.0, "uA", -20.0, false)];
-        let message = stuck(&list[0], &list, 12).to_string();
+        let (row, message) = message(stuck(&list[0], &list, 12));
+        assert_eq!(row, "ugf");
         assert!(message.contains("row ugf at corner tt (as built"), "{message}");
         assert!(message.contains("40.000 MHz") && message.contains("supply at 420.0 uA"), "{message}");
+    }
+
+    #[test]
+    fn a_refusal_names_every_aim_that_still_fails() {
+        let list = [
+            worst("gain", 69.6, "dB", -2.4, false),
+            worst("pm", 70.0, "deg", 2.0, false),
+            worst("offset", 5.95, "mV", -0.25, false),
+            worst("area", 9000.0, "um2", -100.0, true),
+        ];
+        for (first, other) in [(0, 2), (2, 0)] {
+            let (row, message) = message(stuck(&list[first], &list, 7));
+            assert_eq!(row, list[first].what);
+            for w in [&list[first], &list[other]] {
+                let figure = format!("{} {:.3} {}", w.what, w.value, w.unit);
+                assert!(message.contains(&figure), "{figure} missing from: {message}");
+            }
+            assert!(message.contains("2.400 dB short") && message.contains("0.250 mV short"), "{message}");
+
+            // a row that holds and a stretch row are not named as failing
+            let failing = message.split("every aim that still fails:").nth(1).unwrap();
+            assert!(!failing.contains("pm ") && !failing.contains("area"), "{message}");
+        }
     }
 
     #[test]

@@ -57,7 +57,7 @@ pub const GM_ID_MARGIN: f64 = 0.1;
 /// and source, the junction along the gate edge. The diffusion's own junction
 /// is in the junction tables. The bulk row and column follow, since every row
 /// and column of the whole matrix sums to zero.
-#[derive(Clone, Copy, Debug, PartialEq)]
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
 pub struct Point {
     pub vgs: f64,
     pub gm_id: f64,
