@@ -8,8 +8,8 @@ decks in ``char/review/``. R1 to R5 come from the section *Review of the change
 for S1 to S3* of the same document, T1 to T5
 from its section *Review of the tables change*, P1 and P2 from its section
 *Review of the sizer and loop-model change*, P3 to P5 from its review of
-the sizer repair, Z1 from its section *The compensation zero and the
-lengths*, and Q1 and Q4 from its section *Review of the compensation and
+the sizer repair, Z1 and Z2 from its section *The compensation zero and the
+lengths*, and Q1 to Q4 from its section *Review of the compensation and
 lengths change*. M1 is the measurement that led
 to that change: the model's phase margin against an AC run of the whole
 amplifier at every corner. A finding whose test is not built yet stays on the
@@ -19,7 +19,7 @@ that tests it lands. The figures in the rows of L1 to O5 are those of the
 section *Review of the change for S1 to S3*; none of them were rerun here. The
 figures of S1 to S3 come from the runs in the last section. Those in the
 "Covered by" column of L1 to L4, B1, B2, O1, R1, R3, R5, S1, S2, T1 to T5,
-P1 to P5, M1, Z1, Q1 and Q4 come from the runs that the README names.
+P1 to P5, M1, Z1, Z2 and Q1 to Q4 come from the runs that the README names.
 
 Findings
 --------
@@ -437,6 +437,26 @@ Findings
        against the step bench at tt and ss -40 C within 5%. The rows
        ``ugf_mismatch`` at ff_cold_high and ``settle_small`` at every corner
        of signoff's run, met on the present sizing.
+   * - Z2
+     - Lengths are fixed in the first cut. The pair starts at 2 um and M6 at
+       1 um whatever the gain row, and the search mends the phase margin by
+       a shorter M6 or pair. At a fixed gm/ID a stage's gain does not depend
+       on its current, so four members of the family ended 1.7 to 3.1 dB
+       short of the gain aim or on the offset.
+     - Serious
+     - The first cut takes every combination of the pair's, the mirror's
+       and M6's lengths (125), drops those whose DC gain from the intrinsic
+       gains falls under the gain aim at some corner, and judges the cut of
+       each of the others in the whole model. The search keeps the lengths
+       of its start.
+     - ``tests/sizer.rs`` (``dc_gain_from_the_intrinsic_gains``): at tt on
+       the committed sizing, 74.08 dB from the four devices' intrinsic gains
+       worked in the test against 74.05 dB in the model, within 0.5 dB.
+       ``src/sizer/lengths.rs`` (``intrinsic_gain_by_hand``,
+       ``just_under_the_gain_aim_is_not_sized``): 0.1 dB under the aim is
+       not sized. ``src/sizer/moves.rs`` (``the_search_keeps_the_lengths``).
+       The family in ngspice (``tests/sizer_family.rs``), with the 8 pF and
+       10 pF members.
    * - Q1
      - A rule that holds the zero at or above the crossing costs the budget
        and buys nothing: at the rule's edge the UGF at ss -40 C falls to
@@ -455,6 +475,35 @@ Findings
        the two-pole loop against its hand solution and the least pole ratio
        at the edge of the aim. The sizer's summary (README): the zero over
        the UGF at every corner on the present sizing.
+   * - Q2
+     - Gain alone is a poor screen for lengths: a 4 um pair over a 0.5 um
+       mirror gives 71 dB but 12.7 mV of offset and 51 deg at ff 125 C, and
+       M6 at 4 um gives 17.9 deg.
+     - Serious
+     - A combination is kept only if its cut holds the gain, phase-margin,
+       offset, noise, UGF, UGF at 3 sigma and small-step aims at the points
+       where a cut at the provisional lengths is worst, and the search
+       starts from the kept one with the least supply. Where none is kept,
+       it starts from the one whose cut falls least short of those aims.
+     - ``src/sizer/lengths.rs`` (``the_least_supply_starts_in_either_order``):
+       unequal supplies in both orders, and a dropped combination is never a
+       start. The table that ``avenull size`` prints for the locked rows:
+       72 of 125 combinations hold the gain aim, and M6 at 4 um falls to
+       -20 to -40 deg there.
+   * - Q3
+     - Falling back through combinations has no bound. A refusal that lengths
+       cannot cure would walk through every combination, each a whole search.
+     - Serious
+     - At most two restarts, each from the next combination, and only after a
+       refusal on the gain, the phase margin, the noise or the offset. A
+       refusal on any other row or on a budget ends the sizing at once. The
+       family test prints each member's time.
+     - ``src/sizer/lengths.rs`` (``a_refusal_on_a_budget_ends_at_once``,
+       ``a_refusal_on_the_gain_restarts_at_most_twice``): the searches are
+       counted. ``src/sizer/search.rs``
+       (``a_refusal_names_every_aim_that_still_fails``): both failing aims
+       with their figures, in either order. The time column of the family's
+       table.
    * - Q4
      - The locked settle row is a stretch row without a limit, so a doublet
        near the zero passes every gate, and Rz cannot be read once the block

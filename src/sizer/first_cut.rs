@@ -429,7 +429,7 @@ pub fn finish(choice: &mut Choice, working: &mut Working, corners: &Corners, tra
         working.add(
             "I5 and I7 at tt",
             format!("{:.2} and {:.2} uA", i5 * scales.0 * 1e6, i7 * scales.1 * 1e6),
-            format!("{:.2} and {:.2} times the hand figures, where the model found noise, UGF, phase margin or the small step short", scales.0, scales.1),
+            format!("{:.2} and {:.2} times the hand figures, I5 raised where the model found the noise or the UGF short", scales.0, scales.1),
         );
     }
     working.add("pair", format!("{} x {}/{}", choice.pair_fingers, um(FINGER_W_UM), um(choice.pair_l)), "I5 / 2 at the pair's density, a multiple of 4".into());

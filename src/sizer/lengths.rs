@@ -11,6 +11,8 @@ use super::first_cut::{self, Hand, Prepared, Tracking, FIRST_SUPPLY, INVERSIONS,
 use super::merit::{named, Aims, Worst, GAIN_AIM_DB, NOISE_AIM};
 use super::moves::LENGTHS;
 use super::state::{best_rz_scale, judge, State};
+use crate::model::bias::{solve, Shifts};
+use crate::model::reference::RbModel;
 use crate::model::corners::{parallel_map, Corners};
 use crate::error::{Error, Result};
 use crate::tables::Point;
@@ -96,8 +98,10 @@ pub struct Combination {
     pub scales: (f64, f64),
     /// Rz gm6 at tt that its M9 is sized for
     pub rz_gm6: f64,
-    /// How far the cut falls short of the screened rows, the search's merit over them
+    /// How far the cut falls short of the screened rows (`shortfall`)
     pub shortfall: Option<f64>,
+    /// Dropped on arithmetic that no search can undo
+    pub out_of_reach: bool,
 }
 
 impl Combination {
@@ -107,7 +111,7 @@ impl Combination {
 
     /// Cut and judged, but short of a screened row other than the gain
     fn near(&self) -> bool {
-        self.choice.is_some() && self.shortfall.is_some() && self.dropped.as_ref().is_some_and(|(row, _)| SCREENED[1..].contains(&row.as_str()))
+        !self.out_of_reach && self.choice.is_some() && self.shortfall.is_some() && self.dropped.as_ref().is_some_and(|(row, _)| SCREENED[1..].contains(&row.as_str()))
     }
 }
 
@@ -242,6 +246,34 @@ pub fn shortfall(list: &[Worst]) -> f64 {
     total
 }
 
+/// Where the noise at 100 kHz fails, whether the I5 that its aim asks for
+/// would by itself break the supply row, with the arithmetic. Thermal and
+/// flicker noise both fall as the square root of the pair's current at a
+/// fixed density.
+fn noise_out_of_reach(list: &[Worst], choice: &Choice, corners: &Corners, track: &[Tracking], aims: &Aims) -> Option<String> {
+    let w = named(list, "noise_100k").filter(|w| w.fails())?;
+    let aim = NOISE_AIM * aims.noise_100k.max.unwrap_or_default();
+    let (design, _) = choice.design().ok()?;
+    let i5 = solve(&design, corners.nominal(), RbModel::AsBuilt, &Shifts::default()).ok()?.i5;
+    let need = i5 * 1.05 * (w.value / aim).powi(2);
+    let supply_side = track.iter().map(|t| t.i5_high).fold(0.0, f64::max);
+    let tail = need * supply_side;
+    (tail > aims.supply_max() * 1e-6).then(|| {
+        format!(
+            "{:.2} nV/rtHz at corner {} ({}, {}) against an aim of {aim:.2} with I5 {:.1} uA at tt; thermal and flicker noise fall as the square root of the pair's current at its density, \
+             so the aim asks for I5 {:.1} uA at tt, {:.1} uA at the supply's worst corner, against the supply row of {} uA",
+            w.value,
+            w.corner,
+            w.model.name(),
+            w.reference.name(),
+            i5 * 1e6,
+            need * 1e6,
+            tail * 1e6,
+            aims.supply_max()
+        )
+    })
+}
+
 /// The first failing screened row of `list`, with its figure.
 fn dropping(list: &[Worst]) -> Option<(String, String)> {
     SCREENED.iter().filter_map(|name| named(list, name)).find(|w| w.fails()).map(|w| (w.what.clone(), w.describe()))
@@ -306,6 +338,7 @@ pub(crate) fn starts(
             scales: (1.0, 1.0),
             rz_gm6: RZ_GM6_START,
             shortfall: None,
+            out_of_reach: false,
         });
     }
 
@@ -354,6 +387,10 @@ pub(crate) fn starts(
             };
             let c = &mut combinations[i];
             c.supply = named(&list, "supply").map(|w| w.value);
+            if let Some(why) = noise_out_of_reach(&list, &choice, corners, track, aims) {
+                (c.dropped, c.out_of_reach) = (Some(("noise_100k".into(), why)), true);
+                continue;
+            }
             c.choice = Some(choice);
             if last {
                 c.dropped = dropping(&list);
@@ -482,6 +519,7 @@ mod tests {
             scales: (1.0, 1.0),
             rz_gm6: 4.0,
             shortfall: dropped.map(|_| 1.0),
+            out_of_reach: false,
         }
     }
 

@@ -357,23 +357,28 @@ Two more figures see the doublet that the zero of Rz and Cc can leave in the clo
 
 The sizer also evaluates the 16 crossings that `make crossings` runs as corners of its own (`Specification::with_crossings`) and holds every aim there, on the as-simulated model alone. Their as-built figures carry RB's temperature coefficient at the temperature extremes, which signoff cannot simulate, and belong to the temperature study.
 
-The search starts from a first cut taken from the rows by the hand procedure of the compensation lecture (sections *Miller compensation of two stage op amp* and *RHP zero removal*) and the phase-margin tutorial (section 4). A provisional sizing with the topology's copy ratios gives each corner's I5 and I7 against tt, with the reference 3 sigma low (the slow side) and 3 sigma high (the supply side), on both RB models. Then:
+The search starts from a first cut taken from the rows by the hand procedure of the compensation lecture (sections *Miller compensation of two stage op amp* and *RHP zero removal*) and the phase-margin tutorial (section 4). A provisional sizing with the topology's copy ratios gives each corner's I5 and I7 against tt, with the reference 3 sigma low (the slow side) and 3 sigma high (the supply side), on both RB models.
+
+Lengths come first, because at a fixed gm/ID a stage's gain does not depend on its current, so no later change of current brings back a gain that a short device lost. Every combination of the lengths that the sizer draws (0.5, 1, 2, 4 and 8 um) for the pair, the mirror and M6 is tried, 125 in all. M7 and the other copies stay at M8's 4 um. For each one the DC gain comes from the intrinsic gains, gm1 / (gds2 + gds4) times gm6 / (gds6 + gds7), with every device at the cut's current density for those lengths at every corner and both reference sides, and a combination under the gain aim (the row plus 1 dB) goes no further. Each of the others is cut by the hand procedure below and judged in the whole model at the points where a cut at the provisional lengths has its figures at their worst. After one pass, I5 is raised where the noise or the UGF falls short, and the cut is judged again. A combination is kept if its cut holds the gain, phase margin, offset, noise, UGF, UGF at 3 sigma and small-step aims, and the search starts from the kept one with the least supply. Where none is kept, it starts from the one whose cut falls least short of those aims, each aim's shortfall taken against its scale (10 deg or dB, or the figure itself) and at most 10. `avenull size` prints the combinations that were judged, each with its gain, the supply of its cut and the aim that dropped it, and a count of those under the gain aim. For the locked rows 72 of the 125 hold the gain aim, none of them keeps every screened row, and the nearest is the pair and the mirror at 2 um with M6 at 0.5 um, whose cut misses only the phase margin (57.9 deg at ff_hot against 68 deg). Long M6 devices fall far short there (M6 at 4 um gives -20 to -40 deg), because their gate capacitance loads X.
+
+The search keeps the lengths of its start. Where it is refused on a row that lengths move (gain, phase margin, noise or offset), it starts again from the next combination in the same order, at most twice, and a refusal on any other row or on a budget (the spread of I5, for example) ends the sizing at once.
+
+The cut of each combination:
 
 | Step | Quantity | From |
 |---|---|---|
 | 1 | Cc | 0.4 CL, in MiM plates of equal side |
 | 2 | gm1 | 2 pi UGF Cc, with the UGF 5% above the row |
-| 3 | I5 | 2 gm1 / (gm/ID) at the corner where that asks most, the pair at 2 um and half the top of its gm/ID branch at tt |
+| 3 | I5 | 2 gm1 / (gm/ID) at the corner where that asks most, the pair at half the top of its gm/ID branch at its length at tt |
 | 4 | gm6 and I7 | the output pole gm6 / (2 pi CL) at 2.2 times gm1 / (2 pi Cc), M6 at 0.65 of its top |
-| 5 | noise | I5 and the pair raised together by the square of the noise shortfall at 100 kHz, at most three times |
-| 6 | mirror and M10 | the width at which VGS3 and VGS10 equal VGS6 at tt |
-| 7 | reference and copies | Iref = I5 / 8 within 1 to 10 uA by RB's length, and M5, M7 and M12 as copies of M8's two fingers |
-| 8 | MS2 | doubled until nb clears the start-up's trip point at every corner (below) |
-| 9 | UGF in the model | I5 up where the model's slowest UGF falls below 1.15 times the aim, Cc up where it is more than 5% over, at most three times |
+| 5 | mirror and M10 | the width at which VGS3 and VGS10 equal VGS6 at tt |
+| 6 | reference and copies | Iref = I5 / 8 within 1 to 6 uA by RB's length, and M5, M7 and M12 as copies of M8's two fingers |
+| 7 | M9 | Rz gm6 from the loop of the cut at the provisional lengths, scaled as the search scales it (below) |
+| 8 | I5 | raised with the pair by the square of the noise shortfall at 100 kHz, or by the UGF's shortfall, at most twice in all |
 
-While the cut's supply at its worst corner is over 90% of the row, steps 3 to 9 are taken again with the pair and M6 at higher gm/ID (0.6 and 0.72, then 0.7 and 0.8 of the top), and a level whose devices leave the tables leaves the cut before it. `avenull size` prints this working as a table before the search. Before step 3 it works out the least supply that the UGF and phase-margin rows allow: the pair and M6 at the highest gm/ID that the tables take (0.9 of the top of the branch), Cc at 0.22 CL, the output pole at tan(pm) times the UGF row or further out where an integrator with that pole needs it to settle within the small step's aim, and the bias circuit scaled down to a reference of 1 uA, all at the worst corner of the supply with the reference 3 sigma high. A specification whose supply row is below that is refused with the arithmetic. For the locked rows the least supply is 124.8 uA at fs_hot_low. The small step asks for the pole at 1.41 times the UGF there, less than tan 60 deg = 1.73, so the phase-margin row sets it.
+The start then gets MS2, doubled until nb clears the start-up's trip point at every corner (below). Where the least supply among the kept combinations is over 90% of the row, the screen is taken again with the pair and M6 at higher gm/ID (0.6 and 0.72, then 0.7 and 0.8 of the top), and a level whose devices leave the tables or keep none leaves the level before. `avenull size` prints the working as a table before the search. Before the screen it works out the least supply that the UGF and phase-margin rows allow: the pair and M6 at the highest gm/ID that the tables take (0.9 of the top of the branch), Cc at 0.22 CL, the output pole at tan(pm) times the UGF row or further out where an integrator with that pole needs it to settle within the small step's aim, and the bias circuit scaled down to a reference of 1 uA, all at the worst corner of the supply with the reference 3 sigma high. A specification whose supply row is below that is refused with the arithmetic. For the locked rows the least supply is 124.6 uA at ff_hot. The small step asks for the pole at 1.41 times the UGF there, less than tan 60 deg = 1.73, so the phase-margin row sets it.
 
-The search then holds each figure at its worst corner, reference state and RB model. Every aim is held on the worse of the as-built and as-simulated predictions, because sign-off judges the second and the search would otherwise spend margin that only the first has (finding P4). Every step tries a list of 29 changes, each both ways: tail current, pair width and length, mirror length, second-stage current, M6 width and length, M11 width, Cc, the reference core, the reference current through RB's length (MS2 widens as it falls), M12, the replica one copy more or fewer (M11 and M12 at their ratio, with M10 following), MS2 and the pair's n-well net. Where UGF or noise falls short by more than 10%, it also tries a first-stage step sized to the shortfall. A candidate is judged at the points where the last full evaluation found some figure at its worst or next worst, and the chosen change is evaluated again at every corner. Where no single change helps, the eight best are each followed by every change, and last every pair of changes is tried. A chosen change that leaves the tables at a corner that its judgement skipped is dropped for the next best. Three counts follow the others at every step: the mirror and M10 for VGS6, and M9 for the Rz gm6 aim. That aim comes from the loop: the sizer scales Rz in the networks of the four corners and models with the least phase margin, the two with the slowest small step and the two with the least UGF at 3 sigma, and keeps the value that leaves the least shortfall of the phase margin with Rz 20% either way, the small step and the UGF at 3 sigma, and among equals the best phase margin. Where no change or pair of changes brings the failing rows closer and a row fails only as built, that row is held as simulated from there on, which is what sign-off judges, and the summary lists its as-built figure for the temperature study. The first phase stops after 60 steps. A specification that no change brings closer is refused with the row (or the budget), the corner, the model, the reference and the best figure, and nothing is written.
+The search then holds each figure at its worst corner, reference state and RB model. Every aim is held on the worse of the as-built and as-simulated predictions, because sign-off judges the second and the search would otherwise spend margin that only the first has (finding P4). Every step tries a list of 23 changes, each both ways: tail current, pair width, second-stage current, M6 width, M11 width, Cc, the reference core, the reference current through RB's length (MS2 widens as it falls), M12, the replica one copy more or fewer (M11 and M12 at their ratio, with M10 following), MS2 and the pair's n-well net. Where UGF or noise falls short by more than 10%, it also tries a first-stage step sized to the shortfall. A candidate is judged at the points where the last full evaluation found some figure at its worst or next worst, and the chosen change is evaluated again at every corner. Where no single change helps, the eight best are each followed by every change, and last every pair of changes is tried. A chosen change that leaves the tables at a corner that its judgement skipped is dropped for the next best. Three counts follow the others at every step: the mirror and M10 for VGS6, and M9 for the Rz gm6 aim. That aim comes from the loop: the sizer scales Rz in the networks of the four corners and models with the least phase margin, the two with the slowest small step and the two with the least UGF at 3 sigma, and keeps the value that leaves the least shortfall of the phase margin with Rz 20% either way, the small step and the UGF at 3 sigma, and among equals the best phase margin. A sizing that the search has already passed through is not taken again, because two changes that undo each other could otherwise take turns for every step that is left. Where no change or pair of changes brings the failing rows closer and a row fails only as built, that row is held as simulated from there on, which is what sign-off judges, and the summary lists its as-built figure for the temperature study. The first phase stops after 60 steps. A specification that no change brings closer is refused with the row (or the budget), the corner, the model, the reference and the best figure, followed by every aim that still fails with its figure and shortfall, and nothing is written.
 
 Once every binding aim holds, a second phase lowers the supply at its worst corner, and then the area, one change a step, while every aim and every stretch row that held still holds. A change must take 0.5% off to be kept. Where no single change keeps every aim, the four changes that lower the supply most are each followed by every change. The phase-margin aim is one of the aims, so it is never traded for current (finding P3). The phase stops after 30 steps or when no change helps.
 
