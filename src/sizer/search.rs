@@ -32,6 +32,11 @@ pub const TRIM_STEPS: usize = 30;
 /// Sizings run in ngspice before the sizer refuses.
 pub const CHECK_STEPS: usize = 3;
 
+/// The search ends where STALL_STEPS steps in a row take less than
+/// STALL_GAIN off its best shortfall.
+pub const STALL_STEPS: usize = 8;
+pub const STALL_GAIN: f64 = 0.02;
+
 /// Single changes that go on to pairs when no single change helps.
 const PAIR_LEADERS: usize = 8;
 
@@ -226,8 +231,20 @@ fn mend(mut state: State, corners: &Corners, aims: &mut Aims, rz_gm6: &mut f64, 
     // Sizings already passed through are not taken again, because two moves
     // that undo each other can otherwise swap for every step that is left.
     let mut visited: Vec<Choice> = vec![state.choice.clone()];
+    let mut best = (f64::INFINITY, 0);
     for step in 1..=STEPS {
         progress(&format!("size: step {step} of {STEPS}: supply {:.1} uA, {}", state.supply(), failing_line(&state.worsts)));
+
+        // a search that has not bettered its best shortfall for STALL_STEPS steps ends
+        let shortfall = merit(&state.worsts);
+        if shortfall < best.0 * (1.0 - STALL_GAIN) {
+            best = (shortfall, step);
+        } else if step - best.1 >= STALL_STEPS {
+            if let Some(first) = binding_failures(&state.worsts).first().copied().cloned() {
+                log.push(format!("step {step}: no step since step {} took {:.0}% off the shortfall", best.1, 100.0 * STALL_GAIN));
+                return Err(stuck(&first, &state.worsts, step));
+            }
+        }
 
         // Rz gm6 from the loop, then the counts that follow it. Rounding can
         // send M9 back to the count that it just left, so that step is skipped.
