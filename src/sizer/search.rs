@@ -37,6 +37,27 @@ pub const CHECK_STEPS: usize = 3;
 pub const STALL_STEPS: usize = 8;
 pub const STALL_GAIN: f64 = 0.02;
 
+/// The best shortfall of the search so far and the step that reached it.
+struct Stall {
+    best: f64,
+    at: usize,
+}
+
+impl Stall {
+    fn new() -> Stall {
+        Stall { best: f64::INFINITY, at: 0 }
+    }
+
+    /// True where `step` is STALL_STEPS past the last step that took STALL_GAIN off the best.
+    fn stalled(&mut self, shortfall: f64, step: usize) -> bool {
+        if shortfall < self.best * (1.0 - STALL_GAIN) {
+            (self.best, self.at) = (shortfall, step);
+            return false;
+        }
+        step - self.at >= STALL_STEPS
+    }
+}
+
 /// Single changes that go on to pairs when no single change helps.
 const PAIR_LEADERS: usize = 8;
 
@@ -231,17 +252,12 @@ fn mend(mut state: State, corners: &Corners, aims: &mut Aims, rz_gm6: &mut f64, 
     // Sizings already passed through are not taken again, because two moves
     // that undo each other can otherwise swap for every step that is left.
     let mut visited: Vec<Choice> = vec![state.choice.clone()];
-    let mut best = (f64::INFINITY, 0);
+    let mut stall = Stall::new();
     for step in 1..=STEPS {
         progress(&format!("size: step {step} of {STEPS}: supply {:.1} uA, {}", state.supply(), failing_line(&state.worsts)));
-
-        // a search that has not bettered its best shortfall for STALL_STEPS steps ends
-        let shortfall = merit(&state.worsts);
-        if shortfall < best.0 * (1.0 - STALL_GAIN) {
-            best = (shortfall, step);
-        } else if step - best.1 >= STALL_STEPS {
+        if stall.stalled(merit(&state.worsts), step) {
             if let Some(first) = binding_failures(&state.worsts).first().copied().cloned() {
-                log.push(format!("step {step}: no step since step {} took {:.0}% off the shortfall", best.1, 100.0 * STALL_GAIN));
+                log.push(format!("step {step}: no step since step {} took {:.0}% off the shortfall", stall.at, 100.0 * STALL_GAIN));
                 return Err(stuck(&first, &state.worsts, step));
             }
         }
@@ -699,6 +715,23 @@ mod tests {
             let failing = message.split("every aim that still fails:").nth(1).unwrap();
             assert!(!failing.contains("pm ") && !failing.contains("area"), "{message}");
         }
+    }
+
+    #[test]
+    fn a_search_ends_after_the_stall_steps() {
+        let mut stall = Stall::new();
+        assert!(!stall.stalled(1.0, 1));
+        for step in 2..=STALL_STEPS {
+            assert!(!stall.stalled(1.0 - 0.99 * STALL_GAIN, step), "step {step}");
+        }
+        assert!(stall.stalled(1.0 - 0.99 * STALL_GAIN, STALL_STEPS + 1));
+
+        // a step that takes just more than the gain off starts the count again
+        let mut stall = Stall::new();
+        assert!(!stall.stalled(1.0, 1));
+        assert!(!stall.stalled(1.0 - 1.01 * STALL_GAIN, STALL_STEPS));
+        assert!(!stall.stalled(1.0, 2 * STALL_STEPS - 1));
+        assert!(stall.stalled(1.0, 2 * STALL_STEPS));
     }
 
     #[test]

@@ -50,13 +50,15 @@ pub fn interval(xs: &[f64], x: f64, snap: f64) -> Option<usize> {
 
 /// The cubic on interval `k` at `x`.
 pub fn hermite(xs: &[f64], ys: &[f64], k: usize, x: f64) -> f64 {
+    with_slopes(xs, ys, k, x, (slope(xs, ys, k), slope(xs, ys, k + 1)))
+}
+
+/// The same with the interval's two node slopes already known.
+fn with_slopes(xs: &[f64], ys: &[f64], k: usize, x: f64, (m0, m1): (f64, f64)) -> f64 {
     let h = xs[k + 1] - xs[k];
     let t = ((x - xs[k]) / h).clamp(0.0, 1.0);
     let (t2, t3) = (t * t, t * t * t);
-    (2.0 * t3 - 3.0 * t2 + 1.0) * ys[k]
-        + (t3 - 2.0 * t2 + t) * h * slope(xs, ys, k)
-        + (-2.0 * t3 + 3.0 * t2) * ys[k + 1]
-        + (t3 - t2) * h * slope(xs, ys, k + 1)
+    (2.0 * t3 - 3.0 * t2 + 1.0) * ys[k] + (t3 - 2.0 * t2 + t) * h * m0 + (-2.0 * t3 + 3.0 * t2) * ys[k + 1] + (t3 - t2) * h * m1
 }
 
 /// The x on interval `k` where the cubic meets `y`, which the caller has
@@ -64,10 +66,11 @@ pub fn hermite(xs: &[f64], ys: &[f64], k: usize, x: f64) -> f64 {
 /// so 60 halvings pin x to the interval's width over 2^60.
 pub fn invert(xs: &[f64], ys: &[f64], k: usize, y: f64) -> f64 {
     let rising = ys[k + 1] >= ys[k];
+    let slopes = (slope(xs, ys, k), slope(xs, ys, k + 1));
     let (mut low, mut high) = (xs[k], xs[k + 1]);
     for _ in 0..60 {
         let middle = 0.5 * (low + high);
-        if (hermite(xs, ys, k, middle) < y) == rising {
+        if (with_slopes(xs, ys, k, middle, slopes) < y) == rising {
             low = middle;
         } else {
             high = middle;

@@ -117,7 +117,18 @@ pub struct GmIdTable {
     /// Curves already built, by the bits of their length, VDS and VSB. The
     /// sizer asks for the same curve many times over (every candidate that
     /// leaves a device where it was), and building one is most of a lookup.
-    built: Mutex<HashMap<[u64; 3], Arc<Vec<Vec<f64>>>>>,
+    built: Mutex<HashMap<[u64; 3], Arc<Built>>>,
+}
+
+/// A curve as it is kept: where it meets the outer axes, and the two columns
+/// that a lookup searches over the whole sweep. The other columns are
+/// blended only in the four rows about a lookup, which gives the same values
+/// as a whole curve, because a cubic on one interval reads no node further
+/// than one beyond it.
+struct Built {
+    places: Vec<super::Place>,
+    ln_id: Vec<f64>,
+    gm_id: Vec<f64>,
 }
 
 /// Curves a table keeps before it starts afresh
@@ -169,22 +180,23 @@ impl GmIdTable {
     pub fn curve(&self, l: f64, vds: f64, vsb: f64) -> Result<SweepCurve<'_>> {
         let key = [l.to_bits(), vds.to_bits(), vsb.to_bits()];
         let found = self.built.lock().ok().and_then(|built| built.get(&key).cloned());
-        let columns = match found {
-            Some(columns) => columns,
+        let built = match found {
+            Some(built) => built,
             None => {
-                let rows = self.grid.curve_at(&self.path, &[vsb, vds, l])?;
-                let columns: Arc<Vec<Vec<f64>>> = Arc::new((0..COLUMNS.len()).map(|c| rows.iter().map(|row| row[c]).collect()).collect());
-                if let Ok(mut built) = self.built.lock() {
-                    if built.len() >= BUILT_CURVES {
-                        built.clear();
+                let places = self.grid.places(&self.path, &[vsb, vds, l])?;
+                let mut both = self.grid.part(&places, 0..self.grid.sweep.len(), &[ID_W, GM_ID]).into_iter();
+                let (ln_id, gm_id) = (both.next().unwrap_or_default(), both.next().unwrap_or_default());
+                let built = Arc::new(Built { places, ln_id, gm_id });
+                if let Ok(mut kept) = self.built.lock() {
+                    if kept.len() >= BUILT_CURVES {
+                        kept.clear();
                     }
-                    built.insert(key, columns.clone());
+                    kept.insert(key, built.clone());
                 }
-                columns
+                built
             }
         };
-        let name = self.grid.describe(&[vsb, vds, l]);
-        Ok(SweepCurve { path: &self.path, name, vgs: &self.grid.sweep, columns })
+        Ok(SweepCurve { path: &self.path, grid: &self.grid, at: [vsb, vds, l], vgs: &self.grid.sweep, built })
     }
 
     /// The point at a given gate voltage.
@@ -218,28 +230,38 @@ pub struct Branch {
 /// voltages, log columns as their logarithm.
 pub struct SweepCurve<'a> {
     path: &'a Path,
-    name: String,
+    grid: &'a Grid,
+    /// VSB, VDS and L of the curve
+    at: [f64; 3],
     vgs: &'a [f64],
-    columns: Arc<Vec<Vec<f64>>>,
+    built: Arc<Built>,
 }
 
 impl SweepCurve<'_> {
+    fn name(&self) -> String {
+        self.grid.describe(&self.at)
+    }
+
     /// The point at a given gate voltage, a monotone cubic between nodes.
     pub fn at_vgs(&self, vgs: f64) -> Result<Point> {
         let k = cubic::interval(self.vgs, vgs, SNAP).ok_or_else(|| outside(self.path, "vgs", vgs, "V", self.vgs))?;
-        let mut row: Vec<f64> = self.columns.iter().map(|ys| cubic::hermite(self.vgs, ys, k, vgs)).collect();
+        let (first, last) = (k.saturating_sub(1), (k + 2).min(self.vgs.len() - 1));
+        let every: Vec<usize> = (0..COLUMNS.len()).collect();
+        let window = self.grid.part(&self.built.places, first..last + 1, &every);
+        let xs = &self.vgs[first..=last];
+        let mut row: Vec<f64> = window.iter().map(|ys| cubic::hermite(xs, ys, k - first, vgs)).collect();
         row[VGS] = vgs;
         Ok(Point::from_row(&row))
     }
 
     /// The point at a given ID/W, by inverting the cubic on ln ID.
     pub fn at_id_w(&self, id_w: f64) -> Result<Point> {
-        let ln_id = &self.columns[ID_W];
+        let ln_id = &self.built.ln_id;
         if let Some(i) = ln_id.windows(2).position(|pair| pair[1] <= pair[0]) {
             return Err(Error::Query(format!(
                 "{}: id_w does not rise with vgs at {} between vgs = {} and {} V",
                 self.path.display(),
-                self.name,
+                self.name(),
                 self.vgs[i],
                 self.vgs[i + 1]
             )));
@@ -255,7 +277,7 @@ impl SweepCurve<'_> {
                     unit: "A/um",
                     min: ln_id[0].exp(),
                     max: ln_id[ln_id.len() - 1].exp(),
-                    note: format!(" (at {})", self.name),
+                    note: format!(" (at {})", self.name()),
                 })
             }
         };
@@ -269,7 +291,7 @@ impl SweepCurve<'_> {
     /// inversion flattens into repeated values at five digits. On a tied peak
     /// the branch starts at the higher gate voltage.
     fn branch_nodes(&self) -> (usize, usize) {
-        let gm_id = &self.columns[GM_ID];
+        let gm_id = &self.built.gm_id;
         let last = gm_id.len() - 1;
         let mut first = last;
         while first > 0 && gm_id[first - 1] >= gm_id[first] {
@@ -287,7 +309,7 @@ impl SweepCurve<'_> {
     }
 
     fn branch_between(&self, first: usize, last: usize) -> Branch {
-        let gm_id = &self.columns[GM_ID];
+        let gm_id = &self.built.gm_id;
         let top = gm_id[first];
         Branch { vgs_start: self.vgs[first], top, bottom: gm_id[last], limit: (1.0 - GM_ID_MARGIN) * top }
     }
@@ -304,7 +326,7 @@ impl SweepCurve<'_> {
                 unit: "1/V",
                 min: branch.bottom,
                 max: branch.top,
-                note: format!(" (the falling branch at {})", self.name),
+                note: format!(" (the falling branch at {})", self.name()),
             });
         }
         if gm_id > branch.limit {
@@ -315,10 +337,10 @@ impl SweepCurve<'_> {
                 bottom: branch.bottom,
                 limit: branch.limit,
                 margin_percent: 100.0 * GM_ID_MARGIN,
-                curve: self.name.clone(),
+                curve: self.name(),
             });
         }
-        let values = &self.columns[GM_ID];
+        let values = &self.built.gm_id;
         let k = (first..last).find(|&k| gm_id >= values[k + 1]).unwrap_or(last - 1);
         self.at_vgs(cubic::invert(self.vgs, values, k, gm_id))
     }

@@ -291,13 +291,62 @@ impl Grid {
     /// every column, refusing a point off the table.
     fn curve_at(&self, path: &Path, point: &[f64]) -> Result<Vec<Vec<f64>>> {
         let places: Vec<Place> = point.iter().enumerate().map(|(a, &value)| self.place(path, a, value)).collect::<Result<_>>()?;
-        Ok(self.blend(&places, &mut Vec::new()))
+        let blended = self.blend(&places, &mut Vec::new());
+        Ok((0..blended.rows()).map(|r| (0..blended.columns()).map(|c| blended.at(r, c)).collect()).collect())
     }
 
-    fn blend(&self, places: &[Place], index: &mut Vec<usize>) -> Vec<Vec<f64>> {
+    /// Where a point given on every outer axis meets each axis.
+    fn places(&self, path: &Path, point: &[f64]) -> Result<Vec<Place>> {
+        point.iter().enumerate().map(|(a, &value)| self.place(path, a, value)).collect()
+    }
+
+    /// `columns` of the curve at `places` over the sweep's `rows`, one list a column.
+    fn part(&self, places: &[Place], rows: std::ops::Range<usize>, columns: &[usize]) -> Vec<Vec<f64>> {
+        let blended = self.blend_part(places, &mut Vec::new(), &rows, columns);
+        (0..columns.len()).map(|c| (0..rows.len()).map(|r| blended.at(r, c)).collect()).collect()
+    }
+
+    /// As `blend`, over a window of rows and a choice of columns.
+    fn blend_part<'g>(&'g self, places: &[Place], index: &mut Vec<usize>, rows: &std::ops::Range<usize>, columns: &'g [usize]) -> Part<'g> {
         let a = index.len();
         if a == places.len() {
-            return self.curves[self.position(index)].rows.clone();
+            return Part::Table { rows: &self.curves[self.position(index)].rows, first: rows.start, columns };
+        }
+        let mut at = |i: usize| {
+            index.push(i);
+            let part = self.blend_part(places, index, rows, columns);
+            index.pop();
+            part
+        };
+        match places[a] {
+            Place::Node(i) => at(i),
+            Place::Cubic(k, x) => {
+                let first = k.saturating_sub(1);
+                let last = (k + 2).min(self.values[a].len() - 1);
+                let nodes: Vec<Part> = (first..=last).map(&mut at).collect();
+                let xs = &self.values[a][first..=last];
+                let mut ys = vec![0.0; xs.len()];
+                let mut values = Vec::with_capacity(rows.len() * columns.len());
+                for r in 0..rows.len() {
+                    for c in 0..columns.len() {
+                        for (y, node) in ys.iter_mut().zip(&nodes) {
+                            *y = node.at(r, c);
+                        }
+                        values.push(cubic::hermite(xs, &ys, k - first, x));
+                    }
+                }
+                Part::Flat { values, width: columns.len() }
+            }
+        }
+    }
+
+    /// The curve at `places`, one axis at a time from the outermost. A table
+    /// curve is read where it lies, and each cubic writes one flat block, so
+    /// that a lookup between grid points allocates a block a level and no row.
+    fn blend(&self, places: &[Place], index: &mut Vec<usize>) -> Blended<'_> {
+        let a = index.len();
+        if a == places.len() {
+            return Blended::Table(&self.curves[self.position(index)].rows);
         }
         let mut at = |i: usize| {
             index.push(i);
@@ -311,20 +360,66 @@ impl Grid {
                 // the two slopes of interval k need one node more on each side
                 let first = k.saturating_sub(1);
                 let last = (k + 2).min(self.values[a].len() - 1);
-                let nodes: Vec<Vec<Vec<f64>>> = (first..=last).map(&mut at).collect();
+                let nodes: Vec<Blended> = (first..=last).map(&mut at).collect();
                 let xs = &self.values[a][first..=last];
+                let (rows, columns) = (nodes[0].rows(), nodes[0].columns());
                 let mut ys = vec![0.0; xs.len()];
-                let mut rows = nodes[0].clone();
-                for (r, row) in rows.iter_mut().enumerate() {
-                    for (c, value) in row.iter_mut().enumerate() {
+                let mut values = Vec::with_capacity(rows * columns);
+                for r in 0..rows {
+                    for c in 0..columns {
                         for (y, node) in ys.iter_mut().zip(&nodes) {
-                            *y = node[r][c];
+                            *y = node.at(r, c);
                         }
-                        *value = cubic::hermite(xs, &ys, k - first, x);
+                        values.push(cubic::hermite(xs, &ys, k - first, x));
                     }
                 }
-                rows
+                Blended::Flat { values, columns }
             }
+        }
+    }
+}
+
+/// A window of a curve during a blend: rows of a table's own curve, or a
+/// block that a cubic wrote row by row.
+enum Part<'g> {
+    Table { rows: &'g Vec<Vec<f64>>, first: usize, columns: &'g [usize] },
+    Flat { values: Vec<f64>, width: usize },
+}
+
+impl Part<'_> {
+    fn at(&self, row: usize, column: usize) -> f64 {
+        match self {
+            Part::Table { rows, first, columns } => rows[first + row][columns[column]],
+            Part::Flat { values, width } => values[row * width + column],
+        }
+    }
+}
+
+/// A curve during a blend: a table's own rows, or a block that a cubic wrote row by row.
+enum Blended<'a> {
+    Table(&'a Vec<Vec<f64>>),
+    Flat { values: Vec<f64>, columns: usize },
+}
+
+impl Blended<'_> {
+    fn rows(&self) -> usize {
+        match self {
+            Blended::Table(rows) => rows.len(),
+            Blended::Flat { values, columns } => values.len() / columns,
+        }
+    }
+
+    fn columns(&self) -> usize {
+        match self {
+            Blended::Table(rows) => rows[0].len(),
+            Blended::Flat { columns, .. } => *columns,
+        }
+    }
+
+    fn at(&self, row: usize, column: usize) -> f64 {
+        match self {
+            Blended::Table(rows) => rows[row][column],
+            Blended::Flat { values, columns } => values[row * columns + column],
         }
     }
 }
