@@ -41,7 +41,7 @@ const FAMILY: [(&str, Expected); 9] = [
     ("past_ugf", Expected::Refused(&["supply"])),
 ];
 
-const MEMBERS_AT_ONCE: usize = 3;
+const MEMBERS_AT_ONCE: usize = 5;
 
 const PM_BAR_DEG: f64 = 3.0;
 const RATIO_BAR: f64 = 0.05;
@@ -123,7 +123,8 @@ fn size(name: &str, spec: &Path, out: &Path, jobs: usize) -> (Outcome, f64) {
         .unwrap();
     let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
     let seconds = start.elapsed().as_secs_f64();
-    println!("{name}: exit {:?} after {seconds:.1} s", output.status.code());
+    let last_step = stderr.lines().filter(|line| line.starts_with("size: step ")).last().unwrap_or("no step");
+    println!("{name}: exit {:?} after {seconds:.1} s; {last_step}", output.status.code());
 
     let written: Vec<String> = std::fs::read_dir(out).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
     if output.status.success() {

@@ -26,7 +26,7 @@ use crate::model::tables::Tables;
 use crate::spec::Specification;
 
 /// Mending steps before the search gives up, and trimming steps after.
-pub const STEPS: usize = 60;
+pub const STEPS: usize = 30;
 pub const TRIM_STEPS: usize = 30;
 
 /// Sizings run in ngspice before the sizer refuses.
@@ -34,7 +34,7 @@ pub const CHECK_STEPS: usize = 3;
 
 /// The search ends where STALL_STEPS steps in a row take less than
 /// STALL_GAIN off its best shortfall.
-pub const STALL_STEPS: usize = 8;
+pub const STALL_STEPS: usize = 6;
 pub const STALL_GAIN: f64 = 0.02;
 
 /// The best shortfall of the search so far and the step that reached it.

@@ -13,7 +13,7 @@ Geometry comes from `design/opamp.toml`, which the sizer writes. Each cell sits 
 
 | Cell | Devices (committed sizing) | Drawing | Ports |
 |---|---|---|---|
-| `opamp_pair` | M1, M2: pfet_01v8_lvt, 32 fingers of W/L = 5/2 um each | ABBA over BAAB, one n-well, n-tap ring | `d1 d2 g1 g2 s vdd` (n-well on vdd) |
+| `opamp_pair` | M1, M2: pfet_01v8_lvt, 28 fingers of W/L = 5/2 um each | ABBA over BAAB, one n-well, n-tap ring | `d1 d2 g1 g2 s vdd` (n-well on vdd) |
 | `opamp_mirror` | M3 (diode), M4: nfet_01v8_lvt, 6 fingers of W/L = 5/2 um each | ABBA in one row, p-tap ring | `d3 d4 vss` |
 | `opamp_output` | M6, M7, the Rz device M9 and the plates of Cc | not drawn yet | `x out bias_p rz_gate vdd vss` |
 | `opamp_bias` | the reference MB1 to MB5 with RB, the start-up MS1 to MS3, the bias diode M8 and the replica M10 to M12 | not drawn yet | `bias_p rz_gate vdd vss` |
@@ -378,7 +378,7 @@ The cut of each combination:
 
 The start then gets MS2, doubled until nb clears the start-up's trip point at every corner (below). Where the least supply among the kept combinations is over 90% of the row, the screen is taken again with the pair and M6 at higher gm/ID (0.6 and 0.72, then 0.7 and 0.8 of the top), and a level whose devices leave the tables or keep none leaves the level before. `avenull size` prints the working as a table before the search. Before the screen it works out the least supply that the UGF and phase-margin rows allow: the pair and M6 at the highest gm/ID that the tables take (0.9 of the top of the branch), Cc at 0.22 CL, the output pole at tan(pm) times the UGF row or further out where an integrator with that pole needs it to settle within the small step's aim, and the bias circuit scaled down to a reference of 1 uA, all at the worst corner of the supply with the reference 3 sigma high. A specification whose supply row is below that is refused with the arithmetic. For the locked rows the least supply is 124.6 uA at ff_hot. The small step asks for the pole at 1.41 times the UGF there, less than tan 60 deg = 1.73, so the phase-margin row sets it.
 
-The search then holds each figure at its worst corner, reference state and RB model. Every aim is held on the worse of the as-built and as-simulated predictions, because sign-off judges the second and the search would otherwise spend margin that only the first has (finding P4). Every step tries a list of 23 changes, each both ways: tail current, pair width, second-stage current, M6 width, M11 width, Cc, the reference core, the reference current through RB's length (MS2 widens as it falls), M12, the replica one copy more or fewer (M11 and M12 at their ratio, with M10 following), MS2 and the pair's n-well net. Where UGF or noise falls short by more than 10%, it also tries a first-stage step sized to the shortfall. A candidate is judged at the points where the last full evaluation found some figure at its worst or next worst, and the chosen change is evaluated again at every corner. Where no single change helps, the eight best are each followed by every change, and last every pair of changes is tried. A chosen change that leaves the tables at a corner that its judgement skipped is dropped for the next best. Three counts follow the others at every step: the mirror and M10 for VGS6, and M9 for the Rz gm6 aim. That aim comes from the loop: the sizer scales Rz in the networks of the four corners and models with the least phase margin, the two with the slowest small step and the two with the least UGF at 3 sigma, and keeps the value that leaves the least shortfall of the phase margin with Rz 20% either way, the small step and the UGF at 3 sigma, and among equals the best phase margin. A sizing that the search has already passed through is not taken again, because two changes that undo each other could otherwise take turns for every step that is left. Where no change or pair of changes brings the failing rows closer and a row fails only as built, that row is held as simulated from there on, which is what sign-off judges, and the summary lists its as-built figure for the temperature study. The first phase stops after 60 steps. A specification that no change brings closer is refused with the row (or the budget), the corner, the model, the reference and the best figure, followed by every aim that still fails with its figure and shortfall, and nothing is written.
+The search then holds each figure at its worst corner, reference state and RB model. Every aim is held on the worse of the as-built and as-simulated predictions, because sign-off judges the second and the search would otherwise spend margin that only the first has (finding P4). Every step tries a list of 23 changes, each both ways: tail current, pair width, second-stage current, M6 width, M11 width, Cc, the reference core, the reference current through RB's length (MS2 widens as it falls), M12, the replica one copy more or fewer (M11 and M12 at their ratio, with M10 following), MS2 and the pair's n-well net. Where UGF or noise falls short by more than 10%, it also tries a first-stage step sized to the shortfall. A candidate is judged at the points where the last full evaluation found some figure at its worst or next worst, and the chosen change is evaluated again at every corner. Where no single change helps, the eight best are each followed by every change, and last every pair of changes is tried. A chosen change that leaves the tables at a corner that its judgement skipped is dropped for the next best. Three counts follow the others at every step: the mirror and M10 for VGS6, and M9 for the Rz gm6 aim. That aim comes from the loop: the sizer scales Rz in the networks of the four corners and models with the least phase margin, the two with the slowest small step and the two with the least UGF at 3 sigma, and keeps the value that leaves the least shortfall of the phase margin with Rz 20% either way, the small step and the UGF at 3 sigma, and among equals the best phase margin. A sizing that the search has already passed through is not taken again, because two changes that undo each other could otherwise take turns for every step that is left. Where no change or pair of changes brings the failing rows closer and a row fails only as built, that row is held as simulated from there on, which is what sign-off judges, and the summary lists its as-built figure for the temperature study. The first phase stops after 30 steps, or where six steps in a row take less than 2% off the best shortfall that it has reached, the sum that ranks the candidates. A specification that no change brings closer is refused with the row (or the budget), the corner, the model, the reference and the best figure, followed by every aim that still fails with its figure and shortfall, and nothing is written.
 
 Once every binding aim holds, a second phase lowers the supply at its worst corner, and then the area, one change a step, while every aim and every stretch row that held still holds. A change must take 0.5% off to be kept. Where no single change keeps every aim, the four changes that lower the supply most are each followed by every change. The phase-margin aim is one of the aims, so it is never traded for current (finding P3). The phase stops after 30 steps or when no change helps.
 
@@ -390,47 +390,47 @@ The sizer aims inside the rows: UGF 5% above its minimum, noise and offset 5% be
 
 `design/predictions.csv` holds each predicted row and budget at each corner as built and as simulated (RB without its coefficient, as ngspice runs it), each with the reference nominal and 3 sigma low and high. Three budgets there see the doublet: `budget:zero_over_ugf`, `budget:settle_small` (with the reference nominal only) and `budget:ugf_3sigma` (3 sigma low only), whose other cells stay empty. Start-up time, PSRR and the 0.1 V step's settling are listed as not predicted, with the reason. The crossings have no as-built cells. Both files say in their first line that they are generated and by which command, and signoff compares them with the sizing that `make check` writes into `build/design/`.
 
-The committed sizing is the one that `avenull size signoff/opamp.limits.toml` writes from the committed tables. Its run of 2026-12-26 on this project's 8-core build machine took 127.2 s (the time that it printed), against 63.4 s for the sizer before the crossings and the two doublet aims (25 corners in place of 9, 34 evaluations of a corner and model in place of 18). It took 11 steps of the first phase, 2 trims and 1 step of the replica phase. The first phase ended at 381.1 uA, the trims brought the supply to 350.3 uA, and the replica phase, which copies M10 to M12 twice over, took it to 387.1 uA, as built at ff_hot with the reference 3 sigma high. In ngspice the same corner draws 286.9 uA. CI sizes again and signoff holds the two equal. The sizing holds every binding budget and both stretch rows, each on the worse of the two models, or as simulated where the aim says so:
+The committed sizing is the one that `avenull size signoff/opamp.limits.toml` writes from the committed tables. Its run of 2026-12-26 on this project's 8-core build machine took 81.8 s (the time that it printed, with other runs on the machine at a load of about 4), against 127.2 s for the sizer before lengths first. The search started from the pair and the mirror at 2 um and M6 at 0.5 um, which the lengths' screen gave, and took 5 steps of the first phase, 1 trim and 2 steps of the replica phase. The first phase ended at 370.3 uA, the trim brought the supply to 352.8 uA, and the replica phase, which copies M10 to M12 three times over, took it to 387.3 uA, as built at ff_hot with the reference 3 sigma high. In ngspice the same corner draws 287.6 uA. CI sizes again and signoff holds the two equal. The sizing holds every binding budget, each on the worse of the two models, or as simulated where the aim says so:
 
 | Budget | Worst corner and model | Figure | Limit | Margin |
 |---|---|---|---|---|
-| Supply | ff_hot, as built, 3 sigma high | 387.1 uA | 400 uA | 12.9 uA |
-| UGF | ss_cold, as built, 3 sigma low | 15.81 MHz | 15 MHz | 0.81 MHz |
-| UGF, I5 and Rz 3 sigma low | fs_cold_high, as simulated | 15.77 MHz | 15 MHz | 0.77 MHz |
-| Small step to 0.1% | fs_cold_high, as simulated, nominal | 88.3 ns | 95 ns | 6.7 ns |
-| Gain | fs_hot, as built, 3 sigma high | 71.7 dB | 70 dB | 1.7 dB |
-| Phase margin, Rz gm6 20% either way | ff_hot, as built, 3 sigma high | 69.5 deg | 68 deg | 1.5 deg |
-| Noise at 100 kHz | fs_hot_high, as simulated, 3 sigma low | 20.8 nV/rtHz | 25 nV/rtHz | 4.2 nV/rtHz |
-| Noise at 1 kHz (stretch) | ff_hot, as built, 3 sigma high | 83.4 nV/rtHz | 100 nV/rtHz | 16.6 nV/rtHz |
-| Offset, mean and 3 sigma | fs_cold, as built, 3 sigma low | 4.01 mV | 6 mV | 1.99 mV |
-| VSD1 and VSD2 | fs_hot_high, as simulated, 3 sigma low | 0.478 V | 0.3 V | 0.178 V |
-| M12 above VSDsat12 + 0.1 V | fs_hot, as built, 3 sigma high | 0.109 V | 0 V | 0.109 V |
-| M5 above VSDsat5 + 0.1 V | sf_cold_low, as simulated, 3 sigma high | 0.033 V | 0 V | 0.033 V |
-| nb above the trip point + 50 mV | ff_cold_high, as simulated, 3 sigma low | 46 mV | 30 mV | 16 mV |
+| Supply | ff_hot, as built, 3 sigma high | 387.3 uA | 400 uA | 12.7 uA |
+| UGF | ss_cold, as built, 3 sigma low | 16.04 MHz | 15 MHz | 1.04 MHz |
+| UGF, I5 and Rz 3 sigma low | fs_cold_high, as simulated | 16.51 MHz | 15 MHz | 1.51 MHz |
+| Small step to 0.1% | fs_hot_high, as simulated, nominal | 71.9 ns | 95 ns | 23.1 ns |
+| Gain | fs_hot, as built, 3 sigma high | 71.5 dB | 70 dB | 1.5 dB |
+| Phase margin, Rz gm6 20% either way | sf_hot_low, as simulated, 3 sigma high | 68.6 deg | 68 deg | 0.6 deg |
+| Noise at 100 kHz | fs_hot_high, as simulated, 3 sigma low | 22.3 nV/rtHz | 25 nV/rtHz | 2.7 nV/rtHz |
+| Noise at 1 kHz (stretch) | ff_hot, as built, 3 sigma high | 101.7 nV/rtHz | 100 nV/rtHz | -1.7 nV/rtHz |
+| Offset, mean and 3 sigma | fs_cold, as built, 3 sigma low | 4.38 mV | 6 mV | 1.62 mV |
+| VSD1 and VSD2 | fs_hot, as built, 3 sigma high | 0.480 V | 0.3 V | 0.180 V |
+| M12 above VSDsat12 + 0.1 V | fs_hot, as built, 3 sigma high | 0.060 V | 0 V | 0.060 V |
+| M5 above VSDsat5 + 0.1 V | sf_cold_low, as simulated, 3 sigma high | 0.028 V | 0 V | 0.028 V |
+| nb above the trip point + 50 mV | ff_cold_high, as simulated, 3 sigma low | 44 mV | 30 mV | 14 mV |
 | I5 at 3 sigma | ss_cold, as built | 8.0% | 10% | 2.0% |
-| Gate, MiM and body area (stretch) | | 5239 um2 | 30000 um2 | 24761 um2 |
-| Rz gm6 at 3 sigma of mismatch (replica phase) | ss_cold, as built | 12.7% | 15% | 2.3% |
+| Gate, MiM and body area (stretch) | | 4838 um2 | 30000 um2 | 25162 um2 |
+| Rz gm6 at 3 sigma of mismatch (replica phase) | ss_cold, as built | 13.4% | 15% | 1.6% |
 
-No row had to be held as simulated alone on this sizing. The zero sits at 0.82 to 1.13 times the UGF over the corners and crossings (Rz gm6 4.35 at tt), against 0.47 to 0.70 on the sizing before, and the small step in the model takes 44.9 to 88.3 ns.
+The stretch row on noise at 1 kHz misses in the model as built at ff_hot with the reference 3 sigma high, and the summary lists it. In ngspice, with the reference nominal, the same corner reads 93.3 nV/rtHz. No row had to be held as simulated alone on this sizing. The zero sits at 1.09 to 1.49 times the UGF over the corners and crossings (Rz gm6 4.59 at tt), and the small step in the model takes 33.5 to 71.9 ns.
 
 The same run's check in ngspice at the nine corners of the specification and at ff_cold_high, reference nominal, against the model as simulated (the summary prints all 25):
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Supply (uA) | Noise 100 kHz (nV/rtHz) |
 |---|---|---|---|---|---|
-| tt | 73.8 / 73.8 | 24.36 / 24.42 | 81.4 / 81.5 | 181.9 / 182.0 | 16.18 / 16.13 |
-| ss_hot | 73.9 / 73.9 | 23.01 / 22.96 | 84.4 / 84.4 | 207.8 / 207.5 | 19.53 / 19.51 |
-| ss_cold | 73.4 / 73.4 | 20.07 / 20.12 | 86.7 / 86.8 | 124.9 / 125.2 | 14.02 / 13.97 |
-| ff_hot | 73.0 / 73.0 | 31.74 / 31.82 | 74.0 / 74.0 | 286.9 / 286.7 | 18.39 / 18.39 |
-| ff_cold | 73.5 / 73.5 | 28.56 / 28.56 | 76.4 / 76.4 | 173.7 / 173.6 | 13.15 / 13.13 |
-| sf_hot | 73.9 / 73.9 | 27.29 / 27.28 | 79.2 / 79.2 | 240.4 / 240.0 | 18.51 / 18.49 |
-| sf_cold | 73.5 / 73.5 | 23.88 / 23.91 | 81.5 / 81.5 | 144.8 / 144.7 | 13.30 / 13.24 |
-| fs_hot | 72.2 / 72.2 | 25.78 / 25.79 | 79.9 / 80.0 | 241.8 / 241.5 | 19.63 / 19.62 |
-| fs_cold | 73.2 / 73.2 | 23.09 / 23.03 | 82.2 / 82.2 | 146.1 / 145.8 | 14.09 / 14.05 |
-| ff_cold_high | 73.0 / 73.1 | 18.98 / 19.01 | 86.4 / 86.4 | 126.0 / 125.7 | 14.42 / 14.36 |
+| tt | 74.0 / 74.0 | 24.78 / 24.84 | 79.8 / 79.8 | 182.5 / 182.6 | 17.29 / 17.26 |
+| ss_hot | 74.1 / 74.1 | 22.84 / 22.83 | 84.0 / 83.9 | 208.5 / 208.2 | 20.87 / 20.85 |
+| ss_cold | 73.7 / 73.7 | 20.10 / 20.16 | 84.0 / 84.0 | 125.3 / 125.5 | 14.97 / 14.90 |
+| ff_hot | 72.9 / 72.9 | 32.48 / 32.59 | 73.6 / 73.6 | 287.6 / 287.5 | 19.79 / 19.77 |
+| ff_cold | 73.8 / 73.7 | 29.41 / 29.39 | 74.2 / 74.2 | 174.1 / 173.7 | 14.16 / 14.15 |
+| sf_hot | 74.0 / 74.0 | 27.70 / 27.73 | 78.8 / 78.8 | 241.1 / 240.7 | 19.81 / 19.81 |
+| sf_cold | 73.9 / 73.9 | 24.54 / 24.61 | 79.1 / 79.1 | 145.1 / 145.1 | 14.21 / 14.15 |
+| fs_hot | 72.1 / 72.1 | 25.84 / 25.86 | 79.5 / 79.5 | 242.5 / 242.1 | 21.08 / 21.07 |
+| fs_cold | 73.4 / 73.4 | 23.24 / 23.20 | 79.7 / 79.7 | 146.4 / 146.2 | 15.15 / 15.14 |
+| ff_cold_high | 73.4 / 73.4 | 19.20 / 19.21 | 83.5 / 83.5 | 126.4 / 126.1 | 15.45 / 15.41 |
 
-The least phase margin in ngspice less the model's loss with Rz 20% either way is 69.7 deg.
+The least phase margin in ngspice less the model's loss with Rz 20% either way is 68.7 deg.
 
-The pair's n-well stays on vdd, where the first cut puts it. With the same devices and the n-well on the tail, M5 would gain headroom (0.157 V against 0.063 V above VSDsat5 + 0.1 V) and VSD1 and VSD2 would fall to 0.330 V at fs 125 C, both within their budgets, so neither phase had a reason to move it. A pfet_01v8_lvt Rz is refused at this sizing with its gate 0.592 V below the 0.2 V that a replica can hold, at sf -40 C.
+The pair's n-well stays on vdd, where the first cut puts it. With the same devices and the n-well on the tail, M5 would gain headroom (0.150 V against 0.057 V above VSDsat5 + 0.1 V) and VSD1 and VSD2 would fall to 0.333 V at fs 125 C, both within their budgets, so neither phase had a reason to move it. A pfet_01v8_lvt Rz is refused at this sizing with its gate 0.700 V below the 0.2 V that a replica can hold, at sf 125 C.
 
 The check above is the sizer's own; signoff's benches (see Benches) run the same netlist. `tests/sizer.rs` holds the model's first stage to ngspice at tt, and `tests/loop_model.rs` holds its loop at every corner.
 
@@ -458,7 +458,7 @@ The model from the tables, as simulated with the reference nominal, is then held
 
 Over the 27 points the phase margin is within 0.1 deg, the UGF within 0.4% and the DC gain within 0.4% (0.04 dB). Before the whole charge matrix, the junctions and M9's own gate node were in the model, the same kind of run put the model's phase margin 7 to 17 deg above ngspice on the sizing of that time (91.9 against 81.1 deg at tt). Finding P2 of the *Design review of the first plan* (section *Review of the sizer and loop-model change*) traces most of it to the source row of the charge matrix, which five capacitances cannot give.
 
-On the committed sizing (the run of `cargo test --release --test sizer hand_check -- --nocapture` on 2026-12-26), Rz gm6 comes out at 4.35 at tt, which puts the zero of Rz and Cc at 24.3 MHz, 1.14 times gm1 / (2 pi Cc) (21.3 MHz). The zero still lifts the crossing, so the model's UGF at tt (24.5 MHz) is 15.0% above gm1 / (2 pi Cc), just inside the 15% bar. With Rz = 1/gm6 the same network crosses at 18.0 MHz, 15.6% below gm1 / (2 pi Cc), as the output pole would have it, and that case stays the listed miss `miss:sizer:hand_ugf_no_zero`. On the sizing before, Rz gm6 was 5.24, the zero sat at 0.87 times gm1 / (2 pi Cc) and the UGF 44.5% above it, and that zero left the slow pole-zero pair that the step bench showed (see *Crossings* and *The replica's mismatch*).
+On the committed sizing (the run of `cargo test --release --test sizer hand_check -- --nocapture` on 2026-12-26, after lengths first), Rz gm6 comes out at 4.59 at tt, which puts the zero of Rz and Cc at 32.7 MHz, 1.39 times gm1 / (2 pi Cc) (23.5 MHz). The model's UGF at tt (24.9 MHz) is 6.4% above gm1 / (2 pi Cc), and with Rz = 1/gm6 the same network crosses at 20.1 MHz, 14.3% below it, as the output pole would have it. Both are inside the 15% bar, so the listed miss of the sizing before (`miss:sizer:hand_ugf_no_zero`, 15.6% below) came off the pending list. On the sizing before that, Rz gm6 was 5.24, the zero sat at 0.87 times gm1 / (2 pi Cc) and the UGF 44.5% above it, and that zero left the slow pole-zero pair that the step bench showed (see *Crossings* and *The replica's mismatch*).
 
 ### The check in ngspice
 
