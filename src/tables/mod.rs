@@ -290,9 +290,11 @@ impl Grid {
     /// The inner sweep at a point given on every outer axis, each row holding
     /// every column, refusing a point off the table.
     fn curve_at(&self, path: &Path, point: &[f64]) -> Result<Vec<Vec<f64>>> {
-        let places: Vec<Place> = point.iter().enumerate().map(|(a, &value)| self.place(path, a, value)).collect::<Result<_>>()?;
-        let blended = self.blend(&places, &mut Vec::new());
-        Ok((0..blended.rows()).map(|r| (0..blended.columns()).map(|c| blended.at(r, c)).collect()).collect())
+        let places = self.places(path, point)?;
+        let every: Vec<usize> = (0..self.curves[0].rows[0].len()).collect();
+        let rows = 0..self.sweep.len();
+        let part = self.blend_part(&places, &mut Vec::new(), &rows, &every);
+        Ok(rows.map(|r| (0..every.len()).map(|c| part.at(r, c)).collect()).collect())
     }
 
     /// Where a point given on every outer axis meets each axis.
@@ -306,7 +308,10 @@ impl Grid {
         (0..columns.len()).map(|c| (0..rows.len()).map(|r| blended.at(r, c)).collect()).collect()
     }
 
-    /// As `blend`, over a window of rows and a choice of columns.
+    /// The curve at `places` over a window of rows and a choice of columns,
+    /// one axis at a time from the outermost. A table curve is read where it
+    /// lies, and each cubic writes one flat block, so that a lookup between
+    /// grid points allocates a block a level and no row.
     fn blend_part<'g>(&'g self, places: &[Place], index: &mut Vec<usize>, rows: &std::ops::Range<usize>, columns: &'g [usize]) -> Part<'g> {
         let a = index.len();
         if a == places.len() {
@@ -321,6 +326,7 @@ impl Grid {
         match places[a] {
             Place::Node(i) => at(i),
             Place::Cubic(k, x) => {
+                // the two slopes of interval k need one node more on each side
                 let first = k.saturating_sub(1);
                 let last = (k + 2).min(self.values[a].len() - 1);
                 let nodes: Vec<Part> = (first..=last).map(&mut at).collect();
@@ -339,44 +345,6 @@ impl Grid {
             }
         }
     }
-
-    /// The curve at `places`, one axis at a time from the outermost. A table
-    /// curve is read where it lies, and each cubic writes one flat block, so
-    /// that a lookup between grid points allocates a block a level and no row.
-    fn blend(&self, places: &[Place], index: &mut Vec<usize>) -> Blended<'_> {
-        let a = index.len();
-        if a == places.len() {
-            return Blended::Table(&self.curves[self.position(index)].rows);
-        }
-        let mut at = |i: usize| {
-            index.push(i);
-            let rows = self.blend(places, index);
-            index.pop();
-            rows
-        };
-        match places[a] {
-            Place::Node(i) => at(i),
-            Place::Cubic(k, x) => {
-                // the two slopes of interval k need one node more on each side
-                let first = k.saturating_sub(1);
-                let last = (k + 2).min(self.values[a].len() - 1);
-                let nodes: Vec<Blended> = (first..=last).map(&mut at).collect();
-                let xs = &self.values[a][first..=last];
-                let (rows, columns) = (nodes[0].rows(), nodes[0].columns());
-                let mut ys = vec![0.0; xs.len()];
-                let mut values = Vec::with_capacity(rows * columns);
-                for r in 0..rows {
-                    for c in 0..columns {
-                        for (y, node) in ys.iter_mut().zip(&nodes) {
-                            *y = node.at(r, c);
-                        }
-                        values.push(cubic::hermite(xs, &ys, k - first, x));
-                    }
-                }
-                Blended::Flat { values, columns }
-            }
-        }
-    }
 }
 
 /// A window of a curve during a blend: rows of a table's own curve, or a
@@ -391,35 +359,6 @@ impl Part<'_> {
         match self {
             Part::Table { rows, first, columns } => rows[first + row][columns[column]],
             Part::Flat { values, width } => values[row * width + column],
-        }
-    }
-}
-
-/// A curve during a blend: a table's own rows, or a block that a cubic wrote row by row.
-enum Blended<'a> {
-    Table(&'a Vec<Vec<f64>>),
-    Flat { values: Vec<f64>, columns: usize },
-}
-
-impl Blended<'_> {
-    fn rows(&self) -> usize {
-        match self {
-            Blended::Table(rows) => rows.len(),
-            Blended::Flat { values, columns } => values.len() / columns,
-        }
-    }
-
-    fn columns(&self) -> usize {
-        match self {
-            Blended::Table(rows) => rows[0].len(),
-            Blended::Flat { columns, .. } => *columns,
-        }
-    }
-
-    fn at(&self, row: usize, column: usize) -> f64 {
-        match self {
-            Blended::Table(rows) => rows[row][column],
-            Blended::Flat { values, columns } => values[row * columns + column],
         }
     }
 }
