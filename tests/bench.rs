@@ -377,13 +377,15 @@ fn step_bench_against_the_model() {
     let spec = Specification::load(&root().join("signoff/opamp.limits.toml")).unwrap_or_else(|error| panic!("{error}"));
     let design = avenull::design::Design::load(&root().join("design/opamp.toml")).unwrap_or_else(|error| panic!("{error}"));
     let tables = Tables::open(&root().join("tests/cases")).unwrap_or_else(|error| panic!("{error}"));
-    for name in ["tt", "ss_cold"] {
+    let names = ["tt", "ss_cold"];
+    let steps = common::pool(&names, names.len(), |name| step_on_the_block(spec.corner(name).unwrap()));
+    for (name, step) in names.into_iter().zip(steps) {
         let corner = spec.corner(name).unwrap().clone();
         let corner_tables = tables.corner(&design, &corner).unwrap_or_else(|error| panic!("{error}"));
         let model = predict::amplifier(&design, &tables.mismatch, &corner_tables, RbModel::AsSimulated, Reference::Nominal, &Shifts::default())
             .unwrap_or_else(|error| panic!("{error}"));
         let model_ns = model.settle_s.expect("the nominal prediction takes the small step") * 1e9;
-        let bench_ns = figure(&step_on_the_block(&corner), "settle_small_ns");
+        let bench_ns = figure(&step, "settle_small_ns");
         let off = model_ns / bench_ns - 1.0;
         println!("{name}: small step to 0.1%, model {model_ns:.2} ns, bench {bench_ns:.2} ns, {:+.2}%", 100.0 * off);
         assert!(off.abs() <= MODEL_STEP_TOLERANCE, "{name}: the model's {model_ns} ns against the bench's {bench_ns} ns");

@@ -194,42 +194,53 @@ fn as_built_against_a_stand_in_with_the_card_coefficients() {
     assert!(built.iref > 1.15 * simulated.iref, "as built {:e} against as simulated {:e}", built.iref, simulated.iref);
 }
 
-/// Fixed-seed mismatch samples of opamp_bias and M5, in `runs` parallel runs
-/// of `copies` samples each; returns (Iref, I5, su) of every sample.
-fn samples(name: &str, corner: &Corner, vtail: f64, runs: usize, copies: usize, seed: u64) -> Vec<(f64, f64, f64)> {
+/// One fixed-seed run of `copies` mismatch samples of opamp_bias and M5 in
+/// the folder `folder`; returns (Iref, I5, su) of every sample.
+fn sample_run(folder: &str, corner: &Corner, vtail: f64, copies: usize, seed: u64) -> Vec<(f64, f64, f64)> {
     let design = design();
-    let handles: Vec<_> = (0..runs)
-        .map(|run| {
-            let corner = corner.clone();
-            let m5 = design.m5;
-            let mb4 = design.bias.mb4;
-            let work = work_folder(&format!("bias_mismatch_{name}_{run}"));
-            std::thread::spawn(move || {
-                std::fs::copy(root().join("tests/cases/bias/mismatch.sp"), work.join("mismatch.sp")).unwrap();
-                std::fs::write(work.join("corner.inc"), corner_lines(&corner, true) + &format!(".param vtail={vtail}\n")).unwrap();
-                std::fs::write(work.join("cells.inc"), cells(None)).unwrap();
-                std::fs::write(work.join("seed.inc"), format!(".option seed={}\n", seed + run as u64)).unwrap();
-                let mut m5_lines = String::from("vm5 vdd m5s 0\n");
-                m5_lines += &fingers("M5", &m5, ["tail", "bias_p", "m5s", "vdd"]);
-                std::fs::write(work.join("m5.inc"), m5_lines).unwrap();
-                let copies_text: String = (1..=copies).map(|k| format!("x{k} vdd sample\n")).collect();
-                std::fs::write(work.join("samples.inc"), copies_text).unwrap();
-                let mut measure = String::from(".control\nop\n");
-                for k in 1..=copies {
-                    measure += &format!("let iref_{k} = {}\nprint iref_{k}\n", drain_sum(&format!("x{k}.xbias"), "MB4", &mb4));
-                    measure += &format!("let i5_{k} = abs(i(v.x{k}.vm5))\nprint i5_{k}\n");
-                    measure += &format!("let su_{k} = v(x{k}.xbias.su)\nprint su_{k}\n");
-                }
-                measure += ".endc\n";
-                std::fs::write(work.join("measure.inc"), measure).unwrap();
-                let figures = run_ngspice(&work, "mismatch.sp");
-                (1..=copies)
-                    .map(|k| (figure(&figures, &format!("iref_{k}")), figure(&figures, &format!("i5_{k}")), figure(&figures, &format!("su_{k}"))))
-                    .collect::<Vec<_>>()
-            })
-        })
-        .collect();
-    handles.into_iter().flat_map(|h| h.join().unwrap()).collect()
+    let work = work_folder(folder);
+    std::fs::copy(root().join("tests/cases/bias/mismatch.sp"), work.join("mismatch.sp")).unwrap();
+    std::fs::write(work.join("corner.inc"), corner_lines(corner, true) + &format!(".param vtail={vtail}\n")).unwrap();
+    std::fs::write(work.join("cells.inc"), cells(None)).unwrap();
+    std::fs::write(work.join("seed.inc"), format!(".option seed={seed}\n")).unwrap();
+    let mut m5_lines = String::from("vm5 vdd m5s 0\n");
+    m5_lines += &fingers("M5", &design.m5, ["tail", "bias_p", "m5s", "vdd"]);
+    std::fs::write(work.join("m5.inc"), m5_lines).unwrap();
+    let copies_text: String = (1..=copies).map(|k| format!("x{k} vdd sample\n")).collect();
+    std::fs::write(work.join("samples.inc"), copies_text).unwrap();
+    let mut measure = String::from(".control\nop\n");
+    for k in 1..=copies {
+        measure += &format!("let iref_{k} = {}\nprint iref_{k}\n", drain_sum(&format!("x{k}.xbias"), "MB4", &design.bias.mb4));
+        measure += &format!("let i5_{k} = abs(i(v.x{k}.vm5))\nprint i5_{k}\n");
+        measure += &format!("let su_{k} = v(x{k}.xbias.su)\nprint su_{k}\n");
+    }
+    measure += ".endc\n";
+    std::fs::write(work.join("measure.inc"), measure).unwrap();
+    let figures = run_ngspice(&work, "mismatch.sp");
+    (1..=copies)
+        .map(|k| (figure(&figures, &format!("iref_{k}")), figure(&figures, &format!("i5_{k}")), figure(&figures, &format!("su_{k}"))))
+        .collect()
+}
+
+/// A mismatch run of 25 samples holds about 2.4 GB. Four at a time leave
+/// room for the sizer_family tests, which `make test` runs beside this one.
+const MISMATCH_RUNS_AT_ONCE: usize = 4;
+
+/// Mismatch samples of every corner, given as (name, corner, vtail, seed),
+/// in `runs` runs of `copies` samples a corner. Run r of a corner takes its
+/// seed plus r.
+fn samples(corners: &[(&str, Corner, f64, u64)], runs: usize, copies: usize) -> Vec<Vec<(f64, f64, f64)>> {
+    let jobs: Vec<(usize, usize)> = (0..corners.len()).flat_map(|c| (0..runs).map(move |run| (c, run))).collect();
+    let done = common::pool(&jobs, MISMATCH_RUNS_AT_ONCE, |&(c, run)| {
+        let (name, corner, vtail, seed) = &corners[c];
+        sample_run(&format!("bias_mismatch_{name}_{run}"), corner, *vtail, copies, seed + run as u64)
+    });
+
+    let mut drawn = vec![Vec::new(); corners.len()];
+    for (&(c, _), values) in jobs.iter().zip(done) {
+        drawn[c].extend(values);
+    }
+    drawn
 }
 
 fn relative_sigma(values: &[f64]) -> f64 {
@@ -243,12 +254,19 @@ fn relative_sigma(values: &[f64]) -> f64 {
 fn three_sigma_against_mismatch_samples() {
     let design = design();
     let tables = tables();
+    let mut budgets = Vec::new();
+    let mut runs = Vec::new();
     for (name, seed) in [("tt", 7100), ("ss_cold", 7200)] {
         let corner = corner(name);
         let corner_tables = tables.corner(&design, &corner).unwrap();
         let budget = bias::budget(&design, &tables, &corner_tables, RbModel::AsSimulated).unwrap();
         let vtail = corner.vdd - budget.point.vsd5;
-        let drawn = samples(name, &corner, vtail, 8, 25, seed);
+        budgets.push(budget);
+        runs.push((name, corner, vtail, seed));
+    }
+
+    let drawn_by_corner = samples(&runs, 8, 25);
+    for ((budget, (name, corner, _, _)), drawn) in budgets.iter().zip(&runs).zip(drawn_by_corner) {
         assert_eq!(drawn.len(), 200);
 
         // A sample whose start-up is still on sits in another state of the

@@ -187,33 +187,36 @@ const RATIO_BAR: f64 = 0.05;
 
 /// The model as simulated with the reference nominal, against the loop
 /// deck at every corner of `spec`, one ngspice a thread and four at a time.
+/// The runs go on while the model is evaluated.
 fn against_ngspice(label: &str, spec: &Specification, design: &Design) -> Vec<Point> {
-    let tables = Tables::open(&root().join("tests/cases")).unwrap();
-    let corners = Corners::open(spec, &tables, design).unwrap();
-    let (_, predictions) = corners.evaluate(design, RbModel::AsSimulated, 1).unwrap();
-    let mut points = Vec::new();
-    for chunk in spec.corners.chunks(4) {
-        std::thread::scope(|scope| {
-            let runs: Vec<_> = chunk
-                .iter()
-                .map(|corner| {
-                    let p = predictions.iter().find(|p| p.corner == corner.name && p.reference == Reference::Nominal).unwrap();
-                    scope.spawn(move || {
-                        let (work, _) = loop_folder(&format!("loop_{label}_{}", corner.name), design, corner, false);
-                        let figures = run_ngspice(&work, DECK);
-                        let spice_gain = 10f64.powf(figure(&figures, "gain_db") / 20.0);
-                        Point {
-                            corner: corner.name.clone(),
-                            model: (p.figures.pm_deg, p.figures.ugf_hz, p.figures.dc_gain),
-                            spice: (figure(&figures, "pm_deg"), figure(&figures, "ugf_hz"), spice_gain),
-                        }
-                    })
-                })
-                .collect();
-            points.extend(runs.into_iter().map(|run| run.join().unwrap()));
+    let cores = std::thread::available_parallelism().map_or(1, usize::from);
+    std::thread::scope(|scope| {
+        let runs = scope.spawn(|| {
+            common::pool(&spec.corners, 4, |corner| {
+                let (work, _) = loop_folder(&format!("loop_{label}_{}", corner.name), design, corner, false);
+                run_ngspice(&work, DECK)
+            })
         });
-    }
-    points
+
+        let tables = Tables::open(&root().join("tests/cases")).unwrap();
+        let corners = Corners::open(spec, &tables, design).unwrap();
+        let (_, predictions) = corners.evaluate(design, RbModel::AsSimulated, cores).unwrap();
+
+        let runs = runs.join().unwrap_or_else(|_| panic!("an ngspice run of {label} failed"));
+        spec.corners
+            .iter()
+            .zip(runs)
+            .map(|(corner, figures)| {
+                let p = predictions.iter().find(|p| p.corner == corner.name && p.reference == Reference::Nominal).unwrap();
+                let spice_gain = 10f64.powf(figure(&figures, "gain_db") / 20.0);
+                Point {
+                    corner: corner.name.clone(),
+                    model: (p.figures.pm_deg, p.figures.ugf_hz, p.figures.dc_gain),
+                    spice: (figure(&figures, "pm_deg"), figure(&figures, "ugf_hz"), spice_gain),
+                }
+            })
+            .collect()
+    })
 }
 
 /// Holds every point to the bars. A point past one is a listed miss in

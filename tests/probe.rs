@@ -10,8 +10,9 @@ use flate2::write::GzEncoder;
 use flate2::Compression;
 
 fn probe(tables: &Path, work: &Path, points: &str) -> Output {
+    let cores = std::thread::available_parallelism().map_or(1, usize::from).to_string();
     Command::new(env!("CARGO_BIN_EXE_avenull"))
-        .args(["tables", "probe", "--seed", "20261225", "--points", points, "--jobs", "4", "--tables"])
+        .args(["tables", "probe", "--seed", "20261225", "--points", points, "--jobs", &cores, "--tables"])
         .arg(tables)
         .arg("--work")
         .arg(work)

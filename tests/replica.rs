@@ -13,7 +13,9 @@ use common::{pending_lists, pool, root, run_ngspice, work_folder};
 
 const SAMPLES: usize = 40;
 const COPIES: usize = 10;
-const PARALLEL: usize = 3;
+// A run of ten copies holds about 1.6 GB, so four at a time leave room for
+// the sizer_family tests, which `make test` runs beside this one.
+const PARALLEL: usize = 4;
 const BAR: f64 = 0.30;
 
 fn design() -> Design {

@@ -105,6 +105,21 @@ set sense = .vsense#branch
 set t1 = .xr.t1
 set t2 = .xr.t2
 
+* Only the first size's currents and ends are saved. The loop below looks up
+* each name among every saved vector, and with all 6000 resistors saved those
+* lookups took most of the run.
+let a = 1
+while a <= 20
+  set an = "$&a"
+  let b = 1
+  while b <= 50
+    set bn = "$&b"
+    save v.xp1$x$an$x$bn$sense xp1$x$an$x$bn$t1 xp1$x$an$x$bn$t2
+    let b = b + 1
+  end
+  let a = a + 1
+end
+
 ac lin 1 1 1
 
 * the first size only
