@@ -43,8 +43,21 @@ size: $(AVENULL)
 views: $(AVENULL)
 	$(AVENULL) build --design $(DESIGN)/opamp.toml --out build
 
+# sizer_family is the longest test binary by far, so it runs beside the
+# others while cargo runs those one after another. The output of each
+# binary in BESIDE is kept in build/ and printed whole once all are done.
+BESIDE := sizer_family
+IN_TURN := $(filter-out $(BESIDE),$(basename $(notdir $(wildcard tests/*.rs))))
+
 test:
-	$(CARGO) test --release --locked
+	$(CARGO) test --release --locked --no-run
+	@mkdir -p build
+	@pids=; for name in $(BESIDE); do \
+	    $(CARGO) test --release --locked --test $$name > build/test_$$name.log 2>&1 & pids="$$pids $$!"; \
+	  done; \
+	  $(CARGO) test --release --locked --lib --bins $(IN_TURN:%=--test %) && $(CARGO) test --release --locked --doc; \
+	  status=$$?; for pid in $$pids; do wait $$pid || status=1; done; \
+	  for name in $(BESIDE); do cat build/test_$$name.log; done; exit $$status
 
 check-rings: views
 	rules/check_rings build/rings $(CELLS:%=build/gds/%.gds)
