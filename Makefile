@@ -53,7 +53,7 @@ test:
 	$(CARGO) test --release --locked --no-run
 	@mkdir -p build
 	@pids=; for name in $(BESIDE); do \
-	    $(CARGO) test --release --locked --test $$name > build/test_$$name.log 2>&1 & pids="$$pids $$!"; \
+	    $(CARGO) test --release --locked --test $$name -- --nocapture > build/test_$$name.log 2>&1 & pids="$$pids $$!"; \
 	  done; \
 	  $(CARGO) test --release --locked --lib --bins $(IN_TURN:%=--test %) && $(CARGO) test --release --locked --doc; \
 	  status=$$?; for pid in $$pids; do wait $$pid || status=1; done; \
