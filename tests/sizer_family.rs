@@ -70,6 +70,7 @@ impl Outcome {
     fn describe(&self) -> String {
         match self {
             Outcome::Sized => "sized".into(),
+            Outcome::Refused { row, .. } if row.starts_with("budget ") => format!("refused ({row})"),
             Outcome::Refused { row, .. } => format!("refused (row {row})"),
             Outcome::Failed { .. } => "failed without a refusal".into(),
         }
@@ -96,7 +97,11 @@ fn dash() -> String {
 /// message names a row and gives a figure in a unit.
 fn refusal(stderr: &str) -> Option<(String, String)> {
     let message = stderr.lines().find(|line| line.starts_with("avenull: refused:"))?;
-    let row = message.split("row ").nth(1)?.split_whitespace().next()?.trim_end_matches([',', ':']).to_string();
+    let named = message.trim_start_matches("avenull: refused: ");
+    let row = match named.strip_prefix("budget ") {
+        Some(rest) => format!("budget {}", rest.split(" at corner").next()?),
+        None => message.split("row ").nth(1)?.split_whitespace().next()?.trim_end_matches([',', ':']).to_string(),
+    };
     let units = ["MHz", "uA", "dB", "deg", "mV", "nV/rtHz", "pF", "%"];
     let words: Vec<&str> = message.split_whitespace().collect();
     let figure = words.windows(2).any(|pair| {
@@ -342,4 +347,7 @@ fn a_refusal_names_its_row_and_a_figure() {
     assert_eq!(refusal("avenull: refused: Cc of 40.000 pF needs a plate side of 31.20 um"), None);
     assert_eq!(refusal("avenull: refused: row ugf with no figure"), None);
     assert_eq!(refusal("avenull: loop model: the loop gain crosses unity 3 times"), None);
+    let budget = "avenull: refused: budget I5 3 sigma at corner ss_cold (as built, reference nominal): the best figure reached is 10.773 %, 0.773 % short of the aim";
+    assert_eq!(refusal(budget), Some(("budget I5 3 sigma".to_string(), budget.to_string())));
+    assert_eq!(refusal("avenull: refused: budget I5 3 sigma with no corner"), None);
 }

@@ -493,23 +493,25 @@ As an aim of the search the spread turned the search's path for every other figu
 
 ### The family of specifications
 
-`tests/sizer_family.rs` runs `avenull size` on nine specifications in `tests/cases/sizer/family`, three at a time on a third of the cores each. Each is the locked specification with other limits or another load, and its first line says what it is. The test writes down for each member whether it should be sized or refused. A refusal must end with an error, write no design, and name a row with a figure. A sized member is held in ngspice at every corner on the binding rows that the check measures (gain, UGF, phase margin, noise at 100 kHz and supply), and the stretch row noise_1k is printed. The ngspice figures are those of the sizer's own check, read from the `check.csv` that it wrote. Its predictions as simulated are held to ngspice within 3 deg of phase margin and 5% of gain, UGF, noise at 100 kHz and supply. A member that misses stays in as `miss:sizer:family:NAME` in `signoff/pending`. The two `past_` members sit just past the least supply: 120 uA against 124.6 uA for the 15 MHz row, and a 55 MHz row whose least supply is 434 uA against the 400 uA row.
+`tests/sizer_family.rs` runs `avenull size` on nine specifications in `tests/cases/sizer/family`. Each is the locked specification with other limits or another load, and its first line says what it is. The test writes down for each member whether it should be sized or refused. A refusal must end with an error, write no design, and name a row with a figure. A sized member is held in ngspice at every corner on the binding rows that the check measures (gain, UGF, phase margin, noise at 100 kHz and supply), and the stretch row noise_1k is printed. The ngspice figures are those of the sizer's own check, read from the `check.csv` that it wrote. Its predictions as simulated are held to ngspice within 3 deg of phase margin and 5% of gain, UGF, noise at 100 kHz and supply. A member that misses stays in as `miss:sizer:family:NAME` in `signoff/pending`. The two `past_` members sit just past the least supply: 120 uA against 124.6 uA for the 15 MHz row, and a 55 MHz row whose least supply is 434 uA against the 400 uA row.
 
-The run of `cargo test --release --test sizer_family -- --nocapture` on 2026-12-26, on the 8-core build machine with the crossings and the two doublet aims in the sizer, took 1103 s (the stage time that it printed), 817 s of it on micro_100ua. The ngspice columns are at the reference nominal and cover the crossings too.
+A sized member also gets the step bench at tt on the netlists that `avenull build` writes from its design, and its small step must settle within the aim of its own UGF row (95 ns at 15 MHz). The test runs five members at a time on two threads each, because a sizing keeps its threads busy only part of the time, and prints each member's time and the last progress line of its search.
 
-| Member | Outcome | Supply at the worst corner (ngspice) | Least PM (ngspice) | Least UGF (ngspice) | Largest PM model - ngspice |
-|---|---|---|---|---|---|
-| micro_100ua | refused (row supply, 205.9 uA at fs_hot_low) | | | | |
-| load_8pf | refused (row gain, 67.59 dB at sf_cold_high) | | | | |
-| light_1pf | refused (UGF at 3 sigma, 12.89 MHz at fs_cold_high) | | | | |
-| low_60ua | sized | 40.9 uA (ff_hot) | 75.6 deg (ss_hot_low) | 5.88 MHz (sf_cold_high) | +0.2 deg (tt_cold_high) |
-| fast_40mhz | refused (row ugf, 30.11 MHz at sf_cold_high) | | | | |
-| noise_bound | sized | 295.9 uA (ff_hot) | 74.2 deg (ss_hot_low) | 18.27 MHz (ff_cold_high) | +0.1 deg (ss_cold) |
-| adc_driver_10pf | refused (row gain, 67.54 dB at sf_cold_high) | | | | |
-| past_supply | refused (row supply, least supply) | | | | |
-| past_ugf | refused (row supply, least supply) | | | | |
+The run of `cargo test --release --test sizer_family -- --nocapture` on 2026-12-26, with lengths first in the sizer, took 1367 s (the stage time that it printed) on the 8-core build machine while other test runs held it at a load of about 20, so its times are not those of CI. The ngspice columns are at the reference nominal and cover the crossings too.
 
-The two sized members hold every binding row in ngspice at every corner and crossing and every bar between model and ngspice, and the two `past_` members are refused by the least-supply arithmetic before the search. Five members that should be sized are listed misses, each refused at a crossing. load_8pf and adc_driver_10pf end about 3.4 dB short of the gain aim at sf -40 C with the passives high, where the lengths that the first cut fixes leave too little gain. fast_40mhz is 12 MHz short of its UGF at the same crossing. micro_100ua, which the sizer before the crossings sized at 69.5 uA in ngspice, cannot hold its 100 uA row at fs 125 C with the passives low, and light_1pf falls 2.1 MHz short of the UGF at 3 sigma at fs -40 C with the passives high. low_60ua, which was refused on the spread of I5 before, is now sized. Why its new search path holds that budget was not studied here. On the sizer before the crossings and the doublet aims (the run of 2026-12-25, 793 s), micro_100ua, light_1pf and noise_bound were sized and the other four members that should be sized were refused at the locked corners.
+| Member | Time | Outcome | Supply at the worst corner (ngspice) | Least PM (ngspice) | Least UGF (ngspice) | Largest PM model - ngspice | Small step at tt |
+|---|---|---|---|---|---|---|---|
+| micro_100ua | 1346 s | refused (row noise_100k, 27.61 nV/rtHz at fs_hot_high, 101.0 uA) | | | | | |
+| load_8pf | 536 s | refused (UGF at 3 sigma, 14.99 MHz at fs_cold_high, 337.0 uA) | | | | | |
+| light_1pf | 732 s | refused (UGF at 3 sigma, 10.59 MHz at ff_cold_high, 170.9 uA) | | | | | |
+| low_60ua | 1084 s | refused (budget I5 3 sigma, 10.8% at ss_cold, 40.2 uA) | | | | | |
+| fast_40mhz | 465 s | refused (row ugf, 29.64 MHz at ss_cold, 422.2 uA) | | | | | |
+| noise_bound | 771 s | sized | 247.4 uA (fs_hot_low) | 73.8 deg (ss_hot_low) | 15.06 MHz (ff_cold_high) | +0.2 deg (ss_cold) | 96.1 ns |
+| adc_driver_10pf | 781 s | refused (UGF at 3 sigma, 14.23 MHz at fs_cold_high, 419.6 uA) | | | | | |
+| past_supply | 38 s | refused (row supply, least supply) | | | | | |
+| past_ugf | 34 s | refused (row supply, least supply) | | | | | |
+
+noise_bound holds every binding row in ngspice at every corner and crossing and every bar between model and ngspice, and settles within its aim of 142 ns (10 MHz row). The two `past_` members are refused by the least-supply arithmetic before the search. Six members that should be sized are listed misses. Lengths first took every one of them to the pair and mirror at 2 um with M6 at 0.5 um, and none of them now ends on the gain. load_8pf and adc_driver_10pf end on the UGF at 3 sigma at fs -40 C with the passives high, 0.01 and 0.77 MHz short, with the supply 12% and 5% over its row. The least-supply arithmetic asks for 240.7 uA for adc_driver_10pf against its 400 uA row, so it is not refused before the search. light_1pf ends 4.4 MHz short of the UGF at 3 sigma at ff -40 C with the passives high, fast_40mhz 12.4 MHz short of its UGF aim at ss -40 C, micro_100ua on the noise at 100 kHz at fs 125 C with the passives high and 1% over its supply row, and low_60ua on the spread of I5 at ss -40 C. On the sizer before lengths first (the run of 2026-12-26, 1103 s), load_8pf and adc_driver_10pf were refused about 3.4 dB short of the gain aim, low_60ua and noise_bound were sized, and the others were refused at a crossing.
 
 ## Guard rings
 
