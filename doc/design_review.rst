@@ -489,7 +489,7 @@ Findings
        unequal supplies in both orders, and a dropped combination is never a
        start. The table that ``avenull size`` prints for the locked rows:
        72 of 125 combinations hold the gain aim, and M6 at 4 um falls to
-       -20 to -40 deg there.
+       -58 to -7 deg at its worst corner.
    * - Q3
      - Falling back through combinations has no bound. A refusal that lengths
        cannot cure would walk through every combination, each a whole search.

@@ -375,6 +375,7 @@ pub fn densities(corners: &Corners, track: &[Tracking], hand: &Hand, (pair_l, mi
 /// for an output pole OUTPUT_POLE times gm1 / (2 pi Cc) at every corner.
 /// Also the corner that sets I5, and its I5 against tt.
 pub fn currents(choice: &Choice, corners: &Corners, track: &[Tracking], hand: &Hand, density: &Densities) -> Result<(f64, f64, String, f64)> {
+    let mut pair_gm_id = Vec::new();
     let (mut i5, mut i7, mut slowest, mut ratio) = (0.0f64, 0.0f64, String::new(), 1.0);
     for (index, t) in track.iter().enumerate() {
         let pair = corners.list[index].gmid(hand.design.pair.mos.kind)?;
@@ -383,10 +384,10 @@ pub fn currents(choice: &Choice, corners: &Corners, track: &[Tracking], hand: &H
         if need > i5 {
             (i5, slowest, ratio) = (need, t.corner.clone(), t.i5_low);
         }
+        pair_gm_id.push(gm_id);
     }
-    for (index, t) in track.iter().enumerate() {
-        let pair = corners.list[index].gmid(hand.design.pair.mos.kind)?;
-        let gm1_here = pair.lookup_id_w(density.pair * t.i5_low, choice.pair_l, t.vsd_pair, t.vsb_pair)?.gm_id * i5 * t.i5_low / 2.0;
+    for ((index, t), gm_id) in track.iter().enumerate().zip(pair_gm_id) {
+        let gm1_here = gm_id * i5 * t.i5_low / 2.0;
         let m6 = corners.list[index].gmid(hand.design.m6.kind())?;
         let gm_id6 = m6.lookup_id_w(density.m6 * t.i7_low, choice.m6_l, t.vds6, 0.0)?.gm_id;
         i7 = i7.max(OUTPUT_POLE * hand.cload / hand.cc * gm1_here / (gm_id6 * t.i7_low));

@@ -1,8 +1,5 @@
-//! Lengths first. At a fixed gm/ID a stage's gain does not depend on its
-//! current, so the pair's, the mirror's and M6's lengths are chosen before
-//! any current: every combination that the intrinsic gains allow is cut by
-//! the hand procedure and judged in the whole model, and the search starts
-//! from the one with the least supply.
+//! The pair's, the mirror's and M6's lengths, chosen before any current,
+//! because at a fixed gm/ID a stage's gain does not depend on its current.
 
 use std::fmt::Write as _;
 
@@ -20,7 +17,7 @@ use crate::tables::Point;
 /// Passes of the currents' adjustment on every combination.
 pub const CUT_PASSES: usize = 1;
 
-/// The most that the passes scale I5 or I7 by.
+/// The most that the passes scale I5 by.
 pub const SCALE_MAX: f64 = 2.0;
 
 /// The most that one screened row adds to a cut's shortfall.
@@ -304,8 +301,9 @@ pub fn refusal(combinations: &[Combination]) -> Error {
     ))
 }
 
-/// The starts of the search, least supply first, from every combination of
-/// lengths; the first cut's table gets the combinations tried.
+/// Every combination of lengths with its gain from the intrinsic gains, and
+/// for those that hold the gain aim, the cut judged at the reference's
+/// worst points and what dropped it.
 #[allow(clippy::too_many_arguments)]
 pub(crate) fn starts(
     base: &Choice,

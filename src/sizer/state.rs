@@ -27,18 +27,6 @@ const RZ_SHORTFALL_GAIN: f64 = 0.01;
 /// in the order of `evaluate_both`); None where a corner fails to solve.
 /// Every step evaluates the chosen sizing again at every corner.
 pub(crate) fn judge(corners: &Corners, candidates: &[(Choice, String)], keys: &[Key], aims: &Aims, budgets: &[Budget], jobs: usize) -> Vec<Option<Vec<Worst>>> {
-    judge_with(corners, candidates, keys, budgets, jobs, |_, predictions| Some(worsts(aims, &predictions, budgets)))
-}
-
-/// The same with what `then` makes of each candidate's predictions at the points.
-pub(crate) fn judge_with<R: Send>(
-    corners: &Corners,
-    candidates: &[(Choice, String)],
-    keys: &[Key],
-    budgets: &[Budget],
-    jobs: usize,
-    then: impl Fn(&Choice, Vec<Prediction>) -> Option<R> + Sync,
-) -> Vec<Option<R>> {
     let mut tasks: Vec<(&CornerTables, RbModel, Reference, Shifts, Option<f64>)> = Vec::new();
     for ((ct, model), budget) in corners.points(&MODELS).zip(budgets) {
         let shifts = predict::reference_shifts(budget);
@@ -48,13 +36,13 @@ pub(crate) fn judge_with<R: Send>(
             }
         }
     }
-    let one = |choice: &Choice| -> Option<R> {
+    let one = |choice: &Choice| -> Option<Vec<Worst>> {
         let (design, _) = choice.design().ok()?;
         let mut predictions = Vec::new();
         for (ct, model, reference, shifts, spread) in &tasks {
             predictions.push(predict::amplifier_with_spread(&design, &corners.tables.mismatch, ct, *model, *reference, shifts, *spread).ok()?);
         }
-        then(choice, predictions)
+        Some(worsts(aims, &predictions, budgets))
     };
     parallel_map(candidates, jobs, |(choice, _)| one(choice)).into_iter().map(Option::flatten).collect()
 }

@@ -360,7 +360,7 @@ The sizer also evaluates the 16 crossings that `make crossings` runs as corners 
 
 The search starts from a first cut taken from the rows by the hand procedure of the compensation lecture (sections *Miller compensation of two stage op amp* and *RHP zero removal*) and the phase-margin tutorial (section 4). A provisional sizing with the topology's copy ratios gives each corner's I5 and I7 against tt, with the reference 3 sigma low (the slow side) and 3 sigma high (the supply side), on both RB models.
 
-Lengths come first, because at a fixed gm/ID a stage's gain does not depend on its current, so no later change of current brings back a gain that a short device lost. Every combination of the lengths that the sizer draws (0.5, 1, 2, 4 and 8 um) for the pair, the mirror and M6 is tried, 125 in all. M7 and the other copies stay at M8's 4 um. For each one the DC gain comes from the intrinsic gains, gm1 / (gds2 + gds4) times gm6 / (gds6 + gds7), with every device at the cut's current density for those lengths at every corner and both reference sides, and a combination under the gain aim (the row plus 1 dB) goes no further. Each of the others is cut by the hand procedure below and judged in the whole model at the points where a cut at the provisional lengths has its figures at their worst. After one pass, I5 is raised where the noise or the UGF falls short, and the cut is judged again. A combination is kept if its cut holds the gain, phase margin, offset, noise, UGF, UGF at 3 sigma and small-step aims, and the search starts from the kept one with the least supply. Where none is kept, it starts from the one whose cut falls least short of those aims, each aim's shortfall taken against its scale (10 deg or dB, or the figure itself) and at most 10. `avenull size` prints the combinations that were judged, each with its gain, the supply of its cut and the aim that dropped it, and a count of those under the gain aim. For the locked rows 72 of the 125 hold the gain aim, none of them keeps every screened row, and the nearest is the pair and the mirror at 2 um with M6 at 0.5 um, whose cut misses only the phase margin (57.9 deg at ff_hot against 68 deg). Long M6 devices fall far short there (M6 at 4 um gives -20 to -40 deg), because their gate capacitance loads X.
+Lengths come first, because at a fixed gm/ID a stage's gain does not depend on its current, so no later change of current brings back a gain that a short device lost. Every combination of the lengths that the sizer draws (0.5, 1, 2, 4 and 8 um) for the pair, the mirror and M6 is tried, 125 in all. M7 and the other copies stay at M8's 4 um. For each one the DC gain comes from the intrinsic gains, gm1 / (gds2 + gds4) times gm6 / (gds6 + gds7), with every device at the cut's current density for those lengths at every corner and both reference sides, and a combination under the gain aim (the row plus 1 dB) goes no further. Each of the others is cut by the hand procedure below and judged in the whole model at the points where a cut at the provisional lengths has its figures at their worst. After one pass, I5 is raised where the noise or the UGF falls short, and the cut is judged again. A combination is kept if its cut holds the gain, phase margin, offset, noise, UGF, UGF at 3 sigma and small-step aims, and the search starts from the kept one with the least supply. Where none is kept, it starts from the one whose cut falls least short of those aims, each aim's shortfall taken against its scale (10 deg or dB, or the figure itself) and at most 10. `avenull size` prints the combinations that were judged, each with its gain, the supply of its cut and the aim that dropped it, and a count of those under the gain aim. For the locked rows 72 of the 125 hold the gain aim, none of them keeps every screened row, and the nearest is the pair and the mirror at 2 um with M6 at 0.5 um, whose cut misses only the phase margin (57.9 deg at ff_hot against 68 deg). Long M6 devices fall far short there (M6 at 4 um gives -58 to -7 deg), because their gate capacitance loads X.
 
 The search keeps the lengths of its start. Where it is refused on a row that lengths move (gain, phase margin, noise or offset), it starts again from the next combination in the same order, at most twice, and a refusal on any other row or on a budget (the spread of I5, for example) ends the sizing at once.
 
