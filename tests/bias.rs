@@ -283,8 +283,19 @@ fn three_sigma_against_mismatch_samples() {
             println!("{name}: a sample keeps its start-up on, su {:.3} V, Iref {:.3} uA", s.2, s.0 * 1e6);
         }
         assert_eq!(!stuck.is_empty(), pending_lists(&key), "{key}: {} of 200 samples keep the start-up on, and signoff/pending must list exactly the corners that have one", stuck.len());
-        let iref: Vec<f64> = released.iter().map(|s| s.0).collect();
-        let i5: Vec<f64> = released.iter().map(|s| s.1).collect();
+        // A sample that let go but whose Iref is off the others' by more than
+        // half sits in a third state of the reference, and is a listed miss too.
+        let mut currents: Vec<f64> = released.iter().map(|s| s.0).collect();
+        currents.sort_by(f64::total_cmp);
+        let median = currents[currents.len() / 2];
+        let (other, settled): (Vec<&(f64, f64, f64)>, Vec<&(f64, f64, f64)>) = released.iter().partition(|s| (s.0 / median - 1.0).abs() > 0.5);
+        let key = format!("miss:bias:other_state:{name}");
+        for s in &other {
+            println!("{name}: a sample settles in another state, Iref {:.3} uA and I5 {:.3} uA against a median Iref of {:.3} uA, su {:.3} V", s.0 * 1e6, s.1 * 1e6, median * 1e6, s.2);
+        }
+        assert_eq!(!other.is_empty(), pending_lists(&key), "{key}: {} of 200 samples settle in another state, and signoff/pending must list exactly the corners that have one", other.len());
+        let iref: Vec<f64> = settled.iter().map(|s| s.0).collect();
+        let i5: Vec<f64> = settled.iter().map(|s| s.1).collect();
         close("sigma of Iref / Iref", name, budget.spread(Current::Iref).relative(), relative_sigma(&iref), 0.25);
         close("sigma of I5 / I5", name, budget.spread(Current::I5).relative(), relative_sigma(&i5), 0.25);
     }

@@ -81,6 +81,8 @@ impl Outcome {
 struct Line {
     member: &'static str,
     seconds: f64,
+    lengths: String,
+    least_gain: String,
     outcome: String,
     supply: String,
     least_pm: String,
@@ -110,8 +112,9 @@ fn refusal(stderr: &str) -> Option<(String, String)> {
     figure.then(|| (row, message.to_string()))
 }
 
-/// Runs the binary on `spec` into `out`, which must be empty, with its wall time (s).
-fn size(name: &str, spec: &Path, out: &Path, jobs: usize) -> (Outcome, f64) {
+/// Runs the binary on `spec` into `out`, which must be empty, with its wall
+/// time (s) and the lengths of the last start of its search.
+fn size(name: &str, spec: &Path, out: &Path, jobs: usize) -> (Outcome, f64, String) {
     let start = Instant::now();
     let output = Command::new(env!("CARGO_BIN_EXE_avenull"))
         .arg("size")
@@ -129,6 +132,12 @@ fn size(name: &str, spec: &Path, out: &Path, jobs: usize) -> (Outcome, f64) {
     let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
     let seconds = start.elapsed().as_secs_f64();
     let last_step = stderr.lines().filter(|line| line.starts_with("size: step ")).last().unwrap_or("no step");
+    let lengths = stderr
+        .lines()
+        .filter_map(|line| line.strip_prefix("size: start "))
+        .last()
+        .and_then(|line| line.split("from the lengths ").nth(1))
+        .map_or_else(dash, |rest| rest.split(" (").next().unwrap_or(rest).to_string());
     println!("{name}: exit {:?} after {seconds:.1} s; {last_step}", output.status.code());
 
     let written: Vec<String> = std::fs::read_dir(out).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
@@ -136,7 +145,7 @@ fn size(name: &str, spec: &Path, out: &Path, jobs: usize) -> (Outcome, f64) {
         for file in ["opamp.toml", "predictions.csv", "check.csv"] {
             assert!(written.iter().any(|w| w == file), "{name}: sized without writing {file} ({written:?})");
         }
-        return (Outcome::Sized, seconds);
+        return (Outcome::Sized, seconds, lengths);
     }
     assert!(output.status.code().is_some_and(|code| code != 0), "{name}: ended by a signal\n{stderr}");
     assert!(!written.iter().any(|w| w == "opamp.toml"), "{name}: exit {:?} and still wrote opamp.toml", output.status.code());
@@ -144,7 +153,7 @@ fn size(name: &str, spec: &Path, out: &Path, jobs: usize) -> (Outcome, f64) {
         Some((row, message)) => Outcome::Refused { row, message },
         None => Outcome::Failed { message: stderr.lines().find(|l| l.starts_with("avenull:")).unwrap_or(stderr.trim()).to_string() },
     };
-    (outcome, seconds)
+    (outcome, seconds, lengths)
 }
 
 /// The simulated_nominal column of predictions.csv by row and corner.
@@ -242,6 +251,8 @@ fn hold(name: &str, spec: &Specification, out: &Path, line: &mut Line) -> Vec<St
 
     let supply = list.iter().max_by(|a, b| a.supply.total_cmp(&b.supply)).unwrap();
     let (pm, pm_corner) = least(&list, |s| s.pm_deg);
+    let (gain, gain_corner) = least(&list, |s| s.gain_db);
+    line.least_gain = format!("{gain:.1} dB ({gain_corner})");
     let (ugf, ugf_corner) = least(&list, |s| s.ugf_hz / 1e6);
     line.supply = format!("{:.1} uA ({})", supply.supply * 1e6, supply.corner);
     line.least_pm = format!("{pm:.1} deg ({pm_corner})");
@@ -300,9 +311,9 @@ fn every_member_of_the_family() {
 
     let mut lines = Vec::new();
     let mut problems = Vec::new();
-    for (((name, expected), (outcome, seconds)), out) in FAMILY.into_iter().zip(outcomes).zip(folders) {
+    for (((name, expected), (outcome, seconds, lengths)), out) in FAMILY.into_iter().zip(outcomes).zip(folders) {
         let spec = Specification::load(&spec_path(name)).unwrap();
-        let mut line = Line { member: name, seconds, outcome: outcome.describe(), supply: dash(), least_pm: dash(), least_ugf: dash(), pm_apart: dash(), step: dash() };
+        let mut line = Line { member: name, seconds, lengths, least_gain: dash(), outcome: outcome.describe(), supply: dash(), least_pm: dash(), least_ugf: dash(), pm_apart: dash(), step: dash() };
 
         let mut misses = Vec::new();
         match (&outcome, expected) {
@@ -331,10 +342,13 @@ fn every_member_of_the_family() {
         lines.push(line);
     }
 
-    println!("\n| Member | Time | Outcome | Supply at the worst corner (ngspice) | Least PM (ngspice) | Least UGF (ngspice) | Largest PM model - ngspice | Small step at tt |");
-    println!("|---|---|---|---|---|---|---|---|");
+    println!("\n| Member | Time | Outcome | Lengths | Supply at the worst corner (ngspice) | Least gain (ngspice) | Least PM (ngspice) | Least UGF (ngspice) | Largest PM model - ngspice | Small step at tt |");
+    println!("|---|---|---|---|---|---|---|---|---|---|");
     for l in &lines {
-        println!("| {} | {:.0} s | {} | {} | {} | {} | {} | {} |", l.member, l.seconds, l.outcome, l.supply, l.least_pm, l.least_ugf, l.pm_apart, l.step);
+        println!(
+            "| {} | {:.0} s | {} | {} | {} | {} | {} | {} | {} | {} |",
+            l.member, l.seconds, l.outcome, l.lengths, l.supply, l.least_gain, l.least_pm, l.least_ugf, l.pm_apart, l.step
+        );
     }
     println!("\nstage family: {:.0} s", start.elapsed().as_secs_f64());
     assert!(problems.is_empty(), "{}", problems.join("\n"));

@@ -137,6 +137,7 @@ pub fn size(spec: &Specification, tables: &Tables, jobs: usize, work: &Path, pro
         let heading = if attempt == 0 { String::new() } else { format!(", start {} after a refusal", attempt + 1) };
         print(&format!("First cut from the rows{heading}\n\n{}", working.table()));
         log.push(format!("start {}: lengths {}", attempt + 1, start.lengths.describe()));
+        progress(&format!("size: start {} from the lengths {}", attempt + 1, start.lengths.describe()));
 
         let mut rz_gm6 = start.rz_gm6;
         let mended = mend(State::new(choice, &corners, &aims, jobs)?, &corners, &mut aims, &mut rz_gm6, jobs, &mut log, progress)?;
