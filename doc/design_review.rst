@@ -408,10 +408,11 @@ Findings
        fs 125 C. It is 25 to 28 mV low, past the 5 mV bar, so both corners
        are listed misses (``miss:startup:trip``). ``src/model/bias.rs``: the
        least release margin in both orders, and nb 49.9 and 50.1 mV above the
-       trip point. ``tests/bias.rs`` found one mismatch sample of 200 at
-       ss -40 C that settles with the start-up half on at the lower trip
-       point of the wider MS2 (``miss:startup:stuck:ss_cold``). Not built
-       yet: the startup bench.
+       trip point. On the sizing of lengths first, ``tests/bias.rs`` found one
+       mismatch sample of 200 at tt that settles with the start-up on
+       (``miss:startup:stuck:tt``) and one at ss -40 C in a third state of
+       the reference at 111 uA (``miss:bias:other_state:ss_cold``). Not
+       built yet: the startup bench.
    * - Z1
      - The UGF rides on the zero. With Rz gm6 at 5.24 at tt, where cancelling
        the output pole needs about 2.8, the zero sits at 14.1 MHz under a

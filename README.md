@@ -348,7 +348,7 @@ MS1 and MS2 invert nb into su, and MS3 pulls pb down while su is high. The start
 
 On the sizing of 2026-12-25, with MS2 at 5 fingers, the same test gave 0.4524 / 0.4761 V at tt and 0.4223 / 0.4435 V at fs 125 C. The bar is 5 mV, and both corners are listed misses in `signoff/pending`. On the sizing before (MS2 at one finger) the model was 25 to 28 mV low, and a 0.42 um finger of pfet_01v8 was found to carry 2.3 times (tt) and 1.7 times (fs 125 C) the current per um of the tables' 5 um finger, which the scaling by width leaves out. The model's release margin therefore reads about 25 mV too kind, and the sizer holds nb 30 mV above the trip point plus 50 mV to cover it. By ngspice's trip point, nb sits 85 mV above it at tt and 93 mV at fs 125 C with the reference nominal on the committed sizing.
 
-A wider MS2 lowers the trip point, so the start-up stops pushing at a lower nb. On the sizing before this one, one of the 200 mismatch samples of `tests/bias.rs` at ss -40 C (seed 7205, sample 3) settled in its DC operating point with the start-up half on: nb at 0.534 V, near the trip point, su at 0.704 V and Iref at 0.538 uA against about 3.2 uA. The replica's copies in the committed sizing change the draws, and in the run of 2026-12-26 no sample at tt or ss -40 C stayed on, so the listed miss `miss:startup:stuck:ss_cold` is gone. The model's release margin does not see such a sample, because it checks nb against the trip point at the normal operating point only, and a mismatched core can also hold a second point with the start-up partly on. Whether a supply ramp can end there is for the startup bench.
+A wider MS2 lowers the trip point, so the start-up stops pushing at a lower nb. On the sizing before this one, one of the 200 mismatch samples of `tests/bias.rs` at ss -40 C (seed 7205, sample 3) settled in its DC operating point with the start-up half on: nb at 0.534 V, near the trip point, su at 0.704 V and Iref at 0.538 uA against about 3.2 uA. On the sizing of lengths first, the run of `cargo test --release --test bias -- --nocapture` on 2026-12-26 found one sample at tt (seed 7100) with the start-up on, su at 0.662 V and Iref at 0.861 uA, and one at ss -40 C (seed 7200) in a third state with the start-up off and Iref at 111.1 uA against a median of 3.8 uA. Both are listed misses (`miss:startup:stuck:tt`, `miss:bias:other_state:ss_cold`), and the test takes the spread of the currents over the samples that settle in the designed state. The model's release margin does not see such a sample, because it checks nb against the trip point at the normal operating point only, and a mismatched core can also hold a second point with the start-up partly on. Whether a supply ramp can end there is for the startup bench.
 
 ## Sizer
 
