@@ -8,7 +8,7 @@ CELLS := opamp_pair opamp_mirror
 # Runs a stage and prints its wall time, keeping its exit status.
 stage = @t0=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - t0 )) s"; exit $$status
 
-.PHONY: all size views check test check-rings signoff crossings tables tables-ci table-files
+.PHONY: all size views check stages test check-rings signoff crossings tables tables-ci table-files
 
 # `make` sizes into design/ and builds from it; `make check` sizes into
 # build/design/ and builds from that, and signoff compares the two.
@@ -49,13 +49,16 @@ views: $(AVENULL)
 BESIDE := sizer_family
 IN_TURN := $(filter-out $(BESIDE),$(basename $(notdir $(wildcard tests/*.rs))))
 
+# Run after the other test binaries while the family's sizings go on
+AFTER_TESTS ?= true
+
 test:
 	$(CARGO) test --release --locked --no-run
 	@mkdir -p build
 	@pids=; for name in $(BESIDE); do \
 	    $(CARGO) test --release --locked --test $$name -- --nocapture > build/test_$$name.log 2>&1 & pids="$$pids $$!"; \
 	  done; \
-	  $(CARGO) test --release --locked --lib --bins $(IN_TURN:%=--test %) && $(CARGO) test --release --locked --doc; \
+	  $(CARGO) test --release --locked --lib --bins $(IN_TURN:%=--test %) && $(CARGO) test --release --locked --doc && $(AFTER_TESTS); \
 	  status=$$?; for pid in $$pids; do wait $$pid || status=1; done; \
 	  for name in $(BESIDE); do cat build/test_$$name.log; done; exit $$status
 
@@ -96,10 +99,14 @@ $(TABLES)/passives/%.csv: char/run_passives char/ngspice.sh char/passives_%.sp
 $(TABLES)/mismatch/%.csv: char/run_mismatch char/ngspice.sh char/mismatch_%.sp $(wildcard char/mismatch/*.inc)
 	@echo "mismatch $*"; char/run_mismatch $* $(TABLES)
 
+# The stages up to the rings need no test result, so they run in the test
+# stage once the other binaries pass, beside the family's sizings.
 check:
-	$(call stage,test,$(MAKE) --no-print-directory test)
+	$(call stage,test,$(MAKE) --no-print-directory test AFTER_TESTS='$(MAKE) --no-print-directory stages')
+	$(call stage,signoff,$(MAKE) --no-print-directory signoff)
+
+stages:
 	$(call stage,tables,$(MAKE) --no-print-directory tables-ci)
 	$(call stage,size,$(MAKE) --no-print-directory DESIGN=build/design size)
 	$(call stage,views,$(MAKE) --no-print-directory DESIGN=build/design views)
 	$(call stage,rings,$(MAKE) --no-print-directory check-rings)
-	$(call stage,signoff,$(MAKE) --no-print-directory signoff)

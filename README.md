@@ -37,7 +37,7 @@ With the n-well on the tail, the well's capacitance to the substrate loads the t
 | `avenull crossings --rows ROWS VALUES.csv...` | prints the named rows of a signoff run at every corner of `signoff/crossings.toml` (option `--config`), the worst corner of each row against its limit, whether each mismatch row of the same figure sits at that corner, and every row that misses at some corner; a miss leaves the exit status at zero |
 | `make crossings` | runs the loop and supply benches on the schematic at the 25 corners of `signoff/crossings.toml` without mismatch samples, then `avenull crossings` on gain, UGF, phase margin and supply |
 | `make test` | builds every test, then runs the sizer_family tests beside the other test binaries, which cargo runs one after another. sizer_family's output goes to `build/test_sizer_family.log` and is printed whole once both are done, and a failure in either fails the target |
-| `make check` | runs the unit tests, rebuilds the CI list of tables, sizes into `build/design/`, builds every view from that sizing, runs the guard-ring deck, runs `signoff run signoff/opamp.toml` once, and prints each stage's time |
+| `make check` | runs the tests, rebuilds the CI list of tables, sizes into `build/design/`, builds every view from that sizing, runs the guard-ring deck, runs `signoff run signoff/opamp.toml` once, and prints each stage's time; the stages from the tables to the ring deck run inside the test stage once the other test binaries pass, beside the sizer_family tests, so the test stage's time holds theirs |
 
 `.ci/run` installs what the build needs, runs `make check` and prints `signoff/pending`.
 
