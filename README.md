@@ -497,21 +497,21 @@ As an aim of the search the spread turned the search's path for every other figu
 
 A sized member also gets the step bench at tt on the netlists that `avenull build` writes from its design, and its small step must settle within the aim of its own UGF row (95 ns at 15 MHz). The test runs five members at a time on two threads each, because a sizing keeps its threads busy only part of the time, and prints each member's time and the last progress line of its search.
 
-The run of `cargo test --release --test sizer_family -- --nocapture` on 2026-12-26, with lengths first in the sizer, took 1367 s (the stage time that it printed) on the 8-core build machine while other test runs held it at a load of about 20, so its times are not those of CI. The ngspice columns are at the reference nominal and cover the crossings too.
+The family's figures below come from the CI run of 2026-12-26 on commit 223f4c0 (`bash .ci/run` on a fresh clone, which prints the family's table). There the family took 1390 s on the 8-core build machine, beside the other test binaries and the stages up to the ring deck. The lengths are those of the last start of each member's search. The ngspice columns are at the reference nominal and cover the crossings too.
 
-| Member | Time | Outcome | Supply at the worst corner (ngspice) | Least PM (ngspice) | Least UGF (ngspice) | Largest PM model - ngspice | Small step at tt |
-|---|---|---|---|---|---|---|---|
-| micro_100ua | 1346 s | refused (row noise_100k, 27.61 nV/rtHz at fs_hot_high, 101.0 uA) | | | | | |
-| load_8pf | 536 s | refused (UGF at 3 sigma, 14.99 MHz at fs_cold_high, 337.0 uA) | | | | | |
-| light_1pf | 732 s | refused (UGF at 3 sigma, 10.59 MHz at ff_cold_high, 170.9 uA) | | | | | |
-| low_60ua | 1084 s | refused (budget I5 3 sigma, 10.8% at ss_cold, 40.2 uA) | | | | | |
-| fast_40mhz | 465 s | refused (row ugf, 29.64 MHz at ss_cold, 422.2 uA) | | | | | |
-| noise_bound | 771 s | sized | 247.4 uA (fs_hot_low) | 73.8 deg (ss_hot_low) | 15.06 MHz (ff_cold_high) | +0.2 deg (ss_cold) | 96.1 ns |
-| adc_driver_10pf | 781 s | refused (UGF at 3 sigma, 14.23 MHz at fs_cold_high, 419.6 uA) | | | | | |
-| past_supply | 38 s | refused (row supply, least supply) | | | | | |
-| past_ugf | 34 s | refused (row supply, least supply) | | | | | |
+| Member | Time | Outcome | Lengths (pair, mirror, M6) | Supply at the worst corner (ngspice) | Least gain (ngspice) | Least PM (ngspice) | Least UGF (ngspice) | Largest PM model - ngspice | Small step at tt |
+|---|---|---|---|---|---|---|---|---|---|
+| micro_100ua | 1366 s | refused (row noise_100k, 27.61 nV/rtHz at fs_hot_high, 101.0 uA) | 2, 4, 0.5 um | | | | | | |
+| load_8pf | 598 s | refused (UGF at 3 sigma, 14.99 MHz at fs_cold_high, 337.0 uA) | 2, 2, 0.5 um | | | | | | |
+| light_1pf | 830 s | refused (UGF at 3 sigma, 10.59 MHz at ff_cold_high, 170.9 uA) | 2, 8, 0.5 um | | | | | | |
+| low_60ua | 1111 s | refused (budget I5 3 sigma, 10.8% at ss_cold, 40.2 uA) | 2, 4, 2 um | | | | | | |
+| fast_40mhz | 475 s | refused (row ugf, 29.64 MHz at ss_cold, 422.2 uA) | 2, 8, 0.5 um | | | | | | |
+| noise_bound | 763 s | sized | 2, 8, 0.5 um | 247.4 uA (fs_hot_low) | 73.8 dB (fs_hot_low) | 73.8 deg (ss_hot_low) | 15.06 MHz (ff_cold_high) | +0.2 deg (ss_cold) | 96.1 ns |
+| adc_driver_10pf | 734 s | refused (UGF at 3 sigma, 14.23 MHz at fs_cold_high, 419.6 uA) | 2, 2, 0.5 um | | | | | | |
+| past_supply | 22 s | refused (row supply, least supply) | | | | | | | |
+| past_ugf | 20 s | refused (row supply, least supply) | | | | | | | |
 
-noise_bound holds every binding row in ngspice at every corner and crossing and every bar between model and ngspice, and settles within its aim of 142 ns (10 MHz row). The two `past_` members are refused by the least-supply arithmetic before the search. Six members that should be sized are listed misses. Lengths first took every one of them to the pair and mirror at 2 um with M6 at 0.5 um, and none of them now ends on the gain. load_8pf and adc_driver_10pf end on the UGF at 3 sigma at fs -40 C with the passives high, 0.01 and 0.77 MHz short, with the supply 12% and 5% over its row. The least-supply arithmetic asks for 240.7 uA for adc_driver_10pf against its 400 uA row, so it is not refused before the search. light_1pf ends 4.4 MHz short of the UGF at 3 sigma at ff -40 C with the passives high, fast_40mhz 12.4 MHz short of its UGF aim at ss -40 C, micro_100ua on the noise at 100 kHz at fs 125 C with the passives high and 1% over its supply row, and low_60ua on the spread of I5 at ss -40 C. On the sizer before lengths first (the run of 2026-12-26, 1103 s), load_8pf and adc_driver_10pf were refused about 3.4 dB short of the gain aim, low_60ua and noise_bound were sized, and the others were refused at a crossing.
+noise_bound holds every binding row in ngspice at every corner and crossing and every bar between model and ngspice, and settles within its aim of 142 ns (10 MHz row). The two `past_` members are refused by the least-supply arithmetic before the search. Six members that should be sized are listed misses, and none of them now ends on the gain. load_8pf and adc_driver_10pf end on the UGF at 3 sigma at fs -40 C with the passives high, 0.01 and 0.77 MHz short, with the supply 12% and 5% over its row. The least-supply arithmetic asks for 240.7 uA for adc_driver_10pf against its 400 uA row, so it is not refused before the search. light_1pf ends 4.4 MHz short of the UGF at 3 sigma at ff -40 C with the passives high, fast_40mhz 12.4 MHz short of its UGF aim at ss -40 C, micro_100ua on the noise at 100 kHz at fs 125 C with the passives high and 1% over its supply row, and low_60ua on the spread of I5 at ss -40 C. On the sizer before lengths first (the run of 2026-12-26, 1103 s), load_8pf and adc_driver_10pf were refused about 3.4 dB short of the gain aim, low_60ua and noise_bound were sized, and the others were refused at a crossing.
 
 ## Guard rings
 
