@@ -41,10 +41,12 @@ Findings
        2 um output-stage length.
      - ``tests/sizer.rs`` holds the committed sizing's VSD1 and VSD2 at
        0.3 V or more in the sizer's model at every corner with the reference
-       nominal and 3 sigma either way (least 0.470 V at fs 125 C), and gain
+       nominal and 3 sigma either way (least 0.480 V at fs 125 C in
+       ``design/predictions.csv``), and gain
        at 70 dB or more. The ``op`` bench holds the schematic to the own row
-       ``pair_headroom`` (0.25 V or more) at every corner, least 0.472 V at
-       fs 125 C. Not built yet: that row on the extracted netlist.
+       ``pair_headroom`` (0.25 V or more) at every corner, least 0.480 V at
+       fs 125 C with res and cap low. Not built yet: that row on the
+       extracted netlist.
    * - L2
      - At fs -40 C the gate of M9 reaches 1.62 V and leaves M12 0.18 V, so Rz
        stops tracking.
@@ -52,11 +54,11 @@ Findings
      - M6 and M10 at a low current density, and the sizer holds vdd minus the
        gate of M9 at VSDsat12 + 0.1 V.
      - ``avenull bias`` gives the M12 headroom against VSDsat12 + 0.1 V at
-       every corner, least at fs 125 C (0.610 V against 0.401 V), and
+       every corner, least at fs 125 C (0.511 V against 0.431 V), and
        ``tests/bias.rs`` holds the model's gate of M9 to ngspice within 0.02%
        at tt 27 C, ss -40 C and ff 125 C. The ``op`` bench holds the
        schematic to the own row ``m12_headroom`` (0.2 V or more) at every
-       corner, least 0.568 V at fs -40 C. Not built yet: that row on the
+       corner, least 0.453 V at fs -40 C. Not built yet: that row on the
        extracted netlist.
    * - L3
      - ngspice drops the temperature coefficient of res_xhigh_po, so a real RB
@@ -224,12 +226,10 @@ Findings
        and ss -40 C within 25% (5.3% at worst). The sizer evaluates every
        corner with all parts moved together by 3 sigma of I5 either way and
        holds UGF, supply and the other budgets there. The own rows
-       ``supply_mismatch`` (ff 125 C) and ``ugf_mismatch`` (ss -40 C) run
-       the supply and loop benches on 40 fixed-seed mismatch samples:
-       195.5 uA and 12.36 MHz at 3 sigma on the schematic. The second
-       misses the row's 15 MHz, because the replica's mismatch moves Rz and
-       the UGF with it (README, *The replica's mismatch*), and stands as a
-       listed miss. Not built yet: the same rows in ``tc_study``, which
+       ``supply_mismatch`` (fs 125 C, res and cap low) and ``ugf_mismatch``
+       (ff -40 C, res and cap high) run the supply and loop benches on 40
+       fixed-seed mismatch samples: 301.9 uA and 17.42 MHz at 3 sigma on the
+       schematic. Not built yet: the same rows in ``tc_study``, which
        carries RB's coefficient.
    * - S2
      - The sizer honours RB's coefficient and signoff does not, so a correct
@@ -521,7 +521,7 @@ Findings
        the window and a step of the wrong sign print no figure. The row at
        every corner of signoff's run. The sizing before missed it at 8 of 10
        corners (108.5 ns at tt, 147.6 ns at ss_cold), and the present one
-       meets it (84.5 ns at worst, at ss_hot). The sizer holds the same
+       meets it (69.3 ns at worst, at ss_hot). The sizer holds the same
        figure (row Z1). Not built yet: the row on the extracted netlist.
 
 Runs for S1 to S3

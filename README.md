@@ -3,9 +3,9 @@
     bash .ci/run    # installs what the build needs and passes the tests
     make            # sizes signoff/opamp.limits.toml into design/ and writes every view into build/
 
-Avenull sizes and draws a two-stage Miller op-amp on SKY130 for a 1.8 V supply and a 5 pF load. A pfet_01v8_lvt input pair drives an nfet mirror, and an nfet common-source second stage drives the output. Cc is compensated by a nulling resistor, which is a triode nfet whose gate comes from a replica chain, so that Rz keeps a fixed ratio to 1/gm6 over process, temperature and the bias resistor's spread. A constant-gm reference inside the block sets every bias current.
+Avenull sizes and draws a two-stage Miller op-amp on SKY130 for a 1.8 V supply and a 5 pF load, with its input at 0.6 V from a low-impedance source. A pfet_01v8_lvt input pair drives an nfet mirror, and an nfet common-source second stage drives the output. Cc is compensated by a nulling resistor, which is a triode nfet whose gate comes from a replica chain, so that Rz keeps a fixed ratio to 1/gm6 over process, temperature and the bias resistor's spread. A constant-gm reference inside the block sets every bias current.
 
-The design is one typed Rust value, and every view is written from it: the SPICE netlist, the GDS and, later, the LEF, the xschem symbol, the Verilog-A model and the datasheet. `avenull size` writes that value as `design/opamp.toml` from the specification and the device tables. The whole block is the subcircuit `opamp` in `netlist/opamp.spice`, and signoff holds that schematic to every row but start-up: gain, UGF, phase margin, noise, supply, the headroom rows and the small-step settling at every corner, offset over 40 mismatch samples, and supply and UGF over 40 mismatch samples each at the corner or crossing where it is worst. So far two cells are drawn and carried through DRC, LVS and RC extraction: the input pair `opamp_pair` and the first-stage mirror `opamp_mirror`. The bias cell `opamp_bias` and the second stage `opamp_output` exist as schematics. `signoff/pending` lists every row, cell, bench, view and fault of the specification that is not built or not met yet.
+The design is one typed Rust value, and every view is written from it: the SPICE netlist, the GDS and, later, the LEF, the xschem symbol, the Verilog-A model and the datasheet. `avenull size` writes that value as `design/opamp.toml` from the specification and the device tables. The whole block is the subcircuit `opamp` in `netlist/opamp.spice`, and signoff holds that schematic to every row but start-up: gain, UGF, phase margin, noise, supply, the headroom rows and the small-step settling at every corner, offset over 40 mismatch samples, and supply and UGF over 40 mismatch samples each, at fs_hot_low and ff_cold_high. So far two cells are drawn and carried through DRC, LVS and RC extraction: the input pair `opamp_pair` and the first-stage mirror `opamp_mirror`. The bias cell `opamp_bias` and the second stage `opamp_output` exist as schematics. `signoff/pending` lists every row, cell, bench, view and fault of the specification that is not built or not met yet.
 
 ## Cells
 
@@ -21,7 +21,7 @@ Geometry comes from `design/opamp.toml`, which the sizer writes. Each cell sits 
 
 The netlists give every finger the drain and source diffusion that the layout draws for it, as AD and AS in um^2 and PD and PS in um, which the kit's libraries scale by 1e-12 and 1e-6. An island is one strip W high with a source or drain region at each end and between the gates, 0.29 um wide (0.33 um at L = 0.15 um). A finger at the end of an island has the end region to itself, and two neighbours share an inner region half and half. The perimeters include the gate edge, because the kit's models set permod = 1 and take the gate edge off themselves. So an inner finger of the pair has AD = 0.725 um^2 and PD = 5.29 um, as Magic extracts it from the drawn cell. The pair and mirror netlists take their fingers from the same lists as their layouts, and the dummies, which are islands of their own, are left out. Devices that no cell draws yet (those of `opamp_bias`, and M5, M6, M7 and M9) get the diffusion of a finger drawn alone. `circuit::total_diffusion` adds up a device's diffusion from the instances that the netlist writes.
 
-With the n-well on the tail, the well's capacitance to the substrate loads the tail node. `layout::pair::well_capacitance` gives it at zero bias from the drawn n-well and the figure that Magic's extraction uses for n-well over substrate, 120 aF/um^2 with no perimeter term. The committed pair's well is 1649 um^2 (read with KLayout from the cell that `avenull build` drew on 2026-12-25), which would give 198 fF on the tail. The committed sizing keeps the well on vdd. The kit's ps2nw diode card would put about a third more on it.
+With the n-well on the tail, the well's capacitance to the substrate loads the tail node. `layout::pair::well_capacitance` gives it at zero bias from the drawn n-well and the figure that Magic's extraction uses for n-well over substrate, 120 aF/um^2 with no perimeter term. The committed pair's well is 1471 um^2 (read with KLayout from the cell that `avenull build` drew in the CI run of 2026-12-27 on commit 5afa318), which would give 177 fF on the tail. The committed sizing keeps the well on vdd. The kit's ps2nw diode card would put about a third more on it.
 
 ## Commands
 
@@ -47,7 +47,7 @@ The project needs the `signoff` command, which runs the kit's DRC, LVS with Magi
 
 ### Benches
 
-The benches in `bench/` are plain ngspice decks. Each puts `opamp` in unity feedback with its non-inverting input at vcm and CL on the output, and signoff supplies vdd, vcm, CL, the temperature and the kit's section of each corner. Until the top cell is drawn, signoff judges each row on the schematic (the item `ROW/schematic`), and the row itself stays on the pending list.
+The benches in `bench/` are plain ngspice decks. Each puts `opamp` in unity feedback with its non-inverting input at vcm and CL on the output, and signoff supplies vdd, vcm, CL, the temperature and the kit's section of each corner. vcm is 0.6 V from an ideal source and CL is 5 pF at every corner (`signoff/opamp.limits.toml`), so the block is specified with its input at 0.6 V from a low-impedance source, and no bench runs it at another input level or through a source resistance. The rows hold only near that point. With RB's temperature coefficient, the gain row fails with the input at 0.5 V at fs_hot_low, the UGF row fails with it at 1.0 V at ss_cold and sf_cold, and the phase-margin row fails with 10 kohm in series with inp at ff_hot and fs_hot_low. Until the top cell is drawn, signoff judges each row on the schematic (the item `ROW/schematic`), and the row itself stays on the pending list.
 
 | Bench | What it does | Figures |
 |---|---|---|
@@ -58,7 +58,7 @@ The benches in `bench/` are plain ngspice decks. Each puts `opamp` in unity feed
 | `offset` | DC operating point of one mismatch sample | `vos_mv` (out less inp) |
 | `step` | three transients, each from its own operating point, 1 us long with a largest time step of 0.5 ns: 10 mV and 0.1 V up from vcm, and 0.4 V from vcm - 0.2 V to vcm + 0.2 V | `settle_small_ns` and `settle_ns` (10 mV and 0.1 V, to 0.1% of the step), `slew_v_us` (0.4 V, between 20% and 80% of the output's rise) |
 
-A loop gain that never falls through 0 dB, or crosses it more than once, ends the loop bench in a failed measure and prints none of its figures, so signoff counts the run as void. The two `op` figures are rows of our own configuration, `pair_headroom` (0.25 V or more) and `m12_headroom` (0.2 V or more), held at every corner because they guard the headroom budgets of findings L1 and L2 of the *Design review of the first plan*. Two more own rows take case S1 of the same document: `supply_mismatch` runs the supply bench at fs_hot_low and `ugf_mismatch` the loop bench at ff_cold_high, each over 40 fixed-seed mismatch samples, judged at 3 sigma about the mean (400 uA or less, 15 MHz or more). Mismatch inside the reference moves every bias current at once, and mismatch in the replica moves Rz, which the offset row does not see. ff_cold_high (ff at -40 C with res and cap high) and fs_hot_low (fs at 125 C with them low) are crossings that our configuration adds as corners, because the crossings run below finds the least UGF at the first and the greatest supply at the second. Every row is judged at both.
+A loop gain that never falls through 0 dB, or crosses it more than once, ends the loop bench in a failed measure and prints none of its figures, so signoff counts the run as void. The two `op` figures are rows of our own configuration, `pair_headroom` (0.25 V or more) and `m12_headroom` (0.2 V or more), held at every corner because they guard the headroom budgets of findings L1 and L2 of the *Design review of the first plan*. Two more own rows take case S1 of the same document: `supply_mismatch` runs the supply bench at fs_hot_low and `ugf_mismatch` the loop bench at ff_cold_high, each over 40 fixed-seed mismatch samples, judged at 3 sigma about the mean (400 uA or less, 15 MHz or more). Mismatch inside the reference moves every bias current at once, and mismatch in the replica moves Rz, which the offset row does not see. ff_cold_high (ff at -40 C with res and cap high) and fs_hot_low (fs at 125 C with them low) are crossings that our configuration adds as corners, because a crossings run on an earlier sizing found the least UGF at the first and the greatest supply at the second. On the committed sizing the greatest supply is still at fs_hot_low, and the least UGF is at fs_cold_high, 0.21 MHz under ff_cold_high (see *Crossings*). Every row is judged at both.
 
 In the step bench, settling is the last time that the output leaves 0.1% of the step about its final value, the mean of the last 200 ns of the window, counted from the input's edge. A step counts only if the output moved by the step within 10% and with its sign, and stayed within 0.1% of the step over those last 200 ns. Otherwise the run ends in a failed measure and prints none of the three figures. Between the transients the deck alters the input source rather than resetting itself, which would parse the netlist again and check the kit's models once more. The settle and slew rows of the specification are stretch rows without a limit, so our configuration adds `settle_small` (95 ns or less at every corner, finding Z1 and case Q4 of the *Design review of the first plan*). A doublet near the zero leaves a slow tail after a small step that the loop bench does not see, and once the block is extracted Rz cannot be read. 95 ns is 1.3 times the settling of a single pole to 0.1% at the 15 MHz UGF row (ln 1000 / (2 pi 15 MHz) = 73.3 ns). The noise bench divides by the closed-loop gain because near the UGF the buffer's gain is no longer 1, and a noise analysis that finds no noise on the output ends in a failed measure.
 
@@ -68,47 +68,49 @@ One bench at one corner, while designing:
 
 Without `--corner` it runs all eleven. The runs stay in `build/signoff/opamp.sim.BENCH/`.
 
-On the committed sizing, `signoff run signoff/opamp.toml --only spec` (2026-12-26) gave on the schematic:
+On the committed sizing, on the schematic, with RB flat over temperature as ngspice takes it (see *Tools*): the gain, UGF, phase-margin, supply and noise columns are the sizer's check in ngspice, `design/check.csv` (the run of `avenull size` that wrote the committed sizing on 2026-12-26), and the headroom columns are from `signoff run signoff/opamp.toml` in the CI run of 2026-12-27 on commit 5afa318. That sign-off run gave the same loop, supply and noise figures as `design/check.csv` to the digits shown, because the two run the same netlist.
 
 | Corner | Gain (dB) | UGF (MHz) | PM (deg) | Supply (uA) | Noise 1 kHz (nV/rtHz) | Noise 100 kHz (nV/rtHz) | Pair headroom (V) | M12 headroom (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 73.82 | 24.36 | 81.44 | 181.9 | 62.22 | 16.18 | 0.709 | 0.617 |
-| ss_hot | 73.94 | 23.01 | 84.35 | 207.8 | 70.28 | 19.53 | 0.673 | 0.650 |
-| ss_cold | 73.35 | 20.07 | 86.71 | 124.9 | 51.35 | 14.02 | 0.803 | 0.521 |
-| ff_hot | 72.97 | 31.74 | 73.95 | 286.9 | 77.05 | 18.39 | 0.581 | 0.706 |
-| ff_cold | 73.51 | 28.56 | 76.38 | 173.7 | 54.55 | 13.15 | 0.718 | 0.591 |
-| sf_hot | 73.93 | 27.29 | 79.21 | 240.4 | 71.34 | 18.51 | 0.770 | 0.752 |
-| sf_cold | 73.52 | 23.88 | 81.53 | 144.8 | 51.81 | 13.30 | 0.909 | 0.628 |
-| fs_hot | 72.19 | 25.78 | 79.92 | 241.8 | 75.71 | 19.63 | 0.480 | 0.609 |
-| fs_cold | 73.18 | 23.09 | 82.16 | 146.1 | 54.15 | 14.09 | 0.608 | 0.487 |
-| ff_cold_high | 73.05 | 18.98 | 86.42 | 126.0 | 52.20 | 14.42 | 0.716 | 0.621 |
-| fs_hot_low | 72.00 | 31.43 | 74.03 | 287.0 | 78.94 | 18.73 | 0.483 | 0.583 |
+| tt | 74.05 | 24.78 | 79.81 | 182.5 | 74.07 | 17.29 | 0.715 | 0.575 |
+| ss_hot | 74.07 | 22.84 | 83.97 | 208.5 | 84.05 | 20.87 | 0.673 | 0.598 |
+| ss_cold | 73.71 | 20.10 | 84.03 | 125.3 | 60.16 | 14.97 | 0.808 | 0.488 |
+| ff_hot | 72.91 | 32.48 | 73.58 | 287.6 | 93.27 | 19.79 | 0.577 | 0.650 |
+| ff_cold | 73.76 | 29.41 | 74.22 | 174.1 | 64.95 | 14.16 | 0.724 | 0.555 |
+| sf_hot | 74.01 | 27.70 | 78.82 | 241.1 | 85.59 | 19.81 | 0.765 | 0.698 |
+| sf_cold | 73.86 | 24.54 | 79.13 | 145.1 | 60.86 | 14.21 | 0.913 | 0.594 |
+| fs_hot | 72.12 | 25.84 | 79.49 | 242.5 | 91.40 | 21.08 | 0.481 | 0.555 |
+| fs_cold | 73.43 | 23.24 | 79.69 | 146.4 | 64.33 | 15.15 | 0.613 | 0.453 |
+| ff_cold_high | 73.35 | 19.20 | 83.49 | 126.4 | 61.49 | 15.45 | 0.721 | 0.588 |
+| fs_hot_low | 71.85 | 31.87 | 73.85 | 287.6 | 95.77 | 20.16 | 0.480 | 0.526 |
 
-The step bench in the same run gave:
+As built, with RB's temperature coefficient, the sizer's model gives 365.4 uA of supply at ff_hot and 17.27 MHz of UGF at ss_cold with the reference nominal (`design/predictions.csv`), against 287.5 uA and 20.16 MHz as simulated. The coefficient also raises the noise at 1 kHz at 125 C (99.9 against 93.2 nV/rtHz at ff_hot in the model), so as built the stretch row noise_1k fails at fs_hot_low, which reads 95.77 nV/rtHz in the table above with RB flat.
+
+The step bench in the same sign-off run gave:
 
 | Corner | 10 mV to 0.1% (ns) | 0.1 V to 0.1% (ns) | Slew (V/us) |
 |---|---|---|---|
-| tt | 64.6 | 75.0 | 6.69 |
-| ss_hot | 84.5 | 75.8 | 7.73 |
-| ss_cold | 83.7 | 102.9 | 3.96 |
-| ff_hot | 47.7 | 53.2 | 12.72 |
-| ff_cold | 44.4 | 63.9 | 6.60 |
-| sf_hot | 62.6 | 65.0 | 9.96 |
-| sf_cold | 60.4 | 81.9 | 5.13 |
-| fs_hot | 67.5 | 65.9 | 9.67 |
-| fs_cold | 65.5 | 83.9 | 4.91 |
-| ff_cold_high | 82.5 | 100.9 | 4.17 |
-| fs_hot_low | 50.4 | 54.2 | 12.25 |
+| tt | 51.7 | 56.2 | 8.95 |
+| ss_hot | 69.3 | 28.3 | 10.33 |
+| ss_cold | 65.5 | 76.2 | 5.83 |
+| ff_hot | 39.3 | 40.3 | 15.76 |
+| ff_cold | 33.4 | 48.1 | 8.55 |
+| sf_hot | 51.5 | 47.0 | 12.60 |
+| sf_cold | 46.5 | 61.3 | 6.93 |
+| fs_hot | 55.5 | 44.5 | 12.48 |
+| fs_cold | 50.8 | 63.0 | 6.97 |
+| ff_cold_high | 65.3 | 75.1 | 5.91 |
+| fs_hot_low | 41.2 | 40.9 | 15.36 |
 
-Every corner holds the 95 ns of `settle_small`, the least margin at ss_hot (84.5 ns). On the sizing before this one, which put the zero under the crossing (Rz gm6 5.24 at tt, where cancelling the output pole needs about 2.8), the small step took 108.5 ns at tt and 147.6 ns at ss_cold and missed at 8 of the 10 corners, because the doublet that such a zero leaves in the closed loop settles slowly. The sizer now holds the small step itself (see *Sizer*).
+Every corner holds the 95 ns of `settle_small`, the least margin at ss_hot (69.3 ns). On the sizing of commit 78ebe76, which put the zero under the crossing (Rz gm6 5.24 at tt, where cancelling the output pole needs about 2.8), the small step took 108.5 ns at tt and 147.6 ns at ss_cold and missed at 8 of the 10 corners, because the doublet that such a zero leaves in the closed loop settles slowly. The sizer now holds the small step itself (see *Sizer*).
 
-Over 40 mismatch samples the same run gave:
+Over 40 mismatch samples the same sign-off run gave:
 
 | Row | Corner | Mean | Sigma | At 3 sigma | Limit |
 |---|---|---|---|---|---|
-| offset | tt | +0.09 mV | 1.09 mV | -3.17 to +3.35 mV | within 6 mV |
-| supply_mismatch | fs_hot_low | 288.0 uA | 5.1 uA | 303.1 uA | 400 uA |
-| ugf_mismatch | ff_cold_high | 19.21 MHz | 0.80 MHz | 16.82 MHz | 15 MHz |
+| offset | tt | +0.05 mV | 1.63 mV | -4.84 to +4.94 mV | within 6 mV |
+| supply_mismatch | fs_hot_low | 286.1 uA | 5.3 uA | 301.9 uA | 400 uA |
+| ugf_mismatch | ff_cold_high | 19.05 MHz | 0.54 MHz | 17.42 MHz | 15 MHz |
 
 The benches are our own measurement, so `tests/bench.rs` runs each in plain ngspice on a stand-in with the same five pins and a known answer (`tests/cases/bench/`). The loop bench on the loop model's linear network (the values of `tests/cases/equations/loop.sp`) must give the UGF within 1%, the phase margin within 1 deg and the gain within 0.1 dB of the Rust loop model, once as it is and once with 1 pF on inn, so that the current run of the probe counts too. On a stand-in whose gain stays at 0.5, and on the ringing network of the loop model's own test, which crosses unity three times, the run must fail and print none of the three figures. The supply bench on 18 kohm from vdd to vss must give 100 uA within 0.1%, and the op bench at tt must agree within 5 mV with VSD of M1, M2 and M12 read from the devices' operating points in a second deck. In the run of `cargo test --release --test bench -- --nocapture` on 2026-12-26 the loop bench gave 21.4734 against 21.4662 MHz and 82.299 against 82.298 deg (79.085 dB both), and 20.9524 against 20.9482 MHz and 78.424 deg both with inn loaded. Note that the bench takes the loop gain as (Tv - 1/Ti)/(1 + (Tv + 2)/Ti), the same value as (Tv Ti - 1)/(Tv + Ti + 2), because Ti is infinite where inn draws no current.
 
@@ -116,43 +118,41 @@ The step bench runs on a single pole, 0.5 mA/V into the bench's 5 pF, whose 10 n
 
 The noise bench runs on 20 kohm in series with inp ahead of an ideal buffer, the stand-in's only noise source, and must give sqrt(4 k T R) at 27 C, 18.21 nV/rtHz, within 2% at 1 kHz and 100 kHz. It must give the same figure when the controlled source's gain is 1, so that the feedback wire brings the closed-loop gain to 0.5 and the output noise to half, because the bench divides by the closed-loop gain. ngspice's inoise_spectrum, referred to vcm, equals that quotient on this stand-in, while the bare output noise reads 9.10 nV/rtHz. On an ideal buffer with no noise source at all the run must fail and print neither figure. The offset bench must read +3 mV and -3 mV, each within 1 uV, from a DC source in series with inp; the buffer's gain there is 1e9, because 1e6 would itself leave 0.6 uV.
 
-The loop, supply and noise figures equal those of the sizer's own check in `design/check.csv` to the digits shown, because it runs the same netlist.
-
 ### Crossings
 
 The corners of the specification pair the slow devices with the high passives and the fast with the low, but the UGF follows the reference current, which follows RB, and Cc, which follows the cap corner, more than it follows the devices. `signoff/crossings.toml` includes `signoff/opamp.toml` and adds the other 14 crossings, so that every process meets the passives at both extremes at -40 and 125 C. `make crossings` runs the loop and supply benches on the schematic at all 25 corners without mismatch samples, then `avenull crossings`, which prints each row at every corner, the worst corner of each row, whether each own mismatch row sits at the worst corner of its figure, and every row that misses. It runs outside CI. `avenull crossings` reads a configuration through its `include` chain, where every file adds its corners and rows, a corner or row name that repeats is an error and exactly one file sets `kit`. It reads the `spec/values.csv` of each bench's run folder, and fails on a missing or garbled file, on a row without a value at some corner and on a corner that the configuration does not have.
 
-`make crossings` on the committed sizing (2026-12-26) gave:
+`make crossings` has not been run on the committed sizing. The sizer's check in ngspice, `design/check.csv` (the run of `avenull size` of 2026-12-26 that wrote the committed sizing), covers the same 25 corners on the same netlist and gives:
 
 | Corner | Process | Temp (C) | Passives | gain (dB) | ugf (MHz) | pm (deg) | supply (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | tt | 27 | typical | 73.82 | 24.36 | 81.44 | 181.9 |
-| ss_hot | ss | 125 | high | 73.94 | 23.01 | 84.35 | 207.8 |
-| ss_cold | ss | -40 | high | 73.35 | 20.07 | 86.71 | 124.9 |
-| ff_hot | ff | 125 | low | 72.97 | 31.74 | 73.95 | 286.9 |
-| ff_cold | ff | -40 | low | 73.51 | 28.56 | 76.38 | 173.7 |
-| sf_hot | sf | 125 | typical | 73.93 | 27.29 | 79.21 | 240.4 |
-| sf_cold | sf | -40 | typical | 73.52 | 23.88 | 81.53 | 144.8 |
-| fs_hot | fs | 125 | typical | 72.19 | 25.78 | 79.92 | 241.8 |
-| fs_cold | fs | -40 | typical | 73.18 | 23.09 | 82.16 | 146.1 |
-| ff_cold_high | ff | -40 | high | 73.05 | 18.98 | 86.42 | 126.0 |
-| tt_cold_low | tt | -40 | low | 73.73 | 29.43 | 76.39 | 173.0 |
-| tt_hot_low | tt | 125 | low | 73.55 | 32.72 | 73.57 | 286.1 |
-| tt_cold_high | tt | -40 | high | 73.23 | 19.58 | 86.57 | 125.5 |
-| tt_hot_high | tt | 125 | high | 73.53 | 22.31 | 84.63 | 208.5 |
-| ss_cold_low | ss | -40 | low | 73.90 | 30.12 | 76.41 | 172.4 |
-| ss_hot_low | ss | 125 | low | 74.01 | 33.56 | 73.21 | 285.3 |
-| ff_hot_high | ff | 125 | high | 73.02 | 21.55 | 84.85 | 209.1 |
-| sf_cold_low | sf | -40 | low | 73.82 | 29.66 | 76.20 | 172.2 |
-| sf_hot_low | sf | 125 | low | 73.96 | 33.32 | 73.39 | 285.1 |
-| sf_cold_high | sf | -40 | high | 73.25 | 19.56 | 86.23 | 124.9 |
-| sf_hot_high | sf | 125 | high | 73.85 | 22.68 | 84.35 | 207.9 |
-| fs_cold_low | fs | -40 | low | 73.38 | 28.43 | 76.68 | 173.8 |
-| fs_hot_low | fs | 125 | low | 72.00 | 31.43 | 74.03 | 287.0 |
-| fs_cold_high | fs | -40 | high | 72.98 | 19.09 | 86.99 | 126.0 |
-| fs_hot_high | fs | 125 | high | 72.28 | 21.49 | 85.10 | 209.0 |
+| tt | tt | 27 | typical | 74.05 | 24.78 | 79.81 | 182.5 |
+| ss_hot | ss | 125 | high | 74.07 | 22.84 | 83.97 | 208.5 |
+| ss_cold | ss | -40 | high | 73.71 | 20.10 | 84.03 | 125.3 |
+| ff_hot | ff | 125 | low | 72.91 | 32.48 | 73.58 | 287.6 |
+| ff_cold | ff | -40 | low | 73.76 | 29.41 | 74.22 | 174.1 |
+| sf_hot | sf | 125 | typical | 74.01 | 27.70 | 78.82 | 241.1 |
+| sf_cold | sf | -40 | typical | 73.86 | 24.54 | 79.13 | 145.1 |
+| fs_hot | fs | 125 | typical | 72.12 | 25.84 | 79.49 | 242.5 |
+| fs_cold | fs | -40 | typical | 73.43 | 23.24 | 79.69 | 146.4 |
+| ff_cold_high | ff | -40 | high | 73.35 | 19.20 | 83.49 | 126.4 |
+| tt_cold_low | tt | -40 | low | 74.01 | 30.21 | 74.33 | 173.4 |
+| tt_hot_low | tt | 125 | low | 73.54 | 33.37 | 73.41 | 286.8 |
+| tt_cold_high | tt | -40 | high | 73.56 | 19.71 | 83.76 | 125.8 |
+| tt_hot_high | tt | 125 | high | 73.63 | 22.25 | 83.97 | 209.2 |
+| ss_cold_low | ss | -40 | low | 74.19 | 30.83 | 74.45 | 172.7 |
+| ss_hot_low | ss | 125 | low | 74.03 | 34.16 | 73.21 | 286.0 |
+| ff_hot_high | ff | 125 | high | 73.08 | 21.60 | 83.93 | 209.9 |
+| sf_cold_low | sf | -40 | low | 74.12 | 30.73 | 74.13 | 172.5 |
+| sf_hot_low | sf | 125 | low | 73.98 | 34.19 | 73.16 | 285.8 |
+| sf_cold_high | sf | -40 | high | 73.61 | 19.92 | 83.45 | 125.3 |
+| sf_hot_high | sf | 125 | high | 73.98 | 22.78 | 83.69 | 208.6 |
+| fs_cold_low | fs | -40 | low | 73.60 | 28.94 | 74.57 | 174.1 |
+| fs_hot_low | fs | 125 | low | 71.85 | 31.87 | 73.85 | 287.6 |
+| fs_cold_high | fs | -40 | high | 73.25 | 18.99 | 84.09 | 126.3 |
+| fs_hot_high | fs | 125 | high | 72.27 | 21.27 | 84.34 | 209.8 |
 
-The UGF is least at ff_cold_high (18.98 MHz, against 20.07 MHz at ss_cold), the gain at fs_hot_low (72.00 dB), the phase margin at ss_hot_low (73.21 deg) and the supply at fs_hot_low (287.0 uA, against 286.9 uA at the locked corner ff_hot). No row misses at any crossing, so no crossing needs a row or a listed miss of its own, and the two own mismatch rows run at ff_cold_high and fs_hot_low. On the sizing before this one the same run found the least UGF at ff_cold_high too (19.70 MHz, and 11.41 MHz at 3 sigma over 40 samples there) and the greatest supply at ff_hot (184.7 uA).
+The UGF is least at fs_cold_high (18.99 MHz, against 19.20 MHz at ff_cold_high and 20.10 MHz at ss_cold), the gain at fs_hot_low (71.85 dB), the phase margin at sf_hot_low (73.16 deg) and the supply at fs_hot_low (287.64 uA, against 287.63 uA at the locked corner ff_hot). No row misses at any crossing, so no crossing needs a row or a listed miss of its own. The two own mismatch rows run at ff_cold_high and fs_hot_low. On this sizing the first sits 0.21 MHz above the least UGF, which is at fs_cold_high.
 
 ## Device tables
 
@@ -279,43 +279,43 @@ Every current of the block comes from a constant-gm reference inside it. `opamp_
 
 | Device | Kind | Nets (d g s b) | Role |
 |---|---|---|---|
-| MB1 | nfet_01v8, 18 x 5/4 | nb nb vss vss | diode of the reference |
-| MB2 | nfet_01v8, 72 x 5/4 (K = 4) | pb nb rs vss | its source on RB |
-| MB3, MB4 | pfet_01v8, 3 x 5/8 each | nb pb vdd vdd, pb pb vdd vdd | 1:1 mirror, MB4 the diode |
-| RB | res_xhigh_po, w 1.41, l 6.87 um | rs to vss | 10.15 kOhm at tt 27 C as built |
-| MS1, MS2 | pfet_01v8 0.42/8, nfet_01v8 5 x 5/4 | su nb vdd vdd, su nb vss vss | invert nb into su |
+| MB1 | nfet_01v8, 12 x 5/4 | nb nb vss vss | diode of the reference |
+| MB2 | nfet_01v8, 48 x 5/4 (K = 4) | pb nb rs vss | its source on RB |
+| MB3, MB4 | pfet_01v8, 2 x 5/8 each | nb pb vdd vdd, pb pb vdd vdd | 1:1 mirror, MB4 the diode |
+| RB | res_xhigh_po, w 1.41, l 6.055 um | rs to vss | 8.95 kOhm at tt 27 C as built |
+| MS1, MS2 | pfet_01v8 0.42/8, nfet_01v8 4 x 5/4 | su nb vdd vdd, su nb vss vss | invert nb into su |
 | MS3 | nfet_01v8 1/1 | pb su vss vss | pulls pb down while nb is low |
-| MB5 | nfet_01v8, 18 x 5/4 | bias_p nb vss vss | carries the reference to M8 |
+| MB5 | nfet_01v8, 12 x 5/4 | bias_p nb vss vss | carries the reference to M8 |
 | M8 | pfet_01v8, 2 x 5/4 | bias_p bias_p vdd vdd | bias diode, master of M5, M7 and M12 |
-| M12 | pfet_01v8, 1 x 5/4 | rz_gate bias_p vdd vdd | feeds the replica |
-| M11 | nfet_01v8_lvt, 1 x 5/1 | rz_gate rz_gate rep vss | sets the gate of M9 |
-| M10 | nfet_01v8_lvt, 1 x 5/0.5 | rep rep vss vss | copies VGS6 at M6's current density |
+| M12 | pfet_01v8, 9 x 5/4 | rz_gate bias_p vdd vdd | feeds the replica |
+| M11 | nfet_01v8_lvt, 3 x 5/1 | rz_gate rz_gate rep vss | sets the gate of M9 |
+| M10 | nfet_01v8_lvt, 3 x 5/0.5 | rep rep vss vss | copies VGS6 at M6's current density |
 
-The sizes are the sizer's. The cell's ports are `bias_p rz_gate vdd vss`. M5 (17 x 5/4), M7 (23 x 5/4), M6 (10 x 5/0.5) and M9 (10 x 5/1) sit outside it. The design file refuses a copy that does not share its master's device and length (M5, M7 and M12 against M8, M10 against M6, M11 against M9, MB5 against MB1), an unequal MB3 and MB4, and K below 2.
+The sizes are those of the committed `design/opamp.toml`. The cell's ports are `bias_p rz_gate vdd vss`. M5 (19 x 5/4), M7 (33 x 5/4), M6 (13 x 5/0.5) and M9 (3 x 5/1) sit outside it. The design file refuses a copy that does not share its master's device and length (M5, M7 and M12 against M8, M10 against M6, M11 against M9, MB5 against MB1), an unequal MB3 and MB4, and K below 2.
 
 `avenull bias` solves this circuit at each corner of `signoff/opamp.limits.toml` from the tables of that corner, and never from square law. The reference is solved for the current of MB2 by a scan and a bisection. Every device is looked up at its own VDS and VSB, so MB2 sits at VSB = I RB and M11 at VSB = VGS10. M8 takes MB5's current, and M5, M7 and M12 mirror it at their own VSD. M5's drain is the pair's source (the pair at I5/2 with its n-well on the net that the design file names), and M7's is the output at vcm, as in unity feedback. M6 carries I7 with its drain at vcm, which sets X = VGS6 and gm6. M9 is read from the triode table at VGS = VGS10 + VGS11 - VGS6 and VSB = VGS6. Every solve stops after a fixed count of steps, and one that does not converge is an error that names the corner. The tables are swept on 5 um fingers, and the kit's models are binned in width, so the model refuses any other finger width. MS1 is the one exception. It is a narrow pull-up, and its current in the table is only an estimate (the start-up bench will measure it).
 
-RB is taken twice. "As built" applies the card's tc1 and tc2 to the body, which is what silicon does. "As simulated" keeps the body at its nominal value and applies only the heads' coefficients, which is what ngspice does. For the committed sizing, `avenull bias` puts RB at ff 125 C at 6.90 kOhm as built against 8.65 kOhm as simulated, and the supply at 233 uA against 184 uA.
+RB is taken twice. "As built" applies the card's tc1 and tc2 to the body, which is what silicon does. "As simulated" keeps the body at its nominal value and applies only the heads' coefficients, which is what ngspice does. For the committed sizing, `avenull bias` puts RB at ff 125 C at 6.08 kOhm as built against 7.63 kOhm as simulated, and the supply with the reference nominal at 365.4 uA against 287.5 uA.
 
 The mismatch budget moves each of MB1 to MB5, M8, M5, M7, M12 and RB by one sigma from the mismatch table, in both directions, solves again, and adds the changes in quadrature. Each current is printed at nominal and at 3 sigma low and high, and a corner where 3 sigma of I5 is above 10% is marked `over`. For ss_cold and ff_hot the model also prints each part's share and the area at which it would take an equal share of the 10%. By a hand calculation from the mismatch table's body coefficient, an RB of 0.35 um width, the width that *Avenull architecture* gives in "Reference and start-up", would be about 1.45 um long for the same 10.5 kOhm and would alone spread I5 by about 20% at 3 sigma, so RB is 1.41 um wide.
 
-The pfet Rz option is modelled and refused. A pfet_01v8_lvt of M9's size, with its n-well on its own source (its kindest case), is set to the nfet's Rz at each corner from the pfet triode table. For the sizing before this one (commit 78ebe76) its gate had to sit 0.04 to 0.48 V below the 0.2 V that a replica's current sink can hold above vss, worst at sf -40 C, and for the committed sizing the sizer's summary gives 0.592 V below it at sf -40 C.
+The pfet Rz option is modelled and refused. A pfet_01v8_lvt of M9's size, with its n-well on its own source (its kindest case), is set to the nfet's Rz at each corner from the pfet triode table. For the committed sizing its gate would have to sit 0.388 to 0.700 V below the 0.2 V that a replica's current sink can hold above vss, worst at sf 125 C.
 
-For the sizing before this one (commit 78ebe76) `avenull bias` gave these figures in its run of 2026-12-26. They were not rerun on the committed sizing.
+For the committed sizing `avenull bias` gave these figures in its run of 2026-12-27:
 
 | Corner | Iref as built (uA) | Supply as built, 3 sigma high (uA) | I5 at 3 sigma | Rz gm6 | M12 headroom and need (V) |
 |---|---|---|---|---|---|
-| tt 27 C | 4.71 | 124.8 | 6.3% | 5.24 | 0.713, 0.309 |
-| ss -40 C | 2.73 | 72.4 | 7.8% | 5.35 | 0.615, 0.242 |
-| ff 125 C | 9.27 | 244.9 | 5.4% | 5.25 | 0.803, 0.429 |
+| tt 27 C | 5.51 | 195.6 | 6.7% | 4.59 | 0.575, 0.324 |
+| ss -40 C | 3.20 | 113.7 | 8.0% | 4.10 | 0.505, 0.252 |
+| ff 125 C | 10.93 | 386.5 | 5.9% | 5.26 | 0.608, 0.455 |
 
-The least M12 headroom is at fs 125 C, 0.292 V above its need. The least start-up release, as built, is at fs -40 C, with nb 34 mV above the trip point plus 50 mV.
+The least M12 headroom is at fs 125 C, 0.080 V above its need. The least start-up release, as built, is at fs -40 C, with nb 49 mV above the trip point plus 50 mV.
 
 ### Against ngspice
 
 The figures of this section come from the sizing of commit 78ebe76. The tests passed on the committed sizing in the run of `cargo test --release` on 2026-12-26, whose figures were not copied here.
 
-`tests/bias.rs` runs the committed `opamp_bias` with the first stage, M5, M6, M7 and M9 around it (the decks in `tests/cases/bias/`, one thread a run). X is servoed so that the output sits at vcm. Rz is read from an AC current of 1 A into M9's drain at 1 kHz. The run of `cargo test --release --test bias -- --nocapture --test-threads 2` on 2026-12-26, on the present committed sizing, gave:
+`tests/bias.rs` runs the committed `opamp_bias` with the first stage, M5, M6, M7 and M9 around it (the decks in `tests/cases/bias/`, one thread a run). X is servoed so that the output sits at vcm. Rz is read from an AC current of 1 A into M9's drain at 1 kHz. The run of `cargo test --release --test bias -- --nocapture --test-threads 2` on 2026-12-26, on that sizing, gave:
 
 | Run | Reference current | VGS11 | Gate of M9 | Rz |
 |---|---|---|---|---|
@@ -489,7 +489,7 @@ These were the attempts to meet the UGF row at 3 sigma, each sized by `avenull s
 | The same within 15% | sized at 352.0 uA (M12 of 8 fingers, M10 and M11 of 5); UGF row 16.34 MHz at 3 sigma; the family: every member that should be sized was refused, micro_100ua and low_60ua on the spread itself |
 | A third phase after the trim that copies the replica (committed) | the search's sizing as before, then the replica four times over at 245.3 uA; a fifth copy takes the phase margin below its aim; 3 sigma of Rz gm6 20.4% in the model; UGF row 12.36 MHz at 3 sigma, a listed miss |
 
-As an aim of the search the spread turned the search's path for every other figure, and the family lost every sizing that it had, so the committed sizer holds it only in the third phase, where it can cost neither. On that sizing the UGF row at 3 sigma missed at 12.36 MHz at ss -40 C, against 6.8 MHz before, and at 11.41 MHz at ff_cold_high, where the row now runs (see *Crossings*). What met it was the loop: the sizer now holds the UGF at 3 sigma and the small step as aims and picks M9 for them beside the phase margin, which brings the zero close to the crossing (Rz gm6 4.35 at tt, the zero at 0.82 to 1.13 times the UGF), where Rz moves the UGF far less. On the committed sizing the row reads 16.82 MHz at ff_cold_high.
+As an aim of the search the spread turned the search's path for every other figure, and the family lost every sizing that it had, so the committed sizer holds it only in the third phase, where it can cost neither. On that sizing the UGF row at 3 sigma missed at 12.36 MHz at ss -40 C, against 6.8 MHz before, and at 11.41 MHz at ff_cold_high, where the row now runs (see *Crossings*). What met it was the loop: the sizer now holds the UGF at 3 sigma and the small step as aims and picks M9 for them beside the phase margin, which brings the zero close to the crossing, where Rz moves the UGF far less. On the committed sizing Rz gm6 is 4.59 at tt and the zero sits at 1.09 to 1.49 times the UGF (see *Sizer*), and the row reads 17.42 MHz at ff_cold_high in the sign-off run of the CI run of 2026-12-27 on commit 5afa318.
 
 ### The family of specifications
 
