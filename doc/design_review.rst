@@ -42,11 +42,10 @@ Findings
      - ``tests/sizer.rs`` holds the committed sizing's VSD1 and VSD2 at
        0.3 V or more in the sizer's model at every corner with the reference
        nominal and 3 sigma either way (least 0.480 V at fs 125 C in
-       ``design/predictions.csv``), and gain
-       at 70 dB or more. The ``op`` bench holds the schematic to the own row
-       ``pair_headroom`` (0.25 V or more) at every corner, least 0.480 V at
-       fs 125 C with res and cap low. Not built yet: that row on the
-       extracted netlist.
+       ``design/predictions.csv``), and gain at 70 dB or more. The ``op``
+       bench holds the schematic to the own row ``pair_headroom`` (0.25 V or
+       more) at every corner, least 0.480 V at fs 125 C with res and cap low.
+       Not built yet: that row on the extracted netlist.
    * - L2
      - At fs -40 C the gate of M9 reaches 1.62 V and leaves M12 0.18 V, so Rz
        stops tracking.

@@ -152,7 +152,7 @@ The corners of the specification pair the slow devices with the high passives an
 | fs_cold_high | fs | -40 | high | 73.25 | 18.99 | 84.09 | 126.3 |
 | fs_hot_high | fs | 125 | high | 72.27 | 21.27 | 84.34 | 209.8 |
 
-The UGF is least at fs_cold_high (18.99 MHz, against 19.20 MHz at ff_cold_high and 20.10 MHz at ss_cold), the gain at fs_hot_low (71.85 dB), the phase margin at sf_hot_low (73.16 deg) and the supply at fs_hot_low (287.64 uA, against 287.63 uA at the locked corner ff_hot). No row misses at any crossing, so no crossing needs a row or a listed miss of its own. The two own mismatch rows run at ff_cold_high and fs_hot_low. On this sizing the first sits 0.21 MHz above the least UGF, which is at fs_cold_high.
+The UGF is least at fs_cold_high (18.99 MHz, against 19.20 MHz at ff_cold_high and 20.10 MHz at ss_cold), the gain at fs_hot_low (71.85 dB), the phase margin at sf_hot_low (73.16 deg) and the supply at fs_hot_low (287.64 uA, against 287.63 uA at the locked corner ff_hot). No row misses at any crossing, so no crossing needs a row or a listed miss of its own. The two own mismatch rows run at ff_cold_high and fs_hot_low (see *Benches* for why, and for the least UGF's corner on this sizing).
 
 ## Device tables
 
@@ -489,7 +489,7 @@ These were the attempts to meet the UGF row at 3 sigma, each sized by `avenull s
 | The same within 15% | sized at 352.0 uA (M12 of 8 fingers, M10 and M11 of 5); UGF row 16.34 MHz at 3 sigma; the family: every member that should be sized was refused, micro_100ua and low_60ua on the spread itself |
 | A third phase after the trim that copies the replica (committed) | the search's sizing as before, then the replica four times over at 245.3 uA; a fifth copy takes the phase margin below its aim; 3 sigma of Rz gm6 20.4% in the model; UGF row 12.36 MHz at 3 sigma, a listed miss |
 
-As an aim of the search the spread turned the search's path for every other figure, and the family lost every sizing that it had, so the committed sizer holds it only in the third phase, where it can cost neither. On that sizing the UGF row at 3 sigma missed at 12.36 MHz at ss -40 C, against 6.8 MHz before, and at 11.41 MHz at ff_cold_high, where the row now runs (see *Crossings*). What met it was the loop: the sizer now holds the UGF at 3 sigma and the small step as aims and picks M9 for them beside the phase margin, which brings the zero close to the crossing, where Rz moves the UGF far less. On the committed sizing Rz gm6 is 4.59 at tt and the zero sits at 1.09 to 1.49 times the UGF (see *Sizer*), and the row reads 17.42 MHz at ff_cold_high in the sign-off run of the CI run of 2026-12-27 on commit 5afa318.
+As an aim of the search the spread turned the search's path for every other figure, and the family lost every sizing that it had, so the committed sizer holds it only in the third phase, where it can cost neither. On that sizing the UGF row at 3 sigma missed at 12.36 MHz at ss -40 C, against 6.8 MHz before, and at 11.41 MHz at ff_cold_high, where the row now runs (see *Crossings*). What met it was the loop: the sizer now holds the UGF at 3 sigma and the small step as aims and picks M9 for them beside the phase margin, which brings the zero close to the crossing, where Rz moves the UGF far less. On the committed sizing Rz gm6 is 4.59 at tt and the zero sits at 1.09 to 1.49 times the UGF (see *Sizer*), and the row reads 17.42 MHz at ff_cold_high in the CI run of 2026-12-27 on commit 5afa318 (the mismatch table in *Benches*).
 
 ### The family of specifications
 
