@@ -58,7 +58,7 @@ The benches in `bench/` are plain ngspice decks. Each puts `opamp` in unity feed
 | `offset` | DC operating point of one mismatch sample | `vos_mv` (out less inp) |
 | `step` | three transients, each from its own operating point, 1 us long with a largest time step of 0.5 ns: 10 mV and 0.1 V up from vcm, and 0.4 V from vcm - 0.2 V to vcm + 0.2 V | `settle_small_ns` and `settle_ns` (10 mV and 0.1 V, to 0.1% of the step), `slew_v_us` (0.4 V, between 20% and 80% of the output's rise) |
 
-A loop gain that never falls through 0 dB, or crosses it more than once, ends the loop bench in a failed measure and prints none of its figures, so signoff counts the run as void. The two `op` figures are rows of our own configuration, `pair_headroom` (0.25 V or more) and `m12_headroom` (0.2 V or more), held at every corner because they guard the headroom budgets of findings L1 and L2 of the *Design review of the first plan*. Two more own rows take case S1 of the same document: `supply_mismatch` runs the supply bench at fs_hot_low and `ugf_mismatch` the loop bench at ff_cold_high, each over 40 fixed-seed mismatch samples, judged at 3 sigma about the mean (400 uA or less, 15 MHz or more). Mismatch inside the reference moves every bias current at once, and mismatch in the replica moves Rz, which the offset row does not see. ff_cold_high (ff at -40 C with res and cap high) and fs_hot_low (fs at 125 C with them low) are crossings that our configuration adds as corners, because a crossings run on an earlier sizing found the least UGF at the first and the greatest supply at the second. On the committed sizing the greatest supply is still at fs_hot_low, and the least UGF is at fs_cold_high, 0.21 MHz under ff_cold_high (see *Crossings*). Every row is judged at both.
+A loop gain that never falls through 0 dB, or crosses it more than once, ends the loop bench in a failed measure and prints none of its figures, so signoff counts the run as void. The two `op` figures are rows of our own configuration, `pair_headroom` (0.25 V or more) and `m12_headroom` (0.2 V or more), held at every corner because they guard the headroom budgets of findings L1 and L2 of the *Design review of the first plan*. Two more own rows take case S1 of the same document: `supply_mismatch` runs the supply bench at fs_hot_low and `ugf_mismatch` the loop bench at ff_cold_high, each over 40 fixed-seed mismatch samples, judged at 3 sigma about the mean (400 uA or less, 15 MHz or more). Mismatch inside the reference moves every bias current at once, and mismatch in the replica moves Rz, which the offset row does not see. ff_cold_high (ff at -40 C with res and cap high) and fs_hot_low (fs at 125 C with them low) are crossings that our configuration adds as corners, because a crossings run on an earlier sizing found the least UGF at the first and the greatest supply at the second. On the committed sizing the greatest supply is still at fs_hot_low, and the least UGF has moved to fs_cold_high (see *Crossings*). Every row is judged at both.
 
 In the step bench, settling is the last time that the output leaves 0.1% of the step about its final value, the mean of the last 200 ns of the window, counted from the input's edge. A step counts only if the output moved by the step within 10% and with its sign, and stayed within 0.1% of the step over those last 200 ns. Otherwise the run ends in a failed measure and prints none of the three figures. Between the transients the deck alters the input source rather than resetting itself, which would parse the netlist again and check the kit's models once more. The settle and slew rows of the specification are stretch rows without a limit, so our configuration adds `settle_small` (95 ns or less at every corner, finding Z1 and case Q4 of the *Design review of the first plan*). A doublet near the zero leaves a slow tail after a small step that the loop bench does not see, and once the block is extracted Rz cannot be read. 95 ns is 1.3 times the settling of a single pole to 0.1% at the 15 MHz UGF row (ln 1000 / (2 pi 15 MHz) = 73.3 ns). The noise bench divides by the closed-loop gain because near the UGF the buffer's gain is no longer 1, and a noise analysis that finds no noise on the output ends in a failed measure.
 
@@ -152,7 +152,7 @@ The corners of the specification pair the slow devices with the high passives an
 | fs_cold_high | fs | -40 | high | 73.25 | 18.99 | 84.09 | 126.3 |
 | fs_hot_high | fs | 125 | high | 72.27 | 21.27 | 84.34 | 209.8 |
 
-The UGF is least at fs_cold_high (18.99 MHz, against 19.20 MHz at ff_cold_high and 20.10 MHz at ss_cold), the gain at fs_hot_low (71.85 dB), the phase margin at sf_hot_low (73.16 deg) and the supply at fs_hot_low (287.64 uA, against 287.63 uA at the locked corner ff_hot). No row misses at any crossing, so no crossing needs a row or a listed miss of its own. The two own mismatch rows run at ff_cold_high and fs_hot_low (see *Benches* for why, and for the least UGF's corner on this sizing).
+The UGF is least at fs_cold_high (18.99 MHz, against 19.20 MHz at ff_cold_high and 20.10 MHz at ss_cold), the gain at fs_hot_low (71.85 dB), the phase margin at sf_hot_low (73.16 deg) and the supply at fs_hot_low (287.64 uA, against 287.63 uA at the locked corner ff_hot). No row misses at any crossing, so no crossing needs a row or a listed miss of its own. The two own mismatch rows run at ff_cold_high and fs_hot_low (see *Benches*).
 
 ## Device tables
 
@@ -489,7 +489,7 @@ These were the attempts to meet the UGF row at 3 sigma, each sized by `avenull s
 | The same within 15% | sized at 352.0 uA (M12 of 8 fingers, M10 and M11 of 5); UGF row 16.34 MHz at 3 sigma; the family: every member that should be sized was refused, micro_100ua and low_60ua on the spread itself |
 | A third phase after the trim that copies the replica (committed) | the search's sizing as before, then the replica four times over at 245.3 uA; a fifth copy takes the phase margin below its aim; 3 sigma of Rz gm6 20.4% in the model; UGF row 12.36 MHz at 3 sigma, a listed miss |
 
-As an aim of the search the spread turned the search's path for every other figure, and the family lost every sizing that it had, so the committed sizer holds it only in the third phase, where it can cost neither. On that sizing the UGF row at 3 sigma missed at 12.36 MHz at ss -40 C, against 6.8 MHz before, and at 11.41 MHz at ff_cold_high, where the row now runs (see *Crossings*). What met it was the loop: the sizer now holds the UGF at 3 sigma and the small step as aims and picks M9 for them beside the phase margin, which brings the zero close to the crossing, where Rz moves the UGF far less. On the committed sizing Rz gm6 is 4.59 at tt and the zero sits at 1.09 to 1.49 times the UGF (see *Sizer*), and the row reads 17.42 MHz at ff_cold_high in the CI run of 2026-12-27 on commit 5afa318 (the mismatch table in *Benches*).
+As an aim of the search the spread turned the search's path for every other figure, and the family lost every sizing that it had, so the committed sizer holds it only in the third phase, where it can cost neither. On that sizing the UGF row at 3 sigma missed at 12.36 MHz at ss -40 C, against 6.8 MHz before, and at 11.41 MHz at ff_cold_high, where the row now runs (see *Benches*). What met it was the loop: the sizer now holds the UGF at 3 sigma and the small step as aims and picks M9 for them beside the phase margin, which brings the zero close to the crossing, where Rz moves the UGF far less. On the committed sizing Rz gm6 is 4.59 at tt and the zero sits at 1.09 to 1.49 times the UGF (see *Sizer*), and the row reads 17.42 MHz at ff_cold_high in the CI run of 2026-12-27 on commit 5afa318 (the mismatch table in *Benches*).
 
 ### The family of specifications
 
