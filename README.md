@@ -295,13 +295,13 @@ The sizes are those of the committed `design/opamp.toml`. The cell's ports are `
 
 `avenull bias` solves this circuit at each corner of `signoff/opamp.limits.toml` from the tables of that corner, and never from square law. The reference is solved for the current of MB2 by a scan and a bisection. Every device is looked up at its own VDS and VSB, so MB2 sits at VSB = I RB and M11 at VSB = VGS10. M8 takes MB5's current, and M5, M7 and M12 mirror it at their own VSD. M5's drain is the pair's source (the pair at I5/2 with its n-well on the net that the design file names), and M7's is the output at vcm, as in unity feedback. M6 carries I7 with its drain at vcm, which sets X = VGS6 and gm6. M9 is read from the triode table at VGS = VGS10 + VGS11 - VGS6 and VSB = VGS6. Every solve stops after a fixed count of steps, and one that does not converge is an error that names the corner. The tables are swept on 5 um fingers, and the kit's models are binned in width, so the model refuses any other finger width. MS1 is the one exception. It is a narrow pull-up, and its current in the table is only an estimate (the start-up bench will measure it).
 
-RB is taken twice. "As built" applies the card's tc1 and tc2 to the body, which is what silicon does. "As simulated" keeps the body at its nominal value and applies only the heads' coefficients, which is what ngspice does. For the committed sizing, `avenull bias` puts RB at ff 125 C at 6.08 kOhm as built against 7.63 kOhm as simulated, and the supply with the reference nominal at 365.4 uA against 287.5 uA.
+RB is taken twice. "As built" applies the card's tc1 and tc2 to the body, which is what silicon does. "As simulated" keeps the body at its nominal value and applies only the heads' coefficients, which is what ngspice does. For the committed sizing, `avenull bias` (its run of 2026-12-27) puts RB at ff 125 C at 6.08 kOhm as built against 7.63 kOhm as simulated, and the supply with the reference nominal at 365.4 uA against 287.5 uA.
 
 The mismatch budget moves each of MB1 to MB5, M8, M5, M7, M12 and RB by one sigma from the mismatch table, in both directions, solves again, and adds the changes in quadrature. Each current is printed at nominal and at 3 sigma low and high, and a corner where 3 sigma of I5 is above 10% is marked `over`. For ss_cold and ff_hot the model also prints each part's share and the area at which it would take an equal share of the 10%. By a hand calculation from the mismatch table's body coefficient, an RB of 0.35 um width, the width that *Avenull architecture* gives in "Reference and start-up", would be about 1.45 um long for the same 10.5 kOhm and would alone spread I5 by about 20% at 3 sigma, so RB is 1.41 um wide.
 
-The pfet Rz option is modelled and refused. A pfet_01v8_lvt of M9's size, with its n-well on its own source (its kindest case), is set to the nfet's Rz at each corner from the pfet triode table. For the committed sizing its gate would have to sit 0.388 to 0.700 V below the 0.2 V that a replica's current sink can hold above vss, worst at sf 125 C.
+The pfet Rz option is modelled and refused. A pfet_01v8_lvt of M9's size, with its n-well on its own source (its kindest case), is set to the nfet's Rz at each corner from the pfet triode table. For the committed sizing the same run of `avenull bias` puts its gate 0.388 to 0.700 V below the 0.2 V that a replica's current sink can hold above vss, worst at sf 125 C.
 
-For the committed sizing `avenull bias` gave these figures in its run of 2026-12-27:
+The same run gave:
 
 | Corner | Iref as built (uA) | Supply as built, 3 sigma high (uA) | I5 at 3 sigma | Rz gm6 | M12 headroom and need (V) |
 |---|---|---|---|---|---|
